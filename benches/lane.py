@@ -1,0 +1,394 @@
+#!/usr/bin/env python3
+# ----------------------------------------------------------------------------
+# lane.py : PRBS7 both ways through the channel, one corner
+# ----------------------------------------------------------------------------
+import argparse
+import json
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from gemtwin import compare, measure, prbs, spice, timing, waveform  # noqa: E402
+
+UI = 62.5e-12
+WORD = 8 * UI
+PAD_SEEDS = {"far": 0x7F, "near": 0x55, "a_near": 0x1B, "a_far": 0x63, "b_near": 0x2D, "b_far": 0x4E}
+BENCH_CELLS = ["DFFHQNx1_ASAP7_75t_L"]
+CAPTURE_LOAD = "0.6f"  # one kit flip-flop's D pin on each rxd bit
+EDGE = 25e-12          # 0-100% ramp of the bench sources, 15 ps 20-80
+ROTATOR_STEP = 250e-12 / 128
+LAUNCH_STEP = UI / 7
+
+# ----------------------------------------------------------------------------
+# Timeline
+# ----------------------------------------------------------------------------
+# Every driver idles at mid level until DATA_START. Counting starts after
+# SETTLE and covers WINDOW unit intervals both ways at once.
+
+DATA_START = 1.0e-9
+SETTLE = 3.0e-9
+WINDOW = 176
+TAIL = 2.0e-9
+PRE_STOP = 4.5e-9
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+# ----------------------------------------------------------------------------
+# Sources
+# ----------------------------------------------------------------------------
+
+def pwl(name, node, times, levels):
+    points = " ".join(f"{t:.4e} {v:.4g}" for t, v in zip(times, levels))
+    return f"v{name} {node} 0 pwl({points})\n"
+
+
+def nrz(bits, start, stop, vdd, idle=None):
+    """Break points of an NRZ waveform with linear edges, idle before start."""
+    idle = vdd / 2 if idle is None else idle
+    times, levels = [0.0], [idle]
+    level = idle
+    for index, bit in enumerate(bits):
+        edge = start + index * UI
+        if edge >= stop:
+            break
+        target = vdd * bit
+        if target != level:
+            times += [edge, edge + EDGE]
+            levels += [level, target]
+            level = target
+    times.append(stop)
+    levels.append(level)
+    return times, levels
+
+
+def square(period, first_rise, stop, vdd, invert=False):
+    times, levels = [0.0], [vdd if invert else 0.0]
+    edge, high = first_rise, not invert
+    while edge <= 0:
+        edge += period
+    level = levels[0]
+    while edge < stop:
+        target = vdd if high else 0.0
+        times += [edge, edge + EDGE]
+        levels += [level, target]
+        level, high, edge = target, not high, edge + period / 2
+    times.append(stop)
+    levels.append(level)
+    return times, levels
+
+
+def code_sources(codes, vdd):
+    lines = []
+    for name, (value, width) in codes.items():
+        for bit in range(width):
+            level = vdd if (value >> bit) & 1 else 0.0
+            node = f"{name}{bit}" if width > 1 else name
+            lines.append(f"vc_{node} {node} 0 {level}\n")
+    return "".join(lines)
+
+
+def trim_names(letter):
+    return " ".join(f"trim{letter}{bit}" for bit in range(5, -1, -1))
+
+
+def lane_instance():
+    return ("xlane pad ckp ckn d7 d6 d5 d4 d3 d2 d1 d0 ck2\n"
+            "+ rxd7 rxd6 rxd5 rxd4 rxd3 rxd2 rxd1 rxd0 rck2 duty\n"
+            "+ mid cal load rot6 rot5 rot4 rot3 rot2 rot1 rot0 launch2 launch1 launch0\n"
+            "+ dcc3 dcc2 dcc1 dcc0 step4 step3 step2 step1 step0 tail3 tail2 tail1 tail0\n"
+            "+ peak1 peak0 dac7 dac6 dac5 dac4 dac3 dac2 dac1 dac0\n"
+            f"+ {trim_names('a')} {trim_names('b')}\n"
+            f"+ {trim_names('c')} {trim_names('d')}\n"
+            "+ vdd_lane 0 gemtwin_lane\n")
+
+
+# ----------------------------------------------------------------------------
+# Deck
+# ----------------------------------------------------------------------------
+
+def build_deck(setup, codes, stop, near_words, word_change, outputs):
+    vdd = setup["vdd"]
+    far_bits = prbs.generate(int(stop / UI) + 8, seed=PAD_SEEDS["far"])
+    lines = ["* gemtwin lane testbench\n",
+             f".include {setup['header']}\n",
+             f".include {setup['netlist']}\n",
+             f".include {setup['bench_cells']}\n",
+             f".include {spice.ROOT / 'spice' / 'channel.sp'}\n",
+             f".include {spice.ROOT / 'spice' / 'lane.sp'}\n",
+             "vlane vdd_lane 0 pwl(0 0 100p {vdd})\n",
+             "vbench vdd_bench 0 pwl(0 0 100p {vdd})\n",
+             lane_instance()]
+
+    # far end and neighbours, 50 ohm sources with pad capacitance
+    lines.append("xchannel pad far an af bn bf channel\n")
+    lines.append("xclocks ckp ckpf ckn cknf clock_pair\n")
+    lines.append(pwl("far", "far_src", *nrz(far_bits, DATA_START, stop, vdd)))
+    lines.append("rfar far_src far 50\ncfar far 0 {150f*cap_scale}\n")
+    for name, node in (("a_near", "an"), ("a_far", "af"), ("b_near", "bn"), ("b_far", "bf")):
+        bits = prbs.generate(int(stop / UI) + 8, seed=PAD_SEEDS[name])
+        lines.append(pwl(name, f"{node}_src", *nrz(bits, DATA_START + 0.3 * UI, stop, vdd)))
+        lines.append(f"r{node} {node}_src {node} 50\nc{node} {node} 0 {{150f*cap_scale}}\n")
+
+    # bench's own drive, taken off the far pad by the far slicer
+    lines.append("rown far_src own 50\nrownload own 0 50\ncown own 0 {150f*cap_scale}\n")
+
+    # forwarded clock, edge aligned with the far data
+    lines.append(pwl("ckp", "ckp_src", *square(2 * UI, DATA_START % (2 * UI), stop, vdd)))
+    lines.append(pwl("ckn", "ckn_src", *square(2 * UI, DATA_START % (2 * UI), stop, vdd, invert=True)))
+    lines.append("rckp ckp_src ckpf 50\nrckn ckn_src cknf 50\n")
+    lines.append("cckp ckpf 0 {150f*cap_scale}\ncckn cknf 0 {150f*cap_scale}\n")
+
+    # 32:8 stand-in, kit flip-flops on the lane's ck2 (QN, so D is inverted)
+    for lane in range(8):
+        times, levels = [0.0], [vdd]
+        level = vdd
+        for index, word in enumerate(near_words):
+            edge = word_change + index * WORD
+            if edge >= stop:
+                break
+            target = 0.0 if word[lane] else vdd
+            if target != level:
+                times += [edge, edge + EDGE]
+                levels += [level, target]
+                level = target
+        times.append(stop)
+        levels.append(level)
+        lines.append(pwl(f"dsrc{lane}", f"dn{lane}", times, levels))
+        lines.append(f"xlaunch{lane} 0 vdd_bench ck2 dn{lane} d{lane} DFFHQNx1_ASAP7_75t_L\n")
+
+    # 8:32 stage, its flip-flop loads only: the bench samples rxd at the
+    # falling edges of rck2, where that stage would capture
+    for lane in range(8):
+        lines.append(f"ccapture{lane} rxd{lane} 0 {CAPTURE_LOAD}\n")
+
+    # mid-level start, then data
+    lines.append(pwl("mid", "mid", [0, DATA_START, DATA_START + EDGE, stop], [vdd, vdd, 0, 0]))
+    lines.append(code_sources(codes, vdd))
+
+    vectors = " ".join(outputs)
+    # the lane powers up from rest, since its dividers give the DC solver no
+    # unique answer
+    lines += [f".tran 0.5p {stop:.4e} 0 1p uic\n",
+              ".control\n",
+              "set wr_singlescale\nset wr_vecnames\noption numdgt=7\n",
+              "run\n",
+              f"wrdata waves.txt {vectors}\n",
+              "echo lane_deck_done = 1\n",
+              ".endc\n.end\n"]
+    return "".join(lines)
+
+
+def default_codes(rot, launch):
+    return {"rot": (rot, 7), "launch": (launch, 3), "load": (1, 1), "cal": (0, 1),
+            "dcc": (8, 4), "step": (16, 5), "tail": (8, 4), "peak": (2, 2), "dac": (0, 8),
+            "trima": (32, 6), "trimb": (32, 6), "trimc": (32, 6), "trimd": (32, 6)}
+
+
+OUTPUTS = ["v(pad)", "v(far)", "v(own)", "v(ck2)", "v(rck2)", "v(xlane.ref)",
+           "v(xlane.outp)", "v(xlane.outn)", "v(xlane.rck_0)", "i(vlane)"] + \
+          [f"v(rxd{lane})" for lane in range(8)]
+
+
+def run_deck(setup, deck, folder):
+    folder = Path(setup["dir"]) / folder
+    try:
+        found = spice.run(deck, folder, timeout=3600)
+    except spice.SimulationError as error:
+        raise BenchError(str(error)) from None
+    if found.get("lane_deck_done") != 1:
+        raise BenchError(f"the deck in {folder} did not finish")
+    return waveform.read_table(folder / "waves.txt", OUTPUTS)
+
+
+# ----------------------------------------------------------------------------
+# Code search on a short run
+# ----------------------------------------------------------------------------
+
+def search_codes(setup):
+    """Short run at rot 0 and launch 0 that places the sampling and echo phases.
+
+    The far data eye is found at the CTLE output from the known far bits, the
+    rotator code moves rck_0 onto its centre with the rotator's nominal step,
+    and the launch code moves the echo edges (the ref transitions, delayed by
+    the CTLE's own lag) furthest from the sampling instants.
+    """
+    vdd = setup["vdd"]
+    words = prbs.generate(8 * int(PRE_STOP / WORD + 4), seed=PAD_SEEDS["near"]).reshape(-1, 8)
+    deck = build_deck(setup, default_codes(0, 0), PRE_STOP, words, 0.2e-9, OUTPUTS)
+    table = run_deck(setup, deck, "search")
+    time = table["time"]
+    start, stop = 2.0e-9, PRE_STOP - 0.2e-9
+
+    far_bits = prbs.generate(int(PRE_STOP / UI) + 8, seed=PAD_SEEDS["far"])
+    first = int(np.ceil((start - DATA_START) / UI))
+    count = int((stop - 0.6e-9 - DATA_START) / UI) - first
+    diff = table["v(xlane.outp)"] - table["v(xlane.outn)"]
+    delay, opening = timing.best_delay(time, diff, far_bits[first:first + count],
+                                       DATA_START + first * UI, UI, 10 * UI)
+    eye_phase = (DATA_START + delay) % UI
+
+    hybrid = table["v(pad)"] - table["v(xlane.ref)"]
+    ctle_lag = timing.lag(time[(time > start) & (time < stop)],
+                          hybrid[(time > start) & (time < stop)],
+                          diff[(time > start) & (time < stop)], 2 * UI)
+
+    ref_edges = np.concatenate([
+        timing.crossings(time, table["v(xlane.ref)"], vdd / 2, True, start, stop),
+        timing.crossings(time, table["v(xlane.ref)"], vdd / 2, False, start, stop)])
+    echo_phase = timing.phase(ref_edges + ctle_lag, UI)
+
+    rck_edges = timing.crossings(time, table["v(xlane.rck_0)"], vdd / 2, True, start, stop)
+    rck_phase = timing.phase(rck_edges, UI)
+    rot = timing.choose_rotation(eye_phase, rck_phase, ROTATOR_STEP)
+    sampling = (rck_phase + rot * ROTATOR_STEP) % UI
+    launch, gap = timing.choose_launch(echo_phase, sampling, LAUNCH_STEP)
+
+    ck2_edges = timing.crossings(time, table["v(ck2)"], vdd / 2, True, start, stop)
+    return {"rot": rot, "launch": launch, "eye_phase_ps": eye_phase * 1e12,
+            "search_opening_mv": opening * 1e3, "ctle_lag_ps": ctle_lag * 1e12,
+            "echo_phase_ps": echo_phase * 1e12, "rck_phase_ps": rck_phase * 1e12,
+            "echo_gap_ui": gap / UI, "ck2_phase": timing.phase(ck2_edges, WORD)}
+
+
+# ----------------------------------------------------------------------------
+# Lane run and comparison
+# ----------------------------------------------------------------------------
+
+def run_lane(setup, found):
+    vdd = setup["vdd"]
+    stop = SETTLE + WINDOW * UI + TAIL
+    word_change = (found["ck2_phase"] + WORD / 2) % WORD
+    near_words = prbs.generate(8 * int(stop / WORD + 4), seed=PAD_SEEDS["near"]).reshape(-1, 8)
+    deck = build_deck(setup, default_codes(found["rot"], found["launch"]), stop,
+                      near_words, word_change, OUTPUTS)
+    table = run_deck(setup, deck, "lane")
+    time = table["time"]
+    window_end = SETTLE + WINDOW * UI
+
+    # the words must have changed half a ck2 period away from its edges
+    ck2_edges = timing.crossings(time, table["v(ck2)"], vdd / 2, True, DATA_START, stop)
+    if timing.distance(timing.phase(ck2_edges, WORD), found["ck2_phase"], WORD) > 0.2 * WORD:
+        raise BenchError("ck2 moved between the search run and the lane run")
+
+    # inbound: captured words against the far PRBS
+    captures = timing.crossings(time, table["v(rck2)"], vdd / 2, False, DATA_START, stop - 0.1e-9)
+    if captures.size < WINDOW // 8 + 4:
+        raise BenchError(f"only {captures.size} rck2 edges: the receive clock is not running")
+    words = np.array([[int(waveform.sample(time, table[f"v(rxd{lane})"], [edge])[0] > vdd / 2)
+                       for lane in range(8)] for edge in captures], dtype=np.uint8)
+    moments = captures
+    far_bits = prbs.generate(int(stop / UI) + 8, seed=PAD_SEEDS["far"])
+    inbound = match_window(far_bits, words, moments, DATA_START, SETTLE, window_end,
+                           0.2e-9, 4.0e-9, launch_to_serial=True)
+
+    # outbound: far slicer against the words sent
+    slots = int((window_end - SETTLE) / UI)
+    slicer_start = SETTLE + 2.5 * UI
+    bits, phase, opening = measure.far_slicer(time, table["v(far)"], table["v(own)"],
+                                              slicer_start, UI, slots)
+    launches = word_change + np.arange(near_words.shape[0]) * WORD
+    outbound = match_window(bits, near_words, launches, slicer_start, slicer_start,
+                            slicer_start + slots * UI, 0.3e-9, 3.0e-9, launch_to_serial=False)
+
+    power = measure.power_mw(time, table["i(vlane)"], vdd, SETTLE, window_end)
+    return {"inbound_errors": inbound[0], "inbound_bits": inbound[1],
+            "outbound_errors": outbound[0], "outbound_bits": outbound[1],
+            "power_mw": power, "energy_pj_per_bit": measure.energy_pj_per_bit(power),
+            "far_slicer_opening_mv": opening * 1e3, "window_ui": WINDOW}, table
+
+
+def match_window(serial, words, moments, serial_start, first_time, last_time,
+                 shortest, longest, launch_to_serial):
+    """Errors and bits of the words whose bits sit inside first..last_time.
+
+    serial[n] belongs to time serial_start + n*UI. Word k belongs to
+    moments[k]: its capture (inbound, bits were sent up to `longest` before)
+    or its launch (outbound, bits arrive up to `longest` after).
+    """
+    base = int(round((moments[0] - serial_start) / UI))
+    if launch_to_serial:
+        offsets = range(base - int(longest / UI) - 8, base - int(shortest / UI) + 1)
+    else:
+        offsets = range(base + int(shortest / UI), base + int(longest / UI) + 8)
+    first_position = int(np.ceil((first_time - serial_start) / UI))
+    last_position = int((last_time - serial_start) / UI)
+    usable = [offset for offset in offsets]
+    low = max(0, -(-(0 - min(usable)) // 8))
+    high = min(words.shape[0], (len(serial) - 1 - max(usable)) // 8 + 1)
+    if high - low < 8:
+        raise BenchError("too few words overlap the serial stream for the latency search")
+    match = compare.match_lanes(serial, words, low, high, usable)
+    first, last = compare.words_inside(match.offsets, first_position, last_position, words.shape[0])
+    if last <= first:
+        raise BenchError("no whole word inside the counting window")
+    errors, bits = compare.count_errors(serial, words, first, last, match.offsets)
+    if not match.consistent:
+        errors = bits
+    return errors, bits, match.offsets
+
+
+# ----------------------------------------------------------------------------
+# Set-up and main
+# ----------------------------------------------------------------------------
+
+def setup_paths(args):
+    corner = os.environ.get("SIGNOFF_CORNER", args.corner)
+    folder = Path(os.environ.get("SIGNOFF_DIR", spice.ROOT / "build" / "lane" /
+                                 (corner + ("_behavioural" if args.behavioural else ""))))
+    folder.mkdir(parents=True, exist_ok=True)
+    header = os.environ.get("SIGNOFF_HEADER")
+    if not header:
+        header = folder / "header.spice"
+        header.write_text(spice.header_text(corner))
+    netlist = os.environ.get("SIGNOFF_NETLIST")
+    if args.behavioural:
+        netlist = spice.ROOT / "benches" / "behavioural" / "stand_ins.sp"
+    elif not netlist:
+        netlist = folder / "cells.spice"
+        names = [path.stem for path in sorted((spice.ROOT / "spice").glob("*.sp"))
+                 if path.stem not in ("lane", "channel")]
+        netlist.write_text(spice.cell_files(names))
+    netlist_text = Path(netlist).read_text()
+    missing = [cell for cell in BENCH_CELLS if f".subckt {cell.lower()}" not in netlist_text.lower()]
+    bench_cells = folder / "bench_cells.spice"
+    bench_cells.write_text(spice.kit_cells(missing) if missing else "* none\n")
+    vdd = float(os.environ.get("SIGNOFF_VDD", spice.corner(corner)["vdd"]))
+    return {"corner": corner, "dir": folder, "header": Path(header), "netlist": Path(netlist),
+            "bench_cells": bench_cells, "vdd": vdd}
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Gemtwin lane testbench.")
+    parser.add_argument("--corner", default="tt")
+    parser.add_argument("--behavioural", action="store_true",
+                        help="use the behavioural stand-ins of benches/behavioural")
+    parser.add_argument("--eye", default=None, help="write the inbound eye plot here")
+    args = parser.parse_args(argv)
+    try:
+        setup = setup_paths(args)
+        found = search_codes(setup)
+        result, table = run_lane(setup, found)
+    except (BenchError, spice.SimulationError, waveform.WaveformError, ValueError) as error:
+        print(f"lane bench failed: {error}", file=sys.stderr)
+        return 1
+    for key in ("rot", "launch", "eye_phase_ps", "rck_phase_ps", "echo_phase_ps",
+                "ctle_lag_ps", "echo_gap_ui", "search_opening_mv"):
+        print(f"{key} = {found[key]:.6g}")
+    for key, value in result.items():
+        print(f"{key} = {value:.6g}")
+    (Path(setup["dir"]) / "lane.json").write_text(json.dumps({**found, **result}, indent=1))
+    if args.eye:
+        from gemtwin import plots
+        plots.eye(table, found, setup["vdd"], args.eye, SETTLE, SETTLE + WINDOW * UI)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

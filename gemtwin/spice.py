@@ -1,0 +1,156 @@
+# ----------------------------------------------------------------------------
+# spice.py : corner headers, kit cells and ngspice runs
+# ----------------------------------------------------------------------------
+import os
+import re
+import subprocess
+import tomllib
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+LIMITS = ROOT / "signoff" / "gemtwin.limits.toml"
+KIT_CELLS = "asap7/netlist/asap7sc7p5t_28_L.sp"
+OSDI = "asap7/models/osdi/bsimcmg.osdi"
+MODELS = {"tt": "7nm_TT.pm", "ss": "7nm_SS.pm", "ff": "7nm_FF.pm"}
+
+FIGURE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*([-+0-9.eE]+)\b")
+FATAL = re.compile(r"(?i)(^error|\berror:|timestep too small|singular matrix|"
+                   r"simulation interrupted|aborted|no such file|could not find|"
+                   r"unknown subckt|fatal)")
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+def pdk_root():
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise SimulationError("PDK_ROOT is not set")
+    return Path(root)
+
+
+# ----------------------------------------------------------------------------
+# Corners
+# ----------------------------------------------------------------------------
+
+def corners():
+    with open(LIMITS, "rb") as handle:
+        table = tomllib.load(handle)
+    return {entry["name"]: entry for entry in table["corner"]}
+
+
+def corner(name):
+    table = corners()
+    if name not in table:
+        raise SimulationError(f"unknown corner {name!r}; known: {', '.join(table)}")
+    return table[name]
+
+
+def header_text(name):
+    entry = corner(name)
+    lines = [f"* {name}",
+             f".include {pdk_root() / 'asap7/models/ngspice' / MODELS[entry['process']]}",
+             ".option seed=1",
+             f".temp {entry['temp']}",
+             f".param vdd={entry['vdd']}"]
+    lines += [f".param {key}={value}" for key, value in entry["params"].items()]
+    return "\n".join(lines) + "\n"
+
+
+# ----------------------------------------------------------------------------
+# Kit cells
+# ----------------------------------------------------------------------------
+
+def _kit_library():
+    text = (pdk_root() / KIT_CELLS).read_text()
+    text = re.sub(r"\n\+", " ", text)
+    blocks, current, name = {}, [], None
+    for line in text.splitlines():
+        head = line.split()
+        if head and head[0].lower() == ".subckt":
+            name, current = head[1], [line]
+        elif name is not None:
+            current.append(line)
+            if head and head[0].lower() == ".ends":
+                blocks[name] = current
+                name = None
+    return blocks
+
+
+def _osdi_device(line):
+    # the OSDI model takes nfin and no width, and its instances start with N
+    if line[:1] and line[0] in "mM":
+        line = "n" + line
+        line = re.sub(r"\s[Ww]=\S+", "", line)
+    return line
+
+
+def kit_cells(names):
+    """Netlist text of the named kit cells and their parasitic subcircuits."""
+    library = _kit_library()
+    wanted, order = list(names), []
+    while wanted:
+        cell = wanted.pop()
+        if cell in order:
+            continue
+        if cell not in library:
+            raise SimulationError(f"kit cell {cell} not found in {KIT_CELLS}")
+        order.append(cell)
+        for line in library[cell]:
+            head = line.split()
+            if head and head[0][:1] in "xX":
+                wanted.append(head[-1])
+    out = []
+    for cell in reversed(order):
+        out += [_osdi_device(line) for line in library[cell]]
+    return "\n".join(out) + "\n"
+
+
+def cell_files(names):
+    return "".join((ROOT / "spice" / f"{name}.sp").read_text() + "\n" for name in names)
+
+
+# ----------------------------------------------------------------------------
+# Runs
+# ----------------------------------------------------------------------------
+
+def write_spiceinit(workdir):
+    Path(workdir, ".spiceinit").write_text(
+        f"osdi {pdk_root() / OSDI}\nset num_threads=1\n")
+
+
+def run(deck, workdir, timeout=3600):
+    """Run one ngspice deck in workdir; return the figures it printed."""
+    workdir = Path(workdir)
+    workdir.mkdir(parents=True, exist_ok=True)
+    write_spiceinit(workdir)
+    deck_path = workdir / "deck.sp"
+    deck_path.write_text(deck)
+    log_path = workdir / "deck.log"
+    with open(log_path, "w") as log:
+        result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=workdir, stdout=log,
+                                stderr=subprocess.STDOUT, timeout=timeout)
+    log = log_path.read_text(errors="replace")
+    check_log(log, result.returncode, log_path)
+    return figures(log)
+
+
+def check_log(log, returncode, where="log"):
+    if returncode != 0:
+        raise SimulationError(f"ngspice exited with {returncode}; see {where}")
+    for line in log.splitlines():
+        if FATAL.search(line) and "warning" not in line.lower():
+            raise SimulationError(f"ngspice reported '{line.strip()}'; see {where}")
+    lowered = log.lower()
+    if "analysis time" not in lowered and "no. of data rows" not in lowered:
+        raise SimulationError(f"ngspice finished no analysis; see {where}")
+
+
+def figures(log):
+    found = {}
+    for line in log.splitlines():
+        match = FIGURE.match(line)
+        if match:
+            found[match.group(1).lower()] = float(match.group(2))
+    return found

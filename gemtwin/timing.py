@@ -1,0 +1,106 @@
+# ----------------------------------------------------------------------------
+# timing.py : edges, phases and code choice from short runs
+# ----------------------------------------------------------------------------
+import numpy as np
+
+from gemtwin.waveform import WaveformError, sample
+
+
+def crossings(time, values, level, rising=True, start=None, stop=None):
+    """Interpolated times at which values cross level in the given sense."""
+    time = np.asarray(time, dtype=float)
+    values = np.asarray(values, dtype=float) - level
+    if rising:
+        index = np.nonzero((values[:-1] < 0) & (values[1:] >= 0))[0]
+    else:
+        index = np.nonzero((values[:-1] > 0) & (values[1:] <= 0))[0]
+    fraction = values[index] / (values[index] - values[index + 1])
+    found = time[index] + fraction * (time[index + 1] - time[index])
+    if start is not None:
+        found = found[found >= start]
+    if stop is not None:
+        found = found[found < stop]
+    return found
+
+
+def phase(times, period):
+    """Circular mean of times modulo period, in 0..period."""
+    times = np.asarray(times, dtype=float)
+    if times.size == 0:
+        raise WaveformError("no edges to take a phase from")
+    angle = 2 * np.pi * times / period
+    mean = np.angle(np.mean(np.exp(1j * angle)))
+    return float((mean % (2 * np.pi)) * period / (2 * np.pi))
+
+
+def spread(times, period):
+    """Largest distance of any time from the circular mean, modulo period."""
+    centre = phase(times, period)
+    offset = (np.asarray(times) - centre + period / 2) % period - period / 2
+    return float(np.max(np.abs(offset)))
+
+
+def distance(first, second, period):
+    """Circular distance between two phases."""
+    gap = (first - second) % period
+    return float(min(gap, period - gap))
+
+
+def best_delay(time, signal, bits, start, ui, longest, step=1e-12):
+    """Delay after each bit's launch at the centre of the widest eye.
+
+    Bit n is launched at start + n*ui. Delays whose opening is within 2% of
+    the best form a plateau on a flat-topped eye, and its middle is taken.
+    Returns (delay, opening).
+    """
+    bits = np.asarray(bits, dtype=np.uint8)
+    delays = np.arange(0.0, longest, step)
+    if delays.size == 0:
+        raise WaveformError("no delay searched")
+    openings = []
+    for delay in delays:
+        values = sample(time, signal, start + delay + ui * np.arange(bits.size))
+        openings.append(values[bits == 1].min() - values[bits == 0].max())
+    openings = np.array(openings)
+    index = plateau_centre(openings)
+    return float(delays[index]), float(openings[index])
+
+
+def plateau_centre(openings, share=0.02):
+    """Middle of the run of values within `share` of the largest, around it."""
+    best = int(np.argmax(openings))
+    floor = openings[best] - share * abs(openings[best])
+    low = best
+    while low > 0 and openings[low - 1] >= floor:
+        low -= 1
+    high = best
+    while high < openings.size - 1 and openings[high + 1] >= floor:
+        high += 1
+    return (low + high) // 2
+
+
+def lag(time, reference, delayed, longest, step=0.5e-12):
+    """Delay of one waveform behind another, by the peak of their correlation."""
+    grid = np.arange(time[0] + longest, time[-1] - longest, step)
+    first = np.interp(grid, time, reference)
+    first = first - first.mean()
+    scores = []
+    shifts = np.arange(0.0, longest, step)
+    for shift in shifts:
+        second = np.interp(grid + shift, time, delayed)
+        scores.append(float(np.dot(first, second - second.mean())))
+    return float(shifts[int(np.argmax(scores))])
+
+
+def choose_rotation(target, phase_at_zero, step, codes=128, ui=62.5e-12):
+    """Smallest rotator code whose sampling phase lands nearest target, modulo one UI."""
+    errors = [distance(phase_at_zero + code * step, target, ui) for code in range(codes)]
+    best = min(errors)
+    return next(code for code in range(codes) if errors[code] <= best + 1e-15)
+
+
+def choose_launch(echo_at_zero, sampling, step, codes=8, ui=62.5e-12):
+    """Launch code that puts the echo edges furthest from the sampling instants."""
+    gaps = [distance(echo_at_zero + code * step, sampling, ui) for code in range(codes)]
+    code = int(np.argmax(gaps))
+    return code, gaps[code]

@@ -1,0 +1,105 @@
+* ----------------------------------------------------------------------------
+* lane.sp : one Gemtwin lane end with pads and wire loads
+* ----------------------------------------------------------------------------
+
+.subckt gemtwin_lane pad ckp ckn
++ d7 d6 d5 d4 d3 d2 d1 d0 ck2
++ rxd7 rxd6 rxd5 rxd4 rxd3 rxd2 rxd1 rxd0 rck2 duty
++ mid cal load rot6 rot5 rot4 rot3 rot2 rot1 rot0 launch2 launch1 launch0
++ dcc3 dcc2 dcc1 dcc0 step4 step3 step2 step1 step0 tail3 tail2 tail1 tail0
++ peak1 peak0 dac7 dac6 dac5 dac4 dac3 dac2 dac1 dac0
++ trima5 trima4 trima3 trima2 trima1 trima0 trimb5 trimb4 trimb3 trimb2 trimb1 trimb0
++ trimc5 trimc4 trimc3 trimc2 trimc1 trimc0 trimd5 trimd4 trimd3 trimd2 trimd1 trimd0
++ vdd vss
+
+* ----------------------------------------------------------------------------
+* Forwarded clock path
+* ----------------------------------------------------------------------------
+
+xreceiver ckp ckn c8p c8n vdd vss clk_receiver
+xdcc      c8p c8n dcc3 dcc2 dcc1 dcc0 d8p d8n duty vdd vss clk_dcc
+xdivider  d8p d8n ck4_0 ck4_90 ck4_180 ck4_270 ck2 vdd vss clk_divider
+xrotator  ck4_0 ck4_90 ck4_180 ck4_270 rot6 rot5 rot4 rot3 rot2 rot1 rot0 load
++         rck_0 rck_90 rck_180 rck_270 vdd vss clk_rotator
+
+* ----------------------------------------------------------------------------
+* Transmit path
+* ----------------------------------------------------------------------------
+
+xtxclock  ck4_0 ck4_90 ck4_180 ck4_270 ck2 launch2 launch1 launch0
++         tck_0 tck_90 tck_180 tck_270 tck2 vdd vss tx_clock_buffer
+xserial   d7 d6 d5 d4 d3 d2 d1 d0 tck2 tck_0 tck_90 tck_180 tck_270 txd txdb
++         vdd vss tx_serializer
+xdriver   txd txdb mid pad vdd vss tx_driver
+xreplica  txd txdb mid step4 step3 step2 step1 step0 tail3 tail2 tail1 tail0 ref
++         vdd vss tx_replica
+
+* ----------------------------------------------------------------------------
+* Receive path
+* ----------------------------------------------------------------------------
+
+xctle     pad ref txd cal peak1 peak0 outp outn vdd vss rx_ctle
+xdac      dac7 dac6 dac5 dac4 dac3 dac2 dac1 dac0 outp outn vdd vss rx_margin_dac
+xslicea   outp outn rck_0   trima5 trima4 trima3 trima2 trima1 trima0 q0 qb0
++         vdd vss rx_comparator
+xsliceb   outp outn rck_90  trimb5 trimb4 trimb3 trimb2 trimb1 trimb0 q1 qb1
++         vdd vss rx_comparator
+xslicec   outp outn rck_180 trimc5 trimc4 trimc3 trimc2 trimc1 trimc0 q2 qb2
++         vdd vss rx_comparator
+xsliced   outp outn rck_270 trimd5 trimd4 trimd3 trimd2 trimd1 trimd0 q3 qb3
++         vdd vss rx_comparator
+xretimer  q0 q1 q2 q3 rck_0 rck_90 rck_180 rck_270
++         rxd7 rxd6 rxd5 rxd4 rxd3 rxd2 rxd1 rxd0 rck2 vdd vss rx_retimer
+
+* ----------------------------------------------------------------------------
+* Pad and ESD capacitance
+* ----------------------------------------------------------------------------
+
+cpad     pad vss {150f*cap_scale}
+cpadckp  ckp vss {150f*cap_scale}
+cpadckn  ckn vss {150f*cap_scale}
+
+* ----------------------------------------------------------------------------
+* Clock spine loads
+* ----------------------------------------------------------------------------
+
+cwc8p    c8p     vss {3f*cap_scale*wire_scale}
+cwc8n    c8n     vss {3f*cap_scale*wire_scale}
+cwd8p    d8p     vss {3f*cap_scale*wire_scale}
+cwd8n    d8n     vss {3f*cap_scale*wire_scale}
+cwck0    ck4_0   vss {3f*cap_scale*wire_scale}
+cwck90   ck4_90  vss {3f*cap_scale*wire_scale}
+cwck180  ck4_180 vss {3f*cap_scale*wire_scale}
+cwck270  ck4_270 vss {3f*cap_scale*wire_scale}
+cwck2    ck2     vss {3f*cap_scale*wire_scale}
+cwrck0   rck_0   vss {3f*cap_scale*wire_scale}
+cwrck90  rck_90  vss {3f*cap_scale*wire_scale}
+cwrck180 rck_180 vss {3f*cap_scale*wire_scale}
+cwrck270 rck_270 vss {3f*cap_scale*wire_scale}
+cwtck0   tck_0   vss {3f*cap_scale*wire_scale}
+cwtck90  tck_90  vss {3f*cap_scale*wire_scale}
+cwtck180 tck_180 vss {3f*cap_scale*wire_scale}
+cwtck270 tck_270 vss {3f*cap_scale*wire_scale}
+cwtck2   tck2    vss {3f*cap_scale*wire_scale}
+cwrck2   rck2    vss {3f*cap_scale*wire_scale}
+
+* ----------------------------------------------------------------------------
+* Local wire loads
+* ----------------------------------------------------------------------------
+
+cwtxd    txd  vss {0.15f*cap_scale*wire_scale}
+cwtxdb   txdb vss {0.15f*cap_scale*wire_scale}
+cwref    ref  vss {0.15f*cap_scale*wire_scale}
+cwoutp   outp vss {0.15f*cap_scale*wire_scale}
+cwoutn   outn vss {0.15f*cap_scale*wire_scale}
+cwq0     q0   vss {0.15f*cap_scale*wire_scale}
+cwq1     q1   vss {0.15f*cap_scale*wire_scale}
+cwq2     q2   vss {0.15f*cap_scale*wire_scale}
+cwq3     q3   vss {0.15f*cap_scale*wire_scale}
+cwqb0    qb0  vss {0.15f*cap_scale*wire_scale}
+cwqb1    qb1  vss {0.15f*cap_scale*wire_scale}
+cwqb2    qb2  vss {0.15f*cap_scale*wire_scale}
+cwqb3    qb3  vss {0.15f*cap_scale*wire_scale}
+cwduty   duty vss {0.15f*cap_scale*wire_scale}
+
+.ends gemtwin_lane
