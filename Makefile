@@ -3,12 +3,13 @@
 # ----------------------------------------------------------------------------
 
 PYTHON ?= python3
+, := ,
 CORNER ?= tt
 BLOCK   = $(PYTHON) -m gemtwin.block
 
 .PHONY: deps lane lane-behavioural check test signoff channel reflection \
         clock divider rotator serializer txclock driver replica ctle ctle-cases \
-        dac comparator retimer blocks
+        dac comparator retimer netlists
 
 # ----------------------------------------------------------------------------
 # Main jobs
@@ -40,3 +41,62 @@ channel:
 
 reflection:
 	$(PYTHON) -m gemtwin.channel --reflection
+
+# ----------------------------------------------------------------------------
+# Block testbenches (one corner, CORNER=tt by default)
+# ----------------------------------------------------------------------------
+# run_block: testbench, blocks, kit cells
+
+run_block = $(BLOCK) benches/blocks/$(1).cir --corner $(CORNER) --cells $(2) \
+            $(if $(3),--kit $(3)) --out build/blocks/$(1)/$(CORNER)
+
+clock:
+	$(call run_block,clock_front,clk_receiver$(,)clk_dcc$(,)clk_divider)
+
+divider:
+	$(call run_block,clk_divider,clk_divider)
+
+rotator:
+	$(call run_block,clk_rotator,clk_rotator,INVx2_ASAP7_75t_L)
+
+driver:
+	$(call run_block,tx_driver,tx_driver,INVx4_ASAP7_75t_L)
+
+replica:
+	$(call run_block,tx_replica,tx_driver$(,)tx_replica,INVx4_ASAP7_75t_L)
+	$(call run_block,hybrid_tail,tx_replica,INVx2_ASAP7_75t_L)
+
+txclock:
+	$(call run_block,tx_clock_buffer,tx_clock_buffer,INVx2_ASAP7_75t_L)
+
+serializer:
+	$(call run_block,tx_serializer,tx_serializer,INVx2_ASAP7_75t_L$(,)INVx3_ASAP7_75t_L$(,)DFFHQNx1_ASAP7_75t_L)
+	$(call run_block,tx_serializer_late,tx_serializer,INVx2_ASAP7_75t_L$(,)INVx3_ASAP7_75t_L$(,)DFFHQNx1_ASAP7_75t_L)
+
+ctle:
+	$(call run_block,rx_ctle,rx_ctle)
+
+ctle-cases:
+	$(call run_block,ctle_local,rx_ctle)
+	$(call run_block,ctle_longrun,rx_ctle)
+
+dac:
+	$(call run_block,rx_margin_dac,rx_ctle$(,)rx_margin_dac)
+
+comparator:
+	$(call run_block,rx_comparator,rx_comparator,INVx1_ASAP7_75t_L$(,)INVx2_ASAP7_75t_L$(,)DFFHQNx1_ASAP7_75t_L)
+	$(call run_block,rx_cmp_trim,rx_comparator,INVx1_ASAP7_75t_L)
+
+retimer:
+	$(call run_block,rx_retimer,rx_retimer,INVx1_ASAP7_75t_L$(,)INVx2_ASAP7_75t_L)
+
+# ----------------------------------------------------------------------------
+# Generated netlists
+# ----------------------------------------------------------------------------
+
+netlists:
+	$(PYTHON) tools/make_clk_rotator.py
+	$(PYTHON) tools/make_rx_margin_dac.py
+	$(PYTHON) -m gemtwin.channel
+	$(PYTHON) tools/make_tx_clock_buffer.py
+	$(PYTHON) tools/make_tx_serializer.py

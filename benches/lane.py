@@ -5,6 +5,7 @@
 import argparse
 import json
 import os
+import re
 import sys
 from pathlib import Path
 
@@ -30,10 +31,11 @@ LAUNCH_STEP = UI / 7
 # SETTLE and covers WINDOW unit intervals both ways at once.
 
 DATA_START = 1.0e-9
-SETTLE = 3.0e-9
-WINDOW = 176
-TAIL = 2.0e-9
-PRE_STOP = 4.5e-9
+SETTLE = 2.5e-9
+WINDOW = 168
+TAIL = 1.5e-9
+PRE_STOP = 3.5e-9
+MAX_STEP = "2p"
 
 
 class BenchError(RuntimeError):
@@ -175,7 +177,7 @@ def build_deck(setup, codes, stop, near_words, word_change, outputs):
     vectors = " ".join(outputs)
     # the lane powers up from rest, since its dividers give the DC solver no
     # unique answer
-    lines += [f".tran 0.5p {stop:.4e} 0 1p uic\n",
+    lines += [f".tran 0.5p {stop:.4e} 0 {MAX_STEP} uic\n",
               ".control\n",
               "set wr_singlescale\nset wr_vecnames\noption numdgt=7\n",
               "run\n",
@@ -224,7 +226,7 @@ def search_codes(setup):
     deck = build_deck(setup, default_codes(0, 0), PRE_STOP, words, 0.2e-9, OUTPUTS)
     table = run_deck(setup, deck, "search")
     time = table["time"]
-    start, stop = 2.0e-9, PRE_STOP - 0.2e-9
+    start, stop = DATA_START + 0.6e-9, PRE_STOP - 0.1e-9
 
     far_bits = prbs.generate(int(PRE_STOP / UI) + 8, seed=PAD_SEEDS["far"])
     first = int(np.ceil((start - DATA_START) / UI))
@@ -341,7 +343,7 @@ def match_window(serial, words, moments, serial_start, first_time, last_time,
 def setup_paths(args):
     corner = os.environ.get("SIGNOFF_CORNER", args.corner)
     folder = Path(os.environ.get("SIGNOFF_DIR", spice.ROOT / "build" / "lane" /
-                                 (corner + ("_behavioural" if args.behavioural else ""))))
+                                 (corner + ("_behavioural" if args.behavioural else "")))).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     header = os.environ.get("SIGNOFF_HEADER")
     if not header:
@@ -356,7 +358,10 @@ def setup_paths(args):
                  if path.stem not in ("lane", "channel")]
         netlist.write_text(spice.cell_files(names))
     netlist_text = Path(netlist).read_text()
-    missing = [cell for cell in BENCH_CELLS if f".subckt {cell.lower()}" not in netlist_text.lower()]
+    defined = {line.split()[1].lower() for line in netlist_text.lower().splitlines()
+               if line.startswith(".subckt")}
+    used = set(BENCH_CELLS) | set(re.findall(r"\b(\w+_ASAP7_75t_L)\b", netlist_text, re.IGNORECASE))
+    missing = sorted(cell for cell in used if cell.lower() not in defined)
     bench_cells = folder / "bench_cells.spice"
     bench_cells.write_text(spice.kit_cells(missing) if missing else "* none\n")
     vdd = float(os.environ.get("SIGNOFF_VDD", spice.corner(corner)["vdd"]))

@@ -193,8 +193,9 @@ cw_tailnode   tailnode vss {0.15f*cap_scale*wire_scale}
 * ----------------------------------------------------------------------------
 * Reference node
 * ----------------------------------------------------------------------------
-* With the 200 ohm source this gives ref the pad's 3.75 ps time constant. The
-* CTLE input adds about 5 fF outside the block.
-cref     ref      vss      {12f*cap_scale}
+* The pad sees 25 ohm with 150 fF and the CTLE's 15 fF, so ref needs about
+* 21 fF on its 200 ohm source. The CTLE input brings 15 fF and the switches
+* about 3 fF, which leaves 3 fF here.
+cref     ref      vss      {3f*cap_scale}
 
 .ends tx_replica
