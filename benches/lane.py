@@ -22,7 +22,6 @@ BENCH_CELLS = ["DFFHQNx1_ASAP7_75t_L"]
 CAPTURE_LOAD = "0.6f"  # one kit flip-flop's D pin on each rxd bit
 EDGE = 25e-12          # 0-100% ramp of the bench sources, 15 ps 20-80
 ROTATOR_STEP = 250e-12 / 128
-LAUNCH_STEP = UI / 7
 
 # ----------------------------------------------------------------------------
 # Timeline
@@ -31,8 +30,8 @@ LAUNCH_STEP = UI / 7
 # SETTLE and covers WINDOW unit intervals both ways at once.
 
 DATA_START = 1.0e-9
-SETTLE = 2.5e-9
-WINDOW = 168
+SETTLE = 2.0e-9
+WINDOW = 160
 TAIL = 1.5e-9
 PRE_STOP = 3.5e-9
 MAX_STEP = "2p"
@@ -194,7 +193,8 @@ def default_codes(rot, launch):
 
 
 OUTPUTS = ["v(pad)", "v(far)", "v(own)", "v(ck2)", "v(rck2)", "v(xlane.ref)",
-           "v(xlane.outp)", "v(xlane.outn)", "v(xlane.rck_0)", "i(vlane)"] + \
+           "v(xlane.outp)", "v(xlane.outn)", "v(xlane.rck_0)", "v(xlane.rck_90)",
+           "v(xlane.rck_180)", "v(xlane.rck_270)", "i(vlane)"] + \
           [f"v(rxd{lane})" for lane in range(8)]
 
 
@@ -216,10 +216,13 @@ def run_deck(setup, deck, folder):
 def search_codes(setup):
     """Short run at rot 0 and launch 0 that places the sampling and echo phases.
 
-    The far data eye is found at the CTLE output from the known far bits, the
-    rotator code moves rck_0 onto its centre with the rotator's nominal step,
-    and the launch code moves the echo edges (the ref transitions, delayed by
-    the CTLE's own lag) furthest from the sampling instants.
+    The far data eye at the CTLE output is mapped against sampling phase from
+    the known far bits. Each comparator samples at its rck crossing plus the
+    comparator's aperture delay. The rotator code is the one whose four
+    sampling instants see the widest worst-case opening, first with the
+    nominal step and then with the rotator block's own delays at that code.
+    The launch code puts the echo edges (the ref transitions, delayed by the
+    CTLE's own lag) furthest from all four sampling instants.
     """
     vdd = setup["vdd"]
     words = prbs.generate(8 * int(PRE_STOP / WORD + 4), seed=PAD_SEEDS["near"]).reshape(-1, 8)
@@ -228,35 +231,157 @@ def search_codes(setup):
     time = table["time"]
     start, stop = DATA_START + 0.6e-9, PRE_STOP - 0.1e-9
 
+    # far eye against phase
     far_bits = prbs.generate(int(PRE_STOP / UI) + 8, seed=PAD_SEEDS["far"])
     first = int(np.ceil((start - DATA_START) / UI))
     count = int((stop - 0.6e-9 - DATA_START) / UI) - first
     diff = table["v(xlane.outp)"] - table["v(xlane.outn)"]
-    delay, opening = timing.best_delay(time, diff, far_bits[first:first + count],
-                                       DATA_START + first * UI, UI, 10 * UI)
-    eye_phase = (DATA_START + delay) % UI
+    phases, openings = timing.eye_by_phase(time, diff, far_bits[first:first + count],
+                                           DATA_START + first * UI, UI, 10 * UI)
+    eye_phase = phases[timing.plateau_centre(openings)]
 
+    # echo edges at the CTLE output
+    inside = (time > start) & (time < stop)
     hybrid = table["v(pad)"] - table["v(xlane.ref)"]
-    ctle_lag = timing.lag(time[(time > start) & (time < stop)],
-                          hybrid[(time > start) & (time < stop)],
-                          diff[(time > start) & (time < stop)], 2 * UI)
-
+    ctle_lag = timing.lag(time[inside], hybrid[inside], diff[inside], 2 * UI)
     ref_edges = np.concatenate([
         timing.crossings(time, table["v(xlane.ref)"], vdd / 2, True, start, stop),
         timing.crossings(time, table["v(xlane.ref)"], vdd / 2, False, start, stop)])
     echo_phase = timing.phase(ref_edges + ctle_lag, UI)
 
-    rck_edges = timing.crossings(time, table["v(xlane.rck_0)"], vdd / 2, True, start, stop)
-    rck_phase = timing.phase(rck_edges, UI)
-    rot = timing.choose_rotation(eye_phase, rck_phase, ROTATOR_STEP)
-    sampling = (rck_phase + rot * ROTATOR_STEP) % UI
-    launch, gap = timing.choose_launch(echo_phase, sampling, LAUNCH_STEP)
+    # sampling instants at rot 0
+    aperture = comparator_aperture(setup)
+    clocks = ("v(xlane.rck_0)", "v(xlane.rck_90)", "v(xlane.rck_180)", "v(xlane.rck_270)")
+    at_zero = np.array([timing.phase(timing.crossings(time, table[name], vdd / 2, True, start, stop), UI)
+                        for name in clocks]) + aperture
+
+    def worst(instants):
+        return min(timing.opening_at(phases, openings, instant, UI) for instant in instants)
+
+    # rotator: nominal step, then the block's own delays at that code
+    guess = max(range(128), key=lambda code: (worst(at_zero + code * ROTATOR_STEP), -code))
+    rotator = code_delays(setup, "rotator", [0, guess])
+    moved = at_zero + np.array(rotator[guess]) - np.array(rotator[0])
+    nearby = [code for code in range(guess - 8, guess + 9) if 0 <= code < 128]
+    rot = max(nearby, key=lambda code: (worst(moved + (code - guess) * ROTATOR_STEP),
+                                        -abs(code - guess)))
+    instants = (moved + (rot - guess) * ROTATOR_STEP) % UI
+
+    # launch: every code of the TX clock buffer, as the block delays them
+    launch_delays = code_delays(setup, "launch", range(8))
+    gaps = [min(timing.distance(echo_phase + launch_delays[code][0] - launch_delays[0][0], instant, UI)
+                for instant in instants) for code in range(8)]
+    launch = int(np.argmax(gaps))
 
     ck2_edges = timing.crossings(time, table["v(ck2)"], vdd / 2, True, start, stop)
     return {"rot": rot, "launch": launch, "eye_phase_ps": eye_phase * 1e12,
-            "search_opening_mv": opening * 1e3, "ctle_lag_ps": ctle_lag * 1e12,
-            "echo_phase_ps": echo_phase * 1e12, "rck_phase_ps": rck_phase * 1e12,
-            "echo_gap_ui": gap / UI, "ck2_phase": timing.phase(ck2_edges, WORD)}
+            "search_opening_mv": float(openings.max()) * 1e3,
+            "sampling_opening_mv": worst(instants) * 1e3,
+            "aperture_ps": aperture * 1e12, "ctle_lag_ps": ctle_lag * 1e12,
+            "echo_phase_ps": echo_phase * 1e12, "rck_phase_ps": float(instants[0]) * 1e12,
+            "sampling_spread_ps": timing.spread(instants, UI) * 1e12,
+            "echo_gap_ui": gaps[launch] / UI, "ck2_phase": timing.phase(ck2_edges, WORD)}
+
+
+def comparator_aperture(setup, iterations=8):
+    """Delay from a comparator's clock crossing to its effective sampling instant.
+
+    The input steps from -10 mV to +10 mV at a time swept by bisection around
+    the rising clock edge: a step before the aperture gives q = 1, after it 0.
+    """
+    vdd = setup["vdd"]
+    clock_edge, early, late = 0.4e-9, -30e-12, 40e-12
+    for _ in range(iterations):
+        offset = (early + late) / 2
+        step_time = clock_edge + offset
+        lines = ["* comparator aperture\n",
+                 f".include {setup['header']}\n",
+                 f".include {setup['netlist']}\n",
+                 "vsupply vdd 0 pwl(0 0 100p {vdd})\n",
+                 f"vclk clk_src 0 pwl(0 0 {clock_edge - EDGE / 2:.4e} 0 "
+                 f"{clock_edge + EDGE / 2:.4e} {{vdd}} 0.6n {{vdd}})\n",
+                 "rclk clk_src clk 100\n",
+                 f"vinp inp 0 pwl(0 0.49 {step_time - 2.5e-12:.4e} 0.49 {step_time + 2.5e-12:.4e} 0.51 1n 0.51)\n",
+                 f"vinn inn 0 pwl(0 0.51 {step_time - 2.5e-12:.4e} 0.51 {step_time + 2.5e-12:.4e} 0.49 1n 0.49)\n",
+                 code_sources({"trim": (32, 6)}, vdd),
+                 "xcmp inp inn clk trim5 trim4 trim3 trim2 trim1 trim0 q qb vdd 0 rx_comparator\n",
+                 "cq q 0 {1f*cap_scale}\ncqb qb 0 {1f*cap_scale}\n",
+                 ".tran 0.5p 0.6n 0 1p uic\n", ".control\nrun\n",
+                 "meas tran decision find v(q) at=0.58n\n",
+                 "echo lane_deck_done = 1\n.endc\n.end\n"]
+        try:
+            found = spice.run("".join(lines), Path(setup["dir"]) / "aperture", timeout=600)
+        except spice.SimulationError as error:
+            raise BenchError(str(error)) from None
+        if "decision" not in found:
+            raise BenchError("the aperture run printed no decision")
+        if found["decision"] > vdd / 2:
+            early = offset
+        else:
+            late = offset
+    return (early + late) / 2
+
+
+def code_delays(setup, kind, codes):
+    """Delay of a clock block's first output behind ck4_0 for each code.
+
+    Each code is a short run of the block alone, driven by 4 GHz quadrature
+    (and ck2 for the TX buffer) through 100 ohm with 15 ps edges and loaded
+    as in the lane. Delays are returned modulo the 250 ps period.
+    """
+    vdd = setup["vdd"]
+    period = 4 * UI
+    stop = 2.0e-9
+    results = {}
+    for code in codes:
+        lines = ["* clock block delay\n",
+                 f".include {setup['header']}\n",
+                 f".include {setup['netlist']}\n",
+                 f".include {setup['bench_cells']}\n",
+                 "vsupply vdd 0 pwl(0 0 100p {vdd})\n"]
+        for index, name in enumerate(("ck4_0", "ck4_90", "ck4_180", "ck4_270")):
+            times, levels = square(period, 0.3e-9 + index * UI, stop, vdd)
+            lines.append(pwl(f"src{index}", f"{name}_src", times, levels))
+            lines.append(f"rsrc{index} {name}_src {name} 100\n")
+        if kind == "rotator":
+            codes_text = code_sources({"rot": (code, 7), "load": (1, 1)}, vdd)
+            lines.append("xblock ck4_0 ck4_90 ck4_180 ck4_270 rot6 rot5 rot4 rot3 rot2 rot1 rot0 load\n"
+                         "+ out out90 out180 out270 vdd 0 clk_rotator\n")
+            loads = ("out", "out90", "out180", "out270")
+            load = "{9f*cap_scale}"
+        else:
+            times, levels = square(2 * period, 0.3e-9, stop, vdd)
+            lines.append(pwl("srcck2", "ck2_src", times, levels))
+            lines.append("rsrcck2 ck2_src ck2 100\n")
+            codes_text = code_sources({"launch": (code, 3)}, vdd)
+            lines.append("xblock ck4_0 ck4_90 ck4_180 ck4_270 ck2 launch2 launch1 launch0\n"
+                         "+ out out90 out180 out270 out2 vdd 0 tx_clock_buffer\n")
+            loads = ("out", "out90", "out180", "out270", "out2")
+            load = "{4f*cap_scale}"
+        lines.append(codes_text)
+        lines += [f"cload{index} {node} 0 {load}\n" for index, node in enumerate(loads)]
+        lines += [f".tran 0.5p {stop:.4e} 0 1p uic\n", ".control\n",
+                  "set wr_singlescale\nset wr_vecnames\noption numdgt=7\nrun\n",
+                  "wrdata waves.txt v(ck4_0) v(out) v(out90) v(out180) v(out270)\n",
+                  "echo lane_deck_done = 1\n",
+                  ".endc\n.end\n"]
+        folder = Path(setup["dir"]) / f"{kind}_{code}"
+        try:
+            spice.run("".join(lines), folder, timeout=1800)
+        except spice.SimulationError as error:
+            raise BenchError(str(error)) from None
+        names = ["v(out)", "v(out90)", "v(out180)", "v(out270)"]
+        table = waveform.read_table(folder / "waves.txt", ["v(ck4_0)"] + names)
+        inputs = timing.crossings(table["time"], table["v(ck4_0)"], vdd / 2, True, 1.2e-9, stop)
+        delays = []
+        for index, name in enumerate(names):
+            outputs = timing.crossings(table["time"], table[name], vdd / 2, True, 1.2e-9, stop)
+            if inputs.size < 2 or outputs.size < 2:
+                raise BenchError(f"the {kind} block gave no clock on {name} at code {code}")
+            delays.append((timing.phase(outputs, period) - timing.phase(inputs, period)
+                           - index * UI) % period)
+        results[code] = delays
+    return results
 
 
 # ----------------------------------------------------------------------------
@@ -383,8 +508,9 @@ def main(argv=None):
     except (BenchError, spice.SimulationError, waveform.WaveformError, ValueError) as error:
         print(f"lane bench failed: {error}", file=sys.stderr)
         return 1
-    for key in ("rot", "launch", "eye_phase_ps", "rck_phase_ps", "echo_phase_ps",
-                "ctle_lag_ps", "echo_gap_ui", "search_opening_mv"):
+    for key in ("rot", "launch", "eye_phase_ps", "rck_phase_ps", "aperture_ps",
+                "sampling_spread_ps", "sampling_opening_mv", "echo_phase_ps", "ctle_lag_ps",
+                "echo_gap_ui", "search_opening_mv"):
         print(f"{key} = {found[key]:.6g}")
     for key, value in result.items():
         print(f"{key} = {value:.6g}")

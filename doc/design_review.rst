@@ -156,3 +156,72 @@ simulation could show it.
 
 These results come from the block testbenches in ``benches/blocks`` on the
 schematic, at the corner named.
+
+The CTLE run (``make ctle``, ``benches/blocks/rx_ctle.cir``) gives the gain
+from pad minus ref to outp minus outn at peak code 2. The tt row was made by
+the committed netlist. The other corners were run on a netlist whose gate bias
+was 7 mV lower and have not been run again since.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - DC gain
+     - 8 GHz gain
+     - Peaking
+     - Output common mode
+   * - tt
+     - 0.678
+     - 1.645
+     - 7.7 dB
+     - 0.465 V
+   * - ss_hot
+     - 0.620
+     - 1.40
+     - 7.1 dB
+     - 0.456 V
+   * - ss_cold
+     - 0.729
+     - 1.78
+     - 7.8 dB
+     - 0.475 V
+   * - ff_cold
+     - 0.703
+     - 1.70
+     - 7.7 dB
+     - 0.469 V
+
+The serializer run (``make serializer``, ``benches/blocks/tx_serializer.cir``
+and ``tx_serializer_late.cir``) checks 64 bits of PRBS7 through the 8:1 path
+and gives the setup and hold margin of each of the four streams at the 4:1
+mux. The lag is the delay of tck2 behind ck2, which spans the launch codes.
+The ss_hot and ff_cold rows came from copies of the testbench with the lag
+changed and are not make targets.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner, lag
+     - Errors
+     - Setup (4 streams)
+     - Hold (4 streams)
+   * - tt, 85 ps
+     - 0
+     - 106.0 to 106.3 ps
+     - 81.9 to 82.1 ps
+   * - tt, 182 ps
+     - 0
+     - 105.5 to 106.3 ps
+     - 81.9 to 82.4 ps
+   * - ss_hot, 276 ps
+     - 0
+     - 94.7 to 98.6 ps
+     - 90.3 to 90.6 ps
+   * - ff_cold, 59 ps
+     - 0
+     - 110.2 to 110.9 ps
+     - 76.8 to 77.2 ps
+
+The hold margin at ff_cold is below the 90 ps that the fix aimed at, while
+setup keeps about 30 ps in hand there. Delaying the retimed outputs by a few
+picoseconds would balance the two, and has not been done.

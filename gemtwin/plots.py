@@ -16,7 +16,9 @@ def eye(table, found, vdd, path, start, stop):
     keep = (time >= start) & (time <= stop)
     time = time[keep]
     diff = (table["v(xlane.outp)"] - table["v(xlane.outn)"])[keep] * 1e3
-    sampling = (found["rck_phase_ps"] * 1e-12 + found["rot"] * 250e-12 / 128) % UI
+    from gemtwin import timing
+    edges = timing.crossings(table["time"], table["v(xlane.rck_0)"], vdd / 2, True, start, stop)
+    sampling = (timing.phase(edges, UI) + found["aperture_ps"] * 1e-12) % UI
     grid = np.arange(time[0], time[-1], 0.5e-12)
     values = np.interp(grid, time, diff)
     folded = ((grid - sampling + UI) % (2 * UI)) - UI

@@ -66,6 +66,31 @@ def best_delay(time, signal, bits, start, ui, longest, step=1e-12):
     return float(delays[index]), float(openings[index])
 
 
+def eye_by_phase(time, signal, bits, start, ui, longest, step=1e-12):
+    """Eye opening against sampling phase in the UI, taking at each phase the
+    bit alignment (whole UIs of delay) that opens widest.
+
+    Bit n is launched at start + n*ui. Returns (phases, openings).
+    """
+    bits = np.asarray(bits, dtype=np.uint8)
+    count = int(round(ui / step))
+    phases = np.arange(count) * step
+    openings = np.full(count, -np.inf)
+    for delay in np.arange(0.0, longest, step):
+        values = sample(time, signal, start + delay + ui * np.arange(bits.size))
+        opening = values[bits == 1].min() - values[bits == 0].max()
+        index = int(round(((start + delay) % ui) / step)) % count
+        openings[index] = max(openings[index], opening)
+    return phases, openings
+
+
+def opening_at(phases, openings, phase, ui):
+    """Opening at a phase, read from an eye_by_phase curve."""
+    step = phases[1] - phases[0]
+    index = int(round((phase % ui) / step)) % phases.size
+    return float(openings[index])
+
+
 def plateau_centre(openings, share=0.02):
     """Middle of the run of values within `share` of the largest, around it."""
     best = int(np.argmax(openings))
