@@ -174,9 +174,11 @@ def build_deck(setup, codes, stop, near_words, word_change, outputs):
     lines.append(code_sources(codes, vdd))
 
     vectors = " ".join(outputs)
-    # the lane powers up from rest, since its dividers give the DC solver no
-    # unique answer
-    lines += [f".tran 0.5p {stop:.4e} 0 {MAX_STEP} uic\n",
+    # The lane powers up from rest, since its dividers give the DC solver no
+    # unique answer. Gear integration, because the trapezoidal rule rang
+    # itself to a halt on the clock pads at tt and ff_cold.
+    lines += [".options method=gear\n",
+              f".tran 0.5p {stop:.4e} 0 {MAX_STEP} uic\n",
               ".control\n",
               "set wr_singlescale\nset wr_vecnames\noption numdgt=7\n",
               "run\n",
@@ -306,7 +308,7 @@ def comparator_aperture(setup, iterations=8):
                  code_sources({"trim": (32, 6)}, vdd),
                  "xcmp inp inn clk trim5 trim4 trim3 trim2 trim1 trim0 q qb vdd 0 rx_comparator\n",
                  "cq q 0 {1f*cap_scale}\ncqb qb 0 {1f*cap_scale}\n",
-                 ".tran 0.5p 0.6n 0 1p uic\n", ".control\nrun\n",
+                 ".options method=gear\n.tran 0.5p 0.6n 0 1p uic\n", ".control\nrun\n",
                  "meas tran decision find v(q) at=0.58n\n",
                  "echo lane_deck_done = 1\n.endc\n.end\n"]
         try:
@@ -360,7 +362,7 @@ def code_delays(setup, kind, codes):
             load = "{4f*cap_scale}"
         lines.append(codes_text)
         lines += [f"cload{index} {node} 0 {load}\n" for index, node in enumerate(loads)]
-        lines += [f".tran 0.5p {stop:.4e} 0 1p uic\n", ".control\n",
+        lines += [".options method=gear\n", f".tran 0.5p {stop:.4e} 0 1p uic\n", ".control\n",
                   "set wr_singlescale\nset wr_vecnames\noption numdgt=7\nrun\n",
                   "wrdata waves.txt v(ck4_0) v(out) v(out90) v(out180) v(out270)\n",
                   "echo lane_deck_done = 1\n",
