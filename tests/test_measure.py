@@ -245,3 +245,22 @@ def test_launch_code_moves_echo_away_from_sampling():
     assert code in (0, 7) and gap == pytest.approx(31.25e-12)
     code, gap = timing.choose_launch(31.25e-12, 31.25e-12, UI / 7)
     assert gap >= 0.4 * UI
+
+
+def test_eye_by_phase_peaks_at_the_bit_centre():
+    bits = prbs.generate(120, seed=0x44)
+    time, wave = nrz_wave(bits, 1e-9, 100e-12, -0.1, 0.1, edge=40e-12)
+    phases, openings = timing.eye_by_phase(time, wave, bits[:100], 1e-9, UI, 4 * UI)
+    centre = phases[timing.plateau_centre(openings)]
+    expected = (1e-9 + 100e-12 + UI / 2) % UI
+    assert timing.distance(centre, expected, UI) < 8e-12
+    closed = (expected + UI / 2) % UI
+    assert timing.opening_at(phases, openings, closed, UI) < \
+        0.25 * timing.opening_at(phases, openings, expected, UI)
+
+
+@pytest.mark.parametrize("first, second", [(0.3, 0.1), (0.1, 0.3)])
+def test_plateau_centre_takes_the_larger_run_in_either_order(first, second):
+    openings = np.array([0.0] + [first] * 5 + [0.0] * 3 + [second] * 5 + [0.0])
+    index = timing.plateau_centre(openings)
+    assert index == (3 if first > second else 11)
