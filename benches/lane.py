@@ -46,7 +46,7 @@ class BenchError(RuntimeError):
 # ----------------------------------------------------------------------------
 
 def pwl(name, node, times, levels):
-    points = " ".join(f"{t:.4e} {v:.4g}" for t, v in zip(times, levels))
+    points = " ".join(f"{t:.7e} {v:.4g}" for t, v in zip(times, levels))
     return f"v{name} {node} 0 pwl({points})\n"
 
 
@@ -72,7 +72,7 @@ def nrz(bits, start, stop, vdd, idle=None):
 def square(period, first_rise, stop, vdd, invert=False):
     times, levels = [0.0], [vdd if invert else 0.0]
     edge, high = first_rise, not invert
-    while edge <= 0:
+    while edge < 2 * EDGE:
         edge += period
     level = levels[0]
     while edge < stop:
