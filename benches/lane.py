@@ -34,7 +34,7 @@ SETTLE = 2.0e-9
 WINDOW = 160
 TAIL = 1.5e-9
 PRE_STOP = 3.5e-9
-MAX_STEP = "2p"
+MAX_STEP = "1p"       # 2 ps stopped the ff_cold lane with a time step too small at power-up
 
 
 class BenchError(RuntimeError):
@@ -57,7 +57,7 @@ def nrz(bits, start, stop, vdd, idle=None):
     level = idle
     for index, bit in enumerate(bits):
         edge = start + index * UI
-        if edge >= stop:
+        if edge + EDGE >= stop:
             break
         target = vdd * bit
         if target != level:
@@ -75,7 +75,7 @@ def square(period, first_rise, stop, vdd, invert=False):
     while edge < 2 * EDGE:
         edge += period
     level = levels[0]
-    while edge < stop:
+    while edge + EDGE < stop:
         target = vdd if high else 0.0
         times += [edge, edge + EDGE]
         levels += [level, target]
@@ -152,7 +152,7 @@ def build_deck(setup, codes, stop, near_words, word_change, outputs):
         level = vdd
         for index, word in enumerate(near_words):
             edge = word_change + index * WORD
-            if edge >= stop:
+            if edge + EDGE >= stop:
                 break
             target = 0.0 if word[lane] else vdd
             if target != level:
@@ -175,8 +175,8 @@ def build_deck(setup, codes, stop, near_words, word_change, outputs):
 
     vectors = " ".join(outputs)
     # The lane powers up from rest, since its dividers give the DC solver no
-    # unique answer. Gear integration, because the trapezoidal rule rang
-    # itself to a halt on the clock pads at tt and ff_cold.
+    # unique answer. Gear integration, because the trapezoidal rule stopped
+    # on the clock pads at tt and ff_cold.
     lines += [".options method=gear\n",
               f".tran 0.5p {stop:.4e} 0 {MAX_STEP} uic\n",
               ".control\n",

@@ -210,4 +210,50 @@ claimed. The values are listed below.
 5. Lane results
 ===============
 
-LANE_RESULTS
+The lane results come from ``signoff run signoff/gemtwin.toml`` (bench
+``lane``), a transistor-level run of the whole lane through the channel model
+with PRBS7 both ways at once. Counting covers 160 UI after 2 ns of settling.
+The run uses the codes that the lane bench finds for itself (see the README),
+with every trim at its mid code. The table lists the figures by corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Errors received
+     - Errors sent
+     - Bits each way
+     - Power
+     - Energy
+   * - tt
+     - 0
+     - 0
+     - 152
+     - 3.59 mW
+     - 0.112 pJ/bit
+   * - ss_cold
+     - 0
+     - 0
+     - 152
+     - 2.84 mW
+     - 0.089 pJ/bit
+   * - ss_hot
+     - words out of order
+     - 0
+     - 152
+     - 2.88 mW
+     - 0.090 pJ/bit
+   * - ff_cold
+     - no completed run
+     - no completed run
+     - none
+     - none
+     - none
+
+The eye at the comparator inputs at tt is shown below (schematic, 160 UI of
+the counting window, 2 ps step). It was drawn by ``gemtwin.plots.eye``, the
+function behind ``make lane``'s eye plot, from the waveforms of that tt run,
+with the sampling instant at rck_0's crossing plus the comparator's 8.1 ps
+aperture.
+
+.. image:: lane_eye_tt.png

@@ -146,3 +146,18 @@ fix. Entries are grouped by block, in the order of the signal path.
        retimer used 25 of them (26,700 equations in all).
      - The retimer uses its own flip-flops, and the bench samples rxd
        directly with the 8:32 stage's load capacitance.
+   * - The lane stopped with "timestep too small" on the clock pads at tt
+       and ff_cold.
+     - The trapezoidal rule rang on the stiff clock-pad nodes, and the
+       clock source's first edge sat at time zero, where rounding to 0.1 ps
+       gave it two equal time points.
+     - Gear integration in every lane deck, the clock's first edge moved one
+       period later, and source break points written to 0.1 fs.
+   * - Comparators 2 and 3 made sparse errors while 0 and 1 made none.
+     - rck_180 and rck_270 come from the complements of the rotator's two
+       interpolators and sit 9 to 14 ps later than rck_0 and rck_90 at tt
+       (29 ps at ss_hot), and the comparator samples 8 ps after its clock
+       crossing.
+     - The lane bench places the rotator code on the widest worst-case
+       opening of all four sampling instants, including the aperture. The
+       rotator's complement skew is open.

@@ -34,7 +34,64 @@ specification's limit. "Schematic" means a transistor-level ngspice run of the
 hand-written blocks with estimated wire loads (no layout exists). Rows that are
 not met or not built yet are listed in `signoff/pending`.
 
-RESULTS_TABLE
+The lane rows come from `signoff run signoff/gemtwin.toml` (bench `lane`,
+`benches/lane.py`), which runs the whole transistor lane through the channel
+with PRBS7 both ways at once for 160 UI after 2 ns of settling. ngspice's
+devices are noiseless in transient, so a run of a few hundred bits proves no
+low error rate.
+
+| Figure | Result | Limit | Source | Bits | Command |
+|---|---|---|---|---|---|
+| PRBS7 errors received, both ways at once, tt | 0 | 0 | schematic | 152 | `signoff run` (bench `lane`) |
+| PRBS7 errors at the far slicer, both ways at once, tt | 0 | 0 | schematic | 152 | `signoff run` (bench `lane`) |
+| PRBS7 bits checked each way after settling, tt | 152 | at least 127 | schematic | 152 | `signoff run` (bench `lane`) |
+| Energy, one end over 32 Gb/s, tt | 0.112 pJ/bit (3.59 mW) | 0.5 pJ/bit (stretch 0.35) | schematic | 152 | `signoff run` (bench `lane`) |
+| PRBS7 errors received / sent, ss_cold | 0 / 0 | 0 | schematic | 152 | `signoff run` (bench `lane`) |
+| PRBS7 errors received / sent, ss_hot | words out of order / 0 | 0 | schematic | 152 | `signoff run` (bench `lane`) |
+| PRBS7 errors, ff_cold | no completed run | 0 | schematic | none | `signoff run` (bench `lane`) |
+| CTLE gain, pad - ref to outp - outn, DC / 8 GHz, peak code 2, tt | 0.678 / 1.645 (7.7 dB) | none | schematic | AC | `make ctle` |
+| CTLE output common mode, tt | 0.465 V | none | schematic | DC | `make ctle` |
+| Far level droop over 1024 far zeros, CTLE output, worst corner | 0.19 % | 1 % (own row) | schematic | 1152 | `signoff run` (bench `ctle_cases`) |
+| Far swing change between local 0 and 1, worst corner | 0.32 % | 1 % (own row) | schematic | step | `signoff run` (bench `ctle_cases`) |
+| Serializer setup / hold at the 4:1 mux, worst stream, tt | 105.5 / 81.9 ps | none | schematic | 64 | `make serializer` |
+| Margin DAC range / largest step, nominal devices, tt | 112.2 mV / 1.25 mV | 75 mV / 2 mV over 8 seeds (bench not built) | schematic | DC | `make dac` |
+| Rotator largest step / INL, nominal devices, tt | 3.23 ps / 12.2 ps | 3 ps at the slow corners (bench not built) | schematic | 128 codes | `make rotator` |
+| Comparator trim range / step at mid code, tt | -61.4 to +59.1 mV / 1.95 mV | 10 mV after trim (bench not built) | schematic | DC | `make comparator` |
+| Channel loss at 8 GHz | 7.0 dB | 7 dB | model | AC | `make channel` |
+| Far-pad reflection at the near pad | -9.5 mV at 5.5 UI | 5 mV booked in the echo budget | model | step | `make reflection` |
+
+The energy figure counts every supply current of the lane's twelve blocks,
+the forwarded-clock path included, over the 32 Gb/s carried both ways. The
+bench's own sources and the 32:8 stand-in flip-flops have their own supply.
+
+Until the logic and the model exist, the lane bench finds its own codes. A
+3.5 ns run of the lane deck at rot 0 and launch 0 maps the far eye at the CTLE
+output against sampling phase. A short comparator run finds the aperture
+(the delay from the clock crossing to the effective sampling instant) by
+bisection. The rotator code is the one whose four sampling instants see the
+widest worst-case opening, first on the rotator's nominal 1.95 ps step and
+then with the rotator block's own delays at that code. The launch code is the
+one whose echo edges lie furthest from the four sampling instants, from the
+TX clock buffer's delay at each of its 8 codes. Every other code is at its
+mid or nominal value: trims at 32, step 16, tail 8, dcc 8, peak 2, dac 0.
+
+At ss_hot the received bits are right, but comparators 2 and 3 take the bit
+after the one they should, because the rotator's rck_180 and rck_270 sit about
+27 ps off their quarter positions, so the bench counts every received bit of
+the window as wrong. At ff_cold the lane stopped during power-up with a 2 ps
+step. The lane decks now use a 1 ps step, which the ASAP7 models need, and the
+ff_cold lane has not completed a run with it yet. These rows stand in
+`signoff/pending`.
+
+The table below gives the wall time of each bench at each corner in the last
+whole `signoff run` on 8 cores, with every run on its own core and a 2 ps lane
+step. The lane's plan was 10 CPU minutes at tt. It is missed because the lane
+holds about 3,900 BSIM-CMG devices and each costs about 8 us an evaluation.
+
+| Bench | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|
+| lane | 48 min | 44 min | 47 min | 20 min (stopped) |
+| ctle_cases | 64 s | 67 s | 62 s | 68 s |
 
 ## Set-up
 
