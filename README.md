@@ -34,9 +34,11 @@ specification's limit. "Schematic" means a transistor-level ngspice run of the
 hand-written blocks with estimated wire loads (no layout exists). Rows that are
 not met or not built yet are listed in `signoff/pending`.
 
-The lane rows come from `signoff run signoff/gemtwin.toml` (bench `lane`,
-`benches/lane.py`), which runs the whole transistor lane through the channel
-with PRBS7 both ways at once for 160 UI after 2 ns of settling. ngspice's
+The lane rows come from a whole `signoff run signoff/gemtwin.toml` (bench
+`lane`, `benches/lane.py`) made with a 2 ps maximum time step, before the
+lane decks went to the 1 ps step they use now. The bench runs the whole
+transistor lane through the channel with PRBS7 both ways at once for 160 UI
+after 2 ns of settling. ngspice's
 devices are noiseless in transient, so a run of a few hundred bits proves no
 low error rate.
 
