@@ -210,8 +210,8 @@ claimed. The values are listed below.
 5. Lane results
 ===============
 
-The lane results come from ``signoff run signoff/gemtwin.toml`` (bench
-``lane``), a transistor-level run of the whole lane through the channel model
+The lane results come from a whole ``.ci/run`` on a clean clone, which ends
+in ``signoff run signoff/gemtwin.toml`` (bench ``lane``), a transistor-level run of the whole lane through the channel model
 with PRBS7 both ways at once. Counting covers 160 UI after 2 ns of settling.
 The run uses the codes that the lane bench finds for itself (see the README),
 with every trim at its mid code. The table lists the figures by corner.
@@ -229,7 +229,7 @@ with every trim at its mid code. The table lists the figures by corner.
      - 0
      - 0
      - 152
-     - 3.59 mW
+     - 3.57 mW
      - 0.112 pJ/bit
    * - ss_cold
      - 0
@@ -241,17 +241,21 @@ with every trim at its mid code. The table lists the figures by corner.
      - words out of order
      - 0
      - 152
-     - 2.88 mW
+     - 2.87 mW
      - 0.090 pJ/bit
    * - ff_cold
-     - no completed run
-     - no completed run
-     - none
-     - none
-     - none
+     - 0
+     - 0
+     - 152
+     - 4.52 mW
+     - 0.141 pJ/bit
+
+At ss_hot the rotator's rck_180 and rck_270 sit about 27 ps off their quarter
+positions, so comparators 2 and 3 take the next bit and the received words
+lose their order. That row is open.
 
 The eye at the comparator inputs at tt is shown below (schematic, 160 UI of
-the counting window, 2 ps step). It was drawn by ``gemtwin.plots.eye``, the
+the counting window, from an earlier tt run with a 2 ps step). It was drawn by ``gemtwin.plots.eye``, the
 function behind ``make lane``'s eye plot, from the waveforms of that tt run,
 with the sampling instant at rck_0's crossing plus the comparator's 8.1 ps
 aperture.

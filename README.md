@@ -34,9 +34,9 @@ specification's limit. "Schematic" means a transistor-level ngspice run of the
 hand-written blocks with estimated wire loads (no layout exists). Rows that are
 not met or not built yet are listed in `signoff/pending`.
 
-The lane rows come from a whole `signoff run signoff/gemtwin.toml` (bench
-`lane`, `benches/lane.py`) made with a 2 ps maximum time step, before the
-lane decks went to the 1 ps step they use now. The bench runs the whole
+The lane rows come from a whole `.ci/run` on a clean clone, which ends in
+`signoff run signoff/gemtwin.toml` (bench `lane`, `benches/lane.py`). The
+bench runs the whole
 transistor lane through the channel with PRBS7 both ways at once for 160 UI
 after 2 ns of settling. ngspice's
 devices are noiseless in transient, so a run of a few hundred bits proves no
@@ -47,10 +47,10 @@ low error rate.
 | PRBS7 errors received, both ways at once, tt | 0 | 0 | schematic | 152 | `signoff run` (bench `lane`) |
 | PRBS7 errors at the far slicer, both ways at once, tt | 0 | 0 | schematic | 152 | `signoff run` (bench `lane`) |
 | PRBS7 bits checked each way after settling, tt | 152 | at least 127 | schematic | 152 | `signoff run` (bench `lane`) |
-| Energy, one end over 32 Gb/s, tt | 0.112 pJ/bit (3.59 mW) | 0.5 pJ/bit (stretch 0.35) | schematic | 152 | `signoff run` (bench `lane`) |
+| Energy, one end over 32 Gb/s, tt | 0.112 pJ/bit (3.57 mW) | 0.5 pJ/bit (stretch 0.35) | schematic | 152 | `signoff run` (bench `lane`) |
 | PRBS7 errors received / sent, ss_cold | 0 / 0 | 0 | schematic | 152 | `signoff run` (bench `lane`) |
+| PRBS7 errors received / sent, ff_cold | 0 / 0 | 0 | schematic | 152 | `signoff run` (bench `lane`) |
 | PRBS7 errors received / sent, ss_hot | words out of order / 0 | 0 | schematic | 152 | `signoff run` (bench `lane`) |
-| PRBS7 errors, ff_cold | no completed run | 0 | schematic | none | `signoff run` (bench `lane`) |
 | CTLE gain, pad - ref to outp - outn, DC / 8 GHz, peak code 2, tt | 0.678 / 1.645 (7.7 dB) | none | schematic | AC | `make ctle` |
 | CTLE output common mode, tt | 0.465 V | none | schematic | DC | `make ctle` |
 | Far level droop over 1024 far zeros, CTLE output, worst corner | 0.19 % | 1 % (own row) | schematic | 1152 | `signoff run` (bench `ctle_cases`) |
@@ -80,20 +80,19 @@ mid or nominal value: trims at 32, step 16, tail 8, dcc 8, peak 2, dac 0.
 At ss_hot the received bits are right, but comparators 2 and 3 take the bit
 after the one they should, because the rotator's rck_180 and rck_270 sit about
 27 ps off their quarter positions, so the bench counts every received bit of
-the window as wrong. At ff_cold the lane stopped during power-up with a 2 ps
-step. The lane decks now use a 1 ps step, which the ASAP7 models need, and the
-ff_cold lane has not completed a run with it yet. These rows stand in
-`signoff/pending`.
+the window as wrong. That row stands in `signoff/pending`.
 
-The table below gives the wall time of each bench at each corner in the last
-whole `signoff run` on 8 cores, with every run on its own core and a 2 ps lane
-step. The lane's plan was 10 CPU minutes at tt. It is missed because the lane
-holds about 3,900 BSIM-CMG devices and each costs about 8 us an evaluation.
+The table below gives the wall time of each bench at each corner in that
+whole run on 8 cores, with every run on its own core and a 1 ps lane step
+(2 ps stopped the ff_cold lane at power-up). The lane's plan was 10 CPU
+minutes at tt. It is missed because the lane holds about 3,900 BSIM-CMG
+devices and each costs about 8 us an evaluation. The whole `.ci/run` took
+about 62 minutes against the 40 planned.
 
 | Bench | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
-| lane | 48 min | 44 min | 47 min | 20 min (stopped) |
-| ctle_cases | 64 s | 67 s | 62 s | 68 s |
+| lane | 58 min | 55 min | 59 min | 61 min |
+| ctle_cases | 35 s | 32 s | 34 s | 30 s |
 
 ## Set-up
 
