@@ -448,7 +448,7 @@ def match_window(serial, words, moments, serial_start, first_time, last_time,
         offsets = range(base + int(shortest / UI), base + int(longest / UI) + 8)
     first_position = int(np.ceil((first_time - serial_start) / UI))
     last_position = int((last_time - serial_start) / UI)
-    usable = [offset for offset in offsets]
+    usable = list(offsets)
     low = max(0, -(-(0 - min(usable)) // 8))
     high = min(words.shape[0], (len(serial) - 1 - max(usable)) // 8 + 1)
     if high - low < 8:

@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------------
-# timing.py : edges, phases and code choice from short runs
+# timing.py : edges, phases and eye openings from short runs
 # ----------------------------------------------------------------------------
 import numpy as np
 
@@ -44,26 +44,6 @@ def distance(first, second, period):
     """Circular distance between two phases."""
     gap = (first - second) % period
     return float(min(gap, period - gap))
-
-
-def best_delay(time, signal, bits, start, ui, longest, step=1e-12):
-    """Delay after each bit's launch at the centre of the widest eye.
-
-    Bit n is launched at start + n*ui. Delays whose opening is within 2% of
-    the best form a plateau on a flat-topped eye, and its middle is taken.
-    Returns (delay, opening).
-    """
-    bits = np.asarray(bits, dtype=np.uint8)
-    delays = np.arange(0.0, longest, step)
-    if delays.size == 0:
-        raise WaveformError("no delay searched")
-    openings = []
-    for delay in delays:
-        values = sample(time, signal, start + delay + ui * np.arange(bits.size))
-        openings.append(values[bits == 1].min() - values[bits == 0].max())
-    openings = np.array(openings)
-    index = plateau_centre(openings)
-    return float(delays[index]), float(openings[index])
 
 
 def eye_by_phase(time, signal, bits, start, ui, longest, step=1e-12):
@@ -115,17 +95,3 @@ def lag(time, reference, delayed, longest, step=0.5e-12):
         second = np.interp(grid + shift, time, delayed)
         scores.append(float(np.dot(first, second - second.mean())))
     return float(shifts[int(np.argmax(scores))])
-
-
-def choose_rotation(target, phase_at_zero, step, codes=128, ui=62.5e-12):
-    """Smallest rotator code whose sampling phase lands nearest target, modulo one UI."""
-    errors = [distance(phase_at_zero + code * step, target, ui) for code in range(codes)]
-    best = min(errors)
-    return next(code for code in range(codes) if errors[code] <= best + 1e-15)
-
-
-def choose_launch(echo_at_zero, sampling, step, codes=8, ui=62.5e-12):
-    """Launch code that puts the echo edges furthest from the sampling instants."""
-    gaps = [distance(echo_at_zero + code * step, sampling, ui) for code in range(codes)]
-    code = int(np.argmax(gaps))
-    return code, gaps[code]

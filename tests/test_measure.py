@@ -220,31 +220,11 @@ def test_phase_wraps_around_the_period():
         timing.phase(times, 1.0) == pytest.approx(1.0, abs=0.02)
 
 
-def test_best_delay_finds_a_known_lag():
-    bits = prbs.generate(120, seed=0x44)
-    time, wave = nrz_wave(bits, 1e-9, 100e-12, -0.1, 0.1, edge=40e-12)
-    delay, opening = timing.best_delay(time, wave, bits[:100], 1e-9, UI, 4 * UI)
-    assert abs(delay - (100e-12 + UI / 2)) < 8e-12
-    assert opening > 0.1
-
-
 def test_lag_of_a_shifted_copy():
     time = np.arange(0, 4e-9, 0.5e-12)
     first = np.sin(2 * np.pi * 3e9 * time) + 0.5 * np.sin(2 * np.pi * 0.7e9 * time)
     second = np.interp(time - 17e-12, time, first)
     assert timing.lag(time, first, second, 40e-12) == pytest.approx(17e-12, abs=1e-12)
-
-
-@pytest.mark.parametrize("target, expected", [(10e-12, 5), (40e-12, 20)])
-def test_rotation_code_lands_on_target(target, expected):
-    assert timing.choose_rotation(target, 0.0, 2e-12) == expected
-
-
-def test_launch_code_moves_echo_away_from_sampling():
-    code, gap = timing.choose_launch(0.0, 31.25e-12, UI / 7)
-    assert code in (0, 7) and gap == pytest.approx(31.25e-12)
-    code, gap = timing.choose_launch(31.25e-12, 31.25e-12, UI / 7)
-    assert gap >= 0.4 * UI
 
 
 def test_eye_by_phase_peaks_at_the_bit_centre():
