@@ -1,40 +1,67 @@
 #!/usr/bin/env python3
 # ----------------------------------------------------------------------------
-# lane.py : PRBS7 both ways through the channel, one corner
+# lane.py : trained lane, PRBS7 both ways through the channel
 # ----------------------------------------------------------------------------
 import argparse
 import json
 import os
 import re
+import resource
 import sys
 from pathlib import Path
 
 import numpy as np
+from scipy import signal
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
+from gemtwin import codes as registers  # noqa: E402
 from gemtwin import compare, measure, prbs, spice, timing, waveform  # noqa: E402
 
 UI = 62.5e-12
 WORD = 8 * UI
+CLOCK = 2 * UI
 PAD_SEEDS = {"far": 0x7F, "near": 0x55, "a_near": 0x1B, "a_far": 0x63, "b_near": 0x2D, "b_far": 0x4E}
+LANE_NETLIST = spice.ROOT / "spice" / "lane.sp"
 BENCH_CELLS = ["DFFHQNx1_ASAP7_75t_L"]
+LAUNCH_CELL = "DFFHQNx1_ASAP7_75t_L_bare"
 CAPTURE_LOAD = "0.6f"  # one kit flip-flop's D pin on each rxd bit
-EDGE = 25e-12          # 0-100% ramp of the bench sources, 15 ps 20-80
-ROTATOR_STEP = 250e-12 / 128
+CLOCK_GATE_LOAD = "2f"  # blocks behind d8, ck4 and ck2, front run only
+EDGE = 25e-12           # 0-100% ramp of the bench sources, 15 ps 20-80
 
 # ----------------------------------------------------------------------------
-# Timeline
+# Timeline and solver
 # ----------------------------------------------------------------------------
-# Every driver idles at mid level until DATA_START. Counting starts after
-# SETTLE and covers WINDOW unit intervals both ways at once.
+# The forwarded clock starts once the supply has ramped, and the clock
+# receiver then needs about 0.4 ns to start toggling. Every driver idles at
+# mid level until DATA_START. Counting starts after SETTLE and covers WINDOW
+# unit intervals both ways at once.
+#
+# KLU and a 2 ps maximum step take about half the CPU time of the default
+# solver at 1 ps. A 3 ps step gains nothing, because the source edges then
+# set the step. Newton may take 30 iterations a time point, because the
+# default 10 let the step collapse in the clock receiver's squaring stage at
+# tt. A deck that still stops on a time step too small is run once more at
+# SAFE_STEP, which the lane needs at ff_cold (the clock receiver at power-up,
+# or the rotator's squaring stage once the clock starts later).
 
+SUPPLY_RAMP = 300e-12
+CLOCK_START = 300e-12
 DATA_START = 1.0e-9
 SETTLE = 2.0e-9
 WINDOW = 160
-TAIL = 1.5e-9
-PRE_STOP = 3.5e-9
-MAX_STEP = "1p"       # 2 ps stopped the ff_cold lane with a time step too small at power-up
+TAIL = 1.3e-9
+FRONT_STOP = 2.2e-9
+MAX_STEP = "2p"
+SAFE_STEP = "1p"
+SOLVER = "method=gear klu itl4=30"
+WORD_MARGIN = 25e-12
+NEIGHBOUR_OFFSET = 0.3
+
+# Lane pins the bench drives or reads itself, all others are code pins
+SUPPLY_NETS = {"vdd": "vdd_lane", "vss": "0"}
+BENCH_NETS = {"pad", "ckp", "ckn", "ck2", "rck2", "duty", "mid"} | \
+             {f"d{bit}" for bit in range(8)} | {f"rxd{bit}" for bit in range(8)}
 
 
 class BenchError(RuntimeError):
@@ -69,10 +96,11 @@ def nrz(bits, start, stop, vdd, idle=None):
     return times, levels
 
 
-def square(period, first_rise, stop, vdd, invert=False):
+def square(period, first_rise, stop, vdd, invert=False, begin=2 * EDGE):
+    """Square wave whose first edge falls on the grid of first_rise after begin."""
     times, levels = [0.0], [vdd if invert else 0.0]
     edge, high = first_rise, not invert
-    while edge < 2 * EDGE:
+    while edge < begin:
         edge += period
     level = levels[0]
     while edge + EDGE < stop:
@@ -85,68 +113,153 @@ def square(period, first_rise, stop, vdd, invert=False):
     return times, levels
 
 
-def code_sources(codes, vdd):
-    lines = []
-    for name, (value, width) in codes.items():
-        for bit in range(width):
-            level = vdd if (value >> bit) & 1 else 0.0
-            node = f"{name}{bit}" if width > 1 else name
-            lines.append(f"vc_{node} {node} 0 {level}\n")
-    return "".join(lines)
+def supply(name, node):
+    return f"v{name} {node} 0 pwl(0 0 {SUPPLY_RAMP:.4e} {{vdd}})\n"
 
 
-def trim_names(letter):
-    return " ".join(f"trim{letter}{bit}" for bit in range(5, -1, -1))
+def forwarded_clock(stop, vdd):
+    """Clock pair behind 50 ohm and the channel, edges aligned with the far data."""
+    first = DATA_START % CLOCK
+    return [pwl("ckp", "ckp_src", *square(CLOCK, first, stop, vdd, begin=CLOCK_START)),
+            pwl("ckn", "ckn_src", *square(CLOCK, first, stop, vdd, invert=True, begin=CLOCK_START)),
+            "xclocks ckp ckpf ckn cknf clock_pair\n",
+            "rckp ckp_src ckpf 50\nrckn ckn_src cknf 50\n",
+            "cckp ckpf 0 {150f*cap_scale}\ncckn cknf 0 {150f*cap_scale}\n"]
 
 
-def lane_instance():
-    return ("xlane pad ckp ckn d7 d6 d5 d4 d3 d2 d1 d0 ck2\n"
-            "+ rxd7 rxd6 rxd5 rxd4 rxd3 rxd2 rxd1 rxd0 rck2 duty\n"
-            "+ mid cal load rot6 rot5 rot4 rot3 rot2 rot1 rot0 launch2 launch1 launch0\n"
-            "+ dcc3 dcc2 dcc1 dcc0 step4 step3 step2 step1 step0 tail3 tail2 tail1 tail0\n"
-            "+ peak1 peak0 dac7 dac6 dac5 dac4 dac3 dac2 dac1 dac0\n"
-            f"+ {trim_names('a')} {trim_names('b')}\n"
-            f"+ {trim_names('c')} {trim_names('d')}\n"
-            "+ vdd_lane 0 gemtwin_lane\n")
+def pin_sources(pins, vdd):
+    return "".join(f"vc_{pin} {pin} 0 {vdd if level else 0.0}\n" for pin, level in pins.items())
+
+
+# ----------------------------------------------------------------------------
+# Lane netlist
+# ----------------------------------------------------------------------------
+
+def _joined(path):
+    return re.sub(r"\n\+", " ", Path(path).read_text()).splitlines()
+
+
+def lane_ports(path=None):
+    path = LANE_NETLIST if path is None else path
+    for line in _joined(path):
+        fields = line.split()
+        if len(fields) > 1 and fields[0].lower() == ".subckt" and fields[1].lower() == "gemtwin_lane":
+            return [field.lower() for field in fields[2:]]
+    raise BenchError(f"{path} defines no gemtwin_lane")
+
+
+def lane_lines(names, path=None):
+    """Instance lines of gemtwin_lane by instance name, continuation lines joined."""
+    path = LANE_NETLIST if path is None else path
+    wanted = {name.lower() for name in names}
+    found = {}
+    for line in _joined(path):
+        fields = line.split()
+        if fields and fields[0].lower() in wanted:
+            found[fields[0].lower()] = line
+    missing = sorted(wanted - set(found))
+    if missing:
+        raise BenchError(f"{path} has no instance {', '.join(missing)}")
+    return found
+
+
+def lane_instance(ports, pins):
+    """The xlane line: bench nets by name, supplies renamed, codes from pins."""
+    pins = {pin.lower() for pin in pins}
+    undriven = [port for port in ports
+                if port not in SUPPLY_NETS and port not in BENCH_NETS and port not in pins]
+    if undriven:
+        raise BenchError(f"no source for gemtwin_lane pins {', '.join(undriven)}")
+    unused = sorted(pins - set(ports))
+    if unused:
+        raise BenchError(f"code pins {', '.join(unused)} are not ports of gemtwin_lane")
+    nets = [SUPPLY_NETS.get(port, port) for port in ports] + ["gemtwin_lane"]
+    lines = ["xlane"]
+    for start in range(0, len(nets), 12):
+        lines.append("+ " + " ".join(nets[start:start + 12]))
+    return "\n".join(lines) + "\n"
+
+
+# ----------------------------------------------------------------------------
+# Forwarded clock front
+# ----------------------------------------------------------------------------
+
+def ck2_phase(setup, pins):
+    """Phase of ck2's rising edges modulo the 8 GHz period, from the clock front alone.
+
+    The dividers start in any state, but ck2 always rises a fixed delay after a
+    rising d8p edge, so its phase modulo one 8 GHz period holds in the lane.
+    """
+    vdd = setup["vdd"]
+    blocks = lane_lines(["xreceiver", "xdcc", "xdivider"])
+    lines = ["* forwarded clock front\n",
+             f".include {setup['header']}\n",
+             f".include {setup['netlist']}\n",
+             f".include {spice.ROOT / 'spice' / 'channel.sp'}\n",
+             supply("supply", "vdd"), "vground vss 0 0\n"]
+    lines += forwarded_clock(FRONT_STOP, vdd)
+    lines.append("cpadckp ckp 0 {150f*cap_scale}\ncpadckn ckn 0 {150f*cap_scale}\n")
+    lines += [blocks[name] + "\n" for name in ("xreceiver", "xdcc", "xdivider")]
+    used = set(" ".join(blocks.values()).lower().split())
+    lines.append(pin_sources({pin: level for pin, level in pins.items() if pin.lower() in used}, vdd))
+    for net in ("c8p", "c8n", "d8p", "d8n", "ck4_0", "ck4_90", "ck4_180", "ck4_270", "ck2"):
+        lines.append(f"cw{net} {net} 0 {{3f*cap_scale*wire_scale}}\n")
+    for net in ("d8p", "d8n", "ck4_0", "ck4_90", "ck4_180", "ck4_270", "ck2"):
+        lines.append(f"cg{net} {net} 0 {{{CLOCK_GATE_LOAD}*cap_scale}}\n")
+    lines.append("cwduty duty 0 {0.15f*cap_scale*wire_scale}\n")
+    lines += [f".options {SOLVER}\n",
+              f".tran 0.5p {FRONT_STOP:.4e} 0 {MAX_STEP} uic\n",
+              ".control\n",
+              "set wr_singlescale\nset wr_vecnames\noption numdgt=7\n",
+              "run\n",
+              "wrdata waves.txt v(ck2)\n",
+              "echo lane_deck_done = 1\n",
+              ".endc\n.end\n"]
+    folder = Path(setup["dir"]) / "front"
+    found = spice.run("".join(lines), folder)
+    if found.get("lane_deck_done") != 1:
+        raise BenchError(f"the clock front run in {folder} did not finish")
+    table = waveform.read_table(folder / "waves.txt", ["v(ck2)"])
+    edges = timing.crossings(table["time"], table["v(ck2)"], vdd / 2, True, FRONT_STOP - 1e-9,
+                             FRONT_STOP)
+    if edges.size < 2:
+        raise BenchError("the clock front gave no ck2")
+    return timing.phase(edges, CLOCK)
 
 
 # ----------------------------------------------------------------------------
 # Deck
 # ----------------------------------------------------------------------------
 
-def build_deck(setup, codes, stop, near_words, word_change, outputs):
+def build_deck(setup, pins, stop, near_words, word_change, outputs, ports=None,
+               step=MAX_STEP):
     vdd = setup["vdd"]
+    ports = lane_ports() if ports is None else ports
     far_bits = prbs.generate(int(stop / UI) + 8, seed=PAD_SEEDS["far"])
     lines = ["* gemtwin lane testbench\n",
              f".include {setup['header']}\n",
              f".include {setup['netlist']}\n",
              f".include {setup['bench_cells']}\n",
              f".include {spice.ROOT / 'spice' / 'channel.sp'}\n",
-             f".include {spice.ROOT / 'spice' / 'lane.sp'}\n",
-             "vlane vdd_lane 0 pwl(0 0 100p {vdd})\n",
-             "vbench vdd_bench 0 pwl(0 0 100p {vdd})\n",
-             lane_instance()]
+             f".include {LANE_NETLIST}\n",
+             supply("lane", "vdd_lane"),
+             supply("bench", "vdd_bench"),
+             lane_instance(ports, pins)]
 
     # far end and neighbours, 50 ohm sources with pad capacitance
     lines.append("xchannel pad far an af bn bf channel\n")
-    lines.append("xclocks ckp ckpf ckn cknf clock_pair\n")
     lines.append(pwl("far", "far_src", *nrz(far_bits, DATA_START, stop, vdd)))
     lines.append("rfar far_src far 50\ncfar far 0 {150f*cap_scale}\n")
     for name, node in (("a_near", "an"), ("a_far", "af"), ("b_near", "bn"), ("b_far", "bf")):
         bits = prbs.generate(int(stop / UI) + 8, seed=PAD_SEEDS[name])
-        lines.append(pwl(name, f"{node}_src", *nrz(bits, DATA_START + 0.3 * UI, stop, vdd)))
+        lines.append(pwl(name, f"{node}_src", *nrz(bits, DATA_START + NEIGHBOUR_OFFSET * UI, stop, vdd)))
         lines.append(f"r{node} {node}_src {node} 50\nc{node} {node} 0 {{150f*cap_scale}}\n")
 
     # bench's own drive, taken off the far pad by the far slicer
     lines.append("rown far_src own 50\nrownload own 0 50\ncown own 0 {150f*cap_scale}\n")
+    lines += forwarded_clock(stop, vdd)
 
-    # forwarded clock, edge aligned with the far data
-    lines.append(pwl("ckp", "ckp_src", *square(2 * UI, DATA_START % (2 * UI), stop, vdd)))
-    lines.append(pwl("ckn", "ckn_src", *square(2 * UI, DATA_START % (2 * UI), stop, vdd, invert=True)))
-    lines.append("rckp ckp_src ckpf 50\nrckn ckn_src cknf 50\n")
-    lines.append("cckp ckpf 0 {150f*cap_scale}\ncckn cknf 0 {150f*cap_scale}\n")
-
-    # 32:8 stand-in, kit flip-flops on the lane's ck2 (QN, so D is inverted)
+    # 32:8 stand-in on the lane's ck2 (QN, so D is inverted)
     for lane in range(8):
         times, levels = [0.0], [vdd]
         level = vdd
@@ -162,7 +275,7 @@ def build_deck(setup, codes, stop, near_words, word_change, outputs):
         times.append(stop)
         levels.append(level)
         lines.append(pwl(f"dsrc{lane}", f"dn{lane}", times, levels))
-        lines.append(f"xlaunch{lane} 0 vdd_bench ck2 dn{lane} d{lane} DFFHQNx1_ASAP7_75t_L\n")
+        lines.append(f"xlaunch{lane} 0 vdd_bench ck2 dn{lane} d{lane} {LAUNCH_CELL}\n")
 
     # 8:32 stage, its flip-flop loads only: the bench samples rxd at the
     # falling edges of rck2, where that stage would capture
@@ -171,14 +284,15 @@ def build_deck(setup, codes, stop, near_words, word_change, outputs):
 
     # mid-level start, then data
     lines.append(pwl("mid", "mid", [0, DATA_START, DATA_START + EDGE, stop], [vdd, vdd, 0, 0]))
-    lines.append(code_sources(codes, vdd))
+    lines.append(pin_sources(pins, vdd))
 
     vectors = " ".join(outputs)
     # The lane powers up from rest, since its dividers give the DC solver no
     # unique answer. Gear integration, because the trapezoidal rule stopped
-    # on the clock pads at tt and ff_cold.
-    lines += [".options method=gear\n",
-              f".tran 0.5p {stop:.4e} 0 {MAX_STEP} uic\n",
+    # on the clock pads at tt and ff_cold. Only the written vectors are kept.
+    lines += [f".save {vectors}\n",
+              f".options {SOLVER}\n",
+              f".tran 0.5p {stop:.4e} 0 {step} uic\n",
               ".control\n",
               "set wr_singlescale\nset wr_vecnames\noption numdgt=7\n",
               "run\n",
@@ -188,233 +302,63 @@ def build_deck(setup, codes, stop, near_words, word_change, outputs):
     return "".join(lines)
 
 
-def default_codes(rot, launch):
-    return {"rot": (rot, 7), "launch": (launch, 3), "load": (1, 1), "cal": (0, 1),
-            "dcc": (8, 4), "step": (16, 5), "tail": (8, 4), "peak": (2, 2), "dac": (0, 8),
-            "trima": (32, 6), "trimb": (32, 6), "trimc": (32, 6), "trimd": (32, 6)}
-
-
 OUTPUTS = ["v(pad)", "v(far)", "v(own)", "v(ck2)", "v(rck2)", "v(xlane.ref)",
            "v(xlane.outp)", "v(xlane.outn)", "v(xlane.rck_0)", "v(xlane.rck_90)",
            "v(xlane.rck_180)", "v(xlane.rck_270)", "i(vlane)"] + \
           [f"v(rxd{lane})" for lane in range(8)]
 
 
-def run_deck(setup, deck, folder):
-    folder = Path(setup["dir"]) / folder
-    try:
-        found = spice.run(deck, folder, timeout=3600)
-    except spice.SimulationError as error:
-        raise BenchError(str(error)) from None
+def run_deck(decks, folder):
+    """Run the deck at its normal step, and once more at the safe step only
+    when the first run stopped with a time step too small."""
+    before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
+    for attempt, step in enumerate((MAX_STEP, SAFE_STEP)):
+        try:
+            found = spice.run(decks(step), folder)
+            break
+        except spice.SimulationError as error:
+            if attempt or "timestep too small" not in str(error).lower():
+                raise
+            (Path(folder) / "deck.log").replace(Path(folder) / f"deck_{step}.log")
+    seconds = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
     if found.get("lane_deck_done") != 1:
         raise BenchError(f"the deck in {folder} did not finish")
-    return waveform.read_table(folder / "waves.txt", OUTPUTS)
+    table = waveform.read_table(Path(folder) / "waves.txt", OUTPUTS)
+    return table, seconds, attempt + 1
 
 
 # ----------------------------------------------------------------------------
-# Code search on a short run
+# Lane run
 # ----------------------------------------------------------------------------
 
-def search_codes(setup):
-    """Short run at rot 0 and launch 0 that places the sampling and echo phases.
-
-    The far data eye at the CTLE output is mapped against sampling phase from
-    the known far bits. Each comparator samples at its rck crossing plus the
-    comparator's aperture delay. The rotator code is the one whose four
-    sampling instants see the widest worst-case opening, first with the
-    nominal step and then with the rotator block's own delays at that code.
-    The launch code puts the echo edges (the ref transitions, delayed by the
-    CTLE's own lag) furthest from all four sampling instants.
-    """
-    vdd = setup["vdd"]
-    words = prbs.generate(8 * int(PRE_STOP / WORD + 4), seed=PAD_SEEDS["near"]).reshape(-1, 8)
-    deck = build_deck(setup, default_codes(0, 0), PRE_STOP, words, 0.2e-9, OUTPUTS)
-    table = run_deck(setup, deck, "search")
-    time = table["time"]
-    start, stop = DATA_START + 0.6e-9, PRE_STOP - 0.1e-9
-
-    # far eye against phase
-    far_bits = prbs.generate(int(PRE_STOP / UI) + 8, seed=PAD_SEEDS["far"])
-    first = int(np.ceil((start - DATA_START) / UI))
-    count = int((stop - 0.6e-9 - DATA_START) / UI) - first
-    diff = table["v(xlane.outp)"] - table["v(xlane.outn)"]
-    phases, openings = timing.eye_by_phase(time, diff, far_bits[first:first + count],
-                                           DATA_START + first * UI, UI, 10 * UI)
-    eye_phase = phases[timing.plateau_centre(openings)]
-
-    # echo edges at the CTLE output
-    inside = (time > start) & (time < stop)
-    hybrid = table["v(pad)"] - table["v(xlane.ref)"]
-    ctle_lag = timing.lag(time[inside], hybrid[inside], diff[inside], 2 * UI)
-    ref_edges = np.concatenate([
-        timing.crossings(time, table["v(xlane.ref)"], vdd / 2, True, start, stop),
-        timing.crossings(time, table["v(xlane.ref)"], vdd / 2, False, start, stop)])
-    echo_phase = timing.phase(ref_edges + ctle_lag, UI)
-
-    # sampling instants at rot 0
-    aperture = comparator_aperture(setup)
-    clocks = ("v(xlane.rck_0)", "v(xlane.rck_90)", "v(xlane.rck_180)", "v(xlane.rck_270)")
-    at_zero = np.array([timing.phase(timing.crossings(time, table[name], vdd / 2, True, start, stop), UI)
-                        for name in clocks]) + aperture
-
-    def worst(instants):
-        return min(timing.opening_at(phases, openings, instant, UI) for instant in instants)
-
-    # rotator: nominal step, then the block's own delays at that code
-    guess = max(range(128), key=lambda code: (worst(at_zero + code * ROTATOR_STEP), -code))
-    rotator = code_delays(setup, "rotator", [0, guess])
-    moved = at_zero + np.array(rotator[guess]) - np.array(rotator[0])
-    nearby = [code for code in range(guess - 8, guess + 9) if 0 <= code < 128]
-    rot = max(nearby, key=lambda code: (worst(moved + (code - guess) * ROTATOR_STEP),
-                                        -abs(code - guess)))
-    instants = (moved + (rot - guess) * ROTATOR_STEP) % UI
-
-    # launch: every code of the TX clock buffer, as the block delays them
-    launch_delays = code_delays(setup, "launch", range(8))
-    gaps = [min(timing.distance(echo_phase + launch_delays[code][0] - launch_delays[0][0], instant, UI)
-                for instant in instants) for code in range(8)]
-    launch = int(np.argmax(gaps))
-
-    ck2_edges = timing.crossings(time, table["v(ck2)"], vdd / 2, True, start, stop)
-    return {"rot": rot, "launch": launch, "eye_phase_ps": eye_phase * 1e12,
-            "search_opening_mv": float(openings.max()) * 1e3,
-            "sampling_opening_mv": worst(instants) * 1e3,
-            "aperture_ps": aperture * 1e12, "ctle_lag_ps": ctle_lag * 1e12,
-            "echo_phase_ps": echo_phase * 1e12, "rck_phase_ps": float(instants[0]) * 1e12,
-            "sampling_spread_ps": timing.spread(instants, UI) * 1e12,
-            "echo_gap_ui": gaps[launch] / UI, "ck2_phase": timing.phase(ck2_edges, WORD)}
-
-
-def comparator_aperture(setup, iterations=8):
-    """Delay from a comparator's clock crossing to its effective sampling instant.
-
-    The input steps from -10 mV to +10 mV at a time swept by bisection around
-    the rising clock edge: a step before the aperture gives q = 1, after it 0.
-    """
-    vdd = setup["vdd"]
-    clock_edge, early, late = 0.4e-9, -30e-12, 40e-12
-    for _ in range(iterations):
-        offset = (early + late) / 2
-        step_time = clock_edge + offset
-        lines = ["* comparator aperture\n",
-                 f".include {setup['header']}\n",
-                 f".include {setup['netlist']}\n",
-                 "vsupply vdd 0 pwl(0 0 100p {vdd})\n",
-                 f"vclk clk_src 0 pwl(0 0 {clock_edge - EDGE / 2:.4e} 0 "
-                 f"{clock_edge + EDGE / 2:.4e} {{vdd}} 0.6n {{vdd}})\n",
-                 "rclk clk_src clk 100\n",
-                 f"vinp inp 0 pwl(0 0.49 {step_time - 2.5e-12:.4e} 0.49 {step_time + 2.5e-12:.4e} 0.51 1n 0.51)\n",
-                 f"vinn inn 0 pwl(0 0.51 {step_time - 2.5e-12:.4e} 0.51 {step_time + 2.5e-12:.4e} 0.49 1n 0.49)\n",
-                 code_sources({"trim": (32, 6)}, vdd),
-                 "xcmp inp inn clk trim5 trim4 trim3 trim2 trim1 trim0 q qb vdd 0 rx_comparator\n",
-                 "cq q 0 {1f*cap_scale}\ncqb qb 0 {1f*cap_scale}\n",
-                 ".options method=gear\n.tran 0.5p 0.6n 0 1p uic\n", ".control\nrun\n",
-                 "meas tran decision find v(q) at=0.58n\n",
-                 "echo lane_deck_done = 1\n.endc\n.end\n"]
-        try:
-            found = spice.run("".join(lines), Path(setup["dir"]) / "aperture", timeout=600)
-        except spice.SimulationError as error:
-            raise BenchError(str(error)) from None
-        if "decision" not in found:
-            raise BenchError("the aperture run printed no decision")
-        if found["decision"] > vdd / 2:
-            early = offset
-        else:
-            late = offset
-    return (early + late) / 2
-
-
-def code_delays(setup, kind, codes):
-    """Delay of a clock block's first output behind ck4_0 for each code.
-
-    Each code is a short run of the block alone, driven by 4 GHz quadrature
-    (and ck2 for the TX buffer) through 100 ohm with 15 ps edges and loaded
-    as in the lane. Delays are returned modulo the 250 ps period.
-    """
-    vdd = setup["vdd"]
-    period = 4 * UI
-    stop = 2.0e-9
-    results = {}
-    for code in codes:
-        lines = ["* clock block delay\n",
-                 f".include {setup['header']}\n",
-                 f".include {setup['netlist']}\n",
-                 f".include {setup['bench_cells']}\n",
-                 "vsupply vdd 0 pwl(0 0 100p {vdd})\n"]
-        for index, name in enumerate(("ck4_0", "ck4_90", "ck4_180", "ck4_270")):
-            times, levels = square(period, 0.3e-9 + index * UI, stop, vdd)
-            lines.append(pwl(f"src{index}", f"{name}_src", times, levels))
-            lines.append(f"rsrc{index} {name}_src {name} 100\n")
-        if kind == "rotator":
-            codes_text = code_sources({"rot": (code, 7), "load": (1, 1)}, vdd)
-            lines.append("xblock ck4_0 ck4_90 ck4_180 ck4_270 rot6 rot5 rot4 rot3 rot2 rot1 rot0 load\n"
-                         "+ out out90 out180 out270 vdd 0 clk_rotator\n")
-            loads = ("out", "out90", "out180", "out270")
-            load = "{9f*cap_scale}"
-        else:
-            times, levels = square(2 * period, 0.3e-9, stop, vdd)
-            lines.append(pwl("srcck2", "ck2_src", times, levels))
-            lines.append("rsrcck2 ck2_src ck2 100\n")
-            codes_text = code_sources({"launch": (code, 3)}, vdd)
-            lines.append("xblock ck4_0 ck4_90 ck4_180 ck4_270 ck2 launch2 launch1 launch0\n"
-                         "+ out out90 out180 out270 out2 vdd 0 tx_clock_buffer\n")
-            loads = ("out", "out90", "out180", "out270", "out2")
-            load = "{4f*cap_scale}"
-        lines.append(codes_text)
-        lines += [f"cload{index} {node} 0 {load}\n" for index, node in enumerate(loads)]
-        lines += [".options method=gear\n", f".tran 0.5p {stop:.4e} 0 1p uic\n", ".control\n",
-                  "set wr_singlescale\nset wr_vecnames\noption numdgt=7\nrun\n",
-                  "wrdata waves.txt v(ck4_0) v(out) v(out90) v(out180) v(out270)\n",
-                  "echo lane_deck_done = 1\n",
-                  ".endc\n.end\n"]
-        folder = Path(setup["dir"]) / f"{kind}_{code}"
-        try:
-            spice.run("".join(lines), folder, timeout=1800)
-        except spice.SimulationError as error:
-            raise BenchError(str(error)) from None
-        names = ["v(out)", "v(out90)", "v(out180)", "v(out270)"]
-        table = waveform.read_table(folder / "waves.txt", ["v(ck4_0)"] + names)
-        inputs = timing.crossings(table["time"], table["v(ck4_0)"], vdd / 2, True, 1.2e-9, stop)
-        delays = []
-        for index, name in enumerate(names):
-            outputs = timing.crossings(table["time"], table[name], vdd / 2, True, 1.2e-9, stop)
-            if inputs.size < 2 or outputs.size < 2:
-                raise BenchError(f"the {kind} block gave no clock on {name} at code {code}")
-            delays.append((timing.phase(outputs, period) - timing.phase(inputs, period)
-                           - index * UI) % period)
-        results[code] = delays
-    return results
-
-
-# ----------------------------------------------------------------------------
-# Lane run and comparison
-# ----------------------------------------------------------------------------
-
-def run_lane(setup, found):
+def run_lane(setup, pins):
+    """Whole transistor lane at fixed code pins; figures and its waveforms."""
     vdd = setup["vdd"]
     stop = SETTLE + WINDOW * UI + TAIL
-    word_change = (found["ck2_phase"] + WORD / 2) % WORD
+    word_change = (ck2_phase(setup, pins) + CLOCK / 2) % CLOCK + CLOCK
     near_words = prbs.generate(8 * int(stop / WORD + 4), seed=PAD_SEEDS["near"]).reshape(-1, 8)
-    deck = build_deck(setup, default_codes(found["rot"], found["launch"]), stop,
-                      near_words, word_change, OUTPUTS)
-    table = run_deck(setup, deck, "lane")
+    table, seconds, attempts = run_deck(
+        lambda step: build_deck(setup, pins, stop, near_words, word_change, OUTPUTS, step=step),
+        Path(setup["dir"]) / "lane")
     time = table["time"]
     window_end = SETTLE + WINDOW * UI
 
-    # the words must have changed half a ck2 period away from its edges
+    # every word must change well away from the ck2 edges that take it
     ck2_edges = timing.crossings(time, table["v(ck2)"], vdd / 2, True, DATA_START, stop)
-    if timing.distance(timing.phase(ck2_edges, WORD), found["ck2_phase"], WORD) > 0.2 * WORD:
-        raise BenchError("ck2 moved between the search run and the lane run")
+    if ck2_edges.size < 4:
+        raise BenchError("ck2 is not running in the lane")
+    margin = min(timing.distance(edge % CLOCK, word_change % CLOCK, CLOCK) for edge in ck2_edges)
+    if margin < WORD_MARGIN:
+        raise BenchError(f"ck2 rises {margin * 1e12:.1f} ps from a word change")
 
     # inbound: captured words against the far PRBS
     captures = timing.crossings(time, table["v(rck2)"], vdd / 2, False, DATA_START, stop - 0.1e-9)
-    if captures.size < WINDOW // 8 + 4:
+    if np.count_nonzero(captures >= SETTLE) < WINDOW // 8:
         raise BenchError(f"only {captures.size} rck2 edges: the receive clock is not running")
     words = np.array([[int(waveform.sample(time, table[f"v(rxd{lane})"], [edge])[0] > vdd / 2)
                        for lane in range(8)] for edge in captures], dtype=np.uint8)
-    moments = captures
     far_bits = prbs.generate(int(stop / UI) + 8, seed=PAD_SEEDS["far"])
-    inbound = match_window(far_bits, words, moments, DATA_START, SETTLE, window_end,
+    inbound = match_window(far_bits, words, captures, DATA_START, SETTLE, window_end,
                            0.2e-9, 4.0e-9, launch_to_serial=True)
 
     # outbound: far slicer against the words sent
@@ -426,11 +370,36 @@ def run_lane(setup, found):
     outbound = match_window(bits, near_words, launches, slicer_start, slicer_start,
                             slicer_start + slots * UI, 0.3e-9, 3.0e-9, launch_to_serial=False)
 
+    # latency of the last bit of a word, far source to capture
+    latency = captures[0] - (DATA_START + max(inbound[2]) * UI)
+
     power = measure.power_mw(time, table["i(vlane)"], vdd, SETTLE, window_end)
-    return {"inbound_errors": inbound[0], "inbound_bits": inbound[1],
-            "outbound_errors": outbound[0], "outbound_bits": outbound[1],
-            "power_mw": power, "energy_pj_per_bit": measure.energy_pj_per_bit(power),
-            "far_slicer_opening_mv": opening * 1e3, "window_ui": WINDOW}, table
+    result = {"inbound_errors": inbound[0], "inbound_bits": inbound[1],
+              "outbound_errors": outbound[0], "outbound_bits": outbound[1],
+              "power_mw": power, "energy_pj_per_bit": measure.energy_pj_per_bit(power),
+              "far_slicer_opening_mv": opening * 1e3, "window_ui": WINDOW,
+              "word_margin_ps": margin * 1e12, "inbound_latency_ps": latency * 1e12,
+              "deck_cpu_s": seconds, "deck_attempts": attempts}
+
+    # this end's stream from a few UI ahead of the window, as sent
+    lead = 8
+    local = serial_bits(near_words, outbound[2], -lead, slots)
+    streams = {"far": far_bits, "local": local, "local_slot": slicer_start + phase - lead * UI}
+    return result, table, streams
+
+
+def serial_bits(words, offsets, first, last):
+    """Serial positions first..last-1 of words whose bit j sits at 8k + offsets[j]."""
+    bits = []
+    for position in range(first, last):
+        lane = [index for index, offset in enumerate(offsets) if (position - offset) % 8 == 0]
+        if len(lane) != 1:
+            raise BenchError(f"the lane offsets {offsets} do not cover serial position {position}")
+        word = (position - offsets[lane[0]]) // 8
+        if not 0 <= word < len(words):
+            raise BenchError(f"serial position {position} lies outside the words sent")
+        bits.append(words[word][lane[0]])
+    return np.array(bits, dtype=np.uint8)
 
 
 def match_window(serial, words, moments, serial_start, first_time, last_time,
@@ -464,6 +433,60 @@ def match_window(serial, words, moments, serial_start, first_time, last_time,
 
 
 # ----------------------------------------------------------------------------
+# Model agreement
+# ----------------------------------------------------------------------------
+
+def clock_launch():
+    """Start of the first rising edge of the forwarded clock at its source."""
+    first = DATA_START % CLOCK
+    return first + CLOCK * np.ceil((CLOCK_START - first) / CLOCK)
+
+
+def local_launch(time, pad, bits, latest, vdd, longest=1e-9, step=0.25e-12):
+    """Pad time of the first of `bits`, this end's own serial stream, at the
+    middle of its edge.
+
+    The stream is correlated against the pad, where the far data adds only
+    uncorrelated signal. latest is a time by which bit 0 has surely left
+    the pad (its slot at the far slicer).
+    """
+    early = latest - longest
+    span = bits.size * UI
+    if early < time[0] or early + span + longest > time[-1]:
+        raise BenchError("the pad waveform does not cover this end's stream")
+    times, levels = nrz(bits, early, early + span, vdd)
+    grid = np.arange(early, early + span, step)
+    ideal = np.interp(grid, times, levels)
+    wide = np.interp(np.arange(early, early + span + longest, step), time, pad)
+    scores = signal.correlate(wide - wide.mean(), ideal - ideal.mean(), "valid", "fft")
+    return early + step * int(np.argmax(scores[:int(longest / step)])) + EDGE / 2
+
+
+def model_agreement(receiver, trained, table, streams, vdd):
+    from gemtwin.model import compare as model_compare
+    time = table["time"]
+    window = (SETTLE, SETTLE + WINDOW * UI)
+    local = streams["local"]
+    launch = local_launch(time, table["v(pad)"], local, streams["local_slot"], vdd)
+    neighbours = [(prbs.generate(int(time[-1] / UI) + 8, seed=PAD_SEEDS[name]),
+                   DATA_START + NEIGHBOUR_OFFSET * UI)
+                  for name in ("a_near", "a_far", "b_near", "b_far")]
+    run = {"time": time, "signal": table["v(xlane.outp)"] - table["v(xlane.outn)"],
+           "clocks": [table[f"v(xlane.rck_{angle})"] for angle in (0, 90, 180, 270)],
+           "vdd": vdd, "start": window[0], "stop": window[1], "reference": clock_launch(),
+           "far": (streams["far"], DATA_START), "local": (local, launch),
+           "neighbours": neighbours}
+    found = model_compare.compare_lane(receiver, trained, run)
+    # the row bounds the size of the disagreement, either sign
+    return {"model_error_pct": abs(found["model_error_pct"]),
+            "model_error_signed_pct": found["model_error_pct"],
+            "phase_error_ps": found["phase_error_ps"],
+            "transistor_height_mv": found["transistor_height_mv"],
+            "model_height_mv": found["model_height_mv"],
+            "local_launch_ps": ((launch - clock_launch()) % (4 * UI)) * 1e12}
+
+
+# ----------------------------------------------------------------------------
 # Set-up and main
 # ----------------------------------------------------------------------------
 
@@ -487,10 +510,11 @@ def setup_paths(args):
     netlist_text = Path(netlist).read_text()
     defined = {line.split()[1].lower() for line in netlist_text.lower().splitlines()
                if line.startswith(".subckt")}
-    used = set(BENCH_CELLS) | set(re.findall(r"\b(\w+_ASAP7_75t_L)\b", netlist_text, re.IGNORECASE))
+    used = set(re.findall(r"\b(\w+_ASAP7_75t_L)\b", netlist_text, re.IGNORECASE))
     missing = sorted(cell for cell in used if cell.lower() not in defined)
     bench_cells = folder / "bench_cells.spice"
-    bench_cells.write_text(spice.kit_cells(missing) if missing else "* none\n")
+    text = spice.kit_cells(missing) if missing else ""
+    bench_cells.write_text(text + "".join(spice.bare_cell(cell) for cell in BENCH_CELLS))
     vdd = float(os.environ.get("SIGNOFF_VDD", spice.corner(corner)["vdd"]))
     return {"corner": corner, "dir": folder, "header": Path(header), "netlist": Path(netlist),
             "bench_cells": bench_cells, "vdd": vdd}
@@ -504,21 +528,40 @@ def main(argv=None):
     parser.add_argument("--eye", default=None, help="write the inbound eye plot here")
     args = parser.parse_args(argv)
     try:
+        from gemtwin import model, training
         setup = setup_paths(args)
-        found = search_codes(setup)
-        result, table = run_lane(setup, found)
-    except (BenchError, spice.SimulationError, waveform.WaveformError, ValueError) as error:
+        receiver = model.build(setup)
+        trained = training.train(receiver, receiver, Path(setup["dir"]) / "training")
+        pins = registers.lane_pins(trained)
+        result, table, streams = run_lane(setup, pins)
+    except (RuntimeError, ValueError, KeyError, ImportError, OSError) as error:
         print(f"lane bench failed: {error}", file=sys.stderr)
         return 1
-    for key in ("rot", "launch", "eye_phase_ps", "rck_phase_ps", "aperture_ps",
-                "sampling_spread_ps", "sampling_opening_mv", "echo_phase_ps", "ctle_lag_ps",
-                "echo_gap_ui", "search_opening_mv"):
-        print(f"{key} = {found[key]:.6g}")
+
+    # the lane's own figures stand even when the model comparison fails
+    failed = None
+    try:
+        result.update(model_agreement(receiver, trained, table, streams, setup["vdd"]))
+    except (RuntimeError, ValueError, KeyError) as error:
+        failed = error
+    usage = resource.getrusage(resource.RUSAGE_SELF).ru_utime + \
+        resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
+    for key in ("rot", "launch", "step", "tail", "dcc", "peak", "dac"):
+        print(f"{key} = {trained[key]}")
+    steps = trained.get("status", {})
+    print(f"training_steps_failed = {sum(1 for state in steps.values() if state != 'pass')}")
     for key, value in result.items():
         print(f"{key} = {value:.6g}")
-    (Path(setup["dir"]) / "lane.json").write_text(json.dumps({**found, **result}, indent=1))
+    print(f"bench_cpu_s = {usage:.6g}")
+    record = {key: value for key, value in trained.items() if key != "trace"}
+    (Path(setup["dir"]) / "lane.json").write_text(json.dumps({"codes": record, **result},
+                                                             indent=1, default=str))
+    if failed is not None:
+        print(f"lane bench failed: model comparison: {failed}", file=sys.stderr)
+        return 1
     if args.eye:
         from gemtwin import plots
+        found = {"aperture_ps": receiver.notes["aperture_ps"]}
         plots.eye(table, found, setup["vdd"], args.eye, SETTLE, SETTLE + WINDOW * UI)
     return 0
 

@@ -101,7 +101,7 @@ stated as such and stands on the pending list (``signoff/pending``).
      - A both-ways window of exactly 127 UI checked only 120 bits.
      - minor
      - A both-ways window of at least 160 UI.
-     - The lane bench counts 176 UI both ways at once and prints the bits it
+     - The lane bench counts 160 UI both ways at once and prints the bits it
        checked (prbs rows).
 
 2. Cases from a second reading of the plan

@@ -16,8 +16,10 @@ fix. Entries are grouped by block, in the order of the signal path.
      - Cause
      - Fix
    * - The model gave 7.5 dB at 8 GHz, not 7.0 dB.
-     - The skin term was written causally, (1 + j) sqrt(f), and 2.9 ohm/mm
-       with its internal inductance loses more than a purely resistive term.
+     - The plan's 2.9 ohm/mm does not give 7.0 dB with any skin term. The
+       causal term, (1 + j) sqrt(f), gives 7.50 dB and a purely resistive
+       term of the same resistance 8.00 dB, so the causal term loses less
+       than a resistive one, not more.
      - The skin resistance is 2.63 ohm/mm at 8 GHz, which gives the
        specification's 7.0 dB with the causal term.
    * - S11 of the ladder reached -8 dB at 10 GHz.

@@ -107,6 +107,64 @@ def kit_cells(names):
     return "\n".join(out) + "\n"
 
 
+def _parasitic_nets(library, cell):
+    """Groups of a cell's nets that its extracted resistors join."""
+    parent = {}
+
+    def find(net):
+        parent.setdefault(net, net)
+        while parent[net] != net:
+            parent[net] = parent[parent[net]]
+            net = parent[net]
+        return net
+
+    for line in library[cell]:
+        head = line.split()
+        if not head or head[0][:1] not in "xX":
+            continue
+        inner = library[head[-1]]
+        ports = inner[0].split()[2:]
+        outer = dict(zip(ports, head[1:-1]))
+        for element in inner[1:]:
+            fields = element.split()
+            if fields and fields[0][:1] in "rR":
+                first, second = (outer.get(node, f"{head[0]}.{node}") for node in fields[1:3])
+                parent[find(first)] = find(second)
+    return find
+
+
+def bare_cell(name):
+    """A kit cell with its extracted R shorted and its C dropped, as {name}_bare.
+
+    Used only for flip-flops that stand in for the logic around the lane.
+    The extracted elements of eight flip-flops cost a tenth of a lane run.
+    """
+    library = _kit_library()
+    if name not in library:
+        raise SimulationError(f"kit cell {name} not found in {KIT_CELLS}")
+    find = _parasitic_nets(library, name)
+    head = library[name][0].split()
+    ports = head[2:]
+    joined = {}
+    for port in ports:
+        joined.setdefault(find(port), []).append(port)
+    shared = [group for group in joined.values() if len(group) > 1]
+    if shared:
+        raise SimulationError(f"kit cell {name} joins its pins {shared} through resistors")
+    names = {find(port): port for port in ports}
+    out = [f".subckt {name}_bare {' '.join(ports)}"]
+    for line in library[name][1:]:
+        fields = line.split("$")[0].split()
+        if not fields or fields[0][:1] not in "mM":
+            continue
+        for net in fields[1:5]:
+            names.setdefault(find(net), f"net{len(names) - len(ports)}")
+        nets = [names[find(net)] for net in fields[1:5]]
+        out.append(_osdi_device(" ".join(fields[:1] + nets + fields[5:])))
+    out.append(f".ends {name}_bare")
+    return "\n".join(out) + "\n"
+
+
 def cell_files(names):
     return "".join((ROOT / "spice" / f"{name}.sp").read_text() + "\n" for name in names)
 
@@ -120,7 +178,7 @@ def write_spiceinit(workdir):
         f"osdi {pdk_root() / OSDI}\nset num_threads=1\n")
 
 
-def run(deck, workdir, timeout=3600):
+def run(deck, workdir):
     """Run one ngspice deck in workdir; return the figures it printed."""
     workdir = Path(workdir)
     workdir.mkdir(parents=True, exist_ok=True)
@@ -130,18 +188,18 @@ def run(deck, workdir, timeout=3600):
     log_path = workdir / "deck.log"
     with open(log_path, "w") as log:
         result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=workdir, stdout=log,
-                                stderr=subprocess.STDOUT, timeout=timeout)
+                                stderr=subprocess.STDOUT)
     log = log_path.read_text(errors="replace")
     check_log(log, result.returncode, log_path)
     return figures(log)
 
 
 def check_log(log, returncode, where="log"):
-    if returncode != 0:
-        raise SimulationError(f"ngspice exited with {returncode}; see {where}")
     for line in log.splitlines():
         if FATAL.search(line) and "warning" not in line.lower():
-            raise SimulationError(f"ngspice reported '{line.strip()}'; see {where}")
+            raise SimulationError(f"ngspice reported '{line.strip()[-160:]}'; see {where}")
+    if returncode != 0:
+        raise SimulationError(f"ngspice exited with {returncode}; see {where}")
     lowered = log.lower()
     if "analysis time" not in lowered and "no. of data rows" not in lowered:
         raise SimulationError(f"ngspice finished no analysis; see {where}")

@@ -5,9 +5,15 @@
 .subckt gemtwin_lane pad ckp ckn
 + d7 d6 d5 d4 d3 d2 d1 d0 ck2
 + rxd7 rxd6 rxd5 rxd4 rxd3 rxd2 rxd1 rxd0 rck2 duty
-+ mid cal load rot6 rot5 rot4 rot3 rot2 rot1 rot0 launch2 launch1 launch0
++ mid cal load sela selb therm15 therm14 therm13 therm12 therm11 therm10 therm9 therm8
++ therm7 therm6 therm5 therm4 therm3 therm2 therm1 therm0 launch2 launch1 launch0
 + dcc3 dcc2 dcc1 dcc0 step4 step3 step2 step1 step0 tail3 tail2 tail1 tail0
-+ peak1 peak0 dac7 dac6 dac5 dac4 dac3 dac2 dac1 dac0
++ peak1 peak0
++ dacsign dacfull0 dacfull1 dacfull2 dacfull3 dacfull4 dacfull5 dacfull6
++ dacfull7 dacfull8 dacfull9 dacfull10 dacfull11 dacfull12 dacfull13 dacfull14
++ dacfull15 dacpart0 dacpart1 dacpart2 dacpart3 dacpart4 dacpart5 dacpart6
++ dacpart7 dacpart8 dacpart9 dacpart10 dacpart11 dacpart12 dacpart13 dacpart14
++ dacpart15 daclsb0 daclsb1 daclsb2 daclsb3 daclsb4 daclsb5 daclsb6
 + trima5 trima4 trima3 trima2 trima1 trima0 trimb5 trimb4 trimb3 trimb2 trimb1 trimb0
 + trimc5 trimc4 trimc3 trimc2 trimc1 trimc0 trimd5 trimd4 trimd3 trimd2 trimd1 trimd0
 + vdd vss
@@ -19,8 +25,9 @@
 xreceiver ckp ckn c8p c8n vdd vss clk_receiver
 xdcc      c8p c8n dcc3 dcc2 dcc1 dcc0 d8p d8n duty vdd vss clk_dcc
 xdivider  d8p d8n ck4_0 ck4_90 ck4_180 ck4_270 ck2 vdd vss clk_divider
-xrotator  ck4_0 ck4_90 ck4_180 ck4_270 rot6 rot5 rot4 rot3 rot2 rot1 rot0 load
-+         rck_0 rck_90 rck_180 rck_270 vdd vss clk_rotator
+xrotator  d8p d8n sela selb therm15 therm14 therm13 therm12 therm11 therm10 therm9 therm8
++         therm7 therm6 therm5 therm4 therm3 therm2 therm1 therm0 load clk8 clk8b vdd vss clk_rotator
+xrxdivider clk8 clk8b rck_0 rck_90 rck_180 rck_270 rxck2 vdd vss clk_divider
 
 * ----------------------------------------------------------------------------
 * Transmit path
@@ -38,8 +45,14 @@ xreplica  txd txdb mid step4 step3 step2 step1 step0 tail3 tail2 tail1 tail0 ref
 * Receive path
 * ----------------------------------------------------------------------------
 
-xctle     pad ref txd cal peak1 peak0 outp outn vdd vss rx_ctle
-xdac      dac7 dac6 dac5 dac4 dac3 dac2 dac1 dac0 outp outn vdd vss rx_margin_dac
+xctle     pad ref txd cal mid peak1 peak0 outp outn vdd vss rx_ctle
+xdac      dacsign dacfull0 dacfull1 dacfull2 dacfull3 dacfull4 dacfull5
++         dacfull6 dacfull7 dacfull8 dacfull9 dacfull10 dacfull11 dacfull12
++         dacfull13 dacfull14 dacfull15 dacpart0 dacpart1 dacpart2 dacpart3
++         dacpart4 dacpart5 dacpart6 dacpart7 dacpart8 dacpart9 dacpart10
++         dacpart11 dacpart12 dacpart13 dacpart14 dacpart15 daclsb0 daclsb1
++         daclsb2 daclsb3 daclsb4 daclsb5 daclsb6 outp outn vdd vss
++         rx_margin_dac
 xslicea   outp outn rck_0   trima5 trima4 trima3 trima2 trima1 trima0 q0 qb0
 +         vdd vss rx_comparator
 xsliceb   outp outn rck_90  trimb5 trimb4 trimb3 trimb2 trimb1 trimb0 q1 qb1
@@ -72,6 +85,8 @@ cwck90   ck4_90  vss {3f*cap_scale*wire_scale}
 cwck180  ck4_180 vss {3f*cap_scale*wire_scale}
 cwck270  ck4_270 vss {3f*cap_scale*wire_scale}
 cwck2    ck2     vss {3f*cap_scale*wire_scale}
+cwclk8   clk8    vss {3f*cap_scale*wire_scale}
+cwclk8b  clk8b   vss {3f*cap_scale*wire_scale}
 cwrck0   rck_0   vss {3f*cap_scale*wire_scale}
 cwrck90  rck_90  vss {3f*cap_scale*wire_scale}
 cwrck180 rck_180 vss {3f*cap_scale*wire_scale}
@@ -101,5 +116,6 @@ cwqb1    qb1  vss {0.15f*cap_scale*wire_scale}
 cwqb2    qb2  vss {0.15f*cap_scale*wire_scale}
 cwqb3    qb3  vss {0.15f*cap_scale*wire_scale}
 cwduty   duty vss {0.15f*cap_scale*wire_scale}
+cwrxck2  rxck2 vss {0.15f*cap_scale*wire_scale}
 
 .ends gemtwin_lane

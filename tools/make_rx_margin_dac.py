@@ -1,140 +1,306 @@
 # ----------------------------------------------------------------------------
-# make_rx_margin_dac.py : writes spice/rx_margin_dac.sp
+# make_rx_margin_dac.py : writes the margin DAC netlist and testbench
 # ----------------------------------------------------------------------------
+import argparse
+import math
+import random
+import sys
 from pathlib import Path
 
-OUTPUT = Path(__file__).resolve().parent.parent / "spice" / "rx_margin_dac.sp"
-W = "{0.15f*cap_scale*wire_scale}"
-lines, wires = [], []
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
 
-def dev(name, d, g, s, kind, nfin, why):
-    b = "vdd" if kind == "p" else "vss"
-    model = "pmos_lvt" if kind == "p" else "nmos_lvt"
-    lines.append(f"{name:<9} {d:<8} {g:<8} {s:<8} {b} {model} l=20n nfin={nfin:<3} $ {why}")
+from gemtwin import codes  # noqa: E402
 
-def wire(net):
-    if net not in wires:
-        wires.append(net)
+NETLIST = ROOT / "spice" / "rx_margin_dac.sp"
+BENCH = ROOT / "benches" / "blocks" / "rx_margin_dac.cir"
+RULE = "* " + "-" * 76
+WIRE = "{0.15f*cap_scale*wire_scale}"
 
-def inv(name, a, y):
-    dev(f"np{name}", y, a, "vdd", "p", 1, "1 fin: static code logic")
-    dev(f"nn{name}", y, a, "vss", "n", 1, "1 fin: static code logic")
-    wire(y)
+SEGMENTS = codes.DAC_SEGMENTS
+SPLIT = codes.DAC_SPLIT
+SIDES = ("a", "b")
+DIVIDER_STACK = 6
 
-def nand(name, a, b, y):
-    dev(f"np{name}a", y, a, "vdd", "p", 1, "1 fin: static code logic")
-    dev(f"np{name}b", y, b, "vdd", "p", 1, "1 fin: static code logic")
-    dev(f"nn{name}a", y, a, f"x{name}", "n", 1, "1 fin: static code logic")
-    dev(f"nn{name}b", f"x{name}", b, "vss", "n", 1, "1 fin: static code logic")
-    wire(y); wire(f"x{name}")
 
-def nor(name, a, b, y):
-    dev(f"np{name}a", f"x{name}", a, "vdd", "p", 1, "1 fin: static code logic")
-    dev(f"np{name}b", y, b, f"x{name}", "p", 1, "1 fin: static code logic")
-    dev(f"nn{name}a", y, a, "vss", "n", 1, "1 fin: static code logic")
-    dev(f"nn{name}b", y, b, "vss", "n", 1, "1 fin: static code logic")
-    wire(y); wire(f"x{name}")
+def pin_names():
+    names = list(codes.dac_pins(0))
+    groups = ("dacsign", "dacfull", "dacpart", "daclsb")
+    return [name for group in groups for name in names if name.rstrip("0123456789") == group]
 
-out = []
-def section(title):
-    lines.append("")
-    lines.append("* " + "-" * 76)
-    lines.append("* " + title)
-    lines.append("* " + "-" * 76)
 
-# ---------------------------------------------------------------- decoder
-section("Code decoder")
-lines.append("* Offset binary: the inverted sign bit is the top thermometer bit.")
-inv("msb", "dac7", "msb")
-for i in range(3):
-    inv(f"lsb{i}", f"dac{i}", f"dac{i}b")
-bits = ["dac3", "dac4", "dac5", "dac6", "msb"]
-level = ["dac3"]
-for n in range(1, 5):
-    b = bits[n]
-    final = n == 4
-    new, comp = [], []
-    lines.append("")
-    lines.append(f"* thermometer level {n + 1}")
-    size = len(level)
-    for k, t in enumerate(level, 1):
-        name = f"o{n + 1}_{k}"
-        yb = f"t{n + 1}_{k}b" if True else None
-        nor(name, b, t, yb)
-        inv(name + "i", yb, f"t{n + 1}_{k}")
-        new.append(f"t{n + 1}_{k}"); comp.append(yb)
-    new.append(b); comp.append("dac7" if b == "msb" else None)
-    for k, t in enumerate(level, 1):
-        idx = size + 1 + k
-        name = f"a{n + 1}_{idx}"
-        yb = f"t{n + 1}_{idx}b"
-        nand(name, b, t, yb)
-        inv(name + "i", yb, f"t{n + 1}_{idx}")
-        new.append(f"t{n + 1}_{idx}"); comp.append(yb)
-    level = new
-segments = list(zip(level, comp))
-assert len(segments) == 31
+# ----------------------------------------------------------------------------
+# Netlist
+# ----------------------------------------------------------------------------
 
-# ---------------------------------------------------------------- bias
-section("Reference")
-lines.append("* The reference runs from vdd through a resistor of the CTLE load's kind,")
-lines.append("* so the range in volts follows the load across corners.")
-lines.append("rref      vdd      nbias    {36k*res_scale}")
-dev("nnref", "nbias", "nbias", "nrefs", "n", 50, "50 fins: 25 sink units at 10 uA")
-lines.append("rnref     nrefs    vss      {10k*res_scale}")
-wire("nbias"); wire("nrefs")
-lines.append("")
-lines.append("* pmos gate from a mirrored 10 uA")
-dev("nnpref", "pbias", "nbias", "npref", "n", 50, "50 fins: copy of the reference")
-lines.append("rnpref    npref    vss      {10k*res_scale}")
-for j, (d, s) in enumerate([("pbias", "pr3"), ("pr3", "pr2"), ("pr2", "pr1"), ("pr1", "vdd")]):
-    dev(f"npref{j}", d, "pbias", s, "p", 100, "100 fins: stack of 25 source units")
-    wire(d)
-wire("npref")
+class Netlist:
+    def __init__(self, sigma=0.0, seed=None):
+        self.lines = []
+        self.wires = []
+        self.devices = 0
+        self.sigma = sigma
+        self.draw = random.Random(seed)
 
-# ---------------------------------------------------------------- units
-section("Current units")
-lines.append("* Each unit is a pmos source and an nmos sink of equal current. A set bit")
-lines.append("* steers the source into outp and the sink onto outn, a clear bit the")
-lines.append("* reverse, so the loads never see a common-mode change.")
+    def section(self, title):
+        self.lines += ["", RULE, f"* {title}", RULE]
 
-def unit(name, weight, t, tb, note):
-    lines.append("")
-    lines.append(f"* {note}")
-    pf = 4 * weight
-    prev = "vdd"
-    for j in range(4):
-        d = f"p{name}" if j == 3 else f"p{name}_{j}"
-        dev(f"np{name}_{j}", d, "pbias", prev, "p", pf, f"{pf} fins: stack of 4, matching over the segment carry")
-        wire(d); prev = d
-    sw = 2 if weight >= 8 else 1
-    dev(f"np{name}p", "outp", tb, f"p{name}", "p", sw, f"{sw} fin{'s' if sw > 1 else ''}: steering at {0.4 * weight:.1f} uA")
-    dev(f"np{name}n", "outn", t, f"p{name}", "p", sw, f"{sw} fin{'s' if sw > 1 else ''}: steering at {0.4 * weight:.1f} uA")
-    dev(f"nn{name}p", "outp", tb, f"n{name}", "n", sw, f"{sw} fin{'s' if sw > 1 else ''}: steering at {0.4 * weight:.1f} uA")
-    dev(f"nn{name}n", "outn", t, f"n{name}", "n", sw, f"{sw} fin{'s' if sw > 1 else ''}: steering at {0.4 * weight:.1f} uA")
-    nf = 2 * weight
-    dev(f"nn{name}", f"n{name}", "nbias", f"s{name}", "n", nf, f"{nf} fins: sink with 0.1 V degeneration")
-    r = 250 / weight
-    lines.append(f"r{name:<8} s{name:<7} vss      {{{r:g}k*res_scale}}")
-    wire(f"n{name}"); wire(f"s{name}")
+    def text(self, line=""):
+        self.lines.append(line)
 
-for k, (t, tb) in enumerate(segments, 1):
-    unit(f"seg{k}", 8, t, tb, f"segment {k}")
-for i, w in enumerate([1, 2, 4]):
-    unit(f"bit{i}", w, f"dac{i}", f"dac{i}b", f"binary bit {i}")
-lines.append("")
-lines.append("* A fixed negative unit centres code 0 on zero.")
-unit("fix", 1, "vss", "vdd", "fixed unit")
+    def wire(self, *nets):
+        for net in nets:
+            if net not in self.wires and net not in ("vdd", "vss", "outp", "outn"):
+                self.wires.append(net)
 
-section("Wire loads")
-for k, net in enumerate(wires):
-    lines.append(f"cw{k:<7} {net:<8} vss      {W}")
+    def device(self, name, d, g, s, kind, nfin, why):
+        bulk, model = ("vdd", "pmos_lvt") if kind == "p" else ("vss", "nmos_lvt")
+        extra = ""
+        if self.sigma:
+            shift = self.draw.gauss(0.0, self.sigma / math.sqrt(nfin))
+            extra = f" delvtrand={shift:.5f}"
+        line = f"{name:<11} {d:<8} {g:<9} {s:<8} {bulk} {model} l=20n nfin={nfin}{extra}"
+        self.lines.append(f"{line:<78} $ {why}")
+        self.devices += 1
+        self.wire(d, g, s)
 
-head = ["* " + "-" * 76,
-        "* rx_margin_dac.sp : segmented current-steering margin DAC",
-        "* " + "-" * 76,
-        "* Generated by `python3 tools/make_rx_margin_dac.py`. Edit the generator,",
-        "* not this file.",
-        ".subckt rx_margin_dac dac7 dac6 dac5 dac4 dac3 dac2 dac1 dac0 outp outn vdd vss"]
-text = "\n".join(head + lines + ["", ".ends rx_margin_dac", ""])
-OUTPUT.write_text(text)
+    def resistor(self, name, a, b, value):
+        self.lines.append(f"{name:<11} {a:<8} {b:<9} {{{value}*res_scale}}")
+        self.wire(a, b)
+
+
+def build(sigma=0.0, seed=None):
+    net = Netlist(sigma, seed)
+
+    net.section("Reference")
+    net.text("* The segment current is (vdd - vgs) over a resistor of the CTLE load's")
+    net.text("* kind, so the range in volts follows the load across corners.")
+    net.resistor("rref", "vdd", "nbias", "5k")
+    net.device("nnref1", "nbias", "nbias", "nrefm", "n", 8, "8 fins: eight segment sources")
+    net.device("nnref0", "nrefm", "nbias", "vss", "n", 8, "8 fins: stack of two as in a segment")
+    net.text()
+    net.text("* splitter gate")
+    net.text("* The divider stacks' common source sits near 0.22 V, between the segment")
+    net.text("* source's saturation and the steering switches at the bus.")
+    net.resistor("rcastop", "vdd", "ncas", "50k")
+    net.device("nncas1", "ncas", "ncas", "ncasm", "n", 2, "2 fins: an eighth's current density")
+    net.device("nncas0", "ncasm", "ncas", "ncass", "n", 2, "2 fins: stack as in a divider branch")
+    net.resistor("rcasbot", "ncass", "vss", "150k")
+
+    net.section("Code inverters")
+    net.device("npsign", "signb", "dacsign", "vdd", "p", 1, "1 fin: static level")
+    net.device("nnsign", "signb", "dacsign", "vss", "n", 1, "1 fin: static level")
+    for index in range(SPLIT - 1):
+        net.device(f"nplsb{index}", f"lsbb{index}", f"daclsb{index}", "vdd", "p", 1, "1 fin: static level")
+        net.device(f"nnlsb{index}", f"lsbb{index}", f"daclsb{index}", "vss", "n", 1, "1 fin: static level")
+
+    net.section("Sign steering")
+    net.text("* PMOS switches on both buses, because the sink bus sits near 0.4 V where")
+    net.text("* an NMOS switch would have under 0.3 V of gate drive.")
+    net.device("npsrcp", "outp", "dacsign", "pbus", "p", 32, "32 fins: 22 mV at full scale, ss_cold")
+    net.device("npsrcn", "outn", "signb", "pbus", "p", 32, "32 fins: matches the outp side")
+    net.device("npsinkn", "nbusa", "dacsign", "outn", "p", 32, "32 fins: 42 mV at full scale, ss_cold")
+    net.device("npsinkp", "nbusa", "signb", "outp", "p", 32, "32 fins: matches the outn side")
+
+    net.section("Source mirror")
+    net.text("* Bank b is a copy of bank a, and its bus current is mirrored into the")
+    net.text("* output that bank a does not sink, so the loads see no common mode.")
+    net.device("npmirin", "nbusb", "nbusb", "vdd", "p", 96, "96 fins: 2.6 mV sigma, nbusb above 0.35 V")
+    net.device("npmirout", "pbus", "nbusb", "vdd", "p", 96, "96 fins: matches the mirror input")
+
+    for side in SIDES:
+        bus = f"nbus{side}"
+        split = f"split{side}"
+        net.section(f"Sink bank {side}")
+        net.text("* A segment goes to the bus when full, to the divider when partial, and")
+        net.text("* stays idle otherwise. Its current never passes from one path to another")
+        net.text("* except at its own carry.")
+        for index in range(SEGMENTS):
+            source = f"{side}src{index}"
+            net.text()
+            net.text(f"* segment {index}")
+            net.device(f"n{side}src{index}_0", f"{source}m", "nbias", "vss", "n", 1,
+                       "1 fin: stack of two, gm/Id 10 at ss_cold")
+            net.device(f"n{side}src{index}_1", source, "nbias", f"{source}m", "n", 1,
+                       "1 fin: 5 uA at ss_cold, 6 uA at tt")
+            net.device(f"n{side}full{index}", bus, f"dacfull{index}", source, "n", 2,
+                       "2 fins: cascode switch at the segment current")
+            net.device(f"n{side}part{index}", split, f"dacpart{index}", source, "n", 2,
+                       "2 fins: as the bus switch")
+
+        net.text()
+        net.text("* eight-way divider")
+        net.text("* The eighth branch is always dumped, so seven eighths at most reach the bus.")
+        for index in range(SPLIT):
+            branch = f"{side}div{index}"
+            net.text()
+            for level in range(DIVIDER_STACK):
+                low = split if level == 0 else f"{branch}_{level}"
+                high = branch if level == DIVIDER_STACK - 1 else f"{branch}_{level + 1}"
+                net.device(f"n{branch}_{level}", high, "ncas", low, "n", 1,
+                           "1 fin: stack of six, gm/Id 18 at ss_cold")
+            if index < SPLIT - 1:
+                net.device(f"n{side}sel{index}", bus, f"daclsb{index}", branch, "n", 1,
+                           "1 fin: cascode switch at an eighth")
+                net.device(f"n{side}dump{index}", "vdd", f"lsbb{index}", branch, "n", 1,
+                           "1 fin: matches the bus switch")
+            else:
+                net.device(f"n{side}dump{index}", "vdd", "vdd", branch, "n", 1,
+                           "1 fin: matches the bus switches")
+
+    net.section("Wire loads")
+    for index, wire in enumerate(net.wires):
+        net.text(f"cw{index:<9} {wire:<8} vss       {WIRE}")
+    return net
+
+
+def wrap(first, words, width=78):
+    lines, line = [], first
+    for word in words:
+        if len(line) + len(word) + 1 > width:
+            lines.append(line)
+            line = "+"
+        line += " " + word
+    return lines + [line]
+
+
+def netlist_text(net):
+    head = [RULE,
+            "* rx_margin_dac.sp : split-segment current-steering margin DAC",
+            RULE,
+            "* Generated by `python3 tools/make_rx_margin_dac.py`. Edit the generator,",
+            "* not this file.",
+            *wrap(".subckt rx_margin_dac", pin_names() + ["outp", "outn", "vdd", "vss"])]
+    return "\n".join(head + net.lines + ["", ".ends rx_margin_dac", ""])
+
+
+# ----------------------------------------------------------------------------
+# Testbench
+# ----------------------------------------------------------------------------
+
+def table(name):
+    """Points of one pin's level against code, for an E-source table."""
+    # ngspice misreads a table whose first level is a {} expression, so
+    # the first point, outside the sweep, is a plain 0
+    points, level = [(-256, 0)], codes.dac_pins(-128)[name]
+    points.append((-128.5, level))
+    for code in range(-127, 128):
+        new = codes.dac_pins(code)[name]
+        if new != level:
+            points += [(code - 0.9, level), (code - 0.1, new)]
+            level = new
+    points.append((127.5, level))
+    return " ".join(f"({x:g}, {'{vdd}' if y else 0})" for x, y in points)
+
+
+def bench_text():
+    names = pin_names()
+    lines = ["* rx_margin_dac: range, steps and common mode over all 256 codes",
+             ".include header.spice",
+             ".include cells.spice",
+             "",
+             RULE,
+             "* rx_margin_dac.cir : DAC transfer on the CTLE loads, code by code",
+             RULE,
+             "* Generated by `python3 tools/make_rx_margin_dac.py` from the logic's",
+             "* decode in gemtwin/codes.py.",
+             "",
+             "vdd   vdd    0 {vdd}",
+             "vss   vss    0 0",
+             "",
+             "* CTLE as the load, both ends idle at mid",
+             "vpad  pad    0 {vdd/2}",
+             "vref  ref    0 {vdd/2}",
+             "vtxd  txdsrc 0 0",
+             "vcal  calsrc 0 0",
+             "vmid  midsrc 0 {vdd}",
+             "vpk1  pk1src 0 {vdd}",
+             "vpk0  pk0src 0 0",
+             "rtxd  txdsrc txd   1k",
+             "rcal  calsrc cal   1k",
+             "rmid  midsrc mid   1k",
+             "rpk1  pk1src peak1 1k",
+             "rpk0  pk0src peak0 1k",
+             "xctle pad ref txd cal mid peak1 peak0 outp outn vdd vss rx_ctle",
+             "",
+             "* code pins through 1 kohm",
+             "* The DC sweep steps vcode over the signed codes, and each pin follows",
+             "* its level in the logic's decode.",
+             "vcode code 0 0"]
+    for name in names:
+        words, line = table(name).split(") ("), f"e{name} s{name} 0 table {{v(code)}} ="
+        for index, word in enumerate(words):
+            word = ("" if index == 0 else "(") + word + ("" if index == len(words) - 1 else ")")
+            if len(line) + len(word) + 1 > 78:
+                lines.append(line)
+                line = "+"
+            line += " " + word
+        lines.append(line)
+    for name in names:
+        lines.append(f"r{name:<10} s{name:<10} {name:<10} 1k")
+    lines += ["", *wrap("xdac", names + ["outp", "outn", "vdd", "vss", "rx_margin_dac"]),
+              "",
+              "* four comparators and wire",
+              "coutp outp 0 8f",
+              "coutn outn 0 8f",
+              "",
+              "* An idle segment's source node floats in DC, so 1 Gohm shunts set it.",
+              ".options rshunt=1e9",
+              "",
+              ".control",
+              "dc vcode -128 127 1",
+              "let levels = v(outp) - v(outn)",
+              "let modes = (v(outp) + v(outn)) / 2",
+              "let supplies = -i(vdd)",
+              "* -128 decodes as -127, so the steps start at -127",
+              "let zero = levels[128]",
+              "let range_pos_mv = 1000 * (levels[255] - zero)",
+              "let range_neg_mv = 1000 * (zero - levels[1])",
+              "let steps = levels[2,255] - levels[1,254]",
+              "let step_max_mv = 1000 * vecmax(steps)",
+              "let step_min_mv = 1000 * vecmin(steps)",
+              "let monotonic = 0",
+              "if step_min_mv > 0",
+              "  let monotonic = 1",
+              "end",
+              "let cm_change_mv = 1000 * (vecmax(modes) - vecmin(modes))",
+              "let zero_mv = 1000 * zero",
+              "let cm_mid = modes[128]",
+              "let supply_zero_ua = 1e6 * supplies[128]",
+              "let supply_max_ua = 1e6 * vecmax(supplies)",
+              "echo \"dac_range_pos_mv = $&range_pos_mv\"",
+              "echo \"dac_range_neg_mv = $&range_neg_mv\"",
+              "echo \"dac_step_max_mv = $&step_max_mv\"",
+              "echo \"dac_step_min_mv = $&step_min_mv\"",
+              "echo \"dac_monotonic = $&monotonic\"",
+              "echo \"dac_cm_change_mv = $&cm_change_mv\"",
+              "echo \"dac_zero_code_mv = $&zero_mv\"",
+              "echo \"dac_out_cm = $&cm_mid\"",
+              "echo \"supply_code0_ua = $&supply_zero_ua\"",
+              "echo \"supply_max_ua = $&supply_max_ua\"",
+              "let levels_mv = 1000 * levels",
+              "print levels_mv > levels.txt",
+              "rusage time",
+              ".endc",
+              ".end",
+              ""]
+    return "\n".join(lines)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Write the margin DAC netlist and testbench.")
+    parser.add_argument("--sigma", type=float, default=0.0,
+                        help="threshold sigma of a 1-fin device in volts, 0 for nominal devices")
+    parser.add_argument("--seed", type=int, default=1)
+    parser.add_argument("--netlist", type=Path, default=NETLIST)
+    parser.add_argument("--bench", type=Path, default=BENCH)
+    args = parser.parse_args(argv)
+    net = build(args.sigma, args.seed)
+    args.netlist.write_text(netlist_text(net))
+    if not args.sigma:
+        args.bench.write_text(bench_text())
+    print(f"{args.netlist}: {net.devices} devices")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -4,7 +4,7 @@
 * Bench use only. Pins match spice/*.sp. Registers are ideal flip-flops, the rest
 * is B sources with smooth logic levels and track-and-hold flip-flops, so the
 * lane testbench can be proved in minutes before the transistor blocks exist.
-* Trim codes are ignored here.
+* Trim codes and the CTLE's peaking code are ignored here.
 
 .func lvl(x) {0.5*(1+tanh(60*(x-0.5)))}
 .model track sw vt=0.35 vh=0.05 ron=2k roff=1e12
@@ -75,31 +75,35 @@ c270 ck4_270 vss 10f
 c2   ck2     vss 10f
 .ends clk_divider
 
-* Interpolation on filtered quadrature: cos(a)*I + sin(a)*Q is the clock
-* delayed by a, so the code sets a = 2*pi*rot/128.
-.subckt clk_rotator ck4_0 ck4_90 ck4_180 ck4_270 rot6 rot5 rot4 rot3 rot2 rot1 rot0
-+ load rck_0 rck_90 rck_180 rck_270 vdd vss
-bi   xi   vss v = (v(ck4_0)-v(ck4_180))/v(vdd,vss)
-bq   xq   vss v = (v(ck4_90)-v(ck4_270))/v(vdd,vss)
-ri   xi   fi  4k
-rq   xq   fq  4k
-ci   fi   vss 10f
-cq   fq   vss 10f
-bang ang  vss v = 6.2831853/128*(64*lvl(v(rot6)/v(vdd,vss))+32*lvl(v(rot5)/v(vdd,vss))
-+ +16*lvl(v(rot4)/v(vdd,vss))+8*lvl(v(rot3)/v(vdd,vss))+4*lvl(v(rot2)/v(vdd,vss))
-+ +2*lvl(v(rot1)/v(vdd,vss))+lvl(v(rot0)/v(vdd,vss)))
-b0   y0   vss v = v(vdd,vss)*0.5*(1+tanh(30*(cos(v(ang))*v(fi)+sin(v(ang))*v(fq))))
-b180 y180 vss v = v(vdd,vss)*0.5*(1-tanh(30*(cos(v(ang))*v(fi)+sin(v(ang))*v(fq))))
-b90  y90  vss v = v(vdd,vss)*0.5*(1+tanh(30*(cos(v(ang))*v(fq)-sin(v(ang))*v(fi))))
-b270 y270 vss v = v(vdd,vss)*0.5*(1-tanh(30*(cos(v(ang))*v(fq)-sin(v(ang))*v(fi))))
-r0   y0   rck_0   200
-r90  y90  rck_90  200
-r180 y180 rck_180 200
-r270 y270 rck_270 200
-c0   rck_0   vss 10f
-c90  rck_90  vss 10f
-c180 rck_180 vss 10f
-c270 rck_270 vss 10f
+* Interpolation at 8 GHz: a high-pass and a low-pass pole at 8 GHz give two
+* copies of d8p - d8n a quarter period apart, and cos(a)*I + sin(a)*Q is the
+* clock delayed by a. The selects give the quadrant, the thermometer the
+* slices (counting down in odd quadrants), so a = 2*pi*turn/64. The steps
+* are uneven by up to about 15 ps, because the harmonics of the square wave
+* pass the single poles. The code latches are taken as transparent.
+.subckt clk_rotator d8p d8n sela selb therm15 therm14 therm13 therm12 therm11 therm10 therm9 therm8
++ therm7 therm6 therm5 therm4 therm3 therm2 therm1 therm0 load clk8 clk8b vdd vss
+bx    x     vss v = (v(d8p)-v(d8n))/v(vdd,vss)
+chigh x     fi  19.9f
+rhigh fi    vss 1k
+rlow  x     fq  1k
+clow  fq    vss 19.9f
+bones ones  vss v = lvl(v(therm0)/v(vdd,vss)) + lvl(v(therm1)/v(vdd,vss)) + lvl(v(therm2)/v(vdd,vss)) + lvl(v(therm3)/v(vdd,vss))
++ + lvl(v(therm4)/v(vdd,vss)) + lvl(v(therm5)/v(vdd,vss)) + lvl(v(therm6)/v(vdd,vss)) + lvl(v(therm7)/v(vdd,vss))
++ + lvl(v(therm8)/v(vdd,vss)) + lvl(v(therm9)/v(vdd,vss)) + lvl(v(therm10)/v(vdd,vss)) + lvl(v(therm11)/v(vdd,vss))
++ + lvl(v(therm12)/v(vdd,vss)) + lvl(v(therm13)/v(vdd,vss)) + lvl(v(therm14)/v(vdd,vss)) + lvl(v(therm15)/v(vdd,vss))
+bsela a     vss v = lvl(v(sela)/v(vdd,vss))
+bselb b     vss v = lvl(v(selb)/v(vdd,vss))
+bodd  odd   vss v = v(a)+v(b)-2*v(a)*v(b)
+bturn turn  vss v = 16*(v(a)*(1-v(b))+2*v(a)*v(b)+3*(1-v(a))*v(b))
++ + v(odd)*(16-v(ones))+(1-v(odd))*v(ones)
+bang  ang   vss v = 6.2831853/64*v(turn)
+bpos  ypos  vss v = v(vdd,vss)*0.5*(1+tanh(30*(cos(v(ang))*v(fi)+sin(v(ang))*v(fq))))
+bneg  yneg  vss v = v(vdd,vss)*0.5*(1-tanh(30*(cos(v(ang))*v(fi)+sin(v(ang))*v(fq))))
+rpos  ypos  clk8  200
+rneg  yneg  clk8b 200
+cpos  clk8  vss 10f
+cneg  clk8b vss 10f
 .ends clk_rotator
 
 * ----------------------------------------------------------------------------
@@ -191,7 +195,8 @@ cref ref  vss 18.75f
 
 * Linear stand-in: 7 dB of peaking from a zero at 3 GHz and a pole at
 * 6.7 GHz, then a transconductance into 1.5 kohm loads at 0.5 V common mode.
-.subckt rx_ctle pad ref txd cal peak1 peak0 outp outn vdd vss
+* It has no local branch, so mid changes nothing here.
+.subckt rx_ctle pad ref txd cal mid peak1 peak0 outp outn vdd vss
 bdiff a   vss v = (v(pad)-v(ref))*(1-lvl(v(cal)/v(vdd,vss)))
 rzero a   y   1240
 czero a   y   42.8f
@@ -204,10 +209,20 @@ clp   outp vss 10f
 cln   outn vss 10f
 .ends rx_ctle
 
-.subckt rx_margin_dac dac7 dac6 dac5 dac4 dac3 dac2 dac1 dac0 outp outn vdd vss
-bcode code vss v = -128*lvl(v(dac7)/v(vdd,vss))+64*lvl(v(dac6)/v(vdd,vss))
-+ +32*lvl(v(dac5)/v(vdd,vss))+16*lvl(v(dac4)/v(vdd,vss))+8*lvl(v(dac3)/v(vdd,vss))
-+ +4*lvl(v(dac2)/v(vdd,vss))+2*lvl(v(dac1)/v(vdd,vss))+lvl(v(dac0)/v(vdd,vss))
+* Whole segments weigh eight LSBs, the split segment one LSB per thermometer
+* bit, and dacsign swaps the outputs.
+.subckt rx_margin_dac dacsign dacfull0 dacfull1 dacfull2 dacfull3 dacfull4 dacfull5 dacfull6 dacfull7
++ dacfull8 dacfull9 dacfull10 dacfull11 dacfull12 dacfull13 dacfull14 dacfull15 dacpart0
++ dacpart1 dacpart2 dacpart3 dacpart4 dacpart5 dacpart6 dacpart7 dacpart8 dacpart9
++ dacpart10 dacpart11 dacpart12 dacpart13 dacpart14 dacpart15 daclsb0 daclsb1 daclsb2
++ daclsb3 daclsb4 daclsb5 daclsb6 outp outn vdd vss
+bsize size vss v = 8*lvl(v(dacfull0)/v(vdd,vss)) + 8*lvl(v(dacfull1)/v(vdd,vss)) + 8*lvl(v(dacfull2)/v(vdd,vss)) + 8*lvl(v(dacfull3)/v(vdd,vss))
++ + 8*lvl(v(dacfull4)/v(vdd,vss)) + 8*lvl(v(dacfull5)/v(vdd,vss)) + 8*lvl(v(dacfull6)/v(vdd,vss)) + 8*lvl(v(dacfull7)/v(vdd,vss))
++ + 8*lvl(v(dacfull8)/v(vdd,vss)) + 8*lvl(v(dacfull9)/v(vdd,vss)) + 8*lvl(v(dacfull10)/v(vdd,vss)) + 8*lvl(v(dacfull11)/v(vdd,vss))
++ + 8*lvl(v(dacfull12)/v(vdd,vss)) + 8*lvl(v(dacfull13)/v(vdd,vss)) + 8*lvl(v(dacfull14)/v(vdd,vss)) + 8*lvl(v(dacfull15)/v(vdd,vss))
++ + lvl(v(daclsb0)/v(vdd,vss)) + lvl(v(daclsb1)/v(vdd,vss)) + lvl(v(daclsb2)/v(vdd,vss)) + lvl(v(daclsb3)/v(vdd,vss))
++ + lvl(v(daclsb4)/v(vdd,vss)) + lvl(v(daclsb5)/v(vdd,vss)) + lvl(v(daclsb6)/v(vdd,vss))
+bcode code vss v = v(size)*(1-2*lvl(v(dacsign)/v(vdd,vss)))
 bsrc  vss  outp i = 0.27u*v(code)
 bsink outn vss  i = 0.27u*v(code)
 .ends rx_margin_dac

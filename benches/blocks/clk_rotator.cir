@@ -1,169 +1,110 @@
-clk_rotator: rck_0 delay over all 128 codes, stepped once per cycle
+clk_rotator: stepped code sweep from the forwarded clock to rck_0..270
 .include header.spice
 .include cells.spice
 
 * ----------------------------------------------------------------------------
-* clk_rotator.cir : stepped code sweep of the phase rotator
+* clk_rotator.cir : forwarded clock to the four sampling clocks
 * ----------------------------------------------------------------------------
-
-* The code counts up by one every step, and a step is one period plus one
-* ideal code step long, so each code change stays at the same phase of
-* rck_0 (mid-way between register edges).
-.param period = 250p
-.param step   = {period + period/128}
-.param settle = 1.115n
+* sequence.spice holds the code sources, the transient and its length. It is
+* written by benches/quadrature.py for the sweep or for the quadrature codes.
+.include sequence.spice
+.options klu method=gear
 
 * ----------------------------------------------------------------------------
-* Supplies
+* Supplies, one sense source per block
 * ----------------------------------------------------------------------------
-vsupply vdd      0 {vdd}
-vdriver vdd_bench 0 {vdd}
-vground vss      0 0
+* The supply ramps up under a zero start (uic), as in the lane.
+vsupply  vdd      0         pwl(0 0 200p {vdd})
+vsenrx   vdd      vdd_rx    0
+vsendcc  vdd      vdd_dcc   0
+vsentx   vdd      vdd_tx    0
+vsenrot  vdd      vdd_rot   0
+vsenrdiv vdd      vdd_rdiv  0
+vsenload vdd      vdd_load  0
 
 * ----------------------------------------------------------------------------
-* Quadrature clocks through kit inverters
+* Forwarded clock pair
 * ----------------------------------------------------------------------------
-vsrc0   src0   0 pulse({vdd} 0 100p   15p 15p 110p {period})
-vsrc90  src90  0 pulse({vdd} 0 162.5p 15p 15p 110p {period})
-vsrc180 src180 0 pulse({vdd} 0 225p   15p 15p 110p {period})
-vsrc270 src270 0 pulse({vdd} 0 287.5p 15p 15p 110p {period})
-xdrv0   vss vdd_bench src0   ck4_0   INVx2_ASAP7_75t_L
-xdrv90  vss vdd_bench src90  ck4_90  INVx2_ASAP7_75t_L
-xdrv180 vss vdd_bench src180 ck4_180 INVx2_ASAP7_75t_L
-xdrv270 vss vdd_bench src270 ck4_270 INVx2_ASAP7_75t_L
-cspine0   ck4_0   vss {3f*cap_scale*wire_scale}
-cspine90  ck4_90  vss {3f*cap_scale*wire_scale}
-cspine180 ck4_180 vss {3f*cap_scale*wire_scale}
-cspine270 ck4_270 vss {3f*cap_scale*wire_scale}
+* 0 to 0.7 V at 8 GHz with 15 ps edges behind 50 ohm. The 2.1 pF shunt leaves
+* about 0.16 V peak-to-peak at the pin, the worst amplitude after the pair.
+vclkp    sourcep  0         pulse(0 0.7 0 15p 15p 47.5p 125p)
+vclkn    sourcen  0         pulse(0.7 0 0 15p 15p 47.5p 125p)
+rsrcp    sourcep  ckp       50
+rsrcn    sourcen  ckn       50
+clossp   ckp      0         2.1p
+clossn   ckn      0         2.1p
+cpadp    ckp      0         {150f*cap_scale}
+cpadn    ckn      0         {150f*cap_scale}
 
 * ----------------------------------------------------------------------------
-* Code counter through 1 kohm
+* Duty code 8 and load through 1 kohm
 * ----------------------------------------------------------------------------
-vbit0 bit0 0 pulse(0 {vdd} {settle}          10p 10p {step-10p}    {2*step})
-vbit1 bit1 0 pulse(0 {vdd} {settle+step}     10p 10p {2*step-10p}  {4*step})
-vbit2 bit2 0 pulse(0 {vdd} {settle+3*step}   10p 10p {4*step-10p}  {8*step})
-vbit3 bit3 0 pulse(0 {vdd} {settle+7*step}   10p 10p {8*step-10p}  {16*step})
-vbit4 bit4 0 pulse(0 {vdd} {settle+15*step}  10p 10p {16*step-10p} {32*step})
-vbit5 bit5 0 pulse(0 {vdd} {settle+31*step}  10p 10p {32*step-10p} {64*step})
-vbit6 bit6 0 pulse(0 {vdd} {settle+63*step}  10p 10p {64*step-10p} {128*step})
-rbit0 bit0 rot0 1k
-rbit1 bit1 rot1 1k
-rbit2 bit2 rot2 1k
-rbit3 bit3 rot3 1k
-rbit4 bit4 rot4 1k
-rbit5 bit5 rot5 1k
-rbit6 bit6 rot6 1k
-rload vdd load 1k
+rcode3   vdd      dcc3      1k
+rcode2   0        dcc2      1k
+rcode1   0        dcc1      1k
+rcode0   0        dcc0      1k
+rload    vdd      load      1k
 
 * ----------------------------------------------------------------------------
-* Rotator and its loads
+* Clock chain as in the lane
 * ----------------------------------------------------------------------------
-xrot ck4_0 ck4_90 ck4_180 ck4_270 rot6 rot5 rot4 rot3 rot2 rot1 rot0 load
-+ rck_0 rck_90 rck_180 rck_270 vdd vss clk_rotator
-
-* comparator clock 3 fF, retimer 3 fF, spine 3 fF
-cload0   rck_0   vss {6f + 3f*cap_scale*wire_scale}
-cload90  rck_90  vss {6f + 3f*cap_scale*wire_scale}
-cload180 rck_180 vss {6f + 3f*cap_scale*wire_scale}
-cload270 rck_270 vss {6f + 3f*cap_scale*wire_scale}
-
-.tran 1p 34.6n
+xrx      ckp ckn c8p c8n vdd_rx 0 clk_receiver
+xdcc     c8p c8n dcc3 dcc2 dcc1 dcc0 d8p d8n duty vdd_dcc 0 clk_dcc
+xtxdiv   d8p d8n ck4_0 ck4_90 ck4_180 ck4_270 ck2 vdd_tx 0 clk_divider
+xrot     d8p d8n sela selb
++        therm15 therm14 therm13 therm12 therm11 therm10 therm9 therm8
++        therm7 therm6 therm5 therm4 therm3 therm2 therm1 therm0
++        load clk8 clk8b vdd_rot 0 clk_rotator
+xrxdiv   clk8 clk8b rck_0 rck_90 rck_180 rck_270 rck2x vdd_rdiv 0 clk_divider
 
 * ----------------------------------------------------------------------------
-* Measurements
+* Spine loads
+* ----------------------------------------------------------------------------
+cwc8p    c8p      0         {3f*cap_scale*wire_scale}
+cwc8n    c8n      0         {3f*cap_scale*wire_scale}
+cwd8p    d8p      0         {3f*cap_scale*wire_scale}
+cwd8n    d8n      0         {3f*cap_scale*wire_scale}
+cwclk8   clk8     0         {3f*cap_scale*wire_scale}
+cwclk8b  clk8b    0         {3f*cap_scale*wire_scale}
+cwrck2x  rck2x    0         {3f*cap_scale*wire_scale}
+
+* ----------------------------------------------------------------------------
+* TX side loads
+* ----------------------------------------------------------------------------
+* TX clock buffer and spine, 8 fF a phase as the divider is sized for
+ctx0     ck4_0    0         8f
+ctx90    ck4_90   0         8f
+ctx180   ck4_180  0         8f
+ctx270   ck4_270  0         8f
+ctx2     ck2      0         10f
+
+* ----------------------------------------------------------------------------
+* Sampling clock loads
+* ----------------------------------------------------------------------------
+* Each phase carries one comparator's clock gates (12-fin tail, four 2-fin
+* resets), the retimer's first inverter and the spine.
+.subckt sample_load clock vdd vss retimer=2
+nntail  vss    clock vss vss nmos_lvt l=20n nfin=12
+npreset vdd    clock vdd vdd pmos_lvt l=20n nfin=8
+npinv   inside clock vdd vdd pmos_lvt l=20n nfin={retimer}
+nninv   inside clock vss vss nmos_lvt l=20n nfin={retimer}
+cwinv   inside vss   {0.15f*cap_scale*wire_scale}
+cwclock clock  vss   {3f*cap_scale*wire_scale}
+.ends sample_load
+xload0   rck_0    vdd_load 0 sample_load retimer=2
+xload90  rck_90   vdd_load 0 sample_load retimer=1
+xload180 rck_180  vdd_load 0 sample_load retimer=2
+xload270 rck_270  vdd_load 0 sample_load retimer=2
+
+* ----------------------------------------------------------------------------
+* Records
 * ----------------------------------------------------------------------------
 .control
 run
-let settle = 1.115e-9
-let period = 250e-12
-let codes  = 128
-meas tran supply find v(vdd) at=1n
-let half = supply/2
-
-* rising edges of ck4_0 and rck_0
-let edges = 135
-let clock = vector(edges)
-let rotated = vector(edges)
-let n = 1
-while n <= edges
-  meas tran tclk when v(ck4_0)=$&half rise=$&n
-  meas tran trck when v(rck_0)=$&half rise=$&n
-  let clock[n-1] = tclk
-  let rotated[n-1] = trck
-  let n = n + 1
-end
-
-* the first rck_0 edge after the first code change still carries code 0
-let first = 0
-let n = edges - 1
-while n >= 0
-  if rotated[n] > settle
-    let first = n
-  end
-  let n = n - 1
-end
-let base = 0
-let n = 0
-while n < edges
-  if clock[n] < rotated[first]
-    let base = n
-  end
-  let n = n + 1
-end
-
-* delay per code, code 128 is code 0 one period later
-let delay = vector(codes + 1)
-let k = 0
-while k <= codes
-  let delay[k] = rotated[first + k] - clock[base + k]
-  let k = k + 1
-end
-
-let step_max = 0
-let step_min = 1
-let inl_max = 0
-let slope = (delay[codes] - delay[0])/codes
-let k = 0
-while k < codes
-  let d = delay[k+1] - delay[k]
-  if d > step_max
-    let step_max = d
-  end
-  if d < step_min
-    let step_min = d
-  end
-  let error = abs(delay[k] - delay[0] - k*slope)
-  if error > inl_max
-    let inl_max = error
-  end
-  let k = k + 1
-end
-
-let k = 0
-while k <= codes
-  let ps = delay[k]*1e12
-  echo "delay_code$&k = $&ps"
-  let k = k + 1
-end
-
-* duty and supply at code 0 and over the sweep
-let before = rotated[first-1]
-meas tran fall0 when v(rck_0)=$&half fall=1 td=$&before
-let duty = (fall0 - before)/(rotated[first] - before)
-let stop = rotated[first + codes]
-let start = rotated[first]
-meas tran current avg i(vsupply) from=$&start to=$&stop
-let step_max_ps = step_max*1e12
-let step_min_ps = step_min*1e12
-let inl_ps = inl_max*1e12
-let span_ps = (delay[codes] - delay[0])*1e12
-let insertion_ps = delay[0]*1e12
-let monotonic = step_min gt 0
-let codes_measured = codes
-let duty_rck0 = duty
-let supply_ua = -current*1e6
-let power_uw = -current*supply*1e6
-print insertion_ps span_ps step_max_ps step_min_ps monotonic codes_measured inl_ps duty_rck0 supply_ua power_uw
+set wr_singlescale
+set wr_vecnames
+option numdgt=7
+wrdata rotator.txt v(rck_0) v(rck_90) v(rck_180) v(rck_270) v(clk8) v(clk8b) v(d8p) v(d8n) v(ck4_0) v(ck4_90) v(ck4_180) v(ck4_270) v(xrot.ramp_clk_a) v(xrot.ramp_clk_b) v(xrot.ramp_clkb_a) v(xrot.ramp_clkb_b) i(vsenrot) i(vsenrdiv) i(vsendcc) i(vsenrx)
 rusage time
 .endc
 

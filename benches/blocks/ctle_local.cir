@@ -50,13 +50,15 @@ rtxd   txdsrc txd 100
 
 * codes through 1 kohm, peak code 2
 vcal   calsrc 0 0
+vmid   midsrc 0 0
 vpk1   pk1src 0 {vdd}
 vpk0   pk0src 0 0
 rcal   calsrc cal   1k
+rmid   midsrc mid   1k
 rpk1   pk1src peak1 1k
 rpk0   pk0src peak0 1k
 
-xctle pad ref txd cal peak1 peak0 outp outn vdd vss rx_ctle
+xctle pad ref txd cal mid peak1 peak0 outp outn vdd vss rx_ctle
 
 * four comparators, the margin DAC and wire
 coutp outp 0 10f
@@ -83,7 +85,8 @@ meas tran echo_max max diff from=4.1n to=6n
 meas tran echo_min min diff from=4.1n to=6n
 meas tran gdiff_max max gate_diff from=4.1n to=6n
 meas tran gdiff_min min gate_diff from=4.1n to=6n
-meas tran inv_delay trig v(txd) val=0.35 rise=1 targ v(xctle.local) val=0.35 fall=1
+meas tran inv_delay trig v(txd) val=0.35 rise=1 targ v(xctle.local_up) val=0.35 fall=1
+meas tran inv_delay_down trig v(txd) val=0.35 rise=1 targ v(xctle.local_down) val=0.35 fall=1
 let swing0 = 500 * (high0 - low0)
 let swing1 = 500 * (high1 - low1)
 let local_gain_change_pct = 100 * (swing1 - swing0) / swing0
@@ -93,6 +96,7 @@ let gate_cm_excursion_mv = 1000 * (cm_max - cm_min)
 let echo_pp_mv = 1000 * (echo_max - echo_min)
 let gate_diff_pp_mv = 1000 * (gdiff_max - gdiff_min)
 let inv_delay_ps = inv_delay * 1e12
+let inv_delay_down_ps = inv_delay_down * 1e12
 echo "far_swing_local0_mv = $&swing0"
 echo "far_swing_local1_mv = $&swing1"
 echo "local_gain_change_pct = $&local_gain_change_pct"
@@ -102,6 +106,7 @@ echo "gate_cm_excursion_mv = $&gate_cm_excursion_mv"
 echo "gate_diff_pp_mv = $&gate_diff_pp_mv"
 echo "echo_pp_mv = $&echo_pp_mv"
 echo "inv_delay_ps = $&inv_delay_ps"
+echo "inv_delay_down_ps = $&inv_delay_down_ps"
 rusage time
 .endc
 .end

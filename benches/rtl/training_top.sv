@@ -1,0 +1,256 @@
+// ----------------------------------------------------------------------------
+// training_top.sv : two lane logics trained against each other
+// ----------------------------------------------------------------------------
+
+`timescale 1ps/1ps
+
+module training_top;
+    // ------------------------------------------------------------------------
+    // Options
+    // ------------------------------------------------------------------------
+    integer seed, cycle_limit, lost_after, far_silent, clock_absent;
+    integer near_peak_code, far_peak_code, near_only;
+    integer trace_file, result_file;
+    string  trace_path, result_path;
+
+    initial begin
+        if (!$value$plusargs("seed=%d", seed))          seed = 1;
+        if (!$value$plusargs("cycles=%d", cycle_limit)) cycle_limit = 400000;
+        if (!$value$plusargs("lost=%d", lost_after))    lost_after = 0;
+        if (!$value$plusargs("silent=%d", far_silent))  far_silent = 0;
+        if (!$value$plusargs("absent=%d", clock_absent)) clock_absent = 0;
+        if (!$value$plusargs("near_only=%d", near_only)) near_only = 0;
+        if (!$value$plusargs("near_peak=%d", near_peak_code)) near_peak_code = 2;
+        if (!$value$plusargs("far_peak=%d", far_peak_code))   far_peak_code = 2;
+        if (!$value$plusargs("trace=%s", trace_path))   trace_path = "trace.txt";
+        if (!$value$plusargs("result=%s", result_path)) result_path = "result.txt";
+        trace_file = $fopen(trace_path, "w");
+    end
+
+    // ------------------------------------------------------------------------
+    // Clocks
+    // ------------------------------------------------------------------------
+    // Every 2 GHz clock shares one period, as forwarded clocks do, at its own
+    // phase. The two configuration clocks are unrelated to them and to each
+    // other.
+    logic near_config = 0, far_config = 0;
+    logic near_tx = 0, near_rx = 0, far_tx = 0, far_rx = 0;
+    logic near_clock_on = 1;
+    integer near_cycles = 0;
+
+    always #5000 near_config = !near_config;
+    always #5150 far_config  = !far_config;
+
+    initial begin
+        #60;  forever #250 far_tx = !far_tx;
+    end
+    initial begin
+        #310; forever #250 far_rx = !far_rx;
+    end
+    initial begin
+        #130; forever begin #250 if (near_clock_on) near_tx = !near_tx; end
+    end
+    initial begin
+        #190; forever begin #250 if (near_clock_on) near_rx = !near_rx; end
+    end
+
+    always @(posedge near_config) begin
+        near_cycles <= near_cycles + 1;
+        if (clock_absent) near_clock_on <= 0;
+        if (lost_after > 0 && near_cycles >= lost_after) near_clock_on <= 0;
+    end
+
+    // ------------------------------------------------------------------------
+    // Ends
+    // ------------------------------------------------------------------------
+    logic        near_reset_n = 1, far_reset_n = 1;
+    logic [7:0]  near_address = 0, far_address = 0;
+    logic        near_write = 0, far_write = 0;
+    logic [31:0] near_write_data = 0, far_write_data = 0, near_read_data, far_read_data;
+    logic        near_to_far_request, far_to_near_request;
+    logic [2:0]  near_to_far_command, far_to_near_command;
+    logic        near_acknowledge, far_acknowledge, far_acknowledge_line;
+    logic [7:0]  near_d, far_d, near_rxd, far_rxd;
+    logic        near_duty, far_duty;
+
+    // pins that the model reads
+    logic        near_mid, far_mid, near_cal, far_cal, near_sela, far_sela, near_selb, far_selb;
+    logic        near_load, far_load, near_dacsign, far_dacsign;
+    logic [15:0] near_therm, far_therm, near_dacfull, far_dacfull, near_dacpart, far_dacpart;
+    logic [6:0]  near_daclsb, far_daclsb;
+    logic [2:0]  near_launch, far_launch;
+    logic [3:0]  near_dcc, far_dcc, near_tail, far_tail;
+    logic [4:0]  near_step, far_step;
+    logic [1:0]  near_peak, far_peak;
+    logic [23:0] near_trim, far_trim;
+    logic        near_trace, far_trace;
+
+    // a silent far end never acknowledges
+    assign far_acknowledge_line = far_silent ? 1'b0 : far_acknowledge;
+
+    gemtwin_logic #(.LANES(1)) near (
+        .config_clock(near_config), .reset_n(near_reset_n),
+        .address(near_address), .write(near_write), .write_data(near_write_data),
+        .read_data(near_read_data),
+        .far_request(near_to_far_request), .far_command(near_to_far_command),
+        .far_acknowledge(far_acknowledge_line),
+        .near_request(far_to_near_request), .near_command(far_to_near_command),
+        .near_acknowledge(near_acknowledge),
+        .tx_clock(near_tx), .rx_clock(near_rx), .rxd(near_rxd), .d(near_d), .duty(near_duty),
+        .tx_data(32'b0), .tx_word_clock(), .rx_data(), .rx_word_clock(),
+        .mid(near_mid), .cal(near_cal), .sela(near_sela), .selb(near_selb), .therm(near_therm),
+        .load(near_load), .launch(near_launch), .dcc(near_dcc), .step(near_step),
+        .tail(near_tail), .peak(near_peak), .trim(near_trim), .dacsign(near_dacsign),
+        .dacfull(near_dacfull), .dacpart(near_dacpart), .daclsb(near_daclsb),
+        .trace(near_trace));
+
+    gemtwin_logic #(.LANES(1)) far (
+        .config_clock(far_config), .reset_n(far_reset_n),
+        .address(far_address), .write(far_write), .write_data(far_write_data),
+        .read_data(far_read_data),
+        .far_request(far_to_near_request), .far_command(far_to_near_command),
+        .far_acknowledge(near_acknowledge),
+        .near_request(near_to_far_request), .near_command(near_to_far_command),
+        .near_acknowledge(far_acknowledge),
+        .tx_clock(far_tx), .rx_clock(far_rx), .rxd(far_rxd), .d(far_d), .duty(far_duty),
+        .tx_data(32'b0), .tx_word_clock(), .rx_data(), .rx_word_clock(),
+        .mid(far_mid), .cal(far_cal), .sela(far_sela), .selb(far_selb), .therm(far_therm),
+        .load(far_load), .launch(far_launch), .dcc(far_dcc), .step(far_step),
+        .tail(far_tail), .peak(far_peak), .trim(far_trim), .dacsign(far_dacsign),
+        .dacfull(far_dacfull), .dacpart(far_dacpart), .daclsb(far_daclsb),
+        .trace(far_trace));
+
+    // ------------------------------------------------------------------------
+    // Receive paths
+    // ------------------------------------------------------------------------
+    // Written by the model at every strobe.
+    logic [127:0] near_threshold = 0, far_threshold = 0;
+    logic [3:0]   near_data_mode = 0, far_data_mode = 0;
+    logic [31:0]  near_shift = 0, far_shift = 0;
+    logic [31:0]  near_duty_threshold = 0, far_duty_threshold = 0;
+    integer       near_base, far_base;
+
+    front_end #(.SEED(11)) near_front (
+        .far_clock(far_tx), .far_d(far_d), .rx_clock(near_rx), .config_clock(near_config),
+        .threshold(near_threshold), .data_mode(near_data_mode), .shift(near_shift),
+        .duty_threshold(near_duty_threshold), .rxd(near_rxd), .duty(near_duty));
+
+    front_end #(.SEED(23)) far_front (
+        .far_clock(near_tx), .far_d(near_d), .rx_clock(far_rx), .config_clock(far_config),
+        .threshold(far_threshold), .data_mode(far_data_mode), .shift(far_shift),
+        .duty_threshold(far_duty_threshold), .rxd(far_rxd), .duty(far_duty));
+
+    // Counts every move of a pin that the model reads.
+    integer near_strobe = 0, far_strobe = 0;
+
+    always @(near_mid, far_mid, near_cal, near_sela, near_selb, near_therm, near_launch,
+             near_dcc, near_step, near_tail, near_peak, near_trim, near_dacsign,
+             near_dacfull, near_dacpart, near_daclsb)
+        near_strobe = near_strobe + 1;
+
+    always @(far_mid, near_mid, far_cal, far_sela, far_selb, far_therm, far_launch,
+             far_dcc, far_step, far_tail, far_peak, far_trim, far_dacsign,
+             far_dacfull, far_dacpart, far_daclsb)
+        far_strobe = far_strobe + 1;
+
+    // ------------------------------------------------------------------------
+    // Trace
+    // ------------------------------------------------------------------------
+    always @(posedge near_config)
+        if (near_trace)
+            $fwrite(trace_file, "near %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d\n",
+                    near_cycles, near.control.current_step, near.rot_code, near_launch,
+                    near_step, near_tail, $signed(near.dac_code), near_dcc, near_trim,
+                    near.control.measure_count, near.control.measure_failed, near_mid);
+
+    always @(posedge far_config)
+        if (far_trace)
+            $fwrite(trace_file, "far %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d\n",
+                    near_cycles, far.control.current_step, far.rot_code, far_launch,
+                    far_step, far_tail, $signed(far.dac_code), far_dcc, far_trim,
+                    far.control.measure_count, far.control.measure_failed, far_mid);
+
+    // ------------------------------------------------------------------------
+    // Register bus
+    // ------------------------------------------------------------------------
+    task automatic near_register(input logic [7:0] address, input logic [31:0] data);
+        @(negedge near_config);
+        near_address = address; near_write_data = data; near_write = 1;
+        @(negedge near_config);
+        near_write = 0;
+    endtask
+
+    task automatic far_register(input logic [7:0] address, input logic [31:0] data);
+        @(negedge far_config);
+        far_address = address; far_write_data = data; far_write = 1;
+        @(negedge far_config);
+        far_write = 0;
+    endtask
+
+    task automatic near_read(input logic [7:0] address, output logic [31:0] data);
+        @(negedge near_config);
+        near_address = address;
+        @(negedge near_config);
+        @(negedge near_config);
+        data = near_read_data;
+    endtask
+
+    task automatic far_read(input logic [7:0] address, output logic [31:0] data);
+        @(negedge far_config);
+        far_address = address;
+        @(negedge far_config);
+        @(negedge far_config);
+        data = far_read_data;
+    endtask
+
+    // ------------------------------------------------------------------------
+    // Sequence
+    // ------------------------------------------------------------------------
+    logic        finished = 0, overrun = 0;
+    logic [31:0] value;
+    integer      cycles_used;
+
+    // reset falls after time zero, so every process sees the edge
+    initial begin
+        #1;
+        near_reset_n = 0;
+        far_reset_n  = 0;
+        repeat (8) @(posedge near_config);
+        near_reset_n = 1;
+        far_reset_n  = 1;
+        repeat (4) @(posedge near_config);
+
+        // peak from the model, the other fields of the word at their reset values
+        near_register(8'h81, {3'b0, 5'd16, 6'b0, 2'(near_peak_code), 4'd8, 12'b0});
+        far_register(8'h81, {3'b0, 5'd16, 6'b0, 2'(far_peak_code), 4'd8, 12'b0});
+        far_register(8'h00, 32'h0000_0000);         // follower
+        fork
+            near_register(8'h00, near_only ? 32'h0000_000B : 32'h0000_0003);  // leader, start
+            far_register(8'h00, 32'h0000_0001);     // start, waits for the leader
+        join
+
+        // the leader ends after the far end reports done or misses a handshake
+        cycles_used = 0;
+        while (!near.control.finished && cycles_used < cycle_limit) begin
+            @(posedge near_config);
+            cycles_used = cycles_used + 1;
+        end
+        overrun = !near.control.finished;
+        $fclose(trace_file);
+
+        result_file = $fopen(result_path, "w");
+        $fwrite(result_file, "overrun %0d\ncycles %0d\n", overrun, near_cycles);
+        near_read(8'h01, value); $fwrite(result_file, "near 1 %0d\n", value);
+        for (int index = 0; index < 6; index++) begin
+            near_read(8'h80 + index, value);
+            $fwrite(result_file, "near %0d %0d\n", 128 + index, value);
+        end
+        far_read(8'h01, value); $fwrite(result_file, "far 1 %0d\n", value);
+        for (int index = 0; index < 6; index++) begin
+            far_read(8'h80 + index, value);
+            $fwrite(result_file, "far %0d %0d\n", 128 + index, value);
+        end
+        $fclose(result_file);
+        finished = 1;
+    end
+endmodule

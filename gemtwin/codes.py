@@ -1,0 +1,105 @@
+# ----------------------------------------------------------------------------
+# codes.py : register codes to block pin levels
+# ----------------------------------------------------------------------------
+# The logic decodes every register field into the levels that its block
+# takes. The RTL decoders mirror these functions bit for bit, and a test
+# holds the two against each other over every code.
+
+ROT_CODES = 128
+ROT_TURN = 64            # codes in one 8 GHz turn
+ROT_SLICES = 16
+DAC_SEGMENTS = 16        # eight units each
+DAC_SPLIT = 8
+
+
+# ----------------------------------------------------------------------------
+# Rotator
+# ----------------------------------------------------------------------------
+
+def rotator_pins(code):
+    """sela, selb and the 16-bit thermometer of the clk_rotator for rot[6:0].
+
+    At a quadrant boundary one select and one thermometer bit change
+    together. The logic loads the thermometer first and the select in a
+    second load, so a select moves only while its phase carries no weight.
+    """
+    if not 0 <= code < ROT_CODES:
+        raise ValueError(f"rot code {code} outside 0..{ROT_CODES - 1}")
+    turn = code % ROT_TURN
+    quadrant, weight = divmod(turn, ROT_SLICES)
+    sela = quadrant in (1, 2)
+    selb = quadrant in (2, 3)
+    ones = weight if quadrant in (0, 2) else ROT_SLICES - weight
+    pins = {"sela": int(sela), "selb": int(selb)}
+    for index in range(ROT_SLICES):
+        pins[f"therm{index}"] = int(index < ones)
+    return pins
+
+
+# ----------------------------------------------------------------------------
+# Margin DAC
+# ----------------------------------------------------------------------------
+
+def dac_pins(code):
+    """Steering levels of the rx_margin_dac for the two's-complement dac[7:0].
+
+    Segments below the magnitude's top are fully on, the next one is routed
+    through the eight-way splitter, and the thermometer picks how many
+    eighths of it reach the outputs. A carry therefore reroutes one current.
+    """
+    if not -128 <= code <= 127:
+        raise ValueError(f"dac code {code} outside -128..127")
+    magnitude = min(abs(code), DAC_SEGMENTS * DAC_SPLIT - 1)
+    segment, eighths = divmod(magnitude, DAC_SPLIT)
+    pins = {"dacsign": int(code < 0)}
+    for index in range(DAC_SEGMENTS):
+        pins[f"dacfull{index}"] = int(index < segment)
+        pins[f"dacpart{index}"] = int(index == segment)
+    for index in range(DAC_SPLIT - 1):
+        pins[f"daclsb{index}"] = int(index < eighths)
+    return pins
+
+
+def dac_code(field):
+    """Signed value of an 8-bit register field."""
+    return field - 256 if field & 0x80 else field
+
+
+# ----------------------------------------------------------------------------
+# Binary fields
+# ----------------------------------------------------------------------------
+
+def binary_pins(name, value, width):
+    if not 0 <= value < (1 << width):
+        raise ValueError(f"{name} code {value} outside 0..{(1 << width) - 1}")
+    if width == 1:
+        return {name: value}
+    return {f"{name}{bit}": (value >> bit) & 1 for bit in range(width)}
+
+
+# ----------------------------------------------------------------------------
+# Whole lane
+# ----------------------------------------------------------------------------
+
+BINARY_FIELDS = (("step", 5), ("tail", 4), ("launch", 3), ("dcc", 4), ("peak", 2))
+
+
+def lane_pins(codes):
+    """Level of every code pin of gemtwin_lane for a dict of register fields.
+
+    codes holds rot, dac, trim (four values, comparators 0 to 3), step, tail,
+    launch, dcc and peak; cal defaults to 0 (mission) and load to 1, which
+    holds the rotator's code latches transparent for a static code.
+    """
+    trims = list(codes["trim"])
+    if len(trims) != 4:
+        raise ValueError(f"trim holds {len(trims)} values, not 4")
+    pins = rotator_pins(codes["rot"])
+    pins.update(dac_pins(codes["dac"]))
+    for letter, value in zip("abcd", trims):
+        pins.update(binary_pins(f"trim{letter}", value, 6))
+    for name, width in BINARY_FIELDS:
+        pins.update(binary_pins(name, codes[name], width))
+    pins.update(binary_pins("cal", codes.get("cal", 0), 1))
+    pins.update(binary_pins("load", codes.get("load", 1), 1))
+    return pins

@@ -1,0 +1,842 @@
+# ----------------------------------------------------------------------------
+# blocks.py : block runs that give the receiver its tables
+# ----------------------------------------------------------------------------
+import resource
+from pathlib import Path
+
+import numpy as np
+
+from gemtwin import prbs, spice, timing, waveform
+from gemtwin.model import decks
+from gemtwin.model.decks import FLOP_INPUT, PAD, SPINE, WIRE, Netlist
+from gemtwin.model.pulses import UI, ModelError
+
+GRID = 0.5e-12           # time step of every pulse table
+BEFORE = 2 * UI          # pulse window before the launch
+AFTER = 10 * UI          # and after it
+SPACING = 12 * UI        # between flipped bits
+SETTLE = 8              # UI of background before the first flip
+MAX_STEP = "2p"
+SHUNT = "1e9"            # ohm on every node; the ss_cold operating point needs it
+NEIGHBOUR_LAUNCH = 0.3 * UI
+SEEDS = {"far": 0x2F0F3A1, "local": 0x51C0DE5, "a_near": 0x1B2B3B4, "a_far": 0x63A5F0E,
+         "b_near": 0x2D4C6E8, "b_far": 0x4E1D7C9}
+REFERENCE = {"step": 16, "tail": 8}
+STEP_CODES = (8, 16, 24)
+TAIL_CODES = (8, 12, 13, 14, 15)    # neutral amplitude, then amplitude 3 at each time constant
+HELD_OUT = {"step": 20, "tail": 5}
+STAND_IN_LOAD = "5f"     # the DAC and four comparator inputs on each CTLE output
+COMPARATOR_INPUTS = "3.2f"   # four comparator inputs of 0.8 fF on each CTLE output
+
+
+class Runs:
+    """Block runs of one corner, each in its own folder, with CPU seconds."""
+
+    def __init__(self, setup):
+        self.setup = setup
+        self.folder = Path(setup["dir"])
+        self.vdd = float(setup["vdd"])
+        self.netlist = Netlist(setup["netlist"])
+        self.cpu = {}
+
+    def run(self, name, deck, done="model_run_done"):
+        before = resource.getrusage(resource.RUSAGE_CHILDREN)
+        try:
+            found = spice.run(deck, self.folder / name)
+        except spice.SimulationError as error:
+            raise ModelError(f"block run {name} failed: {error}") from None
+        after = resource.getrusage(resource.RUSAGE_CHILDREN)
+        self.cpu[name] = (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
+        if found.get(done) != 1:
+            raise ModelError(f"block run {name} did not finish; see {self.folder / name}")
+        return found
+
+    def table(self, name, columns):
+        try:
+            return waveform.read_table(self.folder / name / "waves.txt", columns)
+        except waveform.WaveformError as error:
+            raise ModelError(f"block run {name}: {error}") from None
+
+
+# ----------------------------------------------------------------------------
+# Front end: line, hybrid, CTLE, DAC and comparators
+# ----------------------------------------------------------------------------
+
+def front_end(runs, streams, stop, schedule, loads=True):
+    """Deck of the data line with both ends, the lane's receive front end and
+    the four comparators as its load.
+
+    streams maps far, local, a_near, a_far, b_near, b_far to bit arrays
+    launched from time 0 (neighbours NEIGHBOUR_LAUNCH later). schedule is a
+    list of (time, codes) for the replica's step and tail.
+    """
+    vdd = runs.vdd
+    net = runs.netlist
+    lines = [decks.header(runs.setup, "model front end", channel=True),
+             "vsupply vdd 0 {vdd}\n",
+             "vbench vdd_bench 0 {vdd}\n",
+             "xchannel pad far an af bn bf channel\n",
+             f"cpad pad 0 {PAD}\n"]
+
+    # far end and neighbours, 50 ohm bench drivers with pad capacitance
+    lines.append(decks.pwl("far", "far_src", *decks.nrz(streams["far"], 0.0, stop, vdd)))
+    lines.append(f"rfar far_src far 50\ncfar far 0 {PAD}\n")
+    for name, node in (("a_near", "an"), ("a_far", "af"), ("b_near", "bn"), ("b_far", "bf")):
+        lines.append(decks.pwl(name, f"{node}_src",
+                               *decks.nrz(streams[name], NEIGHBOUR_LAUNCH, stop, vdd)))
+        lines.append(f"r{node} {node}_src {node} 50\nc{node} {node} 0 {PAD}\n")
+
+    # local bits through a predriver of the serializer's output size
+    local = np.asarray(streams["local"])
+    lines.append(decks.pwl("txd_in", "txd_in", *decks.nrz(1 - local, 0.0, stop, vdd)))
+    lines.append(decks.pwl("txdb_in", "txdb_in", *decks.nrz(local, 0.0, stop, vdd)))
+    lines += ["rtxd_in txd_in txd_gate 100\nrtxdb_in txdb_in txdb_gate 100\n",
+              "npredp txd txd_gate vdd_bench vdd_bench pmos_lvt l=20n nfin=13\n",
+              "npredn txd txd_gate 0 0 nmos_lvt l=20n nfin=10\n",
+              "npredbp txdb txdb_gate vdd_bench vdd_bench pmos_lvt l=20n nfin=13\n",
+              "npredbn txdb txdb_gate 0 0 nmos_lvt l=20n nfin=10\n",
+              f"cwtxd txd 0 {WIRE}\ncwtxdb txdb 0 {WIRE}\n"]
+
+    # the lane's receive front end
+    lines.append(net.instance("driver", "tx_driver"))
+    lines.append(net.instance("replica", "tx_replica"))
+    lines.append(net.instance("ctle", "rx_ctle"))
+    lines.append(f"cwref ref 0 {WIRE}\ncwoutp outp 0 {WIRE}\ncwoutn outn 0 {WIRE}\n")
+    if loads:
+        lines.append(net.instance("dac", "rx_margin_dac"))
+        lines.append(decks.static_sources(decks.dac_levels(net, 0)))
+        lines.append(comparators(net, vdd, stop))
+    else:
+        lines.append(f"cloadp outp 0 {{{STAND_IN_LOAD}*cap_scale}}\n"
+                     f"cloadn outn 0 {{{STAND_IN_LOAD}*cap_scale}}\n")
+
+    # codes
+    fixed = {"mid": 0, "cal": 0, "peak1": 1, "peak0": 0}
+    lines.append(decks.static_sources(fixed))
+    levels = [(moment, code_levels(step=codes["step"], tail=codes["tail"]))
+              for moment, codes in schedule]
+    lines.append(decks.stepped_sources(levels, stop, vdd) if len(levels) > 1
+                 else decks.static_sources(levels[0][1]))
+    return "".join(lines)
+
+
+def comparators(net, vdd, stop):
+    """The four comparators on outp/outn, clocked at 4 GHz in quadrature
+    through 100 ohm, each q loaded by a flip-flop input."""
+    lines = []
+    for index, letter in enumerate("abcd"):
+        clock = f"rck_{90 * index}"
+        nets = {"inp": "outp", "inn": "outn", "clk": clock, "q": f"q{index}", "qb": f"qb{index}"}
+        nets.update({f"trim{bit}": f"trim{letter}{bit}" for bit in range(6)})
+        lines.append(net.instance(f"slice{letter}", "rx_comparator", nets))
+        lines.append(decks.static_sources({f"trim{letter}{bit}": int(bit == 5) for bit in range(6)}))
+        times, levels = decks.square(4 * UI, 0.1e-9 + index * UI, stop, vdd)
+        lines.append(decks.pwl(f"ck{index}", f"{clock}_src", times, levels))
+        lines.append(f"rck{index} {clock}_src {clock} 100\ncw{clock} {clock} 0 {SPINE}\n")
+        lines.append(f"cq{index} q{index} 0 {FLOP_INPUT}\ncwq{index} q{index} 0 {WIRE}\n"
+                     f"cwqb{index} qb{index} 0 {WIRE}\n")
+    return "".join(lines)
+
+
+def code_levels(step, tail):
+    levels = {}
+    for name, value, width in (("step", step, 5), ("tail", tail, 4)):
+        for bit in range(width):
+            levels[f"{name}{bit}"] = (value >> bit) & 1
+    return levels
+
+
+def transient(stop, outputs, klu=True):
+    vectors = " ".join(outputs)
+    return "".join([".options method=gear" + (" klu" if klu else "") + f" rshunt={SHUNT}\n",
+                    f".tran 0.5p {stop:.5e} 0 {MAX_STEP}\n",
+                    ".control\n",
+                    "set wr_singlescale\nset wr_vecnames\noption numdgt=7\n",
+                    "run\n",
+                    f"wrdata waves.txt {vectors}\n",
+                    "echo model_run_done = 1\n",
+                    ".endc\n.end\n"])
+
+
+# ----------------------------------------------------------------------------
+# Pulse responses
+# ----------------------------------------------------------------------------
+
+MAIN_PLAN = [("far", REFERENCE), ("local", REFERENCE), ("a_near", REFERENCE),
+             ("a_far", REFERENCE), ("b_near", REFERENCE), ("b_far", REFERENCE),
+             ("local", HELD_OUT)]
+VARIANT_PLAN = [("local", REFERENCE)] + \
+               [("local", {"step": code, "tail": REFERENCE["tail"]})
+                for code in STEP_CODES if code != REFERENCE["step"]] + \
+               [("local", {"step": REFERENCE["step"], "tail": code})
+                for code in TAIL_CODES if code != REFERENCE["tail"]] + \
+               [("local", HELD_OUT)]
+
+
+def flip_pair(runs, tag, plan, loads=True):
+    """Pulse responses from two runs that differ in one bit per window.
+
+    The replica codes change 4 UI before a window that needs them, in both
+    runs alike, so only the flipped bit differs between the two. Each
+    response is that of a +1 symbol against mid level, from the launch of
+    the bit at its source.
+    """
+    windows = [{"stream": stream, "codes": codes, "bit": SETTLE + number * int(SPACING / UI)}
+               for number, (stream, codes) in enumerate(plan)]
+    count = windows[-1]["bit"] + int(AFTER / UI) + 2
+    stop = count * UI
+    base = {name: prbs.generate(count + 8, order=31, seed=seed) for name, seed in SEEDS.items()}
+    flipped = {name: bits.copy() for name, bits in base.items()}
+    for window in windows:
+        flipped[window["stream"]][window["bit"]] ^= 1
+    schedule, current = [(0.0, REFERENCE)], REFERENCE
+    for window in windows:
+        if window["codes"] != current:
+            current = window["codes"]
+            schedule.append((window["bit"] * UI - BEFORE - 2 * UI, current))
+
+    outputs = ["v(outp)", "v(outn)", "v(pad)", "v(ref)"]
+    tables = []
+    for name, streams in ((f"{tag}_a", base), (f"{tag}_b", flipped)):
+        deck = front_end(runs, streams, stop, schedule, loads) + transient(stop, outputs)
+        runs.run(name, deck)
+        tables.append(runs.table(name, outputs))
+
+    grid = np.arange(-BEFORE, AFTER + GRID / 2, GRID)
+    results = []
+    for window in windows:
+        stream, bit = window["stream"], window["bit"]
+        launch = bit * UI + (NEIGHBOUR_LAUNCH if stream[0] in "ab" else 0.0)
+        moments = launch + grid
+        symbol = 2.0 * base[stream][bit] - 1.0
+        differences = {}
+        for column in outputs:
+            first = np.interp(moments, tables[0]["time"], tables[0][column])
+            second = np.interp(moments, tables[1]["time"], tables[1][column])
+            differences[column] = (first - second) / (2 * symbol)
+        results.append({**window, "grid": grid,
+                        "signal": differences["v(outp)"] - differences["v(outn)"],
+                        "pad": differences["v(pad)"], "ref": differences["v(ref)"]})
+    return results
+
+
+def pad_edge(grid, pad):
+    """Time of the local pad pulse's leading 50% crossing, after launch."""
+    peak = int(np.argmax(pad))
+    if pad[peak] <= 0:
+        raise ModelError("the local pulse at the pad has no positive peak")
+    rising = timing.crossings(grid[:peak + 1], pad[:peak + 1], pad[peak] / 2, True)
+    if rising.size == 0:
+        raise ModelError("the local pulse at the pad has no leading edge")
+    return float(rising[-1])
+
+
+# ----------------------------------------------------------------------------
+# DC tables and noise
+# ----------------------------------------------------------------------------
+
+FAR_SUPPLY_STEP = 0.05   # far die supply above this one, as a share of vdd
+NOISE_BAND = ("1e6", "100e9")
+
+
+def idle_front_end(runs):
+    """The front end with both ends and the neighbours idle at mid level."""
+    net = runs.netlist
+    lines = [decks.header(runs.setup, "model front end at mid level", channel=True),
+             "vsupply vdd 0 {vdd}\n",
+             "xchannel pad far an af bn bf channel\n",
+             f"cpad pad 0 {PAD}\n",
+             "vfar far_src 0 dc {vdd/2} ac 1\n",
+             f"rfar far_src far 50\ncfar far 0 {PAD}\n"]
+    for node in ("an", "af", "bn", "bf"):
+        lines.append(f"v{node} {node}_src 0 {{vdd/2}}\nr{node} {node}_src {node} 50\n"
+                     f"c{node} {node} 0 {PAD}\n")
+    lines += [f"vtxd txd 0 0\nvtxdb txdb 0 {{vdd}}\n",
+              f"cwref ref 0 {WIRE}\ncwoutp outp 0 {WIRE}\ncwoutn outn 0 {WIRE}\n",
+              net.instance("driver", "tx_driver"),
+              net.instance("replica", "tx_replica"),
+              net.instance("ctle", "rx_ctle"),
+              net.instance("dac", "rx_margin_dac")]
+    # comparator inputs are gates, so capacitors stand for them here
+    lines.append(f"ccmpp outp 0 {{{COMPARATOR_INPUTS}*cap_scale}}\n"
+                 f"ccmpn outn 0 {{{COMPARATOR_INPUTS}*cap_scale}}\n")
+    levels = {"mid": 1, "cal": 0, "peak1": 1, "peak0": 0}
+    levels.update(code_levels(**REFERENCE))
+    levels.update(decks.dac_levels(net, 0))
+    lines.append(decks.static_sources(levels))
+    lines.append(f".options rshunt={SHUNT}\n")
+    return "".join(lines), levels
+
+
+def dc_runs(runs):
+    """Offsets at the comparator inputs from operating points, and the
+    CTLE's output noise."""
+    vdd = runs.vdd
+    body, levels = idle_front_end(runs)
+    control = [".control\n", "op\n",
+               "let offset = v(outp) - v(outn)\n",
+               "let common = (v(outp) + v(outn)) / 2\n",
+               'echo "dc_offset = $&offset"\n',
+               'echo "common_mode = $&common"\n',
+               f"alter vfar dc = {vdd * (1 + FAR_SUPPLY_STEP) / 2:.6f}\n", "op\n",
+               "let offset = v(outp) - v(outn)\n",
+               'echo "supply_offset = $&offset"\n',
+               f"alter vfar dc = {vdd / 2:.6f}\n",
+               f"alter vc_cal dc = {vdd}\n", "op\n",
+               "let offset = v(outp) - v(outn)\n",
+               'echo "cal_offset = $&offset"\n',
+               "alter vc_cal dc = 0\n"]
+    control += ["echo model_run_done = 1\n", ".endc\n.end\n"]
+    found = runs.run("dc", body + "".join(control))
+    if any(name not in found for name in ("dc_offset", "supply_offset", "cal_offset", "common_mode")):
+        raise ModelError("the dc run printed no offset")
+    dac = dac_run(runs)
+
+    # noise without KLU, which breaks .noise
+    noise_control = [".control\n", f"noise v(outp,outn) vfar dec 20 {NOISE_BAND[0]} {NOISE_BAND[1]}\n",
+                     "setplot noise2\n", 'echo "onoise_total = $&onoise_total"\n',
+                     "echo model_run_done = 1\n", ".endc\n.end\n"]
+    noise = runs.run("noise", body + "".join(noise_control))
+    if "onoise_total" not in noise:
+        raise ModelError("the noise run printed no output noise")
+    return {"dc_offset": found["dc_offset"],
+            "supply_offset_per_volt": (found["supply_offset"] - found["dc_offset"])
+            / (FAR_SUPPLY_STEP * vdd),
+            "cal_offset": found["cal_offset"], "common_mode": found["common_mode"],
+            "dac_offsets": dac, "noise_ctle": noise["onoise_total"]}
+
+
+DAC_HOLD = 120e-12
+
+
+def dac_run(runs):
+    """Margin DAC offset at every code, stepped in one transient.
+
+    The DAC's operating point needs gmin stepping at every code, which
+    made a DC sweep cost over a CPU second a code, so the codes step in
+    time instead. The CTLE sits at mid level with its inputs behind the
+    line's and the ladder's source resistance.
+    """
+    vdd = runs.vdd
+    net = runs.netlist
+    stop = (256 + 1) * DAC_HOLD
+    lines = [decks.header(runs.setup, "model margin DAC codes"),
+             "vsupply vdd 0 {vdd}\n",
+             "vpad pad_src 0 {vdd/2}\nrpad pad_src pad 25\n", f"cpad pad 0 {PAD}\n",
+             "vref ref_src 0 {vdd/2}\nrref ref_src ref 200\n",
+             "vtxd txd 0 0\n",
+             net.instance("ctle", "rx_ctle"),
+             net.instance("dac", "rx_margin_dac"),
+             f"cwoutp outp 0 {WIRE}\ncwoutn outn 0 {WIRE}\n",
+             f"ccmpp outp 0 {{{COMPARATOR_INPUTS}*cap_scale}}\n"
+             f"ccmpn outn 0 {{{COMPARATOR_INPUTS}*cap_scale}}\n",
+             decks.static_sources({"mid": 1, "cal": 0, "peak1": 1, "peak0": 0})]
+    schedule = [(0.0 if index == 0 else index * DAC_HOLD, decks.dac_levels(net, code))
+                for index, code in enumerate(range(-128, 128))]
+    lines.append(decks.stepped_sources(schedule, stop, vdd))
+    outputs = ["v(outp)", "v(outn)"]
+    deck = "".join(lines) + transient(stop, outputs).replace(f" {MAX_STEP}\n", " 5p\n", 1)
+    runs.run("dac", deck)
+    table = runs.table("dac", outputs)
+    moments = (np.arange(256) + 1) * DAC_HOLD - 1e-12
+    values = np.interp(moments, table["time"], table["v(outp)"] - table["v(outn)"])
+    return values - values[128]
+
+
+# ----------------------------------------------------------------------------
+# Comparator offset against trim, and aperture
+# ----------------------------------------------------------------------------
+
+TRIM_CODES = (32, 33, 34, 36, 40, 48, 0, 16, 63, 45)     # mid, each bit alone, then held out
+FITTED_TRIMS = 8
+BISECTIONS = 11
+APERTURE_BISECTIONS = 8
+CLOCK_EDGE = 60e-12      # start of the comparator clock ramp
+TRIM_SPAN = 0.16         # V, bisection range of the input
+SOURCE = 540             # ohm, the CTLE load each comparator input sees
+APERTURE_SPAN = (-30e-12, 40e-12)
+APERTURE_STEP = 0.02     # V, differential step around the mid-trim flip level
+
+
+def comparator_deck(runs, inputs, steps, common, rise, name, centre=0.0):
+    """Comparators with DC inputs (one per trim code) and ones whose input
+    steps at a time near the clock edge (aperture), one clock edge each."""
+    vdd = runs.vdd
+    net = runs.netlist
+    edge = CLOCK_EDGE
+    stop = edge + rise + 120e-12
+    lines = [decks.header(runs.setup, name), "vsupply vdd 0 {vdd}\n"]
+    units = [(code, level, None) for code, level in inputs] + \
+            [(32, None, moment) for moment in steps]
+    for index, (code, level, moment) in enumerate(units):
+        if moment is None:
+            lines.append(f"vinp{index} inp_src{index} 0 {common + level / 2:.6f}\n"
+                         f"vinn{index} inn_src{index} 0 {common - level / 2:.6f}\n")
+        else:
+            when = edge + moment
+            low = common + centre / 2 - APERTURE_STEP / 2
+            high = common + centre / 2 + APERTURE_STEP / 2
+            lines.append(decks.pwl(f"inp{index}", f"inp_src{index}",
+                                   [0, when - 1e-12, when + 1e-12, stop], [low, low, high, high]))
+            low_n, high_n = 2 * common - high, 2 * common - low
+            lines.append(decks.pwl(f"inn{index}", f"inn_src{index}",
+                                   [0, when - 1e-12, when + 1e-12, stop], [high_n, high_n, low_n, low_n]))
+        lines.append(f"rinp{index} inp_src{index} inp{index} {SOURCE}\n"
+                     f"rinn{index} inn_src{index} inn{index} {SOURCE}\n")
+        lines.append(decks.pwl(f"clk{index}", f"clk_src{index}",
+                               [0, edge, edge + rise, stop], [0, 0, vdd, vdd]))
+        lines.append(f"rclk{index} clk_src{index} clk{index} 100\n")
+        nets = {"inp": f"inp{index}", "inn": f"inn{index}", "clk": f"clk{index}",
+                "q": f"q{index}", "qb": f"qb{index}"}
+        nets.update({f"trim{bit}": f"trim{index}_{bit}" for bit in range(6)})
+        lines.append(net.instance(f"cmp{index}", "rx_comparator", nets))
+        lines.append(decks.static_sources({f"trim{index}_{bit}": (code >> bit) & 1
+                                           for bit in range(6)}))
+        lines.append(f"cq{index} q{index} 0 {FLOP_INPUT}\n")
+    lines += [f".options method=gear klu rshunt={SHUNT}\n", f".tran 0.5p {stop:.4e} 0 1p\n",
+              ".control\nrun\n"]
+    lines += [f"meas tran decision{index} find v(q{index}) at={stop - 2e-12:.4e}\n"
+              for index in range(len(units))]
+    lines += [f"meas tran crossing{index} when v(clk{index})={vdd / 2:.4f} rise=1\n"
+              for index in range(len(units))]
+    lines += ["echo model_run_done = 1\n.endc\n.end\n"]
+    return "".join(lines), len(units)
+
+
+def comparator_runs(runs, common, rise):
+    """Flip level of a comparator at each of TRIM_CODES, by bisection of
+    parallel instances, then its aperture at mid trim. The offset that adds
+    to the input is minus the flip level."""
+    vdd = runs.vdd
+    low = np.full(len(TRIM_CODES), -TRIM_SPAN)
+    high = np.full(len(TRIM_CODES), TRIM_SPAN)
+    for iteration in range(BISECTIONS):
+        levels = (low + high) / 2
+        deck, count = comparator_deck(runs, list(zip(TRIM_CODES, levels)), [], common, rise,
+                                      "comparator offset against trim")
+        ones, _ = decisions(runs, f"comparator_{iteration}", deck, count)
+        high = np.where(ones, levels, high)
+        low = np.where(ones, low, levels)
+    flips = (low + high) / 2
+    if np.any(np.abs(flips) > TRIM_SPAN * (1 - 2.0 ** (1 - BISECTIONS))):
+        raise ModelError("a comparator flip level lies at the edge of the bisection range")
+
+    # a step before the aperture decides for the later level
+    early, late = APERTURE_SPAN
+    centre = flips[TRIM_CODES.index(32)]
+    for iteration in range(APERTURE_BISECTIONS):
+        moment = (early + late) / 2
+        deck, count = comparator_deck(runs, [], [moment], common, rise, "comparator aperture",
+                                      centre=centre)
+        ones, found = decisions(runs, f"aperture_{iteration}", deck, count)
+        if ones[0]:
+            early = moment
+        else:
+            late = moment
+    if early == APERTURE_SPAN[0] or late == APERTURE_SPAN[1]:
+        raise ModelError("the aperture lies at the edge of its bisection range")
+
+    # from the clock pin's own vdd/2 crossing, as the lane's rck edges are read
+    if "crossing0" not in found:
+        raise ModelError("the aperture run printed no clock crossing")
+    return -flips, CLOCK_EDGE + (early + late) / 2 - found["crossing0"]
+
+
+def decisions(runs, name, deck, count):
+    found = runs.run(name, deck)
+    ones = []
+    for index in range(count):
+        key = f"decision{index}"
+        if key not in found:
+            raise ModelError(f"comparator run {name} printed no {key}")
+        ones.append(found[key] > runs.vdd / 2)
+    return np.array(ones), found
+
+
+def trim_table(codes, offsets):
+    """Offset at every trim code from a binary-weighted fit to the first
+    FITTED_TRIMS codes; returns the table and the worst held-out miss."""
+    codes = np.asarray(codes)
+    bits = ((codes[:, None] >> np.arange(6)) & 1).astype(float)
+    design = np.hstack([np.ones((codes.size, 1)), bits])
+    weights, *_ = np.linalg.lstsq(design[:FITTED_TRIMS], offsets[:FITTED_TRIMS], rcond=None)
+    every = ((np.arange(64)[:, None] >> np.arange(6)) & 1).astype(float)
+    table = weights[0] + every @ weights[1:]
+    miss = float(np.max(np.abs(design[FITTED_TRIMS:] @ weights - offsets[FITTED_TRIMS:])))
+    return table, miss
+
+
+# ----------------------------------------------------------------------------
+# Forwarded clock chain
+# ----------------------------------------------------------------------------
+
+TURN = 125e-12           # one 8 GHz period
+START = 1.5e-9           # power-up and clock receiver settling
+ROT_HOLD = 300e-12       # longer than a 4 GHz period, so every hold holds an edge
+ROT_SETTLE = 80e-12      # edges this long after a code change belong to it
+ROT_MEASURED = range(0, 64, 4)   # thermometer steps interpolate between these
+DCC_HOLD = 250e-12
+LAUNCH_HOLD = 750e-12
+LAUNCH_SAMPLE = 350e-12  # tck edges in the last part of each launch hold
+DIVIDER_LOAD = "{2f*cap_scale}"    # tx_clock_buffer input on each ck4 and ck2
+
+
+def clock_front(runs, stop, dcc_schedule):
+    """Forwarded clock from the far bench source through the clock pair,
+    the pads, clk_receiver, clk_dcc and the TX clk_divider."""
+    vdd = runs.vdd
+    net = runs.netlist
+    lines = [decks.header(runs.setup, "model clock chain", channel=True),
+             "vsupply vdd 0 pwl(0 0 100p {vdd})\n",
+             "xclocks ckp ckpf ckn cknf clock_pair\n",
+             decks.pwl("ckp", "ckp_src", *decks.square(2 * UI, FIRST_RISE, stop, vdd)),
+             decks.pwl("ckn", "ckn_src", *decks.square(2 * UI, FIRST_RISE, stop, vdd, invert=True)),
+             "rckp ckp_src ckpf 50\nrckn ckn_src cknf 50\n",
+             f"cckp ckpf 0 {PAD}\ncckn cknf 0 {PAD}\ncpadckp ckp 0 {PAD}\ncpadckn ckn 0 {PAD}\n",
+             net.instance("receiver", "clk_receiver"),
+             net.instance("dcc", "clk_dcc"),
+             net.instance("divider", "clk_divider")]
+    for node in ("c8p", "c8n", "d8p", "d8n", "ck4_0", "ck4_90", "ck4_180", "ck4_270", "ck2"):
+        lines.append(f"cw{node} {node} 0 {SPINE}\n")
+    lines.append(f"cwduty duty 0 {WIRE}\n")
+    levels = [(moment, {f"dcc{bit}": (code >> bit) & 1 for bit in range(4)})
+              for moment, code in dcc_schedule]
+    lines.append(decks.stepped_sources(levels, stop, vdd) if len(levels) > 1
+                 else decks.static_sources(levels[0][1]))
+    return "".join(lines)
+
+
+FIRST_RISE = 100e-12
+
+
+def uic_transient(stop, outputs, klu=True):
+    return transient(stop, outputs, klu).replace(f" {MAX_STEP}\n", f" {MAX_STEP} uic\n", 1)
+
+
+def rotator_run(runs, common):
+    """Sampling clocks for rot 0..63, one measured code each ROT_HOLD after START.
+
+    The rotator drives the RX clk_divider whose outputs clock the four
+    comparators and the retimer, as in the lane. Returns rck rising edges
+    (s, from the far clock launch) per phase and code, and the mean 0-100%
+    rise time of the rck edges.
+    """
+    vdd = runs.vdd
+    net = runs.netlist
+    if "d8p" not in net.pins["clk_rotator"]:
+        raise ModelError("clk_rotator has the old pins; the model needs the 8 GHz rotator")
+    stop = START + len(ROT_MEASURED) * ROT_HOLD + ROT_SETTLE + 10e-12
+    lines = [clock_front(runs, stop, [(0.0, 8)])]
+    lines.append(net.instance("rotator", "clk_rotator"))
+    lines.append(net.instance("rxdivider", "clk_divider",
+                              {"d8p": "clk8", "d8n": "clk8b", "ck4_0": "rck_0", "ck4_90": "rck_90",
+                               "ck4_180": "rck_180", "ck4_270": "rck_270", "ck2": "rxck2"}))
+    for node in ("clk8", "clk8b", "rck_0", "rck_90", "rck_180", "rck_270", "rxck2", "rck2"):
+        lines.append(f"cw{node} {node} 0 {SPINE}\n")
+    lines.append(f"vcommonp outp 0 {common:.5f}\nvcommonn outn 0 {common:.5f}\n")
+    for index, letter in enumerate("abcd"):
+        nets = {"inp": "outp", "inn": "outn", "clk": f"rck_{90 * index}",
+                "q": f"q{index}", "qb": f"qb{index}"}
+        nets.update({f"trim{bit}": f"trim{letter}{bit}" for bit in range(6)})
+        lines.append(net.instance(f"slice{letter}", "rx_comparator", nets))
+        lines.append(decks.static_sources({f"trim{letter}{bit}": int(bit == 5) for bit in range(6)}))
+        lines.append(f"cwq{index} q{index} 0 {WIRE}\ncwqb{index} qb{index} 0 {WIRE}\n")
+    lines.append(net.instance("retimer", "rx_retimer"))
+    for bit in range(8):
+        lines.append(f"crxd{bit} rxd{bit} 0 {FLOP_INPUT}\n")
+    schedule = [(0.0 if slot == 0 else START + slot * ROT_HOLD, decks.rotator_levels(net, code))
+                for slot, code in enumerate(ROT_MEASURED)]
+    lines.append(decks.stepped_sources(schedule, stop, vdd))
+    lines.append("vc_load load 0 {vdd}\n")
+    outputs = ["v(rck_0)", "v(rck_90)", "v(rck_180)", "v(rck_270)", "v(d8p)", "v(clk8)"]
+    runs.run("rotator", "".join(lines) + uic_transient(stop, outputs))
+    table = runs.table("rotator", outputs)
+    time = table["time"]
+
+    edges, filled = code_edges(time, [table[name] for name in outputs[:4]], vdd, ROT_MEASURED)
+    rise = rise_time(time, table["v(rck_0)"], vdd, START, stop)
+    return edges, rise, filled
+
+
+def code_edges(time, clocks, vdd, measured=None):
+    """Rising edge of each rck phase for each rot code, from the far clock launch.
+
+    The codes in `measured` (all 64 by default) were held in turn. An edge
+    belongs to the code in force ROT_SETTLE before it. The phase drifts
+    with the code, so now and then a code's hold holds no edge of a phase,
+    or two: two give the later, none is filled in from the codes either
+    side. Codes between the measured ones are interpolated. Returns the
+    edges of all 64 codes and the count of measured codes filled in.
+    """
+    measured = np.arange(64) if measured is None else np.asarray(measured)
+    stride = int(measured[1] - measured[0])
+    slots = len(measured)
+    changes = START + ROT_HOLD * np.arange(slots)
+    edges = np.full((4, slots), np.nan)
+    for phase, values in enumerate(clocks):
+        found = timing.crossings(time, values, vdd / 2, True, START + ROT_SETTLE,
+                                 changes[-1] + ROT_HOLD + ROT_SETTLE)
+        owner = np.searchsorted(changes, found - ROT_SETTLE, side="right") - 1
+        for code, moment in zip(owner, found):
+            edges[phase, code] = moment - FIRST_RISE
+    filled = int(np.count_nonzero(np.isnan(edges)))
+    if filled > max(2, slots // 8) or np.any(np.isnan(edges[:, 0])) or np.any(np.isnan(edges[:, -1])):
+        raise ModelError(f"{filled} rot codes gave no rck edge")
+    # take out the whole periods between codes, then fill the gaps
+    period = 4 * UI
+    for phase in range(4):
+        known = ~np.isnan(edges[phase])
+        values = edges[phase, known]
+        moves = np.diff(values)
+        moves -= period * np.round(moves / period)
+        values = values[0] + np.concatenate([[0.0], np.cumsum(moves)])
+        edges[phase] = np.interp(measured, measured[known], values)
+    steps = np.abs(np.diff(edges, axis=1))
+    if np.any(steps > 12e-12 * stride):
+        raise ModelError(f"an rck edge moves {steps.max() * 1e12:.1f} ps between adjacent rot codes")
+    # code 64 shares the weights of code 0, one 8 GHz period further on
+    codes = np.arange(64)
+    turn = 2 * UI
+    every = np.array([np.interp(codes, np.append(measured, 64),
+                                np.append(row, row[0] + np.sign(row[-1] - row[0]) * turn))
+                      for row in edges])
+    return every, filled
+
+
+def rise_time(time, values, vdd, start, stop):
+    low = timing.crossings(time, values, 0.2 * vdd, True, start, stop)
+    high = timing.crossings(time, values, 0.8 * vdd, True, start, stop)
+    pairs = [high[high > moment][0] - moment for moment in low if np.any(high > moment)]
+    if not pairs:
+        raise ModelError("no rising edge to take a rise time from")
+    return float(np.median(pairs)) / 0.6
+
+
+def duty_run(runs):
+    """Duty of d8p and the duty detector input for each dcc code."""
+    vdd = runs.vdd
+    stop = START + 16 * DCC_HOLD + 10e-12
+    schedule = [(0.0 if code == 0 else START + code * DCC_HOLD, code) for code in range(16)]
+    lines = [clock_front(runs, stop, schedule)]
+    lines.append(f"crotator_in_p d8p 0 {DIVIDER_LOAD}\ncrotator_in_n d8n 0 {DIVIDER_LOAD}\n")
+    for node in ("ck4_0", "ck4_90", "ck4_180", "ck4_270", "ck2"):
+        lines.append(f"cbuffer_{node} {node} 0 {DIVIDER_LOAD}\n")
+    outputs = ["v(d8p)", "v(d8n)"]
+    runs.run("duty", "".join(lines) + uic_transient(stop, outputs))
+    table = runs.table("duty", outputs)
+    time = table["time"]
+    inputs, highs = np.zeros(16), np.zeros(16)
+    for code in range(16):
+        start = START + code * DCC_HOLD + TURN
+        rises = timing.crossings(time, table["v(d8p)"], vdd / 2, True, start - TURN / 2, start + TURN)
+        if rises.size == 0:
+            raise ModelError(f"d8p has no edge at dcc {code}")
+        first = rises[0]
+        falls = timing.crossings(time, table["v(d8p)"], vdd / 2, False, first, first + TURN)
+        if falls.size != 1:
+            raise ModelError(f"d8p has no single falling edge in a period at dcc {code}")
+        highs[code] = (falls[0] - first) / TURN
+        grid = np.linspace(first, first + TURN, 501)
+        inputs[code] = float(np.mean(np.interp(grid, time, table["v(d8p)"])
+                                     - np.interp(grid, time, table["v(d8n)"])))
+    return inputs, highs
+
+
+def launch_runs(runs):
+    """Local pad edges for every launch code, referenced to the far clock launch.
+
+    One run drives the whole TX path at launch 0 from the forwarded clock
+    and gives the delay from the tck edges to the pad edges. A second run
+    steps the TX clock buffer alone, driven by bench quadrature with real
+    edges, through the eight codes, which moves the tck edges.
+    """
+    vdd = runs.vdd
+    net = runs.netlist
+    sample = 2 * UI * 4
+    stop = START + sample + 10e-12
+
+    # whole TX path at launch 0
+    lines = [clock_front(runs, stop, [(0.0, 8)]),
+             f"crotator_in_p d8p 0 {DIVIDER_LOAD}\ncrotator_in_n d8n 0 {DIVIDER_LOAD}\n",
+             net.instance("txclock", "tx_clock_buffer"),
+             net.instance("serial", "tx_serializer"),
+             net.instance("driver", "tx_driver"),
+             net.instance("replica", "tx_replica"),
+             net.instance("ctle", "rx_ctle"),
+             "xchannel pad far an af bn bf channel\n",
+             f"cpad pad 0 {PAD}\n",
+             "vfar far_src 0 {vdd/2}\n", f"rfar far_src far 50\ncfar far 0 {PAD}\n"]
+    for node in ("an", "af", "bn", "bf"):
+        lines.append(f"v{node} {node}_src 0 {{vdd/2}}\nr{node} {node}_src {node} 50\n"
+                     f"c{node} {node} 0 {PAD}\n")
+    for node in ("tck_0", "tck_90", "tck_180", "tck_270", "tck2"):
+        lines.append(f"cw{node} {node} 0 {SPINE}\n")
+    lines.append(f"cwtxd txd 0 {WIRE}\ncwtxdb txdb 0 {WIRE}\ncwref ref 0 {WIRE}\n"
+                 f"coutp outp 0 {{{STAND_IN_LOAD}*cap_scale}}\ncoutn outn 0 {{{STAND_IN_LOAD}*cap_scale}}\n")
+    levels = {f"d{bit}": bit % 2 for bit in range(8)}
+    levels.update({"mid": 0, "cal": 0, "peak1": 1, "peak0": 0, "launch2": 0, "launch1": 0,
+                   "launch0": 0})
+    levels.update(code_levels(**REFERENCE))
+    lines.append(decks.static_sources(levels))
+    outputs = ["v(pad)", "v(tck_0)", "v(tck_90)", "v(tck_180)", "v(tck_270)"]
+    runs.run("launch_path", "".join(lines) + uic_transient(stop, outputs))
+    table = runs.table("launch_path", outputs)
+    time = table["time"]
+    window = (START, stop)
+    pad_edges = np.concatenate([timing.crossings(time, table["v(pad)"], vdd / 2, rising, *window)
+                                for rising in (True, False)])
+    tck_edges = np.concatenate([timing.crossings(time, table[name], vdd / 2, True, *window)
+                                for name in outputs[1:]])
+    if pad_edges.size < 4 or tck_edges.size < 4:
+        raise ModelError("the TX path gave too few pad or tck edges at launch 0")
+    pad_phase = timing.phase(pad_edges - FIRST_RISE, UI)
+    tck_phase = timing.phase(tck_edges - FIRST_RISE, UI)
+    path_delay = (pad_phase - tck_phase) % UI
+
+    # TX clock buffer alone, launch codes stepped
+    stop = START / 3 + 8 * LAUNCH_HOLD + 10e-12
+    lines = [decks.header(runs.setup, "model TX clock buffer codes"),
+             "vsupply vdd 0 pwl(0 0 100p {vdd})\n"]
+    for index, name in enumerate(("ck4_0", "ck4_90", "ck4_180", "ck4_270")):
+        lines.append(decks.pwl(f"src{index}", f"{name}_src",
+                               *decks.square(4 * UI, FIRST_RISE + index * UI, stop, vdd)))
+        lines.append(f"rsrc{index} {name}_src {name} 100\ncw{name} {name} 0 {SPINE}\n")
+    lines.append(decks.pwl("srcck2", "ck2_src", *decks.square(8 * UI, FIRST_RISE, stop, vdd)))
+    lines.append(f"rsrcck2 ck2_src ck2 100\ncwck2 ck2 0 {SPINE}\n")
+    lines.append(net.instance("txclock", "tx_clock_buffer"))
+    for node in ("tck_0", "tck_90", "tck_180", "tck_270", "tck2"):
+        lines.append(f"cw{node} {node} 0 {SPINE}\ncserial_{node} {node} 0 {DIVIDER_LOAD}\n")
+    schedule = [(0.0 if code == 0 else START / 3 + code * LAUNCH_HOLD,
+                 {f"launch{bit}": (code >> bit) & 1 for bit in range(3)}) for code in range(8)]
+    lines.append(decks.stepped_sources(schedule, stop, vdd))
+    outputs = ["v(tck_0)", "v(tck_90)", "v(tck_180)", "v(tck_270)"]
+    runs.run("launch_codes", "".join(lines) + uic_transient(stop, outputs))
+    table = runs.table("launch_codes", outputs)
+    time = table["time"]
+    phases = []
+    for code in range(8):
+        end = START / 3 + (code + 1) * LAUNCH_HOLD
+        # the last edge of each phase, well after the buffer took the code
+        edges = [timing.crossings(time, table[name], vdd / 2, True, end - LAUNCH_SAMPLE, end)
+                 for name in outputs]
+        if any(found.size == 0 for found in edges):
+            raise ModelError(f"the TX clock buffer gave no edge on a phase at launch {code}")
+        edges = np.array([found[-1] for found in edges])
+        phases.append(timing.phase(edges - FIRST_RISE, UI))
+    phases = np.array(phases)
+    moved = (phases - phases[0] + UI / 2) % UI - UI / 2
+    moved = np.unwrap(moved * 2 * np.pi / UI) * UI / (2 * np.pi)
+    return (pad_phase + moved) % UI, {"tx_path_delay_ps": path_delay * 1e12,
+                                      "launch_span_ps": float(np.ptp(moved)) * 1e12}
+
+
+# ----------------------------------------------------------------------------
+# Receiver from the runs
+# ----------------------------------------------------------------------------
+
+EDGE_CLEARANCE = 0.25 * UI  # echo checks skip phases this near a local edge
+COMPARATOR_NOISE = 1.0e-3    # V rms at the comparator inputs, stated
+DUTY_NOISE = 2.0e-3          # V rms at the duty detector inputs, stated
+JITTER_RMS = 0.5e-12         # s rms random jitter of every sampling instant, stated
+
+
+def echo_tail_rows(rows, reference):
+    """Echo at all 16 tail codes from the neutral code and amplitude 3 at
+    time constants 0 and 3.
+
+    tail3:2 sets the injector amplitude a (2 is neutral) and tail1:0 the
+    time constant t. The echo moves by (a - 2) times the change at a = 3,
+    whose shape is interpolated linearly in t, because each t code adds
+    the same capacitance.
+    """
+    neutral, fast, slow = rows[8], rows[12], rows[15]
+    table = []
+    for code in range(16):
+        amplitude, constant = code >> 2, code & 3
+        change = (fast - neutral) + constant / 3 * (slow - fast)
+        table.append(neutral + (amplitude - 2) * change)
+    return np.array(table)
+
+
+def build_receiver(setup, log=None):
+    from gemtwin.model.receiver import Receiver
+    runs = Runs(setup)
+    say = log or (lambda text: None)
+
+    dc = dc_runs(runs)
+    say("dc and noise runs done")
+    edges, rise, filled = rotator_run(runs, dc["common_mode"])
+    say("rotator run done")
+    main = flip_pair(runs, "pulses", MAIN_PLAN, loads=True)
+    say("pulse runs done")
+    variants = flip_pair(runs, "variants", VARIANT_PLAN, loads=False)
+    say("echo variant runs done")
+    trim_offsets, aperture = comparator_runs(runs, dc["common_mode"], rise)
+    say("comparator runs done")
+    duty_inputs, duty_highs = duty_run(runs)
+    launch_times, launch_notes = launch_runs(runs)
+    say("duty and launch runs done")
+
+    # far and crosstalk pulses, from the launch of each bit at its source
+    named = {window["stream"]: window for window in main if window["codes"] == REFERENCE}
+    far = named["far"]
+
+    # echo from the local pad edge, with the code changes of the cheap deck
+    local = named["local"]
+    edge = pad_edge(local["grid"], local["pad"])
+    reference = variants[0]["signal"]
+    changes = {(window["codes"]["step"], window["codes"]["tail"]): window["signal"] - reference
+               for window in variants}
+    step_rows = np.array([local["signal"] + changes[(code, REFERENCE["tail"])] for code in STEP_CODES])
+    tail_rows = {code: local["signal"] + changes[(REFERENCE["step"], code)] for code in TAIL_CODES}
+    held = [window for window in main if window["codes"] == HELD_OUT][0]
+
+    neighbours = np.array([named[name]["signal"] for name in ("a_near", "a_far", "b_near", "b_far")])
+    trims, trim_miss = trim_table(TRIM_CODES, trim_offsets)
+
+    # each comparator after comparator 0 by less than a 4 GHz period, as the
+    # divider orders its outputs
+    sample_times = edges + aperture
+    period = 4 * UI
+    sample_times -= period * np.floor((sample_times[:, :1] - sample_times[0, 0]) / period)
+    turn = TURN if sample_times[0, -1] > sample_times[0, 0] else -TURN
+
+    # duty trim step where the detector input crosses zero
+    crossing = int(np.clip(np.searchsorted(duty_inputs, 0.0), 1, 15))
+    highs_step = abs(duty_highs[crossing] - duty_highs[crossing - 1]) * TURN
+    if np.any(np.diff(duty_inputs) <= 0):
+        raise ModelError("the duty detector input does not rise with the dcc code")
+
+    tables = {"pulse_step": GRID, "far_start": -BEFORE, "far_values": far["signal"],
+              "echo_start": -BEFORE - edge, "echo_step_codes": np.array(STEP_CODES, float),
+              "echo_step_values": step_rows, "echo_tail_codes": np.arange(16.0),
+              "echo_tail_values": echo_tail_rows(tail_rows, REFERENCE),
+              "step_reference": float(REFERENCE["step"]), "tail_reference": float(REFERENCE["tail"]),
+              "neighbour_starts": np.full(4, -BEFORE), "neighbour_values": neighbours,
+              "neighbour_launches": np.full(4, NEIGHBOUR_LAUNCH),
+              "launch_times": launch_times, "sample_times": sample_times,
+              "dac_offsets": dc["dac_offsets"], "trim_offsets": np.tile(trims, (4, 1)),
+              "duty_inputs": duty_inputs, "cal_offset": dc["cal_offset"],
+              "dc_offset": dc["dc_offset"], "supply_offset_per_volt": dc["supply_offset_per_volt"],
+              "supply_difference": float(setup.get("supply_difference", 0.0)),
+              "noise_ctle": dc["noise_ctle"], "noise_comparator": COMPARATOR_NOISE,
+              "noise_duty": DUTY_NOISE, "jitter_rms": JITTER_RMS, "duty_residue": highs_step / 2,
+              "peak": 2.0, "turn": turn}
+    notes = {"source": "block runs", "corner": setup["corner"],
+             "cpu_seconds": runs.cpu, "aperture_ps": aperture * 1e12,
+             "rck_rise_ps": rise * 1e12, "rot_codes_filled": filled,
+             "trim_held_out_miss_mv": trim_miss * 1e3,
+             "pad_edge_ps": edge * 1e12, "common_mode_v": dc["common_mode"],
+             "duty_high": list(duty_highs), **launch_notes}
+    receiver = Receiver(tables, notes)
+
+    # held-out echo code against its own full run, away from the local edges
+    measured = held["signal"]
+    grid = held["grid"]
+    on_grid = receiver.echo(HELD_OUT["step"], HELD_OUT["tail"]).at(grid - edge)
+    glitch = grid[int(np.argmax(np.abs(local["signal"])))]
+    away = np.abs((grid - glitch + UI / 2) % UI - UI / 2) > EDGE_CLEARANCE
+    receiver.notes["echo_held_out_miss_mv"] = float(np.max(np.abs(on_grid - measured)[away])) * 1e3
+    receiver.notes["echo_held_out_peak_mv"] = float(np.max(np.abs(measured)[away])) * 1e3
+    receiver.notes["echo_deck_miss_mv"] = float(np.max(np.abs(reference - local["signal"])[away])) * 1e3
+    return receiver

@@ -1,0 +1,393 @@
+# ----------------------------------------------------------------------------
+# training.py : lane logic trained on two model receivers
+# ----------------------------------------------------------------------------
+import importlib
+import json
+import os
+import sys
+from pathlib import Path
+
+import cocotb
+from cocotb.triggers import RisingEdge
+
+from gemtwin import codes
+
+ROOT = Path(__file__).resolve().parent.parent
+RTL = ["sync_bit.sv", "crossing.sv", "prbs_word.sv", "decoders.sv", "clock_detector.sv",
+       "lane_tx.sv", "lane_rx.sv", "lane.sv", "engine.sv", "gemtwin_logic.sv"]
+RTL_SOURCES = [ROOT / "rtl" / name for name in RTL]
+BENCH_SOURCES = [ROOT / "benches" / "rtl" / "front_end.sv",
+                 ROOT / "benches" / "rtl" / "training_top.sv"]
+
+CYCLE_LIMIT = 400_000          # configuration cycles of the leader
+SCALE = 1 << 31                # threshold of a certain one or error
+STEPS = ["clock", "duty", "offset", "echo", "rot", "slip"]      # status bit order
+STEP_BY_INDEX = dict(enumerate(STEPS))
+SEQUENCE = ["clock", "duty", "offset", "rot", "echo", "slip"]   # order of running
+
+
+class TrainingError(RuntimeError):
+    pass
+
+
+# ----------------------------------------------------------------------------
+# Register fields
+# ----------------------------------------------------------------------------
+
+def field(value, low, width):
+    return (value >> low) & ((1 << width) - 1)
+
+
+def decode_end(registers):
+    """Trained codes and step status of one end from its register words."""
+    trims, codes1, codes2 = registers[0x80], registers[0x81], registers[0x82]
+    status, result, echo = registers[0x83], registers[0x84], registers[0x85]
+    steps = {}
+    for index, name in STEP_BY_INDEX.items():
+        if field(status, 16 + index, 1):
+            steps[name] = "timeout"
+        elif field(status, index, 1):
+            steps[name] = "pass"
+        elif field(status, 8 + index, 1):
+            steps[name] = "fail"
+        else:
+            steps[name] = "not run"
+    flat = field(status, 24, 4)
+    return {
+        "trim": [field(trims, 6 * comparator, 6) for comparator in range(4)],
+        "rot": field(codes1, 0, 7),
+        "launch": field(codes1, 8, 3),
+        "dcc": field(codes1, 12, 4),
+        "peak": field(codes1, 16, 2),
+        "step": field(codes1, 24, 5),
+        "dac": codes.dac_code(field(codes2, 0, 8)),
+        "tail": field(codes2, 8, 4),
+        "cal": field(codes2, 16, 1),
+        "mid": field(codes2, 17, 1),
+        "status": steps,
+        "no_crossing": [comparator for comparator in range(4) if flat >> comparator & 1],
+        "slip": field(result, 16, 5),
+        "rot_window": field(result, 24, 6),
+        "echo_spread": field(echo, 0, 8),
+    }
+
+
+def decode_global(word):
+    return {"running": field(word, 0, 1), "finished": field(word, 1, 1),
+            "far_pass": field(word, 3, 1), "far_timeout": field(word, 4, 1),
+            "far_absent": field(word, 5, 1)}
+
+
+def read_results(path):
+    """Register words and run figures written by the testbench."""
+    lines = Path(path).read_text().split("\n")
+    figures, registers = {}, {"near": {}, "far": {}}
+    for line in lines:
+        words = line.split()
+        if not words:
+            continue
+        if words[0] in ("overrun", "cycles") and len(words) == 2:
+            figures[words[0]] = int(words[1])
+        elif words[0] in registers and len(words) == 3:
+            registers[words[0]][int(words[1])] = int(words[2])
+        else:
+            raise TrainingError(f"unreadable result line {line!r}")
+    needed = {1, 0x80, 0x81, 0x82, 0x83, 0x84, 0x85}
+    if set(figures) != {"overrun", "cycles"} or any(set(words) != needed
+                                                    for words in registers.values()):
+        raise TrainingError(f"incomplete results in {path}")
+    return figures, registers
+
+
+TRACE_FIELDS = ["cycle", "step", "rot", "launch", "tx_step", "tail", "dac", "dcc", "trim",
+                "count", "failed", "mid"]
+
+
+def read_trace(path):
+    """Measurements in order: end, configuration cycle, step and codes, count."""
+    trace = []
+    for line in Path(path).read_text().split("\n"):
+        words = line.split()
+        if not words:
+            continue
+        if words[0] not in ("near", "far") or len(words) != len(TRACE_FIELDS) + 1:
+            raise TrainingError(f"unreadable trace line {line!r}")
+        entry = {"end": words[0]}
+        entry.update({name: int(value) for name, value in zip(TRACE_FIELDS, words[1:])})
+        entry["step"] = STEP_BY_INDEX.get(entry["step"], str(entry["step"]))
+        entry["trim"] = [field(entry["trim"], 6 * comparator, 6) for comparator in range(4)]
+        trace.append(entry)
+    return trace
+
+
+# ----------------------------------------------------------------------------
+# Training
+# ----------------------------------------------------------------------------
+
+def model_peak(receiver):
+    """CTLE peak code that the model chose for its corner."""
+    peak = getattr(receiver, "tables", {}).get("peak")
+    if peak is None or int(peak) != peak or not 0 <= int(peak) <= 3:
+        raise TrainingError(f"the receiver gives no peak code in 0..3 ({peak})")
+    return int(peak)
+
+
+def train(near, far, workdir, seed=1, clock="present", lost_after=0, far_silent=False,
+          far_training=True, cycle_limit=CYCLE_LIMIT, build_dir=None):
+    """Train both ends in Icarus and return this end's codes, status and trace.
+
+    clock is "present", "absent" (this end's forwarded clock never runs) or
+    "lost" (it stops after lost_after configuration cycles). A silent far end
+    never acknowledges a sideband request. Without far_training the far
+    receiver keeps its reset codes.
+    """
+    from cocotb_tools.runner import get_results, get_runner
+
+    if clock not in ("present", "absent", "lost"):
+        raise ValueError(f"unknown clock case {clock!r}")
+    if clock == "lost" and lost_after <= 0:
+        raise ValueError("a lost clock needs lost_after > 0")
+    workdir = Path(workdir).resolve()
+    workdir.mkdir(parents=True, exist_ok=True)
+    build_dir = Path(build_dir).resolve() if build_dir else workdir / "sim"
+
+    # receivers handed to the simulation
+    job = {"class": [type(near).__module__, type(near).__qualname__], "path": [str(ROOT)],
+           "near": str(workdir / "near_receiver.npz"), "far": str(workdir / "far_receiver.npz")}
+    if type(far) is not type(near):
+        raise TypeError("both ends must be receivers of one class")
+    near.save(job["near"])
+    far.save(job["far"])
+    (workdir / "job.json").write_text(json.dumps(job))
+
+    runner = get_runner("icarus")
+    runner.build(sources=RTL_SOURCES + BENCH_SOURCES, hdl_toplevel="training_top",
+                 build_args=["-g2012"], build_dir=build_dir,
+                 log_file=build_dir / "build.log")
+    for name in ("trace.txt", "result.txt"):
+        (workdir / name).unlink(missing_ok=True)
+    plusargs = [f"+seed={seed}", f"+cycles={cycle_limit}",
+                f"+near_peak={model_peak(near)}", f"+far_peak={model_peak(far)}",
+                f"+absent={int(clock == 'absent')}",
+                f"+lost={lost_after if clock == 'lost' else 0}",
+                f"+silent={int(far_silent)}", f"+near_only={int(not far_training)}",
+                f"+trace={workdir / 'trace.txt'}", f"+result={workdir / 'result.txt'}"]
+    environment = {"GEMTWIN_TRAINING_JOB": str(workdir / "job.json"),
+                   "PYTHONPATH": os.pathsep.join(job["path"] + [os.environ.get("PYTHONPATH", "")])}
+    results = runner.test(test_module="gemtwin.training", hdl_toplevel="training_top",
+                          build_dir=build_dir, test_dir=workdir, plusargs=plusargs,
+                          extra_env=environment, seed=seed,
+                          results_xml=str(workdir / "results.xml"),
+                          log_file=workdir / "simulation.log")
+    tests, failed = get_results(results)
+    if tests != 1 or failed:
+        raise TrainingError(f"training simulation failed, see {workdir / 'simulation.log'}")
+
+    figures, registers = read_results(workdir / "result.txt")
+    if figures["overrun"]:
+        raise TrainingError(f"training did not finish within {cycle_limit} configuration cycles")
+    outcome = decode_end(registers["near"])
+    outcome["far"] = decode_end(registers["far"])
+    outcome["link"] = decode_global(registers["near"][1])
+    outcome["cycles"] = figures["cycles"]
+    outcome["trace"] = read_trace(workdir / "trace.txt")
+    return outcome
+
+
+# ----------------------------------------------------------------------------
+# Simulation side
+# ----------------------------------------------------------------------------
+# Runs inside Icarus. Each end's receive path is recomputed from the model
+# only when a pin that the model reads has moved.
+
+def pin_key(pins):
+    return tuple(sorted(pins.items()))
+
+
+ROTATOR_TABLE = {pin_key(codes.rotator_pins(code)): code for code in range(codes.ROT_TURN)}
+DAC_TABLE = {pin_key(codes.dac_pins(code)): code for code in range(-128, 128)}
+
+
+def rtl_pins(read, widths):
+    """Block pins named as in codes.py from RTL vectors (bit 0 is pin 0)."""
+    pins = {}
+    for name, width in widths.items():
+        value = read(name)
+        if width == 1:
+            pins[name] = value
+        else:
+            pins.update({f"{name}{index}": (value >> index) & 1 for index in range(width)})
+    return pins
+
+
+class EndModel:
+    def __init__(self, dut, name, other, receiver):
+        self.dut, self.name, self.other, self.receiver = dut, name, other, receiver
+        self.cache = {}
+
+    def read(self, pin):
+        value = getattr(self.dut, f"{self.name}_{pin}").value
+        if not value.is_resolvable:
+            raise TrainingError(f"{self.name}_{pin} is unknown: {value}")
+        return value.to_unsigned() if hasattr(value, "to_unsigned") else int(value)
+
+    def codes(self):
+        rotator = pin_key(rtl_pins(self.read, {"sela": 1, "selb": 1, "therm": 16}))
+        dac = pin_key(rtl_pins(self.read, {"dacsign": 1, "dacfull": 16, "dacpart": 16,
+                                           "daclsb": 7}))
+        if rotator not in ROTATOR_TABLE or dac not in DAC_TABLE:
+            return None
+        trim = self.read("trim")
+        return {"rot": ROTATOR_TABLE[rotator], "dac": DAC_TABLE[dac],
+                "trim": [field(trim, 6 * comparator, 6) for comparator in range(4)],
+                "step": self.read("step"), "tail": self.read("tail"),
+                "launch": self.read("launch"), "dcc": self.read("dcc"),
+                "peak": self.read("peak"), "cal": self.read("cal")}
+
+    def levels(self, code_set, far, local):
+        receiver = self.receiver
+        thresholds, modes, shifts = [], [], []
+        for comparator in range(4):
+            if code_set["cal"] or far == "mid":
+                chance = receiver.ones_fraction(comparator, code_set, far, local)
+                modes.append(0)
+            else:
+                chance = receiver.error_ratio(comparator, code_set)
+                modes.append(1)
+            thresholds.append(min(SCALE, max(0, int(round(float(chance) * SCALE)))))
+            shifts.append(int(receiver.bit_offset(comparator, code_set)) - comparator)
+        duty = min(SCALE, max(0, int(round(float(receiver.duty_high_fraction(code_set))
+                                           * SCALE))))
+        return thresholds, modes, shifts, duty
+
+    def update(self):
+        # Pins of one decoder move in successive delta cycles, so a set that
+        # matches no code is passed over until its last pin has moved.
+        code_set = self.codes()
+        if code_set is None:
+            return False
+        far = "mid" if self.read_other("mid") else "prbs"
+        local = "mid" if self.read("mid") else "prbs"
+        key = json.dumps([code_set, far, local], sort_keys=True)
+        if key not in self.cache:
+            self.cache[key] = self.levels(code_set, far, local)
+        thresholds, modes, shifts, duty = self.cache[key]
+        dut, name = self.dut, self.name
+        getattr(dut, f"{name}_threshold").value = sum(value << (32 * index)
+                                                      for index, value in enumerate(thresholds))
+        getattr(dut, f"{name}_data_mode").value = sum(mode << index
+                                                      for index, mode in enumerate(modes))
+        getattr(dut, f"{name}_shift").value = sum((shift & 0xFF) << (8 * index)
+                                                  for index, shift in enumerate(shifts))
+        getattr(dut, f"{name}_duty_threshold").value = duty
+        return True
+
+    def read_other(self, pin):
+        value = getattr(self.dut, f"{self.other}_{pin}").value
+        if not value.is_resolvable:
+            raise TrainingError(f"{self.other}_{pin} is unknown: {value}")
+        return int(value)
+
+    async def follow(self):
+        strobe = getattr(self.dut, f"{self.name}_strobe")
+        while True:
+            await strobe.value_change
+            self.update()
+
+
+def same_receiver(first, second):
+    import numpy as np
+
+    tables = [getattr(end, "tables", None) for end in (first, second)]
+    if not all(isinstance(table, dict) for table in tables):
+        return False
+    if tables[0].keys() != tables[1].keys():
+        return False
+    return all(np.array_equal(np.asarray(tables[0][name]), np.asarray(tables[1][name]))
+               for name in tables[0])
+
+
+@cocotb.test()
+async def closed_loop(dut):
+    job = json.loads(Path(os.environ["GEMTWIN_TRAINING_JOB"]).read_text())
+    for entry in job["path"]:
+        if entry not in sys.path:
+            sys.path.insert(0, entry)
+    module, name = job["class"]
+    receiver_class = importlib.import_module(module)
+    for part in name.split("."):
+        receiver_class = getattr(receiver_class, part)
+    ends = [EndModel(dut, "near", "far", receiver_class.load(job["near"])),
+            EndModel(dut, "far", "near", receiver_class.load(job["far"]))]
+    # two ends of one make share what the model has worked out
+    if same_receiver(ends[0].receiver, ends[1].receiver):
+        ends[1].cache = ends[0].cache
+    await RisingEdge(dut.near_config)
+    for end in ends:
+        if not end.update():
+            raise TrainingError(f"{end.name}: rotator or DAC pins match no code after reset")
+        cocotb.start_soon(end.follow())
+    await RisingEdge(dut.finished)
+    for end in ends:
+        if end.codes() is None:
+            raise TrainingError(f"{end.name}: rotator or DAC pins match no code")
+
+
+# ----------------------------------------------------------------------------
+# Trace plot
+# ----------------------------------------------------------------------------
+
+STEP_COLOURS = {"duty": "#f2f2f2", "offset": "#e4ecf7", "echo": "#f7ede4", "rot": "#e6f4e6",
+                "slip": "#f4e6f4"}
+
+
+def plot_trace(trace, path, end="near"):
+    """Codes and counts of one end's measurements against measurement number."""
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    entries = [entry for entry in trace if entry["end"] == end]
+    if not entries:
+        raise TrainingError(f"the trace holds no measurement of the {end} end")
+    index = list(range(len(entries)))
+    figure, axes = plt.subplots(3, 1, sharex=True, figsize=(7.5, 5.2), dpi=80,
+                                gridspec_kw={"height_ratios": [3, 2, 2]})
+    codes_axis, dac_axis, count_axis = axes
+
+    # shade each step, names staggered so that short steps stay legible
+    start, label = 0, 0
+    for position in range(1, len(entries) + 1):
+        if position == len(entries) or entries[position]["step"] != entries[start]["step"]:
+            colour = STEP_COLOURS.get(entries[start]["step"], "white")
+            for axis in axes:
+                axis.axvspan(start - 0.5, position - 0.5, color=colour, lw=0)
+            codes_axis.text((start + position - 1) / 2, 1.03 + 0.09 * (label % 2),
+                            entries[start]["step"], transform=codes_axis.get_xaxis_transform(),
+                            ha="center", fontsize=7)
+            start, label = position, label + 1
+
+    series = {"rot": [entry["rot"] for entry in entries],
+              "launch": [entry["launch"] for entry in entries],
+              "step": [entry["tx_step"] for entry in entries],
+              "tail": [entry["tail"] for entry in entries],
+              "dcc": [entry["dcc"] for entry in entries]}
+    for comparator in range(4):
+        series[f"trim{comparator}"] = [entry["trim"][comparator] for entry in entries]
+    for name, values in series.items():
+        codes_axis.plot(index, values, lw=0.8, label=name, drawstyle="steps-post",
+                        ls="--" if name.startswith("trim") else "-")
+    codes_axis.set_ylabel("code")
+    codes_axis.legend(fontsize=6, ncol=9, loc="lower center", bbox_to_anchor=(0.5, 1.15),
+                      frameon=False)
+
+    dac_axis.plot(index, [entry["dac"] for entry in entries], ".", ms=1.5, color="C1")
+    dac_axis.set_ylabel("dac")
+
+    count_axis.plot(index, [entry["count"] for entry in entries], ".", ms=1.5, color="k")
+    count_axis.set_yscale("symlog", linthresh=1)
+    count_axis.set_ylabel("count")
+    count_axis.set_xlabel("measurement")
+    figure.tight_layout()
+    figure.savefig(path)
+    plt.close(figure)

@@ -1,0 +1,1210 @@
+// ----------------------------------------------------------------------------
+// engine.sv : register block and training sequencer
+// ----------------------------------------------------------------------------
+
+module engine #(
+    parameter int LANES = 16
+) (
+    input  logic                 clock,           // configuration clock
+    input  logic                 reset_n,
+
+    // register bus
+    input  logic [7:0]           address,
+    input  logic                 write,
+    input  logic [31:0]          write_data,
+    output logic [31:0]          read_data,
+
+    // lanes
+    input  logic [LANES-1:0]     present,
+    input  logic [LANES-1:0]     settled,
+    output logic [LANES-1:0]     start,
+    output logic [22:0]          command,
+    input  logic [LANES-1:0]     busy,
+    input  logic [LANES-1:0]     done,
+    input  logic [LANES*22-1:0]  result,
+    input  logic [LANES-1:0]     duty,            // duty detectors, asynchronous
+    output logic                 window_end,
+
+    // codes
+    output logic [LANES*24-1:0]  trim,
+    output logic [LANES*7-1:0]   rot,
+    output logic [LANES*3-1:0]   launch,
+    output logic [LANES*2-1:0]   tx_mode,
+    output logic [LANES*8-1:0]   dac,
+    output logic [LANES*5-1:0]   step,
+    output logic [LANES*4-1:0]   tail,
+    output logic [LANES*4-1:0]   dcc,
+    output logic [LANES*2-1:0]   peak,
+    output logic [LANES-1:0]     cal,
+    output logic [LANES-1:0]     mid,
+
+    // sideband to the far end's configuration domain
+    output logic                 far_request,
+    output logic [2:0]           far_command,
+    input  logic                 far_acknowledge,
+    input  logic                 near_request,
+    input  logic [2:0]           near_command,
+    output logic                 near_acknowledge,
+
+    output logic                 trace            // a measurement ended
+);
+    // ------------------------------------------------------------------------
+    // Constants
+    // ------------------------------------------------------------------------
+    localparam int LANE_BITS = LANES > 1 ? $clog2(LANES) : 1;
+
+    localparam logic [2:0] SIDE_IDLE = 3'd0, SIDE_SEND = 3'd1, SIDE_ALIGN = 3'd2,
+                           SIDE_TRAIN = 3'd3, SIDE_DONE = 3'd4;
+
+    localparam logic [1:0] MODE_PRBS7 = 2'd0, MODE_MARKER = 2'd2;
+
+    localparam logic [1:0] OPERATION_ERRORS = 2'd0, OPERATION_ONES = 2'd1,
+                           OPERATION_ALIGN = 2'd2;
+
+    // status bit of each step
+    localparam int STEP_CLOCK = 0, STEP_DUTY = 1, STEP_OFFSET = 2, STEP_ECHO = 3,
+                   STEP_ROT = 4, STEP_SLIP = 5;
+
+    localparam int ROT_WINDOW_MINIMUM = 4;     // error-free codes for a pass
+    localparam logic [7:0] NO_SPREAD = 8'hFF;
+
+    // search fields and tests
+    typedef enum logic [1:0] {FIELD_TRIM, FIELD_DAC, FIELD_DCC} field_t;
+    typedef enum logic [1:0] {TEST_HALF, TEST_ANY, TEST_ALL} test_t;
+
+    // ------------------------------------------------------------------------
+    // Registers
+    // ------------------------------------------------------------------------
+    logic        control_leader, control_cal_shorted, control_far_train;
+    logic [15:0] error_window, ones_window, duty_window;
+    logic [23:0] handshake_limit, step_limit, far_limit;
+
+    logic [23:0] trim_r    [LANES];
+    logic [6:0]  rot_r     [LANES];
+    logic [2:0]  launch_r  [LANES];
+    logic [3:0]  dcc_r     [LANES];
+    logic [1:0]  peak_r    [LANES];
+    logic [4:0]  step_r    [LANES];
+    logic [7:0]  dac_r     [LANES];
+    logic [3:0]  tail_r    [LANES];
+    logic        cal_r     [LANES];
+    logic        mid_r     [LANES];
+    logic [1:0]  mode_r    [LANES];
+    logic [5:0]  pass_r    [LANES];
+    logic [5:0]  fail_r    [LANES];
+    logic [5:0]  timeout_r [LANES];
+    logic [3:0]  flat_r    [LANES];           // comparator with no crossing
+    logic [5:0]  slip_r    [LANES];           // found, slip
+    logic [15:0] last_count;
+    logic [5:0]  width_r   [LANES];
+    logic [7:0]  spread_r  [LANES];
+
+    logic        running, finished, far_pass, far_timeout, far_absent;
+    logic        start_write;
+
+    generate
+        for (genvar l = 0; l < LANES; l++) begin : pack
+            assign trim[24*l +: 24]  = trim_r[l];
+            assign rot[7*l +: 7]     = rot_r[l];
+            assign launch[3*l +: 3]  = launch_r[l];
+            assign tx_mode[2*l +: 2] = mode_r[l];
+            assign dac[8*l +: 8]     = dac_r[l];
+            assign step[5*l +: 5]    = step_r[l];
+            assign tail[4*l +: 4]    = tail_r[l];
+            assign dcc[4*l +: 4]     = dcc_r[l];
+            assign peak[2*l +: 2]    = peak_r[l];
+            assign cal[l]            = cal_r[l];
+            assign mid[l]            = mid_r[l];
+        end
+    endgenerate
+
+    // ------------------------------------------------------------------------
+    // Detector window
+    // ------------------------------------------------------------------------
+    logic [5:0] window_count;
+
+    always_ff @(posedge clock or negedge reset_n)
+        if (!reset_n) window_count <= '0;
+        else          window_count <= window_count + 6'd1;
+
+    assign window_end = window_count == 6'd63;
+
+    // ------------------------------------------------------------------------
+    // Synchronisers
+    // ------------------------------------------------------------------------
+    logic [LANES-1:0] duty_sync;
+    logic             far_acknowledge_sync, near_request_sync;
+    logic [2:0]       near_command_sync;
+
+    generate
+        for (genvar l = 0; l < LANES; l++) begin : duty_in
+            sync_bit sync (.clock, .reset_n, .d(duty[l]), .q(duty_sync[l]));
+        end
+        for (genvar b = 0; b < 3; b++) begin : command_in
+            sync_bit sync (.clock, .reset_n, .d(near_command[b]), .q(near_command_sync[b]));
+        end
+    endgenerate
+
+    sync_bit acknowledge_in (.clock, .reset_n, .d(far_acknowledge), .q(far_acknowledge_sync));
+    sync_bit request_in (.clock, .reset_n, .d(near_request), .q(near_request_sync));
+
+    // ------------------------------------------------------------------------
+    // Responder
+    // ------------------------------------------------------------------------
+    // The far end's commands set every lane's transmit state here, and the
+    // acknowledge waits until each present lane has taken its new mode.
+    typedef enum logic [2:0] {ANSWER_IDLE, ANSWER_LATCH, ANSWER_APPLY, ANSWER_SETTLE,
+                              ANSWER_HOLD} answer_t;
+
+    answer_t    answer;
+    logic [2:0] answer_command;
+    logic       answer_write, train_requested, far_finished;
+
+    always_ff @(posedge clock or negedge reset_n)
+        if (!reset_n) begin
+            answer <= ANSWER_IDLE; answer_command <= SIDE_IDLE; answer_write <= 1'b0;
+            near_acknowledge <= 1'b0; train_requested <= 1'b0; far_finished <= 1'b0;
+        end else begin
+            answer_write <= 1'b0;
+            case (answer)
+                ANSWER_IDLE:
+                    if (near_request_sync) answer <= ANSWER_LATCH;
+                // the command is read a cycle after the request, so that it
+                // has passed its own synchroniser whatever the clock phases
+                ANSWER_LATCH: begin
+                    answer_command <= near_command_sync;
+                    answer_write   <= near_command_sync == SIDE_IDLE
+                                   || near_command_sync == SIDE_SEND
+                                   || near_command_sync == SIDE_ALIGN;
+                    answer         <= ANSWER_APPLY;
+                end
+                ANSWER_APPLY: begin
+                    if (answer_command == SIDE_TRAIN) train_requested <= 1'b1;
+                    if (answer_command == SIDE_DONE)  far_finished <= 1'b1;
+                    answer <= ANSWER_SETTLE;
+                end
+                ANSWER_SETTLE:
+                    if ((settled | ~present) == '1) begin
+                        near_acknowledge <= 1'b1;
+                        answer           <= ANSWER_HOLD;
+                    end
+                ANSWER_HOLD:
+                    if (!near_request_sync) begin
+                        near_acknowledge <= 1'b0;
+                        answer           <= ANSWER_IDLE;
+                    end
+                default: answer <= ANSWER_IDLE;
+            endcase
+            if (start_write) begin
+                train_requested <= 1'b0;
+                far_finished    <= 1'b0;
+            end
+        end
+
+    // ------------------------------------------------------------------------
+    // Requester
+    // ------------------------------------------------------------------------
+    typedef enum logic [1:0] {ASK_IDLE, ASK_RAISE, ASK_WAIT, ASK_DROP} ask_t;
+
+    ask_t        ask;
+    logic        ask_go, ask_done, ask_timeout;
+    logic [2:0]  ask_command;
+    logic [23:0] ask_count;
+
+    always_ff @(posedge clock or negedge reset_n)
+        if (!reset_n) begin
+            ask <= ASK_IDLE; far_request <= 1'b0; far_command <= SIDE_IDLE;
+            ask_done <= 1'b0; ask_timeout <= 1'b0; ask_count <= '0;
+        end else begin
+            ask_done <= 1'b0;
+            case (ask)
+                ASK_IDLE:
+                    if (ask_go) begin
+                        far_command <= ask_command;
+                        ask_timeout <= 1'b0;
+                        ask_count   <= '0;
+                        ask         <= ASK_RAISE;
+                    end
+                // the command settles a cycle ahead of the request
+                ASK_RAISE: begin
+                    far_request <= 1'b1;
+                    ask         <= ASK_WAIT;
+                end
+                ASK_WAIT: begin
+                    ask_count <= ask_count + 24'd1;
+                    if (far_acknowledge_sync) begin
+                        far_request <= 1'b0;
+                        ask_count   <= '0;
+                        ask         <= ASK_DROP;
+                    end else if (ask_count >= handshake_limit) begin
+                        far_request <= 1'b0;
+                        ask_timeout <= 1'b1;
+                        ask_done    <= 1'b1;
+                        ask         <= ASK_IDLE;
+                    end
+                end
+                ASK_DROP: begin
+                    ask_count <= ask_count + 24'd1;
+                    if (!far_acknowledge_sync || ask_count >= handshake_limit) begin
+                        ask_timeout <= far_acknowledge_sync;
+                        ask_done    <= 1'b1;
+                        ask         <= ASK_IDLE;
+                    end
+                end
+                default: ask <= ASK_IDLE;
+            endcase
+        end
+
+    // ------------------------------------------------------------------------
+    // Measurement
+    // ------------------------------------------------------------------------
+    typedef enum logic [2:0] {MEASURE_IDLE, MEASURE_SETTLE, MEASURE_WAIT,
+                              MEASURE_DUTY, MEASURE_END} measure_t;
+
+    measure_t             measure;
+    logic                 measure_go, measure_done, measure_failed, measure_on_duty;
+    logic [22:0]          measure_command;
+    logic [15:0]          measure_count, duty_count;
+    logic [23:0]          measure_time;
+    logic [LANE_BITS-1:0] lane_index;
+    logic                 abort;
+
+    assign command = measure_command;
+
+    always_ff @(posedge clock or negedge reset_n)
+        if (!reset_n) begin
+            measure <= MEASURE_IDLE; measure_done <= 1'b0; measure_failed <= 1'b0;
+            measure_count <= '0; duty_count <= '0; measure_time <= '0;
+        end else begin
+            measure_done <= 1'b0;
+            measure_time <= measure_time + 24'd1;
+            case (measure)
+                MEASURE_IDLE:
+                    if (measure_go) begin
+                        measure_time   <= '0;
+                        measure_failed <= 1'b0;
+                        duty_count     <= '0;
+                        measure        <= MEASURE_SETTLE;
+                    end
+                // codes crossing into the lane must land before a count starts
+                MEASURE_SETTLE:
+                    if (!present[lane_index] || measure_time >= handshake_limit) begin
+                        measure_failed <= 1'b1;
+                        measure        <= MEASURE_END;
+                    end else if (measure_on_duty) begin
+                        measure_time <= '0;
+                        measure      <= MEASURE_DUTY;
+                    end else if (settled[lane_index] && !busy[lane_index])
+                        measure <= MEASURE_WAIT;
+                MEASURE_WAIT:
+                    if (done[lane_index]) begin
+                        measure_count <= result[22*lane_index +: 16];
+                        measure_done  <= 1'b1;
+                        measure       <= MEASURE_IDLE;
+                    end else if (!present[lane_index] || measure_time >= handshake_limit) begin
+                        measure_failed <= 1'b1;
+                        measure        <= MEASURE_END;
+                    end
+                MEASURE_DUTY:
+                    if (measure_time >= 24'(duty_window)) begin
+                        measure_count <= duty_count;
+                        measure       <= MEASURE_END;
+                    end else if (duty_sync[lane_index])
+                        duty_count <= duty_count + 16'd1;
+                MEASURE_END: begin
+                    measure_done <= 1'b1;
+                    measure      <= MEASURE_IDLE;
+                end
+                default: measure <= MEASURE_IDLE;
+            endcase
+            if (abort) measure <= MEASURE_IDLE;
+        end
+
+    assign trace = measure_done;
+
+    always_comb begin
+        start = '0;
+        start[lane_index] = measure == MEASURE_SETTLE && present[lane_index] && !measure_on_duty
+                            && measure_time < handshake_limit && settled[lane_index]
+                            && !busy[lane_index];
+    end
+
+    // ------------------------------------------------------------------------
+    // Crossing search
+    // ------------------------------------------------------------------------
+    // Finds the first code between low and high at which the test gives the
+    // same answer as at high, by bisection. Both ends are measured first, so
+    // the polarity of the field needs no assumption and a field with no
+    // crossing in range is reported.
+    typedef enum logic [2:0] {SEARCH_IDLE, SEARCH_SET, SEARCH_MEASURE, SEARCH_WAIT,
+                              SEARCH_DECIDE, SEARCH_END} search_t;
+
+    search_t            search;
+    logic               search_go, search_done, search_found, search_failed;
+    field_t             search_field;
+    test_t              search_test;
+    logic [1:0]         search_comparator;
+    logic signed [8:0]  search_low, search_high, search_code, search_result;
+    logic signed [8:0]  bound_low, bound_high;
+    logic [1:0]         search_phase;         // 0 low end, 1 high end, 2 bisection
+    logic               answer_low, answer_now;
+    logic [17:0]        search_total;
+    logic signed [19:0] miss_low, miss_high, miss_now;   // twice the distance from half
+    logic               search_write;
+
+    always_comb
+        case (search_test)
+            TEST_HALF: answer_now = {2'b0, measure_count, 1'b0} > 19'(search_total);
+            TEST_ANY:  answer_now = measure_count != 16'd0;
+            default:   answer_now = 18'(measure_count) >= search_total;
+        endcase
+
+    assign miss_now = 20'(measure_count) * 2 - 20'(search_total);
+
+    function automatic logic [19:0] magnitude(input logic signed [19:0] value);
+        return value < 0 ? -value : value;
+    endfunction
+
+    always_ff @(posedge clock or negedge reset_n) begin : bisection
+        logic signed [8:0]  low, high;
+        logic signed [19:0] low_miss, high_miss;
+        if (!reset_n) begin
+            search <= SEARCH_IDLE; search_done <= 1'b0; search_found <= 1'b0;
+            search_failed <= 1'b0; search_code <= '0; search_result <= '0;
+            bound_low <= '0; bound_high <= '0; search_phase <= '0; search_write <= 1'b0;
+            answer_low <= 1'b0; miss_low <= '0; miss_high <= '0;
+        end else begin
+            search_done  <= 1'b0;
+            search_write <= 1'b0;
+            case (search)
+                SEARCH_IDLE:
+                    if (search_go) begin
+                        search_code   <= search_low;
+                        bound_low     <= search_low;
+                        bound_high    <= search_high;
+                        search_phase  <= 2'd0;
+                        search_failed <= 1'b0;
+                        search_found  <= 1'b0;
+                        search        <= SEARCH_SET;
+                    end
+                SEARCH_SET: begin
+                    search_write <= 1'b1;
+                    search       <= SEARCH_MEASURE;
+                end
+                SEARCH_MEASURE: search <= SEARCH_WAIT;
+                SEARCH_WAIT:
+                    if (measure_done) begin
+                        if (measure_failed) begin
+                            search_failed <= 1'b1;
+                            search_result <= search_code;
+                            search        <= SEARCH_END;
+                        end else
+                            search <= SEARCH_DECIDE;
+                    end
+                SEARCH_DECIDE:
+                    if (search_phase == 2'd0) begin
+                        answer_low   <= answer_now;
+                        miss_low     <= miss_now;
+                        search_code  <= bound_high;
+                        search_phase <= 2'd1;
+                        search       <= SEARCH_SET;
+                    end else if (search_phase == 2'd1 && answer_now == answer_low) begin
+                        // No crossing: keep the end nearer half, or the middle
+                        // when both ends saturate and show no direction.
+                        if (magnitude(miss_low) < magnitude(miss_now))
+                            search_result <= bound_low;
+                        else if (magnitude(miss_now) < magnitude(miss_low))
+                            search_result <= bound_high;
+                        else
+                            search_result <= (bound_low + bound_high + 9'sd1) >>> 1;
+                        search <= SEARCH_END;
+                    end else begin
+                        low       = bound_low;
+                        high      = bound_high;
+                        low_miss  = miss_low;
+                        high_miss = miss_now;
+                        if (search_phase == 2'd2) begin
+                            high_miss = miss_high;
+                            if (answer_now == answer_low) begin
+                                low      = search_code;
+                                low_miss = miss_now;
+                            end else begin
+                                high      = search_code;
+                                high_miss = miss_now;
+                            end
+                        end
+                        bound_low    <= low;
+                        bound_high   <= high;
+                        miss_low     <= low_miss;
+                        miss_high    <= high_miss;
+                        search_phase <= 2'd2;
+                        if (high - low <= 9'sd1) begin
+                            // a half test keeps the nearer of the two codes
+                            search_found  <= 1'b1;
+                            search_result <= search_test == TEST_HALF
+                                             && magnitude(low_miss) < magnitude(high_miss)
+                                           ? low : high;
+                            search        <= SEARCH_END;
+                        end else begin
+                            search_code <= (low + high) >>> 1;
+                            search      <= SEARCH_SET;
+                        end
+                    end
+                SEARCH_END: begin
+                    search_code  <= search_result;
+                    search_write <= 1'b1;
+                    search_done  <= 1'b1;
+                    search       <= SEARCH_IDLE;
+                end
+                default: search <= SEARCH_IDLE;
+            endcase
+            if (abort) search <= SEARCH_IDLE;
+        end
+    end
+
+    // ------------------------------------------------------------------------
+    // Sequencer
+    // ------------------------------------------------------------------------
+    typedef enum logic [5:0] {
+        RUN_IDLE, RUN_WAIT_TRAIN, RUN_CLOCK,
+        RUN_DUTY, RUN_DUTY_WAIT,
+        RUN_OFFSET_ASK, RUN_OFFSET, RUN_OFFSET_WAIT,
+        RUN_ECHO_ASK, RUN_ECHO, RUN_ECHO_SET, RUN_ECHO_ANY, RUN_ECHO_ANY_WAIT, RUN_ECHO_ALL,
+        RUN_ECHO_ALL_WAIT, RUN_ECHO_BEST, RUN_ECHO_NEXT,
+        RUN_ROT_ASK, RUN_ROT, RUN_ROT_MEASURE, RUN_ROT_WAIT, RUN_ROT_FIND, RUN_ROT_EDGE,
+        RUN_ROT_EDGE_WAIT, RUN_ROT_SET,
+        RUN_SLIP_ASK, RUN_SLIP, RUN_SLIP_WAIT,
+        RUN_SEND_ASK, RUN_FAR_ASK, RUN_FAR_WAIT, RUN_DONE_ASK,
+        RUN_ASKING, RUN_LANE_END, RUN_FINISH
+    } run_t;
+
+    run_t              run, run_after_ask;
+    logic [LANES-1:0]  lane_dropped;          // lane left out after a time-out
+    logic [23:0]       step_time, far_time;
+    logic [2:0]        scan_field;            // 0 launch, 1 step, 2 tail
+    logic              scan_fine;
+    logic [5:0]        scan_code, scan_last, scan_best, plateau_start, scan_centre, scan_next;
+    logic              on_plateau;
+    logic [7:0]        spread, spread_best;
+    logic signed [8:0] edge_any, edge_all;
+    logic              edge_any_known, edge_all_known, wide;
+    logic [15:0]       rot_clean;              // every fourth code of one turn
+    logic [6:0]        rot_index, run_length, run_best;
+    logic [3:0]        run_end;
+    logic [5:0]        window_low, window_high, rot_probe;
+    logic              probe_high;
+    logic [2:0]        current_step;
+    logic              lane_timed_out;
+    logic [1:0]        lane_write_mode;
+    logic              lane_write_mid, lane_write;
+    logic [2:0]        ask_kind;
+    logic              sequence_measure;
+
+    // a step that overruns its limit ends with a time-out
+    assign lane_timed_out = step_time >= step_limit;
+    assign abort = running && lane_timed_out
+                && run != RUN_IDLE && run != RUN_WAIT_TRAIN && run != RUN_CLOCK
+                && run != RUN_ASKING && run != RUN_FAR_WAIT && run != RUN_LANE_END
+                && run != RUN_FINISH;
+
+    localparam int EDGE_BRACKET = 8;
+
+    function automatic logic signed [8:0] bracket_low(input logic signed [8:0] edge_code,
+                                                      input logic narrow);
+        return narrow && edge_code > -9'sd128 + EDGE_BRACKET ? edge_code - EDGE_BRACKET[8:0]
+                                                             : -9'sd128;
+    endfunction
+
+    function automatic logic signed [8:0] bracket_high(input logic signed [8:0] edge_code,
+                                                       input logic narrow);
+        return narrow && edge_code < 9'sd127 - EDGE_BRACKET ? edge_code + EDGE_BRACKET[8:0]
+                                                            : 9'sd127;
+    endfunction
+
+    always_comb
+        if (!scan_fine)
+            scan_next = scan_code + 6'd4;
+        else if (scan_field != 3'd0 && scan_code + 6'd1 == scan_centre)
+            scan_next = scan_code + 6'd2;
+        else
+            scan_next = scan_code + 6'd1;
+
+    // scan ranges of the echo fields
+    function automatic logic [5:0] field_top(input logic [2:0] field);
+        case (field)
+            3'd0:    return 6'd7;
+            3'd1:    return 6'd31;
+            default: return 6'd15;
+        endcase
+    endfunction
+
+    always_ff @(posedge clock or negedge reset_n)
+        if (!reset_n) begin
+            run <= RUN_IDLE; run_after_ask <= RUN_IDLE; running <= 1'b0; finished <= 1'b0;
+            far_pass <= 1'b0; far_timeout <= 1'b0; far_absent <= 1'b0;
+            lane_index <= '0; lane_dropped <= '0; step_time <= '0; far_time <= '0;
+            sequence_measure <= 1'b0; measure_command <= '0; measure_on_duty <= 1'b0;
+            search_go <= 1'b0; search_field <= FIELD_TRIM; search_test <= TEST_HALF;
+            search_comparator <= '0; search_low <= '0; search_high <= '0; search_total <= '0;
+            ask_go <= 1'b0; ask_command <= SIDE_IDLE; ask_kind <= '0;
+            scan_field <= '0; scan_fine <= 1'b0; scan_code <= '0; scan_last <= '0;
+            scan_best <= '0; spread <= '0; spread_best <= '0; edge_any <= '0; edge_all <= '0;
+            plateau_start <= '0; on_plateau <= 1'b0; scan_centre <= '0;
+            edge_any_known <= 1'b0; edge_all_known <= 1'b0; wide <= 1'b0;
+            rot_clean <= '0; rot_index <= '0; run_length <= '0; run_best <= '0; run_end <= '0;
+            window_low <= '0; window_high <= '0; rot_probe <= '0; probe_high <= 1'b0;
+            current_step <= '0; lane_write <= 1'b0; lane_write_mid <= 1'b0;
+            lane_write_mode <= MODE_PRBS7;
+        end else begin
+            sequence_measure <= 1'b0;
+            search_go  <= 1'b0;
+            ask_go     <= 1'b0;
+            lane_write <= 1'b0;
+            step_time  <= step_time + 24'd1;
+
+            case (run)
+                RUN_IDLE:
+                    if (start_write) begin
+                        running      <= 1'b1;
+                        finished     <= 1'b0;
+                        far_pass     <= 1'b0;
+                        far_timeout  <= 1'b0;
+                        far_absent   <= 1'b0;
+                        lane_dropped <= '0;
+                        step_time    <= '0;
+                        if (control_leader) run <= RUN_CLOCK;
+                        else                run <= RUN_WAIT_TRAIN;
+                    end
+
+                RUN_WAIT_TRAIN: begin
+                    step_time <= '0;
+                    if (train_requested) run <= RUN_CLOCK;
+                end
+
+                // every lane's forwarded clocks, or a time-out
+                RUN_CLOCK: begin
+                    current_step <= STEP_CLOCK;
+                    if (present == '1 || step_time >= handshake_limit) begin
+                        lane_dropped <= ~present;
+                        lane_index   <= '0;
+                        step_time    <= '0;
+                        run          <= RUN_DUTY;
+                    end
+                end
+
+                // duty detector to half high
+                RUN_DUTY: begin
+                    current_step <= STEP_DUTY;
+                    if (lane_dropped[lane_index]) run <= RUN_LANE_END;
+                    else begin
+                        measure_on_duty <= 1'b1;
+                        search_field    <= FIELD_DCC;
+                        search_test     <= TEST_HALF;
+                        search_low      <= 9'sd0;
+                        search_high     <= 9'sd15;
+                        search_total    <= 18'(duty_window);
+                        search_go       <= 1'b1;
+                        run             <= RUN_DUTY_WAIT;
+                    end
+                end
+                RUN_DUTY_WAIT:
+                    if (search_done) run <= RUN_LANE_END;
+
+                // both ends idle at mid, each comparator to half ones
+                RUN_OFFSET_ASK: begin
+                    current_step  <= STEP_OFFSET;
+                    ask_kind      <= SIDE_IDLE;
+                    run_after_ask <= RUN_OFFSET;
+                    run           <= RUN_ASKING;
+                end
+                RUN_OFFSET: begin
+                    current_step <= STEP_OFFSET;
+                    if (lane_dropped[lane_index] || far_absent) run <= RUN_LANE_END;
+                    else begin
+                        lane_write        <= 1'b1;
+                        lane_write_mid    <= 1'b1;
+                        lane_write_mode   <= MODE_PRBS7;
+                        measure_on_duty   <= 1'b0;
+                        measure_command   <= {1'b0, OPERATION_ONES,
+                                              4'b0001 << search_comparator, ones_window};
+                        search_field      <= FIELD_TRIM;
+                        search_test       <= TEST_HALF;
+                        search_low        <= 9'sd0;
+                        search_high       <= 9'sd63;
+                        search_total      <= {ones_window, 3'b000};
+                        search_go         <= 1'b1;
+                        run               <= RUN_OFFSET_WAIT;
+                    end
+                end
+                RUN_OFFSET_WAIT:
+                    if (search_done) begin
+                        if (search_failed || search_comparator == 2'd3) begin
+                            search_comparator <= '0;
+                            run               <= RUN_LANE_END;
+                        end else begin
+                            search_comparator <= search_comparator + 2'd1;
+                            run               <= RUN_OFFSET;
+                        end
+                    end
+
+                // far end at mid, local PRBS: launch, step and tail in turn
+                RUN_ECHO_ASK: begin
+                    current_step  <= STEP_ECHO;
+                    ask_kind      <= SIDE_IDLE;
+                    run_after_ask <= RUN_ECHO;
+                    run           <= RUN_ASKING;
+                end
+                RUN_ECHO: begin
+                    current_step <= STEP_ECHO;
+                    if (lane_dropped[lane_index] || far_absent) run <= RUN_LANE_END;
+                    else begin
+                        lane_write      <= 1'b1;
+                        lane_write_mid  <= 1'b0;
+                        lane_write_mode <= MODE_PRBS7;
+                        scan_field      <= 3'd0;
+                        scan_fine       <= 1'b1;     // launch is scanned code by code
+                        scan_code       <= 6'd0;
+                        scan_last       <= 6'd7;
+                        spread_best     <= NO_SPREAD;
+                        scan_best       <= 6'(launch_r[lane_index]);
+                        edge_any_known  <= 1'b0;
+                        edge_all_known  <= 1'b0;
+                        wide            <= 1'b0;
+                        on_plateau      <= 1'b0;
+                        run             <= RUN_ECHO_SET;
+                    end
+                end
+                RUN_ECHO_SET: run <= RUN_ECHO_ANY;
+                // Each edge is first looked for within EDGE_BRACKET codes of
+                // where it was at the last setting, and over the whole DAC
+                // range only when it is not there.
+                RUN_ECHO_ANY: begin
+                    measure_on_duty <= 1'b0;
+                    measure_command <= {1'b0, OPERATION_ONES, 4'b1111, ones_window};
+                    search_field    <= FIELD_DAC;
+                    search_test     <= TEST_ANY;
+                    search_low      <= bracket_low(edge_any, edge_any_known && !wide);
+                    search_high     <= bracket_high(edge_any, edge_any_known && !wide);
+                    search_total    <= {ones_window, 5'b00000};
+                    search_go       <= 1'b1;
+                    run             <= RUN_ECHO_ANY_WAIT;
+                end
+                RUN_ECHO_ANY_WAIT:
+                    if (search_done) begin
+                        if (search_failed) run <= RUN_LANE_END;
+                        else if (!search_found && edge_any_known && !wide) begin
+                            wide <= 1'b1;
+                            run  <= RUN_ECHO_ANY;
+                        end else begin
+                            wide           <= 1'b0;
+                            edge_any       <= search_result;
+                            edge_any_known <= search_found;
+                            run            <= RUN_ECHO_ALL;
+                        end
+                    end
+                RUN_ECHO_ALL: begin
+                    search_test <= TEST_ALL;
+                    search_low  <= bracket_low(edge_all, edge_all_known && !wide);
+                    search_high <= bracket_high(edge_all, edge_all_known && !wide);
+                    search_go   <= 1'b1;
+                    run         <= RUN_ECHO_ALL_WAIT;
+                end
+                RUN_ECHO_ALL_WAIT:
+                    if (search_done) begin
+                        if (search_failed) run <= RUN_LANE_END;
+                        else if (!search_found && edge_all_known && !wide) begin
+                            wide <= 1'b1;
+                            run  <= RUN_ECHO_ALL;
+                        end else begin
+                            wide           <= 1'b0;
+                            edge_all       <= search_result;
+                            edge_all_known <= search_found;
+                            if (search_found && edge_any_known)
+                                spread <= 8'(search_result > edge_any ? search_result - edge_any
+                                                                      : edge_any - search_result);
+                            else
+                                spread <= NO_SPREAD;
+                            run <= RUN_ECHO_BEST;
+                        end
+                    end
+                // Launch takes the middle of the run of codes whose spread is
+                // within two codes of the best, because a spread that flat
+                // says only that no echo edge reaches a sampling instant.
+                RUN_ECHO_BEST: begin
+                    if (scan_field != 3'd0) begin
+                        if (spread < spread_best) begin
+                            spread_best <= spread;
+                            scan_best   <= scan_code;
+                        end
+                    end else if (9'(spread) + 9'd2 < 9'(spread_best)) begin
+                        spread_best    <= spread;
+                        plateau_start  <= scan_code;
+                        scan_best      <= scan_code;
+                        on_plateau     <= 1'b1;
+                    end else if (on_plateau && 9'(spread) <= 9'(spread_best) + 9'd2
+                                 && spread != NO_SPREAD) begin
+                        if (spread < spread_best) spread_best <= spread;
+                        scan_best <= (plateau_start + scan_code) >> 1;
+                    end else
+                        on_plateau <= 1'b0;
+                    run <= RUN_ECHO_NEXT;
+                end
+                // the fine pass skips the coarse code it is centred on
+                RUN_ECHO_NEXT:
+                    if (scan_next <= scan_last) begin
+                        scan_code <= scan_next;
+                        run       <= RUN_ECHO_SET;
+                    end else if (!scan_fine) begin
+                        scan_fine   <= 1'b1;
+                        scan_centre <= scan_best;
+                        scan_code   <= scan_best >= 6'd2 ? scan_best - 6'd2 : 6'd0;
+                        scan_last   <= scan_best + 6'd2 > field_top(scan_field)
+                                     ? field_top(scan_field) : scan_best + 6'd2;
+                        run         <= RUN_ECHO_SET;
+                    end else if (scan_field != 3'd2) begin
+                        scan_field  <= scan_field + 3'd1;
+                        scan_fine   <= 1'b0;
+                        scan_code   <= 6'd0;
+                        scan_last   <= field_top(scan_field + 3'd1);
+                        scan_best   <= scan_field == 3'd0 ? 6'(step_r[lane_index])
+                                                          : 6'(tail_r[lane_index]);
+                        spread_best <= NO_SPREAD;
+                        run         <= RUN_ECHO_SET;
+                    end else
+                        run <= RUN_LANE_END;
+
+                // far end sending PRBS7: error-free window over every fourth
+                // rot code of one 8 GHz turn
+                RUN_ROT_ASK: begin
+                    current_step  <= STEP_ROT;
+                    ask_kind      <= SIDE_SEND;
+                    run_after_ask <= RUN_ROT;
+                    run           <= RUN_ASKING;
+                end
+                RUN_ROT: begin
+                    current_step <= STEP_ROT;
+                    if (lane_dropped[lane_index] || far_absent) run <= RUN_LANE_END;
+                    else begin
+                        lane_write      <= 1'b1;
+                        lane_write_mid  <= 1'b0;
+                        lane_write_mode <= MODE_PRBS7;
+                        rot_index       <= '0;
+                        measure_on_duty <= 1'b0;
+                        measure_command <= {1'b0, OPERATION_ERRORS, 4'b0000, error_window};
+                        run             <= RUN_ROT_MEASURE;
+                    end
+                end
+                RUN_ROT_MEASURE: begin
+                    sequence_measure <= 1'b1;
+                    run        <= RUN_ROT_WAIT;
+                end
+                RUN_ROT_WAIT:
+                    if (measure_done) begin
+                        if (measure_failed) run <= RUN_LANE_END;
+                        else begin
+                            rot_clean[rot_index[3:0]] <= measure_count == 16'd0;
+                            if (rot_index == 7'd15) begin
+                                rot_index  <= '0;
+                                run_length <= '0;
+                                run_best   <= '0;
+                                run        <= RUN_ROT_FIND;
+                            end else begin
+                                rot_index <= rot_index + 7'd1;
+                                run       <= RUN_ROT_MEASURE;
+                            end
+                        end
+                    end
+                // longest circular run of clean codes, walked twice round
+                RUN_ROT_FIND: begin
+                    if (rot_clean[rot_index[3:0]]) begin
+                        if (run_length < 7'd16) run_length <= run_length + 7'd1;
+                        if (run_length + 7'd1 > run_best && run_length < 7'd16) begin
+                            run_best <= run_length + 7'd1;
+                            run_end  <= rot_index[3:0];
+                        end
+                    end else
+                        run_length <= '0;
+                    rot_index <= rot_index + 7'd1;
+                    if (rot_index == 7'd31) begin
+                        window_low  <= 6'({run_end, 2'b00} - {run_best[4:0], 2'b00} + 6'd4);
+                        window_high <= {run_end, 2'b00};
+                        probe_high  <= 1'b0;
+                        if (run_best == 7'd0 || run_best == 7'd16) run <= RUN_ROT_SET;
+                        else                                       run <= RUN_ROT_EDGE;
+                    end
+                end
+                // Each edge of the window is probed once half way to the
+                // next coarse code, which halves the window's uncertainty.
+                RUN_ROT_EDGE: begin
+                    rot_probe        <= probe_high ? window_high + 6'd2 : window_low - 6'd2;
+                    sequence_measure <= 1'b1;
+                    run              <= RUN_ROT_EDGE_WAIT;
+                end
+                RUN_ROT_EDGE_WAIT:
+                    if (measure_done) begin
+                        if (measure_failed) run <= RUN_LANE_END;
+                        else begin
+                            if (measure_count == 16'd0) begin
+                                if (probe_high) window_high <= rot_probe;
+                                else            window_low  <= rot_probe;
+                            end
+                            probe_high <= 1'b1;
+                            if (probe_high) run <= RUN_ROT_SET;
+                            else            run <= RUN_ROT_EDGE;
+                        end
+                    end
+                RUN_ROT_SET: run <= RUN_LANE_END;
+
+                // far end sending the marker: word order by bit slip
+                RUN_SLIP_ASK: begin
+                    current_step  <= STEP_SLIP;
+                    ask_kind      <= SIDE_ALIGN;
+                    run_after_ask <= RUN_SLIP;
+                    run           <= RUN_ASKING;
+                end
+                RUN_SLIP: begin
+                    current_step <= STEP_SLIP;
+                    if (lane_dropped[lane_index] || far_absent) run <= RUN_LANE_END;
+                    else begin
+                        measure_on_duty <= 1'b0;
+                        measure_command <= {1'b0, OPERATION_ALIGN, 4'b0000, 16'd0};
+                        sequence_measure <= 1'b1;
+                        run             <= RUN_SLIP_WAIT;
+                    end
+                end
+                RUN_SLIP_WAIT:
+                    if (measure_done) run <= RUN_LANE_END;
+
+                // mission: far end back to PRBS7, then the far receiver
+                RUN_SEND_ASK: begin
+                    ask_kind      <= SIDE_SEND;
+                    if (control_leader) run_after_ask <= RUN_FAR_ASK;
+                    else                run_after_ask <= RUN_DONE_ASK;
+                    run           <= RUN_ASKING;
+                end
+                // the far receiver needs this end's transmitter
+                RUN_FAR_ASK: begin
+                    ask_kind      <= SIDE_TRAIN;
+                    run_after_ask <= RUN_FAR_WAIT;
+                    far_time      <= '0;
+                    if (lane_dropped == '1 || !control_far_train) run <= RUN_FINISH;
+                    else                                         run <= RUN_ASKING;
+                end
+                RUN_FAR_WAIT: begin
+                    far_time <= far_time + 24'd1;
+                    step_time <= '0;
+                    if (far_absent) run <= RUN_FINISH;
+                    else if (far_finished) begin
+                        far_pass <= 1'b1;
+                        run      <= RUN_FINISH;
+                    end else if (far_time >= far_limit) begin
+                        far_timeout <= 1'b1;
+                        run         <= RUN_FINISH;
+                    end
+                end
+                RUN_DONE_ASK: begin
+                    ask_kind      <= SIDE_DONE;
+                    run_after_ask <= RUN_FINISH;
+                    run           <= RUN_ASKING;
+                end
+
+                // one sideband request, skipped once the far end has missed one
+                RUN_ASKING:
+                    if (far_absent) begin
+                        lane_index <= '0;
+                        step_time  <= '0;
+                        run        <= run_after_ask;
+                    end else if (!ask_go && ask == ASK_IDLE && !ask_done) begin
+                        ask_command <= ask_kind;
+                        ask_go      <= 1'b1;
+                        run         <= RUN_ASKING;
+                    end else if (ask_done) begin
+                        if (ask_timeout) begin
+                            far_absent <= 1'b1;
+                            if (ask_kind == SIDE_TRAIN) far_timeout <= 1'b1;
+                        end
+                        lane_index <= '0;
+                        step_time  <= '0;
+                        run        <= run_after_ask;
+                    end
+
+                // status of the step just run on this lane, then the next
+                RUN_LANE_END: begin
+                    step_time <= '0;
+                    if (lane_index == LANE_BITS'(LANES - 1)) begin
+                        lane_index <= '0;
+                        // rot goes before echo, because launch is judged at
+                        // the sampling instants that rot sets
+                        case (current_step)
+                            STEP_CLOCK, STEP_DUTY: run <= RUN_OFFSET_ASK;
+                            STEP_OFFSET:           run <= RUN_ROT_ASK;
+                            STEP_ROT:              run <= RUN_ECHO_ASK;
+                            STEP_ECHO:             run <= RUN_SLIP_ASK;
+                            default:               run <= RUN_SEND_ASK;
+                        endcase
+                    end else begin
+                        lane_index <= lane_index + 1'b1;
+                        case (current_step)
+                            STEP_DUTY:   run <= RUN_DUTY;
+                            STEP_OFFSET: run <= RUN_OFFSET;
+                            STEP_ECHO:   run <= RUN_ECHO;
+                            STEP_ROT:    run <= RUN_ROT;
+                            default:     run <= RUN_SLIP;
+                        endcase
+                    end
+                end
+
+                RUN_FINISH: begin
+                    running  <= 1'b0;
+                    finished <= 1'b1;
+                    run      <= RUN_IDLE;
+                end
+
+                default: run <= RUN_IDLE;
+            endcase
+
+            if (abort) begin
+                lane_dropped[lane_index] <= 1'b1;
+                run                      <= RUN_LANE_END;
+            end
+
+            // any failed measurement leaves the lane out of later steps
+            if (measure_done && measure_failed) lane_dropped[lane_index] <= 1'b1;
+        end
+
+
+    // ------------------------------------------------------------------------
+    // Register writes
+    // ------------------------------------------------------------------------
+    assign start_write = write && address == 8'h00 && write_data[0];
+
+    // middle of the clean window, which may wrap round the turn
+    logic [5:0] rot_span;
+    logic [6:0] rot_centre;
+    assign rot_span   = window_high - window_low;
+    assign rot_centre = {1'b0, window_low + (rot_span >> 1)};
+
+    // global registers
+    always_ff @(posedge clock or negedge reset_n)
+        if (!reset_n) begin
+            control_leader <= 1'b1; control_cal_shorted <= 1'b0; control_far_train <= 1'b1;
+            error_window <= 16'd32; ones_window <= 16'd16; duty_window <= 16'd128;
+            handshake_limit <= 24'd2048; step_limit <= 24'd1 << 20; far_limit <= 24'd1 << 22;
+            last_count <= '0;
+        end else begin
+            if (write && !running) begin
+                if (address == 8'h00) begin
+                    control_leader      <= write_data[1];
+                    control_cal_shorted <= write_data[2];
+                    control_far_train   <= !write_data[3];
+                end
+                if (address == 8'h02) {ones_window, error_window} <= write_data;
+                if (address == 8'h03) duty_window     <= write_data[15:0];
+                if (address == 8'h04) handshake_limit <= write_data[23:0];
+                if (address == 8'h05) step_limit      <= write_data[23:0];
+                if (address == 8'h06) far_limit       <= write_data[23:0];
+            end
+            if (measure_done && !measure_failed) last_count <= measure_count;
+        end
+
+    // What the sequencer writes into the lane it is working on
+    logic       trim_write, dac_write, dcc_write, launch_write, step_write, tail_write;
+    logic       rot_write, width_write, spread_write, slip_write, status_write, flat_write;
+    logic       timeout_write;
+    logic [6:0] rot_value;
+    logic [5:0] width_value;
+    logic [4:0] step_value;
+    logic [3:0] tail_value;
+    logic [2:0] launch_value, status_index;
+    logic [7:0] dac_value;
+    logic       status_pass, status_timeout, field_done;
+
+    assign field_done = run == RUN_ECHO_NEXT && scan_fine && scan_next > scan_last;
+
+    always_comb begin
+        trim_write   = search_write && search_field == FIELD_TRIM;
+        dcc_write    = search_write && search_field == FIELD_DCC;
+        dac_write    = search_write && search_field == FIELD_DAC || run == RUN_ECHO_BEST;
+        dac_value    = run == RUN_ECHO_BEST ? 8'd0 : search_code[7:0];
+
+        launch_write = (run == RUN_ECHO_SET || field_done) && scan_field == 3'd0;
+        step_write   = (run == RUN_ECHO_SET || field_done) && scan_field == 3'd1;
+        tail_write   = (run == RUN_ECHO_SET || field_done) && scan_field == 3'd2;
+        launch_value = run == RUN_ECHO_SET ? scan_code[2:0] : scan_best[2:0];
+        step_value   = run == RUN_ECHO_SET ? scan_code[4:0] : scan_best[4:0];
+        tail_value   = run == RUN_ECHO_SET ? scan_code[3:0] : scan_best[3:0];
+        spread_write = field_done && scan_field == 3'd2;
+
+        rot_write    = run == RUN_ROT_MEASURE || run == RUN_ROT_EDGE || run == RUN_ROT_SET;
+        case (run)
+            RUN_ROT_MEASURE: rot_value = {1'b0, rot_index[3:0], 2'b00};
+            RUN_ROT_EDGE:    rot_value = {1'b0, probe_high ? window_high + 6'd2 : window_low - 6'd2};
+            default:         rot_value = run_best == 7'd0 ? 7'd0
+                                       : run_best == 7'd16 ? 7'd32 : rot_centre;
+        endcase
+        width_write  = run == RUN_ROT_SET;
+        width_value  = run_best == 7'd0 ? 6'd0 : run_best == 7'd16 ? 6'd63 : rot_span + 6'd1;
+        slip_write   = run == RUN_SLIP_WAIT && measure_done && !measure_failed;
+        flat_write   = run == RUN_OFFSET_WAIT && search_done && !search_found;
+
+        // pass, fail or time-out of one step
+        status_write   = 1'b1;
+        status_index   = current_step;
+        status_pass    = 1'b0;
+        status_timeout = 1'b0;
+        if (run == RUN_DUTY_WAIT && search_done) begin
+            status_pass    = search_found;
+            status_timeout = search_failed;
+        end else if (run == RUN_OFFSET_WAIT && search_done
+                     && (search_failed || search_comparator == 2'd3)) begin
+            status_pass    = !search_failed && search_found && flat_r[lane_index] == 4'b0;
+            status_timeout = search_failed;
+        end else if (field_done && scan_field == 3'd2)
+            status_pass = spread_best != NO_SPREAD;
+        else if ((run == RUN_ECHO_ANY_WAIT || run == RUN_ECHO_ALL_WAIT) && search_done
+                 && search_failed)
+            status_timeout = 1'b1;
+        else if (run == RUN_ROT_WAIT && measure_done && measure_failed)
+            status_timeout = 1'b1;
+        else if (run == RUN_ROT_SET)
+            status_pass = run_best != 7'd0
+                          && (run_best == 7'd16 || rot_span + 6'd1 >= 6'(ROT_WINDOW_MINIMUM));
+        else if (run == RUN_SLIP_WAIT && measure_done) begin
+            status_pass    = !measure_failed && result[22*lane_index + 21];
+            status_timeout = measure_failed;
+        end else
+            status_write = 1'b0;
+
+        // steps cut short: overrun, or a far end that missed its handshake
+        timeout_write = abort || (run == RUN_OFFSET || run == RUN_ECHO || run == RUN_ROT
+                                  || run == RUN_SLIP) && far_absent && !lane_dropped[lane_index];
+    end
+
+    generate
+        for (genvar l = 0; l < LANES; l++) begin : lane_registers
+            logic selected, bus;
+
+            assign selected = lane_index == LANE_BITS'(l);
+            assign bus      = write && !running && address[7] && address[6:3] == 4'(l);
+
+            always_ff @(posedge clock or negedge reset_n)
+                if (!reset_n) begin
+                    trim_r[l] <= {4{6'd32}}; rot_r[l] <= '0; launch_r[l] <= 3'd0;
+                    dcc_r[l] <= 4'd8; peak_r[l] <= 2'd2; step_r[l] <= 5'd16; dac_r[l] <= '0;
+                    tail_r[l] <= 4'd8; cal_r[l] <= 1'b0; mid_r[l] <= 1'b1;
+                    mode_r[l] <= MODE_PRBS7; pass_r[l] <= '0; fail_r[l] <= '0;
+                    timeout_r[l] <= '0; flat_r[l] <= '0; slip_r[l] <= '0; width_r[l] <= '0;
+                    spread_r[l] <= '0;
+                end else begin
+                    // bus, held off while training runs
+                    if (bus && address[2:0] == 3'd0) trim_r[l] <= write_data[23:0];
+                    if (bus && address[2:0] == 3'd1) begin
+                        rot_r[l]    <= write_data[6:0];
+                        launch_r[l] <= write_data[10:8];
+                        dcc_r[l]    <= write_data[15:12];
+                        peak_r[l]   <= write_data[17:16];
+                        step_r[l]   <= write_data[28:24];
+                    end
+                    if (bus && address[2:0] == 3'd2) begin
+                        dac_r[l]  <= write_data[7:0];
+                        tail_r[l] <= write_data[11:8];
+                        cal_r[l]  <= write_data[16];
+                        mid_r[l]  <= write_data[17];
+                        mode_r[l] <= write_data[21:20];
+                    end
+
+                    // far end's commands
+                    if (answer_write) begin
+                        mid_r[l]  <= answer_command == SIDE_IDLE;
+                        mode_r[l] <= answer_command == SIDE_ALIGN ? MODE_MARKER : MODE_PRBS7;
+                    end
+
+                    // sequencer
+                    if (selected) begin
+                        if (lane_write) begin
+                            mid_r[l]  <= lane_write_mid;
+                            mode_r[l] <= lane_write_mode;
+                            cal_r[l]  <= lane_write_mid && control_cal_shorted;
+                        end
+                        if (trim_write)
+                            case (search_comparator)
+                                2'd0: trim_r[l][5:0]   <= search_code[5:0];
+                                2'd1: trim_r[l][11:6]  <= search_code[5:0];
+                                2'd2: trim_r[l][17:12] <= search_code[5:0];
+                                2'd3: trim_r[l][23:18] <= search_code[5:0];
+                            endcase
+                        if (dcc_write)    dcc_r[l]    <= search_code[3:0];
+                        if (dac_write)    dac_r[l]    <= dac_value;
+                        if (launch_write) launch_r[l] <= launch_value;
+                        if (step_write)   step_r[l]   <= step_value;
+                        if (tail_write)   tail_r[l]   <= tail_value;
+                        if (spread_write) spread_r[l] <= spread_best;
+                        if (rot_write)    rot_r[l]    <= rot_value;
+                        if (width_write)  width_r[l]  <= width_value;
+                        if (slip_write)   slip_r[l]   <= {result[22*l + 21], result[22*l + 16 +: 5]};
+                        if (flat_write)   flat_r[l][search_comparator] <= 1'b1;
+                        if (status_write) begin
+                            pass_r[l][status_index]    <= status_pass;
+                            fail_r[l][status_index]    <= !status_pass && !status_timeout;
+                            timeout_r[l][status_index] <= status_timeout;
+                        end
+                        if (timeout_write) timeout_r[l][current_step] <= 1'b1;
+                    end
+
+                    // every lane at once
+                    if (run == RUN_CLOCK && (present == '1 || step_time >= handshake_limit)) begin
+                        pass_r[l][STEP_CLOCK]    <= present[l];
+                        timeout_r[l][STEP_CLOCK] <= !present[l];
+                    end
+                    if (run == RUN_ASKING && ask_done && ask_timeout)
+                        timeout_r[l][current_step] <= 1'b1;
+                    if (start_write && !running) begin
+                        pass_r[l] <= '0; fail_r[l] <= '0; timeout_r[l] <= '0; flat_r[l] <= '0;
+                    end
+                end
+        end
+    endgenerate
+
+    // ------------------------------------------------------------------------
+    // Measurement start
+    // ------------------------------------------------------------------------
+    assign measure_go = sequence_measure || search == SEARCH_MEASURE;
+
+    // ------------------------------------------------------------------------
+    // Register reads
+    // ------------------------------------------------------------------------
+    logic [LANE_BITS-1:0] read_lane;
+    assign read_lane = LANE_BITS'(address[6:3]);
+
+    always_ff @(posedge clock or negedge reset_n)
+        if (!reset_n) read_data <= '0;
+        else if (address[7])
+            case (address[2:0])
+                3'd0: read_data <= {8'b0, trim_r[read_lane]};
+                3'd1: read_data <= {3'b0, step_r[read_lane], 6'b0, peak_r[read_lane],
+                                    dcc_r[read_lane], 1'b0, launch_r[read_lane], 1'b0,
+                                    rot_r[read_lane]};
+                3'd2: read_data <= {10'b0, mode_r[read_lane], 2'b0, mid_r[read_lane],
+                                    cal_r[read_lane], 4'b0, tail_r[read_lane], dac_r[read_lane]};
+                3'd3: read_data <= {4'b0, flat_r[read_lane], 2'b0, timeout_r[read_lane],
+                                    2'b0, fail_r[read_lane], 2'b0, pass_r[read_lane]};
+                3'd4: read_data <= {2'b0, width_r[read_lane], 2'b0, slip_r[read_lane], 16'b0};
+                3'd5: read_data <= {24'b0, spread_r[read_lane]};
+                default: read_data <= '0;
+            endcase
+        else
+            case (address[3:0])
+                4'h0: read_data <= {28'b0, !control_far_train, control_cal_shorted,
+                                    control_leader, 1'b0};
+                4'h1: read_data <= {26'b0, far_absent, far_timeout, far_pass,
+                                    train_requested, finished, running};
+                4'h2: read_data <= {ones_window, error_window};
+                4'h3: read_data <= {16'b0, duty_window};
+                4'h4: read_data <= {8'b0, handshake_limit};
+                4'h5: read_data <= {8'b0, step_limit};
+                4'h6: read_data <= {8'b0, far_limit};
+                4'h7: read_data <= 32'(present);
+                4'h8: read_data <= {16'b0, last_count};
+                default: read_data <= '0;
+            endcase
+endmodule

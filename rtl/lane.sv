@@ -1,0 +1,108 @@
+// ----------------------------------------------------------------------------
+// lane.sv : one lane's forwarded-clock domains and their crossings
+// ----------------------------------------------------------------------------
+
+module lane (
+    input  logic        config_clock,
+    input  logic        config_reset_n,
+    input  logic        window_end,
+
+    // forwarded-clock domains
+    input  logic        tx_clock,         // tck2
+    input  logic        rx_clock,         // rck2
+    input  logic [7:0]  rxd,
+    output logic [7:0]  d,
+    output logic        sela,
+    output logic        selb,
+    output logic [15:0] therm,
+    output logic        load,
+    output logic [2:0]  launch,
+
+    // core words
+    input  logic [31:0] tx_data,
+    output logic        tx_word_clock,
+    output logic [31:0] rx_data,
+    output logic        rx_word_clock,
+
+    // configuration side
+    input  logic [6:0]  rot_code,
+    input  logic [2:0]  launch_code,
+    input  logic [1:0]  tx_mode,
+    output logic        present,          // both forwarded clocks seen
+    output logic        settled,          // rot, launch and mode delivered
+    input  logic        start,
+    input  logic [22:0] command,          // held while busy
+    output logic        busy,
+    output logic        done,
+    output logic [21:0] result            // held from done to the next start
+);
+    logic tx_present, rx_present, tx_reset_n, rx_reset_n;
+    logic rot_settled, tx_settled, rot_update;
+    logic [6:0] rot;
+    logic [2:0] load_stage;
+    logic sela_next, selb_next;
+    logic [1:0] mode;
+    logic rx_request, rx_complete;
+
+    // clock presence and domain resets
+    clock_detector tx_detector (.watched(tx_clock), .config_clock, .config_reset_n,
+                                .window_end, .present(tx_present));
+    clock_detector rx_detector (.watched(rx_clock), .config_clock, .config_reset_n,
+                                .window_end, .present(rx_present));
+
+    assign present = tx_present && rx_present;
+
+    reset_sync tx_reset (.clock(tx_clock), .enable(present), .reset_n(tx_reset_n));
+    reset_sync rx_reset (.clock(rx_clock), .enable(present), .reset_n(rx_reset_n));
+
+    // rotator code, latched by load a cycle after its levels change
+    code_mirror #(.WIDTH(7)) rot_mirror (
+        .source_clock(config_clock), .source_reset_n(config_reset_n), .present,
+        .value(rot_code), .settled(rot_settled),
+        .target_clock(rx_clock), .target_reset_n(rx_reset_n),
+        .target_value(rot), .update(rot_update));
+
+    rotator_decoder rot_decoder (.code(rot), .sela(sela_next), .selb(selb_next), .therm);
+
+    // The thermometer is loaded first and the selects two cycles later in a
+    // second load, so that at a quadrant boundary a select moves only while
+    // its phase carries no weight. The selects change while load is low.
+    always_ff @(posedge rx_clock or negedge rx_reset_n)
+        if (!rx_reset_n) begin
+            load_stage <= 3'b000;
+            load       <= 1'b0;
+            sela       <= 1'b0;
+            selb       <= 1'b0;
+        end else begin
+            load_stage <= {load_stage[1:0], rot_update};
+            load       <= rot_update || load_stage[2];
+            if (load_stage[1]) begin
+                sela <= sela_next;
+                selb <= selb_next;
+            end
+        end
+
+    // launch code and transmit mode
+    code_mirror #(.WIDTH(5)) tx_mirror (
+        .source_clock(config_clock), .source_reset_n(config_reset_n), .present,
+        .value({tx_mode, launch_code}), .settled(tx_settled),
+        .target_clock(tx_clock), .target_reset_n(tx_reset_n),
+        .target_value({mode, launch}), .update());
+
+    assign settled = rot_settled && tx_settled;
+
+    // data path
+    lane_tx transmit (.clock(tx_clock), .reset_n(tx_reset_n), .mode, .data(tx_data),
+                      .word_clock(tx_word_clock), .d);
+
+    lane_rx receive (.clock(rx_clock), .reset_n(rx_reset_n), .rxd,
+                     .word_clock(rx_word_clock), .data(rx_data),
+                     .request(rx_request), .command, .complete(rx_complete), .result);
+
+    // counts and slips
+    request_crossing operation (
+        .source_clock(config_clock), .source_reset_n(config_reset_n), .present,
+        .start, .busy, .done,
+        .target_clock(rx_word_clock), .target_reset_n(rx_reset_n),
+        .request(rx_request), .complete(rx_complete));
+endmodule

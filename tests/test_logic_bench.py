@@ -1,0 +1,161 @@
+# ----------------------------------------------------------------------------
+# test_logic_bench.py : register decoding and the logic bench's judging
+# ----------------------------------------------------------------------------
+import importlib.util
+from pathlib import Path
+
+import pytest
+
+from gemtwin import training
+from gemtwin.model import Receiver
+
+CASES = Path(__file__).resolve().parent / "cases"
+SPEC = importlib.util.spec_from_file_location(
+    "logic_bench", Path(__file__).resolve().parent.parent / "benches" / "logic.py")
+bench = importlib.util.module_from_spec(SPEC)
+SPEC.loader.exec_module(bench)
+
+
+# ----------------------------------------------------------------------------
+# Register words
+# ----------------------------------------------------------------------------
+
+@pytest.fixture(scope="module")
+def ends():
+    figures, registers = training.read_results(CASES / "logic_result.txt")
+    assert figures == {"overrun": 0, "cycles": 18525}
+    return training.decode_end(registers["near"]), training.decode_end(registers["far"]), registers
+
+
+def test_fields_decode_to_their_codes(ends):
+    near, far, _ = ends
+    assert near["trim"] == [39, 28, 43, 25]
+    assert (near["rot"], near["launch"], near["dcc"], near["peak"], near["step"]) == (38, 3, 12, 2, 20)
+    assert (near["dac"], near["tail"], near["mid"]) == (0, 6, 0)
+    assert (near["slip"], near["rot_window"], near["echo_spread"]) == (31, 14, 13)
+    assert (far["rot"], far["launch"], far["dcc"], far["peak"], far["step"]) == (6, 4, 11, 1, 19)
+    assert far["dac"] == -3 and far["mid"] == 1
+
+
+def test_status_bits_give_pass_fail_and_timeout(ends):
+    near, far, registers = ends
+    assert near["status"] == {"clock": "pass", "duty": "pass", "offset": "fail",
+                              "echo": "pass", "rot": "pass", "slip": "pass"}
+    assert near["no_crossing"] == [2]
+    assert far["status"]["clock"] == "pass"
+    assert all(far["status"][name] == "timeout" for name in training.STEPS[1:])
+    assert training.decode_global(registers["near"][1])["far_pass"] == 1
+    assert training.decode_global(registers["far"][1])["far_absent"] == 0
+
+
+def test_garbled_or_short_results_fail(tmp_path):
+    text = (CASES / "logic_result.txt").read_text()
+    short = tmp_path / "short.txt"
+    short.write_text("\n".join(line for line in text.splitlines() if not line.startswith("far 133")))
+    with pytest.raises(training.TrainingError):
+        training.read_results(short)
+    garbled = tmp_path / "garbled.txt"
+    garbled.write_text(text.replace("near 129", "near 129 x"))
+    with pytest.raises(training.TrainingError):
+        training.read_results(garbled)
+
+
+def test_trace_lines_and_a_garbled_line(tmp_path):
+    trace = training.read_trace(CASES / "logic_trace.txt")
+    assert [entry["step"] for entry in trace] == ["duty", "offset", "echo", "rot", "slip"]
+    assert trace[2]["dac"] == -24 and trace[2]["trim"] == [39, 28, 43, 24]
+    assert trace[4]["end"] == "far"
+    broken = tmp_path / "trace.txt"
+    broken.write_text("near 335 1 0 0 16 8\n")
+    with pytest.raises(training.TrainingError):
+        training.read_trace(broken)
+
+
+def test_trace_plot_is_written(tmp_path):
+    trace = training.read_trace(CASES / "logic_trace.txt")
+    training.plot_trace(trace, tmp_path / "trace.png")
+    assert (tmp_path / "trace.png").stat().st_size > 1000
+    with pytest.raises(training.TrainingError):
+        training.plot_trace([entry for entry in trace if entry["end"] == "far"],
+                            tmp_path / "none.png")
+
+
+# ----------------------------------------------------------------------------
+# Judging
+# ----------------------------------------------------------------------------
+
+def test_rot_distance_counts_whole_ui_as_equal():
+    assert bench.rot_distance(52, 20) == 0
+    assert bench.rot_distance(23, 20) == 3
+    assert bench.rot_distance(20, 23) == 3
+    assert bench.rot_distance(63, 0) == 1
+    assert bench.rot_distance(36, 20) == 16
+
+
+def test_reset_count_takes_the_worst_checkpoint():
+    lines = (CASES / "logic_reset.txt").read_text().splitlines()
+    assert bench.count_unknown(lines) == (2, 16)
+    swapped = [line.replace("released 2", "released 0").replace("clocked 0", "clocked 2")
+               for line in lines]
+    assert bench.count_unknown(swapped) == (2, 16)
+    with pytest.raises(bench.BenchError):
+        bench.count_unknown(lines[:2])
+    with pytest.raises(bench.BenchError):
+        bench.count_unknown([])
+
+
+@pytest.fixture(scope="module")
+def receiver():
+    return Receiver.synthetic()
+
+
+def best_outcome(receiver):
+    best = receiver.notes["best"]
+    trims = [int(round(32 - receiver.tables["trim_offsets"][comparator, 32] / 0.002))
+             for comparator in range(4)]
+    return {"rot": best["rot"], "launch": best["launch"], "step": best["step"],
+            "tail": best["tail"], "dcc": best["dcc"], "dac": 0, "peak": 2, "cal": 0,
+            "trim": trims, "status": dict.fromkeys(training.STEPS, "pass")}
+
+
+def test_best_codes_pass_and_each_miss_is_caught(receiver):
+    outcome = best_outcome(receiver)
+    assert bench.judge_trained("near", receiver, outcome, 0.002) == []
+    for name, value in (("rot", outcome["rot"] + 5), ("launch", 6), ("dcc", 3)):
+        misses = bench.judge_trained("near", receiver, dict(outcome, **{name: value}), 0.002)
+        assert len(misses) == 1 and name in misses[0]
+    # a DAC left on also moves every comparator's offset
+    misses = bench.judge_trained("near", receiver, dict(outcome, dac=4), 0.002)
+    assert misses[0] == "near dac left at 4" and len(misses) == 5
+    wrong_sign = dict(outcome, trim=[64 - trim for trim in outcome["trim"]])
+    assert len(bench.judge_trained("near", receiver, wrong_sign, 0.002)) == 4
+    failed = dict(outcome, status=dict(outcome["status"], echo="timeout"))
+    assert bench.judge_trained("near", receiver, failed, 0.002) == ["near echo status"]
+    # half a UI away every comparator samples at an edge
+    edge = bench.judge_trained("near", receiver, dict(outcome, rot=outcome["rot"] + 16), 0.002)
+    assert any("error ratio" in miss for miss in edge)
+
+
+def test_worst_error_ratio_takes_the_worst_comparator(receiver):
+    codes = bench.trained_codes(best_outcome(receiver))
+    assert bench.worst_error_ratio(receiver, codes) < 1e-9
+    for bad in (0, 3):
+        offsets = [0.0] * 4
+        offsets[bad] = 0.09          # beyond the 80 mV far cursor
+        skewed = Receiver.synthetic(comparator_offsets=offsets)
+        level = dict(codes, trim=[32] * 4)
+        worst = bench.worst_error_ratio(skewed, level)
+        assert worst == pytest.approx(skewed.error_ratio(bad, level))
+        assert worst > 1e-3 > max(skewed.error_ratio(other, level)
+                                  for other in range(4) if other != bad)
+
+
+def test_offset_misses_pick_each_comparator_in_either_order(receiver):
+    codes = bench.trained_codes(best_outcome(receiver))
+    assert bench.offset_misses(receiver, codes, 0.002) == []
+    for comparator in (0, 3):
+        trims = list(codes["trim"])
+        trims[comparator] += 4
+        assert bench.offset_misses(receiver, dict(codes, trim=trims), 0.002) == [comparator]
+        assert bench.offset_misses(receiver, dict(codes, trim=trims), 0.002,
+                                   skip=(comparator,)) == []
