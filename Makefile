@@ -9,7 +9,7 @@ BLOCK   = $(PYTHON) -m gemtwin.block
 
 .PHONY: deps lane lane-behavioural check test signoff channel reflection \
         clock divider rotator serializer txclock driver replica ctle ctle-cases \
-        dac comparator retimer netlists
+        dac comparator retimer netlists model logic logic-reset quadrature
 
 # ----------------------------------------------------------------------------
 # Main jobs
@@ -23,6 +23,24 @@ lane: deps
 
 lane-behavioural: deps
 	$(PYTHON) benches/lane.py --behavioural --corner $(CORNER)
+
+model: deps
+	$(PYTHON) benches/model.py --corner $(CORNER)
+
+quadrature: deps
+	signoff sim signoff/gemtwin.toml quadrature --corner $(CORNER)
+
+# ----------------------------------------------------------------------------
+# Logic
+# ----------------------------------------------------------------------------
+
+logic: deps
+	$(PYTHON) benches/logic.py --trace doc/training_trace.png
+
+logic-reset:
+	mkdir -p build/logic
+	iverilog -g2012 -o build/logic/reset.vvp -s reset_top rtl/*.sv benches/rtl/reset_top.sv
+	vvp -n build/logic/reset.vvp
 
 check: deps test signoff
 
@@ -57,7 +75,7 @@ divider:
 	$(call run_block,clk_divider,clk_divider)
 
 rotator:
-	$(call run_block,clk_rotator,clk_rotator,INVx2_ASAP7_75t_L)
+	$(PYTHON) benches/quadrature.py sweep --corner $(CORNER)
 
 driver:
 	$(call run_block,tx_driver,tx_driver,INVx4_ASAP7_75t_L)

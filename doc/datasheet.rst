@@ -11,9 +11,11 @@ carries this end's 16 Gb/s NRZ data and the far end's at once, at
 same bit, drives a 400 ohm ladder to VDD/2, so its output ``ref`` follows the
 local half of the pad. The CTLE amplifies pad minus ref, which leaves the far
 bit. The far end's 8 GHz clock arrives on a matched pair; it is squared up,
-duty trimmed and divided to 4 GHz quadrature. A phase rotator places the four
-sampling clocks of the quarter-rate comparators in the far data eye, and the
-unrotated phases, through a launch trim, clock the serializer.
+duty trimmed and divided to 4 GHz quadrature, whose unrotated phases clock the
+serializer through a launch trim. A phase rotator interpolates four 8 GHz
+phases into a rotated pair, and a second divider turns that pair into the four
+sampling clocks of the quarter-rate comparators. The logic trains every code
+on the model before the lane carries data (section 6).
 
 The figures in this datasheet come from transistor-level ngspice runs of the
 schematic (no layout exists) with estimated wire loads, unless a row says it
@@ -57,15 +59,17 @@ table below, in order.
    * - mid
      - in
      - 1 idles the driver and replica at mid level (four slices up, four down)
+       and holds the CTLE's local branch at its mission mean
    * - cal
      - in
-     - 1 shorts the CTLE gates for offset calibration
+     - 1 shorts the CTLE gates
    * - load
      - in
-     - 1 lets the rotator's code register take rot on its own clock
-   * - rot6 .. rot0
+     - 1 makes the rotator's code latches transparent
+   * - sela, selb, therm15 .. therm0
      - in
-     - rotator code, 250/128 ps a step
+     - rotator quadrant selects and interpolator thermometer, decoded by the
+       logic from rot[6:0], 1.95 ps a step
    * - launch2 .. launch0
      - in
      - TX launch delay code
@@ -78,9 +82,10 @@ table below, in order.
    * - peak1, peak0
      - in
      - CTLE peaking, 2 nominal
-   * - dac7 .. dac0
+   * - dacsign, dacfull0 .. 15, dacpart0 .. 15, daclsb0 .. 6
      - in
-     - margin DAC, two's complement, 0 in mission mode
+     - margin DAC steering, decoded by the logic from the two's-complement
+       dac[7:0], 0 in mission mode
    * - trima5 .. trimd0
      - in
      - offset trims of the four comparators, 32 is no trim
@@ -122,10 +127,16 @@ supply current at tt from its own testbench.
      - 0.10 mW
      - ``make clock``, ``make divider``
    * - clk_rotator
-     - code register on rck_0 with load enable, thermometer decode, two
-       32-slice interpolators on slowed edges
-     - 1590
-     - 0.37 mW
+     - filtered taps on the 8 GHz pair, two-stage RC polyphase, restoring
+       buffers, quadrant muxes into RC ramps, two graded 16-slice
+       interpolators, 18 code latches
+     - 450
+     - 1.00 mW
+     - ``make rotator``, ``make quadrature``
+   * - clk_divider (RX copy)
+     - the same divider on the rotated pair, making rck_0 to rck_270
+     - 90
+     - 0.06 mW
      - ``make rotator``
    * - tx_clock_buffer
      - five matched delay lines with 7 thermometer strength legs, code
@@ -152,15 +163,16 @@ supply current at tt from its own testbench.
      - ``make replica``
    * - rx_ctle
      - compensated three-branch input divider with local common-mode
-       cancellation, NMOS pair with RC degeneration, 540 ohm loads
-     - 21
+       cancellation held at its mean while mid is asserted, NMOS pair with RC
+       degeneration, 540 ohm loads
+     - 31
      - 0.66 mW
      - ``make ctle``, ``make ctle-cases``
    * - rx_margin_dac
-     - 31 thermometer segments and 3 binary bits of steered PMOS source
-       and NMOS sink pairs
-     - 641
-     - 0.09 mW
+     - 16 eight-unit NMOS sink segments, the next one split eight ways,
+       a mirrored PMOS source, sign steering, no decoder
+     - 280
+     - 0.04 mW at code 0
      - ``make dac``
    * - rx_comparator
      - StrongARM with varactor offset trim, NAND SR latch
@@ -174,7 +186,8 @@ supply current at tt from its own testbench.
      - ``make retimer``
 
 The driver figure is with local PRBS7 into a matched line whose far end idles
-at mid level. The rotator figure is with its code changing every cycle.
+at mid level. The rotator figure is from its 128-code sweep at tt
+(``make rotator``), the DAC figure is the DAC bench's supply less the CTLE's.
 
 4. Channel
 ==========

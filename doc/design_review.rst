@@ -30,7 +30,7 @@ stated as such and stands on the pending list (``signoff/pending``).
        and a margin DAC that steers its current between the outputs.
      - ``make ctle`` (CTLE run printing DC and 8 GHz gain and output common
        mode). Results are in section 3. The model bench's eye rows at ss_hot
-       and ss_cold are not built yet.
+       and ss_cold (``signoff run``, bench ``model``).
    * - 2
      - All four 8:4 outputs changed together on each tck2 edge, inside one
        stream's mux window, so one bit in four was wrong.
@@ -46,8 +46,9 @@ stated as such and stands on the pending list (``signoff/pending``).
      - critical
      - Block runs referenced to the far clock launch give each sampling
        instant and T_tx per launch code.
-     - Not built yet. The lane bench finds its codes from a short run of the
-       lane deck itself (section 2). The model_phase row is pending.
+     - The model's clock-chain, aperture and launch runs (``gemtwin/model``)
+       and the model_phase row of the lane bench, which runs on trained
+       codes.
    * - 4
      - A replica calibrated at DC cannot follow the lossy line's slow input
        impedance, leaving 15 to 23 mV of echo residue.
@@ -64,8 +65,8 @@ stated as such and stands on the pending list (``signoff/pending``).
      - Every driver, the bench driver too, idles at mid level, and the lane
        starts at mid level.
      - The lane bench starts every driver at mid level (``benches/lane.py``).
-       The echo bench and the logic bench's echo calibration are not built
-       yet.
+       The logic bench's echo calibration runs on the model with the far
+       end at mid level. The echo bench is not built yet.
    * - 6
      - Binary rotator and launch code steps made runt clocks.
      - major
@@ -78,13 +79,15 @@ stated as such and stands on the pending list (``signoff/pending``).
      - major
      - Register block and engine on a local configuration clock, with a
        frequency-window detector on each forwarded-clock domain.
-     - Not built yet (logic bench cases).
+     - Logic bench cases with the forwarded clock absent at reset and lost
+       during training (``benches/logic.py``).
    * - 8
      - Monotonic rows judged without mismatch could not fail.
      - major
-     - Segmented DAC (5 unary MSBs, 3 binary LSBs), thermometer interpolator
+     - Segmented DAC (now 16 segments whose next one is split eight ways, so
+       that every carry reroutes one current), thermometer interpolator
        weights, and fixed-seed mismatch loops.
-     - The segmented DAC and thermometer rotator are built. The dac and
+     - The split-segment DAC and thermometer rotator are built. The dac and
        rotator benches with seeds are not built yet.
    * - 9
      - The CI time was two to three times the aim.
@@ -96,7 +99,9 @@ stated as such and stands on the pending list (``signoff/pending``).
      - The 16-lane logic was larger than its flow budget.
      - major
      - PRBS7 and PRBS31 only, bit slip at 500 MHz, 16-bit counters.
-     - Not built yet (flow bench cell count).
+     - The flow bench is not built yet. Yosys maps the 16-lane logic to
+       about 45,500 cells, 2.5 times the budget, so the fix is not yet
+       reached.
    * - 11
      - A both-ways window of exactly 127 UI checked only 120 bits.
      - minor
@@ -140,8 +145,10 @@ simulation could show it.
      - The logic gets a training handshake with acknowledged send and idle
        states, each with a time-out, and the far receiver trains only after
        this end's launch code is fixed.
-     - Not built yet. The rule is part of the logic's description and the
-       case stands on the pending list (training_handshake).
+     - Built in ``rtl/engine.sv`` as a sideband request and acknowledge
+       pair with IDLE, SEND, ALIGN, TRAIN and DONE commands. The logic
+       bench's case with a far end that never acknowledges ends every step
+       that needs it with a time-out status.
    * - S4
      - The far pad's 150 fF reflects a local edge back to the near pad at
        about 5.5 UI, more than the 5 mV in the echo budget.
@@ -158,9 +165,8 @@ These results come from the block testbenches in ``benches/blocks`` on the
 schematic, at the corner named.
 
 The CTLE run (``make ctle``, ``benches/blocks/rx_ctle.cir``) gives the gain
-from pad minus ref to outp minus outn at peak code 2. The tt row was made by
-the committed netlist. The other corners were run on a netlist whose gate bias
-was 7 mV lower and have not been run again since.
+from pad minus ref to outp minus outn at peak code 2. Every row was run on
+the netlist with the ``mid`` pin (``make ctle CORNER=...``).
 
 .. list-table::
    :header-rows: 1
@@ -173,22 +179,22 @@ was 7 mV lower and have not been run again since.
    * - tt
      - 0.678
      - 1.645
-     - 7.7 dB
+     - 7.70 dB
      - 0.465 V
    * - ss_hot
      - 0.620
-     - 1.40
-     - 7.1 dB
+     - 1.402
+     - 7.09 dB
      - 0.456 V
    * - ss_cold
      - 0.729
-     - 1.78
-     - 7.8 dB
+     - 1.782
+     - 7.77 dB
      - 0.475 V
    * - ff_cold
      - 0.703
-     - 1.70
-     - 7.7 dB
+     - 1.701
+     - 7.67 dB
      - 0.469 V
 
 The serializer run (``make serializer``, ``benches/blocks/tx_serializer.cir``
@@ -225,3 +231,181 @@ changed and are not make targets.
 The hold margin at ff_cold is below the 90 ps that the fix aimed at, while
 setup keeps about 30 ps in hand there. Delaying the retimed outputs by a few
 picoseconds would balance the two, and has not been done.
+
+4. Findings on the first lane
+=============================
+
+The first lane was reviewed by reading its netlists and generators and by
+timed segments and short runs of its decks. The table gives each finding
+with the fix now built, or the reason it is still open, and the run that
+covers it. Findings L4, L5 (bench), L7, L8 and C1 belong to the corners work
+and are open.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - rck_180 and rck_270 were complements of the interpolators' falling
+       edges and sat 27 to 29 ps late at ss_hot.
+     - critical
+     - The rotator interpolates 8 GHz phases in two identical interpolators
+       (clk8, clk8b) and a second clk_divider makes rck_0 to rck_270, so every
+       phase comes from the same kind of edge through identical circuits.
+     - Own row rotator_quadrature (bench ``quadrature``) at every corner,
+       and the inbound PRBS rows at every corner.
+   * - L2
+     - Input ramps as long as the phase spacing gave uneven steps (3.23 ps
+       largest, 12.2 ps INL at tt).
+     - major
+     - Ramps set by two RC sections after strong drivers, graded slices.
+     - Nominal 128-code sweeps at every corner (section 5). The rotator
+       bench with seeds is not built yet.
+   * - L3
+     - The lane cost 55 to 61 CPU minutes a corner.
+     - critical
+     - KLU, a 2 ps maximum step with a 1 ps retry, bench flip-flops without
+       extracted parasitics, decoding of rotator and DAC codes moved to the
+       logic (4,013 to 2,580 lane devices), no search run.
+     - The README's CPU table. The lane still takes about 40 CPU minutes a
+       corner against 20 (pending, lane_cpu_budget).
+   * - L4
+     - ref lags the pad once the real CTLE loads it.
+     - critical
+     - Open, with the echo bench.
+     - echo_residue (pending).
+   * - L5
+     - The DAC's unit sources ran in weak inversion and carries could go
+       backwards over seeds.
+     - critical
+     - Rebuilt with a shared eight-way splitter on the segment that switches
+       on next, sources of gm/Id 10 at ss_cold, decoding in the logic.
+     - ``make dac`` at every corner and a 4-seed run at ss_cold (datasheet).
+       The dac bench with 8 seeds is not built yet.
+   * - L6
+     - A supply difference between the dies puts a DC offset at the
+       comparators that gate-short calibration cannot see.
+     - major
+     - Offset calibration with cal off and both ends idling at mid.
+     - Logic bench case with the two ends on supplies 5% apart.
+   * - L7
+     - The duty detector has no offset cancellation.
+     - major
+     - Open. clk_dcc has no chop input yet.
+     - Duty calibration run with seeds (not built).
+   * - L8
+     - Five 1-fin delay lines set the TX phases.
+     - major
+     - Open.
+     - TX mismatch run (not built).
+   * - L9
+     - Records disagreed with the design.
+     - minor
+     - The window is 160 UI in section 1, the skin-term cause is corrected
+       in ``doc/failures.rst``, the CTLE corner figures of section 3 were run
+       again, and the rotator benches measure all four outputs.
+     - This record.
+   * - L10
+     - The lane bench killed its own decks at a 3600 s time-out on a busy
+       machine.
+     - critical
+     - No time-out in seconds inside any bench. Limits are counts.
+     - The whole CI on a clean clone.
+   * - C1
+     - A launch delay line at 8 GHz stops the clock at the slow corners.
+     - critical
+     - Open, with the TX clock rebuild.
+     - clock_glitches (pending).
+   * - C2
+     - A single-stage RC polyphase breaks the rotator step at the slow
+       corners.
+     - critical
+     - Two-stage polyphase with a filtered drive (section 5).
+     - rotator_quadrature at every corner, rotator rows (pending).
+   * - C3
+     - Calibrating at mid shifted the CTLE common mode by VDD/8.
+     - major
+     - rx_ctle takes ``mid``, and its local branch is split in halves held
+       high and low while mid is asserted. The worst calibration error
+       against the mission threshold fell from 9.45 mV to 0.40 mV over the
+       four corners with 3-sigma devices.
+     - ``make ctle`` at every corner. The offset bench is not built yet.
+   * - C4
+     - A 128-code rotator table cannot fit the lane's CPU budget.
+     - major
+     - The model's rotator table sweeps one 8 GHz turn in one stepped
+       transient, every fourth code measured and the thermometer steps
+       between them interpolated. Only the rotator sweep covers all 128.
+     - The model bench's block-run CPU figures.
+
+5. Review of the rebuilt rotator
+================================
+
+Before the rotator was rebuilt, its proposal (two-stage RC polyphase on
+d8p and d8n, two 16-slice interpolators clk8 and clk8b, a second
+clk_divider, code latches) was read by a reviewer who had no part in it,
+with short runs of the existing blocks. The table gives each fault shown
+and what the design did about it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - F1
+     - The polyphase's 310 ohm load at 8 GHz pulled d8p to 0.18 to 0.39 V at
+       tt, which the TX divider and the duty detector share.
+     - critical
+     - 2-fin taps on d8p and d8n into the rotator's own drivers. d8p still
+       swings nearly rail to rail, and the TX ck4 quadrature stays within
+       0.30 ps at every corner.
+     - ``quadrature`` bench (prints d8p levels and the TX quadrature).
+   * - F2
+     - A square drive gave 20% second and third harmonics at the polyphase
+       outputs, and quadrants of 26.7 and 35.8 ps at ss_hot.
+     - critical
+     - A filtered drive, poles moved to 1.07 and 1.43 times 8 GHz, and an RC
+       filter on each output. Quarters at the slice inputs are 29.3 to 33.2
+       ps at tt and 30.9 to 31.6 ps at ss_cold, so the fix is partial.
+     - Nominal sweeps (section 5 of the datasheet), rotator_quadrature.
+   * - F3
+     - No inverter sizing gives 62.5 ps ramps at every corner (3 times spread).
+     - major
+     - Ramps set by RC sections after strong drivers, and ff_cold in every
+       sweep (largest nominal step 3.10 ps there).
+     - Nominal sweeps at every corner.
+   * - F4
+     - 1-fin slices leave no step margin under mismatch.
+     - major
+     - Slices of 4 to 7 fins. A 4-seed check at ss_hot still gave 3.37 and
+       3.65 ps steps and one seed that lost clk8b edges, because the ramp
+       and mix-node levels depend on duty and device balance. Open.
+     - rotator bench with seeds (pending).
+   * - F5
+     - Eight code steps change a select and a thermometer bit together.
+     - minor
+     - The logic loads the thermometer first and the selects in a second
+       load two cycles later (``rtl/lane.sv``).
+     - The glitch bench (pending).
+   * - F6
+     - The power estimate left out the polyphase drive.
+     - minor
+     - Measured inside the rotator: 1.00 mW at tt for the rotator, 1.06 mW
+       with the second divider.
+     - The lane's energy row.
+   * - F7
+     - Codes c and c + 64 share their pins, and the RX divider's start state
+       adds 0 or 125 ps.
+     - minor
+     - The model's phase comparison tries both divider states, and the bit
+       comparison searches the word order.
+     - model_phase and model_agreement at every corner.

@@ -68,7 +68,34 @@ fix. Entries are grouped by block, in the order of the signal path.
      - Without a load on the mix node the slices fought as a ratioed
        inverter.
      - 25 fF integrating capacitance on each mix node. The remaining step
-       spread (0.7 to 3.2 ps at tt) comes from the same effect and is open.
+       spread (0.7 to 3.2 ps at tt) came from the same effect, and the
+       rotator was rebuilt on 8 GHz phases.
+   * - The rebuilt rotator's outputs clk8 and clk8b never toggled.
+     - The generator named them clk and clkb.
+     - Renamed.
+   * - One-pole RC ramps gave lopsided steps, 1.3 to 2.7 ps a code at tt.
+     - RC edges are not symmetric in time, and mixing at 8 GHz is sine-like.
+     - Two-pole ramps and slices graded from 7 fins at the ends of the array
+       to 4 in the middle.
+   * - Steps fell to 0.25 ps at the end of each quadrant at ss_hot.
+     - Capacitance (6 to 16 fF) on the mixed node.
+     - Removed.
+   * - The four 8 GHz phases sat about 1.3 ps off quadrature.
+     - Harmonics of the square drive into the polyphase.
+     - A filtered drive, poles moved to 1.07 and 1.43 times 8 GHz, and an
+       RC filter on each output. About 2 ps of the error is left at tt and
+       ss_hot.
+   * - With mismatch at ss_hot, steps reached 3.65 ps, quadrature errors 8
+       to 15 ps, and one seed lost clk8b edges for 885 ps.
+     - The ramps into the slices and the mixed node do not reach the rails,
+       so their crossings depend on the duty of the restored squares and on
+       device balance.
+     - Open. Slice inputs and mixed node that do not depend on duty (AC
+       coupled to the threshold, or both edges of a ramp from rising edges)
+       are the next step.
+   * - The quadrature bench's delays jumped by 125 ps.
+     - Delays were taken from the start of each code's window.
+     - They are taken from the forwarded clock.
 
 3. Transmit path
 ================
@@ -128,6 +155,18 @@ fix. Entries are grouped by block, in the order of the signal path.
    * - The trim was non-monotonic at the 31 to 32 step.
      - 1-fin drivers of the 32-fin varactors bounced during evaluation.
      - 8, 4 and 2 fin drivers for trim bits 5, 4 and 3.
+   * - The rebuilt margin DAC reached only 76.9 mV at ss_cold in one seed
+       of three.
+     - Every segment mirrors one small reference (a 4-fin stack, 10.5 kohm).
+     - An 8-fin reference, a 96-fin source mirror and 5% more current
+       (81.8 to 96.2 mV over 8 seeds of an earlier netlist).
+   * - One seed gave a 1.91 mV carry step at ss_cold.
+     - A mismatched eighth of the splitter repeats at every carry.
+     - Splitter branches of six stacked devices instead of four.
+   * - The CTLE's split local buffer slowed the local edge from 23 to 27 ps
+       and doubled the gate common-mode glitch at tt.
+     - The NOR and NAND stage that holds the halves at mid.
+     - A 5/4-fin first stage and smaller gates in the second.
 
 5. Lane testbench
 =================
@@ -160,6 +199,113 @@ fix. Entries are grouped by block, in the order of the signal path.
        interpolators and sit 9 to 14 ps later than rck_0 and rck_90 at tt
        (29 ps at ss_hot), and the comparator samples 8 ps after its clock
        crossing.
-     - The lane bench places the rotator code on the widest worst-case
-       opening of all four sampling instants, including the aperture. The
-       rotator's complement skew is open.
+     - The rotator was rebuilt so that every sampling clock comes from the
+       same kind of edge through identical circuits (section 2).
+   * - The deck stopped with "timestep too small" at 8.2 ns at tt, in the
+       clock receiver, with both solvers.
+     - The Newton iteration limit of a transient step was too low for the
+       receiver's self-biased stage at a 2 ps step.
+     - ``itl4=30`` in every lane deck.
+   * - ff_cold stopped at 0.76 ns with a 2 ps maximum step.
+     - Power-up of the clock receiver at the fast corner; a later clock start
+       only moved the failure to the rotator.
+     - One retry of the deck at 1 ps after "timestep too small", with the
+       failed log kept. It costs about 31 CPU minutes at ff_cold.
+   * - The first model comparison gave -80%.
+     - This end's pad edge was passed at the start of its ramp instead of
+       its middle, 12.5 ps early.
+     - Half the edge time is added.
+   * - A negative model error passed a row with a maximum.
+     - The signed error was printed.
+     - The bench prints the magnitude, and the signed value under its own
+       name.
+
+6. Model
+========
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - Every margin DAC code needed dynamic gmin stepping, 1 to 1.5 CPU s a
+       code.
+     - A DC operating point per code.
+     - The codes are stepped in one transient. Holds of 30 and 60 ps left
+       up to 1.1 mV of settling error, so each code is held 120 ps.
+   * - 5 and 10 ps maximum steps stopped the front-end runs.
+     - "timestep too small" at a neighbour node of the channel ladder.
+     - The front end stays at 2 ps.
+   * - Singular matrix in the DC deck.
+     - The comparators' trim varactor nodes have no DC path.
+     - The comparators are replaced there by their input capacitance.
+   * - No operating point at ss_cold, with gmin and source stepping.
+     - Floating high-impedance nodes at -40 °C.
+     - ``.options rshunt=1e9``.
+   * - The rotator sweep showed a false 124 ps jump.
+     - Fixed 250 ps windows lost an edge because the phase drifts with the
+       code.
+     - Each edge belongs to the code in force 80 ps before it, whole
+       periods are taken out before any gap is filled, and every hold is
+       300 ps, longer than a 4 GHz period.
+   * - The rotator sweep cost 630 to 670 CPU s a corner.
+     - All 64 codes of one turn, 250 ps each, on about 950 devices.
+     - Every fourth code is measured and the steps between are
+       interpolated. The rotator sweep of the rotator itself covers every
+       code.
+   * - The launch sweep caught no TX clock edge at ss_hot.
+     - A fixed 250 ps window.
+     - The last edge of each phase in the final 350 ps of each hold.
+   * - The aperture bisection lost to the comparator's offset.
+     - It ran beside the trim bisection with a step of only 10 mV.
+     - It runs afterwards, 20 mV each side of the mid-trim flip level.
+   * - Thirteen 20 UI pulse windows cost 570 CPU s.
+     - Each echo variant had its own full front-end run.
+     - 12 UI windows, and the step and tail variants on a cheaper deck with
+       5 fF in place of the DAC and comparators (2.8 mV apart at the
+       reference codes).
+
+7. Logic
+========
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - The PRBS7 checker saw about 50% errors at every rot code.
+     - The generator was built from the fourth power of the polynomial,
+       which gives a degree-28 sequence from a seed that is not a PRBS7
+       segment.
+     - The direct recurrence in six-bit stages.
+   * - Some generated words repeated.
+     - Wrong taps in one stage.
+     - Corrected, and a test holds the words against ``gemtwin/prbs.py``.
+   * - Flip-flops stayed unknown after reset in Icarus.
+     - A reset declared low at time zero gives no falling edge.
+     - The testbenches assert reset after time zero.
+   * - An Icarus run crawled.
+     - An ``always_comb`` loop read and wrote its own vector, about 120 us
+       an evaluation.
+     - Continuous assignments on constant slices.
+   * - The launch code was judged at the wrong sampling instants.
+     - Echo calibration ran before rotator training.
+     - Rotator training runs first.
+   * - Launch codes 1 to 5 gave equal spreads and the first was taken.
+     - A flat minimum within the noise.
+     - The middle of the run within two codes of the best.
+   * - Trims left 2.05 mV against a 2 mV check.
+     - The search kept the first code past 50% ones.
+     - It keeps the nearer of the two bracketing codes.
+   * - A saturated trim search picked trim 63 and broke echo calibration.
+     - Both ends of the search saturated and the tie took the top.
+     - The middle code is kept, and the comparator is flagged.
+   * - The harness found no code for the rotator pins.
+     - It read the decoder outputs between delta cycles.
+     - Pin sets that match no code are passed over until the last pin has
+       moved.
+
