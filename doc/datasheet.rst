@@ -274,3 +274,340 @@ with the sampling instant at rck_0's crossing plus the comparator's 8.1 ps
 aperture.
 
 .. image:: lane_eye_tt.png
+
+6. Training and registers
+=========================
+
+The logic (``rtl/``, 16 lanes) trains every code of the lane before it
+carries data. One engine on a local 100 MHz configuration clock runs the
+steps in order, each with a time-out and a status bit: clock presence, duty
+calibration, offset calibration, rotator training, echo calibration, bit
+slip, and then the far end's training. A frequency-window detector holds each
+lane's forwarded-clock domains in reset until it has seen their clock.
+
+The steps are the following.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 82
+
+   * - Step
+     - Operation
+   * - duty
+     - Searches dcc for the duty detector's flip.
+   * - offset
+     - Both ends idle at mid with cal off, so that the DC offset of a supply
+       difference between the dies is trimmed too. mid holds the CTLE's
+       local branch at its mission mean. Each trim is moved to the code
+       nearest half ones; a comparator with no crossing in range is flagged.
+   * - rot
+     - The far end sends PRBS7. The PRBS checker's errors are counted over
+       the rot codes, and the code is centred in the error-free window.
+   * - echo
+     - The far end idles at mid while this end sends PRBS. launch, then
+       step, then tail are chosen for the narrowest spread of DAC flip codes.
+   * - slip
+     - The far end sends a marker word, and the 32-position bit slip finds
+       the word order.
+   * - far end
+     - Sent only after this end's launch code is fixed. The far end trains
+       its receiver, steering this end's transmitter through the sideband.
+
+The two ends command each other over a sideband request and acknowledge pair
+between their configuration domains, with the commands IDLE, SEND, ALIGN,
+TRAIN and DONE. The responder acknowledges only once every lane with a clock
+has taken the new transmit mode, and a phase without acknowledge times out
+and marks the far end absent. The rot code is loaded into the rotator in two
+strokes at a quadrant boundary, the thermometer first and the selects two
+cycles later.
+
+The register block is listed below. Lane code fields ignore bus writes while
+training runs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 26 14 12 34
+
+   * - Address
+     - Field
+     - Bits
+     - Reset
+     - Meaning
+   * - 0x00
+     - start, leader, cal_shorted, far_off
+     - 0, 1, 2, 3
+     - 0, 1, 0, 0
+     - start training; this end leads; offset calibration with cal instead
+       of at mid; the leader skips the far end's training
+   * - 0x01
+     - running, finished, train_requested, far_pass, far_timeout, far_absent
+     - 0 to 5
+     - 0
+     - link status, read only
+   * - 0x02
+     - error_window, ones_window
+     - 15:0, 31:16
+     - 32, 16
+     - words a count (ones_window at most 2047)
+   * - 0x03
+     - duty_window
+     - 15:0
+     - 128
+     - configuration cycles a duty count
+   * - 0x04
+     - handshake_limit
+     - 23:0
+     - 2048
+     - cycles for a sideband phase, the clock wait and one count
+   * - 0x05
+     - step_limit
+     - 23:0
+     - 2^20
+     - cycles for one step of one lane
+   * - 0x06
+     - far_limit
+     - 23:0
+     - 2^22
+     - cycles for the far end's training
+   * - 0x07
+     - present
+     - 15:0
+     - 0
+     - forwarded clocks seen, a bit a lane, read only
+   * - 0x08
+     - last_count
+     - 15:0
+     - 0
+     - last count, read only
+   * - 0x80 + 8n
+     - trim0 .. trim3
+     - 5:0, 11:6, 17:12, 23:18
+     - 32
+     - comparator trims of lane n (trim0 drives trima)
+   * - 0x81 + 8n
+     - rot, launch, dcc, peak, step
+     - 6:0, 10:8, 15:12, 17:16, 28:24
+     - 0, 0, 8, 2, 16
+     - codes of lane n
+   * - 0x82 + 8n
+     - dac, tail, cal, mid, tx_mode
+     - 7:0, 11:8, 16, 17, 21:20
+     - 0, 8, 0, 1, 0
+     - tx_mode 0 PRBS7, 1 PRBS31, 2 marker, 3 core words
+   * - 0x83 + 8n
+     - pass, fail, timeout, no_crossing
+     - 5:0, 13:8, 21:16, 27:24
+     - 0
+     - a bit a step (0 clock, 1 duty, 2 offset, 3 echo, 4 rot, 5 slip), and
+       a bit a comparator for no_crossing
+   * - 0x84 + 8n
+     - slip, aligned, rot_window
+     - 20:16, 21, 29:24
+     - 0
+     - read only
+   * - 0x85 + 8n
+     - echo_spread
+     - 7:0
+     - 0
+     - narrowest DAC flip spread in codes, read only
+
+The logic bench (``make logic``, bench ``logic``) runs the RTL in Icarus, two
+ends against each other, around the model's synthetic receiver. Its cases and
+their results in the bench run of this release are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Case
+     - Result
+   * - clean channel
+     - both ends train to the model's best codes (rot 20, launch 3, step 16,
+       tail 8, dcc 8, trims 27, 35, 23, 39 against offsets of 10, -6, 18 and
+       -14 mV), every step passes
+   * - supplies 5% apart
+     - each end's 5.95 mV DC offset is trimmed out, every step passes
+   * - offset beyond the trim range
+     - offset fails with comparator 2 flagged and its trim left at 32, and
+       the sequence finishes
+   * - forwarded clock absent
+     - clock time-out, the other steps are not run, the sequence finishes
+   * - forwarded clock lost in training
+     - the running step times out, the sequence finishes
+   * - far end never acknowledges
+     - every step that needs it times out, far_absent is set
+   * - reset test, 16 lanes
+     - 0 of 2,358 output bits unknown after reset
+
+Yosys maps the 16-lane logic to about 45,500 ASAP7 cells, 2.5 times the
+plan's 18,000, so the flow is not yet run. The trace of the clean-channel
+training is shown below (logic bench, model, no transistors).
+
+.. image:: training_trace.png
+
+7. Model
+========
+
+The model (``gemtwin/model``) is built at each corner from block runs on the
+schematic that the bench makes itself: far, echo and crosstalk pulse
+responses at the comparator inputs through the channel, pads and the lane's
+blocks; the absolute sampling instant of every comparator for every rot code
+from the clock pad through the rotator, the RX divider and the comparator's
+aperture; this end's pad edge for every launch code; the DAC's offset for
+every code; the comparators' offset against trim; and the DC offset of a
+supply difference between the dies. The rotator table measures every fourth
+code of one 8 GHz turn and interpolates the thermometer steps between them.
+The echo enters the statistical eye as a known function of the local bits.
+
+Every rate is an estimate. The model assumes the CTLE's input-referred noise
+from a ``.noise`` run, a comparator noise of 1.0 mV rms, random jitter of
+0.5 ps rms and a duty residue of half a dcc step. The table gives the eye at
+the comparator inputs at 1e-12 (worst comparator, model's best codes, dac 0)
+from model bench runs on the schematic at each corner (``signoff sim``, bench
+``model``).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Eye height
+     - Eye width
+     - Far cursor
+     - Echo spread
+     - CTLE noise
+   * - tt
+     - 64.8 mV
+     - 0.524 UI
+     - 128.1 mV
+     - 37.2 mV
+     - 1.70 mV rms
+   * - ss_hot
+     - 83.6 mV
+     - 0.480 UI
+     - 125.5 mV
+     - 27.3 mV
+     - 1.81 mV rms
+   * - ss_cold
+     - 96.4 mV
+     - 0.476 UI
+     - 147.8 mV
+     - 33.2 mV
+     - 1.51 mV rms
+
+The statistical eye and the bathtub at ss_hot are shown below (model,
+ss_hot model bench run).
+
+.. image:: model_eye_ss_hot.png
+
+.. image:: model_bathtub_ss_hot.png
+
+8. Rotator
+==========
+
+The rotator's 128-code sweeps below come from ``make rotator`` at each
+corner on the schematic, with nominal devices: the real clock receiver and
+duty trim fed by an 8 GHz source behind 50 ohm, the RX divider copy, and
+every rck phase loaded by a comparator's clock input and the retimer. The
+quadrature error is the largest deviation of rck_90, rck_180 and rck_270 from
+their quarter positions behind rck_0.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+   * - largest step, all four rck
+     - 2.65 ps
+     - 2.28 ps
+     - 2.19 ps
+     - 3.10 ps
+   * - INL
+     - 2.52 ps
+     - 1.89 ps
+     - 0.63 ps
+     - 2.36 ps
+   * - monotonic, all four rck
+     - yes
+     - yes
+     - yes
+     - yes
+   * - span over 128 codes
+     - 249.95 ps
+     - 249.96 ps
+     - 249.97 ps
+     - 250.00 ps
+   * - quadrature error
+     - 0.34 ps
+     - 0.52 ps
+     - 0.26 ps
+     - 0.33 ps
+   * - 8 GHz quarters at the slice inputs
+     - 29.3 to 33.2 ps
+     - 29.7 to 32.9 ps
+     - 30.9 to 31.6 ps
+     - 30.5 to 32.0 ps
+   * - rotator and RX divider power
+     - 1.06 mW
+     - 0.86 mW
+     - 0.77 mW
+     - 1.39 mW
+
+A spot check at ss_hot with ``delvtrand`` mismatch (25 mV over sqrt(nfin))
+on every rotator device, four seeds over one 8 GHz turn, gave largest steps
+of 3.37, 3.65 and 2.79 ps and quadrature errors of 8 to 15 ps, and one seed
+lost clk8b edges. The ramps and the mixed node do not reach the rails, so
+their crossings follow the duty of the restored phases. The rotator rows are
+therefore open.
+
+9. Margin DAC and CTLE
+======================
+
+The DAC figures come from ``make dac`` (every code at the comparator inputs
+with the CTLE loads, nominal devices), the CTLE figures from ``make ctle``,
+both on the schematic.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+   * - DAC range, each sign
+     - 105.0 mV
+     - 92.6 mV
+     - 89.7 mV
+     - 117.1 mV
+   * - DAC largest step
+     - 1.12 mV
+     - 1.44 mV
+     - 0.92 mV
+     - 1.20 mV
+   * - DAC monotonic
+     - yes
+     - yes
+     - yes
+     - yes
+   * - CTLE DC / 8 GHz gain
+     - 0.678 / 1.645
+     - 0.620 / 1.402
+     - 0.729 / 1.782
+     - 0.703 / 1.701
+   * - CTLE output common mode
+     - 0.465 V
+     - 0.456 V
+     - 0.475 V
+     - 0.469 V
+   * - calibration at mid against mission, worst of nominal and 3-sigma devices
+     - 0.17 mV
+     - 0.30 mV
+     - 0.40 mV
+     - 0.20 mV
+
+Four ``delvtrand`` seeds at ss_cold (the generator's mismatch option) kept the
+DAC monotonic, with a range of 82.8 to 87.8 mV and a largest step of 1.43 mV.
+The dac bench with eight seeds at every corner is not built yet.

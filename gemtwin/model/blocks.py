@@ -17,6 +17,7 @@ AFTER = 10 * UI          # and after it
 SPACING = 12 * UI        # between flipped bits
 SETTLE = 8              # UI of background before the first flip
 MAX_STEP = "2p"
+RETRY_STEP = "1p"
 SHUNT = "1e9"            # ohm on every node; the ss_cold operating point needs it
 NEIGHBOUR_LAUNCH = 0.3 * UI
 SEEDS = {"far": 0x2F0F3A1, "local": 0x51C0DE5, "a_near": 0x1B2B3B4, "a_far": 0x63A5F0E,
@@ -44,7 +45,15 @@ class Runs:
         try:
             found = spice.run(deck, self.folder / name)
         except spice.SimulationError as error:
-            raise ModelError(f"block run {name} failed: {error}") from None
+            # The fast corner's clock chain can stall at power-up with a 2 ps
+            # maximum step, so a stalled transient is run once more at 1 ps.
+            if "timestep too small" not in str(error).lower() or f" 0 {MAX_STEP}" not in deck:
+                raise ModelError(f"block run {name} failed: {error}") from None
+            (self.folder / name / "deck.log").replace(self.folder / name / "deck_2p.log")
+            try:
+                found = spice.run(deck.replace(f" 0 {MAX_STEP}", f" 0 {RETRY_STEP}", 1), self.folder / name)
+            except spice.SimulationError as retried:
+                raise ModelError(f"block run {name} failed at {MAX_STEP} and {RETRY_STEP}: {retried}") from None
         after = resource.getrusage(resource.RUSAGE_CHILDREN)
         self.cpu[name] = (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
         if found.get(done) != 1:
@@ -148,7 +157,7 @@ def code_levels(step, tail):
 
 def transient(stop, outputs, klu=True):
     vectors = " ".join(outputs)
-    return "".join([".options method=gear" + (" klu" if klu else "") + f" rshunt={SHUNT}\n",
+    return "".join([".options method=gear itl4=30" + (" klu" if klu else "") + f" rshunt={SHUNT}\n",
                     f".tran 0.5p {stop:.5e} 0 {MAX_STEP}\n",
                     ".control\n",
                     "set wr_singlescale\nset wr_vecnames\noption numdgt=7\n",

@@ -7,9 +7,11 @@ the far data with a rotated copy of that clock and launches its own data from
 the unrotated copy, so the lane needs no PLL. A 1/8-scale replica driver into a
 resistor ladder removes this end's own signal from the line, and a peaking CTLE
 with an offset-margining DAC feeds four quarter-rate StrongARM comparators. The
-circuits are hand-written SPICE on LVT FinFETs at 0.7 V, the channel is a
-coupled RLGC model of a 25 mm organic-package stripline, and the testbenches,
-model and measurements are Python.
+rotator interpolates four 8 GHz phases, and a second divider makes the four
+sampling clocks from the rotated pair. The circuits are hand-written SPICE on
+LVT FinFETs at 0.7 V, the channel is a coupled RLGC model of a 25 mm
+organic-package stripline, the logic that trains the lane is SystemVerilog,
+and the testbenches, the model and the measurements are Python.
 
 ## Block diagram
 
@@ -23,8 +25,14 @@ model and measurements are Python.
  rxd[7:0] ◄── rx_retimer ◄── 4 × rx_comparator ◄─────────────┘
   2 GHz           ▲                ▲ rck_0..270 (4 GHz)
                   │                │
- ckp/ckn ═► clk_receiver ─► clk_dcc ─► clk_divider ─┬─► clk_rotator ─► comparators, retimer
- 8 GHz pair                 duty trim   4 GHz I/Q   └─► tx_clock_buffer ─► tx_serializer
+ ckp/ckn ═► clk_receiver ─► clk_dcc ─┬─► clk_divider ─► tx_clock_buffer ─► tx_serializer
+ 8 GHz pair                duty trim  │    4 GHz I/Q
+                                      └─► clk_rotator ─► clk_divider (RX copy) ─► comparators, retimer
+                                          8 GHz polyphase,  rck_0..270
+                                          two interpolators
+
+ rtl/ (16 lanes): 32:8 and 8:32 stages, PRBS7/31, bit slip, error counters,
+ code registers and decoders, training engine on the configuration clock
 ```
 
 ## Results
@@ -107,27 +115,33 @@ make check    # installs the Python packages, runs the tests and the sign-off
 `make lane` writes its figures to the terminal and its run folder to
 `build/lane/tt`. `make check` runs pytest and then
 `signoff run signoff/gemtwin.toml`. Block testbenches are make targets
-(`make ctle`, `make ctle-cases`, `make serializer`, `make clock`, and others in
-the Makefile), each at `CORNER=tt` unless another corner is given.
+(`make ctle`, `make ctle-cases`, `make dac`, `make rotator`, `make quadrature`,
+`make model`, `make logic`, `make logic-reset`, and others in the Makefile),
+each at `CORNER=tt` unless another corner is given.
 
 ## Tools
 
 The project needs ngspice 45 with the OSDI BSIM-CMG model of the ASAP7 PDK
-under `PDK_ROOT`, Python 3.11 with NumPy, SciPy, scikit-rf, matplotlib and
-pytest (installed by the make targets from `requirements.txt`), and `signoff`,
-the project's sign-off command. Only SIGNOFF PASS, the last line of
-`signoff run`, is signed off. SIGNOFF OPEN means that every failing item stands
-on the pending list.
+under `PDK_ROOT`, Icarus Verilog 13 (`iverilog`, `vvp`), Python 3.11 with
+NumPy, SciPy, scikit-rf, matplotlib, pytest and cocotb 2.1 (installed by the
+make targets from `requirements.txt`), and `signoff`, the project's sign-off
+command. Only SIGNOFF PASS, the last line of `signoff run`, is signed off.
+SIGNOFF OPEN means that every failing item stands on the pending list.
 
 ## Layout of the repository
 
 | Path | Contents |
 |---|---|
 | `spice/` | one hand-written subcircuit per block, `lane.sp` above them, and the generated channel ladder |
+| `rtl/` | the 16-lane logic in SystemVerilog |
 | `benches/lane.py` | the lane testbench (bench `lane` of the sign-off) |
+| `benches/model.py`, `benches/logic.py`, `benches/quadrature.py` | the model, logic and rotator quadrature benches |
 | `benches/blocks/` | block testbenches |
+| `benches/rtl/` | Icarus testbench modules: the analog stand-in driven by the model, two ends against each other, the reset test |
 | `benches/behavioural/` | behavioural stand-ins used to prove the lane testbench |
-| `gemtwin/` | channel model, PRBS, bit comparison, measurements and plots |
-| `tools/` | generators of the rotator and DAC netlists |
+| `gemtwin/` | channel model, code maps, PRBS, bit comparison, measurements, plots and the training harness |
+| `gemtwin/model/` | block runs, pulse responses, statistical eye and the bit-by-bit model |
+| `tools/` | generators of the rotator, DAC, TX clock buffer and serializer netlists |
+| `tests/` | pytest tests, their own inputs in `tests/cases/`, and the planted faults in `tests/faults/` |
 | `signoff/` | sign-off configuration, the specification's limits and the pending list |
 | `doc/` | datasheet, design review record, design failures and plots |
