@@ -51,7 +51,7 @@ DATA_START = 1.0e-9
 SETTLE = 2.0e-9
 WINDOW = 160
 TAIL = 1.3e-9
-FRONT_STOP = 2.2e-9
+FRONT_STOP = 2.7e-9      # ck2 needs about 1 ns to start at ss_cold, then 2 edges or more
 MAX_STEP = "2p"
 SAFE_STEP = "1p"
 SOLVER = "method=gear klu itl4=30"
@@ -220,7 +220,7 @@ def ck2_phase(setup, pins):
     if found.get("lane_deck_done") != 1:
         raise BenchError(f"the clock front run in {folder} did not finish")
     table = waveform.read_table(folder / "waves.txt", ["v(ck2)"])
-    edges = timing.crossings(table["time"], table["v(ck2)"], vdd / 2, True, FRONT_STOP - 1e-9,
+    edges = timing.crossings(table["time"], table["v(ck2)"], vdd / 2, True, FRONT_STOP - 1.2e-9,
                              FRONT_STOP)
     if edges.size < 2:
         raise BenchError("the clock front gave no ck2")
