@@ -3,7 +3,6 @@
 # ----------------------------------------------------------------------------
 import numpy as np
 
-from gemtwin.timing import plateau_centre
 from gemtwin.waveform import WaveformError, mean_between, sample
 
 RATE_GBPS = 32.0
@@ -17,19 +16,33 @@ def eye_opening(values, bits):
 
 
 def slice_bits(time, signal, start, ui, count, steps=64):
-    """Decide `count` bits from signal at the centre of its widest eye in the UI.
+    """Decide `count` bits from signal at the centre of its eye.
 
-    The threshold is the signal's mean over the instants, which suits a
-    balanced pattern such as PRBS7. Returns bits, phase (s) and opening (V).
+    The eye is the longest run of phases that decide every bit alike. The
+    sweep covers two UI so that the eye lies whole inside it wherever it
+    sits. An opening scored on the slicer's own decisions would prefer a
+    phase at which one weak bit is called wrong, so it only reports the
+    opening at the chosen phase. The threshold is the signal's mean over
+    the instants, which suits a balanced pattern such as PRBS7. Returns
+    bits, phase (s, within one UI) and opening (V).
     """
-    decisions = []
-    for step in range(steps):
-        phase = ui * step / steps
+    def decide(phase):
         values = sample(time, signal, start + phase + ui * np.arange(count))
-        bits = (values > values.mean()).astype(np.uint8)
-        decisions.append((bits, phase, eye_opening(values, bits)))
-    openings = np.array([opening for _, _, opening in decisions])
-    return decisions[plateau_centre(openings)]
+        return values, (values > values.mean()).astype(np.uint8)
+
+    phases = ui * np.arange(2 * steps) / steps
+    keys = [decide(phase)[1].tobytes() for phase in phases]
+    best_start, best_length, run_start = 0, 1, 0
+    for index in range(1, len(keys) + 1):
+        if index == len(keys) or keys[index] != keys[run_start]:
+            if index - run_start > best_length:
+                best_start, best_length = run_start, index - run_start
+            run_start = index
+    phase = phases[best_start + (best_length - 1) // 2]
+    if phase >= ui:
+        phase -= ui
+    values, bits = decide(phase)
+    return bits, phase, eye_opening(values, bits)
 
 
 def far_slicer(time, far_pad, far_own, start, ui, count):

@@ -36,3 +36,7 @@ def eye(table, found, vdd, path, start, stop):
     figure.tight_layout()
     figure.savefig(path)
     plt.close(figure)
+
+    # a 32-colour palette keeps the many antialiased traces small on disk
+    from PIL import Image
+    Image.open(path).convert("RGB").quantize(colors=32).save(path, optimize=True)

@@ -172,6 +172,31 @@ def test_far_slicer_with_swapped_subtraction_fails():
     assert not np.array_equal(bits, sent[:90])
 
 
+def test_slicer_keeps_a_weak_bit_after_a_long_run():
+    # a lone 1 after six 0s stays above the threshold only 15 ps either side
+    # of its centre, and an opening scored on the slicer's own decisions
+    # would call it 0 at a phase where the other bits look wider apart
+    sent = np.array([1, 0] * 10 + [1] * 6 + [0] * 6 + [1] + [0] * 5 + [1, 1] + [0, 1] * 12,
+                    dtype=np.uint8)
+    time, wave = nrz_wave(sent, 1e-9, 0.0, -0.1, 0.1, edge=5e-12)
+    begin = 1e-9 + 32 * UI
+    weak = (time >= begin) & (time < begin + UI)
+    away = np.abs(time[weak] - begin - UI / 2)
+    wave[weak] = np.maximum(0.02 - 0.12 * np.clip(away - 15e-12, 0, None) / 10e-12, -0.1)
+    bits, phase, opening = measure.slice_bits(time, wave, 1e-9, UI, sent.size - 2)
+    assert np.array_equal(bits, sent[:sent.size - 2])
+    assert abs(phase - UI / 2) < 4e-12
+    assert opening == pytest.approx(0.12, abs=0.01)
+
+
+def test_slicer_finds_an_eye_across_the_ui_boundary():
+    sent = prbs.generate(100, seed=0x33)
+    time, wave = nrz_wave(sent, 1e-9, UI / 2, -0.1, 0.1, edge=40e-12)
+    bits, phase, _ = measure.slice_bits(time, wave, 1e-9, UI, 80)
+    assert min(phase, UI - phase) < 8e-12
+    assert np.array_equal(bits, sent[:80]) or np.array_equal(bits[1:], sent[:79])
+
+
 def test_slicer_finds_the_eye_centre():
     sent = prbs.generate(100, seed=0x33)
     time, wave = nrz_wave(sent, 1e-9, 0.0, -0.1, 0.1, edge=40e-12)
