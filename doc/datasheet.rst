@@ -223,11 +223,15 @@ claimed. The values are listed below.
 5. Lane results
 ===============
 
-The lane results come from a whole ``.ci/run`` on a clean clone, which ends
-in ``signoff run signoff/gemtwin.toml`` (bench ``lane``), a transistor-level run of the whole lane through the channel model
-with PRBS7 both ways at once. Counting covers 160 UI after 2 ns of settling.
-The run uses the codes that the lane bench finds for itself (see the README),
-with every trim at its mid code. The table lists the figures by corner.
+The lane results come from a whole ``.ci/run`` on a clean clone (``signoff
+run signoff/gemtwin.toml``, bench ``lane``), a transistor-level run of the
+whole lane through the channel model with PRBS7 both ways at once on the
+schematic. Counting covers 160 UI after 2 ns of settling, 152 bits each way.
+Every code comes from the logic's training on the model at that corner, with
+dac 0 and peak 2. The outbound counts are those of the far slicer as it is
+now, recounted on that run's own waveforms (the run's first slicer chose a
+phase by an opening scored on its own decisions and called one weak bit
+wrong at ss_hot). The table lists the figures by corner.
 
 .. list-table::
    :header-rows: 1
@@ -235,43 +239,51 @@ with every trim at its mid code. The table lists the figures by corner.
    * - Corner
      - Errors received
      - Errors sent
-     - Bits each way
      - Power
      - Energy
+     - Model error
+     - Phase error
    * - tt
      - 0
      - 0
-     - 152
-     - 3.57 mW
-     - 0.112 pJ/bit
+     - 4.31 mW
+     - 0.135 pJ/bit
+     - 6.3%
+     - 2.51 ps
+   * - ss_hot
+     - 0
+     - 0
+     - 3.43 mW
+     - 0.107 pJ/bit
+     - 1.6%
+     - 0.27 ps
    * - ss_cold
      - 0
      - 0
-     - 152
-     - 2.84 mW
-     - 0.089 pJ/bit
-   * - ss_hot
-     - words out of order
-     - 0
-     - 152
-     - 2.87 mW
-     - 0.090 pJ/bit
+     - 2.78 mW
+     - 0.087 pJ/bit
+     - 3.4%
+     - 1.67 ps
    * - ff_cold
      - 0
      - 0
-     - 152
-     - 4.52 mW
-     - 0.141 pJ/bit
+     - 5.28 mW
+     - 0.165 pJ/bit
+     - 15.1%
+     - 1.42 ps
 
-At ss_hot the rotator's rck_180 and rck_270 sit about 27 ps off their quarter
-positions, so comparators 2 and 3 take the next bit and the received words
-lose their order. That row is open.
+The model error is the eye height at the comparator inputs from the
+transistor run's own samples at its own sampling instants, against the
+bit-by-bit model on the same bits with noise off. The phase error is the
+worst distance between a comparator's sampling instant in the lane and in
+the model. The outbound eye at ss_hot is the narrowest, 26.3 mV at the far
+slicer, set by a lone 1 after the longest run of 0s.
 
-The eye at the comparator inputs at tt is shown below (schematic, 160 UI of
-the counting window, from an earlier tt run with a 2 ps step). It was drawn by ``gemtwin.plots.eye``, the
-function behind ``make lane``'s eye plot, from the waveforms of that tt run,
-with the sampling instant at rck_0's crossing plus the comparator's 8.1 ps
-aperture.
+The eye at the comparator inputs at tt is shown below (schematic, the 160 UI
+of the counting window of that run's tt lane, 152 bits each way). It was
+drawn by ``gemtwin.plots.eye``, the function behind ``make lane``'s eye plot,
+from that run's waveforms, with the sampling instant at rck_0's crossing plus
+the comparator's 8.7 ps aperture.
 
 .. image:: lane_eye_tt.png
 
@@ -463,8 +475,8 @@ Every rate is an estimate. The model assumes the CTLE's input-referred noise
 from a ``.noise`` run, a comparator noise of 1.0 mV rms, random jitter of
 0.5 ps rms and a duty residue of half a dcc step. The table gives the eye at
 the comparator inputs at 1e-12 (worst comparator, model's best codes, dac 0)
-from model bench runs on the schematic at each corner (``signoff sim``, bench
-``model``).
+from the model bench (bench ``model``) in the same whole ``.ci/run`` as the
+lane results, at each corner.
 
 .. list-table::
    :header-rows: 1
@@ -476,26 +488,36 @@ from model bench runs on the schematic at each corner (``signoff sim``, bench
      - Echo spread
      - CTLE noise
    * - tt
-     - 64.8 mV
-     - 0.524 UI
-     - 128.1 mV
-     - 37.2 mV
+     - 62.1 mV
+     - 0.536 UI
+     - 127.4 mV
+     - 37.3 mV
      - 1.70 mV rms
    * - ss_hot
-     - 83.6 mV
+     - 83.7 mV
      - 0.480 UI
      - 125.5 mV
      - 27.3 mV
      - 1.81 mV rms
    * - ss_cold
-     - 96.4 mV
+     - 96.0 mV
      - 0.476 UI
      - 147.8 mV
-     - 33.2 mV
+     - 33.6 mV
      - 1.51 mV rms
+   * - ff_cold
+     - 25.3 mV
+     - 0.540 UI
+     - 117.5 mV
+     - 51.4 mV
+     - 1.59 mV rms
 
-The statistical eye and the bathtub at ss_hot are shown below (model,
-ss_hot model bench run).
+The specification holds the eye at the slow corners, where it is met. At
+ff_cold the residual echo at the sampling instants is the largest term.
+
+The statistical eye and the bathtub at ss_hot are shown below (model, from a
+model bench run at ss_hot with the same netlists before the release's last
+changes to the model's block runs, 83.6 mV and 0.480 UI).
 
 .. image:: model_eye_ss_hot.png
 

@@ -261,6 +261,15 @@ fix. Entries are grouped by block, in the order of the signal path.
    * - The aperture bisection lost to the comparator's offset.
      - It ran beside the trim bisection with a step of only 10 mV.
      - It runs afterwards, 20 mV each side of the mid-trim flip level.
+   * - The launch sweep can mix adjacent launch codes. Open.
+     - The TX clock buffer's tck phases follow a code change only 450 to
+       700 ps later, and each phase is read in the last 350 ps of a 750 ps
+       hold, so some phases still show the previous code.
+     - A hold of about 1.25 ns with the same reading window (not run yet).
+   * - Every eighth rot code, interpolated, missed the measured codes by
+       about 7 ps.
+     - The rotator's steps vary too much from code to code.
+     - Every fourth code is measured.
    * - Thirteen 20 UI pulse windows cost 570 CPU s.
      - Each echo variant had its own full front-end run.
      - 12 UI windows, and the step and tail variants on a cheaper deck with

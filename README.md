@@ -37,70 +37,92 @@ and the testbenches, the model and the measurements are Python.
 
 ## Results
 
-The table gives every figure that the lane has met or measured so far, with the
-specification's limit. "Schematic" means a transistor-level ngspice run of the
-hand-written blocks with estimated wire loads (no layout exists). Rows that are
-not met or not built yet are listed in `signoff/pending`.
+The table gives the figures that the lane has met or measured so far, with
+the specification's limit. "Schematic" means a transistor-level ngspice run of
+the hand-written blocks with estimated wire loads (no layout exists); "model"
+means the statistical model built from block runs at that corner. Rows that
+are not met or not built yet are listed in `signoff/pending`, and the
+datasheet (`doc/datasheet.rst`) has the block figures.
 
-The lane rows come from a whole `.ci/run` on a clean clone, which ends in
-`signoff run signoff/gemtwin.toml` (bench `lane`, `benches/lane.py`). The
-bench runs the whole
-transistor lane through the channel with PRBS7 both ways at once for 160 UI
-after 2 ns of settling. ngspice's
-devices are noiseless in transient, so a run of a few hundred bits proves no
-low error rate.
+The lane, model, quadrature, logic and ctle_cases rows come from a whole
+`.ci/run` on a clean clone of the commit that added the model block runs'
+1 ps retry and the longer clock front run (`signoff run`, all four corners),
+run on this machine with 8 cores while other work shared it. The lane bench
+runs the whole transistor lane through the channel with PRBS7 both ways at
+once for 160 UI after 2 ns of settling, on the codes that the logic trained
+on the model at that corner. ngspice's devices are noiseless in transient, so
+a run of a few hundred bits proves no low error rate. In that run the far
+slicer found 1 outbound error at ss_hot. It chose its sampling phase by an
+opening scored on its own decisions, which preferred a phase where the
+weakest bit (a lone 1 after six 0s) was called 0. The slicer now takes the
+centre of the longest run of phases that decide every bit alike. Counted
+again with it on that run's own waveforms, every corner has 0 outbound
+errors; the outbound figures below are those recounts.
 
-| Figure | Result | Limit | Source | Bits | Command |
-|---|---|---|---|---|---|
-| PRBS7 errors received, both ways at once, tt | 0 | 0 | schematic | 152 | `signoff run` (bench `lane`) |
-| PRBS7 errors at the far slicer, both ways at once, tt | 0 | 0 | schematic | 152 | `signoff run` (bench `lane`) |
-| PRBS7 bits checked each way after settling, tt | 152 | at least 127 | schematic | 152 | `signoff run` (bench `lane`) |
-| Energy, one end over 32 Gb/s, tt | 0.112 pJ/bit (3.57 mW) | 0.5 pJ/bit (stretch 0.35) | schematic | 152 | `signoff run` (bench `lane`) |
-| PRBS7 errors received / sent, ss_cold | 0 / 0 | 0 | schematic | 152 | `signoff run` (bench `lane`) |
-| PRBS7 errors received / sent, ff_cold | 0 / 0 | 0 | schematic | 152 | `signoff run` (bench `lane`) |
-| PRBS7 errors received / sent, ss_hot | words out of order / 0 | 0 | schematic | 152 | `signoff run` (bench `lane`) |
-| CTLE gain, pad - ref to outp - outn, DC / 8 GHz, peak code 2, tt | 0.678 / 1.645 (7.7 dB) | none | schematic | AC | `make ctle` |
-| CTLE output common mode, tt | 0.465 V | none | schematic | DC | `make ctle` |
-| Far level droop over 1024 far zeros, CTLE output, worst corner | 0.19 % | 1 % (own row) | schematic | 1152 | `signoff run` (bench `ctle_cases`) |
-| Far swing change between local 0 and 1, worst corner | 0.32 % | 1 % (own row) | schematic | step | `signoff run` (bench `ctle_cases`) |
-| Serializer setup / hold at the 4:1 mux, worst stream, tt | 105.5 / 81.9 ps | none | schematic | 64 | `make serializer` |
-| Margin DAC range / largest step, nominal devices, tt | 112.2 mV / 1.25 mV | 75 mV / 2 mV over 8 seeds (bench not built) | schematic | DC | `make dac` |
-| Rotator largest step / INL, nominal devices, tt | 3.23 ps / 12.2 ps | 3 ps at the slow corners (bench not built) | schematic | 128 codes | `make rotator` |
-| Comparator trim range / step at mid code, tt | -61.4 to +59.1 mV / 1.95 mV | 10 mV after trim (bench not built) | schematic | DC | `make comparator` |
-| Channel loss at 8 GHz | 7.0 dB | 7 dB | model | AC | `make channel` |
-| Far-pad reflection at the near pad | -9.5 mV at 5.5 UI | 5 mV booked in the echo budget | model | step | `make reflection` |
+| Figure | tt | ss_hot | ss_cold | ff_cold | Limit | Source | Bits |
+|---|---|---|---|---|---|---|---|
+| PRBS7 errors received, both ways at once | 0 | 0 | 0 | 0 | 0 | schematic | 152 |
+| PRBS7 errors at the far slicer, both ways at once | 0 | 0 | 0 | 0 | 0 | schematic | 152 |
+| PRBS7 bits checked each way after settling | 152 | 152 | 152 | 152 | at least 127 | schematic | 152 |
+| Far slicer opening | 74.8 mV | 26.3 mV | 76.3 mV | 88.2 mV | none | schematic | 152 |
+| Power of one end, energy over 32 Gb/s | 4.31 mW, 0.135 pJ/bit | 3.43 mW, 0.107 pJ/bit | 2.78 mW, 0.087 pJ/bit | 5.28 mW, 0.165 pJ/bit | 0.5 pJ/bit at tt (stretch 0.35) | schematic | 152 |
+| Model against transistors, eye height | 6.3 % | 1.6 % | 3.4 % | 15.1 % | 20 % | model and schematic | 152 |
+| Sampling instant, model against lane, worst comparator | 2.51 ps | 0.27 ps | 1.67 ps | 1.42 ps | 3 ps | model and schematic | 152 |
+| Trained rot, launch, step, tail | 23, 2, 18, 7 | 15, 4, 15, 8 | 32, 0, 16, 7 | 47, 1, 19, 6 | none | logic on the model | |
+| Statistical eye height at 1e-12, comparator inputs | 62.1 mV | 83.7 mV | 96.0 mV | 25.3 mV | 30 mV at ss_hot and ss_cold | model | statistical |
+| Statistical eye width at 1e-12 | 0.536 UI | 0.480 UI | 0.476 UI | 0.540 UI | 0.35 UI at ss_hot and ss_cold (stretch 0.5) | model | statistical |
+| rck quarter-position error, 8 codes in all quadrants | 0.28 ps | 1.03 ps | 0.56 ps | 0.22 ps | 3 ps (own row) | schematic | 8 codes |
+| Far level droop over 1024 far zeros, CTLE output | 0.08 % | 0.18 % | 0.18 % | 0.02 % | 1 % (own row) | schematic | 1152 |
+| Far swing change between local 0 and 1 | 0.07 % | 0.27 % | 0.32 % | 0.07 % | 1 % (own row) | schematic | step |
 
-The energy figure counts every supply current of the lane's twelve blocks,
-the forwarded-clock path included, over the 32 Gb/s carried both ways. The
-bench's own sources and the 32:8 stand-in flip-flops have their own supply.
+The model's rates are estimates. They assume the CTLE's input-referred noise
+from a `.noise` run (1.5 to 1.8 mV rms), 1.0 mV rms of comparator noise, 0.5
+ps rms of random jitter and a duty residue of half a dcc step. The eye is low
+at ff_cold because the residual echo at the sampling instants spreads over
+51 mV there, against 27 to 37 mV at the other corners (no row holds the eye at
+ff_cold).
 
-Until the logic and the model exist, the lane bench finds its own codes. A
-3.5 ns run of the lane deck at rot 0 and launch 0 maps the far eye at the CTLE
-output against sampling phase. A short comparator run finds the aperture
-(the delay from the clock crossing to the effective sampling instant) by
-bisection. The rotator code is the one whose four sampling instants see the
-widest worst-case opening, first on the rotator's nominal 1.95 ps step and
-then with the rotator block's own delays at that code. The launch code is the
-one whose echo edges lie furthest from the four sampling instants, from the
-TX clock buffer's delay at each of its 8 codes. Every other code is at its
-mid or nominal value: trims at 32, step 16, tail 8, dcc 8, peak 2, dac 0.
+The logic bench (no corners) gave 0 failures in 7 cases and 0 unknown outputs
+after reset, and catches its planted fault. The planted CTLE fault (ref branch
+capacitor a decade small) takes the model's eye height at ss_hot from 83.7 mV
+to 0 mV.
 
-At ss_hot the received bits are right, but comparators 2 and 3 take the bit
-after the one they should, because the rotator's rck_180 and rck_270 sit about
-27 ps off their quarter positions, so the bench counts every received bit of
-the window as wrong. That row stands in `signoff/pending`.
+### How the codes are found
 
-The table below gives the wall time of each bench at each corner in that
-whole run on 8 cores, with every run on its own core and a 1 ps lane step
-(2 ps stopped the ff_cold lane at power-up). The lane's plan was 10 CPU
-minutes at tt. It is missed because the lane holds about 3,900 BSIM-CMG
-devices and each costs about 8 us an evaluation. The whole `.ci/run` took
-about 62 minutes against the 40 planned.
+The lane bench first makes the model's block runs at its corner, builds the
+model, and runs the logic's training (the RTL of `rtl/` in Icarus through
+cocotb, two ends against each other) on that model: duty calibration, offset
+calibration at mid, rotator training, echo calibration, bit slip and the far
+end's training. The transistor deck then runs with every trim, rot, step,
+tail, launch and dcc code from training, dac 0 and peak 2. The bench
+compares the model with the transistor run on the same bits (eye height at
+the comparator inputs, model noise off) and the model's sampling instants
+with the lane's own.
+
+### CPU
+
+The table gives the CPU time of each bench at each corner in that whole run,
+with every run on its own core (lane and model from the CPU time that they
+print, the others from their run folders' wall time). The two planted faults
+reran the model bench at ss_hot and ss_cold and the logic bench, 13.6 minutes
+of wall time side by side. The lane holds 2,580 devices (4,013 in the
+first lane) and its deck costs about 4.3 CPU s a UI at tt.
 
 | Bench | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
-| lane | 58 min | 55 min | 59 min | 61 min |
-| ctle_cases | 35 s | 32 s | 34 s | 30 s |
+| lane, whole bench | 24.4 min | 22.9 min | 34.3 min | 39.4 min |
+| lane, transistor deck alone | 15.2 min | 13.9 min | 24.8 min (2 ps failed, 1 ps) | 26.5 min (2 ps failed, 1 ps) |
+| model, whole bench (block runs alone) | 10.7 min (8.7) | 10.3 min (8.4) | 10.6 min (8.6) | 14.5 min (12.2) |
+| quadrature | 3.5 min | 3.4 min | 3.4 min | 3.5 min |
+| ctle_cases | 0.8 min | 0.8 min | 0.7 min | 0.8 min |
+| logic (no corners) | 1.9 min | | | |
+
+The whole `.ci/run` took 56.6 minutes of wall time and 204 CPU minutes. It
+misses the 45 minutes aimed at on 8 cores and the 200 CPU minutes that a
+2-core CI machine allows, and the lane bench misses its 20 CPU minutes a
+corner (pending, lane_cpu_budget and ci_cpu_budget). Device evaluation of the
+deck, the 1 ps retry at ss_cold and ff_cold, and the model's block runs,
+which the lane, model and fault runs each repeat, take most of it.
 
 ## Set-up
 
