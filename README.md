@@ -83,9 +83,10 @@ at ff_cold because the residual echo at the sampling instants spreads over
 ff_cold).
 
 The logic bench (no corners) gave 0 failures in 7 cases and 0 unknown outputs
-after reset, and catches its planted fault. The planted CTLE fault (ref branch
-capacitor a decade small) takes the model's eye height at ss_hot from 83.7 mV
-to 0 mV.
+after reset. In the same run the planted logic fault (a PRBS7 checker tap one
+bit off) gave 2 failures, and the planted circuit fault (the CTLE's ref branch
+capacitor a decade small) took the model's eye height to 0 mV at ss_hot and
+ss_cold, so both were caught.
 
 ### How the codes are found
 
