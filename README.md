@@ -118,7 +118,9 @@ first lane) and its deck costs about 4.3 CPU s a UI at tt.
 | ctle_cases | 0.8 min | 0.8 min | 0.7 min | 0.8 min |
 | logic (no corners) | 1.9 min | | | |
 
-The whole `.ci/run` took 56.6 minutes of wall time and 204 CPU minutes. It
+The whole `.ci/run` took 56.6 minutes of wall time and 204 CPU minutes, and a
+second whole run after the far-slicer fix 58.8 minutes and 226 CPU minutes
+(SIGNOFF OPEN), with other runs sharing the machine. It
 misses the 45 minutes aimed at on 8 cores and the 200 CPU minutes that a
 2-core CI machine allows, and the lane bench misses its 20 CPU minutes a
 corner (pending, lane_cpu_budget and ci_cpu_budget). Device evaluation of the
