@@ -17,6 +17,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from gemtwin import codes as registers  # noqa: E402
 from gemtwin import compare, measure, prbs, spice, timing, waveform  # noqa: E402
+from gemtwin.model import decks as model_decks  # noqa: E402
 
 UI = 62.5e-12
 WORD = 8 * UI
@@ -79,21 +80,7 @@ def pwl(name, node, times, levels):
 
 def nrz(bits, start, stop, vdd, idle=None):
     """Break points of an NRZ waveform with linear edges, idle before start."""
-    idle = vdd / 2 if idle is None else idle
-    times, levels = [0.0], [idle]
-    level = idle
-    for index, bit in enumerate(bits):
-        edge = start + index * UI
-        if edge + EDGE >= stop:
-            break
-        target = vdd * bit
-        if target != level:
-            times += [edge, edge + EDGE]
-            levels += [level, target]
-            level = target
-    times.append(stop)
-    levels.append(level)
-    return times, levels
+    return model_decks.nrz(bits, start, stop, vdd, first=vdd / 2 if idle is None else idle)
 
 
 def square(period, first_rise, stop, vdd, invert=False, begin=2 * EDGE):
