@@ -33,29 +33,41 @@ EDGE = 25e-12           # 0-100% ramp of the bench sources, 15 ps 20-80
 # ----------------------------------------------------------------------------
 # Timeline and solver
 # ----------------------------------------------------------------------------
-# The forwarded clock starts once the supply has ramped, and the clock
-# receiver then needs about 0.4 ns to start toggling. Every driver idles at
-# mid level until DATA_START. Counting starts after SETTLE and covers WINDOW
-# unit intervals both ways at once.
+# Both supplies rise along a soft S-shaped ramp, and the forwarded clock
+# starts one 8 GHz period after the supply is up. The clock receiver then
+# needs about 0.4 ns to start toggling, and at ss_hot the receive clocks
+# start about 1.35 ns after the first clock edge and are even to a few ps by
+# SETTLE. Every driver idles at mid level until DATA_START. Counting starts
+# after SETTLE and covers WINDOW unit intervals both ways at once, which
+# checks 136 bits each way. The last word of the window is captured about
+# 1.1 ns after its last bit, so TAIL holds that latency with 0.1 ns to spare.
 #
 # KLU and a 2 ps maximum step take about half the CPU time of the default
 # solver at 1 ps. A 3 ps step gains nothing, because the source edges then
 # set the step. Newton may take 30 iterations a time point, because the
 # default 10 let the step collapse in the clock receiver's squaring stage at
-# tt. A deck that still stops on a time step too small is run once more at
-# SAFE_STEP, which the lane needs at ff_cold (the clock receiver at power-up,
-# or the rotator's squaring stage once the clock starts later).
+# tt.
+#
+# A straight 300 ps supply ramp stopped the 2 ps run at ss_cold just after
+# its corner (node c8p). A deck that still stops on a time step too small is
+# run once more at SAFE_STEP, which the lane needs at ff_cold (the clock
+# receiver and dcc about 0.65 ns after the first clock edge) and may need at
+# ss_cold. The trapezoidal rule at 2 ps stops in the clock path at both cold
+# corners too, and it puts the sampling instants 1.5 ps early against Gear
+# at 2 ps, which the model's phase agreement does not allow at tt.
 
-SUPPLY_RAMP = 300e-12
-CLOCK_START = 300e-12
-DATA_START = 1.0e-9
-SETTLE = 2.0e-9
-WINDOW = 160
+SUPPLY_RAMP = [(0.0, 0.0), (100e-12, 0.2), (200e-12, 0.5), (300e-12, 0.8), (400e-12, 0.95),
+               (500e-12, 1.0)]
+CLOCK_START = 625e-12
+DATA_START = 1.25e-9
+SETTLE = 2.25e-9
+WINDOW = 144
 TAIL = 1.3e-9
-FRONT_STOP = 2.7e-9      # ck2 needs about 1 ns to start at ss_cold, then 2 edges or more
+FRONT_STOP = 2.95e-9     # ck2 needs about 1 ns to start at ss_cold, then 2 edges or more
 MAX_STEP = "2p"
 SAFE_STEP = "1p"
 SOLVER = "method=gear klu itl4=30"
+SAFE_SOLVER = SOLVER
 WORD_MARGIN = 25e-12
 NEIGHBOUR_OFFSET = 0.3
 
@@ -87,7 +99,7 @@ def square(period, first_rise, stop, vdd, invert=False, begin=2 * EDGE):
     """Square wave whose first edge falls on the grid of first_rise after begin."""
     times, levels = [0.0], [vdd if invert else 0.0]
     edge, high = first_rise, not invert
-    while edge < begin:
+    while edge < begin - period * 1e-6:
         edge += period
     level = levels[0]
     while edge + EDGE < stop:
@@ -101,7 +113,8 @@ def square(period, first_rise, stop, vdd, invert=False, begin=2 * EDGE):
 
 
 def supply(name, node):
-    return f"v{name} {node} 0 pwl(0 0 {SUPPLY_RAMP:.4e} {{vdd}})\n"
+    points = " ".join(f"{time:.4e} {{{fraction:g}*vdd}}" for time, fraction in SUPPLY_RAMP)
+    return f"v{name} {node} 0 pwl({points})\n"
 
 
 def forwarded_clock(stop, vdd):
@@ -219,7 +232,7 @@ def ck2_phase(setup, pins):
 # ----------------------------------------------------------------------------
 
 def build_deck(setup, pins, stop, near_words, word_change, outputs, ports=None,
-               step=MAX_STEP):
+               step=MAX_STEP, solver=SOLVER):
     vdd = setup["vdd"]
     ports = lane_ports() if ports is None else ports
     far_bits = prbs.generate(int(stop / UI) + 8, seed=PAD_SEEDS["far"])
@@ -275,10 +288,9 @@ def build_deck(setup, pins, stop, near_words, word_change, outputs, ports=None,
 
     vectors = " ".join(outputs)
     # The lane powers up from rest, since its dividers give the DC solver no
-    # unique answer. Gear integration, because the trapezoidal rule stopped
-    # on the clock pads at tt and ff_cold. Only the written vectors are kept.
+    # unique answer. Only the written vectors are kept.
     lines += [f".save {vectors}\n",
-              f".options {SOLVER}\n",
+              f".options {solver}\n",
               f".tran 0.5p {stop:.4e} 0 {step} uic\n",
               ".control\n",
               "set wr_singlescale\nset wr_vecnames\noption numdgt=7\n",
@@ -295,13 +307,19 @@ OUTPUTS = ["v(pad)", "v(far)", "v(own)", "v(ck2)", "v(rck2)", "v(xlane.ref)",
           [f"v(rxd{lane})" for lane in range(8)]
 
 
+def cpu_seconds():
+    """User CPU time of the bench and of its finished child processes."""
+    return resource.getrusage(resource.RUSAGE_SELF).ru_utime + \
+        resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
+
+
 def run_deck(decks, folder):
     """Run the deck at its normal step, and once more at the safe step only
     when the first run stopped with a time step too small."""
     before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
-    for attempt, step in enumerate((MAX_STEP, SAFE_STEP)):
+    for attempt, (step, solver) in enumerate(((MAX_STEP, SOLVER), (SAFE_STEP, SAFE_SOLVER))):
         try:
-            found = spice.run(decks(step), folder)
+            found = spice.run(decks(step, solver), folder)
             break
         except spice.SimulationError as error:
             if attempt or "timestep too small" not in str(error).lower():
@@ -322,10 +340,13 @@ def run_lane(setup, pins):
     """Whole transistor lane at fixed code pins; figures and its waveforms."""
     vdd = setup["vdd"]
     stop = SETTLE + WINDOW * UI + TAIL
+    before = cpu_seconds()
     word_change = (ck2_phase(setup, pins) + CLOCK / 2) % CLOCK + CLOCK
+    front_seconds = cpu_seconds() - before
     near_words = prbs.generate(8 * int(stop / WORD + 4), seed=PAD_SEEDS["near"]).reshape(-1, 8)
     table, seconds, attempts = run_deck(
-        lambda step: build_deck(setup, pins, stop, near_words, word_change, OUTPUTS, step=step),
+        lambda step, solver: build_deck(setup, pins, stop, near_words, word_change, OUTPUTS,
+                                        step=step, solver=solver),
         Path(setup["dir"]) / "lane")
     time = table["time"]
     window_end = SETTLE + WINDOW * UI
@@ -366,7 +387,7 @@ def run_lane(setup, pins):
               "power_mw": power, "energy_pj_per_bit": measure.energy_pj_per_bit(power),
               "far_slicer_opening_mv": opening * 1e3, "window_ui": WINDOW,
               "word_margin_ps": margin * 1e12, "inbound_latency_ps": latency * 1e12,
-              "deck_cpu_s": seconds, "deck_attempts": attempts}
+              "front_cpu_s": front_seconds, "deck_cpu_s": seconds, "deck_attempts": attempts}
 
     # this end's stream from a few UI ahead of the window, as sent
     lead = 8
@@ -426,7 +447,7 @@ def match_window(serial, words, moments, serial_start, first_time, last_time,
 def clock_launch():
     """Start of the first rising edge of the forwarded clock at its source."""
     first = DATA_START % CLOCK
-    return first + CLOCK * np.ceil((CLOCK_START - first) / CLOCK)
+    return first + CLOCK * np.ceil((CLOCK_START - first) / CLOCK - 1e-6)
 
 
 def local_launch(time, pad, bits, latest, vdd, longest=1e-9, step=0.25e-12):
@@ -517,10 +538,14 @@ def main(argv=None):
     try:
         from gemtwin import model, training
         setup = setup_paths(args)
+        start = cpu_seconds()
         receiver = model.build(setup)
+        built = cpu_seconds()
         trained = training.train(receiver, receiver, Path(setup["dir"]) / "training")
+        trained_at = cpu_seconds()
         pins = registers.lane_pins(trained)
         result, table, streams = run_lane(setup, pins)
+        result.update({"model_cpu_s": built - start, "training_cpu_s": trained_at - built})
     except (RuntimeError, ValueError, KeyError, ImportError, OSError) as error:
         print(f"lane bench failed: {error}", file=sys.stderr)
         return 1
@@ -531,8 +556,7 @@ def main(argv=None):
         result.update(model_agreement(receiver, trained, table, streams, setup["vdd"]))
     except (RuntimeError, ValueError, KeyError) as error:
         failed = error
-    usage = resource.getrusage(resource.RUSAGE_SELF).ru_utime + \
-        resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
+    usage = cpu_seconds()
     for key in ("rot", "launch", "step", "tail", "dcc", "peak", "dac"):
         print(f"{key} = {trained[key]}")
     steps = trained.get("status", {})

@@ -27,7 +27,7 @@ TX_PHASES = ("ck4_0", "ck4_90", "ck4_180", "ck4_270")
 DECK = spice.ROOT / "benches" / "blocks" / "clk_rotator.cir"
 CELLS = ["clk_receiver", "clk_dcc", "clk_divider", "clk_rotator"]
 
-SETTLE = 3e-9        # AC coupling and self-bias settle before the first code
+SETTLE = 2e-9        # AC coupling and self-bias settle before the first code
 PIN_DRIVE = 1e3      # code pins through 1 kohm, as from the logic's latches
 PIN_EDGE = 10e-12
 SELECT_LAG = 60e-12  # select pins load after the thermometer

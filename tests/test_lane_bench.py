@@ -143,7 +143,72 @@ def test_local_launch_finds_a_known_delay():
 
 
 def test_clock_launch_is_the_first_source_edge_after_the_start():
-    assert lane.clock_launch() == pytest.approx(375e-12)
+    assert lane.clock_launch() == pytest.approx(625e-12)
+
+
+# ----------------------------------------------------------------------------
+# Supply ramp and timeline
+# ----------------------------------------------------------------------------
+
+def test_supply_ramp_is_soft_and_ends_at_vdd():
+    line = lane.supply("lane", "vdd_lane")
+    fields = line[line.index("(") + 1:line.rindex(")")].split()
+    times = [float(value) for value in fields[0::2]]
+    assert fields[1] == "{0*vdd}" and fields[-1] == "{1*vdd}"
+    assert times == sorted(times) and times[-1] == pytest.approx(500e-12)
+    fractions = [float(value.strip("{}").split("*")[0]) for value in fields[1::2]]
+    slopes = [(high - low) / (later - earlier) for low, high, earlier, later
+              in zip(fractions, fractions[1:], times, times[1:])]
+    assert max(slopes) < 1 / 250e-12
+    assert slopes[0] < slopes[1] and slopes[-1] < slopes[-2]
+
+
+def test_first_clock_edge_survives_rounding_of_the_grid():
+    first = 1.25e-9 % lane.CLOCK
+    assert first < lane.CLOCK
+    times, _ = lane.square(lane.CLOCK, first, 2e-9, 0.7, begin=625e-12)
+    assert times[1] == pytest.approx(625e-12)
+
+
+def test_clock_starts_after_the_supply_is_up():
+    ramp_end = lane.SUPPLY_RAMP[-1][0]
+    square = lane.square(lane.CLOCK, lane.DATA_START % lane.CLOCK, 2e-9, 0.7,
+                         begin=lane.CLOCK_START)
+    first_edge = square[0][1]
+    assert first_edge >= ramp_end
+    assert lane.clock_launch() == pytest.approx(first_edge)
+
+
+def test_window_checks_enough_bits():
+    words = lane.WINDOW // 8 - 1
+    assert 8 * words >= 127
+    assert lane.SETTLE + lane.WINDOW * lane.UI + lane.TAIL < 13e-9
+
+
+# ----------------------------------------------------------------------------
+# CPU accounting
+# ----------------------------------------------------------------------------
+
+BURN = """
+import resource
+def user():
+    return resource.getrusage(resource.RUSAGE_SELF).ru_utime
+start = user()
+while user() - start < {seconds}:
+    sum(range(100000))
+"""
+
+
+def test_cpu_seconds_count_a_child_process():
+    before = lane.cpu_seconds()
+    subprocess.run([sys.executable, "-c", BURN.format(seconds=0.4)], check=True)
+    assert 0.35 < lane.cpu_seconds() - before < 0.7
+
+
+def test_cpu_seconds_count_the_bench_itself():
+    before = lane.cpu_seconds()
+    exec(BURN.format(seconds=0.3), {})
+    assert 0.28 < lane.cpu_seconds() - before < 0.5
 
 
 # ----------------------------------------------------------------------------
@@ -160,6 +225,59 @@ def test_deck_uses_klu_and_the_bare_launch_cells(tmp_path):
     assert ".options method=gear klu" in deck
     assert deck.count(f"{lane.LAUNCH_CELL}\n") == 8
     assert f"{FLIP_FLOP}\n" not in deck
+
+
+def fake_runs(monkeypatch, failures):
+    """spice.run stand-in that fails with each of `failures` in turn, then writes waves."""
+    calls = []
+
+    def run(deck, folder):
+        calls.append(deck)
+        folder = Path(folder)
+        folder.mkdir(parents=True, exist_ok=True)
+        (folder / "deck.log").write_text("log\n")
+        if len(calls) <= len(failures):
+            raise spice.SimulationError(failures[len(calls) - 1])
+        names = ["time"] + lane.OUTPUTS
+        rows = [" ".join(f"{index * 1e-12 + column * 0.01:.6e}" for column in range(len(names)))
+                for index in range(4)]
+        (folder / "waves.txt").write_text(" ".join(names) + "\n" + "\n".join(rows) + "\n")
+        return {"lane_deck_done": 1}
+
+    monkeypatch.setattr(lane.spice, "run", run)
+    return calls
+
+
+def deck_of(step, solver):
+    return f".options {solver}\n.tran 0.5p 3n 0 {step} uic\n"
+
+
+def test_deck_runs_once_when_it_converges(tmp_path, monkeypatch):
+    calls = fake_runs(monkeypatch, [])
+    table, _, attempts = lane.run_deck(deck_of, tmp_path)
+    assert attempts == 1 and len(calls) == 1
+    assert f".options {lane.SOLVER}" in calls[0] and f" {lane.MAX_STEP} uic" in calls[0]
+    assert table["v(pad)"][1] == pytest.approx(1e-12 + 0.01)
+
+
+def test_time_step_too_small_retries_at_the_safe_step(tmp_path, monkeypatch):
+    calls = fake_runs(monkeypatch, ["doAnalyses: TRAN:  Timestep too small; time = 8.8e-10"])
+    _, _, attempts = lane.run_deck(deck_of, tmp_path)
+    assert attempts == 2
+    assert f".options {lane.SAFE_SOLVER}" in calls[1] and f" {lane.SAFE_STEP} uic" in calls[1]
+    assert lane.SAFE_SOLVER.startswith("method=gear") and lane.SAFE_STEP == "1p"
+    assert (tmp_path / f"deck_{lane.MAX_STEP}.log").is_file()
+
+
+def test_other_failures_and_a_second_stop_are_not_retried(tmp_path, monkeypatch):
+    calls = fake_runs(monkeypatch, ["ngspice exited with 1"])
+    with pytest.raises(spice.SimulationError):
+        lane.run_deck(deck_of, tmp_path / "first")
+    assert len(calls) == 1
+    calls = fake_runs(monkeypatch, ["timestep too small"] * 2)
+    with pytest.raises(spice.SimulationError):
+        lane.run_deck(deck_of, tmp_path / "second")
+    assert len(calls) == 2
 
 
 def test_ngspice_failure_prints_no_figure(tmp_path):

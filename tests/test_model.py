@@ -430,3 +430,101 @@ def test_rotator_edges_from_every_fourth_code():
         assert np.median(moves) == pytest.approx(step, abs=0.05e-12)
         assert np.all(np.abs(moves - step) <= abs(step) + 0.05e-12)
         assert filled <= 2
+
+
+def launch_waves(delays, vdd=0.7, stop_period=10):
+    """tck2 and the four tck phases of a buffer that takes launch k on the
+    tck2 rise after it is set; that rise and the tck_0 rise with it keep
+    the old delay, and every later edge has delays[k]."""
+    period = 8 * UI
+    stop = blocks.FIRST_RISE + stop_period * period
+    time = np.arange(0, stop, 0.1e-12)
+    rises = {name: [] for name in ("tck2", 0, 1, 2, 3)}
+    for index in range(stop_period):
+        old = delays[min(max(index - 2, 0), len(delays) - 1)]
+        new = delays[min(max(index - 1, 0), len(delays) - 1)]
+        start = blocks.FIRST_RISE + index * period
+        rises["tck2"].append(start + old)
+        rises[0] += [start + old, start + new + 4 * UI]
+        for phase in range(1, 4):
+            rises[phase] += [start + new + phase * UI, start + new + phase * UI + 4 * UI]
+    waves = {}
+    for name, moments in rises.items():
+        width = 4 * UI if name == "tck2" else 2 * UI
+        points, levels = [0.0], [0.0]
+        for moment in moments:
+            points += [moment, moment + 1e-12, moment + width, moment + width + 1e-12]
+            levels += [0.0, vdd, vdd, 0.0]
+        waves[name] = np.interp(time, points, levels)
+    return time, waves
+
+
+def launch_inputs(time, waves, vdd=0.7):
+    from gemtwin import timing
+    takes = timing.crossings(time, waves["tck2"], vdd / 2, True, blocks.FIRST_RISE, time[-1])
+    changes = blocks.FIRST_RISE + blocks.LAUNCH_LAG + 8 * UI * np.arange(8)
+    return [waves[phase] for phase in range(4)], takes, changes
+
+
+def test_launch_phases_follow_the_codes():
+    for step in (14e-12, -14e-12):
+        delays = 150e-12 + step * (np.arange(8) - 3.5)
+        time, waves = launch_waves(delays)
+        clocks, takes, changes = launch_inputs(time, waves)
+        phases = blocks.launch_phases(time, clocks, takes, changes, 0.7)
+        # each edge crosses mid-rail half its 1 ps ramp after it starts
+        assert phases == pytest.approx((delays + 0.5e-12) % UI, abs=0.05e-12)
+
+
+def test_launch_change_at_a_tck2_edge_fails():
+    delays = np.full(8, 100e-12)
+    time, waves = launch_waves(delays)
+    clocks, takes, changes = launch_inputs(time, waves)
+    changes[3] = takes[3] + 10e-12
+    with pytest.raises(ModelError):
+        blocks.launch_phases(time, clocks, takes, changes, 0.7)
+
+
+def test_launch_without_edges_fails():
+    delays = np.full(8, 100e-12)
+    time, waves = launch_waves(delays)
+    clocks, takes, changes = launch_inputs(time, waves)
+    clocks[2] = np.zeros_like(time)
+    with pytest.raises(ModelError):
+        blocks.launch_phases(time, clocks, takes, changes, 0.7)
+    # the run stops before the edge that ends the last code
+    time, waves = launch_waves(delays, stop_period=9)
+    clocks, takes, changes = launch_inputs(time, waves)
+    with pytest.raises(ModelError):
+        blocks.launch_phases(time, clocks, takes, changes, 0.7)
+
+
+def test_gate_loads_read_the_devices_on_a_net():
+    netlist = decks.Netlist(CASES / "model_gate_loads.sp")
+    assert netlist.gate_loads("rx_retimer", "rck_0") == [("nmos_lvt", 2), ("pmos_lvt", 2)]
+    assert netlist.gate_loads("rx_retimer", "rck_90") == []
+    assert netlist.gate_loads("rx_comparator", "clk") == \
+        [("nmos_lvt", 12)] + [("pmos_lvt", 2)] * 3 + [("pmos_lvt", 3)]
+    with pytest.raises(ModelError):
+        netlist.gate_loads("clk_rotator", "d8p")
+
+
+def test_stand_ins_refuse_a_changed_block():
+    netlist = decks.Netlist(CASES / "model_gate_loads.sp")
+    # one precharge device has a fin more than the core of the stand-in
+    with pytest.raises(ModelError):
+        blocks.comparator_clock_load(netlist, 0)
+    # rck_90 drives no inverter here
+    with pytest.raises(ModelError):
+        blocks.retimer_clock_load(netlist)
+
+
+def test_stand_ins_load_each_rck_phase(tmp_path):
+    text = (CASES / "model_gate_loads.sp").read_text().replace("nfin=3", "nfin=2")
+    path = tmp_path / "cells.sp"
+    path.write_text(text)
+    netlist = decks.Netlist(path)
+    cores = "".join(blocks.comparator_clock_load(netlist, index) for index in range(4))
+    for index in range(4):
+        gates = [line.split()[2] for line in cores.splitlines() if line.startswith("n")]
+        assert gates.count(f"rck_{90 * index}") == 5

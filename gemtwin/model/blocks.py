@@ -172,8 +172,7 @@ def transient(stop, outputs, klu=True):
 # ----------------------------------------------------------------------------
 
 MAIN_PLAN = [("far", REFERENCE), ("local", REFERENCE), ("a_near", REFERENCE),
-             ("a_far", REFERENCE), ("b_near", REFERENCE), ("b_far", REFERENCE),
-             ("local", HELD_OUT)]
+             ("a_far", REFERENCE), ("b_near", REFERENCE), ("b_far", REFERENCE)]
 VARIANT_PLAN = [("local", REFERENCE)] + \
                [("local", {"step": code, "tail": REFERENCE["tail"]})
                 for code in STEP_CODES if code != REFERENCE["step"]] + \
@@ -315,7 +314,8 @@ def dc_runs(runs):
             "dac_offsets": dac, "noise_ctle": noise["onoise_total"]}
 
 
-DAC_HOLD = 120e-12
+DAC_HOLD = 90e-12
+DAC_STEP = "10p"         # the codes settle within 0.3 mV of the 120 ps value
 
 
 def dac_run(runs):
@@ -344,7 +344,7 @@ def dac_run(runs):
                 for index, code in enumerate(range(-128, 128))]
     lines.append(decks.stepped_sources(schedule, stop, vdd))
     outputs = ["v(outp)", "v(outn)"]
-    deck = "".join(lines) + transient(stop, outputs).replace(f" {MAX_STEP}\n", " 5p\n", 1)
+    deck = "".join(lines) + transient(stop, outputs).replace(f" {MAX_STEP}\n", f" {DAC_STEP}\n", 1)
     runs.run("dac", deck)
     table = runs.table("dac", outputs)
     moments = (np.arange(256) + 1) * DAC_HOLD - 1e-12
@@ -365,9 +365,10 @@ TRIM_SPAN = 0.16         # V, bisection range of the input
 SOURCE = 540             # ohm, the CTLE load each comparator input sees
 APERTURE_SPAN = (-30e-12, 40e-12)
 APERTURE_STEP = 0.02     # V, differential step around the mid-trim flip level
+OFFSET_STEP = "2p"       # offset runs; the aperture runs keep 1 ps
 
 
-def comparator_deck(runs, inputs, steps, common, rise, name, centre=0.0):
+def comparator_deck(runs, inputs, steps, common, rise, name, centre=0.0, step="1p"):
     """Comparators with DC inputs (one per trim code) and ones whose input
     steps at a time near the clock edge (aperture), one clock edge each."""
     vdd = runs.vdd
@@ -402,7 +403,7 @@ def comparator_deck(runs, inputs, steps, common, rise, name, centre=0.0):
         lines.append(decks.static_sources({f"trim{index}_{bit}": (code >> bit) & 1
                                            for bit in range(6)}))
         lines.append(f"cq{index} q{index} 0 {FLOP_INPUT}\n")
-    lines += [f".options method=gear klu rshunt={SHUNT}\n", f".tran 0.5p {stop:.4e} 0 1p\n",
+    lines += [f".options method=gear klu rshunt={SHUNT}\n", f".tran 0.5p {stop:.4e} 0 {step}\n",
               ".control\nrun\n"]
     lines += [f"meas tran decision{index} find v(q{index}) at={stop - 2e-12:.4e}\n"
               for index in range(len(units))]
@@ -422,7 +423,7 @@ def comparator_runs(runs, common, rise):
     for iteration in range(BISECTIONS):
         levels = (low + high) / 2
         deck, count = comparator_deck(runs, list(zip(TRIM_CODES, levels)), [], common, rise,
-                                      "comparator offset against trim")
+                                      "comparator offset against trim", step=OFFSET_STEP)
         ones, _ = decisions(runs, f"comparator_{iteration}", deck, count)
         high = np.where(ones, levels, high)
         low = np.where(ones, low, levels)
@@ -485,9 +486,24 @@ ROT_HOLD = 300e-12       # longer than a 4 GHz period, so every hold holds an ed
 ROT_SETTLE = 80e-12      # edges this long after a code change belong to it
 ROT_MEASURED = range(0, 64, 4)   # thermometer steps interpolate between these
 DCC_HOLD = 250e-12
-LAUNCH_HOLD = 750e-12
-LAUNCH_SAMPLE = 350e-12  # tck edges in the last part of each launch hold
+LAUNCH_LAG = 430e-12     # code change after a ck2 source edge, clear of every tck2 edge
+LAUNCH_LATE = 350e-12    # slowest tck2 delay and margin
+LAUNCH_SETTLE = 280e-12  # tck edges this long after the tck2 edge that took the code
+LAUNCH_CLEARANCE = 60e-12
 DIVIDER_LOAD = "{2f*cap_scale}"    # tx_clock_buffer input on each ck4 and ck2
+HELD_INPUT = 0.02        # V between the comparator inputs while only their clocks matter
+
+# A 100 ps supply step stalled the clock chain at 2 ps steps at the cold
+# corners, so the supply rises in five segments over 500 ps.
+SUPPLY_RAMP = "pwl(0 0 100p {0.2*vdd} 200p {0.5*vdd} 300p {0.8*vdd} 400p {0.95*vdd} 500p {vdd})"
+
+# rx_retimer's clock inverters on each rck phase: fins of the first and the
+# second, then the load on each output (0.2 fF a flop clock pin, 0.15 fF of
+# wire, and on clock180 the 5-fin third inverter and the 3 fF spine)
+RETIMER_CLOCKS = {"rck_0":   (2, 2, "0.55f", "0.55f"),
+                  "rck_90":  (1, 1, "0.35f", "0.35f"),
+                  "rck_180": (2, 5, "0.15f", "5.9f"),
+                  "rck_270": (2, 2, "0.55f", "0.55f")}
 
 
 def clock_front(runs, stop, dcc_schedule):
@@ -496,7 +512,7 @@ def clock_front(runs, stop, dcc_schedule):
     vdd = runs.vdd
     net = runs.netlist
     lines = [decks.header(runs.setup, "model clock chain", channel=True),
-             "vsupply vdd 0 pwl(0 0 100p {vdd})\n",
+             f"vsupply vdd 0 {SUPPLY_RAMP}\n",
              "xclocks ckp ckpf ckn cknf clock_pair\n",
              decks.pwl("ckp", "ckp_src", *decks.square(2 * UI, FIRST_RISE, stop, vdd)),
              decks.pwl("ckn", "ckn_src", *decks.square(2 * UI, FIRST_RISE, stop, vdd, invert=True)),
@@ -525,8 +541,9 @@ def uic_transient(stop, outputs, klu=True):
 def rotator_run(runs, common):
     """Sampling clocks for rot 0..63, one measured code each ROT_HOLD after START.
 
-    The rotator drives the RX clk_divider whose outputs clock the four
-    comparators and the retimer, as in the lane. Returns rck rising edges
+    The rotator drives the RX clk_divider, whose outputs carry the clock
+    loads of the four comparators and the retimer as in the lane, built
+    from their cores and first clock inverters. Returns rck rising edges
     (s, from the far clock launch) per phase and code, and the mean 0-100%
     rise time of the rck edges.
     """
@@ -540,19 +557,12 @@ def rotator_run(runs, common):
     lines.append(net.instance("rxdivider", "clk_divider",
                               {"d8p": "clk8", "d8n": "clk8b", "ck4_0": "rck_0", "ck4_90": "rck_90",
                                "ck4_180": "rck_180", "ck4_270": "rck_270", "ck2": "rxck2"}))
-    for node in ("clk8", "clk8b", "rck_0", "rck_90", "rck_180", "rck_270", "rxck2", "rck2"):
+    for node in ("clk8", "clk8b", "rck_0", "rck_90", "rck_180", "rck_270", "rxck2"):
         lines.append(f"cw{node} {node} 0 {SPINE}\n")
-    lines.append(f"vcommonp outp 0 {common:.5f}\nvcommonn outn 0 {common:.5f}\n")
-    for index, letter in enumerate("abcd"):
-        nets = {"inp": "outp", "inn": "outn", "clk": f"rck_{90 * index}",
-                "q": f"q{index}", "qb": f"qb{index}"}
-        nets.update({f"trim{bit}": f"trim{letter}{bit}" for bit in range(6)})
-        lines.append(net.instance(f"slice{letter}", "rx_comparator", nets))
-        lines.append(decks.static_sources({f"trim{letter}{bit}": int(bit == 5) for bit in range(6)}))
-        lines.append(f"cwq{index} q{index} 0 {WIRE}\ncwqb{index} qb{index} 0 {WIRE}\n")
-    lines.append(net.instance("retimer", "rx_retimer"))
-    for bit in range(8):
-        lines.append(f"crxd{bit} rxd{bit} 0 {FLOP_INPUT}\n")
+    lines.append(f"vcommonp outp 0 {common + HELD_INPUT / 2:.5f}\n"
+                 f"vcommonn outn 0 {common - HELD_INPUT / 2:.5f}\n")
+    lines += [comparator_clock_load(net, index) for index in range(4)]
+    lines.append(retimer_clock_load(net))
     schedule = [(0.0 if slot == 0 else START + slot * ROT_HOLD, decks.rotator_levels(net, code))
                 for slot, code in enumerate(ROT_MEASURED)]
     lines.append(decks.stepped_sources(schedule, stop, vdd))
@@ -565,6 +575,73 @@ def rotator_run(runs, common):
     edges, filled = code_edges(time, [table[name] for name in outputs[:4]], vdd, ROT_MEASURED)
     rise = rise_time(time, table["v(rck_0)"], vdd, START, stop)
     return edges, rise, filled
+
+
+def retimer_clock_load(net):
+    """The retimer's load on each rck phase: its first clock inverter, the
+    inverter after it, and capacitors for the flop clock pins behind them."""
+    lines = []
+    for node, (first, second, middle, far) in RETIMER_CLOCKS.items():
+        expected = [("nmos_lvt", first), ("pmos_lvt", first)]
+        if net.gate_loads("rx_retimer", node) != expected:
+            raise ModelError(f"rx_retimer no longer loads {node} with one {first}-fin inverter")
+        name = node.replace("rck_", "retimer")
+        lines += [f"np{name}a {name}b {node} vdd vdd pmos_lvt l=20n nfin={first}\n",
+                  f"nn{name}a {name}b {node} 0 0 nmos_lvt l=20n nfin={first}\n",
+                  f"np{name}b {name}c {name}b vdd vdd pmos_lvt l=20n nfin={second}\n",
+                  f"nn{name}b {name}c {name}b 0 0 nmos_lvt l=20n nfin={second}\n",
+                  f"c{name}b {name}b 0 {{{middle}*cap_scale}}\n",
+                  f"c{name}c {name}c 0 {{{far}*cap_scale}}\n"]
+    return "".join(lines)
+
+
+# rx_comparator's devices on its clock and input pins, as the core below
+COMPARATOR_GATES = {"clk": [("nmos_lvt", 12)] + [("pmos_lvt", 2)] * 4,
+                    "inp": [("nmos_lvt", 12)], "inn": [("nmos_lvt", 12)]}
+
+
+def comparator_clock_load(net, index):
+    """StrongARM core of rx_comparator at trim 32 on rck, its varactors and
+    first output inverters, and wire, without the trim decode and latch.
+
+    Only the clock edge is measured here, and the core alone gives the same
+    rck edges as the whole comparator, for a third of the devices.
+    """
+    for pin, expected in COMPARATOR_GATES.items():
+        if net.gate_loads("rx_comparator", pin) != expected:
+            raise ModelError(f"rx_comparator's {pin} load differs from the core the rotator run uses")
+    name = f"core{index}"
+    clock = f"rck_{90 * index}"
+    left, right, tail, outp, outn, set_, reset = (f"{name}{node}" for node in (
+        "left", "right", "tail", "outp", "outn", "set", "reset"))
+
+    # at trim 32, 32 varactor fins are on and 32 off on each side
+    devices = [("inp",     left,  "outp", tail,  "0",   "nmos", 12),
+               ("inn",     right, "outn", tail,  "0",   "nmos", 12),
+               ("tail",    tail,  clock,  "0",   "0",   "nmos", 12),
+               ("latchp",  outn,  outp,   left,  "0",   "nmos", 4),
+               ("latchn",  outp,  outn,   right, "0",   "nmos", 4),
+               ("loadp",   outn,  outp,   "vdd", "vdd", "pmos", 4),
+               ("loadn",   outp,  outn,   "vdd", "vdd", "pmos", 4),
+               ("rstop",   outn,  clock,  "vdd", "vdd", "pmos", 2),
+               ("rston",   outp,  clock,  "vdd", "vdd", "pmos", 2),
+               ("rstlp",   left,  clock,  "vdd", "vdd", "pmos", 2),
+               ("rstln",   right, clock,  "vdd", "vdd", "pmos", 2),
+               ("varlon",  "0",   left,   "0",   "0",   "nmos", 32),
+               ("varloff", "vdd", left,   "vdd", "0",   "nmos", 32),
+               ("varron",  "0",   right,  "0",   "0",   "nmos", 32),
+               ("varroff", "vdd", right,  "vdd", "0",   "nmos", 32),
+               ("bufsp",   set_,  outn,   "vdd", "vdd", "pmos", 1),
+               ("bufsn",   set_,  outn,   "0",   "0",   "nmos", 1),
+               ("bufrp",   reset, outp,   "vdd", "vdd", "pmos", 1),
+               ("bufrn",   reset, outp,   "0",   "0",   "nmos", 1)]
+    lines = [f"n{name}{label} {drain} {gate} {source} {bulk} {kind}_lvt l=20n nfin={fins}\n"
+             for label, drain, gate, source, bulk, kind, fins in devices]
+    for node in (left, right, tail, outp, outn):
+        lines.append(f"cw{node} {node} 0 {WIRE}\n")
+    for node in (set_, reset):
+        lines.append(f"c{node} {node} 0 {{0.35f*cap_scale}}\n")
+    return "".join(lines)
 
 
 def code_edges(time, clocks, vdd, measured=None):
@@ -703,40 +780,61 @@ def launch_runs(runs):
     path_delay = (pad_phase - tck_phase) % UI
 
     # TX clock buffer alone, launch codes stepped
-    stop = START / 3 + 8 * LAUNCH_HOLD + 10e-12
+    tck2_period = 8 * UI
+    stop = FIRST_RISE + 9 * tck2_period + LAUNCH_LATE
     lines = [decks.header(runs.setup, "model TX clock buffer codes"),
              "vsupply vdd 0 pwl(0 0 100p {vdd})\n"]
     for index, name in enumerate(("ck4_0", "ck4_90", "ck4_180", "ck4_270")):
         lines.append(decks.pwl(f"src{index}", f"{name}_src",
                                *decks.square(4 * UI, FIRST_RISE + index * UI, stop, vdd)))
         lines.append(f"rsrc{index} {name}_src {name} 100\ncw{name} {name} 0 {SPINE}\n")
-    lines.append(decks.pwl("srcck2", "ck2_src", *decks.square(8 * UI, FIRST_RISE, stop, vdd)))
+    lines.append(decks.pwl("srcck2", "ck2_src", *decks.square(tck2_period, FIRST_RISE, stop, vdd)))
     lines.append(f"rsrcck2 ck2_src ck2 100\ncwck2 ck2 0 {SPINE}\n")
     lines.append(net.instance("txclock", "tx_clock_buffer"))
     for node in ("tck_0", "tck_90", "tck_180", "tck_270", "tck2"):
         lines.append(f"cw{node} {node} 0 {SPINE}\ncserial_{node} {node} 0 {DIVIDER_LOAD}\n")
-    schedule = [(0.0 if code == 0 else START / 3 + code * LAUNCH_HOLD,
+    changes = FIRST_RISE + LAUNCH_LAG + tck2_period * np.arange(8)
+    schedule = [(0.0 if code == 0 else changes[code],
                  {f"launch{bit}": (code >> bit) & 1 for bit in range(3)}) for code in range(8)]
     lines.append(decks.stepped_sources(schedule, stop, vdd))
-    outputs = ["v(tck_0)", "v(tck_90)", "v(tck_180)", "v(tck_270)"]
+    outputs = ["v(tck_0)", "v(tck_90)", "v(tck_180)", "v(tck_270)", "v(tck2)"]
     runs.run("launch_codes", "".join(lines) + uic_transient(stop, outputs))
     table = runs.table("launch_codes", outputs)
     time = table["time"]
-    phases = []
-    for code in range(8):
-        end = START / 3 + (code + 1) * LAUNCH_HOLD
-        # the last edge of each phase, well after the buffer took the code
-        edges = [timing.crossings(time, table[name], vdd / 2, True, end - LAUNCH_SAMPLE, end)
-                 for name in outputs]
-        if any(found.size == 0 for found in edges):
-            raise ModelError(f"the TX clock buffer gave no edge on a phase at launch {code}")
-        edges = np.array([found[-1] for found in edges])
-        phases.append(timing.phase(edges - FIRST_RISE, UI))
-    phases = np.array(phases)
+    takes = timing.crossings(time, table["v(tck2)"], vdd / 2, True, FIRST_RISE, stop)
+    phases = launch_phases(time, [table[name] for name in outputs[:4]], takes, changes, vdd)
     moved = (phases - phases[0] + UI / 2) % UI - UI / 2
     moved = np.unwrap(moved * 2 * np.pi / UI) * UI / (2 * np.pi)
     return (pad_phase + moved) % UI, {"tx_path_delay_ps": path_delay * 1e12,
                                       "launch_span_ps": float(np.ptp(moved)) * 1e12}
+
+
+def launch_phases(time, clocks, takes, changes, vdd):
+    """Phase of the tck edges for each launch code, each code set at its
+    time in `changes`.
+
+    The buffer takes a code on the first tck2 rise after it changes and
+    keeps it until the next change is taken. The last rising edge of each
+    phase from LAUNCH_SETTLE after the take up to the next take is used.
+    The tck_0 edge that comes with the next take still belongs to the code,
+    because the leg enables move only some 50 ps after that edge.
+    """
+    phases = []
+    for code, moment in enumerate(changes):
+        if takes.size and np.min(np.abs(takes - moment)) < LAUNCH_CLEARANCE:
+            raise ModelError(f"launch {code} changes within {LAUNCH_CLEARANCE * 1e12:.0f} ps of a tck2 edge")
+        later = takes[takes > moment]
+        following = takes[takes > moment + 8 * UI] if code == len(changes) - 1 else \
+            takes[takes > changes[code + 1]]
+        if later.size == 0 or following.size == 0:
+            raise ModelError(f"no tck2 edge took launch {code} or the code after it")
+        start, end = later[0] + LAUNCH_SETTLE, following[0] + LAUNCH_CLEARANCE / 3
+        edges = [timing.crossings(time, values, vdd / 2, True, start, end) for values in clocks]
+        if any(found.size == 0 for found in edges):
+            raise ModelError(f"the TX clock buffer gave no edge on a phase at launch {code}")
+        edges = np.array([found[-1] for found in edges])
+        phases.append(timing.phase(edges - FIRST_RISE, UI))
+    return np.array(phases)
 
 
 # ----------------------------------------------------------------------------
@@ -798,7 +896,7 @@ def build_receiver(setup, log=None):
                for window in variants}
     step_rows = np.array([local["signal"] + changes[(code, REFERENCE["tail"])] for code in STEP_CODES])
     tail_rows = {code: local["signal"] + changes[(REFERENCE["step"], code)] for code in TAIL_CODES}
-    held = [window for window in main if window["codes"] == HELD_OUT][0]
+    held = local["signal"] + changes[(HELD_OUT["step"], HELD_OUT["tail"])]
 
     neighbours = np.array([named[name]["signal"] for name in ("a_near", "a_far", "b_near", "b_far")])
     trims, trim_miss = trim_table(TRIM_CODES, trim_offsets)
@@ -839,9 +937,9 @@ def build_receiver(setup, log=None):
              "duty_high": list(duty_highs), **launch_notes}
     receiver = Receiver(tables, notes)
 
-    # held-out echo code against its own full run, away from the local edges
-    measured = held["signal"]
-    grid = held["grid"]
+    # held-out echo code against its own window, away from the local edges
+    measured = held
+    grid = local["grid"]
     on_grid = receiver.echo(HELD_OUT["step"], HELD_OUT["tail"]).at(grid - edge)
     glitch = grid[int(np.argmax(np.abs(local["signal"])))]
     away = np.abs((grid - glitch + UI / 2) % UI - UI / 2) > EDGE_CLEARANCE
