@@ -50,9 +50,8 @@ EDGE = 25e-12           # 0-100% ramp of the bench sources, 15 ps 20-80
 #
 # A straight 300 ps supply ramp stopped the 2 ps run at ss_cold just after
 # its corner (node c8p). A deck that still stops on a time step too small is
-# run once more at SAFE_STEP, which the lane needs at ff_cold (the clock
-# receiver and dcc about 0.65 ns after the first clock edge) and may need at
-# ss_cold. The trapezoidal rule at 2 ps stops in the clock path at both cold
+# run again at each of RETRY_STEPS in turn. ff_cold needs it: its 2 ps run
+# stops in the clock receiver at 3.2 ns, and the whole deck ran at 1.5 ps. The trapezoidal rule at 2 ps stops in the clock path at both cold
 # corners too, and it puts the sampling instants 1.5 ps early against Gear
 # at 2 ps, which the model's phase agreement does not allow at tt.
 
@@ -65,9 +64,8 @@ WINDOW = 144
 TAIL = 1.3e-9
 FRONT_STOP = 2.95e-9     # ck2 needs about 1 ns to start at ss_cold, then 2 edges or more
 MAX_STEP = "2p"
-SAFE_STEP = "1p"
+RETRY_STEPS = ("1.5p", "1p")
 SOLVER = "method=gear klu itl4=30"
-SAFE_SOLVER = SOLVER
 WORD_MARGIN = 25e-12
 NEIGHBOUR_OFFSET = 0.3
 
@@ -314,15 +312,16 @@ def cpu_seconds():
 
 
 def run_deck(decks, folder):
-    """Run the deck at its normal step, and once more at the safe step only
-    when the first run stopped with a time step too small."""
+    """Run the deck at its normal step, and again at each smaller retry step
+    only while a run stops with a time step too small."""
     before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
-    for attempt, (step, solver) in enumerate(((MAX_STEP, SOLVER), (SAFE_STEP, SAFE_SOLVER))):
+    steps = (MAX_STEP,) + RETRY_STEPS
+    for attempt, step in enumerate(steps):
         try:
-            found = spice.run(decks(step, solver), folder)
+            found = spice.run(decks(step, SOLVER), folder)
             break
         except spice.SimulationError as error:
-            if attempt or "timestep too small" not in str(error).lower():
+            if attempt == len(steps) - 1 or "timestep too small" not in str(error).lower():
                 raise
             (Path(folder) / "deck.log").replace(Path(folder) / f"deck_{step}.log")
     seconds = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before

@@ -211,6 +211,24 @@ fix. Entries are grouped by block, in the order of the signal path.
        only moved the failure to the rotator.
      - One retry of the deck at 1 ps after "timestep too small", with the
        failed log kept. It costs about 31 CPU minutes at ff_cold.
+   * - ss_cold stopped at 0.315 ns with a 2 ps maximum step, on c8p.
+     - The corner of the straight 300 ps supply ramp.
+     - Both supplies rise along a soft S-shaped ramp to 500 ps, and the
+       forwarded clock starts one 8 GHz period later (625 ps).
+   * - The trapezoidal rule at 2 ps passed power-up but stopped mid-deck.
+     - It stopped in the clock path at both cold corners, and it put the
+       sampling instants 1.5 ps early against Gear (model_phase 3.99 ps at
+       tt).
+     - Gear stays.
+   * - ff_cold still stops at 2 ps with the soft ramp, at 3.17 ns in the
+       clock receiver's squaring stage. Open.
+     - Newton fails at the fast corner's clock start; trtol 1 and 3,
+       rshunt, gmin, itl4=100, the Sparse solver and slower first edges
+       did not help.
+     - The 1 ps retry stays at ff_cold.
+   * - With data start at 1.25 ns the clock began one period late.
+     - 1.25e-9 % 125e-12 is just under 125 ps in floating point.
+     - A tolerance on the clock grid, with a test.
    * - The first model comparison gave -80%.
      - This end's pad edge was passed at the start of its ramp instead of
        its middle, 12.5 ps early.
@@ -261,11 +279,49 @@ fix. Entries are grouped by block, in the order of the signal path.
    * - The aperture bisection lost to the comparator's offset.
      - It ran beside the trim bisection with a step of only 10 mV.
      - It runs afterwards, 20 mV each side of the mid-trim flip level.
-   * - The launch sweep can mix adjacent launch codes. Open.
-     - The TX clock buffer's tck phases follow a code change only 450 to
-       700 ps later, and each phase is read in the last 350 ps of a 750 ps
-       hold, so some phases still show the previous code.
-     - A hold of about 1.25 ns with the same reading window (not run yet).
+   * - The launch sweep mixed adjacent launch codes.
+     - The TX clock buffer takes a new code on a tck2 rise, and the codes
+       were stepped every 750 ps without regard to tck2, so some holds read
+       the previous code (launch 1 read launch 0 at ss_hot, 16.5 ps off).
+     - Each code changes 430 ps after a ck2 source edge, the run fails if a
+       change falls within 60 ps of a tck2 edge, and each code is read
+       between its own take and the next.
+   * - The first form of that fix read unsettled edges.
+     - It used the tck_0 edge 266 ps after the take, and the leg enables
+       still move 130 to 200 ps after it (1.3 ps short at ss_hot).
+     - Each phase is read from 280 ps after the take through the tck_0 edge
+       of the next take.
+   * - The rotator run cost 221 CPU s at tt and fell back to 1 ps at
+       ff_cold.
+     - The four whole comparators and the whole retimer (about 700 devices)
+       loaded the rck nets, and the 100 ps supply ramp stalled the clock
+       chain.
+     - The retimer is replaced by its first two clock inverters on each rck
+       phase with the flop-pin capacitors, and the comparators by their
+       StrongARM core at trim 32 (both checked against the netlist's gate
+       loads, and the run fails if they differ), with a soft supply ramp.
+       86 CPU s at tt, no retry, instants within 0.02 ps.
+   * - After the 100 ps supply ramp the clock chain stalled for 0.8 ns at
+       ss_hot.
+     - The receiver's self-biased stages start late from a hard ramp, so
+       the code-0 edges were still moving at START (up to 3 ps at codes 0
+       to 12).
+     - The same soft supply ramp as the lane deck.
+   * - Clock-chain edges come 1.9 ps (tt) and 2.1 ps (ff_cold) later at a
+       2 ps maximum step than at 1 ps. Open.
+     - Time-step error of Gear integration on the clock edges.
+     - The model and the lane deck both run at 2 ps, so the model's phase
+       agreement compares like with like. Absolute sampling instants carry
+       this error.
+   * - Rotator edges 110 to 135 ps after a code change differ by up to
+       8 ps from the edge one period later. Open.
+     - The rotator settles slowly after a code change, and an edge 80 ps
+       after the change already counts for the new code.
+     - Not changed yet: a ROT_SETTLE near 150 ps moves the table by several
+       ps at some codes.
+   * - The clock chain could not start from an operating point.
+     - The operating point failed at the first time point.
+     - START stays at 1.5 ns.
    * - Every eighth rot code, interpolated, missed the measured codes by
        about 7 ps.
      - The rotator's steps vary too much from code to code.
