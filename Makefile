@@ -9,7 +9,7 @@ BLOCK   = $(PYTHON) -m gemtwin.block
 
 .PHONY: deps lane lane-behavioural check test signoff channel reflection \
         clock divider rotator serializer txclock driver replica ctle ctle-cases \
-        dac comparator retimer netlists model logic logic-reset quadrature
+        dac comparator retimer netlists model logic logic-reset quadrature crossed
 
 # ----------------------------------------------------------------------------
 # Main jobs
@@ -107,6 +107,13 @@ comparator:
 
 retimer:
 	$(call run_block,rx_retimer,rx_retimer,INVx1_ASAP7_75t_L$(,)INVx2_ASAP7_75t_L)
+
+# Crossed corners, outside CI
+# BLOCK=target on the command line picks one block. BLOCK is also the block
+# runner above, so only a command-line value is passed on.
+
+crossed:
+	$(PYTHON) -m gemtwin.crossed $(if $(filter command line,$(origin BLOCK)),--block $(BLOCK))
 
 # ----------------------------------------------------------------------------
 # Generated netlists

@@ -641,3 +641,5 @@ both on the schematic.
 Four ``delvtrand`` seeds at ss_cold (the generator's mismatch option) kept the
 DAC monotonic, with a range of 82.8 to 87.8 mV and a largest step of 1.43 mV.
 The dac bench with eight seeds at every corner is not built yet.
+
+.. include:: crossed_corners.rst

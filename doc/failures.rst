@@ -90,9 +90,25 @@ fix. Entries are grouped by block, in the order of the signal path.
      - The ramps into the slices and the mixed node do not reach the rails,
        so their crossings depend on the duty of the restored squares and on
        device balance.
-     - Open. Slice inputs and mixed node that do not depend on duty (AC
-       coupled to the threshold, or both edges of a ramp from rising edges)
-       are the next step.
+     - Open. Runs at ss_hot with one seed and mismatch on one group of
+       devices at a time put the whole error in the duty of clk8 and clk8b
+       as the RX divider sees it (rck_180 stays within 0.2 ps): mismatch
+       on the restoring buffers alone gave 7.1 ps, on the muxes, ramp
+       drivers, slices and output inverters 4.6 ps. The restored squares'
+       duty spread from 0.432 to 0.516, and the DC-coupled 0.27 V ramps
+       carried it into the mixed node (duty 0.42 to 0.75).
+   * - AC coupling of each ramp into its slice gates, with the gates
+       biased from their own mixed node (15 fF, 15 kohm), and an AC-coupled
+       self-biased squaring stage cut the mismatch error to 2.3 to 4.7 ps
+       and kept every edge, but the nominal quadrature rose to 3.83 ps at
+       ss_hot and 3.49 ps at ss_cold. Not taken.
+     - The slice-gate bias loop settles within a code hold only at tt, so
+       the rck phase still moves 5 to 6 ps a period 500 ps after a code
+       change at the slow corners.
+     - Open. A slow integrator on the clk8 and clk8b duty difference, or
+       restoring buffers with a duty-neutral output, are the next step.
+       A shared replica bias was worse (8.5 ps), and a 30 fF, 40 kohm loop
+       too slow (4.2 ps).
    * - The quadrature bench's delays jumped by 125 ps.
      - Delays were taken from the start of each code's window.
      - They are taken from the forwarded clock.

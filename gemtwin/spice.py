@@ -34,6 +34,26 @@ def pdk_root():
 # Corners
 # ----------------------------------------------------------------------------
 
+# Crossings of the specification's ranges that the locked corners leave out.
+# They are run by gemtwin.crossed outside CI and never enter the limits file.
+
+def _crossing(name, process, vdd, temp, passive):
+    return {"name": name, "process": process, "vdd": vdd, "temp": temp,
+            "params": {"res_scale": passive, "cap_scale": passive, "wire_scale": 1.0}}
+
+
+CROSSED = {entry["name"]: entry for entry in (
+    _crossing("ss_cold_hv",      "ss", 0.735, -40, 1.0),
+    _crossing("ss_hot_hv",       "ss", 0.735, 125, 1.0),
+    _crossing("ff_hot_lv",       "ff", 0.665, 125, 1.0),
+    _crossing("tt_rc_low",       "tt", 0.70,   25, 0.85),
+    _crossing("tt_rc_high",      "tt", 0.70,   25, 1.15),
+    _crossing("ss_hot_rc_low",   "ss", 0.665, 125, 0.85),
+    _crossing("ss_cold_rc_low",  "ss", 0.665, -40, 0.85),
+    _crossing("ff_cold_rc_high", "ff", 0.735, -40, 1.15),
+)}
+
+
 def corners():
     with open(LIMITS, "rb") as handle:
         table = tomllib.load(handle)
@@ -42,9 +62,12 @@ def corners():
 
 def corner(name):
     table = corners()
-    if name not in table:
-        raise SimulationError(f"unknown corner {name!r}; known: {', '.join(table)}")
-    return table[name]
+    if name in table:
+        return table[name]
+    if name in CROSSED:
+        return CROSSED[name]
+    known = ", ".join(list(table) + list(CROSSED))
+    raise SimulationError(f"unknown corner {name!r}; known: {known}")
 
 
 def header_text(name):

@@ -81,6 +81,10 @@ cck2_5 ck2_5 0 9.8f
 
 .tran 1p 3n
 
+* Nodes left nearly floating by -40 C leakage stop the operating point
+* without a 1 Gohm shunt.
+.options rshunt=1e9
+
 .control
 run
 set width=200

@@ -52,6 +52,10 @@ xc3 ckraw vddcmp vdd vss harness vdiff={v3} code={c3}
 xc4 ckraw vddcmp vdd vss harness vdiff={v4} code={c4}
 xc5 ckraw vddcmp vdd vss harness vdiff={v5} code={c5}
 
+* Nodes left nearly floating by -40 C leakage stop the operating point
+* without a 1 Gohm shunt.
+.options rshunt=1e9
+
 * ----------------------------------------------------------------------------
 * Threshold search
 * ----------------------------------------------------------------------------
