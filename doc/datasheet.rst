@@ -223,15 +223,13 @@ claimed. The values are listed below.
 5. Lane results
 ===============
 
-The lane results come from a whole ``.ci/run`` on a clean clone (``signoff
-run signoff/gemtwin.toml``, bench ``lane``), a transistor-level run of the
-whole lane through the channel model with PRBS7 both ways at once on the
-schematic. Counting covers 160 UI after 2 ns of settling, 152 bits each way.
-Every code comes from the logic's training on the model at that corner, with
-dac 0 and peak 2. The outbound counts are those of the far slicer as it is
-now, recounted on that run's own waveforms (the run's first slicer chose a
-phase by an opening scored on its own decisions and called one weak bit
-wrong at ss_hot). The table lists the figures by corner.
+The lane results come from a whole ``.ci/run`` on a clean clone of commit
+b23a2c6 (``signoff run signoff/gemtwin.toml``, bench ``lane``), a
+transistor-level run of the whole lane through the channel model with PRBS7
+both ways at once on the schematic. Counting covers 144 UI after 2.25 ns of
+settling, 136 to 144 bits each way. Every code comes from the logic's
+training on the model at that corner, with dac 0 and peak 2. The table lists
+the figures by corner.
 
 .. list-table::
    :header-rows: 1
@@ -246,41 +244,45 @@ wrong at ss_hot). The table lists the figures by corner.
    * - tt
      - 0
      - 0
-     - 4.31 mW
-     - 0.135 pJ/bit
-     - 6.3%
-     - 2.51 ps
+     - 3.91 mW
+     - 0.122 pJ/bit
+     - 3.5%
+     - 2.50 ps
    * - ss_hot
      - 0
      - 0
      - 3.43 mW
      - 0.107 pJ/bit
-     - 1.6%
-     - 0.27 ps
+     - 11.6%
+     - 0.51 ps
    * - ss_cold
      - 0
      - 0
-     - 2.78 mW
-     - 0.087 pJ/bit
-     - 3.4%
-     - 1.67 ps
+     - 2.76 mW
+     - 0.086 pJ/bit
+     - 0.05%
+     - 0.35 ps
    * - ff_cold
      - 0
      - 0
-     - 5.28 mW
-     - 0.165 pJ/bit
-     - 15.1%
-     - 1.42 ps
+     - 5.45 mW
+     - 0.170 pJ/bit
+     - 306% (missed)
+     - 0.79 ps
 
 The model error is the eye height at the comparator inputs from the
 transistor run's own samples at its own sampling instants, against the
 bit-by-bit model on the same bits with noise off. The phase error is the
 worst distance between a comparator's sampling instant in the lane and in
-the model. The outbound eye at ss_hot is the narrowest, 26.3 mV at the far
-slicer, set by a lone 1 after the longest run of 0s.
+the model. At ff_cold training took step code 29, beyond the model's
+measured step codes (8, 16 and 24), and the model's linear extrapolation
+promised a 100.8 mV eye where the transistors gave 24.8 mV. The model now
+measures step codes 0 and 31 too (section 7). The outbound eye at ss_hot is
+the narrowest, 42.3 mV at the far slicer.
 
 The eye at the comparator inputs at tt is shown below (schematic, the 160 UI
-of the counting window of that run's tt lane, 152 bits each way). It was
+of the counting window of the tt lane of the earlier CI run of commit
+e2decf6, 152 bits each way, on that run's codes). It was
 drawn by ``gemtwin.plots.eye``, the function behind ``make lane``'s eye plot,
 from that run's waveforms, with the sampling instant at rck_0's crossing plus
 the comparator's 8.7 ps aperture.
@@ -484,7 +486,8 @@ from a ``.noise`` run, a comparator noise of 1.0 mV rms, random jitter of
 0.5 ps rms and a duty residue of half a dcc step. The table gives the eye at
 the comparator inputs at 1e-12 (worst comparator, model's best codes, dac 0)
 from the model bench (bench ``model``) in the same whole ``.ci/run`` as the
-lane results, at each corner.
+lane results, at each corner, with the step table of codes 8 to 24 that the
+release measured before step codes 0 and 31 were added.
 
 .. list-table::
    :header-rows: 1
@@ -496,28 +499,28 @@ lane results, at each corner.
      - Echo spread
      - CTLE noise
    * - tt
-     - 62.1 mV
-     - 0.536 UI
+     - 62.6 mV
+     - 0.524 UI
      - 127.4 mV
-     - 37.3 mV
+     - 37.1 mV
      - 1.70 mV rms
    * - ss_hot
-     - 83.7 mV
+     - 83.4 mV
      - 0.480 UI
      - 125.5 mV
-     - 27.3 mV
+     - 27.4 mV
      - 1.81 mV rms
    * - ss_cold
-     - 96.0 mV
-     - 0.476 UI
-     - 147.8 mV
-     - 33.6 mV
+     - 85.7 mV
+     - 0.496 UI
+     - 146.9 mV
+     - 33.8 mV
      - 1.51 mV rms
    * - ff_cold
-     - 25.3 mV
-     - 0.540 UI
-     - 117.5 mV
-     - 51.4 mV
+     - 15.7 mV
+     - 0.468 UI
+     - 115.8 mV
+     - 54.6 mV
      - 1.59 mV rms
 
 The specification holds the eye at the slow corners, where it is met. At

@@ -335,6 +335,14 @@ fix. Entries are grouped by block, in the order of the signal path.
        after the change already counts for the new code.
      - Not changed yet: a ROT_SETTLE near 150 ps moves the table by several
        ps at some codes.
+   * - The lane at ff_cold gave a model error of 306% in a whole CI run
+       (transistor eye 24.8 mV, model 100.8 mV, still 0 errors).
+     - Training took step code 29, and the model held the echo only at
+       step codes 8, 16 and 24 and extrapolated linearly beyond them.
+     - Step codes 0 and 31 are measured too, in windows placed after the
+       held-out window. Placing them earlier moved every later window's
+       background and history, and the held-out miss at ss_hot rose from 8.3
+       to 18.5 mV.
    * - The clock chain could not start from an operating point.
      - The operating point failed at the first time point.
      - START stays at 1.5 ns.
@@ -390,3 +398,47 @@ fix. Entries are grouped by block, in the order of the signal path.
      - Pin sets that match no code are passed over until the last pin has
        moved.
 
+
+8. Simulation cost
+==================
+
+The lane bench is held to 20 CPU minutes a corner and the whole CI to 200
+CPU minutes. The table records the three attempts on the lane's budget,
+each with the run that measured it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Attempt
+     - What changed
+     - Lane bench, CPU minutes at tt, ss_hot, ss_cold and ff_cold
+   * - 1. Clean-clone CI of commit e2decf6
+     - Rotator rebuilt (450 devices, 1,590 before), DAC rebuilt (280, 641
+       before), thermometer decoding in the logic, KLU, a 2 ps maximum step
+       with ``itl4=30``, codes from training instead of a search run, bench
+       flip-flops without extracted parasitics, one 1 ps retry.
+     - 24.4, 22.9, 34.3, 39.4 (about 60 in the first lane). 2 ps stopped at
+       ss_cold and ff_cold.
+   * - 2. Clean-clone CI of commit b23a2c6
+     - Soft supply ramp (2 ps converges at ss_cold), a 144 UI window (136
+       bits each way), a 1.5 ps retry before 1 ps, the model's rotator run
+       with stand-in loads, a shorter DAC sweep, six pulse windows.
+     - 25.9, 24.6, 25.7, 33.3. 2 ps converged at tt, ss_hot and ss_cold;
+       ff_cold stopped at 2 ps and ran at 1.5 ps. The whole CI took 187 CPU
+       minutes and 42.6 minutes of wall time.
+   * - 3. Solver study on decks of attempt 2 (run folders only)
+     - Trapezoidal rule, trtol 1 and 3, reltol 2e-3 and 4e-3, ``bypass``,
+       the Sparse solver, gmin, rshunt, itl4=100, later clock starts and
+       slower first edges, on 1.5 to 4 ns segments at tt and ff_cold.
+     - reltol saved 8 to 10% of a tt segment and was not taken; nothing
+       else saved time or made 2 ps converge at ff_cold.
+
+The deck costs devices times time points: 2,580 devices, about 42 time
+points a UI at a 2 ps maximum step and 3.5 Newton iterations a point at
+10 to 17 us a device give 4 to 5 CPU s a UI, so the 197 UI deck alone
+takes 15 CPU minutes, and the model's block runs about 9 more. The lane
+bench can only reach 20 minutes with fewer devices. The plan's TX clock
+change (launch trim on 8 GHz phases ahead of a TX divider copy) removes
+about 200, and the rotator's and the TX clock buffer's code registers hold
+222 devices that never switch in a lane run.

@@ -23,7 +23,8 @@ NEIGHBOUR_LAUNCH = 0.3 * UI
 SEEDS = {"far": 0x2F0F3A1, "local": 0x51C0DE5, "a_near": 0x1B2B3B4, "a_far": 0x63A5F0E,
          "b_near": 0x2D4C6E8, "b_far": 0x4E1D7C9}
 REFERENCE = {"step": 16, "tail": 8}
-STEP_CODES = (8, 16, 24)
+STEP_CODES = (0, 8, 16, 24, 31)   # both ends too: training may take any code, and the step is not linear there
+STEP_ENDS = (0, 31)      # measured after the held-out window, so the other windows keep their place
 TAIL_CODES = (8, 12, 13, 14, 15)    # neutral amplitude, then amplitude 3 at each time constant
 HELD_OUT = {"step": 20, "tail": 5}
 STAND_IN_LOAD = "5f"     # the DAC and four comparator inputs on each CTLE output
@@ -175,10 +176,11 @@ MAIN_PLAN = [("far", REFERENCE), ("local", REFERENCE), ("a_near", REFERENCE),
              ("a_far", REFERENCE), ("b_near", REFERENCE), ("b_far", REFERENCE)]
 VARIANT_PLAN = [("local", REFERENCE)] + \
                [("local", {"step": code, "tail": REFERENCE["tail"]})
-                for code in STEP_CODES if code != REFERENCE["step"]] + \
+                for code in STEP_CODES if code not in STEP_ENDS + (REFERENCE["step"],)] + \
                [("local", {"step": REFERENCE["step"], "tail": code})
                 for code in TAIL_CODES if code != REFERENCE["tail"]] + \
-               [("local", HELD_OUT)]
+               [("local", HELD_OUT)] + \
+               [("local", {"step": code, "tail": REFERENCE["tail"]}) for code in STEP_ENDS]
 
 
 def flip_pair(runs, tag, plan, loads=True):

@@ -45,32 +45,35 @@ are not met or not built yet are listed in `signoff/pending`, and the
 datasheet (`doc/datasheet.rst`) has the block figures.
 
 The lane, model, quadrature, logic and ctle_cases rows come from a whole
-`.ci/run` on a clean clone of the commit that added the model block runs'
-1 ps retry and the longer clock front run (`signoff run`, all four corners),
-run on this machine with 8 cores while other work shared it. The lane bench
-runs the whole transistor lane through the channel with PRBS7 both ways at
-once for 160 UI after 2 ns of settling, on the codes that the logic trained
-on the model at that corner. ngspice's devices are noiseless in transient, so
-a run of a few hundred bits proves no low error rate. In that run the far
-slicer found 1 outbound error at ss_hot. It chose its sampling phase by an
-opening scored on its own decisions, which preferred a phase where the
-weakest bit (a lone 1 after six 0s) was called 0. The slicer now takes the
-centre of the longest run of phases that decide every bit alike. Counted
-again with it on that run's own waveforms, every corner has 0 outbound
-errors; the outbound figures below are those recounts.
+`.ci/run` on a clean clone of commit b23a2c6 (`signoff run`, all four
+corners), run on this machine with 8 cores. The lane bench runs the whole
+transistor lane through the channel with PRBS7 both ways at once for 144 UI
+after 2.25 ns of settling, on the codes that the logic trained on the model
+at that corner. ngspice's devices are noiseless in transient, so a run of a
+few hundred bits proves no low error rate.
+
+That run ended SIGNOFF FAIL on one item: model_agreement at ff_cold, 306%.
+Training there took step code 29, and the model held the echo only at step
+codes 8, 16 and 24 and extrapolated beyond them, so it promised a 100.8 mV
+eye where the transistors gave 24.8 mV (still 0 errors both ways). The
+model now measures step codes 0 and 31 as well, in windows after the
+held-out window so that the other windows keep their place. Single model
+bench runs with that change gave the CI run's figures at ss_hot (83.4 mV,
+0.480 UI) and took step 31, now a measured code, at ff_cold (44.1 mV). The
+fix has not been through a whole CI run yet.
 
 | Figure | tt | ss_hot | ss_cold | ff_cold | Limit | Source | Bits |
 |---|---|---|---|---|---|---|---|
-| PRBS7 errors received, both ways at once | 0 | 0 | 0 | 0 | 0 | schematic | 152 |
-| PRBS7 errors at the far slicer, both ways at once | 0 | 0 | 0 | 0 | 0 | schematic | 152 |
-| PRBS7 bits checked each way after settling | 152 | 152 | 152 | 152 | at least 127 | schematic | 152 |
-| Far slicer opening | 74.8 mV | 26.3 mV | 76.3 mV | 88.2 mV | none | schematic | 152 |
-| Power of one end, energy over 32 Gb/s | 4.31 mW, 0.135 pJ/bit | 3.43 mW, 0.107 pJ/bit | 2.78 mW, 0.087 pJ/bit | 5.28 mW, 0.165 pJ/bit | 0.5 pJ/bit at tt (stretch 0.35) | schematic | 152 |
-| Model against transistors, eye height | 6.3 % | 1.6 % | 3.4 % | 15.1 % | 20 % | model and schematic | 152 |
-| Sampling instant, model against lane, worst comparator | 2.51 ps | 0.27 ps | 1.67 ps | 1.42 ps | 3 ps | model and schematic | 152 |
-| Trained rot, launch, step, tail | 23, 2, 18, 7 | 15, 4, 15, 8 | 32, 0, 16, 7 | 47, 1, 19, 6 | none | logic on the model | |
-| Statistical eye height at 1e-12, comparator inputs | 62.1 mV | 83.7 mV | 96.0 mV | 25.3 mV | 30 mV at ss_hot and ss_cold | model | statistical |
-| Statistical eye width at 1e-12 | 0.536 UI | 0.480 UI | 0.476 UI | 0.540 UI | 0.35 UI at ss_hot and ss_cold (stretch 0.5) | model | statistical |
+| PRBS7 errors received, both ways at once | 0 | 0 | 0 | 0 | 0 | schematic | 136 to 144 |
+| PRBS7 errors at the far slicer, both ways at once | 0 | 0 | 0 | 0 | 0 | schematic | 136 to 144 |
+| PRBS7 bits checked, received / sent | 136 / 136 | 136 / 144 | 136 / 136 | 144 / 136 | at least 127 | schematic | |
+| Far slicer opening | 66.0 mV | 42.3 mV | 75.8 mV | 105.5 mV | none | schematic | 136 |
+| Power of one end, energy over 32 Gb/s | 3.91 mW, 0.122 pJ/bit | 3.43 mW, 0.107 pJ/bit | 2.76 mW, 0.086 pJ/bit | 5.45 mW, 0.170 pJ/bit | 0.5 pJ/bit at tt (stretch 0.35) | schematic | 136 |
+| Model against transistors, eye height | 3.5 % | 11.6 % | 0.05 % | 306 % (missed, see above) | 20 % | model and schematic | 136 |
+| Sampling instant, model against lane, worst comparator | 2.50 ps | 0.51 ps | 0.35 ps | 0.79 ps | 3 ps | model and schematic | 136 |
+| Trained rot, launch, step, tail | 23, 2, 22, 5 | 46, 7, 14, 8 | 32, 0, 16, 7 | 11, 0, 29, 12 | none | logic on the model | |
+| Statistical eye height at 1e-12, comparator inputs | 62.6 mV | 83.4 mV | 85.7 mV | 15.7 mV | 30 mV at ss_hot and ss_cold | model | statistical |
+| Statistical eye width at 1e-12 | 0.524 UI | 0.480 UI | 0.496 UI | 0.468 UI | 0.35 UI at ss_hot and ss_cold (stretch 0.5) | model | statistical |
 | rck quarter-position error, 8 codes in all quadrants | 0.28 ps | 1.03 ps | 0.56 ps | 0.22 ps | 3 ps (own row) | schematic | 8 codes |
 | Far level droop over 1024 far zeros, CTLE output | 0.08 % | 0.18 % | 0.18 % | 0.02 % | 1 % (own row) | schematic | 1152 |
 | Far swing change between local 0 and 1 | 0.07 % | 0.27 % | 0.32 % | 0.07 % | 1 % (own row) | schematic | step |
@@ -79,14 +82,15 @@ The model's rates are estimates. They assume the CTLE's input-referred noise
 from a `.noise` run (1.5 to 1.8 mV rms), 1.0 mV rms of comparator noise, 0.5
 ps rms of random jitter and a duty residue of half a dcc step. The eye is low
 at ff_cold because the residual echo at the sampling instants spreads over
-51 mV there, against 27 to 37 mV at the other corners (no row holds the eye at
-ff_cold).
+55 mV there, against 27 to 37 mV at the other corners (no row holds the eye at
+ff_cold). The model's eye figures above were made with the step table of
+codes 8 to 24.
 
 The logic bench (no corners) gave 0 failures in 7 cases and 0 unknown outputs
 after reset. In the same run the planted logic fault (a PRBS7 checker tap one
-bit off) gave 2 failures, and the planted circuit fault (the CTLE's ref branch
-capacitor a decade small) took the model's eye height to 0 mV at ss_hot and
-ss_cold, so both were caught.
+bit off) and the planted circuit fault (the CTLE's ref branch capacitor a
+decade small, which takes the model's eye height to 0 mV at ss_hot and
+ss_cold) were both caught.
 
 ### How the codes are found
 
@@ -102,30 +106,31 @@ with the lane's own.
 
 ### CPU
 
-The table gives the CPU time of each bench at each corner in that whole run,
-with every run on its own core (lane and model from the CPU time that they
-print, the others from their run folders' wall time). The two planted faults
-reran the model bench at ss_hot and ss_cold and the logic bench, 13.6 minutes
-of wall time side by side. The lane holds 2,580 devices (4,013 in the
-first lane) and its deck costs about 4.3 CPU s a UI at tt.
+The table gives the CPU time of each bench at each corner in the same whole
+run, with every run on its own core (lane and model block runs from the CPU
+time that they print, the others from their run folders' times). The two
+planted faults reran the model bench at ss_hot and ss_cold and the logic
+bench, 8.6 minutes of wall time side by side. The lane holds 2,580 devices
+and its deck costs about 4.5 CPU s a UI at tt (197 UI).
 
 | Bench | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
-| lane, whole bench | 24.4 min | 22.9 min | 34.3 min | 39.4 min |
-| lane, transistor deck alone | 15.2 min | 13.9 min | 24.8 min (2 ps failed, 1 ps) | 26.5 min (2 ps failed, 1 ps) |
-| model, whole bench (block runs alone) | 10.7 min (8.7) | 10.3 min (8.4) | 10.6 min (8.6) | 14.5 min (12.2) |
-| quadrature | 3.5 min | 3.4 min | 3.4 min | 3.5 min |
-| ctle_cases | 0.8 min | 0.8 min | 0.7 min | 0.8 min |
-| logic (no corners) | 1.9 min | | | |
+| lane, whole bench | 25.9 min | 24.6 min | 25.7 min | 33.3 min |
+| lane, transistor deck alone | 15.5 min | 14.5 min | 15.5 min | 22.5 min (2 ps failed, 1.5 ps) |
+| lane, model block runs | 9.5 min | 9.0 min | 9.2 min | 9.9 min |
+| model, block runs | 9.3 min | 8.9 min | 9.3 min | 10.2 min |
+| quadrature | about 4 min | about 4 min | about 4 min | about 4 min |
+| ctle_cases | under 1 min | under 1 min | under 1 min | under 1 min |
+| logic (no corners) | about 2 min | | | |
 
-The whole `.ci/run` took 56.6 minutes of wall time and 204 CPU minutes, and a
-second whole run after the far-slicer fix 58.8 minutes and 226 CPU minutes
-(SIGNOFF OPEN), with other runs sharing the machine. It
-misses the 45 minutes aimed at on 8 cores and the 200 CPU minutes that a
-2-core CI machine allows, and the lane bench misses its 20 CPU minutes a
-corner (pending, lane_cpu_budget and ci_cpu_budget). Device evaluation of the
-deck, the 1 ps retry at ss_cold and ff_cold, and the model's block runs,
-which the lane, model and fault runs each repeat, take most of it.
+The whole `.ci/run` took 42.6 minutes of wall time and 187 CPU minutes
+(204 and 226 in the two runs before), within the 45 minutes on 8 cores and
+the 200 CPU minutes that a 2-core CI machine allows, but not the 30 minutes
+aimed at. The lane bench misses its 20 CPU minutes a corner after three
+recorded attempts (`doc/failures.rst`, section 8, and the pending list), and
+the model bench its 8 minutes a corner. Device evaluation of the deck and
+the model's block runs, which the lane, model and fault runs each repeat,
+take most of it.
 
 ## Set-up
 
@@ -142,7 +147,9 @@ make check    # installs the Python packages, runs the tests and the sign-off
 `signoff run signoff/gemtwin.toml`. Block testbenches are make targets
 (`make ctle`, `make ctle-cases`, `make dac`, `make rotator`, `make quadrature`,
 `make model`, `make logic`, `make logic-reset`, and others in the Makefile),
-each at `CORNER=tt` unless another corner is given.
+each at `CORNER=tt` unless another corner is given. `make crossed` runs every
+block testbench at the eight crossed corners outside CI (about 60 minutes on
+three cores, datasheet section 10).
 
 ## Tools
 
