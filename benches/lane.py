@@ -55,8 +55,7 @@ EDGE = 25e-12           # 0-100% ramp of the bench sources, 15 ps 20-80
 # corners too, and it puts the sampling instants 1.5 ps early against Gear
 # at 2 ps, which the model's phase agreement does not allow at tt.
 
-SUPPLY_RAMP = [(0.0, 0.0), (100e-12, 0.2), (200e-12, 0.5), (300e-12, 0.8), (400e-12, 0.95),
-               (500e-12, 1.0)]
+SUPPLY_RAMP = model_decks.SUPPLY_RAMP
 CLOCK_START = 625e-12
 DATA_START = 1.25e-9
 SETTLE = 2.25e-9
@@ -111,8 +110,7 @@ def square(period, first_rise, stop, vdd, invert=False, begin=2 * EDGE):
 
 
 def supply(name, node):
-    points = " ".join(f"{time:.4e} {{{fraction:g}*vdd}}" for time, fraction in SUPPLY_RAMP)
-    return f"v{name} {node} 0 pwl({points})\n"
+    return f"v{name} {node} 0 {model_decks.supply_pwl()}\n"
 
 
 def forwarded_clock(stop, vdd):
@@ -230,7 +228,7 @@ def ck2_phase(setup, pins):
 # ----------------------------------------------------------------------------
 
 def build_deck(setup, pins, stop, near_words, word_change, outputs, ports=None,
-               step=MAX_STEP, solver=SOLVER):
+               step=MAX_STEP):
     vdd = setup["vdd"]
     ports = lane_ports() if ports is None else ports
     far_bits = prbs.generate(int(stop / UI) + 8, seed=PAD_SEEDS["far"])
@@ -288,7 +286,7 @@ def build_deck(setup, pins, stop, near_words, word_change, outputs, ports=None,
     # The lane powers up from rest, since its dividers give the DC solver no
     # unique answer. Only the written vectors are kept.
     lines += [f".save {vectors}\n",
-              f".options {solver}\n",
+              f".options {SOLVER}\n",
               f".tran 0.5p {stop:.4e} 0 {step} uic\n",
               ".control\n",
               "set wr_singlescale\nset wr_vecnames\noption numdgt=7\n",
@@ -318,7 +316,7 @@ def run_deck(decks, folder):
     steps = (MAX_STEP,) + RETRY_STEPS
     for attempt, step in enumerate(steps):
         try:
-            found = spice.run(decks(step, SOLVER), folder)
+            found = spice.run(decks(step), folder)
             break
         except spice.SimulationError as error:
             if attempt == len(steps) - 1 or "timestep too small" not in str(error).lower():
@@ -344,8 +342,7 @@ def run_lane(setup, pins):
     front_seconds = cpu_seconds() - before
     near_words = prbs.generate(8 * int(stop / WORD + 4), seed=PAD_SEEDS["near"]).reshape(-1, 8)
     table, seconds, attempts = run_deck(
-        lambda step, solver: build_deck(setup, pins, stop, near_words, word_change, OUTPUTS,
-                                        step=step, solver=solver),
+        lambda step: build_deck(setup, pins, stop, near_words, word_change, OUTPUTS, step=step),
         Path(setup["dir"]) / "lane")
     time = table["time"]
     window_end = SETTLE + WINDOW * UI

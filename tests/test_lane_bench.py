@@ -248,8 +248,8 @@ def fake_runs(monkeypatch, failures):
     return calls
 
 
-def deck_of(step, solver):
-    return f".options {solver}\n.tran 0.5p 3n 0 {step} uic\n"
+def deck_of(step):
+    return f".options {lane.SOLVER}\n.tran 0.5p 3n 0 {step} uic\n"
 
 
 def test_deck_runs_once_when_it_converges(tmp_path, monkeypatch):

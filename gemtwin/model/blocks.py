@@ -495,9 +495,6 @@ LAUNCH_CLEARANCE = 60e-12
 DIVIDER_LOAD = "{2f*cap_scale}"    # tx_clock_buffer input on each ck4 and ck2
 HELD_INPUT = 0.02        # V between the comparator inputs while only their clocks matter
 
-# A 100 ps supply step stalled the clock chain at 2 ps steps at the cold
-# corners, so the supply rises in five segments over 500 ps.
-SUPPLY_RAMP = "pwl(0 0 100p {0.2*vdd} 200p {0.5*vdd} 300p {0.8*vdd} 400p {0.95*vdd} 500p {vdd})"
 
 # rx_retimer's clock inverters on each rck phase: fins of the first and the
 # second, then the load on each output (0.2 fF a flop clock pin, 0.15 fF of
@@ -514,7 +511,7 @@ def clock_front(runs, stop, dcc_schedule):
     vdd = runs.vdd
     net = runs.netlist
     lines = [decks.header(runs.setup, "model clock chain", channel=True),
-             f"vsupply vdd 0 {SUPPLY_RAMP}\n",
+             f"vsupply vdd 0 {decks.supply_pwl()}\n",
              "xclocks ckp ckpf ckn cknf clock_pair\n",
              decks.pwl("ckp", "ckp_src", *decks.square(2 * UI, FIRST_RISE, stop, vdd)),
              decks.pwl("ckn", "ckn_src", *decks.square(2 * UI, FIRST_RISE, stop, vdd, invert=True)),

@@ -13,6 +13,15 @@ EDGE = 25e-12            # 0-100% ramp of bench sources, 15 ps 20-80
 WIRE = "{0.15f*cap_scale*wire_scale}"
 SPINE = "{3f*cap_scale*wire_scale}"
 PAD = "{150f*cap_scale}"
+
+# A straight supply ramp stalled 2 ps runs of the clock chain at the cold
+# corners, so every supply rises along these points (time, share of vdd).
+SUPPLY_RAMP = [(0.0, 0.0), (100e-12, 0.2), (200e-12, 0.5), (300e-12, 0.8), (400e-12, 0.95),
+               (500e-12, 1.0)]
+
+
+def supply_pwl():
+    return "pwl(" + " ".join(f"{time:.4e} {{{share:g}*vdd}}" for time, share in SUPPLY_RAMP) + ")"
 FLOP_INPUT = "0.6f"      # one flip-flop D pin, as the retimer's
 
 
