@@ -14,6 +14,7 @@ from gemtwin.model import ModelError, Receiver, blocks, compare, decks, tuning
 from gemtwin.model.pulses import UI, Pulse, stream_sum
 
 CASES = Path(__file__).resolve().parent / "cases"
+ROOT = CASES.parent.parent
 ROT_STEP = 125e-12 / 64
 QUIET = dict(echo_step=0.0, echo_tail=0.0, echo_edge=0.0, crosstalk=0.0,
              comparator_offsets=(0.0, 0.0, 0.0, 0.0), jitter=0.0, duty_residue=0.0)
@@ -511,20 +512,35 @@ def test_gate_loads_read_the_devices_on_a_net():
 
 def test_stand_ins_refuse_a_changed_block():
     netlist = decks.Netlist(CASES / "model_gate_loads.sp")
-    # one precharge device has a fin more than the core of the stand-in
-    with pytest.raises(ModelError):
+    # this comparator has no latch or output buffers
+    with pytest.raises(ModelError, match="nlatchp"):
         blocks.comparator_clock_load(netlist, 0)
     # rck_90 drives no inverter here
     with pytest.raises(ModelError):
         blocks.retimer_clock_load(netlist)
 
 
-def test_stand_ins_load_each_rck_phase(tmp_path):
-    text = (CASES / "model_gate_loads.sp").read_text().replace("nfin=3", "nfin=2")
+def test_comparator_stand_in_comes_from_the_netlist(tmp_path):
+    text = (ROOT / "spice" / "rx_comparator.sp").read_text()
     path = tmp_path / "cells.sp"
     path.write_text(text)
     netlist = decks.Netlist(path)
-    cores = "".join(blocks.comparator_clock_load(netlist, index) for index in range(4))
-    for index in range(4):
-        gates = [line.split()[2] for line in cores.splitlines() if line.startswith("n")]
-        assert gates.count(f"rck_{90 * index}") == 5
+    cores = [blocks.comparator_clock_load(netlist, index) for index in range(4)]
+    for index, core in enumerate(cores):
+        devices = [line.split() for line in core.splitlines() if line.startswith("n")]
+        assert len(devices) == len(blocks.COMPARATOR_CORE) + 14
+        assert [fields[2] for fields in devices].count(f"rck_{90 * index}") == 5
+        assert not any(fields[0].startswith(f"ncore{index}inv") for fields in devices)
+        assert not any(name.startswith(("tbar", "ttrue")) for fields in devices for name in fields[1:5])
+    devices = {line.split()[0]: line.split() for line in cores[0].splitlines()}
+    # trim 32: the 32-fin left varactor on, the 32-fin right one off
+    assert devices["ncore0varl5"][1:5] == ["0", "core0left", "0", "0"]
+    assert devices["ncore0varr5"][1:5] == ["vdd", "core0right", "vdd", "0"]
+    assert devices["ncore0inp"][1:5] == ["core0left", "outp", "core0tail", "0"]
+    assert "nfin=12" in devices["ncore0tail"]
+    assert "ccore0wleft" in devices and "ccore0wtb5" not in devices
+    # a resized device in the netlist is carried into the stand-in
+    path.write_text(text.replace("nrstlp   left       clk       vdd        vdd  pmos_lvt  l=20n nfin=2",
+                                 "nrstlp   left       clk       vdd        vdd  pmos_lvt  l=20n nfin=3"))
+    changed = blocks.comparator_clock_load(decks.Netlist(path), 0)
+    assert "ncore0rstlp core0left rck_0 vdd vdd pmos_lvt l=20n nfin=3" in changed

@@ -594,52 +594,50 @@ def retimer_clock_load(net):
     return "".join(lines)
 
 
-# rx_comparator's devices on its clock and input pins, as the core below
-COMPARATOR_GATES = {"clk": [("nmos_lvt", 12)] + [("pmos_lvt", 2)] * 4,
-                    "inp": [("nmos_lvt", 12)], "inn": [("nmos_lvt", 12)]}
+# rx_comparator devices kept as the rotator run's clock load: the StrongARM
+# core, the first inverter of each output buffer and the trim varactors. The
+# trim decode, the second inverters and the SR latch never see rck.
+COMPARATOR_CORE = ("ninp", "ninn", "ntail", "nlatchp", "nlatchn", "nloadp", "nloadn",
+                   "nrstop", "nrston", "nrstlp", "nrstln", "nbufs1p", "nbufs1n",
+                   "nbufr1p", "nbufr1n")
+COMPARATOR_BUFFER_LOAD = "{0.35f*cap_scale}"   # second inverter on sethigh and resethigh
 
 
 def comparator_clock_load(net, index):
-    """StrongARM core of rx_comparator at trim 32 on rck, its varactors and
-    first output inverters, and wire, without the trim decode and latch.
+    """rx_comparator's core at trim 32 on rck_(90 index), taken from the
+    netlist itself, with its inputs on outp/outn.
 
     Only the clock edge is measured here, and the core alone gives the same
     rck edges as the whole comparator, for a third of the devices.
     """
-    for pin, expected in COMPARATOR_GATES.items():
-        if net.gate_loads("rx_comparator", pin) != expected:
-            raise ModelError(f"rx_comparator's {pin} load differs from the core the rotator run uses")
-    name = f"core{index}"
-    clock = f"rck_{90 * index}"
-    left, right, tail, outp, outn, set_, reset = (f"{name}{node}" for node in (
-        "left", "right", "tail", "outp", "outn", "set", "reset"))
+    elements = net.elements("rx_comparator")
+    names = {fields[0].lower() for fields in elements}
+    missing = [name for name in COMPARATOR_CORE if name not in names]
+    if missing:
+        raise ModelError(f"rx_comparator has no {', '.join(missing)}, which the rotator run keeps")
+    prefix = f"core{index}"
+    # trim 32: bit 5 set, bits 4 to 0 clear
+    fixed = {"inp": "outp", "inn": "outn", "clk": f"rck_{90 * index}", "vdd": "vdd", "vss": "0"}
+    for bit in range(6):
+        fixed[f"tbar{bit}"] = "0" if bit == 5 else "vdd"
+        fixed[f"ttrue{bit}"] = "vdd" if bit == 5 else "0"
 
-    # at trim 32, 32 varactor fins are on and 32 off on each side
-    devices = [("inp",     left,  "outp", tail,  "0",   "nmos", 12),
-               ("inn",     right, "outn", tail,  "0",   "nmos", 12),
-               ("tail",    tail,  clock,  "0",   "0",   "nmos", 12),
-               ("latchp",  outn,  outp,   left,  "0",   "nmos", 4),
-               ("latchn",  outp,  outn,   right, "0",   "nmos", 4),
-               ("loadp",   outn,  outp,   "vdd", "vdd", "pmos", 4),
-               ("loadn",   outp,  outn,   "vdd", "vdd", "pmos", 4),
-               ("rstop",   outn,  clock,  "vdd", "vdd", "pmos", 2),
-               ("rston",   outp,  clock,  "vdd", "vdd", "pmos", 2),
-               ("rstlp",   left,  clock,  "vdd", "vdd", "pmos", 2),
-               ("rstln",   right, clock,  "vdd", "vdd", "pmos", 2),
-               ("varlon",  "0",   left,   "0",   "0",   "nmos", 32),
-               ("varloff", "vdd", left,   "vdd", "0",   "nmos", 32),
-               ("varron",  "0",   right,  "0",   "0",   "nmos", 32),
-               ("varroff", "vdd", right,  "vdd", "0",   "nmos", 32),
-               ("bufsp",   set_,  outn,   "vdd", "vdd", "pmos", 1),
-               ("bufsn",   set_,  outn,   "0",   "0",   "nmos", 1),
-               ("bufrp",   reset, outp,   "vdd", "vdd", "pmos", 1),
-               ("bufrn",   reset, outp,   "0",   "0",   "nmos", 1)]
-    lines = [f"n{name}{label} {drain} {gate} {source} {bulk} {kind}_lvt l=20n nfin={fins}\n"
-             for label, drain, gate, source, bulk, kind, fins in devices]
-    for node in (left, right, tail, outp, outn):
-        lines.append(f"cw{node} {node} 0 {WIRE}\n")
-    for node in (set_, reset):
-        lines.append(f"c{node} {node} 0 {{0.35f*cap_scale}}\n")
+    def node(name):
+        return fixed.get(name.lower(), prefix + name.lower())
+
+    lines, kept_nets = [], set()
+    for fields in elements:
+        name = fields[0].lower()
+        if name[0] == "n" and (name in COMPARATOR_CORE or name.startswith("nvar")):
+            nodes = [node(item) for item in fields[1:5]]
+            kept_nets.update(item for item in nodes if item.startswith(prefix))
+            lines.append(" ".join([f"n{prefix}{name[1:]}"] + nodes + fields[5:]) + "\n")
+    for fields in elements:
+        if fields[0].lower()[0] == "c" and node(fields[1]) in kept_nets:
+            lines.append(" ".join([f"c{prefix}{fields[0][1:]}", node(fields[1]), node(fields[2])]
+                                  + fields[3:]) + "\n")
+    for output in ("sethigh", "resethigh"):
+        lines.append(f"c{prefix}{output}load {prefix}{output} 0 {COMPARATOR_BUFFER_LOAD}\n")
     return "".join(lines)
 
 

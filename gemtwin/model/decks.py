@@ -72,6 +72,25 @@ class Netlist:
             raise ModelError(f"block {block} is not in {self.path}")
         return sorted(loads)
 
+    def elements(self, block):
+        """Device and capacitor lines of `block` as field lists, comments cut."""
+        text = re.sub(r"\n\s*\+", " ", self.text)
+        inside, found = False, []
+        for line in text.splitlines():
+            fields = line.split("$")[0].split()
+            if not fields:
+                continue
+            keyword = fields[0].lower()
+            if keyword == ".subckt":
+                inside = fields[1].lower() == block
+            elif keyword.startswith(".ends"):
+                inside = False
+            elif inside and keyword[0] in "nc":
+                found.append(fields)
+        if block not in self.pins:
+            raise ModelError(f"block {block} is not in {self.path}")
+        return found
+
     def has(self, block):
         return block in self.pins
 
