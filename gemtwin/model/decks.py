@@ -54,22 +54,11 @@ class Netlist:
 
     def gate_loads(self, block, net):
         """Sorted (model, fins) of the devices of `block` whose gate is `net`."""
-        text = re.sub(r"\n\s*\+", " ", self.text)
-        inside, loads = False, []
-        for line in text.splitlines():
-            fields = line.split("$")[0].split()
-            if not fields:
-                continue
-            keyword = fields[0].lower()
-            if keyword == ".subckt":
-                inside = fields[1].lower() == block
-            elif keyword.startswith(".ends"):
-                inside = False
-            elif inside and keyword.startswith("n") and len(fields) > 5 and fields[2].lower() == net:
+        loads = []
+        for fields in self.elements(block):
+            if fields[0].lower().startswith("n") and len(fields) > 5 and fields[2].lower() == net:
                 fins = [field.split("=")[1] for field in fields if field.lower().startswith("nfin=")]
                 loads.append((fields[5].lower(), int(fins[0]) if fins else 1))
-        if block not in self.pins:
-            raise ModelError(f"block {block} is not in {self.path}")
         return sorted(loads)
 
     def elements(self, block):
