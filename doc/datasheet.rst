@@ -477,7 +477,8 @@ load of the retimer, and by the StrongARM core of each comparator at trim 32,
 taken with its varactors and first output inverters from the comparator's own
 netlist. The run fails if the retimer's clock inverters in the netlist differ
 from its stand-in or a core device is missing. The core gives the same rck
-edges as the whole comparator (within 1e-5 ps at tt). Every clock-chain run starts from the same soft supply ramp as the
+edges as the whole comparator (within 1e-5 ps in one rotator block run at
+tt with each, schematic). Every clock-chain run starts from the same soft supply ramp as the
 lane deck and uses a 2 ps maximum step, like the lane deck, so the model's
 instants and the lane's agree in step error. At 1 ps the clock edges of both
 come about 1.3 to 2.1 ps earlier.

@@ -109,6 +109,15 @@ fix. Entries are grouped by block, in the order of the signal path.
        restoring buffers with a duty-neutral output, are the next step.
        A shared replica bias was worse (8.5 ps), and a 30 fF, 40 kohm loop
        too slow (4.2 ps).
+   * - Two rck cycles a code in the quadrature bench gave 21.8 ps at ss_hot
+       (1.03 ps with three).
+     - The rck phase is still settling two cycles after a large code jump.
+     - Three cycles a code stay; only the settling before the first code
+       was cut, from 3 to 2 ns.
+   * - The divider's testbench found no operating point at ss_cold, and the
+       trim testbench none at three cold crossings.
+     - -40 C leakage leaves nodes nearly floating.
+     - A 1 Gohm shunt on every node in both testbenches.
    * - The quadrature bench's delays jumped by 125 ps.
      - Delays were taken from the start of each code's window.
      - They are taken from the forwarded clock.
