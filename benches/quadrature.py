@@ -14,6 +14,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from gemtwin import codes, spice  # noqa: E402
+from gemtwin import mismatch as device_mismatch  # noqa: E402
 from gemtwin.timing import crossings  # noqa: E402
 from gemtwin.waveform import WaveformError, read_table  # noqa: E402
 
@@ -34,7 +35,7 @@ SELECT_LAG = 60e-12  # select pins load after the thermometer
 QUADRATURE_CODES = (3, 21, 40, 58, 73, 90, 110, 127)
 QUADRATURE_CYCLES = 3
 SWEEP_CYCLES = 1.5
-SIGMA_ONE_FIN = 0.025
+SIGMA_ONE_FIN = device_mismatch.SIGMA_ONE_FIN
 
 # A 2 ps maximum step moved code steps by up to 0.08 ps at ss_hot and saved
 # only 7% of the run time, so the decks keep 1 ps.
@@ -175,21 +176,7 @@ def input_spacing(time, ramps, start, stop, level):
 
 def mismatch(text, seed):
     """clk_rotator devices with delvtrand drawn from a fixed seed."""
-    generator = np.random.default_rng(seed)
-    out, inside = [], False
-    for line in text.splitlines():
-        head = line.split()
-        if head and head[0].lower() == ".subckt":
-            inside = head[1] == "clk_rotator"
-        elif head and head[0].lower() == ".ends":
-            inside = False
-        elif inside and head and head[0][:1] in "nN":
-            fins = int(re.search(r"nfin=(\d+)", line).group(1))
-            shift = generator.normal(0.0, SIGMA_ONE_FIN / np.sqrt(fins))
-            body, _, note = line.partition("$")
-            line = f"{body.rstrip()} delvtrand={shift:.5f}" + (f" ${note}" if note else "")
-        out.append(line)
-    return "\n".join(out) + "\n"
+    return device_mismatch.draw(text, seed, ("clk_rotator",), SIGMA_ONE_FIN)
 
 
 def supply(header):
