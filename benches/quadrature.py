@@ -64,20 +64,31 @@ def sequence_text(code_list, cycles, vdd):
     lines = ["* code sequence " + " ".join(str(code) for code in code_list)]
     for name in names:
         lag = SELECT_LAG if name.startswith("sel") else 0.0
-        level = pins[0][name] * vdd
-        points = [(0.0, level)]
-        for index in range(1, len(pins)):
-            new = pins[index][name] * vdd
-            if new != level:
-                edge = SETTLE + index * step + lag
-                points += [(edge, level), (edge + PIN_EDGE, new)]
-                level = new
-        text = " ".join(f"{time * 1e12:.4f}p {value:.4g}" for time, value in points)
-        lines.append(f"vcode_{name} drive_{name} 0 pwl({text})")
-        lines.append(f"rcode_{name} drive_{name} {name} {PIN_DRIVE:g}")
+        changes = [(SETTLE + index * step + lag, pins[index][name])
+                   for index in range(1, len(pins))]
+        lines += pin_source(name, pins[0][name], changes, vdd)
     stop = SETTLE + len(pins) * step
-    lines.append(f".tran 1p {stop * 1e9:.5f}n 0 {MAX_STEP * 1e12:g}p uic")
+    lines.append(transient(stop))
     return "\n".join(lines) + "\n", step
+
+
+def pin_source(name, first, changes, vdd):
+    """Code pin driven through PIN_DRIVE, from level `first` (0 or 1) and
+    then (time, level) in time order."""
+    level = first * vdd
+    points = [(0.0, level)]
+    for edge, value in changes:
+        new = value * vdd
+        if new != level:
+            points += [(edge, level), (edge + PIN_EDGE, new)]
+            level = new
+    text = " ".join(f"{time * 1e12:.4f}p {value:.4g}" for time, value in points)
+    return [f"vcode_{name} drive_{name} 0 pwl({text})",
+            f"rcode_{name} drive_{name} {name} {PIN_DRIVE:g}"]
+
+
+def transient(stop):
+    return f".tran 1p {stop * 1e9:.5f}n 0 {MAX_STEP * 1e12:g}p uic"
 
 
 # ----------------------------------------------------------------------------
@@ -189,7 +200,10 @@ def supply(header):
     raise MeasureError(f"no vdd in {header}")
 
 
-def simulate(folder, code_list, cycles, corner, header=None, netlist=None, seed=None):
+def prepare(folder, corner, header=None, netlist=None, seed=None):
+    """Run folder with the corner's header and the cells; returns VDD.
+
+    The caller writes sequence.spice and then calls run_chain."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     if header:
@@ -202,13 +216,23 @@ def simulate(folder, code_list, cycles, corner, header=None, netlist=None, seed=
     if seed is not None:
         cells = mismatch(cells, seed)
     (folder / "cells.spice").write_text(cells)
-    vdd = supply(folder / "header.spice")
+    return supply(folder / "header.spice")
+
+
+def run_chain(folder, columns):
+    """Clock chain deck on the prepared folder, and the named columns."""
+    spice.run(DECK.read_text(), Path(folder))
+    return read_table(Path(folder) / "rotator.txt", columns)
+
+
+def simulate(folder, code_list, cycles, corner, header=None, netlist=None, seed=None):
+    folder = Path(folder)
+    vdd = prepare(folder, corner, header, netlist, seed)
     text, step = sequence_text(code_list, cycles, vdd)
     (folder / "sequence.spice").write_text(text)
-    spice.run(DECK.read_text(), folder)
     voltages = PHASES + RAMPS + TX_PHASES + ("d8p",)
     columns = [f"v({name})" for name in voltages] + list(SUPPLIES)
-    raw = read_table(folder / "rotator.txt", columns)
+    raw = run_chain(folder, columns)
     table = {"time": raw["time"]}
     for name in voltages:
         table[name] = raw[f"v({name})"]

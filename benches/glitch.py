@@ -1,0 +1,511 @@
+#!/usr/bin/env python3
+# ----------------------------------------------------------------------------
+# glitch.py : clock faults while rot and launch codes step
+# ----------------------------------------------------------------------------
+import os
+import resource
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+
+import quadrature  # noqa: E402
+from gemtwin import codes, spice  # noqa: E402
+from gemtwin.model import blocks, decks  # noqa: E402
+from gemtwin.model.pulses import UI, ModelError  # noqa: E402
+from gemtwin.timing import crossings  # noqa: E402
+from gemtwin.waveform import WaveformError  # noqa: E402
+
+SHORT_SHARE = 0.4        # a pulse below this share of its period is a fault
+MERGE_SHARE = 0.1        # crossings closer than this share form one edge
+SKEW = 100e-12           # spread of the pin changes of one code change
+
+# Between two code changes a clock must hold the rising edges that its
+# measured period places after the last edge before them, each free to move
+# MOVE_STEPS code steps for this change and for the one before.
+MOVE_STEPS = 1.5
+
+ROT_CLOCKS = quadrature.PHASES
+TX_CLOCKS = ("tck_0", "tck_90", "tck_180", "tck_270", "tck2")
+SERIALIZER = "tx_serializer"
+
+# Rotator: every quadrant boundary of one 8 GHz turn. Codes c and c + 64
+# drive the same pins, so the 63 to 64 boundary is also the 127 to 0 wrap.
+ROT_BOUNDARIES = (15, 31, 47, 63)
+ROT_SLOT = quadrature.PERIOD
+ROT_SETTLE = quadrature.SETTLE   # rck_180 still moved 3 ps a period at 1.5 ns at ss_cold
+ROT_STEP = quadrature.STEP
+
+# Launch: the code register takes launch[2:0] on tck2 rising.
+TCK2_PERIOD = 8 * UI
+TX_FIRST_RISE = blocks.FIRST_RISE
+TX_SOURCE = 100          # ohm behind each bench clock source
+TX_LEAD = 4              # tck2 cycles before the first take, three of them for the period
+TX_LAG = blocks.LAUNCH_LAG
+TX_CLEARANCE = blocks.LAUNCH_CLEARANCE
+STRADDLE_MARGIN = 20e-12 # register aperture kept clear at each end of a straddle
+
+
+class MeasureError(RuntimeError):
+    pass
+
+
+# ----------------------------------------------------------------------------
+# Edges and pulses
+# ----------------------------------------------------------------------------
+
+def net_edges(time, values, level, period):
+    """Edges of one clock with doubled crossings merged.
+
+    Crossings less than MERGE_SHARE of the period apart form one edge. A
+    group with an odd count is one net edge at its last crossing, and every
+    rising crossing in a group beyond its net rise is an extra edge.
+    Returns (edge times, senses +1 or -1, times of extra rising crossings).
+    """
+    time = np.asarray(time, dtype=float)
+    values = np.asarray(values, dtype=float)
+    if time.size < 3 or time.shape != values.shape or not np.all(np.isfinite(values)):
+        raise MeasureError("clock waveform is empty, short or not finite")
+    rising = crossings(time, values, level, rising=True)
+    falling = crossings(time, values, level, rising=False)
+    moments = np.concatenate([rising, falling])
+    senses = np.concatenate([np.ones(rising.size), -np.ones(falling.size)])
+    order = np.argsort(moments, kind="stable")
+    moments, senses = moments[order], senses[order]
+
+    gap = MERGE_SHARE * period
+    edges, kinds, extras = [], [], []
+    start = 0
+    while start < moments.size:
+        stop = start + 1
+        while stop < moments.size and moments[stop] - moments[stop - 1] < gap:
+            stop += 1
+        group = senses[start:stop]
+        rises = int(np.count_nonzero(group > 0))
+        if group.size % 2:
+            edges.append(moments[stop - 1])
+            kinds.append(group[0])
+            rises -= int(group[0] > 0)
+        extras += [moments[start]] * rises
+        start = stop
+    return np.array(edges), np.array(kinds), np.array(extras)
+
+
+def measured_period(edges, kinds, start, stop):
+    """Mean spacing of the rising edges in [start, stop)."""
+    rises = edges[(kinds > 0) & (edges >= start) & (edges < stop)]
+    if rises.size < 3:
+        raise MeasureError(f"{rises.size} rising edges from {start * 1e9:.3f} to "
+                           f"{stop * 1e9:.3f} ns, too few for a period")
+    return float((rises[-1] - rises[0]) / (rises.size - 1))
+
+
+def pulse_widths(edges, kinds, start, stop):
+    """(start time, width) of every high and low pulse that begins in [start, stop)."""
+    if edges.size and np.any(kinds[1:] == kinds[:-1]):
+        raise MeasureError("net edges do not alternate")
+    widths = np.diff(edges)
+    begins = edges[:-1]
+    keep = (begins >= start) & (begins < stop)
+    return begins[keep], widths[keep]
+
+
+def is_short(width, period):
+    # the tolerance keeps a pulse of exactly 40% from rounding into a fault
+    return width < SHORT_SHARE * period * (1 - 1e-9)
+
+
+def expected_range(rises, window_start, window_stop, period, move):
+    """Least and most rising edges that [window_start, window_stop) may hold.
+
+    Each edge is expected a whole number of measured periods after the last
+    rising edge before the window, give or take `move`, so an edge that
+    close to either end of the window may fall on either side of it.
+    """
+    before = rises[rises < window_start]
+    if before.size == 0:
+        raise MeasureError(f"no rising edge before {window_start * 1e9:.4f} ns to give a phase")
+    predicted = before[-1] + period * np.arange(1, int((window_stop - before[-1] + move) / period) + 2)
+    least = int(np.count_nonzero((predicted >= window_start + move) & (predicted < window_stop - move)))
+    most = int(np.count_nonzero((predicted >= window_start - move) & (predicted < window_stop + move)))
+    return least, most
+
+
+def judge_clock(time, values, level, changes, moves, stop, nominal, judged=None):
+    """Faults of one clock across code changes.
+
+    changes holds the time of every code change in order and moves the
+    edge move that each may cause. A window between changes may hold the
+    moves of its own change and of the one before, because an edge shows a
+    change some time after the pins. Windows with judged False are left
+    out. The edges of the three nominal periods before the first change
+    give the period. Returns the period, the narrowest pulse as a share of
+    it, and (window index, kind, time, share) for every fault.
+    """
+    changes = np.asarray(changes, dtype=float)
+    moves = np.asarray(moves, dtype=float)
+    judged = np.ones(changes.size, dtype=bool) if judged is None else np.asarray(judged, dtype=bool)
+    if changes.size == 0 or changes.shape != moves.shape or changes.shape != judged.shape \
+            or np.any(np.diff(changes) <= 0):
+        raise MeasureError("code changes are missing or out of order")
+    if stop <= changes[-1]:
+        raise MeasureError("the waveform ends before the last code window")
+    edges, kinds, extras = net_edges(time, values, level, nominal)
+    period = measured_period(edges, kinds, changes[0] - 3 * nominal, changes[0])
+    if abs(period / nominal - 1) > 0.05:
+        raise MeasureError(f"clock period {period * 1e12:.1f} ps before the first change, "
+                           f"not {nominal * 1e12:.1f} ps")
+
+    # pulses and doubled edges, by the window they start in
+    faults = []
+    begin = changes[0] - 1.5 * period
+    starts, widths = pulse_widths(edges, kinds, begin, stop)
+    windows = np.searchsorted(changes, starts, side="right") - 1
+    kept = (windows < 0) | judged[np.maximum(windows, 0)]
+    if not np.any(kept):
+        raise MeasureError("no whole pulse in the judged windows")
+    narrowest = float(widths[kept].min() / period)
+    for window, moment, width in zip(windows[kept], starts[kept], widths[kept]):
+        if is_short(width, period):
+            faults.append((int(window), "short", moment, width / period))
+    extras = extras[(extras >= begin) & (extras < stop)]
+    for window, moment in zip(np.searchsorted(changes, extras, side="right") - 1, extras):
+        if window < 0 or judged[window]:
+            faults.append((int(window), "extra", moment, 0.0))
+
+    # rising edges against the count each window should hold
+    rises = edges[kinds > 0]
+    bounds = np.append(changes, stop)
+    for index in np.nonzero(judged)[0]:
+        low, high = bounds[index], bounds[index + 1]
+        move = moves[index] + (moves[index - 1] if index else 0.0)
+        least, most = expected_range(rises, low, high, period, move)
+        found = int(np.count_nonzero((rises >= low) & (rises < high)))
+        faults += [(int(index), "missing", low, 0.0)] * max(0, least - found)
+        faults += [(int(index), "extra", low, 0.0)] * max(0, found - most)
+    return period, narrowest, faults
+
+
+def tally(faults):
+    counts = {"short": 0, "missing": 0, "extra": 0}
+    for _, kind, _, _ in faults:
+        counts[kind] += 1
+    return counts
+
+
+# ----------------------------------------------------------------------------
+# Rotator sequence
+# ----------------------------------------------------------------------------
+
+def rot_pin_changes(start, target, moment, order):
+    """(pin, time, level) for one rot code change.
+
+    order "select" moves the select pins first, "therm" the thermometer
+    first, the other group following SKEW later; "jump" moves every pin
+    at once.
+    """
+    before, after = codes.rotator_pins(start), codes.rotator_pins(target)
+    changes = []
+    for name in after:
+        if after[name] == before[name]:
+            continue
+        late = order != "jump" and name.startswith("sel") != (order == "select")
+        changes.append((name, moment + (SKEW if late else 0.0), after[name]))
+    return changes
+
+
+def rot_events():
+    """(label, from code, to code, order) in time order, one ROT_SLOT each.
+
+    At each quadrant boundary the code steps up with the select first and
+    down with the thermometer first, which both move a select while its
+    phase still carries one slice, and then up in the logic's own order on
+    the way to the next boundary. A jump along the quadrant, which is not
+    judged, joins the boundaries.
+    """
+    events = []
+    for boundary in ROT_BOUNDARIES:
+        if events:
+            events.append((f"rot {events[-1][2]}>{boundary} jump", events[-1][2], boundary, "jump"))
+        low, high = boundary, boundary + 1
+        events += [(f"rot {low}>{high} select first", low, high, "select"),
+                   (f"rot {high}>{low} therm first", high, low, "therm")]
+        if boundary != ROT_BOUNDARIES[-1]:
+            events.append((f"rot {low}>{high} therm first", low, high, "therm"))
+    return events
+
+
+def rot_sequence(vdd):
+    """sequence.spice text, change times, edge moves, judged flags, labels
+    and stop time."""
+    events = rot_events()
+    first = events[0][1]
+    timeline = {name: [] for name in codes.rotator_pins(first)}
+    changes, moves, judged = [], [], []
+    for index, (label, start, target, order) in enumerate(events):
+        moment = ROT_SETTLE + index * ROT_SLOT
+        for name, when, level in rot_pin_changes(start, target, moment, order):
+            timeline[name].append((when, level))
+        changes.append(moment)
+        moves.append(MOVE_STEPS * ROT_STEP * abs(target - start))
+        judged.append(order != "jump")
+    stop = ROT_SETTLE + (len(events) + 1) * ROT_SLOT
+    labels = [event[0] for event in events]
+    lines = [f"* rot events: {', '.join(labels)}"]
+    first_pins = codes.rotator_pins(first)
+    for name in first_pins:
+        lines += quadrature.pin_source(name, first_pins[name], sorted(timeline[name]), vdd)
+    lines.append(quadrature.transient(stop))
+    return "\n".join(lines) + "\n", changes, moves, judged, labels, stop
+
+
+# ----------------------------------------------------------------------------
+# Launch sequence
+# ----------------------------------------------------------------------------
+
+def launch_events():
+    """(label, from code, to code, pins in the order they move).
+
+    Single-bit steps go straight. A step that moves two or three bits
+    straddles the tck2 edge with its first pin, so the register takes the
+    intermediate code for one cycle: on the way up the one above both
+    ends, on the way down the one below.
+    """
+    orders = {(1, 2): ("launch1", "launch0"), (3, 4): ("launch2", "launch1", "launch0"),
+              (5, 6): ("launch1", "launch0"),
+              (6, 5): ("launch1", "launch0"), (4, 3): ("launch2", "launch1", "launch0"),
+              (2, 1): ("launch1", "launch0")}
+    path = list(range(8)) + list(range(6, -1, -1))
+    events = []
+    for start, target in zip(path[:-1], path[1:]):
+        pins = orders.get((start, target))
+        if pins:
+            middle = start ^ (1 << int(pins[0][-1]))
+            label = f"launch {start}>{target} via {middle}"
+        else:
+            (bit,) = [bit for bit in range(3) if (start ^ target) >> bit & 1]
+            pins = (f"launch{bit}",)
+            label = f"launch {start}>{target}"
+        events.append((label, start, target, pins))
+    return events
+
+
+def tx_deck(net, setup, schedule, stop, vdd):
+    """TX clock buffer from bench quadrature through TX_SOURCE, loaded with
+    the serializer's clock gates and the spine, launch pins per schedule.
+
+    schedule maps each launch pin to its first level and its (time, level)
+    changes.
+    """
+    lines = [decks.header(setup, "glitch: TX clock buffer launch codes"),
+             f"vsupply vdd 0 {decks.supply_pwl()}\n"]
+
+    # The sources run a cycle past the stop, because a source pulse cut
+    # short at the end showed as a missing tck edge at ff_cold.
+    source_stop = stop + TCK2_PERIOD
+    for index, name in enumerate(("ck4_0", "ck4_90", "ck4_180", "ck4_270")):
+        lines.append(decks.pwl(f"src{index}", f"{name}_src",
+                               *decks.square(4 * UI, TX_FIRST_RISE + index * UI, source_stop, vdd)))
+        lines.append(f"rsrc{index} {name}_src {name} {TX_SOURCE}\ncw{name} {name} 0 {decks.SPINE}\n")
+    lines.append(decks.pwl("srcck2", "ck2_src", *decks.square(TCK2_PERIOD, TX_FIRST_RISE, source_stop, vdd)))
+    lines.append(f"rsrcck2 ck2_src ck2 {TX_SOURCE}\ncwck2 ck2 0 {decks.SPINE}\n")
+    lines.append(net.instance("txclock", "tx_clock_buffer"))
+    for node in TX_CLOCKS:
+        lines.append(f"cw{node} {node} 0 {decks.SPINE}\n")
+        lines.append(clock_gates(net, SERIALIZER, node))
+    for name, (first, changes) in sorted(schedule.items()):
+        lines += [line + "\n" for line in quadrature.pin_source(name, first, changes, vdd)]
+    outputs = [f"v({node})" for node in TX_CLOCKS]
+    return "".join(lines) + blocks.uic_transient(stop, outputs), outputs
+
+
+def clock_gates(net, block, node):
+    """The gates that `block` hangs on `node`, lumped into one device of
+    each type with the summed fins, drain, source and body on its rail."""
+    fins = {}
+    for model, count in net.gate_loads(block, node):
+        fins[model] = fins.get(model, 0) + count
+    if not fins:
+        raise MeasureError(f"{block} has no gate on {node}")
+    lines = []
+    for model, count in sorted(fins.items()):
+        rail = "vdd" if model.startswith("p") else "0"
+        lines.append(f"ngate_{node}_{model[0]} {rail} {node} {rail} {rail} {model} l=20n nfin={count}\n")
+    return "".join(lines)
+
+
+def launch_schedule(events, delays):
+    """Pin levels, window starts, straddles (label, first and last pin
+    time) and stop time for the launch events.
+
+    delays[c] is the tck2 delay behind its ck2 source edge with code c in
+    force. A single-bit step changes half a cycle before the edge that
+    takes it; a straddling step moves its first pin SKEW/2 before the edge
+    and the rest up to SKEW/2 after it.
+    """
+    schedule = {f"launch{bit}": (0, []) for bit in range(3)}
+    changes, straddles, edge = [], [], TX_LEAD
+    for label, start, target, pins in events:
+        take = TX_FIRST_RISE + edge * TCK2_PERIOD + delays[start]
+        if len(pins) == 1:
+            moments = [take - TCK2_PERIOD / 2]
+            edge += 1
+        else:
+            late = np.linspace(SKEW / 2 - 5e-12 * (len(pins) - 2), SKEW / 2, len(pins) - 1)
+            moments = [take - SKEW / 2] + list(take + late)
+            straddles.append((label, moments[0], moments[-1]))
+            edge += 2
+        for pin, moment in zip(pins, moments):
+            bit = int(pin[-1])
+            schedule[pin][1].append((moment, (target >> bit) & 1))
+        changes.append(moments[0])
+    stop = TX_FIRST_RISE + (edge + 1) * TCK2_PERIOD
+    return schedule, changes, straddles, stop
+
+
+def probe_schedule():
+    """Code 0, then code 7 on every pin at once TX_LAG after a ck2 source edge."""
+    moment = TX_FIRST_RISE + TCK2_PERIOD + TX_LAG
+    schedule = {f"launch{bit}": (0, [(moment, 1)]) for bit in range(3)}
+    stop = TX_FIRST_RISE + 3 * TCK2_PERIOD + blocks.LAUNCH_LATE
+    return schedule, moment, stop
+
+
+def probe_delays(time, tck2, vdd, moment):
+    """tck2 delay behind its ck2 source edge for every code.
+
+    Codes 0 and 7 are measured, on source edges 1 and 3, and the codes
+    between are taken on the line between them, because every trim stage
+    adds about the same delay. A straddle that misses its edge is caught
+    after the run by straddle_check.
+    """
+    sources = TX_FIRST_RISE + TCK2_PERIOD * np.arange(4)
+    rises = crossings(time, tck2, vdd / 2, rising=True, start=TX_FIRST_RISE)
+    if rises.size and np.min(np.abs(rises - moment)) < TX_CLEARANCE:
+        raise MeasureError(f"the probe code changes within {TX_CLEARANCE * 1e12:.0f} ps of tck2")
+    ends = []
+    for source in sources[[1, 3]]:
+        after = rises[(rises > source) & (rises < source + TCK2_PERIOD)]
+        if after.size != 1:
+            raise MeasureError(f"tck2 has {after.size} edges in a probe cycle")
+        ends.append(float(after[0] - source))
+    return {code: ends[0] + (ends[1] - ends[0]) * code / 7 for code in range(8)}
+
+
+def straddle_check(time, tck2, vdd, straddles):
+    """Each straddle's tck2 edge must fall inside its pin spread, at least
+    STRADDLE_MARGIN from either end, or the bench has not shown the
+    intermediate code."""
+    rises = crossings(time, tck2, vdd / 2, rising=True)
+    for label, first, last in straddles:
+        inside = rises[(rises > first + STRADDLE_MARGIN) & (rises < last - STRADDLE_MARGIN)]
+        if inside.size != 1:
+            raise MeasureError(f"{label}: no tck2 edge inside its pin spread")
+
+
+# ----------------------------------------------------------------------------
+# Runs
+# ----------------------------------------------------------------------------
+
+def rot_run(folder, corner, header, netlist):
+    vdd = quadrature.prepare(folder, corner, header, netlist)
+    text, changes, moves, judged, labels, stop = rot_sequence(vdd)
+    (Path(folder) / "sequence.spice").write_text(text)
+    table = quadrature.run_chain(folder, [f"v({name})" for name in ROT_CLOCKS])
+    results = {}
+    for name in ROT_CLOCKS:
+        results[name] = judge_clock(table["time"], table[f"v({name})"], vdd / 2, changes, moves,
+                                    min(stop, table["time"][-1]), quadrature.PERIOD, judged)
+    return results, labels
+
+
+def tx_runs(runs):
+    vdd = runs.vdd
+    net = runs.netlist
+
+    # tck2 delay of codes 0 and 7
+    schedule, moment, stop = probe_schedule()
+    deck, outputs = tx_deck(net, runs.setup, schedule, stop, vdd)
+    runs.run("launch_probe", deck)
+    table = runs.table("launch_probe", outputs)
+    delays = probe_delays(table["time"], table["v(tck2)"], vdd, moment)
+    step = (delays[7] - delays[0]) / 7
+
+    # launch events
+    events = launch_events()
+    schedule, changes, straddles, stop = launch_schedule(events, delays)
+    deck, outputs = tx_deck(net, runs.setup, schedule, stop, vdd)
+    runs.run("launch_steps", deck)
+    table = runs.table("launch_steps", outputs)
+    straddle_check(table["time"], table["v(tck2)"], vdd, straddles)
+    moves = [MOVE_STEPS * abs(step)] * len(changes)
+    results = {}
+    for name in TX_CLOCKS:
+        nominal = TCK2_PERIOD if name == "tck2" else 4 * UI
+        results[name] = judge_clock(table["time"], table[f"v({name})"], vdd / 2, changes, moves,
+                                    min(stop, table["time"][-1]), nominal)
+    return results, [event[0] for event in events], step
+
+
+def summary(families):
+    """Figures over all clocks, and one line for each fault."""
+    counts = {"short": 0, "missing": 0, "extra": 0}
+    figures, lines = {}, []
+    for family, (results, labels) in families.items():
+        if not results:
+            raise MeasureError(f"no {family} clock was judged")
+        figures[f"{family}_faults"] = 0
+        figures[f"{family}_narrowest_share"] = min(share for _, share, _ in results.values())
+        for clock, (period, share, faults) in results.items():
+            for kind, count in tally(faults).items():
+                counts[kind] += count
+            figures[f"{family}_faults"] += len(faults)
+            for index, kind, moment, width in faults:
+                where = labels[index] if index >= 0 else "before the first change"
+                text = f"{clock} {kind} at {moment * 1e9:.4f} ns after {where}"
+                lines.append(text + (f", {width:.3f} of the period" if kind == "short" else ""))
+    totals = {"clock_faults": sum(counts.values()),
+              "short_pulses": counts["short"],
+              "missing_edges": counts["missing"],
+              "extra_edges": counts["extra"],
+              "narrowest_share": min(figures[f"{family}_narrowest_share"] for family in families)}
+    return {**totals, **figures}, lines
+
+
+def bench():
+    folder = Path(os.environ.get("SIGNOFF_DIR", spice.ROOT / "build" / "glitch")).resolve()
+    corner = os.environ.get("SIGNOFF_CORNER", "tt")
+    netlist = os.environ.get("SIGNOFF_NETLIST")
+    header = os.environ.get("SIGNOFF_HEADER")
+    if not netlist or not header:
+        print("glitch failed: SIGNOFF_HEADER and SIGNOFF_NETLIST must both be set", file=sys.stderr)
+        return 1
+    try:
+        rotated, rot_labels = rot_run(folder / "rot", corner, header, netlist)
+        runs = blocks.Runs({"dir": folder, "vdd": quadrature.supply(header), "netlist": netlist,
+                            "header": header})
+        transmit, tx_labels, step = tx_runs(runs)
+        figures, lines = summary({"rot": (rotated, rot_labels), "launch": (transmit, tx_labels)})
+    except (spice.SimulationError, WaveformError, ModelError, MeasureError,
+            quadrature.MeasureError) as error:
+        print(f"glitch failed: {error}", file=sys.stderr)
+        return 1
+    (folder / "faults.txt").write_text("".join(line + "\n" for line in lines))
+    for line in lines:
+        print(line, file=sys.stderr)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    figures["rot_events"] = sum(1 for label in rot_labels if not label.endswith("jump"))
+    figures["launch_events"] = len(tx_labels)
+    figures["launch_step_ps"] = step * 1e12
+    figures["bench_cpu_s"] = children.ru_utime + children.ru_stime + own.ru_utime + own.ru_stime
+    for key, value in figures.items():
+        print(f"{key} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(bench())
