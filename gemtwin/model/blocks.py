@@ -96,16 +96,11 @@ def front_end(runs, streams, stop, schedule, loads=True):
                                *decks.nrz(streams[name], NEIGHBOUR_LAUNCH, stop, vdd)))
         lines.append(f"r{node} {node}_src {node} 50\nc{node} {node} 0 {PAD}\n")
 
-    # local bits through a predriver of the serializer's output size
+    # local bits through the serializer's own predriver, its mux node driven
+    # by a stand-in for one mux leg
     local = np.asarray(streams["local"])
-    lines.append(decks.pwl("txd_in", "txd_in", *decks.nrz(1 - local, 0.0, stop, vdd)))
-    lines.append(decks.pwl("txdb_in", "txdb_in", *decks.nrz(local, 0.0, stop, vdd)))
-    lines += ["rtxd_in txd_in txd_gate 100\nrtxdb_in txdb_in txdb_gate 100\n",
-              "npredp txd txd_gate vdd_bench vdd_bench pmos_lvt l=20n nfin=13\n",
-              "npredn txd txd_gate 0 0 nmos_lvt l=20n nfin=10\n",
-              "npredbp txdb txdb_gate vdd_bench vdd_bench pmos_lvt l=20n nfin=13\n",
-              "npredbn txdb txdb_gate 0 0 nmos_lvt l=20n nfin=10\n",
-              f"cwtxd txd 0 {WIRE}\ncwtxdb txdb 0 {WIRE}\n"]
+    lines.append(decks.pwl("mux_in", "mux_in", *decks.nrz(1 - local, 0.0, stop, vdd)))
+    lines.append(serializer_predriver(net))
 
     # the lane's receive front end
     lines.append(net.instance("driver", "tx_driver"))
@@ -127,6 +122,40 @@ def front_end(runs, streams, stop, schedule, loads=True):
               for moment, codes in schedule]
     lines.append(decks.stepped_sources(levels, stop, vdd) if len(levels) > 1
                  else decks.static_sources(levels[0][1]))
+    return "".join(lines)
+
+
+# tx_serializer's predriver: the nets from its mux node to txd and txdb.
+# A predriver stand-in with aligned ideal inputs put the echo's edge glitch
+# about 6 ps later against the pad edge than the lane's serializer did at
+# ff_cold, where training samples 7 ps ahead of a local edge.
+PREDRIVER_NETS = ("mux", "early", "light", "late", "txd", "txdb")
+MUX_LEG_FINS = 2         # a 3-high stack of 6 fins, as one mux leg drives
+
+
+def serializer_predriver(net):
+    """The predriver devices and wire loads of tx_serializer, taken from the
+    netlist, with mux driven from mux_in through a one-leg stand-in."""
+    inside = set(PREDRIVER_NETS) | {"vdd", "vss"}
+    names = {"vdd": "vdd", "vss": "0", "txd": "txd", "txdb": "txdb"}
+
+    def node(name):
+        return names.get(name.lower(), "pre_" + name.lower())
+
+    lines = []
+    for fields in net.elements("tx_serializer"):
+        name = fields[0].lower()
+        if name[0] == "n" and {item.lower() for item in fields[1:5]} <= inside:
+            lines.append(" ".join([f"npre{name[1:]}"] + [node(item) for item in fields[1:5]]
+                                  + fields[5:]) + "\n")
+        elif name[0] == "c" and fields[1].lower() in PREDRIVER_NETS:
+            lines.append(" ".join([f"cpre{name[1:]}", node(fields[1]), node(fields[2])]
+                                  + fields[3:]) + "\n")
+    drivers = [line for line in lines if line.split()[1] in ("txd", "txdb")]
+    if len(drivers) != 4 or not any(line.split()[2] == "pre_mux" for line in lines):
+        raise ModelError("tx_serializer has no predriver from mux to txd and txdb")
+    lines += [f"nmuxlegp pre_mux mux_in vdd vdd pmos_lvt l=20n nfin={MUX_LEG_FINS}\n",
+              f"nmuxlegn pre_mux mux_in 0 0 nmos_lvt l=20n nfin={MUX_LEG_FINS}\n"]
     return "".join(lines)
 
 
