@@ -544,3 +544,31 @@ def test_comparator_stand_in_comes_from_the_netlist(tmp_path):
                                  "nrstlp   left       clk       vdd        vdd  pmos_lvt  l=20n nfin=3"))
     changed = blocks.comparator_clock_load(decks.Netlist(path), 0)
     assert "ncore0rstlp core0left rck_0 vdd vdd pmos_lvt l=20n nfin=3" in changed
+
+
+def test_predriver_stand_in_comes_from_the_serializer(tmp_path):
+    text = (ROOT / "spice" / "tx_serializer.sp").read_text()
+    path = tmp_path / "cells.sp"
+    path.write_text(text)
+    lines = blocks.serializer_predriver(decks.Netlist(path)).splitlines()
+    devices = {line.split()[0]: line.split() for line in lines if line.startswith("n")}
+    # fourteen predriver devices and the one-leg stand-in on the mux node
+    assert len(devices) == 16
+    assert devices["nprepout"][1:5] == ["txd", "pre_early", "vdd", "vdd"]
+    assert devices["nprenoutb"][1:5] == ["txdb", "pre_late", "0", "0"]
+    assert devices["nmuxlegp"][1:3] == ["pre_mux", "mux_in"]
+    assert not any("tck" in name for fields in devices.values() for name in fields[1:5])
+    assert any(line.startswith("cpre") and "pre_early" in line for line in lines)
+    # a resized output stage is carried into the stand-in
+    path.write_text(text.replace("npout           txd          early       vdd          vdd pmos_lvt l=20n nfin=13",
+                                 "npout           txd          early       vdd          vdd pmos_lvt l=20n nfin=14"))
+    changed = blocks.serializer_predriver(decks.Netlist(path))
+    assert "nprepout txd pre_early vdd vdd pmos_lvt l=20n nfin=14" in changed
+
+
+def test_predriver_stand_in_refuses_a_serializer_without_one(tmp_path):
+    path = tmp_path / "cells.sp"
+    path.write_text(".subckt tx_serializer mux txd txdb vdd vss\n"
+                    "npout txd mux vdd vdd pmos_lvt l=20n nfin=13\n.ends tx_serializer\n")
+    with pytest.raises(ModelError, match="predriver"):
+        blocks.serializer_predriver(decks.Netlist(path))
