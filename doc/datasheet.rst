@@ -598,6 +598,50 @@ lost clk8b edges. The ramps and the mixed node do not reach the rails, so
 their crossings follow the duty of the restored phases. The rotator rows are
 therefore open.
 
+Code steps were checked for glitches by the ``glitch`` bench on the schematic
+(``signoff sim signoff/gemtwin.toml glitch --corner C``). The rot code steps
+across every quadrant boundary of its decode in both directions, and the
+launch code through all its one-code steps up and down, with the pins of each
+change spread over 100 ps so that the TX clock buffer's register takes the
+worst intermediate code. A clock fault is a pulse shorter than 40% of the
+period, a missing edge or an extra edge on rck_0 to rck_270, tck_0 to
+tck_270 or tck2. The table gives the bench's figures.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+   * - clock faults (all short pulses)
+     - 13
+     - 27
+     - 16
+     - 4
+   * - narrowest rck pulse, share of the period
+     - 0.475
+     - 0.423
+     - 0.477
+     - 0.475
+   * - narrowest TX clock pulse, share of the period
+     - 0.324
+     - 0.277
+     - 0.290
+     - 0.347
+   * - launch step
+     - 13.9 ps
+     - 21.5 ps
+     - 18.0 ps
+     - 9.4 ps
+
+The rotator shows no fault. Every fault is a TX clock pulse after a launch
+change whose pins straddle tck2, so the register holds an intermediate code
+for one cycle and the delay drops by several steps at once. At ss_hot a
+single step is already above 10% of the period. The clock_glitches row is
+open, on the pending list.
+
 9. Margin DAC and CTLE
 ======================
 
@@ -647,5 +691,39 @@ both on the schematic.
 Four ``delvtrand`` seeds at ss_cold (the generator's mismatch option) kept the
 DAC monotonic, with a range of 82.8 to 87.8 mV and a largest step of 1.43 mV.
 The dac bench with eight seeds at every corner is not built yet.
+
+Comparator offset
+-----------------
+
+The ``offset`` bench draws ``delvtrand`` mismatch (25 mV over sqrt(nfin)) on
+every device of the CTLE and the four comparators for 16 fixed seeds at tt.
+Each comparator's trim is found by the logic's own search with both ends
+idle at mid and cal off, and the offset is then read against the mean that
+the CTLE output holds with this end's PRBS7 running through the driver,
+replica and line (far end at mid, replica at its reset codes), at the phase
+of least residue. The table gives the figures of
+``signoff sim signoff/gemtwin.toml offset --corner tt`` (schematic).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt, 16 seeds
+   * - comparators measured
+     - 64
+   * - largest offset after trim
+     - 1.94 mV (rms 1.27 mV)
+   * - largest offset at trim 32
+     - 30.0 mV (rms 10.8 mV)
+   * - trim codes found
+     - 14 to 44
+   * - trim step
+     - about 1.78 mV a code
+   * - mission mean against the calibration input
+     - +2.07 to +2.19 mV for every seed
+
+The mission mean differs from the idle input by the echo residue's pattern
+mean, which depends on the sampling phase and which calibration at mid cannot
+see. Its mismatch-dependent part is only 0.06 mV.
 
 .. include:: crossed_corners.rst

@@ -147,6 +147,32 @@ fix. Entries are grouped by block, in the order of the signal path.
        while the CTLE's input network presents 15 fF.
      - 3 fF on ref, so ref sees about 21 fF on 200 ohm like the pad's
        165 fF on 25 ohm.
+   * - The glitch bench counted 13, 27, 16 and 4 clock faults at tt, ss_hot,
+       ss_cold and ff_cold, all TX clock pulses of 0.28 to 0.40 of their
+       period after a launch code change. Open.
+     - The TX clock buffer's register takes the binary launch code on
+       tck2, so a change whose pins straddle that edge holds an
+       intermediate code for one cycle, and a delay drop above 10% of the
+       period shortens one pulse. At ss_hot a single step (21.5 ps) is
+       already enough.
+     - Not fixed yet: the launch pins as a one-pin-per-step code, and the
+       TX clock rework of the plan for the step size at ss_hot.
+   * - The first glitch bench cost 265 CPU s at tt.
+     - Seven tck2 probe codes, 1.5 rck periods a rot event and 64 separate
+       serializer gate devices as the TX clock load.
+     - Two probe codes with interpolation and a check that every straddle
+       met its tck2 edge, one period a rot event and lumped gates (192 s).
+   * - The glitch bench failed its own period check at tt.
+     - The tck2 edge in the supply ramp (a 421.6 ps interval) entered the
+       period.
+     - A fourth lead cycle and the mean spacing of three settled edges.
+   * - rck_180 still moved a few ps a period after 1.5 ns at ss_cold (a
+       236.5 ps period).
+     - Too short a settling time.
+     - 2 ns, as in the quadrature bench.
+   * - The glitch bench saw a false missing tck_180 edge at ff_cold.
+     - The bench's ck4 sources stopped one pulse before the end of the run.
+     - The sources run one tck2 cycle past the stop.
 
 4. Receive path
 ===============
@@ -192,6 +218,27 @@ fix. Entries are grouped by block, in the order of the signal path.
        and doubled the gate common-mode glitch at tt.
      - The NOR and NAND stage that holds the halves at mid.
      - A 5/4-fin first stage and smaller gates in the second.
+   * - The offset bench read seed 1 6.3 mV away from its calibration input.
+     - The local-PRBS mean was sampled at the phase of least rms residue,
+       which fell on the leading edge of the local-edge glitch, where the
+       mean moves 8 mV in 4 ps.
+     - The phase of least peak-to-peak residue, as echo calibration judges.
+   * - The offset bench's mission mean kept moving between 16 and 256 UI
+       (trimmed maximum 3.47 mV).
+     - This end started with its local bit at a rail, and the line's
+       dielectric branches took that long to settle.
+     - The end idles at mid until the data starts, as in the lane bench
+       (0.075 mV of movement, trimmed maximum 1.94 mV).
+   * - One ngspice run a bisection step would have cost about 8 CPU minutes
+       for the comparators alone.
+     - Every run paid a 13 s operating point for the trim varactors.
+     - One transient a group of comparators, with bench sources that read
+       each decision and set the next input level and trim code.
+   * - Comparator steps of 5 ps stopped the offset bench, and 3 ps moved
+       flip levels by up to 0.5 mV and changed 3 of 64 trim codes.
+     - A comparator input sits near its flip level on purpose.
+     - 2 ps for the comparator decks and 3 ps for the front end, which moves
+       the pattern means by under 0.04 mV.
 
 5. Lane testbench
 =================
@@ -352,6 +399,22 @@ fix. Entries are grouped by block, in the order of the signal path.
        held-out window. Placing them earlier moved every later window's
        background and history, and the held-out miss at ss_hot rose from 8.3
        to 18.5 mV.
+   * - With step codes 0 and 31 measured, the next whole CI run gave 456%
+       at ff_cold (model 137.9 mV, transistors 24.8 mV, same codes).
+     - The model's front-end runs drove txd and txdb from a stand-in
+       predriver with aligned ideal inputs, slower than the serializer's
+       own (90 and 112 against 127 and 187 mV/ps). The rx_ctle
+       cancellation branch takes txd directly, so the echo's edge glitch
+       came about 6 ps later against the pad edge than in the lane, where
+       training put every sampling instant 7 ps ahead of a local edge. A
+       fit of the echo on local PRBS in a block deck with the real
+       tx_serializer gave 32.5 and -20.4 mV on the next and present local
+       bit at that phase, the lane 28.8 and -17.5 mV, and the stand-in
+       predriver 3.2 and 7.0 mV.
+     - The front-end runs take the serializer's own predriver (mux node to
+       txd and txdb) from the netlist, with one mux leg as its driver. Its
+       echo fit matches the real serializer's within 2 to 6 mV at every
+       phase (190 UI at ff_cold), at the old deck's cost.
    * - The clock chain could not start from an operating point.
      - The operating point failed at the first time point.
      - START stays at 1.5 ns.
