@@ -9,7 +9,8 @@ BLOCK   = $(PYTHON) -m gemtwin.block
 
 .PHONY: deps lane lane-behavioural check test signoff channel reflection \
         clock divider rotator serializer txclock driver replica ctle ctle-cases \
-        dac comparator retimer netlists model logic logic-reset quadrature crossed
+        dac comparator retimer netlists model logic logic-reset quadrature crossed \
+        offset glitch
 
 # ----------------------------------------------------------------------------
 # Main jobs
@@ -29,6 +30,12 @@ model: deps
 
 quadrature: deps
 	signoff sim signoff/gemtwin.toml quadrature --corner $(CORNER)
+
+offset: deps
+	signoff sim signoff/gemtwin.toml offset --corner $(CORNER)
+
+glitch: deps
+	signoff sim signoff/gemtwin.toml glitch --corner $(CORNER)
 
 # ----------------------------------------------------------------------------
 # Logic
