@@ -46,7 +46,7 @@ TX_SOURCE = 100          # ohm behind each bench clock source
 TX_LEAD = 4              # tck2 cycles before the first take, three of them for the period
 TX_LAG = blocks.LAUNCH_LAG
 TX_CLEARANCE = blocks.LAUNCH_CLEARANCE
-STRADDLE_MARGIN = 20e-12 # register aperture kept clear at each end of a straddle
+EDGE_WINDOW = 20e-12     # a pin timed on the tck2 edge must land this close to it
 
 
 class MeasureError(RuntimeError):
@@ -266,30 +266,28 @@ def rot_sequence(vdd):
 # Launch sequence
 # ----------------------------------------------------------------------------
 
-def launch_events():
-    """(label, from code, to code, pins in the order they move).
+def launch_pin_changes(start, target):
+    """(pin, level) for every launch pin that differs between two codes."""
+    before, after = codes.launch_pins(start), codes.launch_pins(target)
+    return [(name, after[name]) for name in sorted(after) if after[name] != before[name]]
 
-    Single-bit steps go straight. A step that moves two or three bits
-    straddles the tck2 edge with its first pin, so the register takes the
-    intermediate code for one cycle: on the way up the one above both
-    ends, on the way down the one below.
+
+def launch_events():
+    """(label, from code, to code, timing) in time order.
+
+    The pins carry the Gray code and the logic walks a new code one step at
+    a time, so every change moves one pin. On the way up the pin changes
+    half a cycle ahead of the tck2 edge that takes it ("ahead"). On the way
+    down it changes on that edge ("edge"), inside the register's aperture,
+    so the register may hold either end of the step for a cycle.
     """
-    orders = {(1, 2): ("launch1", "launch0"), (3, 4): ("launch2", "launch1", "launch0"),
-              (5, 6): ("launch1", "launch0"),
-              (6, 5): ("launch1", "launch0"), (4, 3): ("launch2", "launch1", "launch0"),
-              (2, 1): ("launch1", "launch0")}
     path = list(range(8)) + list(range(6, -1, -1))
     events = []
     for start, target in zip(path[:-1], path[1:]):
-        pins = orders.get((start, target))
-        if pins:
-            middle = start ^ (1 << int(pins[0][-1]))
-            label = f"launch {start}>{target} via {middle}"
+        if target > start:
+            events.append((f"launch {start}>{target}", start, target, "ahead"))
         else:
-            (bit,) = [bit for bit in range(3) if (start ^ target) >> bit & 1]
-            pins = (f"launch{bit}",)
-            label = f"launch {start}>{target}"
-        events.append((label, start, target, pins))
+            events.append((f"launch {start}>{target} on the edge", start, target, "edge"))
     return events
 
 
@@ -338,38 +336,41 @@ def clock_gates(net, block, node):
 
 
 def launch_schedule(events, delays):
-    """Pin levels, window starts, straddles (label, first and last pin
-    time) and stop time for the launch events.
+    """Pin levels, window starts, edge-timed changes (label, time) and
+    stop time for the launch events.
 
     delays[c] is the tck2 delay behind its ck2 source edge with code c in
-    force. A single-bit step changes half a cycle before the edge that
-    takes it; a straddling step moves its first pin SKEW/2 before the edge
-    and the rest up to SKEW/2 after it.
+    force. A step timed "ahead" changes its pin half a cycle before the
+    edge that takes it; one timed "edge" changes it on that edge and has
+    the next edge as well.
     """
-    schedule = {f"launch{bit}": (0, []) for bit in range(3)}
-    changes, straddles, edge = [], [], TX_LEAD
-    for label, start, target, pins in events:
+    schedule = {name: (level, []) for name, level in codes.launch_pins(events[0][1]).items()}
+    changes, on_edge, edge = [], [], TX_LEAD
+    for label, start, target, timing in events:
+        moved = launch_pin_changes(start, target)
+        if len(moved) != 1 or timing not in ("ahead", "edge"):
+            raise MeasureError(f"{label}: {len(moved)} pins timed {timing!r}, not one pin")
+        (pin, level), = moved
         take = TX_FIRST_RISE + edge * TCK2_PERIOD + delays[start]
-        if len(pins) == 1:
-            moments = [take - TCK2_PERIOD / 2]
-            edge += 1
-        else:
-            late = np.linspace(SKEW / 2 - 5e-12 * (len(pins) - 2), SKEW / 2, len(pins) - 1)
-            moments = [take - SKEW / 2] + list(take + late)
-            straddles.append((label, moments[0], moments[-1]))
+        if timing == "edge":
+            moment = take
+            on_edge.append((label, moment))
             edge += 2
-        for pin, moment in zip(pins, moments):
-            bit = int(pin[-1])
-            schedule[pin][1].append((moment, (target >> bit) & 1))
-        changes.append(moments[0])
+        else:
+            moment = take - TCK2_PERIOD / 2
+            edge += 1
+        schedule[pin][1].append((moment, level))
+        changes.append(moment)
     stop = TX_FIRST_RISE + (edge + 1) * TCK2_PERIOD
-    return schedule, changes, straddles, stop
+    return schedule, changes, on_edge, stop
 
 
 def probe_schedule():
-    """Code 0, then code 7 on every pin at once TX_LAG after a ck2 source edge."""
+    """Code 0, then code 7 TX_LAG after a ck2 source edge."""
     moment = TX_FIRST_RISE + TCK2_PERIOD + TX_LAG
-    schedule = {f"launch{bit}": (0, [(moment, 1)]) for bit in range(3)}
+    schedule = {name: (level, []) for name, level in codes.launch_pins(0).items()}
+    for pin, level in launch_pin_changes(0, 7):
+        schedule[pin][1].append((moment, level))
     stop = TX_FIRST_RISE + 3 * TCK2_PERIOD + blocks.LAUNCH_LATE
     return schedule, moment, stop
 
@@ -379,8 +380,8 @@ def probe_delays(time, tck2, vdd, moment):
 
     Codes 0 and 7 are measured, on source edges 1 and 3, and the codes
     between are taken on the line between them, because every trim stage
-    adds about the same delay. A straddle that misses its edge is caught
-    after the run by straddle_check.
+    adds about the same delay. An edge-timed change that misses its edge
+    is caught after the run by edge_check.
     """
     sources = TX_FIRST_RISE + TCK2_PERIOD * np.arange(4)
     rises = crossings(time, tck2, vdd / 2, rising=True, start=TX_FIRST_RISE)
@@ -395,15 +396,17 @@ def probe_delays(time, tck2, vdd, moment):
     return {code: ends[0] + (ends[1] - ends[0]) * code / 7 for code in range(8)}
 
 
-def straddle_check(time, tck2, vdd, straddles):
-    """Each straddle's tck2 edge must fall inside its pin spread, at least
-    STRADDLE_MARGIN from either end, or the bench has not shown the
-    intermediate code."""
+def edge_check(time, tck2, vdd, on_edge):
+    """Largest distance from an edge-timed pin change to the nearest tck2
+    rise. Beyond EDGE_WINDOW the bench has missed the register's aperture."""
     rises = crossings(time, tck2, vdd / 2, rising=True)
-    for label, first, last in straddles:
-        inside = rises[(rises > first + STRADDLE_MARGIN) & (rises < last - STRADDLE_MARGIN)]
-        if inside.size != 1:
-            raise MeasureError(f"{label}: no tck2 edge inside its pin spread")
+    worst = 0.0
+    for label, moment in on_edge:
+        distance = float(np.min(np.abs(rises - moment))) if rises.size else np.inf
+        if distance > EDGE_WINDOW:
+            raise MeasureError(f"{label}: the pin changes {distance * 1e12:.1f} ps from tck2")
+        worst = max(worst, distance)
+    return worst
 
 
 # ----------------------------------------------------------------------------
@@ -436,18 +439,18 @@ def tx_runs(runs):
 
     # launch events
     events = launch_events()
-    schedule, changes, straddles, stop = launch_schedule(events, delays)
+    schedule, changes, on_edge, stop = launch_schedule(events, delays)
     deck, outputs = tx_deck(net, runs.setup, schedule, stop, vdd)
     runs.run("launch_steps", deck)
     table = runs.table("launch_steps", outputs)
-    straddle_check(table["time"], table["v(tck2)"], vdd, straddles)
+    offset = edge_check(table["time"], table["v(tck2)"], vdd, on_edge)
     moves = [MOVE_STEPS * abs(step)] * len(changes)
     results = {}
     for name in TX_CLOCKS:
         nominal = TCK2_PERIOD if name == "tck2" else 4 * UI
         results[name] = judge_clock(table["time"], table[f"v({name})"], vdd / 2, changes, moves,
                                     min(stop, table["time"][-1]), nominal)
-    return results, [event[0] for event in events], step
+    return results, [event[0] for event in events], step, offset
 
 
 def summary(families):
@@ -487,7 +490,7 @@ def bench():
         rotated, rot_labels = rot_run(folder / "rot", corner, header, netlist)
         runs = blocks.Runs({"dir": folder, "vdd": quadrature.supply(header), "netlist": netlist,
                             "header": header})
-        transmit, tx_labels, step = tx_runs(runs)
+        transmit, tx_labels, step, offset = tx_runs(runs)
         figures, lines = summary({"rot": (rotated, rot_labels), "launch": (transmit, tx_labels)})
     except (spice.SimulationError, WaveformError, ModelError, MeasureError,
             quadrature.MeasureError) as error:
@@ -501,6 +504,7 @@ def bench():
     figures["rot_events"] = sum(1 for label in rot_labels if not label.endswith("jump"))
     figures["launch_events"] = len(tx_labels)
     figures["launch_step_ps"] = step * 1e12
+    figures["launch_edge_offset_ps"] = offset * 1e12
     figures["bench_cpu_s"] = children.ru_utime + children.ru_stime + own.ru_utime + own.ru_stime
     for key, value in figures.items():
         print(f"{key} = {value:.6g}")

@@ -13,7 +13,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from gemtwin import training                          # noqa: E402
+from gemtwin import codes, training                   # noqa: E402
 from gemtwin.model import Receiver                    # noqa: E402
 
 LANES = 16
@@ -24,6 +24,9 @@ BEYOND_TRIM = 0.09           # V, beyond the +-64 mV trim range
 ROT_TOLERANCE = 3            # codes, about 6 ps
 ERROR_RATIO_LIMIT = 1e-9     # model estimate at the trained codes
 FAR_STEPS = ("offset", "echo", "rot", "slip")
+LAUNCH_GOALS = 7             # codes that launch_top writes
+LAUNCH_BY_PINS = {"".join(str(codes.launch_pins(code)[f"launch{bit}"]) for bit in (2, 1, 0)): code
+                  for code in range(codes.LAUNCH_CODES)}
 
 
 class BenchError(RuntimeError):
@@ -100,6 +103,47 @@ def count_unknown(lines):
     if set(counts) != {"reset", "released", "clocked"} or present is None:
         raise BenchError("the reset test printed no complete result")
     return max(counts.values()), present
+
+
+def launch_walk_misses(lines):
+    """Misses of the launch pins printed by launch_top.
+
+    Every move of the pins must change one pin and one code, towards the
+    goal last written, and both the pins and the register must stand at
+    the goal when it is read back.
+    """
+    misses, goals, reads = [], 0, 0
+    pins = code = goal = None
+    for line in lines:
+        words = line.split()
+        if not words or "$finish" in line:
+            continue
+        if words == ["absent"]:
+            raise BenchError("launch_top never saw its forwarded clock")
+        if words[0] == "pins" and len(words) == 2 and words[1] in LAUNCH_BY_PINS:
+            new = LAUNCH_BY_PINS[words[1]]
+            if pins is not None:
+                moved = sum(before != after for before, after in zip(pins, words[1]))
+                if moved != 1 or abs(new - code) != 1:
+                    misses.append(f"launch {code} to {new} moves {moved} pins")
+                elif goal is None or abs(new - goal) > abs(code - goal):
+                    misses.append(f"launch {code} to {new} moves away from {goal}")
+            pins, code = words[1], new
+        elif words[0] == "goal" and len(words) == 2 and words[1].isdigit():
+            goal, goals = int(words[1]), goals + 1
+        elif words[0] == "read" and len(words) == 3 and all(word.isdigit() for word in words[1:]) \
+                and int(words[1]) == goal:
+            reads += 1
+            if code != goal:
+                misses.append(f"launch pins stopped at {code}, not {goal}")
+            if int(words[2]) != goal:
+                misses.append(f"launch register reads {words[2]}, not {goal}")
+        else:
+            raise BenchError(f"unreadable launch line {line!r}")
+    if pins is None or goals != LAUNCH_GOALS or reads != LAUNCH_GOALS:
+        raise BenchError(f"launch_top printed {goals} goals and {reads} reads, "
+                         f"not {LAUNCH_GOALS} of each")
+    return misses
 
 
 # ----------------------------------------------------------------------------
@@ -234,6 +278,23 @@ class Cases:
         self.record("reset", misses)
         return unknown
 
+    # launch jumps written over the bus reach the pins one Gray step at a time
+    def launch_walk(self):
+        folder = self.folder / "launch"
+        folder.mkdir(parents=True, exist_ok=True)
+        binary = folder / "launch.vvp"
+        compile_run = subprocess.run(["iverilog", "-g2012", "-o", str(binary), "-s", "launch_top",
+                                      *map(str, training.RTL_SOURCES),
+                                      str(ROOT / "benches" / "rtl" / "launch_top.sv")],
+                                     capture_output=True, text=True)
+        if compile_run.returncode:
+            raise BenchError(f"launch test does not compile: {compile_run.stderr[-400:]}")
+        run = subprocess.run(["vvp", "-n", str(binary)], capture_output=True, text=True)
+        (folder / "launch.log").write_text(run.stdout + run.stderr)
+        if run.returncode:
+            raise BenchError("launch test did not run")
+        self.record("launch_walk", launch_walk_misses(run.stdout.splitlines()))
+
 
 def summary(outcome):
     status = ",".join(f"{name}:{value}" for name, value in outcome["status"].items())
@@ -255,8 +316,8 @@ def main():
     cases = Cases(folder)
     try:
         unknown = cases.reset()
-        for case in (cases.clean, cases.supplies, cases.beyond_trim, cases.clock_absent,
-                     cases.clock_lost, cases.far_silent):
+        for case in (cases.launch_walk, cases.clean, cases.supplies, cases.beyond_trim,
+                     cases.clock_absent, cases.clock_lost, cases.far_silent):
             case()
         if cases.trace is not None:
             training.plot_trace(cases.trace, folder / "training_trace.png")

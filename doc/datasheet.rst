@@ -72,7 +72,8 @@ table below, in order.
        logic from rot[6:0], 1.95 ps a step
    * - launch2 .. launch0
      - in
-     - TX launch delay code
+     - TX launch delay code, as its Gray code so that a one-code step moves
+       one pin
    * - dcc3 .. dcc0
      - in
      - duty trim, offset binary, 8 is no trim

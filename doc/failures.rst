@@ -149,14 +149,20 @@ fix. Entries are grouped by block, in the order of the signal path.
        165 fF on 25 ohm.
    * - The glitch bench counted 13, 27, 16 and 4 clock faults at tt, ss_hot,
        ss_cold and ff_cold, all TX clock pulses of 0.28 to 0.40 of their
-       period after a launch code change. Open.
+       period after a launch code change.
      - The TX clock buffer's register takes the binary launch code on
        tck2, so a change whose pins straddle that edge holds an
        intermediate code for one cycle, and a delay drop above 10% of the
        period shortens one pulse. At ss_hot a single step (21.5 ps) is
        already enough.
-     - Not fixed yet: the launch pins as a one-pin-per-step code, and the
-       TX clock rework of the plan for the step size at ss_hot.
+     - The launch pins carry the Gray code from a register of their own,
+       the decode takes Gray bits, and the engine walks every launch change
+       one code at a time: 0, 7, 0 and 0 faults. The 7 left at ss_hot
+       follow downward one-code steps (0.391 to 0.400 of the period) and
+       wait for the TX clock rework of the plan. Open at ss_hot.
+   * - Icarus refused the launch walk bench's goal list.
+     - Icarus 13 does not support unpacked array parameters.
+     - The goals are a packed vector.
    * - The first glitch bench cost 265 CPU s at tt.
      - Seven tck2 probe codes, 1.5 rck periods a rot event and 64 separate
        serializer gate devices as the TX clock load.

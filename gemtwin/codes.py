@@ -66,6 +66,31 @@ def dac_code(field):
 
 
 # ----------------------------------------------------------------------------
+# Launch
+# ----------------------------------------------------------------------------
+
+LAUNCH_CODES = 8
+
+
+def gray(value):
+    """Gray code of a non-negative integer."""
+    if value < 0:
+        raise ValueError(f"no Gray code for {value}")
+    return value ^ (value >> 1)
+
+
+def launch_pins(code):
+    """launch2..launch0 of the tx_clock_buffer for launch[2:0].
+
+    The pins carry the Gray code of the field, so a one-code step moves one
+    pin and the buffer's register can never take a code outside the step.
+    """
+    if not 0 <= code < LAUNCH_CODES:
+        raise ValueError(f"launch code {code} outside 0..{LAUNCH_CODES - 1}")
+    return binary_pins("launch", gray(code), 3)
+
+
+# ----------------------------------------------------------------------------
 # Binary fields
 # ----------------------------------------------------------------------------
 
@@ -81,7 +106,7 @@ def binary_pins(name, value, width):
 # Whole lane
 # ----------------------------------------------------------------------------
 
-BINARY_FIELDS = (("step", 5), ("tail", 4), ("launch", 3), ("dcc", 4), ("peak", 2))
+BINARY_FIELDS = (("step", 5), ("tail", 4), ("dcc", 4), ("peak", 2))
 
 
 def lane_pins(codes):
@@ -98,6 +123,7 @@ def lane_pins(codes):
     pins.update(dac_pins(codes["dac"]))
     for letter, value in zip("abcd", trims):
         pins.update(binary_pins(f"trim{letter}", value, 6))
+    pins.update(launch_pins(codes["launch"]))
     for name, width in BINARY_FIELDS:
         pins.update(binary_pins(name, codes[name], width))
     pins.update(binary_pins("cal", codes.get("cal", 0), 1))

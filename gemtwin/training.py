@@ -206,6 +206,7 @@ def pin_key(pins):
 
 ROTATOR_TABLE = {pin_key(codes.rotator_pins(code)): code for code in range(codes.ROT_TURN)}
 DAC_TABLE = {pin_key(codes.dac_pins(code)): code for code in range(-128, 128)}
+LAUNCH_TABLE = {pin_key(codes.launch_pins(code)): code for code in range(codes.LAUNCH_CODES)}
 
 
 def rtl_pins(read, widths):
@@ -235,13 +236,14 @@ class EndModel:
         rotator = pin_key(rtl_pins(self.read, {"sela": 1, "selb": 1, "therm": 16}))
         dac = pin_key(rtl_pins(self.read, {"dacsign": 1, "dacfull": 16, "dacpart": 16,
                                            "daclsb": 7}))
-        if rotator not in ROTATOR_TABLE or dac not in DAC_TABLE:
+        launch = pin_key(rtl_pins(self.read, {"launch": 3}))
+        if rotator not in ROTATOR_TABLE or dac not in DAC_TABLE or launch not in LAUNCH_TABLE:
             return None
         trim = self.read("trim")
         return {"rot": ROTATOR_TABLE[rotator], "dac": DAC_TABLE[dac],
                 "trim": [field(trim, 6 * comparator, 6) for comparator in range(4)],
                 "step": self.read("step"), "tail": self.read("tail"),
-                "launch": self.read("launch"), "dcc": self.read("dcc"),
+                "launch": LAUNCH_TABLE[launch], "dcc": self.read("dcc"),
                 "peak": self.read("peak"), "cal": self.read("cal")}
 
     def levels(self, code_set, far, local):

@@ -28,7 +28,7 @@ module engine #(
     // codes
     output logic [LANES*24-1:0]  trim,
     output logic [LANES*7-1:0]   rot,
-    output logic [LANES*3-1:0]   launch,
+    output logic [LANES*3-1:0]   launch,          // Gray code
     output logic [LANES*2-1:0]   tx_mode,
     output logic [LANES*8-1:0]   dac,
     output logic [LANES*5-1:0]   step,
@@ -81,7 +81,9 @@ module engine #(
 
     logic [23:0] trim_r    [LANES];
     logic [6:0]  rot_r     [LANES];
-    logic [2:0]  launch_r  [LANES];
+    logic [2:0]  launch_r      [LANES];       // binary, walks to launch_goal_r
+    logic [2:0]  launch_goal_r [LANES];
+    logic [2:0]  launch_gray_r [LANES];       // pins, Gray code of launch_r
     logic [3:0]  dcc_r     [LANES];
     logic [1:0]  peak_r    [LANES];
     logic [4:0]  step_r    [LANES];
@@ -106,7 +108,7 @@ module engine #(
         for (genvar l = 0; l < LANES; l++) begin : pack
             assign trim[24*l +: 24]  = trim_r[l];
             assign rot[7*l +: 7]     = rot_r[l];
-            assign launch[3*l +: 3]  = launch_r[l];
+            assign launch[3*l +: 3]  = launch_gray_r[l];
             assign tx_mode[2*l +: 2] = mode_r[l];
             assign dac[8*l +: 8]     = dac_r[l];
             assign step[5*l +: 5]    = step_r[l];
@@ -268,6 +270,10 @@ module engine #(
     logic [23:0]          measure_time;
     logic [LANE_BITS-1:0] lane_index;
     logic                 abort;
+    logic [LANES-1:0]     launch_arrived, codes_settled;
+
+    // no count starts while launch is still on its way
+    assign codes_settled = settled & launch_arrived;
 
     assign command = measure_command;
 
@@ -294,7 +300,7 @@ module engine #(
                     end else if (measure_on_duty) begin
                         measure_time <= '0;
                         measure      <= MEASURE_DUTY;
-                    end else if (settled[lane_index] && !busy[lane_index])
+                    end else if (codes_settled[lane_index] && !busy[lane_index])
                         measure <= MEASURE_WAIT;
                 MEASURE_WAIT:
                     if (done[lane_index]) begin
@@ -325,7 +331,7 @@ module engine #(
     always_comb begin
         start = '0;
         start[lane_index] = measure == MEASURE_SETTLE && present[lane_index] && !measure_on_duty
-                            && measure_time < handshake_limit && settled[lane_index]
+                            && measure_time < handshake_limit && codes_settled[lane_index]
                             && !busy[lane_index];
     end
 
@@ -1082,14 +1088,15 @@ module engine #(
 
     generate
         for (genvar l = 0; l < LANES; l++) begin : lane_registers
-            logic selected, bus;
+            logic       selected, bus;
+            logic [2:0] launch_next;
 
             assign selected = lane_index == LANE_BITS'(l);
             assign bus      = write && !running && address[7] && address[6:3] == 4'(l);
 
             always_ff @(posedge clock or negedge reset_n)
                 if (!reset_n) begin
-                    trim_r[l] <= {4{6'd32}}; rot_r[l] <= '0; launch_r[l] <= 3'd0;
+                    trim_r[l] <= {4{6'd32}}; rot_r[l] <= '0; launch_goal_r[l] <= 3'd0;
                     dcc_r[l] <= 4'd8; peak_r[l] <= 2'd2; step_r[l] <= 5'd16; dac_r[l] <= '0;
                     tail_r[l] <= 4'd8; cal_r[l] <= 1'b0; mid_r[l] <= 1'b1;
                     mode_r[l] <= MODE_PRBS7; pass_r[l] <= '0; fail_r[l] <= '0;
@@ -1099,11 +1106,11 @@ module engine #(
                     // bus, held off while training runs
                     if (bus && address[2:0] == 3'd0) trim_r[l] <= write_data[23:0];
                     if (bus && address[2:0] == 3'd1) begin
-                        rot_r[l]    <= write_data[6:0];
-                        launch_r[l] <= write_data[10:8];
-                        dcc_r[l]    <= write_data[15:12];
-                        peak_r[l]   <= write_data[17:16];
-                        step_r[l]   <= write_data[28:24];
+                        rot_r[l]         <= write_data[6:0];
+                        launch_goal_r[l] <= write_data[10:8];
+                        dcc_r[l]         <= write_data[15:12];
+                        peak_r[l]        <= write_data[17:16];
+                        step_r[l]        <= write_data[28:24];
                     end
                     if (bus && address[2:0] == 3'd2) begin
                         dac_r[l]  <= write_data[7:0];
@@ -1135,7 +1142,7 @@ module engine #(
                             endcase
                         if (dcc_write)    dcc_r[l]    <= search_code[3:0];
                         if (dac_write)    dac_r[l]    <= dac_value;
-                        if (launch_write) launch_r[l] <= launch_value;
+                        if (launch_write) launch_goal_r[l] <= launch_value;
                         if (step_write)   step_r[l]   <= step_value;
                         if (tail_write)   tail_r[l]   <= tail_value;
                         if (spread_write) spread_r[l] <= spread_best;
@@ -1161,6 +1168,21 @@ module engine #(
                     if (start_write && !running) begin
                         pass_r[l] <= '0; fail_r[l] <= '0; timeout_r[l] <= '0; flat_r[l] <= '0;
                     end
+                end
+
+            // Launch walks to its goal one code per delivered copy, so the
+            // pins, which carry its Gray code, move one at a time.
+            assign launch_next       = launch_goal_r[l] > launch_r[l] ? launch_r[l] + 3'd1
+                                                                      : launch_r[l] - 3'd1;
+            assign launch_arrived[l] = launch_r[l] == launch_goal_r[l];
+
+            always_ff @(posedge clock or negedge reset_n)
+                if (!reset_n) begin
+                    launch_r[l]      <= 3'd0;
+                    launch_gray_r[l] <= 3'd0;
+                end else if (!launch_arrived[l] && (settled[l] || !present[l])) begin
+                    launch_r[l]      <= launch_next;
+                    launch_gray_r[l] <= launch_next ^ (launch_next >> 1);
                 end
         end
     endgenerate

@@ -42,7 +42,7 @@ module gemtwin_logic #(
     output logic [LANES-1:0]    selb,
     output logic [LANES*16-1:0] therm,
     output logic [LANES-1:0]    load,
-    output logic [LANES*3-1:0]  launch,
+    output logic [LANES*3-1:0]  launch,         // Gray code
     output logic [LANES*4-1:0]  dcc,
     output logic [LANES*5-1:0]  step,
     output logic [LANES*4-1:0]  tail,

@@ -172,10 +172,10 @@ def test_summary_without_clocks_fails():
 def test_summary_adds_kinds_and_names_the_change():
     faults = [(0, "short", 1e-9, 0.3), (1, "missing", 2e-9, 0.0), (1, "extra", 2e-9, 0.0)]
     figures, lines = glitch.summary({"launch": ({"tck_90": (PERIOD, 0.3, faults)},
-                                                ["launch 3>4 via 7", "launch 4>5"])})
+                                                ["launch 4>3 on the edge", "launch 4>5"])})
     assert (figures["clock_faults"], figures["short_pulses"], figures["missing_edges"],
             figures["extra_edges"], figures["launch_faults"]) == (3, 1, 1, 1, 3)
-    assert lines[0].startswith("tck_90 short") and "launch 3>4 via 7" in lines[0]
+    assert lines[0].startswith("tck_90 short") and "launch 4>3 on the edge" in lines[0]
     assert "launch 4>5" in lines[1]
 
 
@@ -271,33 +271,61 @@ def test_rot_sequence_holds_each_code_change():
     assert text.count("vcode_") == 18 and ".tran" in text
 
 
-def test_launch_straddle_takes_the_intermediate_code():
+LAUNCH_BY_PINS = {tuple(sorted(codes.launch_pins(code).items())): code for code in range(8)}
+
+
+def launch_at(schedule, moment):
+    pins = {name: level_at(changes, first, moment) for name, (first, changes) in schedule.items()}
+    return LAUNCH_BY_PINS[tuple(sorted(pins.items()))]
+
+
+def test_launch_steps_move_one_pin_and_hold_an_end():
     delays = {code: (150 + 10 * code) * PS for code in range(8)}
     events = glitch.launch_events()
-    schedule, changes, straddles, stop = glitch.launch_schedule(events, delays)
+    schedule, changes, on_edge, stop = glitch.launch_schedule(events, delays)
+    moments = sorted(moment for _, pin_changes in schedule.values() for moment, _ in pin_changes)
+    assert moments == changes
     edge = glitch.TX_LEAD
-    seen = []
-    code = lambda moment: sum(level_at(schedule[f"launch{bit}"][1], 0, moment) << bit  # noqa: E731
-                              for bit in range(3))
-    for (label, start, target, pins), first in zip(events, changes):
+    for (label, start, target, timing), moment in zip(events, changes):
         take = glitch.TX_FIRST_RISE + edge * glitch.TCK2_PERIOD + delays[start]
-        assert code(first - PS) == start
-        if len(pins) > 1:
-            seen.append((start, code(take), target))
-            assert code(take + glitch.SKEW / 2 + PS) == target
+        assert launch_at(schedule, moment - PS) == start
+        assert launch_at(schedule, moment + PS) == target
+        if timing == "edge":
+            assert moment == pytest.approx(take) and (label, moment) in on_edge
             edge += 2
         else:
-            assert code(take) == target
+            assert launch_at(schedule, take) == target and take - moment > 100 * PS
             edge += 1
-    assert seen == [(1, 3, 2), (3, 7, 4), (5, 7, 6), (6, 4, 5), (4, 0, 3), (2, 0, 1)]
-    assert stop > changes[-1] + glitch.TCK2_PERIOD
+    assert len(on_edge) == 7 and stop > changes[-1] + glitch.TCK2_PERIOD
     steps = [(start, target) for _, start, target, _ in events]
     assert steps == [(code, code + 1) for code in range(7)] + [(code, code - 1) for code in range(7, 0, -1)]
 
 
-def test_launch_pins_of_one_change_within_the_skew():
-    schedule, changes, _, _ = glitch.launch_schedule(glitch.launch_events(), {code: 200 * PS for code in range(8)})
-    moments = sorted(moment for _, pin_changes in schedule.values() for moment, _ in pin_changes)
-    for start in changes:
-        group = [moment for moment in moments if start <= moment < start + 200 * PS]
-        assert max(group) - min(group) <= glitch.SKEW + 1e-15
+def test_launch_jump_or_unknown_timing_fails():
+    delays = {code: 200 * PS for code in range(8)}
+    with pytest.raises(glitch.MeasureError):
+        glitch.launch_schedule([("launch 3>5", 3, 5, "ahead")], delays)
+    with pytest.raises(glitch.MeasureError):
+        glitch.launch_schedule([("launch 3>4", 3, 4, "late")], delays)
+
+
+def test_launch_probe_moves_only_the_pins_of_code_7():
+    schedule, moment, stop = glitch.probe_schedule()
+    assert launch_at(schedule, moment - PS) == 0 and launch_at(schedule, moment + PS) == 7
+    assert sum(len(changes) for _, changes in schedule.values()) == 1
+    assert stop > moment + glitch.TCK2_PERIOD
+
+
+def test_edge_check_takes_the_farthest_change():
+    rises = [(1e-9 + index * glitch.TCK2_PERIOD, sense) for index in range(4)
+             for sense in (1, -1)]
+    edges = [(moment + (glitch.TCK2_PERIOD / 2 if sense < 0 else 0), sense) for moment, sense in rises]
+    time, values = clock(edges)
+    first, second = 1e-9 + 3 * PS, 1e-9 + glitch.TCK2_PERIOD - 8 * PS
+    for order in ((first, second), (second, first)):
+        on_edge = [("a", order[0]), ("b", order[1])]
+        assert glitch.edge_check(time, values, VDD, on_edge) == pytest.approx(8 * PS, abs=0.5 * PS)
+    with pytest.raises(glitch.MeasureError):
+        glitch.edge_check(time, values, VDD, [("c", 1e-9 + 30 * PS)])
+    with pytest.raises(glitch.MeasureError):
+        glitch.edge_check(time, np.zeros_like(values), VDD, [("d", 1e-9)])

@@ -78,7 +78,7 @@ def test_lane_pins_of_known_fields():
     assert pins["dacsign"] == 1 and pins["daclsb2"] == 1 and pins["daclsb3"] == 0
     assert [pins[f"trimb{bit}"] for bit in range(6)] == [1, 1, 1, 1, 1, 0]
     assert [pins[f"trimc{bit}"] for bit in range(6)] == [1, 0, 0, 0, 0, 0]
-    assert (pins["launch2"], pins["launch1"], pins["launch0"]) == (1, 1, 0)
+    assert (pins["launch2"], pins["launch1"], pins["launch0"]) == (1, 0, 1)
     assert (pins["cal"], pins["load"]) == (0, 1)
 
 

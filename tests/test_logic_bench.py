@@ -6,7 +6,7 @@ from pathlib import Path
 
 import pytest
 
-from gemtwin import training
+from gemtwin import codes, training
 from gemtwin.model import Receiver
 
 CASES = Path(__file__).resolve().parent / "cases"
@@ -159,3 +159,61 @@ def test_offset_misses_pick_each_comparator_in_either_order(receiver):
         assert bench.offset_misses(receiver, dict(codes, trim=trims), 0.002) == [comparator]
         assert bench.offset_misses(receiver, dict(codes, trim=trims), 0.002,
                                    skip=(comparator,)) == []
+
+
+# ----------------------------------------------------------------------------
+# Launch pins
+# ----------------------------------------------------------------------------
+
+def test_gray_codes_of_known_values():
+    assert [codes.gray(value) for value in range(8)] == [0, 1, 3, 2, 6, 7, 5, 4]
+    assert codes.gray(8) == 12 and codes.gray(13) == 11
+    with pytest.raises(ValueError):
+        codes.gray(-1)
+
+
+def test_launch_pins_move_one_pin_a_step():
+    pins = [codes.launch_pins(code) for code in range(codes.LAUNCH_CODES)]
+    assert (pins[6]["launch2"], pins[6]["launch1"], pins[6]["launch0"]) == (1, 0, 1)
+    assert (pins[4]["launch2"], pins[4]["launch1"], pins[4]["launch0"]) == (1, 1, 0)
+    for low, high in zip(pins[:-1], pins[1:]):
+        assert sum(low[name] != high[name] for name in low) == 1
+    assert len({tuple(sorted(level.items())) for level in pins}) == codes.LAUNCH_CODES
+    for code in (-1, 8):
+        with pytest.raises(ValueError):
+            codes.launch_pins(code)
+
+
+def test_model_reads_launch_pins_back_as_the_field():
+    for code in range(codes.LAUNCH_CODES):
+        assert training.LAUNCH_TABLE[training.pin_key(codes.launch_pins(code))] == code
+    assert training.LAUNCH_TABLE[(("launch0", 1), ("launch1", 0), ("launch2", 1))] == 6
+
+
+def test_launch_walk_of_gray_pins_passes():
+    lines = (CASES / "logic_launch.txt").read_text().splitlines()
+    assert bench.launch_walk_misses(lines) == []
+
+
+def test_launch_jumps_and_a_turned_walk_are_caught():
+    binary = (CASES / "logic_launch_binary.txt").read_text().splitlines()
+    misses = bench.launch_walk_misses(binary)
+    assert "launch 0 to 5 moves 3 pins" in misses and "launch pins stopped at 5, not 7" in misses
+    lines = (CASES / "logic_launch.txt").read_text().splitlines()
+    first = lines.index("pins 111")
+    turned = lines[:first] + ["pins 111", "pins 110", "pins 111"] + lines[first + 1:]
+    assert bench.launch_walk_misses(turned) == ["launch 5 to 4 moves away from 7"]
+    wrong_read = [line.replace("read 3 3", "read 3 2") for line in lines]
+    assert bench.launch_walk_misses(wrong_read) == ["launch register reads 2, not 3"]
+
+
+def test_launch_walk_short_or_garbled_fails():
+    lines = (CASES / "logic_launch.txt").read_text().splitlines()
+    with pytest.raises(bench.BenchError):
+        bench.launch_walk_misses(lines[:10])
+    with pytest.raises(bench.BenchError):
+        bench.launch_walk_misses([line.replace("pins 011", "pins 0x1") for line in lines])
+    with pytest.raises(bench.BenchError):
+        bench.launch_walk_misses(["absent"])
+    with pytest.raises(bench.BenchError):
+        bench.launch_walk_misses([])

@@ -25,22 +25,25 @@ w(rule)
 w("* The code is sampled on tck2, so every leg enable moves in the same 2 GHz")
 w("* cycle shortly after the rising edge. The trim stages switch drive")
 w("* strength and never a path or a load, so an enable that moves during an edge")
-w("* only bends that edge and cannot make a runt.")
+w("* only bends that edge and cannot make a runt. The pins carry the code in")
+w("* Gray code, so a one-code step moves one register bit and a pin caught")
+w("* mid-change leaves the register on one end of the step or the other.")
 inv(w, "tck2low", "tck2", "tck2low", 1, "three flop clocks")
 nets = ["tck2low"]
 for b in "210":
-    nets += flop(w, f"code{b}", f"launch{b}", "tck2", "tck2low", f"bit{b}", "code register")
-    inv(w, f"bitlow{b}", f"bit{b}", f"bitlow{b}", 1, "decode inputs")
-    nets += [f"bit{b}", f"bitlow{b}"]
+    nets += flop(w, f"code{b}", f"launch{b}", "tck2", "tck2low", f"gray{b}", "code register")
+    inv(w, f"graylow{b}", f"gray{b}", f"graylow{b}", 1, "decode inputs")
+    nets += [f"gray{b}", f"graylow{b}"]
 w("")
-w("* Leg j stays enabled while code < j. Stage 4 takes the register bits.")
+w("* Leg j stays enabled while code < j. Stage 4 takes the top register bit,")
+w("* which is the same in Gray code and binary.")
 gates = [
- ("1", "nand3", ["bitlow2", "bitlow1", "bitlow0"]),
- ("2", "nand2", ["bitlow2", "bitlow1"]),
- ("3", "aoi21", ["bit1", "bit0", "bit2"]),
- ("5", "oai21", ["bit1", "bit0", "bit2"]),
- ("6", "nand2", ["bit2", "bit1"]),
- ("7", "nand3", ["bit2", "bit1", "bit0"]),
+ ("1", "nand3", ["graylow2", "graylow1", "graylow0"]),
+ ("2", "nand2", ["graylow2", "graylow1"]),
+ ("3", "aoi21", ["gray1", "graylow0", "gray2"]),
+ ("5", "oai21", ["graylow1", "gray0", "gray2"]),
+ ("6", "nand2", ["gray2", "graylow1"]),
+ ("7", "nand3", ["gray2", "graylow1", "graylow0"]),
 ]
 for j, kind, ins in gates:
     # nand outputs give the PMOS enable for 1 and 2, the NMOS enable for 6 and 7
@@ -91,7 +94,7 @@ for tag, inp, outp in LINES:
     for s in range(1, 9):
         node = f"tap{tag}_{s}"
         if s <= 7:
-            en, dis = ("bitlow2" if s == 4 else f"enable{s}"), ("bit2" if s == 4 else f"disable{s}")
+            en, dis = ("graylow2" if s == 4 else f"enable{s}"), ("gray2" if s == 4 else f"disable{s}")
         else:
             en, dis = "vdd", "vss"
         if s == 1:

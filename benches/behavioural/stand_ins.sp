@@ -120,8 +120,11 @@ ri   xi   fi  4k
 rq   xq   fq  4k
 ci   fi   vss 10f
 cq   fq   vss 10f
-bang ang  vss v = 1.5707963/7*(4*lvl(v(launch2)/v(vdd,vss))+2*lvl(v(launch1)/v(vdd,vss))
-+ +lvl(v(launch0)/v(vdd,vss)))
+* the pins carry the Gray code of launch
+bgray2 gray2 vss v = lvl(v(launch2)/v(vdd,vss))
+bbin1  bin1  vss v = v(gray2)+lvl(v(launch1)/v(vdd,vss))-2*v(gray2)*lvl(v(launch1)/v(vdd,vss))
+bbin0  bin0  vss v = v(bin1)+lvl(v(launch0)/v(vdd,vss))-2*v(bin1)*lvl(v(launch0)/v(vdd,vss))
+bang   ang   vss v = 1.5707963/7*(4*v(gray2)+2*v(bin1)+v(bin0))
 b0   y0   vss v = v(vdd,vss)*0.5*(1+tanh(30*(cos(v(ang))*v(fi)+sin(v(ang))*v(fq))))
 b180 y180 vss v = v(vdd,vss)*0.5*(1-tanh(30*(cos(v(ang))*v(fi)+sin(v(ang))*v(fq))))
 b90  y90  vss v = v(vdd,vss)*0.5*(1+tanh(30*(cos(v(ang))*v(fq)-sin(v(ang))*v(fi))))

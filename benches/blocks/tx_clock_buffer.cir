@@ -31,18 +31,16 @@ xin2   vss vdd src2   ck2     INVx2_ASAP7_75t_L
 * ----------------------------------------------------------------------------
 * Launch code through 1 kohm
 * ----------------------------------------------------------------------------
-* Codes 0 to 7 for 0.75 ns each from 1 ns, then steps of up to seven codes
-* every 0.3 to 0.6 ns with the three bits skewed by 13 ps, so the register
-* sees them land at different clock phases.
+* The pins carry the Gray code of codes 0 to 7, 0.75 ns each from 1 ns, and
+* then of jumps of up to seven codes every 0.3 to 0.6 ns with the pins that
+* move skewed by 13 ps, so the register sees them land at different clock
+* phases.
 vcode2 code2 0 pwl(0 0 4.000n 0 4.010n {vdd} 7.000n {vdd} 7.010n 0 7.530n 0 7.540n {vdd} 8.070n
 + {vdd} 8.080n 0 8.610n 0 8.620n {vdd} 9.190n {vdd} 9.200n 0 9.860n 0 9.870n {vdd})
-vcode1 code1 0 pwl(0 0 2.513n 0 2.523n {vdd} 4.013n {vdd} 4.023n 0 5.513n 0 5.523n {vdd} 7.013n
-+ {vdd} 7.023n 0 7.543n 0 7.553n {vdd} 8.623n {vdd} 8.633n 0 9.203n 0 9.213n {vdd} 9.533n {vdd}
-+ 9.543n 0)
-vcode0 code0 0 pwl(0 0 1.777n 0 1.787n {vdd} 2.527n {vdd} 2.537n 0 3.277n 0 3.287n {vdd} 4.027n
-+ {vdd} 4.037n 0 4.777n 0 4.787n {vdd} 5.527n {vdd} 5.537n 0 6.277n 0 6.287n {vdd} 7.027n {vdd}
-+ 7.037n 0 7.557n 0 7.567n {vdd} 8.637n {vdd} 8.647n 0 9.217n 0 9.227n {vdd} 9.547n {vdd} 9.557n 0
-+ 9.887n 0 9.897n {vdd})
+vcode1 code1 0 pwl(0 0 2.513n 0 2.523n {vdd} 5.513n {vdd} 5.523n 0 8.083n 0 8.093n {vdd} 9.543n
++ {vdd} 9.553n 0 9.873n 0 9.883n {vdd})
+vcode0 code0 0 pwl(0 0 1.777n 0 1.787n {vdd} 3.277n {vdd} 3.287n 0 4.777n 0 4.787n {vdd} 6.277n
++ {vdd} 6.287n 0 9.887n 0 9.897n {vdd})
 rcode2 code2 launch2 1k
 rcode1 code1 launch1 1k
 rcode0 code0 launch0 1k

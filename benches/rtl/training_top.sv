@@ -159,14 +159,14 @@ module training_top;
     always @(posedge near_config)
         if (near_trace)
             $fwrite(trace_file, "near %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d\n",
-                    near_cycles, near.control.current_step, near.rot_code, near_launch,
+                    near_cycles, near.control.current_step, near.rot_code, near.control.launch_r[0],
                     near_step, near_tail, $signed(near.dac_code), near_dcc, near_trim,
                     near.control.measure_count, near.control.measure_failed, near_mid);
 
     always @(posedge far_config)
         if (far_trace)
             $fwrite(trace_file, "far %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d\n",
-                    near_cycles, far.control.current_step, far.rot_code, far_launch,
+                    near_cycles, far.control.current_step, far.rot_code, far.control.launch_r[0],
                     far_step, far_tail, $signed(far.dac_code), far_dcc, far_trim,
                     far.control.measure_count, far.control.measure_failed, far_mid);
 

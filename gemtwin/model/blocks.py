@@ -7,6 +7,7 @@ from pathlib import Path
 import numpy as np
 
 from gemtwin import prbs, spice, timing, waveform
+from gemtwin.codes import launch_pins
 from gemtwin.model import decks
 from gemtwin.model.decks import FLOP_INPUT, PAD, SPINE, WIRE, Netlist
 from gemtwin.model.pulses import UI, ModelError
@@ -820,8 +821,7 @@ def launch_runs(runs):
     for node in ("tck_0", "tck_90", "tck_180", "tck_270", "tck2"):
         lines.append(f"cw{node} {node} 0 {SPINE}\ncserial_{node} {node} 0 {DIVIDER_LOAD}\n")
     changes = FIRST_RISE + LAUNCH_LAG + tck2_period * np.arange(8)
-    schedule = [(0.0 if code == 0 else changes[code],
-                 {f"launch{bit}": (code >> bit) & 1 for bit in range(3)}) for code in range(8)]
+    schedule = [(0.0 if code == 0 else changes[code], launch_pins(code)) for code in range(8)]
     lines.append(decks.stepped_sources(schedule, stop, vdd))
     outputs = ["v(tck_0)", "v(tck_90)", "v(tck_180)", "v(tck_270)", "v(tck2)"]
     runs.run("launch_codes", "".join(lines) + uic_transient(stop, outputs))
