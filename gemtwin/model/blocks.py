@@ -347,7 +347,28 @@ def dc_runs(runs):
 
 
 DAC_HOLD = 90e-12
-DAC_STEP = "10p"         # the codes settle within 0.3 mV of the 120 ps value
+DAC_NEAR_HOLD = 250e-12  # codes within DAC_NEAR of 0, which the offset searches use most
+DAC_NEAR = 8
+DAC_RETURN = 600e-12     # back at code 0 between the two climbs
+DAC_STEP = "10p"
+
+
+def dac_schedule():
+    """(time, code) of the DAC sweep and the time each code is read.
+
+    Both signs climb from code 0, because a falling magnitude settles far
+    slower than a rising one (1.6 mV off after 90 ps, against a long hold),
+    and the codes nearest 0 are held longer, as they settle slowest.
+    """
+    climbs = [list(range(0, 128)), list(range(0, -129, -1))]
+    schedule, reads, moment = [], {}, 0.0
+    for climb in climbs:
+        for index, code in enumerate(climb):
+            hold = DAC_RETURN if index == 0 else DAC_NEAR_HOLD if index <= DAC_NEAR else DAC_HOLD
+            schedule.append((moment, code))
+            moment += hold
+            reads.setdefault(code, moment - 1e-12)
+    return schedule, reads, moment
 
 
 def dac_run(runs):
@@ -360,7 +381,8 @@ def dac_run(runs):
     """
     vdd = runs.vdd
     net = runs.netlist
-    stop = (256 + 1) * DAC_HOLD
+    schedule, reads, stop = dac_schedule()
+    stop += 10e-12
     lines = [decks.header(runs.setup, "model margin DAC codes"),
              "vsupply vdd 0 {vdd}\n",
              "vpad pad_src 0 {vdd/2}\nrpad pad_src pad 25\n", f"cpad pad 0 {PAD}\n",
@@ -372,14 +394,13 @@ def dac_run(runs):
              f"ccmpp outp 0 {{{COMPARATOR_INPUTS}*cap_scale}}\n"
              f"ccmpn outn 0 {{{COMPARATOR_INPUTS}*cap_scale}}\n",
              decks.static_sources({"mid": 1, "cal": 0, "peak1": 1, "peak0": 0})]
-    schedule = [(0.0 if index == 0 else index * DAC_HOLD, decks.dac_levels(net, code))
-                for index, code in enumerate(range(-128, 128))]
-    lines.append(decks.stepped_sources(schedule, stop, vdd))
+    lines.append(decks.stepped_sources([(moment, decks.dac_levels(net, code))
+                                        for moment, code in schedule], stop, vdd))
     outputs = ["v(outp)", "v(outn)"]
     deck = "".join(lines) + transient(stop, outputs).replace(f" {MAX_STEP}\n", f" {DAC_STEP}\n", 1)
     runs.run("dac", deck)
     table = runs.table("dac", outputs)
-    moments = (np.arange(256) + 1) * DAC_HOLD - 1e-12
+    moments = np.array([reads[code] for code in range(-128, 128)])
     values = np.interp(moments, table["time"], table["v(outp)"] - table["v(outn)"])
     return values - values[128]
 
@@ -514,8 +535,8 @@ def trim_table(codes, offsets):
 
 TURN = 125e-12           # one 8 GHz period
 START = 1.5e-9           # power-up and clock receiver settling
-ROT_HOLD = 300e-12       # longer than a 4 GHz period, so every hold holds an edge
-ROT_SETTLE = 80e-12      # edges this long after a code change belong to it
+ROT_HOLD = 500e-12       # two 4 GHz periods; the second gives the code's edges
+ROT_SETTLE = ROT_HOLD - 4 * UI   # an rck edge this soon after a code change may be unsettled
 ROT_MEASURED = range(0, 64, 4)   # thermometer steps interpolate between these
 DCC_HOLD = 250e-12
 LAUNCH_LAG = 430e-12     # code change after a ck2 source edge, clear of every tck2 edge
@@ -580,7 +601,7 @@ def rotator_run(runs, common):
     net = runs.netlist
     if "d8p" not in net.pins["clk_rotator"]:
         raise ModelError("clk_rotator has the old pins; the model needs the 8 GHz rotator")
-    stop = START + len(ROT_MEASURED) * ROT_HOLD + ROT_SETTLE + 10e-12
+    stop = START + len(ROT_MEASURED) * ROT_HOLD + 10e-12
     lines = [clock_front(runs, stop, [(0.0, 8)])]
     lines.append(net.instance("rotator", "clk_rotator"))
     lines.append(net.instance("rxdivider", "clk_divider",
@@ -674,12 +695,12 @@ def comparator_clock_load(net, index):
 def code_edges(time, clocks, vdd, measured=None):
     """Rising edge of each rck phase for each rot code, from the far clock launch.
 
-    The codes in `measured` (all 64 by default) were held in turn. An edge
-    belongs to the code in force ROT_SETTLE before it. The phase drifts
-    with the code, so now and then a code's hold holds no edge of a phase,
-    or two: two give the later, none is filled in from the codes either
-    side. Codes between the measured ones are interpolated. Returns the
-    edges of all 64 codes and the count of measured codes filled in.
+    The codes in `measured` (all 64 by default) were held in turn. Each
+    code's edges are those of the last 4 GHz period of its hold, at least
+    ROT_SETTLE after the change. A hold that holds none of a phase is
+    filled in from the codes either side, and codes between the measured
+    ones are interpolated. Returns the edges of all 64 codes and the count
+    of measured codes filled in.
     """
     measured = np.arange(64) if measured is None else np.asarray(measured)
     stride = int(measured[1] - measured[0])
@@ -687,10 +708,10 @@ def code_edges(time, clocks, vdd, measured=None):
     changes = START + ROT_HOLD * np.arange(slots)
     edges = np.full((4, slots), np.nan)
     for phase, values in enumerate(clocks):
-        found = timing.crossings(time, values, vdd / 2, True, START + ROT_SETTLE,
-                                 changes[-1] + ROT_HOLD + ROT_SETTLE)
-        owner = np.searchsorted(changes, found - ROT_SETTLE, side="right") - 1
-        for code, moment in zip(owner, found):
+        found = timing.crossings(time, values, vdd / 2, True, START, changes[-1] + ROT_HOLD)
+        owner = np.searchsorted(changes, found, side="right") - 1
+        settled = found - changes[owner] >= ROT_SETTLE
+        for code, moment in zip(owner[settled], found[settled]):
             edges[phase, code] = moment - FIRST_RISE
     filled = int(np.count_nonzero(np.isnan(edges)))
     if filled > max(2, slots // 8) or np.any(np.isnan(edges[:, 0])) or np.any(np.isnan(edges[:, -1])):
