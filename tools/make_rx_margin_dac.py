@@ -21,6 +21,7 @@ SEGMENTS = codes.DAC_SEGMENTS
 SPLIT = codes.DAC_SPLIT
 SIDES = ("a", "b")
 DIVIDER_STACK = 6
+SOURCE_STACK = 4
 
 
 def pin_names():
@@ -74,17 +75,21 @@ def build(sigma=0.0, seed=None):
     net.section("Reference")
     net.text("* The segment current is (vdd - vgs) over a resistor of the CTLE load's")
     net.text("* kind, so the range in volts follows the load across corners.")
-    net.resistor("rref", "vdd", "nbias", "5k")
-    net.device("nnref1", "nbias", "nbias", "nrefm", "n", 8, "8 fins: eight segment sources")
-    net.device("nnref0", "nrefm", "nbias", "vss", "n", 8, "8 fins: stack of two as in a segment")
+    net.resistor("rref", "vdd", "nbias", "3.4k")
+    for level in reversed(range(SOURCE_STACK)):
+        high = "nbias" if level == SOURCE_STACK - 1 else f"nref{level + 1}"
+        low = "vss" if level == 0 else f"nref{level}"
+        net.device(f"nnref{level}", high, "nbias", low, "n", 8,
+                   f"8 fins: eight segment sources, stack of {SOURCE_STACK} as in a segment")
     net.text()
     net.text("* splitter gate")
-    net.text("* The divider stacks' common source sits near 0.22 V, between the segment")
-    net.text("* source's saturation and the steering switches at the bus.")
+    net.text("* The divider stacks' common source sits near 0.3 V, just under the source")
+    net.text("* node of a full segment, so a segment's current changes little when it")
+    net.text("* moves from the divider to the bus at its carry.")
     net.resistor("rcastop", "vdd", "ncas", "50k")
     net.device("nncas1", "ncas", "ncas", "ncasm", "n", 2, "2 fins: an eighth's current density")
     net.device("nncas0", "ncasm", "ncas", "ncass", "n", 2, "2 fins: stack as in a divider branch")
-    net.resistor("rcasbot", "ncass", "vss", "150k")
+    net.resistor("rcasbot", "ncass", "vss", "300k")
 
     net.section("Code inverters")
     net.device("npsign", "signb", "dacsign", "vdd", "p", 1, "1 fin: static level")
@@ -114,18 +119,26 @@ def build(sigma=0.0, seed=None):
         net.text("* A segment goes to the bus when full, to the divider when partial, and")
         net.text("* stays idle otherwise. Its current never passes from one path to another")
         net.text("* except at its own carry.")
+        net.text("* An idle segment dumps its current into vdd through a PMOS gated by the")
+        net.text("* segment below's full bit, which is low exactly when this one is idle.")
+        net.text("* Without it the idle source node collapsed onto vss with no current, and")
+        net.text("* the DC solution rested on leakage and shunts. Segment 0 is never idle.")
         for index in range(SEGMENTS):
             source = f"{side}src{index}"
             net.text()
             net.text(f"* segment {index}")
-            net.device(f"n{side}src{index}_0", f"{source}m", "nbias", "vss", "n", 1,
-                       "1 fin: stack of two, gm/Id 10 at ss_cold")
-            net.device(f"n{side}src{index}_1", source, "nbias", f"{source}m", "n", 1,
-                       "1 fin: 5 uA at ss_cold, 6 uA at tt")
+            for level in range(SOURCE_STACK):
+                low = "vss" if level == 0 else f"{source}_{level}"
+                high = source if level == SOURCE_STACK - 1 else f"{source}_{level + 1}"
+                net.device(f"n{side}src{index}_{level}", high, "nbias", low, "n", 1,
+                           f"1 fin: stack of {SOURCE_STACK}, 6.5 uA at tt, sets the carry steps")
             net.device(f"n{side}full{index}", bus, f"dacfull{index}", source, "n", 2,
                        "2 fins: cascode switch at the segment current")
             net.device(f"n{side}part{index}", split, f"dacpart{index}", source, "n", 2,
                        "2 fins: as the bus switch")
+            if index > 0:
+                net.device(f"n{side}idle{index}", source, f"dacfull{index - 1}", "vdd", "p", 1,
+                           "1 fin: holds the idle node within 80 mV of vdd")
 
         net.text()
         net.text("* eight-way divider")
@@ -243,7 +256,7 @@ def bench_text():
               "coutp outp 0 8f",
               "coutn outn 0 8f",
               "",
-              "* An idle segment's source node floats in DC, so 1 Gohm shunts set it.",
+              "* The operating point fails at the cold corners without 1 Gohm shunts.",
               ".options rshunt=1e9",
               "",
               ".control",
