@@ -689,9 +689,45 @@ both on the schematic.
      - 0.40 mV
      - 0.20 mV
 
-Four ``delvtrand`` seeds at ss_cold (the generator's mismatch option) kept the
-DAC monotonic, with a range of 82.8 to 87.8 mV and a largest step of 1.43 mV.
-The dac bench with eight seeds at every corner is not built yet.
+The ``dac`` bench draws ``delvtrand`` mismatch (25 mV over sqrt(nfin)) on
+every device of the CTLE and the DAC for 8 fixed seeds at each corner, and
+reads every code at the comparator inputs (``signoff sim
+signoff/gemtwin.toml dac --corner C``, schematic). Each sign climbs from
+code 0 in its own copy, 350 ps a code. The table gives the worst of the 8
+seeds.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+   * - DAC range, smaller sign
+     - 94.8 mV
+     - 80.3 mV
+     - 80.6 mV
+     - 108.8 mV
+   * - DAC largest step
+     - 1.31 mV
+     - 1.39 mV
+     - 1.17 mV
+     - 1.48 mV
+   * - monotonic, every seed
+     - yes
+     - yes
+     - yes
+     - yes
+   * - bench CPU time
+     - 143 s
+     - 229 s
+     - 221 s
+     - 156 s
+
+The nominal figures in the first table come from the DAC before its idle
+segments were tied near vdd and its sources made four-high; that DAC gave a
+2.17 mV step at tt with one seed.
 
 Comparator offset
 -----------------

@@ -245,6 +245,39 @@ fix. Entries are grouped by block, in the order of the signal path.
      - A comparator input sits near its flip level on purpose.
      - 2 ps for the comparator decks and 3 ps for the front end, which moves
        the pattern means by under 0.04 mV.
+   * - The idle DAC segments' source nodes floated in DC, so the measured
+       range and step moved with the shunt resistance, and the block sweep
+       found no operating point at one code at two crossed corners.
+     - With no current, those nodes rested on leakage and shunts.
+     - Each idle segment dumps into vdd through a 1-fin PMOS gated by the
+       segment below's full bit, which also keeps the supply current
+       constant with code.
+   * - Codes stepped from -128 up to 127 read up to 1.6 mV off at 90 ps
+       holds, and about 380 ps were needed for 0.05 mV.
+     - A falling current magnitude settles far slower than a rising one.
+     - The dac bench climbs from code 0 in each sign, in two copies of the
+       CTLE and DAC in one deck, 350 ps a code. The model's DAC run climbs
+       both signs in turn from a 600 ps hold at 0, 250 ps a code near 0 and
+       90 ps beyond (within 0.31 mV of 200 ps holds at ss_hot).
+   * - 50 and 100 ps code pin edges stopped 3 of 8 dac bench seeds at tt
+       with a time step too small, whatever the method, solver or
+       tolerances.
+     - The pin edges, through 1 kohm into the switch gates.
+     - 10 ps edges (none of 48 seed decks stopped), and a rerun at 5 and
+       20 ps edges if one does.
+   * - The dac bench's ss_cold operating point failed without shunts.
+     - Nearly floating nodes at -40 C.
+     - 1 Gohm shunts, as in the model.
+   * - dac_step was missed at tt, 2.17 mV at seed 8's 7 to 8 carry, with
+       two-high segment sources.
+     - Mismatch of the sources on top of a systematic carry excess of about
+       1.3 LSB: a partial segment's source sits at the split node, about
+       0.26 V, against 0.35 V when full.
+     - Three attempts: four-high sources at 5 kohm reference (0.88 mV, but
+       83.4 mV range at tt, too low for the slow corners); 3.9 kohm (94.5 mV,
+       carry 1.10 mV, 0.95 mV with a 300 kohm cascode bias); 3.4 kohm with
+       300 kohm, taken: 80.3 to 108.8 mV and 1.17 to 1.48 mV over 8 seeds
+       at the four corners.
 
 5. Lane testbench
 =================
@@ -315,6 +348,13 @@ fix. Entries are grouped by block, in the order of the signal path.
      - The signed error was printed.
      - The bench prints the magnitude, and the signed value under its own
        name.
+   * - With the codes trained on the corrected model, the 2 ps lane deck
+       stopped at tt at 10.9 ns (clock receiver, outp1), after stopping at
+       ff_cold at 3.1 ns before, and each stop cost the run up to it before
+       the 1.5 ps retry (tt 24.9 CPU minutes for the deck).
+     - The clock receiver's gain stages step-collapse at 2 ps on some
+       code sets; 1 Gohm shunts did not help at ff_cold.
+     - Every corner runs at 1.5 ps, with 1 ps as the retry.
 
 6. Model
 ========
@@ -392,11 +432,10 @@ fix. Entries are grouped by block, in the order of the signal path.
        agreement compares like with like. Absolute sampling instants carry
        this error.
    * - Rotator edges 110 to 135 ps after a code change differ by up to
-       8 ps from the edge one period later. Open.
+       8 ps from the edge one period later.
      - The rotator settles slowly after a code change, and an edge 80 ps
        after the change already counts for the new code.
-     - Not changed yet: a ROT_SETTLE near 150 ps moves the table by several
-       ps at some codes.
+     - Fixed by the 500 ps holds below.
    * - The lane at ff_cold gave a model error of 306% in a whole CI run
        (transistor eye 24.8 mV, model 100.8 mV, still 0 errors).
      - Training took step code 29, and the model held the echo only at
@@ -421,6 +460,18 @@ fix. Entries are grouped by block, in the order of the signal path.
        txd and txdb) from the netlist, with one mux leg as its driver. Its
        echo fit matches the real serializer's within 2 to 6 mV at every
        phase (190 UI at ff_cold), at the old deck's cost.
+   * - With the predriver fixed, the lanes at tt and ff_cold gave phase
+       errors of 5.4 and 5.8 ps (rot 22 and 15), and ff_cold a model error
+       of -20.1%.
+     - The rotator run took each code's edge from 80 ps after its change,
+       and some rck phases were still moving there: the table's quarter
+       spacing was off by up to 6.8 ps at some codes at ff_cold, and rck_180
+       at rot 15 by 5.7 ps against the lane.
+     - Every code is held 500 ps and its edges come from the second 4 GHz
+       period of the hold only. The table then agrees with 750 ps holds
+       within 0.04 ps, its quarter spacing within 0.3 ps, and the four
+       phases at rot 15 sit 1.2 to 1.3 ps from the lane's (the lane's step
+       is 1.5 ps, the model's 2 ps).
    * - The clock chain could not start from an operating point.
      - The operating point failed at the first time point.
      - START stays at 1.5 ns.
