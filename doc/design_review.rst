@@ -238,8 +238,9 @@ picoseconds would balance the two, and has not been done.
 The first lane was reviewed by reading its netlists and generators and by
 timed segments and short runs of its decks. The table gives each finding
 with the fix now built, or the reason it is still open, and the run that
-covers it. Findings L4, L5 (bench), L7, L8 and C1 belong to the corners work
-and are open.
+covers it. Findings L4, L7, L8 and C1 belong to the corners work and are
+open; L5 and C3 are closed by the dac and offset benches, and L8 in part by
+the Gray-coded launch pins.
 
 .. list-table::
    :header-rows: 1
@@ -285,8 +286,12 @@ and are open.
      - critical
      - Rebuilt with a shared eight-way splitter on the segment that switches
        on next, sources of gm/Id 10 at ss_cold, decoding in the logic.
-     - ``make dac`` at every corner and a 4-seed run at ss_cold (datasheet).
-       The dac bench with 8 seeds is not built yet.
+     - The dac bench, 8 seeds at every corner: range 80.3 to 108.8 mV,
+       largest step 1.17 to 1.48 mV, monotonic (datasheet section 9). Two
+       further changes came with it: idle segments held near vdd by a 1-fin
+       dump device, and four-high unit sources, after the two-high sources
+       gave a 2.17 mV carry step at tt with one seed. The planted fault
+       ``dac_full_switch_drain`` is caught at tt.
    * - L6
      - A supply difference between the dies puts a DC offset at the
        comparators that gate-short calibration cannot see.
@@ -301,8 +306,14 @@ and are open.
    * - L8
      - Five 1-fin delay lines set the TX phases.
      - major
-     - Open.
-     - TX mismatch run (not built).
+     - Open for the phase selection. The glitch bench found that the
+       binary launch register took intermediate codes when skewed pins
+       straddled tck2 (13, 27, 16 and 4 clock faults); the launch pins now
+       carry the Gray code from a register of their own and the engine walks
+       every change one code at a time.
+     - The glitch bench: 0, 7, 0 and 0 faults at tt, ss_hot, ss_cold and
+       ff_cold. The 7 at ss_hot follow one-code steps of 21.5 ps and wait
+       for the phase selection. TX mismatch run (not built).
    * - L9
      - Records disagreed with the design.
      - minor
@@ -334,7 +345,10 @@ and are open.
        high and low while mid is asserted. The worst calibration error
        against the mission threshold fell from 9.45 mV to 0.40 mV over the
        four corners with 3-sigma devices.
-     - ``make ctle`` at every corner. The offset bench is not built yet.
+     - ``make ctle`` at every corner, and the offset bench at tt: 16 seeds,
+       trimmed offset at most 1.94 mV with the local PRBS running, and the
+       mission mean 2.07 to 2.19 mV from the calibration input for every
+       seed.
    * - C4
      - A 128-code rotator table cannot fit the lane's CPU budget.
      - major
