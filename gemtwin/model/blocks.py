@@ -351,6 +351,7 @@ DAC_NEAR_HOLD = 250e-12  # codes within DAC_NEAR of 0, which the offset searches
 DAC_NEAR = 8
 DAC_RETURN = 600e-12     # back at code 0 between the two climbs
 DAC_STEP = "10p"
+DAC_EDGES = (10e-12, 5e-12, 20e-12)   # code pin edges, each tried after a stopped run
 
 
 def dac_schedule():
@@ -394,11 +395,20 @@ def dac_run(runs):
              f"ccmpp outp 0 {{{COMPARATOR_INPUTS}*cap_scale}}\n"
              f"ccmpn outn 0 {{{COMPARATOR_INPUTS}*cap_scale}}\n",
              decks.static_sources({"mid": 1, "cal": 0, "peak1": 1, "peak0": 0})]
-    lines.append(decks.stepped_sources([(moment, decks.dac_levels(net, code))
-                                        for moment, code in schedule], stop, vdd))
+    levels = [(moment, decks.dac_levels(net, code)) for moment, code in schedule]
     outputs = ["v(outp)", "v(outn)"]
-    deck = "".join(lines) + transient(stop, outputs).replace(f" {MAX_STEP}\n", f" {DAC_STEP}\n", 1)
-    runs.run("dac", deck)
+    tran = transient(stop, outputs).replace(f" {MAX_STEP}\n", f" {DAC_STEP}\n", 1)
+    # Some pin edge times stop the step at a switching segment, and which
+    # ones moves with the corner, so a stopped run takes the next edge time.
+    for attempt, edge in enumerate(DAC_EDGES):
+        deck = "".join(lines) + decks.stepped_sources(levels, stop, vdd, edge) + tran
+        try:
+            runs.run("dac", deck)
+            break
+        except ModelError as error:
+            if attempt == len(DAC_EDGES) - 1 or "timestep too small" not in str(error).lower():
+                raise
+            (runs.folder / "dac" / "deck.log").replace(runs.folder / "dac" / f"deck_{attempt}.log")
     table = runs.table("dac", outputs)
     moments = np.array([reads[code] for code in range(-128, 128)])
     values = np.interp(moments, table["time"], table["v(outp)"] - table["v(outn)"])

@@ -126,7 +126,7 @@ def static_sources(levels, supply="{vdd}"):
                    for pin, value in sorted(levels.items()))
 
 
-def stepped_sources(schedule, stop, vdd):
+def stepped_sources(schedule, stop, vdd, edge=EDGE):
     """Pins that change at given times: schedule is a list of (time, levels)
     with the levels in force from that time on, the first at time 0."""
     pins = sorted(schedule[0][1])
@@ -136,7 +136,7 @@ def stepped_sources(schedule, stop, vdd):
         for moment, levels in schedule[1:]:
             target = vdd * levels[pin]
             if target != values[-1]:
-                times += [moment, moment + EDGE]
+                times += [moment, moment + edge]
                 values += [values[-1], target]
         times.append(stop)
         values.append(values[-1])
