@@ -42,15 +42,15 @@ EDGE = 25e-12           # 0-100% ramp of the bench sources, 15 ps 20-80
 # checks 136 bits each way. The last word of the window is captured about
 # 1.1 ns after its last bit, so TAIL holds that latency with 0.1 ns to spare.
 #
-# KLU and a 1.5 ps maximum step take well under the CPU time of the default
-# solver at 1 ps. A 2 ps step ran about a fifth faster where it converged,
-# but the step collapsed in the clock receiver at tt (10.9 ns) and at ff_cold
-# (3.1 ns) with the trained codes, and each stop cost the whole run up to it
-# before the retry, so every corner runs at 1.5 ps. The model's block runs
-# stay at 2 ps, which puts their rck edges about 1.3 ps later than the
-# lane's. Newton may take 30 iterations a time point, because the default 10
-# let the step collapse in the clock receiver's squaring stage at tt. A deck
-# that still stops on a time step too small runs again at RETRY_STEPS.
+# KLU and a 2 ps maximum step take about half the CPU time of the default
+# solver at 1 ps, and a 1.5 ps step costs about half as much again. The 2 ps
+# step collapses in the clock receiver on some code sets (ff_cold at 3.1 ns
+# and tt at 10.9 ns with codes trained on an earlier model), so a deck that
+# stops on a time step too small runs again at each of RETRY_STEPS in turn.
+# A rerun at 1.5 ps puts the rck edges about 1.3 ps earlier than the model's
+# 2 ps block runs. Newton may take 30 iterations a time point, because the
+# default 10 let the step collapse in the clock receiver's squaring stage at
+# tt.
 #
 # The trapezoidal rule at 2 ps stops in the clock path at both cold corners
 # too, and it puts the sampling instants 1.5 ps early against Gear at 2 ps.
@@ -62,8 +62,8 @@ SETTLE = 2.25e-9
 WINDOW = 144
 TAIL = 1.3e-9
 FRONT_STOP = 2.95e-9     # ck2 needs about 1 ns to start at ss_cold, then 2 edges or more
-MAX_STEP = "1.5p"
-RETRY_STEPS = ("1p",)
+MAX_STEP = "2p"
+RETRY_STEPS = ("1.5p", "1p")
 SOLVER = "method=gear klu itl4=30"
 WORD_MARGIN = 25e-12
 NEIGHBOUR_OFFSET = 0.3

@@ -354,7 +354,10 @@ fix. Entries are grouped by block, in the order of the signal path.
        the 1.5 ps retry (tt 24.9 CPU minutes for the deck).
      - The clock receiver's gain stages step-collapse at 2 ps on some
        code sets; 1 Gohm shunts did not help at ff_cold.
-     - Every corner runs at 1.5 ps, with 1 ps as the retry.
+     - Open. Every corner at 1.5 ps was tried and cost 1,078 and 1,165 CPU
+       s for the deck at ss_hot and ss_cold against 693 and 731 s at 2 ps,
+       more than the retries cost, so the deck stays at 2 ps with the 1.5
+       and 1 ps retries.
 
 6. Model
 ========

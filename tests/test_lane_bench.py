@@ -260,14 +260,17 @@ def test_deck_runs_once_when_it_converges(tmp_path, monkeypatch):
     assert table["v(pad)"][1] == pytest.approx(1e-12 + 0.01)
 
 
-def test_time_step_too_small_retries_at_the_smaller_step(tmp_path, monkeypatch):
+def test_time_step_too_small_retries_at_the_smaller_steps(tmp_path, monkeypatch):
     calls = fake_runs(monkeypatch, ["doAnalyses: TRAN:  Timestep too small; time = 8.8e-10"])
     _, _, attempts = lane.run_deck(deck_of, tmp_path / "once")
     assert attempts == 2
-    assert " 1.5p uic" in calls[0]
-    assert f".options {lane.SOLVER}" in calls[1] and " 1p uic" in calls[1]
-    assert lane.SOLVER.startswith("method=gear") and lane.RETRY_STEPS == ("1p",)
+    assert f".options {lane.SOLVER}" in calls[1] and " 1.5p uic" in calls[1]
+    assert lane.SOLVER.startswith("method=gear") and lane.RETRY_STEPS == ("1.5p", "1p")
     assert (tmp_path / "once" / f"deck_{lane.MAX_STEP}.log").is_file()
+    calls = fake_runs(monkeypatch, ["timestep too small"] * 2)
+    _, _, attempts = lane.run_deck(deck_of, tmp_path / "twice")
+    assert attempts == 3 and " 1p uic" in calls[2]
+    assert (tmp_path / "twice" / "deck_1.5p.log").is_file()
 
 
 def test_other_failures_and_a_second_stop_are_not_retried(tmp_path, monkeypatch):
@@ -275,10 +278,10 @@ def test_other_failures_and_a_second_stop_are_not_retried(tmp_path, monkeypatch)
     with pytest.raises(spice.SimulationError):
         lane.run_deck(deck_of, tmp_path / "first")
     assert len(calls) == 1
-    calls = fake_runs(monkeypatch, ["timestep too small"] * 2)
+    calls = fake_runs(monkeypatch, ["timestep too small"] * 3)
     with pytest.raises(spice.SimulationError):
         lane.run_deck(deck_of, tmp_path / "second")
-    assert len(calls) == 2
+    assert len(calls) == 3
 
 
 def test_ngspice_failure_prints_no_figure(tmp_path):
