@@ -10,7 +10,7 @@ BLOCK   = $(PYTHON) -m gemtwin.block
 .PHONY: deps lane lane-behavioural check test signoff channel reflection \
         clock divider rotator serializer txclock driver replica ctle ctle-cases \
         dac comparator retimer netlists model logic logic-reset quadrature crossed \
-        offset glitch
+        offset glitch dac-bench rotator-bench
 
 # ----------------------------------------------------------------------------
 # Main jobs
@@ -36,6 +36,13 @@ offset: deps
 
 glitch: deps
 	signoff sim signoff/gemtwin.toml glitch --corner $(CORNER)
+
+dac-bench: deps
+	signoff sim signoff/gemtwin.toml dac --corner $(CORNER)
+
+# five 128-code sweeps, about 50 CPU minutes at a slow corner, outside CI
+rotator-bench: deps
+	signoff sim signoff/rotator.toml rotator --corner $(CORNER)
 
 # ----------------------------------------------------------------------------
 # Logic

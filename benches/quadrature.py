@@ -50,7 +50,12 @@ class MeasureError(RuntimeError):
 # Code sequence
 # ----------------------------------------------------------------------------
 
-def sequence_text(code_list, cycles, vdd):
+def sweep_codes(count=codes.ROT_CODES):
+    """Codes 0 to count - 1 in order and the wrap back to the first."""
+    return [code % codes.ROT_CODES for code in range(count + 1)]
+
+
+def sequence_text(code_list, cycles, vdd, max_step=MAX_STEP):
     """Code sources and transient for codes stepped every `cycles` rck periods.
 
     Each step is one ideal code step longer than the whole cycles, so in a
@@ -68,7 +73,7 @@ def sequence_text(code_list, cycles, vdd):
                    for index in range(1, len(pins))]
         lines += pin_source(name, pins[0][name], changes, vdd)
     stop = SETTLE + len(pins) * step
-    lines.append(transient(stop))
+    lines.append(transient(stop, max_step))
     return "\n".join(lines) + "\n", step
 
 
@@ -87,24 +92,31 @@ def pin_source(name, first, changes, vdd):
             f"rcode_{name} drive_{name} {name} {PIN_DRIVE:g}"]
 
 
-def transient(stop):
-    return f".tran 1p {stop * 1e9:.5f}n 0 {MAX_STEP * 1e12:g}p uic"
+def transient(stop, max_step=None):
+    step = MAX_STEP if max_step is None else max_step
+    return f".tran 1p {stop * 1e9:.5f}n 0 {step * 1e12:g}p uic"
 
 
 # ----------------------------------------------------------------------------
 # Measurements
 # ----------------------------------------------------------------------------
 
-def last_edges(edges, starts, step):
-    """The last edge inside each code window [start, start + step)."""
+def last_edges(edges, starts, step, missing=None):
+    """The last edge inside each code window [start, start + step).
+
+    A window without an edge raises, or holds `missing` when one is given.
+    """
     edges = np.asarray(edges, dtype=float)
     found = []
     for start in starts:
         inside = edges[(edges >= start) & (edges < start + step)]
         if inside.size == 0:
-            raise MeasureError(f"no edge in the code window at {start * 1e9:.4f} ns")
-        found.append(inside[-1])
-    return np.array(found)
+            if missing is None:
+                raise MeasureError(f"no edge in the code window at {start * 1e9:.4f} ns")
+            found.append(missing)
+        else:
+            found.append(inside[-1])
+    return np.array(found, dtype=float)
 
 
 def delays(edge_times):
@@ -200,6 +212,17 @@ def supply(header):
     raise MeasureError(f"no vdd in {header}")
 
 
+def deck_text(method=None):
+    """The rotator deck, with its integration method replaced when one is given."""
+    text = DECK.read_text()
+    if method is None:
+        return text
+    text, count = re.subn(r"(?im)^(\.options\b.*\bmethod=)\w+", rf"\g<1>{method}", text)
+    if count != 1:
+        raise MeasureError(f"{DECK.name} holds {count} method options, not one")
+    return text
+
+
 def prepare(folder, corner, header=None, netlist=None, seed=None):
     """Run folder with the corner's header and the cells; returns VDD.
 
@@ -219,20 +242,21 @@ def prepare(folder, corner, header=None, netlist=None, seed=None):
     return supply(folder / "header.spice")
 
 
-def run_chain(folder, columns):
+def run_chain(folder, columns, method=None):
     """Clock chain deck on the prepared folder, and the named columns."""
-    spice.run(DECK.read_text(), Path(folder))
+    spice.run(deck_text(method), Path(folder))
     return read_table(Path(folder) / "rotator.txt", columns)
 
 
-def simulate(folder, code_list, cycles, corner, header=None, netlist=None, seed=None):
+def simulate(folder, code_list, cycles, corner, header=None, netlist=None, seed=None,
+             max_step=None, method=None):
     folder = Path(folder)
     vdd = prepare(folder, corner, header, netlist, seed)
-    text, step = sequence_text(code_list, cycles, vdd)
+    text, step = sequence_text(code_list, cycles, vdd, max_step)
     (folder / "sequence.spice").write_text(text)
     voltages = PHASES + RAMPS + TX_PHASES + ("d8p",)
     columns = [f"v({name})" for name in voltages] + list(SUPPLIES)
-    raw = run_chain(folder, columns)
+    raw = run_chain(folder, columns, method)
     table = {"time": raw["time"]}
     for name in voltages:
         table[name] = raw[f"v({name})"]
@@ -242,11 +266,11 @@ def simulate(folder, code_list, cycles, corner, header=None, netlist=None, seed=
     return table, starts, step, vdd
 
 
-def phase_edges(table, starts, step, vdd):
+def phase_edges(table, starts, step, vdd, missing=None):
     edges = {}
     for name in PHASES:
         found = crossings(table["time"], table[name], vdd / 2, rising=True)
-        edges[name] = last_edges(found, starts, step)
+        edges[name] = last_edges(found, starts, step, missing)
     return edges
 
 
@@ -295,16 +319,20 @@ def report(table, starts, step, vdd, sweep):
 # Entry points
 # ----------------------------------------------------------------------------
 
-def bench():
-    folder = Path(os.environ.get("SIGNOFF_DIR", spice.ROOT / "build" / "quadrature")).resolve()
+def bench_setting(name):
+    """Run folder, corner, header and netlist that signoff gives a command bench."""
+    folder = Path(os.environ.get("SIGNOFF_DIR", spice.ROOT / "build" / name)).resolve()
     corner = os.environ.get("SIGNOFF_CORNER", "tt")
     netlist = os.environ.get("SIGNOFF_NETLIST")
     header = os.environ.get("SIGNOFF_HEADER")
     if not netlist or not header:
-        print("quadrature failed: SIGNOFF_HEADER and SIGNOFF_NETLIST must both be set",
-              file=sys.stderr)
-        return 1
+        raise MeasureError("SIGNOFF_HEADER and SIGNOFF_NETLIST must both be set")
+    return folder, corner, header, netlist
+
+
+def bench():
     try:
+        folder, corner, header, netlist = bench_setting("quadrature")
         table, starts, step, vdd = simulate(folder, QUADRATURE_CODES, QUADRATURE_CYCLES,
                                             corner, header, netlist)
         figures, (name, index) = report(table, starts, step, vdd, sweep=False)
@@ -328,7 +356,7 @@ def sweep(argv):
     args = parser.parse_args(argv)
     name = args.corner if args.seed is None else f"{args.corner}_seed{args.seed}"
     folder = Path(args.out or spice.ROOT / "build" / "blocks" / "clk_rotator" / name)
-    code_list = [code % codes.ROT_CODES for code in range(args.codes + 1)]
+    code_list = sweep_codes(args.codes)
     try:
         table, starts, step, vdd = simulate(folder, code_list, args.cycles, args.corner,
                                             seed=args.seed)

@@ -12,11 +12,11 @@ SLICES = 16
 PHASES = (0, 90, 180, 270)
 
 # Fins, ohms and femtofarads. Any of them can be overridden as key=value.
-SIZE = dict(tap=2, predrive=4, drive=12, restore=4, square=4, mux=4, ramp=12,
+SIZE = dict(tap=4, predrive=8, drive=12, restore=16, square=16, mux=8, ramp=16,
             slices="7-6-5-5-4-4-4-4-4-4-4-4-5-5-6-7",
             sharp=4, out=8, latch=2, hold=1,
             source_r=300.0, source_c=25.0, poly_r=2000.0, poly_c1=9.3, poly_c2=6.96,
-            filter_r=2000.0, filter_c=6.3, couple_c=4.0, bias_r=50000.0,
+            filter_r=2000.0, filter_c=6.3, couple_c=12.0, bias_r=16000.0,
             ramp_r=800.0, ramp_c=12.0, ramp_r2=800.0, mix_c=0.0)
 for argument in sys.argv[1:]:
     key, value = argument.split("=")
@@ -54,6 +54,10 @@ def tri(name, a, y, on, off, nfin, why):
     pmos(f"{name}pb", y, off, f"{name}_up", nfin, why)
     nmos(f"{name}nb", y, on, f"{name}_dn", nfin, why)
     nmos(f"{name}na", f"{name}_dn", a, "vss", nfin, why)
+
+
+def sigma(nfin):
+    return f"{25 / nfin ** 0.5:.1f} mV threshold sigma"
 
 
 def resistor(name, a, b, ohms):
@@ -98,7 +102,8 @@ out.append("* which cut the third harmonic of the square drive before it reaches
 out.append("* quadrature network.")
 for side, source in (("p", "d8p"), ("n", "d8n")):
     label(f"{source} tap and driver")
-    inv(f"tap{side}", source, f"tap_{side}", S["tap"], f"{S['tap']} fins: light load on {source}")
+    inv(f"tap{side}", source, f"tap_{side}", S["tap"],
+        f"{S['tap']} fins: light load on {source}, {sigma(S['tap'])}")
     inv(f"pre{side}", f"tap_{side}", f"pre_{side}", S["predrive"], f"{S['predrive']} fins: steps up to the driver")
     inv(f"drv{side}", f"pre_{side}", f"drive_{side}", S["drive"],
         f"{S['drive']} fins: well below the {S['source_r']:g} ohm series R at ss_hot")
@@ -133,7 +138,12 @@ for index in range(4):
 rule("Restoring buffers")
 out.append("* Each 100 mV sine is AC coupled into two self-biased inverters, so neither")
 out.append("* stage adds its own trip-point offset or passes a DC level from a duty")
-out.append("* error. The polyphase outputs come out in the order 0, 270, 180, 90.")
+out.append("* error. The offset between the second stage and the square inverter still")
+out.append("* sets the square's duty, and the DC-coupled ramps carry it into the mixed")
+out.append("* nodes. At 4 fins it moved the rck quarters by 8 to 15 ps under mismatch at")
+out.append("* ss_hot, so the chain is sized for its mismatch and the coupling capacitor")
+out.append("* follows the larger gates. The polyphase outputs come out in the order 0,")
+out.append("* 270, 180, 90.")
 order = {0: 0, 1: 270, 2: 180, 3: 90}
 for index in range(4):
     degrees = order[index]
@@ -141,13 +151,13 @@ for index in range(4):
     capacitor(f"ca{degrees}", f"sine_{index}", f"gate_a{degrees}", S["couple_c"])
     resistor(f"ba{degrees}", f"gain_a{degrees}", f"gate_a{degrees}", S["bias_r"])
     inv(f"ga{degrees}", f"gate_a{degrees}", f"gain_a{degrees}", S["restore"],
-        f"{S['restore']} fins: self-biased, halves the 1-fin offset")
+        f"{S['restore']} fins: self-biased, {sigma(S['restore'])} into the duty")
     capacitor(f"cb{degrees}", f"gain_a{degrees}", f"gate_b{degrees}", S["couple_c"])
     resistor(f"bb{degrees}", f"gain_b{degrees}", f"gate_b{degrees}", S["bias_r"])
     inv(f"gb{degrees}", f"gate_b{degrees}", f"gain_b{degrees}", S["restore"],
-        f"{S['restore']} fins: second self-biased gain stage")
+        f"{S['restore']} fins: second self-biased gain stage, {sigma(S['restore'])}")
     inv(f"sq{degrees}", f"gain_b{degrees}", f"square_{degrees}", S["square"],
-        f"{S['square']} fins: rail to rail into two muxes")
+        f"{S['square']} fins: rail to rail into two muxes, {sigma(S['square'])}")
     wire(f"gate_a{degrees}")
     wire(f"gate_b{degrees}")
     wires[f"square_{degrees}"] = "spine"
@@ -163,9 +173,9 @@ muxes = [("clk_a", 0, 180, "sela"), ("clk_b", 90, 270, "selb"),
 for net, low, high, select in muxes:
     label(f"{net} from {low} or {high}")
     tri(f"m{net}l", f"square_{low}", f"pick_{net}", f"{select}_b", f"{select}_q", S["mux"],
-        f"{S['mux']} fins: mux leg")
+        f"{S['mux']} fins: mux leg, its rise and fall set the ramp's duty")
     tri(f"m{net}h", f"square_{high}", f"pick_{net}", f"{select}_q", f"{select}_b", S["mux"],
-        f"{S['mux']} fins: mux leg")
+        f"{S['mux']} fins: mux leg, its rise and fall set the ramp's duty")
     inv(f"r{net}", f"pick_{net}", f"steep_{net}", S["ramp"], f"{S['ramp']} fins: small against the ramp R")
     if S["ramp_r2"] > 0:
         resistor(f"ramp_{net}", f"steep_{net}", f"slope_{net}", S["ramp_r"])
