@@ -24,8 +24,8 @@ NEIGHBOUR_LAUNCH = 0.3 * UI
 SEEDS = {"far": 0x2F0F3A1, "local": 0x51C0DE5, "a_near": 0x1B2B3B4, "a_far": 0x63A5F0E,
          "b_near": 0x2D4C6E8, "b_far": 0x4E1D7C9}
 REFERENCE = {"step": 16, "tail": 8}
-STEP_CODES = (0, 8, 16, 24, 31)   # both ends too: training may take any code, and the step is not linear there
-STEP_ENDS = (0, 31)      # measured after the held-out window, so the other windows keep their place
+STEP_CODES = (0, 8, 16, 24, 28, 31)   # the echo glitch changes sign between 24 and 31 at ff_cold
+STEP_ENDS = (0, 28, 31)  # measured after the held-out window, so the other windows keep their place
 TAIL_CODES = (8, 12, 13, 14, 15)    # neutral amplitude, then amplitude 3 at each time constant
 HELD_OUT = {"step": 20, "tail": 5}
 STAND_IN_LOAD = "5f"     # the DAC and four comparator inputs on each CTLE output
