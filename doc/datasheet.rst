@@ -592,12 +592,45 @@ their quarter positions behind rck_0.
      - 0.77 mW
      - 1.39 mW
 
-A spot check at ss_hot with ``delvtrand`` mismatch (25 mV over sqrt(nfin))
-on every rotator device, four seeds over one 8 GHz turn, gave largest steps
-of 3.37, 3.65 and 2.79 ps and quadrature errors of 8 to 15 ps, and one seed
-lost clk8b edges. The ramps and the mixed node do not reach the rails, so
-their crossings follow the duty of the restored phases. The rotator rows are
-therefore open.
+The sweeps above come from the rotator before its restoring stages were
+sized against mismatch. The ``rotator`` bench (``make rotator-bench
+CORNER=C``, ``signoff/rotator.toml``, outside CI) runs the nominal sweep and
+four ``delvtrand`` seeds (25 mV over sqrt(nfin)) over all 128 codes and the
+wrap, trapezoidal at 2 ps, and takes the worst of the runs and the four rck
+phases. With that earlier sizing it gave the figures below (schematic).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - ss_hot step / quarter error
+     - ss_cold step / quarter error
+   * - nominal
+     - 2.30 / 0.55 ps
+     - 2.20 / 0.27 ps
+   * - seed 1
+     - 3.40 / 10.1 ps
+     - 3.28 / 6.87 ps
+   * - seed 2
+     - lost edges (96 codes)
+     - 3.09 / 8.64 ps
+   * - seed 3
+     - 3.65 / 14.8 ps
+     - 2.93 / 7.11 ps
+   * - seed 4
+     - 2.81 / 8.04 ps
+     - 2.67 / 6.84 ps
+
+The mismatch sets the duty of the restored squares and the ramps, which do
+not reach the rails. The restoring stages and square inverters now have 16
+fins instead of 4, the coupling capacitors 12 fF, the bias resistors 16
+kohm, the taps 4 fins, the predrivers and mux legs 8 and the ramp drivers
+16. Over codes 0 to 64 with the same four seeds that sizing gave largest
+steps of 2.61 to 2.79 ps at ss_hot and 2.56 to 2.71 ps at ss_cold, nominal
+steps of 2.26 and 2.20 ps, and quarter errors of 3.0 to 5.0 ps at ss_hot;
+the quadrature row gave 0.27, 0.40, 0.25 and 0.22 ps at tt, ss_hot, ss_cold
+and ff_cold. The rotator then draws about 0.3 mW more. The whole 128-code
+bench has not run with it, and the rotator rows stay open (pending list).
 
 Code steps were checked for glitches by the ``glitch`` bench on the schematic
 (``signoff sim signoff/gemtwin.toml glitch --corner C``). The rot code steps

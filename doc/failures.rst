@@ -1,6 +1,6 @@
-=====================================
+=======================================
 Gemtwin design failures and their fixes
-=====================================
+=======================================
 
 Each entry gives a failure met while the lane was designed, its cause and its
 fix. Entries are grouped by block, in the order of the signal path.
@@ -121,6 +121,30 @@ fix. Entries are grouped by block, in the order of the signal path.
    * - The quadrature bench's delays jumped by 125 ps.
      - Delays were taken from the start of each code's window.
      - They are taken from the forwarded clock.
+   * - The rotator bench's five 128-code sweeps cost 47 to 50 CPU minutes a
+       slow corner, against 10. Open.
+     - 130 windows of 1.5 rck periods each, at 12 to 14 CPU s a ns.
+     - Trapezoidal at 2 ps took a third off gear at 1 ps; the bench runs
+       outside CI.
+   * - Gear at 2 ps moved rotator code steps by 0.28 ps, and at 5 ps by
+       1.6 ps.
+     - Integration error that depends on where the time grid falls
+       against the rotated edge.
+     - Trapezoidal at 2 ps (0.09 ps against gear at 0.5 ps).
+   * - One rck period a code put edges 1.8 to 3.1 ps off.
+     - Edges 31 to 94 ps after a code change have not settled.
+     - 1.5 periods a code.
+   * - The first step of a sweep read 2.30 ps at ss_hot, against 1.90 ps a
+       turn later.
+     - Still settling 2 ns after the start.
+     - One lead-in window of code 0, not measured.
+   * - With mismatch an ss_hot seed lost edges near the selb changes (96
+       codes), and quarters reached 8 to 61 ps.
+     - Mismatch in the 4-fin restoring chain and mux legs sets the duty of
+       the squares and ramps.
+     - Restoring stages and square inverters of 16 fins, 12 fF coupling, 16
+       kohm bias, 4-fin taps, 8-fin predrivers and mux legs, 16-fin ramp
+       drivers: 2.56 to 2.79 ps over one turn with the same seeds.
 
 3. Transmit path
 ================
