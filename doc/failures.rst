@@ -292,6 +292,13 @@ fix. Entries are grouped by block, in the order of the signal path.
    * - The dac bench's ss_cold operating point failed without shunts.
      - Nearly floating nodes at -40 C.
      - 1 Gohm shunts, as in the model.
+   * - The rebuilt DAC's block testbench (``make dac``, a DC sweep) found no
+       operating point at ff_cold and ss_cold_hv with 1 Gohm shunts, and at
+       ss_cold and ss_cold_rc_low with 100 Mohm. Open.
+     - The sweep's first operating point, at code -128.
+     - Not fixed: the testbench keeps 100 Mohm, which gives the 1 Gohm
+       figures at tt, and the dac bench, a transient climbing from code 0,
+       runs at every corner.
    * - dac_step was missed at tt, 2.17 mV at seed 8's 7 to 8 carry, with
        two-high segment sources.
      - Mismatch of the sources on top of a systematic carry excess of about
