@@ -437,9 +437,66 @@ tt). No row holds the CTLE gain, but the eye at these crossings depends on
 the training choosing another peak code, and the model and the lane were
 not run there.
 
-With slow devices and the passives 15% low, the margin DAC's range falls
-to 79.5 mV at ss_hot_rc_low, and to 79.7 mV at ss_cold_rc_low in the copy
-with rshunt. That is under 5 mV above the specification's 75 mV and below
+The margin DAC was rebuilt after these runs: its idle segments are held
+near vdd by a 1-fin dump device and its unit sources are four-high. Its
+block testbench ran again at the crossings and the locked corners (``make
+crossed BLOCK=dac``, schematic, nominal devices, 100 Mohm shunts). The
+table gives the figures of that run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - range, smaller sign
+     - largest step
+     - monotonic
+   * - ss_hot_hv
+     - 96.0 mV
+     - 1.61 mV
+     - yes
+   * - ss_cold_hv
+     - 101.5 mV
+     - 1.20 mV
+     - yes
+   * - ff_hot_lv
+     - 101.6 mV
+     - 1.87 mV
+     - yes
+   * - tt_rc_low
+     - 92.4 mV
+     - 1.10 mV
+     - yes
+   * - tt_rc_high
+     - 109.1 mV
+     - 1.38 mV
+     - yes
+   * - ss_hot_rc_low
+     - 69.6 mV (missed)
+     - 1.20 mV
+     - yes
+   * - ss_cold_rc_low
+     - 72.5 mV (missed, 1 Gohm run)
+     - 0.81 mV
+     - yes
+   * - ff_cold_rc_high
+     - 134.2 mV
+     - 1.63 mV
+     - yes
+   * - tt, ss_hot, ff_cold
+     - 101.3, 85.3, 116.9 mV
+     - 1.24, 1.58, 1.33 mV
+     - yes
+
+The DC sweep found no operating point at ss_cold_rc_low and at the locked
+ss_cold with 100 Mohm shunts, and none at ff_cold and ss_cold_hv with
+1 Gohm; the ss_cold_rc_low row comes from the 1 Gohm run. The dac bench
+in CI steps its codes in a transient and runs at every locked corner. The
+two slow crossings with the passives 15% low miss the 75 mV range, and
+they stand on the pending list (crossed_dac_cold).
+
+Before the rebuild, with slow devices and the passives 15% low, the margin
+DAC's range fell to 79.5 mV at ss_hot_rc_low, and to 79.7 mV at
+ss_cold_rc_low in the copy with rshunt. That is under 5 mV above the specification's 75 mV and below
 the 89.7 mV of the lowest locked corner (ss_cold, with the passives 15%
 high). Its largest step stays at
 or below 1.94 mV (ff_hot_lv) against the 2 mV limit, and every completed
