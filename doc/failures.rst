@@ -506,6 +506,16 @@ fix. Entries are grouped by block, in the order of the signal path.
        within 0.04 ps, its quarter spacing within 0.3 ps, and the four
        phases at rot 15 sit 1.2 to 1.3 ps from the lane's (the lane's step
        is 1.5 ps, the model's 2 ps).
+   * - The next lane at ff_cold trained step 30 and gave -26.1%, and with
+       step code 28 measured it trained step 29 and tail 0 and gave 127.9%
+       (model 68.2 mV, transistors 29.9 mV, 0 errors). Open.
+     - The echo glitch changes sign between step codes 24 and 31, so the
+       interpolated rows there are poor, and tail 0 (amplitude 0) lies two
+       amplitude steps below the neutral code, which the tail table
+       extrapolates from amplitudes 2 and 3.
+     - Step code 28 is measured. A measured tail amplitude below the
+       neutral one is the next attempt; model_agreement stands on the
+       pending list after these three.
    * - The clock chain could not start from an operating point.
      - The operating point failed at the first time point.
      - START stays at 1.5 ns.

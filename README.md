@@ -44,53 +44,54 @@ means the statistical model built from block runs at that corner. Rows that
 are not met or not built yet are listed in `signoff/pending`, and the
 datasheet (`doc/datasheet.rst`) has the block figures.
 
-The lane, model, quadrature, logic and ctle_cases rows come from a whole
-`.ci/run` on a clean clone of commit b23a2c6 (`signoff run`, all four
-corners), run on this machine with 8 cores. The lane bench runs the whole
-transistor lane through the channel with PRBS7 both ways at once for 144 UI
-after 2.25 ns of settling, on the codes that the logic trained on the model
-at that corner. ngspice's devices are noiseless in transient, so a run of a
-few hundred bits proves no low error rate.
-
-That run ended SIGNOFF FAIL on one item: model_agreement at ff_cold, 306%.
-Training there took step code 29, and the model held the echo only at step
-codes 8, 16 and 24 and extrapolated beyond them, so it promised a 100.8 mV
-eye where the transistors gave 24.8 mV (still 0 errors both ways). The
-model now measures step codes 0 and 31 as well, in windows after the
-held-out window so that the other windows keep their place. Single model
-bench runs with that change gave the CI run's figures at ss_hot (83.4 mV,
-0.480 UI) and took step 31, now a measured code, at ff_cold (44.1 mV). The
-fix has not been through a whole CI run yet.
+Every figure comes from one `signoff sim signoff/gemtwin.toml BENCH --corner C`
+run of the bench at commit a5d41f0 (lane, model) or of the block's own
+change (offset, dac, glitch, quadrature; the datasheet names them), on this
+machine. The lane bench runs the whole transistor lane through the channel
+with PRBS7 both ways at once for 144 UI after 2.25 ns of settling, on the
+codes that the logic trained on the model at that corner. ngspice's devices
+are noiseless in transient, so a run of a few hundred bits proves no low
+error rate.
 
 | Figure | tt | ss_hot | ss_cold | ff_cold | Limit | Source | Bits |
 |---|---|---|---|---|---|---|---|
 | PRBS7 errors received, both ways at once | 0 | 0 | 0 | 0 | 0 | schematic | 136 to 144 |
 | PRBS7 errors at the far slicer, both ways at once | 0 | 0 | 0 | 0 | 0 | schematic | 136 to 144 |
-| PRBS7 bits checked, received / sent | 136 / 136 | 136 / 144 | 136 / 136 | 144 / 136 | at least 127 | schematic | |
-| Far slicer opening | 66.0 mV | 42.3 mV | 75.8 mV | 105.5 mV | none | schematic | 136 |
-| Power of one end, energy over 32 Gb/s | 3.91 mW, 0.122 pJ/bit | 3.43 mW, 0.107 pJ/bit | 2.76 mW, 0.086 pJ/bit | 5.45 mW, 0.170 pJ/bit | 0.5 pJ/bit at tt (stretch 0.35) | schematic | 136 |
-| Model against transistors, eye height | 3.5 % | 11.6 % | 0.05 % | 306 % (missed, see above) | 20 % | model and schematic | 136 |
-| Sampling instant, model against lane, worst comparator | 2.50 ps | 0.51 ps | 0.35 ps | 0.79 ps | 3 ps | model and schematic | 136 |
-| Trained rot, launch, step, tail | 23, 2, 22, 5 | 46, 7, 14, 8 | 32, 0, 16, 7 | 11, 0, 29, 12 | none | logic on the model | |
-| Statistical eye height at 1e-12, comparator inputs | 62.6 mV | 83.4 mV | 85.7 mV | 15.7 mV | 30 mV at ss_hot and ss_cold | model | statistical |
-| Statistical eye width at 1e-12 | 0.524 UI | 0.480 UI | 0.496 UI | 0.468 UI | 0.35 UI at ss_hot and ss_cold (stretch 0.5) | model | statistical |
-| rck quarter-position error, 8 codes in all quadrants | 0.28 ps | 1.03 ps | 0.56 ps | 0.22 ps | 3 ps (own row) | schematic | 8 codes |
+| PRBS7 bits checked, received / sent | 136 / 136 | 144 / 136 | 136 / 136 | 144 / 136 | at least 127 | schematic | |
+| Far slicer opening | 96.3 mV | 59.2 mV | 85.5 mV | 106.8 mV | none | schematic | 136 |
+| Power of one end, energy over 32 Gb/s | 4.04 mW, 0.126 pJ/bit | 3.83 mW, 0.120 pJ/bit | 3.46 mW, 0.108 pJ/bit | 6.13 mW, 0.192 pJ/bit | 0.5 pJ/bit at tt (stretch 0.35) | schematic | 136 |
+| Eye height at the comparator inputs, transistors / model | 223.1 / 209.1 mV | 196.1 / 188.8 mV | 201.2 / 208.1 mV | 29.9 / 68.2 mV | none | schematic and model | 136 |
+| Model against transistors, eye height | 6.3 % | 3.7 % | 3.4 % | 128 % (missed, pending) | 20 % | model and schematic | 136 |
+| Sampling instant, model against lane, worst comparator | 0.57 ps | 0.43 ps | 0.25 ps | 2.12 ps | 3 ps | model and schematic | 136 |
+| Trained rot, launch, step, tail | 33, 4, 20, 7 | 30, 4, 10, 9 | 13, 4, 16, 12 | 24, 1, 29, 0 | none | logic on the model | |
+| Statistical eye height at 1e-12, comparator inputs | 70.0 mV | 87.3 mV | 97.5 mV | 54.5 mV | 30 mV at ss_hot and ss_cold | model | statistical |
+| Statistical eye width at 1e-12 | 0.496 UI | 0.520 UI | 0.504 UI | 0.544 UI | 0.35 UI at ss_hot and ss_cold (stretch 0.5) | model | statistical |
+| rck quarter-position error, 8 codes in all quadrants | 0.27 ps | 0.40 ps | 0.25 ps | 0.22 ps | 3 ps (own row) | schematic | 8 codes |
 | Far level droop over 1024 far zeros, CTLE output | 0.08 % | 0.18 % | 0.18 % | 0.02 % | 1 % (own row) | schematic | 1152 |
 | Far swing change between local 0 and 1 | 0.07 % | 0.27 % | 0.32 % | 0.07 % | 1 % (own row) | schematic | step |
+| Comparator offset after trim, 16 seeds of 4 | 1.94 mV | | | | 10 mV at tt | schematic | 64 comparators |
+| Comparator offset at trim 32, 16 seeds of 4 | 30.0 mV | | | | reported | schematic | 64 comparators |
+| Margin DAC range, smaller sign, worst of 8 seeds | 94.8 mV | 80.3 mV | 80.6 mV | 108.8 mV | at least 75 mV | schematic | 256 codes |
+| Margin DAC largest step, worst of 8 seeds | 1.31 mV | 1.39 mV | 1.17 mV | 1.48 mV | 2 mV | schematic | 256 codes |
+| Clock faults while codes step with skewed pins | 0 | 7 (missed) | 0 | 0 | 0 | schematic | every carry |
 
 The model's rates are estimates. They assume the CTLE's input-referred noise
-from a `.noise` run (1.5 to 1.8 mV rms), 1.0 mV rms of comparator noise, 0.5
-ps rms of random jitter and a duty residue of half a dcc step. The eye is low
-at ff_cold because the residual echo at the sampling instants spreads over
-55 mV there, against 27 to 37 mV at the other corners (no row holds the eye at
-ff_cold). The model's eye figures above were made with the step table of
-codes 8 to 24.
+from a `.noise` run (about 1.8 mV rms), 1.0 mV rms of comparator noise, 0.5
+ps rms of random jitter and a duty residue of half a dcc step. The model's
+front-end runs drive the echo through the serializer's own predriver, taken
+from the netlist, and its rotator table comes from edges at least one 4 GHz
+period after each code change; before both, the lane at ff_cold gave a model
+error of 456% and phase errors of 5.4 to 5.8 ps (doc/failures.rst, section
+6). The quadrature figures come from the rotator as now sized against
+mismatch (0.40 ps at ss_hot on this commit, the others from the same
+netlist). The clock faults at ss_hot follow one-code launch steps of 21.5 ps
+and wait for the TX clock rework of the plan.
 
-The logic bench (no corners) gave 0 failures in 7 cases and 0 unknown outputs
-after reset. In the same run the planted logic fault (a PRBS7 checker tap one
-bit off) and the planted circuit fault (the CTLE's ref branch capacitor a
-decade small, which takes the model's eye height to 0 mV at ss_hot and
-ss_cold) were both caught.
+The logic bench (no corners) gave 0 failures in 8 cases and 0 unknown outputs
+after reset, the launch walk case included. The planted faults (a PRBS7
+checker tap one bit off; the CTLE's ref branch capacitor a decade small; a
+margin DAC bus switch on vdd) are each judged at one corner through an own
+row that repeats a locked one.
 
 ### How the codes are found
 
@@ -106,31 +107,32 @@ with the lane's own.
 
 ### CPU
 
-The table gives the CPU time of each bench at each corner in the same whole
-run, with every run on its own core (lane and model block runs from the CPU
-time that they print, the others from their run folders' times). The two
-planted faults reran the model bench at ss_hot and ss_cold and the logic
-bench, 8.6 minutes of wall time side by side. The lane holds 2,580 devices
-and its deck costs about 4.5 CPU s a UI at tt (197 UI).
+The table gives the CPU time of each bench at each corner from its own
+`signoff sim` run at a5d41f0 or at its block's change, on this machine with
+up to ten runs sharing its 8 cores (the lane and model benches print their
+CPU time; the others come from the helpers' records in the datasheet). The
+lane holds about 2,680 devices.
 
 | Bench | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
-| lane, whole bench | 25.9 min | 24.6 min | 25.7 min | 33.3 min |
-| lane, transistor deck alone | 15.5 min | 14.5 min | 15.5 min | 22.5 min (2 ps failed, 1.5 ps) |
-| lane, model block runs | 9.5 min | 9.0 min | 9.2 min | 9.9 min |
-| model, block runs | 9.3 min | 8.9 min | 9.3 min | 10.2 min |
+| lane, whole bench | 29.7 min | 26.6 min | 28.7 min | 44.2 min |
+| lane, transistor deck alone | 17.6 min | 16.6 min | 18.0 min | 32.7 min (2 and 1.5 ps stopped, 1 ps) |
+| lane, model block runs | 11.1 min | 9.0 min | 9.6 min | 10.7 min |
+| model, block runs | about 9 min | 9.1 min | about 9 min | about 9 min |
+| dac | 2.4 min | 3.8 min | 3.7 min | 2.6 min |
+| glitch | 3.1 min | 2.8 min | 3.3 min | 5.5 min |
+| offset | 8.2 min | | | |
 | quadrature | about 4 min | about 4 min | about 4 min | about 4 min |
 | ctle_cases | under 1 min | under 1 min | under 1 min | under 1 min |
-| logic (no corners) | about 2 min | | | |
+| logic (no corners) | about 2.5 min | | | |
 
-The whole `.ci/run` took 42.6 minutes of wall time and 187 CPU minutes
-(204 and 226 in the two runs before), within the 45 minutes on 8 cores and
-the 200 CPU minutes that a 2-core CI machine allows, but not the 30 minutes
-aimed at. The lane bench misses its 20 CPU minutes a corner after three
-recorded attempts (`doc/failures.rst`, section 8, and the pending list), and
-the model bench its 8 minutes a corner. Device evaluation of the deck and
+These add up to about 240 CPU minutes for a whole run with its three fault
+runs, over the 200 that a 2-core CI machine allows and over the lane's 20
+and the model's 8 minutes a corner (pending: lane_cpu_budget,
+model_cpu_budget, ci_cpu_budget). The rotator bench, at about 50 CPU minutes
+a slow corner, stands outside CI. Device evaluation of the lane deck and of
 the model's block runs, which the lane, model and fault runs each repeat,
-take most of it.
+takes most of it.
 
 ## Set-up
 
@@ -147,7 +149,10 @@ make check    # installs the Python packages, runs the tests and the sign-off
 `signoff run signoff/gemtwin.toml`. Block testbenches are make targets
 (`make ctle`, `make ctle-cases`, `make dac`, `make rotator`, `make quadrature`,
 `make model`, `make logic`, `make logic-reset`, and others in the Makefile),
-each at `CORNER=tt` unless another corner is given. `make crossed` runs every
+each at `CORNER=tt` unless another corner is given, and so are the sign-off
+benches `make offset`, `make glitch` and `make dac-bench`. `make
+rotator-bench` runs the rotator bench with its four mismatch seeds, which
+stands outside CI because it takes about 50 CPU minutes at a slow corner. `make crossed` runs every
 block testbench at the eight crossed corners outside CI (about 60 minutes on
 three cores, datasheet section 10).
 
@@ -168,6 +173,7 @@ SIGNOFF OPEN means that every failing item stands on the pending list.
 | `rtl/` | the 16-lane logic in SystemVerilog |
 | `benches/lane.py` | the lane testbench (bench `lane` of the sign-off) |
 | `benches/model.py`, `benches/logic.py`, `benches/quadrature.py` | the model, logic and rotator quadrature benches |
+| `benches/offset.py`, `benches/dac.py`, `benches/glitch.py`, `benches/rotator.py` | the comparator offset, margin DAC, clock glitch and rotator step benches, with mismatch seeds where the rows ask for them |
 | `benches/blocks/` | block testbenches |
 | `benches/rtl/` | Icarus testbench modules: the analog stand-in driven by the model, two ends against each other, the reset test |
 | `benches/behavioural/` | behavioural stand-ins used to prove the lane testbench |
@@ -175,5 +181,5 @@ SIGNOFF OPEN means that every failing item stands on the pending list.
 | `gemtwin/model/` | block runs, pulse responses, statistical eye and the bit-by-bit model |
 | `tools/` | generators of the rotator, DAC, TX clock buffer and serializer netlists |
 | `tests/` | pytest tests, their own inputs in `tests/cases/`, and the planted faults in `tests/faults/` |
-| `signoff/` | sign-off configuration, the specification's limits and the pending list |
+| `signoff/` | sign-off configuration (`gemtwin.toml`, and `rotator.toml` for the rotator bench outside CI), the specification's limits and the pending list |
 | `doc/` | datasheet, design review record, design failures and plots |
