@@ -224,13 +224,12 @@ claimed. The values are listed below.
 5. Lane results
 ===============
 
-The lane results come from a whole ``.ci/run`` on a clean clone of commit
-b23a2c6 (``signoff run signoff/gemtwin.toml``, bench ``lane``), a
-transistor-level run of the whole lane through the channel model with PRBS7
-both ways at once on the schematic. Counting covers 144 UI after 2.25 ns of
-settling, 136 to 144 bits each way. Every code comes from the logic's
-training on the model at that corner, with dac 0 and peak 2. The table lists
-the figures by corner.
+The lane results come from single ``signoff sim signoff/gemtwin.toml lane
+--corner C`` runs of commit a5d41f0, a transistor-level run of the whole
+lane through the channel model with PRBS7 both ways at once on the
+schematic. Counting covers 144 UI after 2.25 ns of settling, 136 to 144 bits
+each way. Every code comes from the logic's training on the model at that
+corner, with dac 0 and peak 2. The table lists the figures by corner.
 
 .. list-table::
    :header-rows: 1
@@ -240,46 +239,54 @@ the figures by corner.
      - Errors sent
      - Power
      - Energy
+     - Eye, transistors / model
      - Model error
      - Phase error
    * - tt
      - 0
      - 0
-     - 3.91 mW
-     - 0.122 pJ/bit
-     - 3.5%
-     - 2.50 ps
+     - 4.04 mW
+     - 0.126 pJ/bit
+     - 223.1 / 209.1 mV
+     - 6.3%
+     - 0.57 ps
    * - ss_hot
      - 0
      - 0
-     - 3.43 mW
-     - 0.107 pJ/bit
-     - 11.6%
-     - 0.51 ps
+     - 3.83 mW
+     - 0.120 pJ/bit
+     - 196.1 / 188.8 mV
+     - 3.7%
+     - 0.43 ps
    * - ss_cold
      - 0
      - 0
-     - 2.76 mW
-     - 0.086 pJ/bit
-     - 0.05%
-     - 0.35 ps
+     - 3.46 mW
+     - 0.108 pJ/bit
+     - 201.2 / 208.1 mV
+     - 3.4%
+     - 0.25 ps
    * - ff_cold
      - 0
      - 0
-     - 5.45 mW
-     - 0.170 pJ/bit
-     - 306% (missed)
-     - 0.79 ps
+     - 6.13 mW
+     - 0.192 pJ/bit
+     - 29.9 / 68.2 mV
+     - 128% (missed)
+     - 2.12 ps
 
 The model error is the eye height at the comparator inputs from the
 transistor run's own samples at its own sampling instants, against the
 bit-by-bit model on the same bits with noise off. The phase error is the
 worst distance between a comparator's sampling instant in the lane and in
-the model. At ff_cold training took step code 29, beyond the model's
-measured step codes (8, 16 and 24), and the model's linear extrapolation
-promised a 100.8 mV eye where the transistors gave 24.8 mV. The model now
-measures step codes 0 and 31 too (section 7). The outbound eye at ss_hot is
-the narrowest, 42.3 mV at the far slicer.
+the model. With the echo driven through the serializer's own predriver in
+the model's front-end runs and its rotator table taken from settled edges,
+the transistor eye at the comparator inputs grew from 24.8 mV (ff_cold) and
+about 42 mV (ss_hot, far slicer) in the runs before to the figures above,
+because training now chooses codes that cancel the real echo. At ff_cold
+training took tail code 0, an amplitude that the model's tail table
+extrapolates, and the model missed by 128% (section 7 and the pending list).
+The outbound eye at ss_hot is the narrowest, 59.2 mV at the far slicer.
 
 The eye at the comparator inputs at tt is shown below (schematic, the 160 UI
 of the counting window of the tt lane of the earlier CI run of commit
@@ -482,16 +489,23 @@ edges as the whole comparator (within 1e-5 ps in one rotator block run at
 tt with each, schematic). Every clock-chain run starts from the same soft supply ramp as the
 lane deck and uses a 2 ps maximum step, like the lane deck, so the model's
 instants and the lane's agree in step error. At 1 ps the clock edges of both
-come about 1.3 to 2.1 ps earlier.
+come about 1.3 to 2.1 ps earlier. Each measured rot code is held 500 ps and
+its edges come from the second 4 GHz period of the hold, because edges up to
+about 130 ps after a code change are still moving. The local bits reach the
+driver, replica and CTLE through the serializer's own predriver devices,
+taken from its netlist, because the CTLE's cancellation branch takes txd
+directly and the predriver's edge rates set where the echo's edge glitch
+falls.
 The echo enters the statistical eye as a known function of the local bits.
 
 Every rate is an estimate. The model assumes the CTLE's input-referred noise
 from a ``.noise`` run, a comparator noise of 1.0 mV rms, random jitter of
 0.5 ps rms and a duty residue of half a dcc step. The table gives the eye at
 the comparator inputs at 1e-12 (worst comparator, model's best codes, dac 0)
-from the model bench (bench ``model``) in the same whole ``.ci/run`` as the
-lane results, at each corner, with the step table of codes 8 to 24 that the
-release measured before step codes 0 and 31 were added.
+from single model bench runs (``signoff sim signoff/gemtwin.toml model
+--corner C``) of the model at commit a5d41f0: the echo through the
+serializer's own predriver, the rotator table from settled edges, and step
+codes 0, 8, 16, 24, 28 and 31 measured.
 
 .. list-table::
    :header-rows: 1
@@ -501,34 +515,40 @@ release measured before step codes 0 and 31 were added.
      - Eye width
      - Far cursor
      - Echo spread
+     - Held-out echo miss
      - CTLE noise
    * - tt
-     - 62.6 mV
-     - 0.524 UI
-     - 127.4 mV
-     - 37.1 mV
+     - 70.0 mV
+     - 0.496 UI
+     - 128.8 mV
+     - 35.5 mV
+     - 10.8 mV
      - 1.70 mV rms
    * - ss_hot
-     - 83.4 mV
-     - 0.480 UI
-     - 125.5 mV
-     - 27.4 mV
+     - 87.3 mV
+     - 0.520 UI
+     - 126.2 mV
+     - 28.5 mV
+     - 16.2 mV
      - 1.81 mV rms
    * - ss_cold
-     - 85.7 mV
-     - 0.496 UI
-     - 146.9 mV
-     - 33.8 mV
+     - 97.5 mV
+     - 0.504 UI
+     - 148.2 mV
+     - 32.4 mV
+     - 11.1 mV
      - 1.51 mV rms
    * - ff_cold
-     - 15.7 mV
-     - 0.468 UI
-     - 115.8 mV
-     - 54.6 mV
+     - 54.5 mV
+     - 0.544 UI
+     - 117.3 mV
+     - 36.0 mV
+     - 10.8 mV
      - 1.59 mV rms
 
-The specification holds the eye at the slow corners, where it is met. At
-ff_cold the residual echo at the sampling instants is the largest term.
+The specification holds the eye at the slow corners, where it is met. The
+stretch width of 0.5 UI is missed at tt (0.496 UI); a stretch row gates
+nothing.
 
 The statistical eye and the bathtub at ss_hot are shown below (model, from a
 model bench run at ss_hot with the same netlists before the release's last
