@@ -126,8 +126,11 @@ lane holds about 2,680 devices.
 | ctle_cases | under 1 min | under 1 min | under 1 min | under 1 min |
 | logic (no corners) | about 2.5 min | | | |
 
-These add up to about 240 CPU minutes for a whole run with its three fault
-runs, over the 200 that a 2-core CI machine allows and over the lane's 20
+The whole `.ci/run` on a clean clone of 4939f04 (CI=true, empty HOME) ended
+SIGNOFF OPEN in 52.8 minutes of wall time on 8 cores, with the three planted
+faults caught. Its benches printed about 245 CPU minutes with the fault runs
+(lane 122, model block runs 45, dac 19, glitch 14, offset 8), over the 200
+that a 2-core CI machine allows and over the lane's 20
 and the model's 8 minutes a corner (pending: lane_cpu_budget,
 model_cpu_budget, ci_cpu_budget). The rotator bench, at about 50 CPU minutes
 a slow corner, stands outside CI. Device evaluation of the lane deck and of
