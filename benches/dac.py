@@ -6,7 +6,6 @@ import argparse
 import os
 import re
 import resource
-import shutil
 import sys
 from pathlib import Path
 
@@ -281,23 +280,16 @@ def run_seed(folder, header, text, pins, vdd, seed, holds):
 
 
 def supply(header):
-    found = re.search(r"(?im)^\.param\b.*?\bvdd\s*=\s*\{?\s*([0-9.eE+-]+)", Path(header).read_text())
-    if found:
-        return float(found.group(1))
-    if os.environ.get("SIGNOFF_VDD"):
-        return float(os.environ["SIGNOFF_VDD"])
-    raise MeasureError(f"no vdd in {header}")
+    vdd = spice.header_vdd(header)
+    if vdd is None:
+        raise MeasureError(f"no vdd in {header}")
+    return vdd
 
 
 def setup(corner):
     folder = Path(os.environ.get("SIGNOFF_DIR", spice.ROOT / "build" / "dac" / corner)).resolve()
     folder.mkdir(parents=True, exist_ok=True)
-    header = os.environ.get("SIGNOFF_HEADER")
-    if header:
-        if Path(header).resolve() != (folder / "header.spice").resolve():
-            shutil.copyfile(header, folder / "header.spice")
-    else:
-        (folder / "header.spice").write_text(spice.header_text(corner))
+    spice.place_header(folder, os.environ.get("SIGNOFF_HEADER"), corner)
     netlist = os.environ.get("SIGNOFF_NETLIST")
     text = Path(netlist).read_text() if netlist else spice.cell_files(list(CELLS))
     pins = subckt_pins(text)

@@ -6,7 +6,6 @@ import argparse
 import os
 import re
 import resource
-import shutil
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -596,11 +595,7 @@ def run(deck, folder):
 
 def prepare(folder, corner, header, netlist, seeds):
     folder.mkdir(parents=True, exist_ok=True)
-    if header:
-        if Path(header).resolve() != (folder / "header.spice").resolve():
-            shutil.copyfile(header, folder / "header.spice")
-    else:
-        (folder / "header.spice").write_text(spice.header_text(corner))
+    spice.place_header(folder, header, corner)
     text = Path(netlist).read_text() if netlist else spice.cell_files(CELLS)
     if not netlist:
         netlist = folder / "cells.spice"

@@ -5,7 +5,6 @@
 import argparse
 import os
 import re
-import shutil
 import sys
 from pathlib import Path
 
@@ -204,12 +203,10 @@ def mismatch(text, seed):
 
 def supply(header):
     """VDD of the corner, from the header's parameters or SIGNOFF_VDD."""
-    found = re.search(r"(?im)^\.param\b.*?\bvdd\s*=\s*\{?\s*([0-9.eE+-]+)", Path(header).read_text())
-    if found:
-        return float(found.group(1))
-    if os.environ.get("SIGNOFF_VDD"):
-        return float(os.environ["SIGNOFF_VDD"])
-    raise MeasureError(f"no vdd in {header}")
+    vdd = spice.header_vdd(header)
+    if vdd is None:
+        raise MeasureError(f"no vdd in {header}")
+    return vdd
 
 
 def deck_text(method=None):
@@ -229,12 +226,7 @@ def prepare(folder, corner, header=None, netlist=None, seed=None):
     The caller writes sequence.spice and then calls run_chain."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    if header:
-        # signoff may already have put its header in the run folder
-        if Path(header).resolve() != (folder / "header.spice").resolve():
-            shutil.copyfile(header, folder / "header.spice")
-    else:
-        (folder / "header.spice").write_text(spice.header_text(corner))
+    spice.place_header(folder, header, corner)
     cells = Path(netlist).read_text() if netlist else spice.cell_files(CELLS)
     if seed is not None:
         cells = mismatch(cells, seed)

@@ -3,6 +3,7 @@
 # ----------------------------------------------------------------------------
 import os
 import re
+import shutil
 import subprocess
 import tomllib
 from pathlib import Path
@@ -195,6 +196,28 @@ def cell_files(names):
 # ----------------------------------------------------------------------------
 # Runs
 # ----------------------------------------------------------------------------
+
+def place_header(folder, header, corner):
+    """The run folder's header.spice: signoff's own header, copied unless it
+    is already that file, or the corner's header written afresh."""
+    target = Path(folder) / "header.spice"
+    if header:
+        if Path(header).resolve() != target.resolve():
+            shutil.copyfile(header, target)
+    else:
+        target.write_text(header_text(corner))
+    return target
+
+
+def header_vdd(header):
+    """VDD of a header's parameters, or SIGNOFF_VDD; None when neither holds it."""
+    found = re.search(r"(?im)^\.param\b.*?\bvdd\s*=\s*\{?\s*([0-9.eE+-]+)", Path(header).read_text())
+    if found:
+        return float(found.group(1))
+    if os.environ.get("SIGNOFF_VDD"):
+        return float(os.environ["SIGNOFF_VDD"])
+    return None
+
 
 def write_spiceinit(workdir):
     Path(workdir, ".spiceinit").write_text(
