@@ -88,10 +88,12 @@ netlist). The clock faults at ss_hot follow one-code launch steps of 21.5 ps
 and wait for the TX clock rework of the plan.
 
 The logic bench (no corners) gave 0 failures in 8 cases and 0 unknown outputs
-after reset, the launch walk case included. The planted faults (a PRBS7
-checker tap one bit off; the CTLE's ref branch capacitor a decade small; a
-margin DAC bus switch on vdd) are each judged at one corner through an own
-row that repeats a locked one.
+after reset, the launch walk case included. The planted faults are a PRBS7
+checker tap one bit off (logic_failures), the CTLE's ref branch capacitor a
+decade small (eye_height at ss_hot and ss_cold) and a margin DAC bus switch
+on vdd (an own row that repeats dac_monotonic at tt). The clean-clone CI run
+below judged the CTLE fault at ss_hot alone, through an own row since
+removed.
 
 ### How the codes are found
 
