@@ -690,11 +690,16 @@ tck_270 or tck2. The table gives the bench's figures.
      - 18.0 ps
      - 9.4 ps
 
-The rotator shows no fault. Every fault is a TX clock pulse after a launch
-change whose pins straddle tck2, so the register holds an intermediate code
-for one cycle and the delay drops by several steps at once. At ss_hot a
-single step is already above 10% of the period. The clock_glitches row is
-open, on the pending list.
+These figures come from the binary launch register. The rotator shows no
+fault. Every fault is a TX clock pulse after a launch change whose pins
+straddle tck2, so the register holds an intermediate code for one cycle and
+the delay drops by several steps at once. With the launch pins now carrying
+the Gray code from a register of their own and the engine walking every
+change one code at a time, the same bench gave 0, 7, 0 and 0 faults at tt,
+ss_hot, ss_cold and ff_cold (narrowest TX clock pulse 0.438, 0.391, 0.420 and
+0.459 of the period), and the whole CI run of 4939f04 gave the same counts.
+The 7 at ss_hot follow one-code steps of 21.5 ps, above 10% of the period,
+and the clock_glitches row is open on the pending list.
 
 9. Margin DAC and CTLE
 ======================

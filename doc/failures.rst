@@ -289,6 +289,10 @@ fix. Entries are grouped by block, in the order of the signal path.
      - The pin edges, through 1 kohm into the switch gates.
      - 10 ps edges (none of 48 seed decks stopped), and a rerun at 5 and
        20 ps edges if one does.
+   * - The model's DAC run stopped at tt at its first code step (615 ps,
+       time step too small at the pad) once the DAC was rebuilt.
+     - The 25 ps code pin edges of the model's stepped sources.
+     - 10 ps edges, and a rerun at 5 and then 20 ps if a run stops.
    * - The dac bench's ss_cold operating point failed without shunts.
      - Nearly floating nodes at -40 C.
      - 1 Gohm shunts, as in the model.
