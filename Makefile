@@ -10,7 +10,7 @@ BLOCK   = $(PYTHON) -m gemtwin.block
 .PHONY: deps lane lane-behavioural check test signoff channel reflection \
         clock divider rotator serializer txclock driver replica ctle ctle-cases \
         dac comparator retimer netlists model logic logic-reset quadrature crossed \
-        offset glitch dac-bench rotator-bench
+        offset glitch dac-bench rotator-bench wires duty
 
 # ----------------------------------------------------------------------------
 # Main jobs
@@ -40,9 +40,17 @@ glitch: deps
 dac-bench: deps
 	signoff sim signoff/gemtwin.toml dac --corner $(CORNER)
 
+duty: deps
+	signoff sim signoff/gemtwin.toml duty --corner $(CORNER)
+
 # five 128-code sweeps, about 50 CPU minutes at a slow corner, outside CI
 rotator-bench: deps
 	signoff sim signoff/rotator.toml rotator --corner $(CORNER)
+
+# echo bench and model eye at every corner with the wires as built, the hybrid's
+# doubled and the whole lane's doubled, about 3 CPU hours, outside CI
+wires: deps
+	$(PYTHON) -m gemtwin.wires $(if $(filter command line,$(origin CORNER)),--corner $(CORNER))
 
 # ----------------------------------------------------------------------------
 # Logic

@@ -2,10 +2,8 @@
 # ----------------------------------------------------------------------------
 # offset.py : comparator offset before and after the logic's trim
 # ----------------------------------------------------------------------------
-import argparse
 import os
 import re
-import resource
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -14,7 +12,8 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from gemtwin import mismatch, prbs, spice  # noqa: E402
+from gemtwin import bench, mismatch, prbs, spice  # noqa: E402
+from gemtwin import search as search_tables  # noqa: E402
 from gemtwin.model import decks  # noqa: E402
 from gemtwin.model.pulses import ModelError  # noqa: E402
 from gemtwin.waveform import WaveformError, read_table  # noqa: E402
@@ -108,44 +107,9 @@ def search(decide, low=0, high=TRIM_TOP):
     return tried, high, True
 
 
-class _Path:
-    """Decision source that replays fixed answers and stops at their end."""
-
-    class Exhausted(Exception):
-        def __init__(self, code):
-            self.code = code
-
-    def __init__(self, answers):
-        self.answers = list(answers)
-        self.used = 0
-
-    def __call__(self, code):
-        if self.used == len(self.answers):
-            raise self.Exhausted(code)
-        self.used += 1
-        return self.answers[self.used - 1]
-
-
 def search_table(decisions=SEARCH_DECISIONS):
-    """Trim code to apply after each decision path, by heap index.
-
-    Index 1 is the empty path and index 2i + a follows index i by answer a.
-    The entry is the code the search tries next, or the code it leaves once
-    finished. A search that needs more than `decisions` answers fails.
-    """
-    table = [0] * (1 << (decisions + 1))
-    for index in range(1, len(table)):
-        answers = [int(bit) for bit in bin(index)[3:]]
-        path = _Path(answers)
-        try:
-            _, result, _ = search(path)
-        except _Path.Exhausted as asked:
-            if len(answers) == decisions:
-                raise MeasureError(f"the trim search needs more than {decisions} decisions")
-            table[index] = asked.code
-        else:
-            table[index] = result
-    return table
+    """Code to apply after each decision path of the trim search, by heap index."""
+    return search_tables.decision_table(search, decisions, MeasureError, "trim")
 
 
 def bisection(centre, span, answers):
@@ -216,18 +180,10 @@ def offsets(mean, untrimmed_flip, trimmed_flip, crossed):
 # ----------------------------------------------------------------------------
 
 def subcircuit(text, name):
-    """One .subckt of a netlist, continuation lines joined."""
-    text = re.sub(r"\n\s*\+", " ", text)
-    found, inside = [], False
-    for line in text.splitlines():
-        head = line.split()
-        if head and head[0].lower() == ".subckt" and len(head) > 1 and head[1].lower() == name:
-            inside = True
-        if inside:
-            found.append(line)
-            if head and head[0].lower().startswith(".ends"):
-                return "\n".join(found) + "\n"
-    raise MeasureError(f"the netlist holds no complete subcircuit {name}")
+    try:
+        return mismatch.subcircuit(text, name)
+    except mismatch.MismatchError as error:
+        raise MeasureError(str(error)) from None
 
 
 def renamed(text, name, new):
@@ -384,14 +340,7 @@ def comparator_stop():
 
 def steps(levels, stop):
     """PWL points of a staircase: levels[i] from time(i) on."""
-    times, values = [0.0], [levels[0][1]]
-    for moment, level in levels[1:]:
-        if level != values[-1]:
-            times += [moment, moment + RAMP]
-            values += [values[-1], level]
-    times.append(stop)
-    values.append(values[-1])
-    return times, values
+    return search_tables.staircase(levels, stop, RAMP)
 
 
 def windows(cycle_heights, stop):
@@ -436,12 +385,8 @@ def schedule_sources(stop):
 
 def code_expression(unit, table):
     """Trim code from the decision count and the stored search answers."""
-    path = " + ".join(f"(v(answer{number}_{unit}) > 0.5 ? {2.0 ** -(number + 1):g} : 0)"
-                      for number in range(SEARCH_DECISIONS))
-    index = f"floor(pow(2, floor(v(count) + 0.5)) * (1 + {path}) + 1e-6)"
-    points = ", ".join(f"{position - 0.4:g}, {code}, {position + 0.4:g}, {code}"
-                       for position, code in enumerate(table) if position)
-    return f"v(stage) < 0.5 ? {TRIM_MID} : pwl({index}, {points})"
+    answers = [f"v(answer{number}_{unit})" for number in range(SEARCH_DECISIONS)]
+    return f"v(stage) < 0.5 ? {TRIM_MID} : {search_tables.table_expression(answers, table)}"
 
 
 def comparator_unit(setup, seed, index, idle, common, table):
@@ -506,11 +451,8 @@ def comparator_deck(setup, seeds, idle, common):
             lines.append(comparator_unit(setup, seed, index, idle[seed], common[seed], table))
             vectors += [f"v(q_{seed}_{index})", f"v(code_{seed}_{index})",
                         f"v(level_{seed}_{index})"]
-    lines += [".options method=gear klu itl4=30 rshunt=1e9\n",
-              f".tran 0.5p {stop:.5e} 0 {COMPARATOR_STEP}\n",
-              ".control\nset wr_singlescale\nset wr_vecnames\noption numdgt=7\nrun\n",
-              f"wrdata comparators.txt {' '.join(vectors)}\n",
-              "rusage all\necho offset_run_done = 1\n.endc\n.end\n"]
+    lines += spice.transient_control("method=gear klu itl4=30 rshunt=1e9", stop, COMPARATOR_STEP,
+                                     "comparators.txt", vectors, "offset_run_done")
     return "".join(lines), vectors
 
 
@@ -594,16 +536,10 @@ def run(deck, folder):
 
 
 def prepare(folder, corner, header, netlist, seeds):
-    folder.mkdir(parents=True, exist_ok=True)
-    spice.place_header(folder, header, corner)
-    text = Path(netlist).read_text() if netlist else spice.cell_files(CELLS)
-    if not netlist:
-        netlist = folder / "cells.spice"
-        netlist.write_text(text)
-    (folder / "seeds.spice").write_text(seed_cells(text, seeds))
-    vdd = float(os.environ.get("SIGNOFF_VDD") or spice.corner(corner)["vdd"])
-    return {"header": str(folder / "header.spice"), "netlist": str(Path(netlist).resolve()),
-            "seeds": str(folder / "seeds.spice"), "net": decks.Netlist(netlist), "vdd": vdd}
+    setup = bench.seeded_folder(folder, corner, header, netlist, CELLS,
+                                lambda text: seed_cells(text, seeds))
+    setup["vdd"] = float(os.environ.get("SIGNOFF_VDD") or spice.corner(corner)["vdd"])
+    return setup
 
 
 def measure(folder, corner, header, netlist, seeds):
@@ -679,38 +615,19 @@ def write_table(path, rows, untrimmed, trimmed):
     Path(path).write_text("\n".join(lines) + "\n")
 
 
-def cpu_seconds():
-    own = resource.getrusage(resource.RUSAGE_SELF)
-    children = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
+ERRORS = (spice.SimulationError, WaveformError, MeasureError, ModelError, OSError)
+
+
+def run_seeds(folder, corner, header, netlist, seeds):
+    rows, extra = measure(folder, corner, header, netlist, seeds)
+    found, untrimmed, trimmed = figures(rows, extra)
+    write_table(folder / "offsets.txt", rows, untrimmed, trimmed)
+    return found
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="Comparator offset before and after trim.")
-    parser.add_argument("--corner", default="tt")
-    parser.add_argument("--seeds", type=int, default=len(SEEDS), help="first N of the fixed seeds")
-    args = parser.parse_args(argv)
-    corner = os.environ.get("SIGNOFF_CORNER", args.corner)
-    folder = Path(os.environ.get("SIGNOFF_DIR", spice.ROOT / "build" / "offset" / corner)).resolve()
-    header = os.environ.get("SIGNOFF_HEADER")
-    netlist = os.environ.get("SIGNOFF_NETLIST")
-    if bool(header) != bool(netlist):
-        print("offset failed: SIGNOFF_HEADER and SIGNOFF_NETLIST must be set together", file=sys.stderr)
-        return 1
-    if not 1 <= args.seeds <= len(SEEDS):
-        print(f"offset failed: --seeds must lie in 1..{len(SEEDS)}", file=sys.stderr)
-        return 1
-    try:
-        rows, extra = measure(folder, corner, header, netlist, SEEDS[:args.seeds])
-        found, untrimmed, trimmed = figures(rows, extra)
-    except (spice.SimulationError, WaveformError, MeasureError, ModelError, OSError) as error:
-        print(f"offset failed: {error}", file=sys.stderr)
-        return 1
-    write_table(folder / "offsets.txt", rows, untrimmed, trimmed)
-    for key, value in found.items():
-        print(f"{key} = {value:.6g}")
-    print(f"bench_cpu_s = {cpu_seconds():.1f}")
-    return 0
+    return bench.seeded_main("offset", "Comparator offset before and after trim.", SEEDS,
+                             run_seeds, ERRORS, argv)
 
 
 if __name__ == "__main__":

@@ -119,8 +119,9 @@ supply current at tt from its own testbench.
      - ``make clock``
    * - clk_dcc
      - 16-leg strength trim of the 8 GHz drivers, StrongARM duty detector
-     - 87
-     - 0.07 mW
+       with a 128-fin input pair, clocked from d8n
+     - 91
+     - 0.12 mW
      - ``make clock``
    * - clk_divider
      - master-slave divide-by-2 for 4 GHz I/Q, second divider for ck2
@@ -649,8 +650,38 @@ kohm, the taps 4 fins, the predrivers and mux legs 8 and the ramp drivers
 steps of 2.61 to 2.79 ps at ss_hot and 2.56 to 2.71 ps at ss_cold, nominal
 steps of 2.26 and 2.20 ps, and quarter errors of 3.0 to 5.0 ps at ss_hot;
 the quadrature row gave 0.27, 0.40, 0.25 and 0.22 ps at tt, ss_hot, ss_cold
-and ff_cold. The rotator then draws about 0.3 mW more. The whole 128-code
-bench has not run with it, and the rotator rows stay open (pending list).
+and ff_cold. The rotator then draws about 0.3 mW more. The whole bench then
+ran with this sizing at 5fe0d36 (``make rotator-bench``, schematic, five
+sweeps of 128 codes and the wrap at each corner) and gave the figures below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - ss_hot step / quarter error
+     - ss_cold step / quarter error
+   * - nominal
+     - 2.28 / 0.50 ps
+     - 2.21 / 0.29 ps
+   * - seed 1
+     - 2.71 / 3.27 ps
+     - 2.66 / 2.77 ps
+   * - seed 2
+     - 2.69 / 3.66 ps
+     - 2.57 / 2.61 ps
+   * - seed 3
+     - 2.81 / 3.08 ps
+     - 2.71 / 2.34 ps
+   * - seed 4
+     - 2.61 / 4.99 ps
+     - 2.58 / 4.56 ps
+   * - codes found, monotonic
+     - 128, yes (every run)
+     - 128, yes (every run)
+
+Every rotator row is met at both slow corners. The bench still stands outside
+CI, because each corner ran 59 minutes on one core against the 10 CPU minutes
+allowed, so the rows stay on the pending list with these figures.
 
 Code steps were checked for glitches by the ``glitch`` bench on the schematic
 (``signoff sim signoff/gemtwin.toml glitch --corner C``). The rot code steps
@@ -700,6 +731,47 @@ ss_hot, ss_cold and ff_cold (narrowest TX clock pulse 0.438, 0.391, 0.420 and
 0.459 of the period), and the whole CI run of 4939f04 gave the same counts.
 The 7 at ss_hot follow one-code steps of 21.5 ps, above 10% of the period,
 and the clock_glitches row is open on the pending list.
+
+Duty calibration
+----------------
+
+The duty detector compares the filtered d8p and d8n through a StrongARM whose
+128-fin input pair sits behind the 12 kohm filters, so its offset sigma is
+about 3.1 mV (0.23% of duty at 0.665 V) and it loads neither clock. The
+``duty`` bench (``make duty CORNER=C``) draws ``delvtrand`` mismatch (25 mV
+over sqrt(nfin)) on clk_dcc for four fixed seeds, each behind its own
+clk_receiver and with the lane's gate loads on d8p and d8n, runs the engine's
+duty search on the detector output inside one transient, and then reads the
+d8p/d8n duty at the code the search left. The row allows 2 ps, one dcc step
+of up to 1.3% at the slow corners (the search keeps the upper code of the
+final pair) plus 0.3% of detector offset, which closes 0.032 UI of the margin
+the model leaves above 0.35 UI at ss_cold. The table gives the figures of
+``signoff sim signoff/gemtwin.toml duty --corner C`` (schematic).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+   * - largest duty error after calibration, 4 seeds
+     - 0.29 ps (0.23%)
+     - 0.51 ps (0.41%)
+     - 0.44 ps (0.35%)
+     - 0.56 ps (0.45%)
+   * - codes found
+     - 8
+     - 8
+     - 8
+     - 7 and 8
+
+With the earlier 2-fin pair the same bench gave 2.02 ps at ss_hot and 9.53 ps
+at ss_cold, where one seed found no crossing and stayed at code 0. Eight more
+seeds at ss_cold (5 to 12) gave 0.79 ps at most. The detector sees only the
+difference of d8p and d8n, so a distortion common to both (up to 2.1% on
+each alone at ss_hot) is not corrected, and no row covers it.
 
 9. Margin DAC and CTLE
 ======================

@@ -145,6 +145,28 @@ fix. Entries are grouped by block, in the order of the signal path.
      - Restoring stages and square inverters of 16 fins, 12 fF coupling, 16
        kohm bias, 4-fin taps, 8-fin predrivers and mux legs, 16-fin ramp
        drivers: 2.56 to 2.79 ps over one turn with the same seeds.
+   * - The duty detector left 2.02 ps of duty error at ss_hot and 9.5 ps at
+       ss_cold over 4 seeds (one seed pinned at dcc code 0).
+     - Its 2-fin input pair has about 25 mV of offset sigma, where 1% of
+       duty is 13.3 mV.
+     - A 128-fin input pair (3.1 mV sigma) behind the 12 kohm filters, which
+       loads neither d8p nor d8n: 0.51 ps at ss_hot, 0.44 ps at ss_cold.
+   * - With a 64-fin pair clocked from d8p the duty error was 0.54 to 0.82%
+       (1.03 ps) at tt.
+     - The comparator sampled the filtered ripple near its low point, so it
+       tripped 1 to 8 mV above 50%, and the search keeps the upper code.
+     - Clocked from d8n through a 1-fin tap and a four-stage chain, so the
+       trip sits 0.2 to 0.3% below 50%: 0.23% at tt.
+   * - A 64-fin pair sent one ss_cold seed to code 9 (1.27 ps).
+     - -10 mV of input pair mismatch plus latch and reset mismatch.
+     - 128 fins: 0.44 ps.
+   * - The duty bench's answers at code 15 were partial with 1.5 ns holds.
+     - The detector filters settle with about 0.8 ns at tt.
+     - Holds matched to each code step, checked by doubling them at ss_cold
+       (same code, duty within 0.01%).
+   * - The duty bench's 2 ps transient stopped at ff_cold.
+     - A seed whose detector sits at its trip point.
+     - One rerun at 1 ps, as the model's block runs do.
 
 3. Transmit path
 ================

@@ -37,3 +37,17 @@ def draw(text, seed, cells=None, sigma=SIGMA_ONE_FIN):
     if touched == 0:
         raise MismatchError(f"no transistor found in {sorted(wanted) if wanted else 'the netlist'}")
     return "\n".join(out) + "\n"
+
+
+def subcircuit(text, name):
+    """One .subckt of a netlist, continuation lines joined."""
+    found, inside = [], False
+    for line in re.sub(r"\n\s*\+", " ", text).splitlines():
+        head = line.split()
+        if head and head[0].lower() == ".subckt" and len(head) > 1 and head[1].lower() == name:
+            inside = True
+        if inside:
+            found.append(line)
+            if head and head[0].lower().startswith(".ends"):
+                return "\n".join(found) + "\n"
+    raise MismatchError(f"the netlist holds no complete subcircuit {name}")

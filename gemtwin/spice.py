@@ -219,6 +219,16 @@ def header_vdd(header):
     return None
 
 
+def transient_control(options, stop, step, table, vectors, done, uic=False):
+    """Options, transient and control block that write `vectors` to `table`
+    and echo `done` = 1 at the end of a finished run."""
+    return [f".options {options}\n",
+            f".tran 0.5p {stop:.5e} 0 {step}{' uic' if uic else ''}\n",
+            ".control\nset wr_singlescale\nset wr_vecnames\noption numdgt=7\nrun\n",
+            f"wrdata {table} {' '.join(vectors)}\n",
+            f"rusage all\necho {done} = 1\n.endc\n.end\n"]
+
+
 def write_spiceinit(workdir):
     Path(workdir, ".spiceinit").write_text(
         f"osdi {pdk_root() / OSDI}\nset num_threads=1\n")

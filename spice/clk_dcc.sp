@@ -73,8 +73,11 @@ npon  d8n       trimn  vdd    vdd pmos_lvt l=20n nfin=8 $ 8 fins: mirror of d8p
 nnon  d8n       trimn  vss    vss nmos_lvt l=20n nfin=8 $ 8 fins: mirror of d8p
 
 * Duty filters
-* Two RC poles of 0.24 ns hold the 8 GHz ripple to a few mV, and the comparator
-* samples it near its zero crossings.
+* Two RC poles of 0.24 ns hold the 8 GHz ripple of filtp2 - filtn2 to a few
+* mV. The comparator is clocked from d8n, so it samples that ripple near its
+* peak, which puts its trip 0.2 to 0.3% of duty below 50%. The engine keeps
+* the upper code of the pair around the trip, so the residue then lies more
+* evenly about 50% instead of up to a whole step above it.
 rfp1    d8p       filtp1 {12k*res_scale}
 cfp1    filtp1    vss    {20f*cap_scale}
 rfp2    filtp1    filtp2 {12k*res_scale}
@@ -85,28 +88,34 @@ rfn2    filtn1    filtn2 {12k*res_scale}
 cfn2    filtn2    vss    {20f*cap_scale}
 
 * Detector clock
-npc1  clkb      d8p    vdd    vdd pmos_lvt l=20n nfin=1 $ 1 fin: light tap on d8p
-nnc1  clkb      d8p    vss    vss nmos_lvt l=20n nfin=1 $ 1 fin: light tap on d8p
-npcd  dummy     d8n    vdd    vdd pmos_lvt l=20n nfin=1 $ 1 fin: matches the tap on d8p
-nncd  dummy     d8n    vss    vss nmos_lvt l=20n nfin=1 $ 1 fin: matches the tap on d8p
-npc2  clk       clkb   vdd    vdd pmos_lvt l=20n nfin=2 $ 2 fins: drives the tail and the four resets
-nnc2  clk       clkb   vss    vss nmos_lvt l=20n nfin=2 $ 2 fins: as the pmos
-npdl  dummyload dummy  vdd    vdd pmos_lvt l=20n nfin=2 $ 2 fins: same load as the clock inverter
-nndl  dummyload dummy  vss    vss nmos_lvt l=20n nfin=2 $ 2 fins: same load as the clock inverter
+* Four stages from a 1-fin tap keep d8n's load at one fin while the last
+* stage drives the wide tail and resets.
+npc1  clka      d8n    vdd    vdd pmos_lvt l=20n nfin=1   $ 1 fin: light tap on d8n
+nnc1  clka      d8n    vss    vss nmos_lvt l=20n nfin=1   $ 1 fin: light tap on d8n
+npcd  dummy     d8p    vdd    vdd pmos_lvt l=20n nfin=1   $ 1 fin: matches the tap on d8n
+nncd  dummy     d8p    vss    vss nmos_lvt l=20n nfin=1   $ 1 fin: matches the tap on d8n
+npdl  dummyload dummy  vdd    vdd pmos_lvt l=20n nfin=2   $ 2 fins: same load as the second stage
+nndl  dummyload dummy  vss    vss nmos_lvt l=20n nfin=2   $ 2 fins: same load as the second stage
+npc2  clkb      clka   vdd    vdd pmos_lvt l=20n nfin=2   $ 2 fins: fan-out of three into the third stage
+nnc2  clkb      clka   vss    vss nmos_lvt l=20n nfin=2   $ 2 fins: as the pmos
+npc3  clkc      clkb   vdd    vdd pmos_lvt l=20n nfin=6   $ 6 fins: fan-out of three into the last stage
+nnc3  clkc      clkb   vss    vss nmos_lvt l=20n nfin=6   $ 6 fins: as the pmos
+npc4  clk       clkc   vdd    vdd pmos_lvt l=20n nfin=16  $ 16 fins: 56 fins of tail and resets
+nnc4  clk       clkc   vss    vss nmos_lvt l=20n nfin=16  $ 16 fins: as the pmos
 
 * Comparator
 * sidem falls first when filtp2 is above filtn2.
-nntl  tail      clk    vss    vss nmos_lvt l=20n nfin=2 $ 2 fins: tail switch
-nnip  nodep     filtp2 tail   vss nmos_lvt l=20n nfin=2 $ 2 fins: input pair, resolves within the high phase
-nnin  noden     filtn2 tail   vss nmos_lvt l=20n nfin=2 $ 2 fins: input pair
-nnlm  sidem     sidep  nodep  vss nmos_lvt l=20n nfin=1 $ 1 fin: regenerative pair
-nnlp  sidep     sidem  noden  vss nmos_lvt l=20n nfin=1 $ 1 fin: regenerative pair
-nplm  sidem     sidep  vdd    vdd pmos_lvt l=20n nfin=1 $ 1 fin: regenerative pair
-nplp  sidep     sidem  vdd    vdd pmos_lvt l=20n nfin=1 $ 1 fin: regenerative pair
-nprm  sidem     clk    vdd    vdd pmos_lvt l=20n nfin=1 $ 1 fin: reset
-nprp  sidep     clk    vdd    vdd pmos_lvt l=20n nfin=1 $ 1 fin: reset
-nprnp nodep     clk    vdd    vdd pmos_lvt l=20n nfin=1 $ 1 fin: reset of the inner node
-nprnn noden     clk    vdd    vdd pmos_lvt l=20n nfin=1 $ 1 fin: reset of the inner node
+nntl  tail      clk    vss    vss nmos_lvt l=20n nfin=32  $ 32 fins: a quarter of the pair, resolves within the high phase at ss_cold
+nnip  nodep     filtp2 tail   vss nmos_lvt l=20n nfin=128 $ 128 fins: input pair, 3.1 mV offset sigma, loads only the filter and not d8p
+nnin  noden     filtn2 tail   vss nmos_lvt l=20n nfin=128 $ 128 fins: input pair
+nnlm  sidem     sidep  nodep  vss nmos_lvt l=20n nfin=16  $ 16 fins: regenerative pair, an eighth of the input pair
+nnlp  sidep     sidem  noden  vss nmos_lvt l=20n nfin=16  $ 16 fins: regenerative pair
+nplm  sidem     sidep  vdd    vdd pmos_lvt l=20n nfin=8   $ 8 fins: regenerative pair, its offset divided by the input pair's gain
+nplp  sidep     sidem  vdd    vdd pmos_lvt l=20n nfin=8   $ 8 fins: regenerative pair
+nprm  sidem     clk    vdd    vdd pmos_lvt l=20n nfin=4   $ 4 fins: resets the side node within the low phase
+nprp  sidep     clk    vdd    vdd pmos_lvt l=20n nfin=4   $ 4 fins: resets the side node within the low phase
+nprnp nodep     clk    vdd    vdd pmos_lvt l=20n nfin=8   $ 8 fins: resets 144 fins of drain and source within the low phase
+nprnn noden     clk    vdd    vdd pmos_lvt l=20n nfin=8   $ 8 fins: resets 144 fins of drain and source within the low phase
 
 * Set-reset latch
 npsa  flag      sidem  vdd    vdd pmos_lvt l=20n nfin=1 $ 1 fin: nand, minimum size
@@ -135,7 +144,9 @@ cwfp1   filtp1    vss    {0.15f*cap_scale*wire_scale}
 cwfp2   filtp2    vss    {0.15f*cap_scale*wire_scale}
 cwfn1   filtn1    vss    {0.15f*cap_scale*wire_scale}
 cwfn2   filtn2    vss    {0.15f*cap_scale*wire_scale}
+cwclka  clka      vss    {0.15f*cap_scale*wire_scale}
 cwclkb  clkb      vss    {0.15f*cap_scale*wire_scale}
+cwclkc  clkc      vss    {0.15f*cap_scale*wire_scale}
 cwclk   clk       vss    {0.15f*cap_scale*wire_scale}
 cwdum   dummy     vss    {0.15f*cap_scale*wire_scale}
 cwdumld dummyload vss    {0.15f*cap_scale*wire_scale}
