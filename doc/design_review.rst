@@ -238,9 +238,9 @@ picoseconds would balance the two, and has not been done.
 The first lane was reviewed by reading its netlists and generators and by
 timed segments and short runs of its decks. The table gives each finding
 with the fix now built, or the reason it is still open, and the run that
-covers it. Findings L4, L7, L8 and C1 belong to the corners work and are
-open; L5 and C3 are closed by the dac and offset benches, and L8 in part by
-the Gray-coded launch pins.
+covers it. Findings L4, L8 and C1 belong to the corners work and are open;
+L5 and C3 are closed by the dac and offset benches, L7 by the duty bench, and
+L8 in part by the Gray-coded launch pins.
 
 .. list-table::
    :header-rows: 1
@@ -265,8 +265,10 @@ the Gray-coded launch pins.
        largest, 12.2 ps INL at tt).
      - major
      - Ramps set by two RC sections after strong drivers, graded slices.
-     - Nominal 128-code sweeps at every corner (section 5). The rotator
-       bench with seeds is not built yet.
+     - Nominal 128-code sweeps at every corner (section 5), and the rotator
+       bench (nominal and 4 seeds, 128 codes) at ss_hot and ss_cold: largest
+       step 2.81 and 2.71 ps, monotonic. It runs outside CI for its CPU
+       time (pending).
    * - L3
      - The lane cost 55 to 61 CPU minutes a corner.
      - critical
@@ -301,8 +303,14 @@ the Gray-coded launch pins.
    * - L7
      - The duty detector has no offset cancellation.
      - major
-     - Open. clk_dcc has no chop input yet.
-     - Duty calibration run with seeds (not built).
+     - Sized rather than chopped: the detector's input pair has 128 fins
+       (3.1 mV sigma) behind the 12 kohm filters, so it loads neither clock,
+       and it is clocked from d8n so that it samples the filtered ripple near
+       its peak. Chopping would have left one dcc step of quantisation and
+       needed a register field, RTL and model changes.
+     - Own row duty_residue (bench ``duty``, 4 seeds at ss_hot and ss_cold,
+       2 ps): 0.51 and 0.44 ps, against 2.02 and 9.53 ps with the 2-fin
+       pair (datasheet section 8).
    * - L8
      - Five 1-fin delay lines set the TX phases.
      - major
