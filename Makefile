@@ -10,7 +10,7 @@ BLOCK   = $(PYTHON) -m gemtwin.block
 .PHONY: deps lane lane-behavioural check test signoff channel reflection \
         clock divider rotator serializer txclock driver replica ctle ctle-cases \
         dac comparator retimer netlists model logic logic-reset quadrature crossed \
-        offset glitch dac-bench rotator-bench wires duty
+        offset glitch dac-bench rotator-bench wires duty echo-bench
 
 # ----------------------------------------------------------------------------
 # Main jobs
@@ -42,6 +42,10 @@ dac-bench: deps
 
 duty: deps
 	signoff sim signoff/gemtwin.toml duty --corner $(CORNER)
+
+# far end idle, about 20 to 27 CPU minutes a corner, outside CI
+echo-bench: deps
+	signoff sim signoff/echo.toml echo --corner $(CORNER)
 
 # five 128-code sweeps, about 50 CPU minutes at a slow corner, outside CI
 rotator-bench: deps
@@ -103,7 +107,7 @@ driver:
 	$(call run_block,tx_driver,tx_driver,INVx4_ASAP7_75t_L)
 
 replica:
-	$(call run_block,tx_replica,tx_driver$(,)tx_replica,INVx4_ASAP7_75t_L)
+	$(call run_block,tx_replica,tx_driver$(,)tx_replica$(,)rx_ctle,INVx4_ASAP7_75t_L)
 	$(call run_block,hybrid_tail,tx_replica,INVx2_ASAP7_75t_L)
 
 txclock:

@@ -43,7 +43,7 @@ ROT_STEP = quadrature.STEP
 TCK2_PERIOD = 8 * UI
 TX_FIRST_RISE = blocks.FIRST_RISE
 TX_SOURCE = 100          # ohm behind each bench clock source
-TX_LEAD = 4              # tck2 cycles before the first take, three of them for the period
+TX_LEAD = 5              # tck2 cycles before the first take, the last three for the period
 TX_LAG = blocks.LAUNCH_LAG
 TX_CLEARANCE = blocks.LAUNCH_CLEARANCE
 EDGE_WINDOW = 20e-12     # a pin timed on the tck2 edge must land this close to it
@@ -366,29 +366,31 @@ def launch_schedule(events, delays):
 
 
 def probe_schedule():
-    """Code 0, then code 7 TX_LAG after a ck2 source edge."""
-    moment = TX_FIRST_RISE + TCK2_PERIOD + TX_LAG
+    """Code 0, then code 7 TX_LAG after the third ck2 source edge. tck2
+    comes from the tck phases, which start later than ck2 at ss_cold, so
+    nothing is measured in the first two cycles."""
+    moment = TX_FIRST_RISE + 2 * TCK2_PERIOD + TX_LAG
     schedule = {name: (level, []) for name, level in codes.launch_pins(0).items()}
     for pin, level in launch_pin_changes(0, 7):
         schedule[pin][1].append((moment, level))
-    stop = TX_FIRST_RISE + 3 * TCK2_PERIOD + blocks.LAUNCH_LATE
+    stop = TX_FIRST_RISE + 4 * TCK2_PERIOD + blocks.LAUNCH_LATE
     return schedule, moment, stop
 
 
 def probe_delays(time, tck2, vdd, moment):
     """tck2 delay behind its ck2 source edge for every code.
 
-    Codes 0 and 7 are measured, on source edges 1 and 3, and the codes
-    between are taken on the line between them, because every trim stage
-    adds about the same delay. An edge-timed change that misses its edge
-    is caught after the run by edge_check.
+    Codes 0 and 7 are measured, on source edges 2 and 4, and the codes
+    between are taken on the line between them, because every code moves
+    one eighth of the mix to the later phase. An edge-timed change that
+    misses its edge is caught after the run by edge_check.
     """
-    sources = TX_FIRST_RISE + TCK2_PERIOD * np.arange(4)
+    sources = TX_FIRST_RISE + TCK2_PERIOD * np.arange(5)
     rises = crossings(time, tck2, vdd / 2, rising=True, start=TX_FIRST_RISE)
     if rises.size and np.min(np.abs(rises - moment)) < TX_CLEARANCE:
         raise MeasureError(f"the probe code changes within {TX_CLEARANCE * 1e12:.0f} ps of tck2")
     ends = []
-    for source in sources[[1, 3]]:
+    for source in sources[[2, 4]]:
         after = rises[(rises > source) & (rises < source + TCK2_PERIOD)]
         if after.size != 1:
             raise MeasureError(f"tck2 has {after.size} edges in a probe cycle")

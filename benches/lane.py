@@ -309,7 +309,7 @@ def cpu_seconds():
         resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
 
 
-def run_deck(decks, folder):
+def run_deck(decks, folder, done="lane_deck_done", outputs=None):
     """Run the deck at its normal step, and again at each smaller retry step
     only while a run stops with a time step too small."""
     before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
@@ -323,9 +323,12 @@ def run_deck(decks, folder):
                 raise
             (Path(folder) / "deck.log").replace(Path(folder) / f"deck_{step}.log")
     seconds = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
-    if found.get("lane_deck_done") != 1:
+    if found.get(done) != 1:
         raise BenchError(f"the deck in {folder} did not finish")
-    table = waveform.read_table(Path(folder) / "waves.txt", OUTPUTS)
+    try:
+        table = waveform.read_table(Path(folder) / "waves.txt", outputs or OUTPUTS)
+    except waveform.WaveformError as error:
+        raise BenchError(str(error)) from None
     return table, seconds, attempt + 1
 
 

@@ -141,10 +141,11 @@ supply current at tt from its own testbench.
      - 0.06 mW
      - ``make rotator``
    * - tx_clock_buffer
-     - five matched delay lines with 7 thermometer strength legs, code
-       register on tck2
-     - 372
-     - 0.16 mW
+     - interpolation of the divider's 4 GHz quadrature, one RC ramp and an
+       eight-slice mixer a phase, Gray-code register on tck2, tck2
+       resampled from ck2
+     - 430
+     - 0.35 mW
      - ``make txclock``
    * - tx_serializer
      - 8:4 capture on a resampled tck2, per-stream retiming latches, 4:1
@@ -226,11 +227,13 @@ claimed. The values are listed below.
 ===============
 
 The lane results come from single ``signoff sim signoff/gemtwin.toml lane
---corner C`` runs of commit a5d41f0, a transistor-level run of the whole
-lane through the channel model with PRBS7 both ways at once on the
-schematic. Counting covers 144 UI after 2.25 ns of settling, 136 to 144 bits
-each way. Every code comes from the logic's training on the model at that
-corner, with dac 0 and peak 2. The table lists the figures by corner.
+--corner C`` runs with the interpolating TX clock buffer and the 128-fin duty
+detector (the netlists of the commit that brought the buffer in), a
+transistor-level run of the whole lane through the channel model with PRBS7
+both ways at once on the schematic. Counting covers 144 UI after 2.25 ns of
+settling, 136 to 144 bits each way. Every code comes from the logic's
+training on the model at that corner, with dac 0 and peak 2. The table lists
+the figures by corner.
 
 .. list-table::
    :header-rows: 1
@@ -244,50 +247,100 @@ corner, with dac 0 and peak 2. The table lists the figures by corner.
      - Model error
      - Phase error
    * - tt
-     - 0
-     - 0
-     - 4.04 mW
-     - 0.126 pJ/bit
-     - 223.1 / 209.1 mV
-     - 6.3%
-     - 0.57 ps
+     - 0 of 136
+     - 0 of 136
+     - 4.21 mW
+     - 0.132 pJ/bit
+     - 225.2 / 208.7 mV
+     - 7.3%
+     - 0.59 ps
    * - ss_hot
-     - 0
-     - 0
-     - 3.83 mW
-     - 0.120 pJ/bit
-     - 196.1 / 188.8 mV
-     - 3.7%
-     - 0.43 ps
+     - 0 of 136
+     - 0 of 136
+     - 3.62 mW
+     - 0.113 pJ/bit
+     - 212.3 / 216.2 mV
+     - 1.8%
+     - 0.48 ps
    * - ss_cold
-     - 0
-     - 0
-     - 3.46 mW
-     - 0.108 pJ/bit
-     - 201.2 / 208.1 mV
-     - 3.4%
-     - 0.25 ps
+     - 0 of 136
+     - 0 of 136
+     - 3.24 mW
+     - 0.101 pJ/bit
+     - 217.1 / 234.4 mV
+     - 8.0%
+     - 0.23 ps
    * - ff_cold
-     - 0
-     - 0
-     - 6.13 mW
-     - 0.192 pJ/bit
-     - 29.9 / 68.2 mV
-     - 128% (missed)
-     - 2.12 ps
+     - 0 of 144
+     - 0 of 136
+     - 6.46 mW
+     - 0.202 pJ/bit
+     - 116.6 / 120.5 mV
+     - 3.3%
+     - 1.97 ps
 
 The model error is the eye height at the comparator inputs from the
 transistor run's own samples at its own sampling instants, against the
 bit-by-bit model on the same bits with noise off. The phase error is the
 worst distance between a comparator's sampling instant in the lane and in
-the model. With the echo driven through the serializer's own predriver in
-the model's front-end runs and its rotator table taken from settled edges,
-the transistor eye at the comparator inputs grew from 24.8 mV (ff_cold) and
-about 42 mV (ss_hot, far slicer) in the runs before to the figures above,
-because training now chooses codes that cancel the real echo. At ff_cold
-training took tail code 0, an amplitude that the model's tail table
-extrapolates, and the model missed by 128% (section 7 and the pending list).
-The outbound eye at ss_hot is the narrowest, 59.2 mV at the far slicer.
+the model. With the delay-line TX clock buffer (commit a5d41f0) the same
+bench gave eyes of 223.1, 196.1, 201.2 and 29.9 mV and model errors of 6.3,
+3.7, 3.4 and 128% at tt, ss_hot, ss_cold and ff_cold, the last with training
+on tail code 0, which the model's tail table extrapolates. With the
+interpolating buffer training took tail 3 at ff_cold, and the model agrees
+there too. The ff_cold deck stopped at 2 ps and ran at 1.5 ps.
+
+The ``echo`` bench (``make echo-bench CORNER=C``, ``signoff/echo.toml``,
+outside CI for its CPU time) trains at its corner as the lane bench does and
+then simulates the lane's transmit path, forwarded-clock path, hybrid, CTLE,
+DAC at code 0 and comparators with the far end and both neighbours idle at mid
+while this end sends PRBS7. The comparators take bench clocks placed at the
+model's sampling instants for the trained rot code (within 0.46 ps), and the
+residue is the largest differential voltage at the comparator inputs at those
+instants over 160 local bits after 2.25 ns. The table gives the residue from
+runs of commit 5fe0d36 (schematic, delay-line TX clock buffer), with the
+present replica and with the replica and ladder at one fifth scale that
+finding L4 proposed, which was not taken.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+   * - residue, present replica (limit 20 mV)
+     - 40.9 mV
+     - 34.7 mV
+     - 36.5 mV
+     - 116.0 mV
+   * - residue, one-fifth-scale replica
+     - 39.4 mV
+     - 35.4 mV
+     - 42.2 mV
+     - 60.6 mV
+   * - nearest local edge to an instant, present replica
+     - 0.30 UI
+     - 0.36 UI
+     - 0.28 UI
+     - 0.09 UI
+   * - bench CPU, of which block runs
+     - 24.7 / 10.4 min
+     - 23.0 / 9.9 min
+     - 21.2 / 8.5 min
+     - 26.3 / 9.4 min
+
+A fit of the samples against the local bits gives cursors 0 to 4 of 25 to 33
+mV together half a UI after the local edge, all of one sign, which the trained
+step and tail codes leave (the model gives 33 mV at tt with them), and -7 to
+-8 mV at cursor 5 from the far-pad reflection. The row is missed at every
+corner (pending list). The replica testbench (``make replica``) now loads ref
+and the pad with the real rx_ctle on a lossless line with the far end at mid.
+With the present replica at step code 16 ref lags the pad by 1.25 and 2.29 ps
+(rising and falling) at tt, 1.91 and 3.45 ps at ss_hot, 1.93 and 3.37 ps at
+ss_cold and 0.85 and 1.60 ps at ff_cold, and the CTLE output holds 24 to 36,
+15 to 22, 19 to 33 and 19 to 43 mV 0.5 to 0.8 UI after the pad edge.
 
 The eye at the comparator inputs at tt is shown below (schematic, the 160 UI
 of the counting window of the tt lane of the earlier CI run of commit
@@ -729,8 +782,54 @@ the Gray code from a register of their own and the engine walking every
 change one code at a time, the same bench gave 0, 7, 0 and 0 faults at tt,
 ss_hot, ss_cold and ff_cold (narrowest TX clock pulse 0.438, 0.391, 0.420 and
 0.459 of the period), and the whole CI run of 4939f04 gave the same counts.
-The 7 at ss_hot follow one-code steps of 21.5 ps, above 10% of the period,
-and the clock_glitches row is open on the pending list.
+The 7 at ss_hot followed one-code steps of 21.5 ps, above 10% of the period.
+
+The TX clock buffer now interpolates two phases of the divider's 4 GHz
+quadrature that are exactly 1 UI apart, so its span does not depend on gate
+delay. With it the same bench gave 0 clock faults at every corner (narrowest
+launch pulse 0.457, 0.455, 0.455 and 0.457 of the period at tt, ss_hot,
+ss_cold and ff_cold). The table gives its launch trim from the block
+testbench (``make txclock``) and from the model's launch runs (schematic).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+   * - span over codes 0 to 7, block testbench
+     - 57.1 ps
+     - 56.2 ps
+     - 56.1 ps
+     - 57.8 ps
+   * - one-code steps, block testbench
+     - 6.2 to 10.1 ps
+     - 5.6 to 11.0 ps
+     - 5.6 to 10.3 ps
+     - 7.4 to 10.1 ps
+   * - span, model launch runs
+     - 57.2 ps
+     - 56.6 ps
+     - 56.3 ps
+     - 57.8 ps
+   * - block power
+     - 348 uW
+     - 299 uW
+     - 217 uW
+     - 470 uW
+
+The ``txwidth`` bench draws four ``delvtrand`` seeds on the divider, the TX
+clock buffer, the serializer and the driver and measures every UI width at the
+pad with a 10101010 pattern at launch codes 0, 4 and 7. Its own row allows a
+spread of 6.25 ps (0.1 UI, which leaves the far eye 0.40 UI against 0.35 at
+the slow corners). It gave 26.7 ps at ss_hot (seeds 26.7, 16.1, 25.5 and 25.1
+ps) and 16.7 ps at ss_cold (15.2, 11.1, 16.7 and 15.3 ps), so the row is open.
+Without mismatch the spread is already 15.9 ps at ss_hot, because the pad
+rises 7.8 ps later than it falls after its clock edge, and the divider's own
+quadrature error under mismatch passes into the launch phases (design review,
+section 6).
 
 Duty calibration
 ----------------

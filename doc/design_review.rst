@@ -238,9 +238,10 @@ picoseconds would balance the two, and has not been done.
 The first lane was reviewed by reading its netlists and generators and by
 timed segments and short runs of its decks. The table gives each finding
 with the fix now built, or the reason it is still open, and the run that
-covers it. Findings L4, L8 and C1 belong to the corners work and are open;
-L5 and C3 are closed by the dac and offset benches, L7 by the duty bench, and
-L8 in part by the Gray-coded launch pins.
+covers it. L5 and C3 are closed by the dac and offset benches, L7 by the duty
+bench, and C1 by the interpolating TX clock buffer of section 6. L4 is
+measured by the echo bench and stays open with the echo row, and L8 stays open
+with the TX width row.
 
 .. list-table::
    :header-rows: 1
@@ -280,8 +281,20 @@ L8 in part by the Gray-coded launch pins.
    * - L4
      - ref lags the pad once the real CTLE loads it.
      - critical
-     - Open, with the echo bench.
-     - echo_residue (pending).
+     - The replica testbench now holds the real rx_ctle: ref lags the pad by
+       +1.25/+2.29 ps (rise/fall) at tt, +1.91/+3.45 ps at ss_hot, +1.93/+3.37
+       ps at ss_cold and +0.85/+1.60 ps at ff_cold. The replica and ladder at
+       one fifth scale (130 ohm on ref) brought the skew within 0.9 ps at
+       every corner, but the echo bench read 39.4, 35.4, 42.2 and 60.6 mV
+       with it against 40.9, 34.7, 36.5 and 116.0 mV without, so it was not
+       taken. A fit of the echo bench's samples against the local bits shows
+       a low-frequency under-cancellation (cursors 0 to 4, 25 to 33 mV
+       together) that the trained step and tail codes leave, and -7 to -8 mV
+       of far-pad reflection at cursor 5. The second replica tap would
+       remove only the latter, so it is not built, and the delay trim waits
+       for the under-cancellation fix. Open.
+     - echo_residue (pending), bench ``echo`` outside CI
+       (``make echo-bench``).
    * - L5
      - The DAC's unit sources ran in weak inversion and carries could go
        backwards over seeds.
@@ -314,14 +327,18 @@ L8 in part by the Gray-coded launch pins.
    * - L8
      - Five 1-fin delay lines set the TX phases.
      - major
-     - Open for the phase selection. The glitch bench found that the
+     - The delay lines are replaced by an interpolation of the divider's
+       4 GHz quadrature (section 6). Before that, the glitch bench found that the
        binary launch register took intermediate codes when skewed pins
        straddled tck2 (13, 27, 16 and 4 clock faults); the launch pins now
        carry the Gray code from a register of their own and the engine walks
        every change one code at a time.
      - The glitch bench: 0, 7, 0 and 0 faults at tt, ss_hot, ss_cold and
-       ff_cold. The 7 at ss_hot follow one-code steps of 21.5 ps and wait
-       for the phase selection. TX mismatch run (not built).
+       ff_cold with the delay lines, and 0 at every corner with the
+       interpolating buffer of section 6. The TX mismatch run (bench
+       ``txwidth``, 4 seeds) gives a UI width spread of 26.7 and 16.7 ps at
+       ss_hot and ss_cold against 6.25 ps, set mostly by pulse-width
+       distortion and the divider's quadrature (T1, T2). Open.
    * - L9
      - Records disagreed with the design.
      - minor
@@ -338,8 +355,10 @@ L8 in part by the Gray-coded launch pins.
    * - C1
      - A launch delay line at 8 GHz stops the clock at the slow corners.
      - critical
-     - Open, with the TX clock rebuild.
-     - clock_glitches (pending).
+     - The launch trim interpolates two phases of the 4 GHz quadrature that
+       are exactly 1 UI apart, so its span is 56.1 to 57.8 ps at every
+       corner (section 6).
+     - clock_glitches: 0 faults at every corner in the glitch bench.
    * - C2
      - A single-stage RC polyphase breaks the rotator step at the slow
        corners.
@@ -431,3 +450,96 @@ and what the design did about it.
      - The model's phase comparison tries both divider states, and the bit
        comparison searches the word order.
      - model_phase and model_agreement at every corner.
+
+6. Review of the TX clock buffer's departure from the plan
+=========================================================
+
+The plan places the launch trim ahead of a TX copy of the dividers, selecting
+or interpolating 8 GHz phases. The built block keeps its pins and interpolates
+the shared divider's 4 GHz quadrature instead: ck4_k and ck4_(k+90) are exactly
+1 UI apart at every corner, so the span is set by the clock. A TX copy of the
+divider would start in any of four states against the shared ck2, which is
+the logic's word clock, and tck2 is now ck2 resampled on tck_90 and
+complemented on tck_0, so the word hand-off keeps a fixed relation. Each phase
+has one RC ramp (6-fin driver, 6 kohm, 8 fF), a mixer of eight tristate slices
+(4-4-3-2-2-3-4-5 fins, code k moving slices 1 to k to the later phase), a
+squaring stage and an 8-fin driver, with 4-fin cross-coupled pairs holding
+each phase with its complement (430 devices, against 372 for the delay lines).
+
+This departure was drawn and simulated before its review, not after, so the
+review below came late. One reviewer who had no part in it read the plan,
+the generator, the netlists and the benches, and made six short runs of the
+width deck at ss_hot, ss_cold and tt (nominal, a 11001100 pattern, and one
+seed in the buffer or the divider alone). The verdict was to accept it with
+the fixes below. It keeps what the plan's row and findings L8 and C1 require
+(a span set by the clock, no delay line at 8 GHz, no runt on a one-code step,
+and a pooled UI width sigma of 3.9 ps at ss_hot over four seeds against 5.9
+to 9.6 ps for the delay lines), and the plan's version would carry the two
+main causes of the failing width row as well.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 28 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - T1
+     - At ss_hot with nominal devices the pad's rising edges come 78.2 ps
+       after the clock edge that opens their mux window and the falling
+       edges 69.7 ps after it (mux node 19.0 against 12.7 ps, driver 37.3
+       against 32.8 ps), so with 10101010 the high bits are 54.7 ps and the
+       low bits 70.3 ps while the tck phases are within 0.6 ps of
+       quadrature. The width spread without mismatch is 15.9 ps at ss_hot,
+       8.0 ps at ss_cold and 7.8 ps at tt.
+     - major
+     - Balance the mux's PMOS three-stack against its NMOS stack and the
+       driver's rise against its fall, or add a distortion trim in the
+       predriver; report the mean high and low widths apart from the
+       spread. Open.
+     - txwidth with the 10101010 and 11001100 patterns at ss_hot and
+       ss_cold.
+   * - T2
+     - With one mismatch seed in the divider alone at ss_hot the ck4 rising
+       edges are 66.6, 60.8, 65.7 and 56.9 ps apart. The TX phases copy
+       this spacing, and the pad's width spread is 28.1 ps from the divider
+       alone.
+     - major
+     - Size the divider's clocked devices and first buffers for quadrature
+       mismatch, or place a quadrature trim on the TX phases. Open.
+     - A seeded divider quadrature figure, and txwidth with 4 seeds.
+   * - T3
+     - With one seed in the TX clock buffer alone at ss_hot the tck spacings
+       are 59.6 to 66.4 ps against 61.9 to 63.1 ps nominal, and the pad
+       widths move by 3.0 ps rms. At ss_cold the ramps swing only 0.17 to
+       0.49 V with 2.7 mV/ps at mid, so each mV of mixer offset costs about
+       0.37 ps.
+     - major
+     - Larger mixer slices, squarer and ramp driver, or a steeper ramp at
+       the mixer, sized to a stated budget for each phase. Open.
+     - txwidth with mismatch in the TX clock buffer alone.
+   * - T4
+     - Launch steps are 5.6 to 11.0 ps against 7.8 ps ideal, and the gap
+       across the wrap (4.7 to 6.4 ps) is not measured.
+     - minor
+     - Resize the end slices, and print the largest gap around the whole
+       UI. Open.
+     - The tx_clock_buffer block testbench at every corner.
+   * - T5
+     - Reset moves the launch code to 0 from any code in one step. By
+       calculation a 7 to 0 jump shortens one tck half period by up to
+       about 56 ps, and the block testbench no longer has multi-code jumps.
+     - minor
+     - A 7 to 0 jump case in the glitch bench, which must show no runt.
+       Open.
+     - The glitch bench at ss_hot and ss_cold.
+   * - T6
+     - None found. At ss_hot tck_90 samples ck2 111 to 167 ps after its
+       rise with ck2 high for 252 ps, and the word clock rises 222 to 279 ps
+       after ck2.
+     - minor
+     - Print the ck2 sample margin at every corner and code.
+     - The tx_clock_buffer block testbench and the lane bench.
+

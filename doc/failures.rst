@@ -225,6 +225,76 @@ fix. Entries are grouped by block, in the order of the signal path.
    * - The glitch bench saw a false missing tck_180 edge at ff_cold.
      - The bench's ck4 sources stopped one pulse before the end of the run.
      - The sources run one tck2 cycle past the stop.
+   * - The launch steps of the interpolating TX clock buffer ran 3 to 23 ps
+       at tt with a 61 ps span.
+     - 700 ohm and 6 fF ramps were far faster than the 62.5 ps spacing of
+       the phases they mix, so the mix was not linear.
+     - Ramps of 6 kohm and 8 fF and tapered slices (4-4-3-2-2-3-4-5 fins):
+       steps of 5.6 to 11.0 ps and a span of 56.1 to 57.8 ps at every
+       corner.
+   * - tck2 was lost at ss_hot.
+     - ck2 was sampled on tck_180, up to about 270 ps after its edge, which
+       is past its next edge.
+     - ck2 is sampled on tck_90.
+   * - An extra tck_90 edge (a 53 ps period) at ff_cold when the launch
+       code jumped several codes.
+     - Many slices changed sides within one edge.
+     - Unchanged circuit. The engine walks the code one step at a time and
+       one-code steps never faulted; a reset jump from 7 to 0 is still to be
+       run in the glitch bench (design review, T5).
+   * - The model's launch window was shorter than a tck period.
+     - It ran from 280 ps after the take to 20 ps after the next take.
+     - It ends 40 ps after the next take.
+   * - tck2 started a cycle late at ss_cold, and the glitch probe and the
+       period measurement failed.
+     - tck2 started high.
+     - The probe measures on later edges, five lead cycles, and the model's
+       code steps start one cycle later.
+   * - Alternate UIs at the pad were off by up to 12 ps at ss_hot (code 4,
+       no mismatch).
+     - tck was high for only 119 to 125 ps of 250, and the serializer's
+       pull-up and pull-down windows open on opposite edges.
+     - 4-fin cross-coupled pairs hold each phase with its complement, so
+       the high time is 124.2 to 124.7 ps at every corner and code.
+   * - The UI width spread at the pad was still 15.9 ps at ss_hot with no
+       mismatch.
+     - Pulse-width distortion: the pad's rising edges come 78.2 ps after the
+       clock edge that opens their window and the falling edges 69.7 ps
+       (mux node 19.0 against 12.7 ps, driver 37.3 against 32.8 ps), and
+       the 10101010 pattern puts every rise on one clock pair and every fall
+       on the other, which counts the distortion twice.
+     - Open (tx_ui_width_spread): a balanced mux and driver or a distortion
+       trim, and the width bench's mean high and low widths apart.
+   * - With one mismatch seed in the divider alone the pad's width spread
+       was 28.1 ps at ss_hot.
+     - The ck4 edges were 56.9 to 66.6 ps apart, and the interpolator passes
+       that quadrature error into the launch phases.
+     - Open: the divider sized for quadrature mismatch, or a quadrature
+       trim on the TX phases.
+   * - The fifth-scale replica's ref led the pad by 3.1 ps on rising edges
+       at tt.
+     - A 5-fin pull-up in its input buffer drove about two thirds of the
+       driver's fanout a fin.
+     - Four fins: -0.74 and -0.53 ps.
+   * - The replica testbench stopped on its time step with the matched step
+       code at ss_hot and ff_cold.
+     - The default maximum step.
+     - 2 ps fixed ss_hot; ff_cold stays unresolved for that replica.
+   * - The echo bench read 40.9, 34.7, 36.5 and 116.0 mV at tt, ss_hot,
+       ss_cold and ff_cold against 20 mV (first attempt).
+     - Cursors 0 to 4 of the echo are all positive, 25 to 33 mV together
+       half a UI after the local edge, a low-frequency under-cancellation
+       that the trained step and tail codes leave (the model gives 33 mV at
+       tt with them), cursor 5 is the far-pad reflection at -7 to -8 mV,
+       and at ff_cold training put the instants 0.09 UI from the local
+       edges.
+     - Open (echo_residue).
+   * - The replica and ladder at one fifth scale for a 130 ohm Thevenin on
+       ref (finding L4) read 39.4, 35.4, 42.2 and 60.6 mV (second attempt).
+     - It brought the skew within 0.9 ps at every corner, but the skew was
+       not what set the residue.
+     - Not taken: it raised the replica's power from 0.51 to 0.78 mW at tt
+       and left the row missed at every corner.
 
 4. Receive path
 ===============
@@ -415,6 +485,27 @@ fix. Entries are grouped by block, in the order of the signal path.
        s for the deck at ss_hot and ss_cold against 693 and 731 s at 2 ps,
        more than the retries cost, so the deck stays at 2 ps with the 1.5
        and 1 ps retries.
+
+Echo bench
+----------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - Launch flip-flops replaced by sources did not cut the echo deck's
+       CPU (712 s).
+     - The deck's cost follows its time points, which moved by about 20%
+       with where the bench rck source corners fell against the forwarded
+       clock.
+     - The kit flip-flops were kept; the budget is still missed
+       (echo_cpu_budget).
+   * - The first time-axis check rejected the deck's waveform table.
+     - wrdata repeats time points.
+     - The check fails only when time runs backwards.
 
 6. Model
 ========

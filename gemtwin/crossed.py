@@ -36,7 +36,7 @@ DECKS = (
     ("divider",    "clk_divider",        ("clk_divider",),                 ()),
     ("rotator",    "quadrature",         QUADRATURE_CELLS,                 ()),
     ("driver",     "tx_driver",          ("tx_driver",),                   (INV4,)),
-    ("replica",    "tx_replica",         ("tx_driver", "tx_replica"),      (INV4,)),
+    ("replica",    "tx_replica",         ("tx_driver", "tx_replica", "rx_ctle"), (INV4,)),
     ("replica",    "hybrid_tail",        ("tx_replica",),                  (INV2,)),
     ("txclock",    "tx_clock_buffer",    ("tx_clock_buffer",),             (INV2,)),
     ("serializer", "tx_serializer",      ("tx_serializer",),               (INV2, INV3, FLOP)),

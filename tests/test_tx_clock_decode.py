@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------------
-# test_tx_clock_decode.py : launch leg decode of the generated netlist
+# test_tx_clock_decode.py : launch slice decode of the generated netlist
 # ----------------------------------------------------------------------------
 from pathlib import Path
 
@@ -9,8 +9,8 @@ from gemtwin import codes
 
 ROOT = Path(__file__).resolve().parent.parent
 NETLIST = ROOT / "spice" / "tx_clock_buffer.sp"
-LINES = ("0", "90", "180", "270", "2")
-STAGES = range(1, 9)
+PHASES = ("0", "90", "180", "270")
+SLICES = range(8)
 
 
 class DecodeError(RuntimeError):
@@ -66,24 +66,33 @@ def settle(parts, inputs):
     raise DecodeError("the decode does not settle")
 
 
-def enabled_stages(parts, code):
-    """Trim stages whose legs are switched on with `code` in the register."""
+def later_slices(parts, code):
+    """Slices that mix from the later phase with `code` in the register,
+    the same in every mixer."""
     pins = codes.launch_pins(code)
     levels = settle(parts, {f"gray{bit}": pins[f"launch{bit}"] for bit in range(3)})
     gates = {name: gate for name, _, gate, _, _ in parts}
-    stages = set()
-    for line in LINES:
-        on = set()
-        for stage in STAGES:
-            rail_side = [levels.get(gates.get(f"{kind}{line}_{stage}")) for kind in ("npen", "nnen")]
-            if rail_side == [0, 1]:
-                on.add(stage)
-            elif rail_side != [1, 0]:
-                raise DecodeError(f"stage {stage} of line {line} has switch gates at {rail_side}")
-        if stages and on != stages:
-            raise DecodeError(f"line {line} enables {sorted(on)}, not {sorted(stages)}")
-        stages = on
-    return stages
+    slices = None
+    for phase in PHASES:
+        later = set()
+        for index in SLICES:
+            legs = []
+            for leg in ("e", "l"):
+                if leg == "l" and index == 0:
+                    legs.append(False)
+                    continue
+                switch = [levels.get(gates.get(f"{kind}m{phase}{leg}{index}b")) for kind in ("np", "nn")]
+                if switch not in ([0, 1], [1, 0]):
+                    raise DecodeError(f"slice {index} of mixer {phase} has switch gates at {switch}")
+                legs.append(switch == [0, 1])
+            if legs.count(True) != 1:
+                raise DecodeError(f"slice {index} of mixer {phase} has {legs.count(True)} legs on")
+            if legs[1]:
+                later.add(index)
+        if slices is not None and later != slices:
+            raise DecodeError(f"mixer {phase} takes {sorted(later)}, not {sorted(slices)}")
+        slices = later
+    return slices
 
 
 @pytest.fixture(scope="module")
@@ -91,16 +100,16 @@ def parts():
     return devices(NETLIST.read_text())
 
 
-def test_every_code_enables_the_legs_above_it(parts):
+def test_every_code_moves_that_many_slices_to_the_later_phase(parts):
     for code in range(codes.LAUNCH_CODES):
-        assert enabled_stages(parts, code) == {stage for stage in STAGES if code < stage}, code
+        assert later_slices(parts, code) == set(range(1, code + 1)), code
 
 
 def test_a_swapped_gate_input_is_caught(parts):
     swapped = [(name, drain, "graylow0" if gate == "gray0" and name[2:4] == "g5" else gate,
                 source, model) for name, drain, gate, source, model in parts]
     wrong = [code for code in range(codes.LAUNCH_CODES)
-             if enabled_stages(swapped, code) != {stage for stage in STAGES if code < stage}]
+             if later_slices(swapped, code) != set(range(1, code + 1))]
     assert wrong
 
 
@@ -108,9 +117,9 @@ def test_a_missing_gate_device_fails(parts):
     broken = [part for part in parts if part[0] != "nng6a"]
     with pytest.raises(DecodeError):
         for code in range(codes.LAUNCH_CODES):
-            enabled_stages(broken, code)
+            later_slices(broken, code)
 
 
 def test_netlist_without_the_decode_fails():
     with pytest.raises(DecodeError):
-        enabled_stages(devices("* empty\n"), 0)
+        later_slices(devices("* empty\n"), 0)

@@ -32,15 +32,13 @@ xin2   vss vdd src2   ck2     INVx2_ASAP7_75t_L
 * Launch code through 1 kohm
 * ----------------------------------------------------------------------------
 * The pins carry the Gray code of codes 0 to 7, 0.75 ns each from 1 ns, and
-* then of jumps of up to seven codes every 0.3 to 0.6 ns with the pins that
-* move skewed by 13 ps, so the register sees them land at different clock
-* phases.
-vcode2 code2 0 pwl(0 0 4.000n 0 4.010n {vdd} 7.000n {vdd} 7.010n 0 7.530n 0 7.540n {vdd} 8.070n
-+ {vdd} 8.080n 0 8.610n 0 8.620n {vdd} 9.190n {vdd} 9.200n 0 9.860n 0 9.870n {vdd})
-vcode1 code1 0 pwl(0 0 2.513n 0 2.523n {vdd} 5.513n {vdd} 5.523n 0 8.083n 0 8.093n {vdd} 9.543n
-+ {vdd} 9.553n 0 9.873n 0 9.883n {vdd})
+* then one-code steps down and up every 0.54 to 0.67 ns, which land at other
+* phases of the register clock. The logic walks the code one step at a time.
+vcode2 code2 0 pwl(0 0 4.000n 0 4.010n {vdd})
+vcode1 code1 0 pwl(0 0 2.513n 0 2.523n {vdd} 5.513n {vdd} 5.523n 0 7.530n 0 7.540n {vdd} 8.070n
++ {vdd} 8.080n 0 8.610n 0 8.620n {vdd})
 vcode0 code0 0 pwl(0 0 1.777n 0 1.787n {vdd} 3.277n {vdd} 3.287n 0 4.777n 0 4.787n {vdd} 6.277n
-+ {vdd} 6.287n 0 9.887n 0 9.897n {vdd})
++ {vdd} 6.287n 0 7.000n 0 7.010n {vdd} 9.190n {vdd} 9.200n 0 9.860n 0 9.870n {vdd})
 rcode2 code2 launch2 1k
 rcode1 code1 launch1 1k
 rcode0 code0 launch0 1k
@@ -66,8 +64,8 @@ cl2   tck2    vss 4f
 .control
 run
 let half = mean(v(vdd))/2
-* delay per code, 0.45 ns into each code; the output edge is looked for from
-* 30 ps after the input edge, because at ss the longest delay exceeds a period
+* delay per code, 0.45 ns into each code, from the ck4 edge to the tck edge
+* that follows it by 30 ps or more
 let delays = vector(8)
 let delays2 = vector(8)
 let k = 0
@@ -92,6 +90,13 @@ while k lt 8
   echo "delay90_code$&k = $&d90"
   let k = k + 1
 end
+let steps = delays[1,7] - delays[0,6]
+let span = delays[7] - delays[0]
+let step_min = vecmin(steps)
+let step_max = vecmax(steps)
+echo "span_ps = $&span"
+echo "step_min_ps = $&step_min"
+echo "step_max_ps = $&step_max"
 
 * edge counts at three levels, taken between the first and last fall below
 * 10% so that the window ends never cut an edge; a runt shows up as a

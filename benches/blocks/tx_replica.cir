@@ -1,4 +1,4 @@
-* tx_replica block testbench, echo residue with the far end at mid
+* tx_replica block testbench, skew and echo residue with the real CTLE, far end at mid
 .include header.spice
 .include cells.spice
 
@@ -10,7 +10,8 @@
 
 * The mid-gated stacks leave series nodes floating in some states, and the
 * operating point stalls at ff_cold. A 1 Gohm shunt on every node settles them.
-* Gear integration is used because trapezoidal steps collapse at ff_cold.
+* Gear integration is used because trapezoidal steps collapse at ff_cold. The
+* 2 ps maximum step carries ss_hot to the end with its matched step code.
 .option rshunt=1e9 method=gear
 vdd     vdd    0  {vdd}
 vddr    vddr   0  {vdd}
@@ -108,18 +109,17 @@ vfarmid farmid 0  {vdd/2}
 xdut    txd txdb mid step4 step3 step2 step1 step0 tail3 tail2 tail1 tail0 ref vddr vss tx_replica
 
 * ----------------------------------------------------------------------------
-* CTLE input network on pad and ref
+* CTLE on pad and ref, 5 fF of DAC and comparator inputs on each output
 * ----------------------------------------------------------------------------
-* 1 pF coupling, 5 fF gate and wire, 20 kohm to a 0.45 V bias (20 ns)
-vbias   bias   0  0.45
-cacp    pad    padin {1p*cap_scale}
-cinp    padin  0     {5f*cap_scale}
-rinp    padin  bias  {20k*res_scale}
-cacr    ref    refin {1p*cap_scale}
-cinr    refin  0     {5f*cap_scale}
-rinr    refin  bias  {20k*res_scale}
+xctle   pad ref txd cal mid peak1 peak0 outp outn vdd vss rx_ctle
+vcal    cal    0  0
+vpeak1  peak1  0  {vdd}
+vpeak0  peak0  0  0
+cwref   ref    0  {0.15f*cap_scale*wire_scale}
+cloadp  outp   0  {5f*cap_scale}
+cloadn  outn   0  {5f*cap_scale}
 
-.tran 0.5p 9937.5p
+.tran 0.5p 9937.5p 0 2p
 
 .control
 set noaskquit
@@ -129,14 +129,39 @@ foreach code 0 16 31
   reset
   op
   let high = v(ref)
+  let padhigh = v(pad)
   set high_$code = "$&high"
+  set padhigh_$code = "$&padhigh"
   alterparam zmode=1
   reset
   op
   let low = v(ref)
+  let padlow = v(pad)
   set low_$code = "$&low"
+  set padlow_$code = "$&padlow"
 end
-alterparam stepcode=16
+
+* step code whose ref step matches the pad step, as echo calibration would
+* find it, linear between the codes measured
+let padstep = $padhigh_16 - $padlow_16
+let step0 = $high_0 - $low_0
+let step16 = $high_16 - $low_16
+let step31 = $high_31 - $low_31
+if padstep < step16
+  let matched = floor(16*(padstep - step0)/(step16 - step0) + 0.5)
+else
+  let matched = floor(16 + 15*(padstep - step16)/(step31 - step16) + 0.5)
+end
+if matched < 0
+  let matched = 0
+end
+if matched > 31
+  let matched = 31
+end
+set matched = "$&matched"
+echo "step_matched = $&matched"
+echo "pad_step = $&padstep"
+alterparam stepcode=$matched
 alterparam zmode=0
 reset
 run
@@ -171,39 +196,55 @@ echo "power_prbs = $&power_prbs"
 echo "power_mid = $&power_mid"
 set delay = "$&delay"
 
-* residue at mid-UI of the pad's own bits, mean removed as the AC coupling does
-linearize v(pad) v(ref)
+* residue of pad - ref at mid-UI, and at the CTLE output over the UI after
+* each pad crossing, means removed as the AC coupling does
+linearize v(pad) v(ref) v(outp) v(outn)
 let diff = v(pad) - v(ref)
+let out = v(outp) - v(outn)
 let tstep = time[1] - time[0]
 let nres = 126
-let k = 0
-let ssum = 0
-let ssq = 0
-let smax = -1
-let smin = 1
-while k < nres
-  let tsample = 2000.00p + k*62.50p + $delay + 31.250p
-  let index = floor(tsample/tstep + 0.5)
-  let value = diff[index]
-  let ssum = ssum + value
-  let ssq = ssq + value*value
-  if value > smax
-    let smax = value
+foreach phase 20 30 40 50 60 70 80
+  let k = 0
+  let ssum = 0
+  let osum = 0
+  let smax = -1
+  let smin = 1
+  let omax = -1
+  let omin = 1
+  while k < nres
+    let tsample = 2000.00p + k*62.50p + $delay + 62.5p*$phase/100
+    let index = floor(tsample/tstep + 0.5)
+    let value = diff[index]
+    let ovalue = out[index]
+    let ssum = ssum + value
+    let osum = osum + ovalue
+    if value > smax
+      let smax = value
+    end
+    if value < smin
+      let smin = value
+    end
+    if ovalue > omax
+      let omax = ovalue
+    end
+    if ovalue < omin
+      let omin = ovalue
+    end
+    let k = k + 1
   end
-  if value < smin
-    let smin = value
+  let smean = ssum/nres
+  let omean = osum/nres
+  let sworst = smax - smean
+  if smean - smin > sworst
+    let sworst = smean - smin
   end
-  let k = k + 1
+  let oworst = omax - omean
+  if omean - omin > oworst
+    let oworst = omean - omin
+  end
+  echo "residue_pad_ref_$phase = $&sworst"
+  echo "residue_ctle_$phase = $&oworst"
 end
-let resmean = ssum/nres
-let resmax = smax - resmean
-let resmin = smin - resmean
-let resrms = sqrt(ssq/nres - resmean*resmean)
-echo "residue_mean = $&resmean"
-echo "residue_max = $&resmax"
-echo "residue_min = $&resmin"
-echo "residue_rms = $&resrms"
-echo "residue_samples = $&nres"
 rusage trantime
 .endc
 .end

@@ -553,6 +553,7 @@ LAUNCH_LAG = 430e-12     # code change after a ck2 source edge, clear of every t
 LAUNCH_LATE = 350e-12    # slowest tck2 delay and margin
 LAUNCH_SETTLE = 280e-12  # tck edges this long after the tck2 edge that took the code
 LAUNCH_CLEARANCE = 60e-12
+LAUNCH_KEEP = 40e-12     # tck edges this soon after the next take still hold the code
 DIVIDER_LOAD = "{2f*cap_scale}"    # tx_clock_buffer input on each ck4 and ck2
 HELD_INPUT = 0.02        # V between the comparator inputs while only their clocks matter
 
@@ -792,7 +793,9 @@ def launch_runs(runs):
     One run drives the whole TX path at launch 0 from the forwarded clock
     and gives the delay from the tck edges to the pad edges. A second run
     steps the TX clock buffer alone, driven by bench quadrature with real
-    edges, through the eight codes, which moves the tck edges.
+    edges, through the eight codes, which moves the tck edges. Returns the
+    pad phase of every code and notes with the span and the largest and
+    smallest step of the trim.
     """
     vdd = runs.vdd
     net = runs.netlist
@@ -839,7 +842,7 @@ def launch_runs(runs):
 
     # TX clock buffer alone, launch codes stepped
     tck2_period = 8 * UI
-    stop = FIRST_RISE + 9 * tck2_period + LAUNCH_LATE
+    stop = FIRST_RISE + 10 * tck2_period + LAUNCH_LATE
     lines = [decks.header(runs.setup, "model TX clock buffer codes"),
              "vsupply vdd 0 pwl(0 0 100p {vdd})\n"]
     for index, name in enumerate(("ck4_0", "ck4_90", "ck4_180", "ck4_270")):
@@ -851,7 +854,8 @@ def launch_runs(runs):
     lines.append(net.instance("txclock", "tx_clock_buffer"))
     for node in ("tck_0", "tck_90", "tck_180", "tck_270", "tck2"):
         lines.append(f"cw{node} {node} 0 {SPINE}\ncserial_{node} {node} 0 {DIVIDER_LOAD}\n")
-    changes = FIRST_RISE + LAUNCH_LAG + tck2_period * np.arange(8)
+    # the first cycle is left out, because at ss_cold tck2 starts late
+    changes = FIRST_RISE + LAUNCH_LAG + tck2_period * np.arange(1, 9)
     schedule = [(0.0 if code == 0 else changes[code], launch_pins(code)) for code in range(8)]
     lines.append(decks.stepped_sources(schedule, stop, vdd))
     outputs = ["v(tck_0)", "v(tck_90)", "v(tck_180)", "v(tck_270)", "v(tck2)"]
@@ -862,8 +866,11 @@ def launch_runs(runs):
     phases = launch_phases(time, [table[name] for name in outputs[:4]], takes, changes, vdd)
     moved = (phases - phases[0] + UI / 2) % UI - UI / 2
     moved = np.unwrap(moved * 2 * np.pi / UI) * UI / (2 * np.pi)
+    steps = np.diff(moved)
     return (pad_phase + moved) % UI, {"tx_path_delay_ps": path_delay * 1e12,
-                                      "launch_span_ps": float(np.ptp(moved)) * 1e12}
+                                      "launch_span_ps": float(moved[-1] - moved[0]) * 1e12,
+                                      "launch_step_max_ps": float(steps.max()) * 1e12,
+                                      "launch_step_min_ps": float(steps.min()) * 1e12}
 
 
 def launch_phases(time, clocks, takes, changes, vdd):
@@ -872,9 +879,10 @@ def launch_phases(time, clocks, takes, changes, vdd):
 
     The buffer takes a code on the first tck2 rise after it changes and
     keeps it until the next change is taken. The last rising edge of each
-    phase from LAUNCH_SETTLE after the take up to the next take is used.
-    The tck_0 edge that comes with the next take still belongs to the code,
-    because the leg enables move only some 50 ps after that edge.
+    phase from LAUNCH_SETTLE after the take up to LAUNCH_KEEP after the next
+    take is used, a window longer than one tck period. Edges up to then
+    still belong to the code, because the slices move only after the
+    register and the decode.
     """
     phases = []
     for code, moment in enumerate(changes):
@@ -885,7 +893,7 @@ def launch_phases(time, clocks, takes, changes, vdd):
             takes[takes > changes[code + 1]]
         if later.size == 0 or following.size == 0:
             raise ModelError(f"no tck2 edge took launch {code} or the code after it")
-        start, end = later[0] + LAUNCH_SETTLE, following[0] + LAUNCH_CLEARANCE / 3
+        start, end = later[0] + LAUNCH_SETTLE, following[0] + LAUNCH_KEEP
         edges = [timing.crossings(time, values, vdd / 2, True, start, end) for values in clocks]
         if any(found.size == 0 for found in edges):
             raise ModelError(f"the TX clock buffer gave no edge on a phase at launch {code}")

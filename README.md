@@ -45,9 +45,10 @@ are not met or not built yet are listed in `signoff/pending`, and the
 datasheet (`doc/datasheet.rst`) has the block figures.
 
 Every figure comes from one `signoff sim signoff/gemtwin.toml BENCH --corner C`
-run of the bench at commit a5d41f0 (lane, model) or of the block's own
-change (offset, dac, glitch, quadrature; the datasheet names them), on this
-machine. The lane bench runs the whole transistor lane through the channel
+run of the bench with the interpolating TX clock buffer (lane, glitch, txwidth),
+at commit a5d41f0 (model, quadrature) or at the block's own change (offset,
+dac, duty, and the echo and rotator benches outside CI; the datasheet names
+them), on this machine. The lane bench runs the whole transistor lane through the channel
 with PRBS7 both ways at once for 144 UI after 2.25 ns of settling, on the
 codes that the logic trained on the model at that corner. ngspice's devices
 are noiseless in transient, so a run of a few hundred bits proves no low
@@ -57,15 +58,14 @@ error rate.
 |---|---|---|---|---|---|---|---|
 | PRBS7 errors received, both ways at once | 0 | 0 | 0 | 0 | 0 | schematic | 136 to 144 |
 | PRBS7 errors at the far slicer, both ways at once | 0 | 0 | 0 | 0 | 0 | schematic | 136 to 144 |
-| PRBS7 bits checked, received / sent | 136 / 136 | 144 / 136 | 136 / 136 | 144 / 136 | at least 127 | schematic | |
-| Far slicer opening | 96.3 mV | 59.2 mV | 85.5 mV | 106.8 mV | none | schematic | 136 |
-| Power of one end, energy over 32 Gb/s | 4.04 mW, 0.126 pJ/bit | 3.83 mW, 0.120 pJ/bit | 3.46 mW, 0.108 pJ/bit | 6.13 mW, 0.192 pJ/bit | 0.5 pJ/bit at tt (stretch 0.35) | schematic | 136 |
-| Eye height at the comparator inputs, transistors / model | 223.1 / 209.1 mV | 196.1 / 188.8 mV | 201.2 / 208.1 mV | 29.9 / 68.2 mV | none | schematic and model | 136 |
-| Model against transistors, eye height | 6.3 % | 3.7 % | 3.4 % | 128 % (missed, pending) | 20 % | model and schematic | 136 |
-| Sampling instant, model against lane, worst comparator | 0.57 ps | 0.43 ps | 0.25 ps | 2.12 ps | 3 ps | model and schematic | 136 |
-| Trained rot, launch, step, tail | 33, 4, 20, 7 | 30, 4, 10, 9 | 13, 4, 16, 12 | 24, 1, 29, 0 | none | logic on the model | |
-| Statistical eye height at 1e-12, comparator inputs | 70.0 mV | 87.3 mV | 97.5 mV | 54.5 mV | 30 mV at ss_hot and ss_cold | model | statistical |
-| Statistical eye width at 1e-12 | 0.496 UI | 0.520 UI | 0.504 UI | 0.544 UI | 0.35 UI at ss_hot and ss_cold (stretch 0.5) | model | statistical |
+| PRBS7 bits checked, received / sent | 136 / 136 | 136 / 136 | 136 / 136 | 144 / 136 | at least 127 | schematic | |
+| Power of one end, energy over 32 Gb/s | 4.21 mW, 0.132 pJ/bit | 3.62 mW, 0.113 pJ/bit | 3.24 mW, 0.101 pJ/bit | 6.46 mW, 0.202 pJ/bit | 0.5 pJ/bit at tt (stretch 0.35) | schematic | 136 |
+| Eye height at the comparator inputs, transistors / model | 225.2 / 208.7 mV | 212.3 / 216.2 mV | 217.1 / 234.4 mV | 116.6 / 120.5 mV | none | schematic and model | 136 |
+| Model against transistors, eye height | 7.3 % | 1.8 % | 8.0 % | 3.3 % | 20 % | model and schematic | 136 |
+| Sampling instant, model against lane, worst comparator | 0.59 ps | 0.48 ps | 0.23 ps | 1.97 ps | 3 ps | model and schematic | 136 |
+| Trained rot, launch, step, tail | 33, 7, 19, 7 | 35, 0, 10, 10 | 8, 2, 21, 10 | 21, 2, 30, 3 | none | logic on the model | |
+| Statistical eye height at 1e-12, comparator inputs (a5d41f0) | 70.0 mV | 87.3 mV | 97.5 mV | 54.5 mV | 30 mV at ss_hot and ss_cold | model | statistical |
+| Statistical eye width at 1e-12 (a5d41f0) | 0.496 UI | 0.520 UI | 0.504 UI | 0.544 UI | 0.35 UI at ss_hot and ss_cold (stretch 0.5) | model | statistical |
 | rck quarter-position error, 8 codes in all quadrants | 0.27 ps | 0.40 ps | 0.25 ps | 0.22 ps | 3 ps (own row) | schematic | 8 codes |
 | Far level droop over 1024 far zeros, CTLE output | 0.08 % | 0.18 % | 0.18 % | 0.02 % | 1 % (own row) | schematic | 1152 |
 | Far swing change between local 0 and 1 | 0.07 % | 0.27 % | 0.32 % | 0.07 % | 1 % (own row) | schematic | step |
@@ -73,7 +73,11 @@ error rate.
 | Comparator offset at trim 32, 16 seeds of 4 | 30.0 mV | | | | reported | schematic | 64 comparators |
 | Margin DAC range, smaller sign, worst of 8 seeds | 94.8 mV | 80.3 mV | 80.6 mV | 108.8 mV | at least 75 mV | schematic | 256 codes |
 | Margin DAC largest step, worst of 8 seeds | 1.31 mV | 1.39 mV | 1.17 mV | 1.48 mV | 2 mV | schematic | 256 codes |
-| Clock faults while codes step with skewed pins | 0 | 7 (missed) | 0 | 0 | 0 | schematic | every carry |
+| Clock faults while codes step with skewed pins | 0 | 0 | 0 | 0 | 0 | schematic | every carry |
+| Duty error after duty calibration, 4 seeds | 0.29 ps | 0.51 ps | 0.44 ps | 0.56 ps | 2 ps at ss_hot and ss_cold (own row) | schematic | 4 seeds |
+| UI width spread at the pad, 4 seeds, launch 0, 4, 7 | | 26.7 ps (missed) | 16.7 ps (missed) | | 6.25 ps (own row) | schematic | 4 seeds |
+| Echo residue at the sampling instants, far end idle (5fe0d36, outside CI) | 40.9 mV | 34.7 mV | 36.5 mV | 116.0 mV | 20 mV (missed, pending) | schematic | 160 |
+| Rotator largest step, 128 codes, nominal and 4 seeds (5fe0d36, outside CI) | | 2.81 ps | 2.71 ps | | 3 ps, monotonic, 128 codes | schematic | 5 sweeps |
 
 The model's rates are estimates. They assume the CTLE's input-referred noise
 from a `.noise` run (about 1.8 mV rms), 1.0 mV rms of comparator noise, 0.5
@@ -84,8 +88,10 @@ period after each code change; before both, the lane at ff_cold gave a model
 error of 456% and phase errors of 5.4 to 5.8 ps (doc/failures.rst, section
 6). The quadrature figures come from the rotator as now sized against
 mismatch (0.40 ps at ss_hot on this commit, the others from the same
-netlist). The clock faults at ss_hot follow one-code launch steps of 21.5 ps
-and wait for the TX clock rework of the plan.
+netlist). The TX clock buffer interpolates two phases of the divider's 4 GHz
+quadrature 1 UI apart instead of five delay lines, a departure from the plan
+reviewed in `doc/design_review.rst`, section 6. The lane figures above were
+taken with it; the model and quadrature figures predate it.
 
 The logic bench (no corners) gave 0 failures in 8 cases and 0 unknown outputs
 after reset, the launch walk case included. The planted faults are a PRBS7
@@ -110,23 +116,27 @@ with the lane's own.
 ### CPU
 
 The table gives the CPU time of each bench at each corner from its own
-`signoff sim` run at a5d41f0 or at its block's change, on this machine with
-up to ten runs sharing its 8 cores (the lane and model benches print their
-CPU time; the others come from the helpers' records in the datasheet). The
-lane holds about 2,680 devices.
+`signoff sim` run with the interpolating TX clock buffer (lane, glitch,
+txwidth), at a5d41f0 (model, quadrature) or at its block's change, on this
+machine with up to eight runs sharing its 8 cores. The benches print their
+own CPU time. The lane holds about 2,740 devices.
 
 | Bench | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
-| lane, whole bench | 29.7 min | 26.6 min | 28.7 min | 44.2 min |
-| lane, transistor deck alone | 17.6 min | 16.6 min | 18.0 min | 32.7 min (2 and 1.5 ps stopped, 1 ps) |
-| lane, model block runs | 11.1 min | 9.0 min | 9.6 min | 10.7 min |
+| lane, whole bench | 24.5 min | 22.3 min | 24.2 min | 30.7 min |
+| lane, transistor deck alone | 15.5 min | 13.0 min | 14.3 min | 19.9 min (2 ps stopped, 1.5 ps) |
+| lane, model block runs | 8.3 min | 8.6 min | 9.0 min | 9.9 min |
 | model, block runs | about 9 min | 9.1 min | about 9 min | about 9 min |
 | dac | 2.4 min | 3.8 min | 3.7 min | 2.6 min |
-| glitch | 3.1 min | 2.8 min | 3.3 min | 5.5 min |
+| glitch | 3.3 min | 3.6 min | 4.2 min | 4.8 min |
 | offset | 8.2 min | | | |
+| duty | | 2.4 min | 2.0 to 2.6 min | |
+| txwidth | | 7.3 min | 8.8 min | |
 | quadrature | about 4 min | about 4 min | about 4 min | about 4 min |
 | ctle_cases | under 1 min | under 1 min | under 1 min | under 1 min |
 | logic (no corners) | about 2.5 min | | | |
+| echo (outside CI, 5fe0d36) | 24.7 min | 23.0 min | 21.2 min | 26.3 min |
+| rotator (outside CI, 5fe0d36, wall time on one core) | | 59 min | 59 min | |
 
 The whole `.ci/run` on a clean clone of 4939f04 (CI=true, empty HOME) ended
 SIGNOFF OPEN in 52.8 minutes of wall time on 8 cores, with the three planted
@@ -155,9 +165,12 @@ make check    # installs the Python packages, runs the tests and the sign-off
 (`make ctle`, `make ctle-cases`, `make dac`, `make rotator`, `make quadrature`,
 `make model`, `make logic`, `make logic-reset`, and others in the Makefile),
 each at `CORNER=tt` unless another corner is given, and so are the sign-off
-benches `make offset`, `make glitch` and `make dac-bench`. `make
-rotator-bench` runs the rotator bench with its four mismatch seeds, which
-stands outside CI because it takes about 50 CPU minutes at a slow corner. `make crossed` runs every
+benches `make offset`, `make glitch`, `make duty` and `make dac-bench`. `make
+rotator-bench` runs the rotator bench with its four mismatch seeds and `make
+echo-bench` the echo bench, which stand outside CI because they take about 59
+and 21 to 27 CPU minutes a corner. `make wires` runs the echo bench and the
+model's eye at every corner with the wires as built, with the hybrid's wire
+loads doubled and with every wire load doubled (about 5 CPU hours). `make crossed` runs every
 block testbench at the eight crossed corners outside CI (about 60 minutes on
 three cores, datasheet section 10).
 
