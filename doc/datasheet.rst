@@ -288,7 +288,8 @@ bench gave eyes of 223.1, 196.1, 201.2 and 29.9 mV and model errors of 6.3,
 3.7, 3.4 and 128% at tt, ss_hot, ss_cold and ff_cold, the last with training
 on tail code 0, which the model's tail table extrapolates. With the
 interpolating buffer training took tail 3 at ff_cold, and the model agrees
-there too. The ff_cold deck stopped at 2 ps and ran at 1.5 ps.
+there too. The ff_cold deck stopped at 2 ps and ran at 1.5 ps. The whole CI
+run of commit 074f8e6 gave the same figures at every corner.
 
 The ``echo`` bench (``make echo-bench CORNER=C``, ``signoff/echo.toml``,
 outside CI for its CPU time) trains at its corner as the lane bench does and
@@ -556,8 +557,8 @@ Every rate is an estimate. The model assumes the CTLE's input-referred noise
 from a ``.noise`` run, a comparator noise of 1.0 mV rms, random jitter of
 0.5 ps rms and a duty residue of half a dcc step. The table gives the eye at
 the comparator inputs at 1e-12 (worst comparator, model's best codes, dac 0)
-from single model bench runs (``signoff sim signoff/gemtwin.toml model
---corner C``) of the model at commit a5d41f0: the echo through the
+from the model bench runs of the whole CI run of commit 074f8e6 (statistical,
+interpolating TX clock buffer): the echo through the
 serializer's own predriver, the rotator table from settled edges, and step
 codes 0, 8, 16, 24, 28 and 31 measured.
 
@@ -572,37 +573,38 @@ codes 0, 8, 16, 24, 28 and 31 measured.
      - Held-out echo miss
      - CTLE noise
    * - tt
-     - 70.0 mV
-     - 0.496 UI
+     - 67.7 mV
+     - 0.516 UI
      - 128.8 mV
-     - 35.5 mV
+     - 37.2 mV
      - 10.8 mV
      - 1.70 mV rms
    * - ss_hot
-     - 87.3 mV
-     - 0.520 UI
-     - 126.2 mV
-     - 28.5 mV
+     - 86.2 mV
+     - 0.524 UI
+     - 126.1 mV
+     - 27.1 mV
      - 16.2 mV
      - 1.81 mV rms
    * - ss_cold
-     - 97.5 mV
-     - 0.504 UI
-     - 148.2 mV
-     - 32.4 mV
+     - 95.8 mV
+     - 0.512 UI
+     - 148.1 mV
+     - 32.2 mV
      - 11.1 mV
      - 1.51 mV rms
    * - ff_cold
-     - 54.5 mV
+     - 53.8 mV
      - 0.544 UI
      - 117.3 mV
-     - 36.0 mV
+     - 36.1 mV
      - 10.8 mV
      - 1.59 mV rms
 
-The specification holds the eye at the slow corners, where it is met. The
-stretch width of 0.5 UI is missed at tt (0.496 UI); a stretch row gates
-nothing.
+The specification holds the eye at the slow corners, where it is met, and
+the stretch width of 0.5 UI is met at every corner. The echo spread is the
+sum of the echo's absolute cursors at the sampling instant, the worst
+one-sided residue, which the echo bench measures on transistors (section 5).
 
 The statistical eye and the bathtub at ss_hot are shown below (model, from a
 model bench run at ss_hot with the same netlists before the release's last
@@ -703,7 +705,8 @@ kohm, the taps 4 fins, the predrivers and mux legs 8 and the ramp drivers
 steps of 2.61 to 2.79 ps at ss_hot and 2.56 to 2.71 ps at ss_cold, nominal
 steps of 2.26 and 2.20 ps, and quarter errors of 3.0 to 5.0 ps at ss_hot;
 the quadrature row gave 0.27, 0.40, 0.25 and 0.22 ps at tt, ss_hot, ss_cold
-and ff_cold. The rotator then draws about 0.3 mW more. The whole bench then
+and ff_cold (0.27, 0.55, 0.25 and 0.23 ps with the 128-fin duty detector in
+the whole CI run of 074f8e6). The rotator then draws about 0.3 mW more. The whole bench then
 ran with this sizing at 5fe0d36 (``make rotator-bench``, schematic, five
 sweeps of 128 codes and the wrap at each corner) and gave the figures below.
 

@@ -45,10 +45,10 @@ are not met or not built yet are listed in `signoff/pending`, and the
 datasheet (`doc/datasheet.rst`) has the block figures.
 
 Every figure comes from one `signoff sim signoff/gemtwin.toml BENCH --corner C`
-run of the bench with the interpolating TX clock buffer (lane, glitch, txwidth),
-at commit a5d41f0 (model, quadrature) or at the block's own change (offset,
-dac, duty, and the echo and rotator benches outside CI; the datasheet names
-them), on this machine. The lane bench runs the whole transistor lane through the channel
+run of the bench, or from the whole CI run of 074f8e6 below (lane, model,
+glitch, duty, txwidth, quadrature, dac, offset), on this machine; the echo
+and rotator benches stand outside CI and ran at 5fe0d36 (the datasheet names
+every run). The lane bench runs the whole transistor lane through the channel
 with PRBS7 both ways at once for 144 UI after 2.25 ns of settling, on the
 codes that the logic trained on the model at that corner. ngspice's devices
 are noiseless in transient, so a run of a few hundred bits proves no low
@@ -64,9 +64,9 @@ error rate.
 | Model against transistors, eye height | 7.3 % | 1.8 % | 8.0 % | 3.3 % | 20 % | model and schematic | 136 |
 | Sampling instant, model against lane, worst comparator | 0.59 ps | 0.48 ps | 0.23 ps | 1.97 ps | 3 ps | model and schematic | 136 |
 | Trained rot, launch, step, tail | 33, 7, 19, 7 | 35, 0, 10, 10 | 8, 2, 21, 10 | 21, 2, 30, 3 | none | logic on the model | |
-| Statistical eye height at 1e-12, comparator inputs (a5d41f0) | 70.0 mV | 87.3 mV | 97.5 mV | 54.5 mV | 30 mV at ss_hot and ss_cold | model | statistical |
-| Statistical eye width at 1e-12 (a5d41f0) | 0.496 UI | 0.520 UI | 0.504 UI | 0.544 UI | 0.35 UI at ss_hot and ss_cold (stretch 0.5) | model | statistical |
-| rck quarter-position error, 8 codes in all quadrants | 0.27 ps | 0.40 ps | 0.25 ps | 0.22 ps | 3 ps (own row) | schematic | 8 codes |
+| Statistical eye height at 1e-12, comparator inputs | 67.7 mV | 86.2 mV | 95.8 mV | 53.8 mV | 30 mV at ss_hot and ss_cold | model | statistical |
+| Statistical eye width at 1e-12 | 0.516 UI | 0.524 UI | 0.512 UI | 0.544 UI | 0.35 UI at ss_hot and ss_cold (stretch 0.5) | model | statistical |
+| rck quarter-position error, 8 codes in all quadrants | 0.27 ps | 0.55 ps | 0.25 ps | 0.23 ps | 3 ps (own row) | schematic | 8 codes |
 | Far level droop over 1024 far zeros, CTLE output | 0.08 % | 0.18 % | 0.18 % | 0.02 % | 1 % (own row) | schematic | 1152 |
 | Far swing change between local 0 and 1 | 0.07 % | 0.27 % | 0.32 % | 0.07 % | 1 % (own row) | schematic | step |
 | Comparator offset after trim, 16 seeds of 4 | 1.94 mV | | | | 10 mV at tt | schematic | 64 comparators |
@@ -90,8 +90,8 @@ error of 456% and phase errors of 5.4 to 5.8 ps (doc/failures.rst, section
 mismatch (0.40 ps at ss_hot on this commit, the others from the same
 netlist). The TX clock buffer interpolates two phases of the divider's 4 GHz
 quadrature 1 UI apart instead of five delay lines, a departure from the plan
-reviewed in `doc/design_review.rst`, section 6. The lane figures above were
-taken with it; the model and quadrature figures predate it.
+reviewed in `doc/design_review.rst`, section 6. The 128-fin duty detector
+moved the ss_hot quadrature error from 0.40 to 0.55 ps.
 
 The logic bench (no corners) gave 0 failures in 8 cases and 0 unknown outputs
 after reset, the launch walk case included. The planted faults are a PRBS7
@@ -115,39 +115,38 @@ with the lane's own.
 
 ### CPU
 
-The table gives the CPU time of each bench at each corner from its own
-`signoff sim` run with the interpolating TX clock buffer (lane, glitch,
-txwidth), at a5d41f0 (model, quadrature) or at its block's change, on this
-machine with up to eight runs sharing its 8 cores. The benches print their
-own CPU time. The lane holds about 2,740 devices.
+The table gives the CPU time of each bench at each corner as it printed it in
+the whole CI run of 074f8e6 below, or from single `signoff sim` runs where
+marked, on this machine with up to eight runs sharing its 8 cores. The lane
+holds about 2,740 devices.
 
 | Bench | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
-| lane, whole bench | 24.5 min | 22.3 min | 24.2 min | 30.7 min |
-| lane, transistor deck alone | 15.5 min | 13.0 min | 14.3 min | 19.9 min (2 ps stopped, 1.5 ps) |
-| lane, model block runs | 8.3 min | 8.6 min | 9.0 min | 9.9 min |
-| model, block runs | about 9 min | 9.1 min | about 9 min | about 9 min |
+| lane, whole bench | 24.8 min | 23.0 min | 25.4 min | 30.6 min |
+| lane, transistor deck alone | 14.4 min | 13.4 min | 14.7 min | 19.4 min (2 ps stopped, 1.5 ps) |
+| lane, model block runs | 9.5 min | 8.9 min | 9.6 min | 10.4 min |
+| model, block runs | 9.0 min | 8.2 min | 8.7 min | 9.3 min |
 | dac | 2.4 min | 3.8 min | 3.7 min | 2.6 min |
-| glitch | 3.3 min | 3.6 min | 4.2 min | 4.8 min |
-| offset | 8.2 min | | | |
-| duty | | 2.4 min | 2.0 to 2.6 min | |
-| txwidth | | 7.3 min | 8.8 min | |
+| glitch | 3.9 min | 3.5 min | 3.5 min | 4.9 min |
+| offset | 7.3 min | | | |
+| duty | | 1.9 min | 1.9 min | |
+| txwidth | | 7.5 min | 8.1 min | |
 | quadrature | about 4 min | about 4 min | about 4 min | about 4 min |
 | ctle_cases | under 1 min | under 1 min | under 1 min | under 1 min |
 | logic (no corners) | about 2.5 min | | | |
 | echo (outside CI, 5fe0d36) | 24.7 min | 23.0 min | 21.2 min | 26.3 min |
 | rotator (outside CI, 5fe0d36, wall time on one core) | | 59 min | 59 min | |
 
-The whole `.ci/run` on a clean clone of 4939f04 (CI=true, empty HOME) ended
-SIGNOFF OPEN in 52.8 minutes of wall time on 8 cores, with the three planted
-faults caught. Its benches printed about 245 CPU minutes with the fault runs
-(lane 122, model block runs 45, dac 19, glitch 14, offset 8), over the 200
-that a 2-core CI machine allows and over the lane's 20
-and the model's 8 minutes a corner (pending: lane_cpu_budget,
-model_cpu_budget, ci_cpu_budget). The rotator bench, at about 50 CPU minutes
-a slow corner, stands outside CI. Device evaluation of the lane deck and of
-the model's block runs, which the lane, model and fault runs each repeat,
-takes most of it.
+The whole `.ci/run` on a clean clone of 074f8e6 (CI=true, empty HOME) ended
+SIGNOFF OPEN (exit 0) in 43.1 minutes of wall time on 8 cores, pytest 375
+passed, with the three planted faults caught. Its benches printed about 240
+CPU minutes with the fault runs (lane 104, model block runs 35, dac 19,
+glitch 16, txwidth 16, offset 7, duty 4, quadrature about 12, fault runs 24),
+over the 200 that a 2-core CI machine allows and over the lane's 20 and the
+model's 8 minutes a corner (pending: lane_cpu_budget, model_cpu_budget,
+ci_cpu_budget). The rotator and echo benches stand outside CI. Device
+evaluation of the lane deck and of the model's block runs, which the lane,
+model and fault runs each repeat, takes most of it.
 
 ## Set-up
 
