@@ -301,7 +301,8 @@ residue is the largest differential voltage at the comparator inputs at those
 instants over 160 local bits after 2.25 ns. The table gives the residue from
 runs of commit 5fe0d36 (schematic, delay-line TX clock buffer), with the
 present replica and with the replica and ladder at one fifth scale that
-finding L4 proposed, which was not taken.
+finding L4 proposed, which was not taken, and from the wire study's runs
+with the interpolating TX clock buffer (section 11).
 
 .. list-table::
    :header-rows: 1
@@ -321,6 +322,11 @@ finding L4 proposed, which was not taken.
      - 35.4 mV
      - 42.2 mV
      - 60.6 mV
+   * - residue, interpolating TX clock buffer (section 11, as built)
+     - 42.2 mV
+     - 34.8 mV
+     - 31.0 mV
+     - 43.2 mV
    * - nearest local edge to an instant, present replica
      - 0.30 UI
      - 0.36 UI
@@ -996,3 +1002,5 @@ mean, which depends on the sampling phase and which calibration at mid cannot
 see. Its mismatch-dependent part is only 0.06 mV.
 
 .. include:: crossed_corners.rst
+
+.. include:: wires.rst

@@ -47,8 +47,8 @@ datasheet (`doc/datasheet.rst`) has the block figures.
 Every figure comes from one `signoff sim signoff/gemtwin.toml BENCH --corner C`
 run of the bench, or from the whole CI run of 074f8e6 below (lane, model,
 glitch, duty, txwidth, quadrature, dac, offset), on this machine; the echo
-and rotator benches stand outside CI and ran at 5fe0d36 (the datasheet names
-every run). The lane bench runs the whole transistor lane through the channel
+and rotator benches stand outside CI and ran at 99b573a (`make wires`) and
+5fe0d36 (the datasheet names every run). The lane bench runs the whole transistor lane through the channel
 with PRBS7 both ways at once for 144 UI after 2.25 ns of settling, on the
 codes that the logic trained on the model at that corner. ngspice's devices
 are noiseless in transient, so a run of a few hundred bits proves no low
@@ -76,7 +76,7 @@ error rate.
 | Clock faults while codes step with skewed pins | 0 | 0 | 0 | 0 | 0 | schematic | every carry |
 | Duty error after duty calibration, 4 seeds | 0.29 ps | 0.51 ps | 0.44 ps | 0.56 ps | 2 ps at ss_hot and ss_cold (own row) | schematic | 4 seeds |
 | UI width spread at the pad, 4 seeds, launch 0, 4, 7 | | 26.7 ps (missed) | 16.7 ps (missed) | | 6.25 ps (own row) | schematic | 4 seeds |
-| Echo residue at the sampling instants, far end idle (5fe0d36, outside CI) | 40.9 mV | 34.7 mV | 36.5 mV | 116.0 mV | 20 mV (missed, pending) | schematic | 160 |
+| Echo residue at the sampling instants, far end idle (99b573a, outside CI) | 42.2 mV | 34.8 mV | 31.0 mV | 43.2 mV | 20 mV (missed, pending) | schematic | 160 |
 | Rotator largest step, 128 codes, nominal and 4 seeds (5fe0d36, outside CI) | | 2.81 ps | 2.71 ps | | 3 ps, monotonic, 128 codes | schematic | 5 sweeps |
 
 The model's rates are estimates. They assume the CTLE's input-referred noise
