@@ -452,7 +452,7 @@ and what the design did about it.
      - model_phase and model_agreement at every corner.
 
 6. Review of the TX clock buffer's departure from the plan
-=========================================================
+==========================================================
 
 The plan places the launch trim ahead of a TX copy of the dividers, selecting
 or interpolating 8 GHz phases. The built block keeps its pins and interpolates
