@@ -231,16 +231,9 @@ def build_deck(setup, pins, clocks, near_words, word_change, stop=STOP, step=lan
                           [vdd, vdd, 0, 0]))
     lines.append(lane.pin_sources({pin: level for pin, level in pins.items() if pin in nets}, vdd))
 
-    vectors = " ".join(OUTPUTS)
-    lines += [f".save {vectors}\n",
-              f".options {lane.SOLVER}\n",
-              f".tran 0.5p {stop:.4e} 0 {step} uic\n",
-              ".control\n",
-              "set wr_singlescale\nset wr_vecnames\noption numdgt=7\n",
-              "run\n",
-              f"wrdata waves.txt {vectors}\n",
-              "echo echo_deck_done = 1\n",
-              ".endc\n.end\n"]
+    lines.append(f".save {' '.join(OUTPUTS)}\n")
+    lines += spice.transient_control(lane.SOLVER, stop, step, "waves.txt", OUTPUTS, "echo_deck_done",
+                                     uic=True)
     return "".join(lines)
 
 

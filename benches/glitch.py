@@ -3,7 +3,6 @@
 # glitch.py : clock faults while rot and launch codes step
 # ----------------------------------------------------------------------------
 import os
-import resource
 import sys
 from pathlib import Path
 
@@ -13,6 +12,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 import quadrature  # noqa: E402
+from gemtwin import bench as bench_files  # noqa: E402
 from gemtwin import codes, spice  # noqa: E402
 from gemtwin.model import blocks, decks  # noqa: E402
 from gemtwin.model.pulses import UI, ModelError  # noqa: E402
@@ -381,9 +381,10 @@ def probe_delays(time, tck2, vdd, moment):
     """tck2 delay behind its ck2 source edge for every code.
 
     Codes 0 and 7 are measured, on source edges 2 and 4, and the codes
-    between are taken on the line between them, because every code moves
-    one eighth of the mix to the later phase. An edge-timed change that
-    misses its edge is caught after the run by edge_check.
+    between are taken on the line between them. The tapered slices make
+    steps of 5.6 to 11 ps, so the line is a few ps off at most, well inside
+    EDGE_WINDOW, and an edge-timed change that misses its edge is caught
+    after the run by edge_check.
     """
     sources = TX_FIRST_RISE + TCK2_PERIOD * np.arange(5)
     rises = crossings(time, tck2, vdd / 2, rising=True, start=TX_FIRST_RISE)
@@ -481,12 +482,11 @@ def summary(families):
 
 
 def bench():
-    folder = Path(os.environ.get("SIGNOFF_DIR", spice.ROOT / "build" / "glitch")).resolve()
     corner = os.environ.get("SIGNOFF_CORNER", "tt")
-    netlist = os.environ.get("SIGNOFF_NETLIST")
-    header = os.environ.get("SIGNOFF_HEADER")
-    if not netlist or not header:
-        print("glitch failed: SIGNOFF_HEADER and SIGNOFF_NETLIST must both be set", file=sys.stderr)
+    try:
+        folder, header, netlist = bench_files.signoff_files("glitch")
+    except bench_files.InputError as error:
+        print(f"glitch failed: {error}", file=sys.stderr)
         return 1
     try:
         rotated, rot_labels = rot_run(folder / "rot", corner, header, netlist)
@@ -501,13 +501,11 @@ def bench():
     (folder / "faults.txt").write_text("".join(line + "\n" for line in lines))
     for line in lines:
         print(line, file=sys.stderr)
-    children = resource.getrusage(resource.RUSAGE_CHILDREN)
-    own = resource.getrusage(resource.RUSAGE_SELF)
     figures["rot_events"] = sum(1 for label in rot_labels if not label.endswith("jump"))
     figures["launch_events"] = len(tx_labels)
     figures["launch_step_ps"] = step * 1e12
     figures["launch_edge_offset_ps"] = offset * 1e12
-    figures["bench_cpu_s"] = children.ru_utime + children.ru_stime + own.ru_utime + own.ru_stime
+    figures["bench_cpu_s"] = bench_files.cpu_seconds()
     for key, value in figures.items():
         print(f"{key} = {value:.6g}")
     return 0

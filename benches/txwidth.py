@@ -2,9 +2,7 @@
 # ----------------------------------------------------------------------------
 # txwidth.py : UI widths at the pad over TX mismatch seeds
 # ----------------------------------------------------------------------------
-import os
 import re
-import resource
 import sys
 from pathlib import Path
 
@@ -12,6 +10,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
+from gemtwin import bench as bench_files  # noqa: E402
 from gemtwin import codes, spice  # noqa: E402
 from gemtwin import mismatch as device_mismatch  # noqa: E402
 from gemtwin.model import decks  # noqa: E402
@@ -184,11 +183,10 @@ def run_seed(folder, header, text, net, seed, vdd):
 
 
 def bench():
-    folder = Path(os.environ.get("SIGNOFF_DIR", spice.ROOT / "build" / "txwidth")).resolve()
-    netlist = os.environ.get("SIGNOFF_NETLIST")
-    header = os.environ.get("SIGNOFF_HEADER")
-    if not netlist or not header:
-        print("txwidth failed: SIGNOFF_HEADER and SIGNOFF_NETLIST must both be set", file=sys.stderr)
+    try:
+        folder, header, netlist = bench_files.signoff_files("txwidth")
+    except bench_files.InputError as error:
+        print(f"txwidth failed: {error}", file=sys.stderr)
         return 1
     try:
         vdd = spice.header_vdd(header)
@@ -209,11 +207,9 @@ def bench():
             device_mismatch.MismatchError) as error:
         print(f"txwidth failed: {error}", file=sys.stderr)
         return 1
-    children = resource.getrusage(resource.RUSAGE_CHILDREN)
-    own = resource.getrusage(resource.RUSAGE_SELF)
     figures.update({"ui_spread_ps": worst * 1e12, "worst_seed": seed, "seeds": len(spreads),
                     "launch_codes": len(LAUNCH_CODES),
-                    "bench_cpu_s": children.ru_utime + children.ru_stime + own.ru_utime + own.ru_stime})
+                    "bench_cpu_s": bench_files.cpu_seconds()})
     for key, value in figures.items():
         print(f"{key} = {value:.6g}")
     return 0

@@ -71,3 +71,13 @@ def seeded_main(name, description, seeds, run, errors, argv=None):
         return 1
     print_figures(found)
     return 0
+
+
+def signoff_files(name):
+    """Run folder, header and netlist of a bench that runs only under signoff."""
+    folder = Path(os.environ.get("SIGNOFF_DIR", spice.ROOT / "build" / name)).resolve()
+    header = os.environ.get("SIGNOFF_HEADER")
+    netlist = os.environ.get("SIGNOFF_NETLIST")
+    if not netlist or not header:
+        raise InputError("SIGNOFF_HEADER and SIGNOFF_NETLIST must both be set")
+    return folder, header, netlist

@@ -8,15 +8,9 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 from netlist_cells import flop, inv, wire, align
 
 OUTPUT = Path(__file__).resolve().parent.parent / "spice" / "tx_clock_buffer.sp"
-if len(sys.argv) > 1 and sys.argv[1].startswith("--output="):
-    OUTPUT = Path(sys.argv.pop(1).split("=", 1)[1])
 
-# Fins, ohms and femtofarads. Any of them can be overridden as key=value.
-SIZE = dict(ramp=6, slices="4-4-3-2-2-3-4-5", sharp=4, couple=4, out=8, retime=2, ramp_r=6000.0, ramp_c=8.0)
-for argument in sys.argv[1:]:
-    key, value = argument.split("=")
-    SIZE[key] = value if key == "slices" else type(SIZE[key])(float(value))
-S = SIZE
+# fins, ohms and femtofarads
+S = dict(ramp=6, slices="4-4-3-2-2-3-4-5", sharp=4, couple=4, out=8, retime=2, ramp_r=6000.0, ramp_c=8.0)
 
 PHASES = ("0", "90", "180", "270")
 SLICES = range(1, 8)
@@ -129,9 +123,9 @@ w("* Word clock")
 w(rule)
 w("* tck2 must rise just after tck_0, as ck2 rises just after ck4_0, but ck2")
 w("* moves against tck_0 by the whole trim. ck2 is therefore sampled on tck_90,")
-w("* 1 UI plus the trim after ck4_0, which keeps the sample some 80 to 210 ps")
-w("* behind the ck2 edge over the corners and codes, and the complement of that")
-w("* sample is taken on the next tck_0, by which time ck2 has moved to it.")
+w("* 1 UI plus the trim after ck4_0, which put the sample 111 to 167 ps behind")
+w("* the ck2 edge at ss_hot over the codes, and the complement of that sample")
+w("* is taken on the next tck_0, by which time ck2 has moved to it.")
 nets += flop(w, "catch2", "ck2", "tck_90", "tck_270", "sampled2", "samples ck2 once a cycle", S["retime"])
 inv(w, "next2", "sampled2", "next2", 1, "one flop input")
 nets += flop(w, "word2", "next2", "tck_0", "tck_180", "word2", "makes tck2", S["retime"])
