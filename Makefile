@@ -10,7 +10,7 @@ BLOCK   = $(PYTHON) -m gemtwin.block
 .PHONY: deps lane lane-behavioural check test signoff channel reflection \
         clock divider rotator serializer txclock driver replica ctle ctle-cases \
         dac comparator retimer netlists model logic logic-reset quadrature crossed \
-        offset glitch dac-bench rotator-bench wires duty echo-bench
+        offset glitch dac-bench rotator-bench wires duty
 
 # ----------------------------------------------------------------------------
 # Main jobs
@@ -43,16 +43,13 @@ dac-bench: deps
 duty: deps
 	signoff sim signoff/gemtwin.toml duty --corner $(CORNER)
 
-# far end idle, about 20 to 27 CPU minutes a corner, outside CI
-echo-bench: deps
-	signoff sim signoff/echo.toml echo --corner $(CORNER)
-
 # five 128-code sweeps, about 50 CPU minutes at a slow corner, outside CI
 rotator-bench: deps
 	signoff sim signoff/rotator.toml rotator --corner $(CORNER)
 
-# echo bench and model eye at every corner with the wires as built, the hybrid's
-# doubled and the whole lane's doubled, about 3 CPU hours, outside CI
+# lane bench with its echo segment and model eye at every corner with the wires
+# as built, the hybrid's doubled and the whole lane's doubled, about 6 CPU hours,
+# outside CI
 wires: deps
 	$(PYTHON) -m gemtwin.wires $(if $(filter command line,$(origin CORNER)),--corner $(CORNER))
 
@@ -107,7 +104,7 @@ driver:
 	$(call run_block,tx_driver,tx_driver,INVx4_ASAP7_75t_L)
 
 replica:
-	$(call run_block,tx_replica,tx_driver$(,)tx_replica$(,)rx_ctle,INVx4_ASAP7_75t_L)
+	$(call run_block,tx_replica,tx_driver$(,)tx_replica$(,)rx_ctle$(,)channel,INVx4_ASAP7_75t_L)
 	$(call run_block,hybrid_tail,tx_replica,INVx2_ASAP7_75t_L)
 
 txclock:

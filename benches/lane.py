@@ -37,10 +37,18 @@ EDGE = 25e-12           # 0-100% ramp of the bench sources, 15 ps 20-80
 # starts one 8 GHz period after the supply is up. The clock receiver then
 # needs about 0.4 ns to start toggling, and at ss_hot the receive clocks
 # start about 1.35 ns after the first clock edge and are even to a few ps by
-# SETTLE. Every driver idles at mid level until DATA_START. Counting starts
-# after SETTLE and covers WINDOW unit intervals both ways at once, which
-# checks 136 bits each way. The last word of the window is captured about
-# 1.1 ns after its last bit, so TAIL holds that latency with 0.1 ns to spare.
+# SETTLE. Every driver idles at mid level until DATA_START, when this end
+# starts its PRBS7.
+#
+# From SETTLE the far end and both neighbours still idle at mid for ECHO unit
+# intervals, the echo state of training, and the residue is read at the
+# lane's own sampling instants over that segment. The neighbours idle too, so
+# that the segment holds this end's echo alone. At FAR_START the far end and
+# the neighbours start, and the both-ways count covers WINDOW unit intervals
+# from there, which checks 136 bits each way. The last word of the window is
+# captured about 1.1 ns after its last bit, so TAIL holds that latency with
+# 0.1 ns to spare. The model comparison's window starts MODEL_LEAD unit
+# intervals later, once the far data has reached the comparators.
 #
 # KLU and a 2 ps maximum step take about half the CPU time of the default
 # solver at 1 ps, and a 1.5 ps step costs about half as much again. The 2 ps
@@ -59,14 +67,21 @@ SUPPLY_RAMP = model_decks.SUPPLY_RAMP
 CLOCK_START = 625e-12
 DATA_START = 1.25e-9
 SETTLE = 2.25e-9
+ECHO = 130
+ECHO_BITS = 128
+FAR_START = SETTLE + ECHO * UI
 WINDOW = 144
 TAIL = 1.3e-9
+STOP = FAR_START + WINDOW * UI + TAIL
+MODEL_LEAD = 8
+MODEL_START = FAR_START + MODEL_LEAD * UI
 FRONT_STOP = 2.95e-9     # ck2 needs about 1 ns to start at ss_cold, then 2 edges or more
 MAX_STEP = "2p"
 RETRY_STEPS = ("1.5p", "1p")
 SOLVER = "method=gear klu itl4=30"
 WORD_MARGIN = 25e-12
 NEIGHBOUR_OFFSET = 0.3
+PERIOD = 4 * UI          # every comparator decides once a 4 GHz period
 
 # Lane pins the bench drives or reads itself, all others are code pins
 SUPPLY_NETS = {"vdd": "vdd_lane", "vss": "0"}
@@ -82,9 +97,16 @@ class BenchError(RuntimeError):
 # Sources
 # ----------------------------------------------------------------------------
 
+# Every bench waveform is a behavioural source of time, since a pwl voltage
+# source sets two breakpoints at every edge and the step is cut at each of
+# them. That took a fifth off the first 3.5 ns of the deck at tt, and the
+# clock's share of that was about 5% over the first 7 ns. The rck edges moved
+# by at most 0.34 ps and outp - outn at the sampling instants by at most
+# 0.7 mV, against 2.7 ps and 6.4 mV between either 2 ps run and a 0.5 ps one.
+
 def pwl(name, node, times, levels):
-    points = " ".join(f"{t:.7e} {v:.4g}" for t, v in zip(times, levels))
-    return f"v{name} {node} 0 pwl({points})\n"
+    points = ", ".join(f"{t:.7e}, {v:.4g}" for t, v in zip(times, levels))
+    return f"b{name} {node} 0 v=pwl(time, {points})\n"
 
 
 def nrz(bits, start, stop, vdd, idle=None):
@@ -231,7 +253,7 @@ def build_deck(setup, pins, stop, near_words, word_change, outputs, ports=None,
                step=MAX_STEP):
     vdd = setup["vdd"]
     ports = lane_ports() if ports is None else ports
-    far_bits = prbs.generate(int(stop / UI) + 8, seed=PAD_SEEDS["far"])
+    far_bits = far_stream(stop)
     lines = ["* gemtwin lane testbench\n",
              f".include {setup['header']}\n",
              f".include {setup['netlist']}\n",
@@ -242,13 +264,15 @@ def build_deck(setup, pins, stop, near_words, word_change, outputs, ports=None,
              supply("bench", "vdd_bench"),
              lane_instance(ports, pins)]
 
-    # far end and neighbours, 50 ohm sources with pad capacitance
+    # far end and neighbours, 50 ohm sources with pad capacitance, at mid
+    # through the echo segment
     lines.append("xchannel pad far an af bn bf channel\n")
-    lines.append(pwl("far", "far_src", *nrz(far_bits, DATA_START, stop, vdd)))
+    lines.append(pwl("far", "far_src", *nrz(far_bits, FAR_START, stop, vdd)))
     lines.append("rfar far_src far 50\ncfar far 0 {150f*cap_scale}\n")
     for name, node in (("a_near", "an"), ("a_far", "af"), ("b_near", "bn"), ("b_far", "bf")):
         bits = prbs.generate(int(stop / UI) + 8, seed=PAD_SEEDS[name])
-        lines.append(pwl(name, f"{node}_src", *nrz(bits, DATA_START + NEIGHBOUR_OFFSET * UI, stop, vdd)))
+        start = FAR_START + NEIGHBOUR_OFFSET * UI
+        lines.append(pwl(name, f"{node}_src", *nrz(bits, start, stop, vdd)))
         lines.append(f"r{node} {node}_src {node} 50\nc{node} {node} 0 {{150f*cap_scale}}\n")
 
     # bench's own drive, taken off the far pad by the far slicer
@@ -282,19 +306,17 @@ def build_deck(setup, pins, stop, near_words, word_change, outputs, ports=None,
     lines.append(pwl("mid", "mid", [0, DATA_START, DATA_START + EDGE, stop], [vdd, vdd, 0, 0]))
     lines.append(pin_sources(pins, vdd))
 
-    vectors = " ".join(outputs)
     # The lane powers up from rest, since its dividers give the DC solver no
     # unique answer. Only the written vectors are kept.
-    lines += [f".save {vectors}\n",
-              f".options {SOLVER}\n",
-              f".tran 0.5p {stop:.4e} 0 {step} uic\n",
-              ".control\n",
-              "set wr_singlescale\nset wr_vecnames\noption numdgt=7\n",
-              "run\n",
-              f"wrdata waves.txt {vectors}\n",
-              "echo lane_deck_done = 1\n",
-              ".endc\n.end\n"]
+    lines.append(f".save {' '.join(outputs)}\n")
+    lines += spice.transient_control(SOLVER, stop, step, "waves.txt", outputs, "lane_deck_done",
+                                     uic=True)
     return "".join(lines)
+
+
+def far_stream(stop):
+    """Far PRBS7, bit 0 launched at FAR_START."""
+    return prbs.generate(max(int((stop - FAR_START) / UI), 0) + 8, seed=PAD_SEEDS["far"])
 
 
 OUTPUTS = ["v(pad)", "v(far)", "v(own)", "v(ck2)", "v(rck2)", "v(xlane.ref)",
@@ -332,6 +354,31 @@ def run_deck(decks, folder, done="lane_deck_done", outputs=None):
     return table, seconds, attempt + 1
 
 
+# rusage line, figure
+DECK_COUNTS = (("Transient timepoints", "deck_timepoints"),
+               ("Transient iterations", "deck_iterations"),
+               ("Transient analysis time", "deck_analysis_s"),
+               ("Transient load time", "deck_load_s"))
+
+
+def deck_counts(log):
+    """Time points, Newton iterations and device load time of the last run,
+    from the rusage lines of its log."""
+    found = {}
+    for line in log.splitlines():
+        for label, name in DECK_COUNTS:
+            match = re.match(rf"^\s*{label}\s*=\s*([-+0-9.eE]+)\s*$", line)
+            if match:
+                found[name] = float(match.group(1))
+    missing = [label for label, name in DECK_COUNTS if name not in found]
+    if missing:
+        raise BenchError(f"the deck log holds no {', '.join(missing)}")
+    if not found["deck_analysis_s"] > 0:
+        raise BenchError("the deck log gives no analysis time")
+    found["deck_load_share"] = found["deck_load_s"] / found["deck_analysis_s"]
+    return found
+
+
 # ----------------------------------------------------------------------------
 # Lane run
 # ----------------------------------------------------------------------------
@@ -339,16 +386,18 @@ def run_deck(decks, folder, done="lane_deck_done", outputs=None):
 def run_lane(setup, pins):
     """Whole transistor lane at fixed code pins; figures and its waveforms."""
     vdd = setup["vdd"]
-    stop = SETTLE + WINDOW * UI + TAIL
+    stop = STOP
     before = cpu_seconds()
     word_change = (ck2_phase(setup, pins) + CLOCK / 2) % CLOCK + CLOCK
     front_seconds = cpu_seconds() - before
     near_words = prbs.generate(8 * int(stop / WORD + 4), seed=PAD_SEEDS["near"]).reshape(-1, 8)
+    folder = Path(setup["dir"]) / "lane"
     table, seconds, attempts = run_deck(
         lambda step: build_deck(setup, pins, stop, near_words, word_change, OUTPUTS, step=step),
-        Path(setup["dir"]) / "lane")
+        folder)
+    counts = deck_counts((folder / "deck.log").read_text(errors="replace"))
     time = table["time"]
-    window_end = SETTLE + WINDOW * UI
+    window_end = FAR_START + WINDOW * UI
 
     # every word must change well away from the ck2 edges that take it
     ck2_edges = timing.crossings(time, table["v(ck2)"], vdd / 2, True, DATA_START, stop)
@@ -360,17 +409,17 @@ def run_lane(setup, pins):
 
     # inbound: captured words against the far PRBS
     captures = timing.crossings(time, table["v(rck2)"], vdd / 2, False, DATA_START, stop - 0.1e-9)
-    if np.count_nonzero(captures >= SETTLE) < WINDOW // 8:
+    if np.count_nonzero(captures >= FAR_START) < WINDOW // 8:
         raise BenchError(f"only {captures.size} rck2 edges: the receive clock is not running")
     words = np.array([[int(waveform.sample(time, table[f"v(rxd{lane})"], [edge])[0] > vdd / 2)
                        for lane in range(8)] for edge in captures], dtype=np.uint8)
-    far_bits = prbs.generate(int(stop / UI) + 8, seed=PAD_SEEDS["far"])
-    inbound = match_window(far_bits, words, captures, DATA_START, SETTLE, window_end,
+    far_bits = far_stream(stop)
+    inbound = match_window(far_bits, words, captures, FAR_START, FAR_START, window_end,
                            0.2e-9, 4.0e-9, launch_to_serial=True)
 
     # outbound: far slicer against the words sent
-    slots = int((window_end - SETTLE) / UI)
-    slicer_start = SETTLE + 2.5 * UI
+    slots = WINDOW
+    slicer_start = FAR_START + 2.5 * UI
     bits, phase, opening = measure.far_slicer(time, table["v(far)"], table["v(own)"],
                                               slicer_start, UI, slots)
     launches = word_change + np.arange(near_words.shape[0]) * WORD
@@ -378,20 +427,22 @@ def run_lane(setup, pins):
                             slicer_start + slots * UI, 0.3e-9, 3.0e-9, launch_to_serial=False)
 
     # latency of the last bit of a word, far source to capture
-    latency = captures[0] - (DATA_START + max(inbound[2]) * UI)
+    latency = captures[0] - (FAR_START + max(inbound[2]) * UI)
 
-    power = measure.power_mw(time, table["i(vlane)"], vdd, SETTLE, window_end)
+    power = measure.power_mw(time, table["i(vlane)"], vdd, FAR_START, window_end)
     result = {"inbound_errors": inbound[0], "inbound_bits": inbound[1],
               "outbound_errors": outbound[0], "outbound_bits": outbound[1],
               "power_mw": power, "energy_pj_per_bit": measure.energy_pj_per_bit(power),
-              "far_slicer_opening_mv": opening * 1e3, "window_ui": WINDOW,
+              "far_slicer_opening_mv": opening * 1e3, "window_ui": WINDOW, "echo_ui": ECHO,
               "word_margin_ps": margin * 1e12, "inbound_latency_ps": latency * 1e12,
-              "front_cpu_s": front_seconds, "deck_cpu_s": seconds, "deck_attempts": attempts}
+              "front_cpu_s": front_seconds, "deck_cpu_s": seconds, "deck_attempts": attempts,
+              "deck_step_ps": float(((MAX_STEP,) + RETRY_STEPS)[attempts - 1].rstrip("p")),
+              "deck_ns": stop * 1e9, **counts}
 
-    # this end's stream from a few UI ahead of the window, as sent
-    lead = 8
-    local = serial_bits(near_words, outbound[2], -lead, slots)
-    streams = {"far": far_bits, "local": local, "local_slot": slicer_start + phase - lead * UI}
+    # this end's words and where the far slicer finds them
+    streams = {"far": far_bits, "words": near_words, "offsets": outbound[2],
+               "slot": slicer_start + phase,
+               "last": int(np.ceil((window_end - slicer_start) / UI)) + 8}
     return result, table, streams
 
 
@@ -469,19 +520,59 @@ def local_launch(time, pad, bits, latest, vdd, longest=1e-9, step=0.25e-12):
     return early + step * int(np.argmax(scores[:int(longest / step)])) + EDGE / 2
 
 
-def model_agreement(receiver, trained, table, streams, vdd):
+def local_stream(time, pad, streams, vdd):
+    """This end's bits from the first one that the pad shows after the mid
+    release, the pad time of that bit's edge, and the count of bits taken
+    from the pad instead of the words sent.
+
+    The TX clocks may still be starting at the mid release, so the first
+    bits on the pad need not be the serializer's words. Up to the far end's
+    start the pad carries this end's bits alone, so they are read there at
+    the middle of each slot, and from SETTLE on they must match the words.
+    """
+    offsets = streams["offsets"]
+    first = max(offsets) - 7
+    sent = serial_bits(streams["words"], offsets, first, streams["last"])
+    launch = local_launch(time, pad, sent, streams["slot"] + first * UI, vdd)
+
+    # slots from the mid release on, bit 0 of the words at index `lead`
+    lead = int(np.floor((launch - DATA_START + UI / 2) / UI))
+    if lead < 0:
+        sent = sent[-lead:]
+        launch -= lead * UI
+        lead = 0
+    bits = np.concatenate([np.zeros(lead, dtype=np.uint8), sent])
+    start = launch - lead * UI
+    known = np.arange(bits.size) >= lead
+    centres = start + (np.arange(bits.size) + 0.5) * UI
+    alone = centres < FAR_START
+    if np.count_nonzero(alone) == 0:
+        raise BenchError("this end's stream starts after the far end")
+    shown = (pick(time, pad, centres[alone]) > vdd / 2).astype(np.uint8)
+
+    # At ss_hot two pad bits 1.1 ns after the mid release still differed
+    # from the words sent, so the match is required from one word after
+    # SETTLE. The segment's bits are read from the pad in either case.
+    settled = centres[alone] >= SETTLE + WORD
+    if np.count_nonzero(settled & known[alone]) < ECHO_BITS // 2 or \
+            np.any(~known[alone][settled]) or \
+            np.any(shown[settled] != bits[alone][settled]):
+        raise BenchError("the pad does not carry this end's words through the echo segment")
+    replaced = int(np.count_nonzero((shown != bits[alone]) | ~known[alone]))
+    bits[alone] = shown
+    return (bits, start), replaced
+
+
+def model_agreement(receiver, trained, table, local, far, vdd):
     from gemtwin.model import compare as model_compare
     time = table["time"]
-    window = (SETTLE, SETTLE + WINDOW * UI)
-    local = streams["local"]
-    launch = local_launch(time, table["v(pad)"], local, streams["local_slot"], vdd)
     neighbours = [(prbs.generate(int(time[-1] / UI) + 8, seed=PAD_SEEDS[name]),
-                   DATA_START + NEIGHBOUR_OFFSET * UI)
+                   FAR_START + NEIGHBOUR_OFFSET * UI)
                   for name in ("a_near", "a_far", "b_near", "b_far")]
     run = {"time": time, "signal": table["v(xlane.outp)"] - table["v(xlane.outn)"],
            "clocks": [table[f"v(xlane.rck_{angle})"] for angle in (0, 90, 180, 270)],
-           "vdd": vdd, "start": window[0], "stop": window[1], "reference": clock_launch(),
-           "far": (streams["far"], DATA_START), "local": (local, launch),
+           "vdd": vdd, "start": MODEL_START, "stop": MODEL_START + WINDOW * UI,
+           "reference": clock_launch(), "far": (far, FAR_START), "local": local,
            "neighbours": neighbours}
     found = model_compare.compare_lane(receiver, trained, run)
     # the row bounds the size of the disagreement, either sign
@@ -490,12 +581,158 @@ def model_agreement(receiver, trained, table, streams, vdd):
             "phase_error_ps": found["phase_error_ps"],
             "transistor_height_mv": found["transistor_height_mv"],
             "model_height_mv": found["model_height_mv"],
-            "local_launch_ps": ((launch - clock_launch()) % (4 * UI)) * 1e12}
+            "local_launch_ps": ((local[1] - clock_launch()) % PERIOD) * 1e12}
+
+
+# ----------------------------------------------------------------------------
+# Echo residue
+# ----------------------------------------------------------------------------
+# The far end idles at mid, so outp - outn at the sampling instants is the
+# echo that the replica leaves, with the receive path's own offset.
+
+def pick(time, values, instants):
+    """values at each instant, linear between time points."""
+    time = np.asarray(time, dtype=float)
+    values = np.asarray(values, dtype=float)
+    if time.ndim != 1 or time.size < 2 or values.shape != time.shape:
+        raise BenchError("the signal does not match its time axis")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(values))):
+        raise BenchError("the signal holds values that are not finite")
+    if np.any(np.diff(time) < 0):
+        raise BenchError("the time axis runs backwards")
+    try:
+        return waveform.sample(time, values, instants)
+    except waveform.WaveformError as error:
+        raise BenchError(str(error)) from None
+
+
+def sampling_instants(time, clocks, vdd, aperture, start, stop):
+    """Each comparator's instants inside start..stop: the rising vdd/2
+    crossings of its rck plus the aperture. Every rck must run at the 4 GHz
+    period through the segment."""
+    if len(clocks) != 4:
+        raise BenchError(f"four rck waveforms are needed, not {len(clocks)}")
+    expected = (stop - start) / PERIOD
+    found = []
+    for index, values in enumerate(clocks):
+        edges = timing.crossings(time, values, vdd / 2, True, start - aperture, stop - aperture)
+        gaps = np.diff(edges)
+        if edges.size < expected - 1 or gaps.size == 0 or \
+                np.max(np.abs(gaps - PERIOD)) > 0.1 * PERIOD:
+            raise BenchError(f"rck_{90 * index} does not run at the 4 GHz period "
+                             f"in {start * 1e9:.3f}..{stop * 1e9:.3f} ns")
+        found.append(edges + aperture)
+    return found
+
+
+def worst(samples):
+    """Largest absolute sample of the four comparators, as (value with its
+    sign, comparator, index of the sample)."""
+    if len(samples) != 4:
+        raise BenchError(f"samples of four comparators are needed, not {len(samples)}")
+    best = None
+    for comparator, values in enumerate(samples):
+        values = np.asarray(values, dtype=float)
+        if values.size == 0:
+            raise BenchError(f"comparator {comparator} has no sample in the echo segment")
+        if not np.all(np.isfinite(values)):
+            raise BenchError(f"comparator {comparator} has samples that are not finite")
+        index = int(np.argmax(np.abs(values)))
+        if best is None or abs(values[index]) > abs(best[0]):
+            best = (float(values[index]), comparator, index)
+    return best
+
+
+def edge_clearance(edges, instants, period=UI):
+    """Smallest distance (UI) of any sampling instant from the phase of the
+    local pad edges, both taken modulo one UI."""
+    edges = np.asarray(edges, dtype=float)
+    if edges.size < 4:
+        raise BenchError("too few local pad edges for their phase")
+    centre = timing.phase(edges, period)
+    return min(timing.distance(moment % period, centre, period)
+               for moment in np.concatenate(instants)) / period
+
+
+def lane_residue(time, signal, instants):
+    """Residue of the lane at its own instants."""
+    samples = [pick(time, signal, moments) for moments in instants]
+    value, comparator, _ = worst(samples)
+    every = np.concatenate(samples)
+    if every.size < ECHO_BITS:
+        raise BenchError(f"only {every.size} local bits in the echo segment, "
+                         f"fewer than {ECHO_BITS}")
+    return {"residue_mv": abs(value) * 1e3, "residue_signed_mv": value * 1e3,
+            "residue_comparator": comparator, "residue_mean_mv": float(np.mean(every)) * 1e3,
+            "residue_bits": int(every.size)}
+
+
+def model_residue(receiver, codes, local, instants, lane_value):
+    """The model's residue on this end's bits at the lane's instants and at
+    its own, and its error against the lane's residue (V, with sign). This
+    end idles at mid before the first of its bits."""
+    found = receiver.residue(codes, local, instants, clock_launch(), idle_before=True)
+    try:
+        at_lane = float(found["residue_v"])
+        own = float(found["model_residue_v"])
+    except (KeyError, TypeError, ValueError):
+        raise BenchError(f"the model's residue gives no figures: {found!r}") from None
+    if not (np.isfinite(at_lane) and np.isfinite(own)) or at_lane < 0 or own < 0:
+        raise BenchError(f"the model's residue is garbled: {at_lane!r}, {own!r}")
+    return {"model_residue_mv": at_lane * 1e3, "model_residue_own_mv": own * 1e3,
+            "residue_model_error_mv": abs(at_lane - abs(lane_value)) * 1e3}
+
+
+def echo_figures(table, aperture, vdd):
+    """Residue figures of the echo segment and the lane's instants in it."""
+    time = table["time"]
+    signal = table["v(xlane.outp)"] - table["v(xlane.outn)"]
+    clocks = [table[f"v(xlane.rck_{angle})"] for angle in (0, 90, 180, 270)]
+    instants = sampling_instants(time, clocks, vdd, aperture, SETTLE, FAR_START)
+
+    # this end must be sending through the segment
+    edges = np.concatenate([timing.crossings(time, table["v(pad)"], vdd / 2, rising,
+                                             SETTLE, FAR_START) for rising in (True, False)])
+    if edges.size < ECHO // 4:
+        raise BenchError(f"only {edges.size} local pad edges in the echo segment: "
+                         "this end is not sending")
+    found = lane_residue(time, signal, instants)
+    found["echo_edge_clearance_ui"] = edge_clearance(edges, instants)
+    return found, instants
 
 
 # ----------------------------------------------------------------------------
 # Set-up and main
 # ----------------------------------------------------------------------------
+
+# A bare flip-flop's inner nets hold no capacitance but the devices' own, and
+# at 2 ps Newton failed just after ck2 rose: singular matrices at device
+# internal nodes, then a time step too small, at the same 2 GHz phase in
+# four tt runs (6.9 to 17.9 ns). With NET_LOAD on every inner net the deck
+# that stopped at 17.9 ns ran through.
+NET_LOAD = "{0.15f*cap_scale}"
+
+
+def loaded_cell(text):
+    """A bare cell with NET_LOAD from each of its inner nets to its VSS pin."""
+    lines = text.splitlines()
+    head = lines[0].split()
+    if head[0].lower() != ".subckt" or not lines[-1].lower().startswith(".ends"):
+        raise BenchError("a bench cell must be one subcircuit")
+    ports = head[2:]
+    ground = [port for port in ports if port.lower() == "vss"]
+    if len(ground) != 1:
+        raise BenchError(f"bench cell {head[1]} has no VSS pin")
+    inner = []
+    for line in lines[1:-1]:
+        for net in line.split()[1:5]:
+            if net not in ports and net not in inner:
+                inner.append(net)
+    if not inner:
+        raise BenchError(f"bench cell {head[1]} has no inner net")
+    loads = [f"cw{net} {net} {ground[0]} {NET_LOAD}" for net in inner]
+    return "\n".join(lines[:-1] + loads + lines[-1:]) + "\n"
+
 
 def setup_paths(args):
     corner = os.environ.get("SIGNOFF_CORNER", args.corner)
@@ -521,7 +758,8 @@ def setup_paths(args):
     missing = sorted(cell for cell in used if cell.lower() not in defined)
     bench_cells = folder / "bench_cells.spice"
     text = spice.kit_cells(missing) if missing else ""
-    bench_cells.write_text(text + "".join(spice.bare_cell(cell) for cell in BENCH_CELLS))
+    bare = "".join(loaded_cell(spice.bare_cell(cell)) for cell in BENCH_CELLS)
+    bench_cells.write_text(text + bare)
     vdd = float(os.environ.get("SIGNOFF_VDD", spice.corner(corner)["vdd"]))
     return {"corner": corner, "dir": folder, "header": Path(header), "netlist": Path(netlist),
             "bench_cells": bench_cells, "vdd": vdd}
@@ -540,6 +778,7 @@ def main(argv=None):
         start = cpu_seconds()
         receiver = model.build(setup)
         built = cpu_seconds()
+        receiver.save(Path(setup["dir"]) / "receiver.npz")
         trained = training.train(receiver, receiver, Path(setup["dir"]) / "training")
         trained_at = cpu_seconds()
         pins = registers.lane_pins(trained)
@@ -549,14 +788,35 @@ def main(argv=None):
         print(f"lane bench failed: {error}", file=sys.stderr)
         return 1
 
-    # the lane's own figures stand even when the model comparison fails
-    failed = None
+    # the PRBS figures stand even when a later measurement fails
+    failures = []
+    vdd = setup["vdd"]
+    local = instants = None
     try:
-        result.update(model_agreement(receiver, trained, table, streams, setup["vdd"]))
+        aperture = receiver.notes["aperture_ps"] * 1e-12
+        found, instants = echo_figures(table, aperture, vdd)
+        result.update(found)
     except (RuntimeError, ValueError, KeyError) as error:
-        failed = error
+        failures.append(f"echo residue: {error}")
+    try:
+        local, replaced = local_stream(table["time"], table["v(pad)"], streams, vdd)
+        result["local_bits_from_pad"] = replaced
+    except (RuntimeError, ValueError, KeyError) as error:
+        failures.append(f"local stream: {error}")
+    if local is not None and instants is not None:
+        try:
+            result.update(model_residue(receiver, trained, local, instants,
+                                        result["residue_signed_mv"] * 1e-3))
+        except (RuntimeError, ValueError, KeyError, AttributeError, TypeError) as error:
+            failures.append(f"model residue: {error}")
+    if local is not None:
+        try:
+            result.update(model_agreement(receiver, trained, table, local, streams["far"], vdd))
+        except (RuntimeError, ValueError, KeyError) as error:
+            failures.append(f"model comparison: {error}")
+
     usage = cpu_seconds()
-    for key in ("rot", "launch", "step", "tail", "dcc", "peak", "dac"):
+    for key in ["rot", "launch", "dac"] + [name for name, _ in registers.BINARY_FIELDS]:
         print(f"{key} = {trained[key]}")
     steps = trained.get("status", {})
     print(f"training_steps_failed = {sum(1 for state in steps.values() if state != 'pass')}")
@@ -566,13 +826,14 @@ def main(argv=None):
     record = {key: value for key, value in trained.items() if key != "trace"}
     (Path(setup["dir"]) / "lane.json").write_text(json.dumps({"codes": record, **result},
                                                              indent=1, default=str))
-    if failed is not None:
-        print(f"lane bench failed: model comparison: {failed}", file=sys.stderr)
+    for failure in failures:
+        print(f"lane bench failed: {failure}", file=sys.stderr)
+    if failures:
         return 1
     if args.eye:
         from gemtwin import plots
         found = {"aperture_ps": receiver.notes["aperture_ps"]}
-        plots.eye(table, found, setup["vdd"], args.eye, SETTLE, SETTLE + WINDOW * UI)
+        plots.eye(table, found, vdd, args.eye, MODEL_START, MODEL_START + WINDOW * UI)
     return 0
 
 

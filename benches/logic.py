@@ -27,6 +27,17 @@ FAR_STEPS = ("offset", "echo", "rot", "slip")
 LAUNCH_GOALS = 7             # codes that launch_top writes
 LAUNCH_BY_PINS = {"".join(str(codes.launch_pins(code)[f"launch{bit}"]) for bit in (2, 1, 0)): code
                   for code in range(codes.LAUNCH_CODES)}
+REPLICA_NAMES = [name for name, _ in codes.REPLICA_FIELDS]
+SEED_LANES = 16
+SEED_BITS = 64               # bits of each lane compared after reset
+SEED_LAGS = 2                # UI either way at which no two lanes may match
+
+# best replica codes of the search case: off the coarse grids (2, 6, 10 ..) and
+# away from reset at the near end, no far-pad tap at the far end
+OFF_GRID = {"step": 19, "fastgain": 5, "fasttime": 1, "slowgain": 3, "slowtime": 6, "tap": 3,
+            "skewrise": 5, "skewfall": 2}
+NO_TAP = {"step": 13, "fastgain": 12, "fasttime": 7, "slowgain": 0, "slowtime": 2, "tap": 0,
+          "skewrise": 1, "skewfall": 7}
 
 
 class BenchError(RuntimeError):
@@ -61,20 +72,30 @@ def later_steps(step):
 
 
 def trained_codes(outcome):
-    return {name: outcome[name] for name in ("rot", "dac", "trim", "step", "tail", "launch",
-                                              "dcc", "peak", "cal")}
+    return {name: outcome[name] for name in ["rot", "dac", "trim", *REPLICA_NAMES, "launch",
+                                              "dcc", "peak", "cal"]}
 
 
-def judge_trained(end, receiver, outcome, trim_step):
-    """Misses of one end trained on an analytic receiver with known best codes."""
+def replica_misses(end, receiver, outcome):
+    """Replica fields that differ from the analytic receiver's best codes."""
+    best = receiver.notes["best"]
+    return [f"{end} {name} {outcome[name]} against {best[name]}" for name in REPLICA_NAMES
+            if outcome[name] != best[name]]
+
+
+def judge_trained(end, receiver, outcome, trim_step, replica=True):
+    """Misses of one end trained on an analytic receiver with known best codes,
+    the replica fields left to replica_misses unless replica is set."""
     best = receiver.notes["best"]
     misses = [f"{end} {name} status" for name in step_misses(outcome, dict.fromkeys(
         training.STEPS, "pass"))]
     if rot_distance(outcome["rot"], best["rot"]) > ROT_TOLERANCE:
         misses.append(f"{end} rot {outcome['rot']} against {best['rot']}")
-    for name, tolerance in (("launch", 1), ("step", 2), ("tail", 2), ("dcc", 1)):
+    for name, tolerance in (("launch", 1), ("dcc", 1)):
         if abs(outcome[name] - best[name]) > tolerance:
             misses.append(f"{end} {name} {outcome[name]} against {best[name]}")
+    if replica:
+        misses += replica_misses(end, receiver, outcome)
     if outcome["dac"] != 0:
         misses.append(f"{end} dac left at {outcome['dac']}")
     for comparator in offset_misses(receiver, trained_codes(outcome), trim_step):
@@ -103,6 +124,45 @@ def count_unknown(lines):
     if set(counts) != {"reset", "released", "clocked"} or present is None:
         raise BenchError("the reset test printed no complete result")
     return max(counts.values()), present
+
+
+def first_bits(lines):
+    """First bits sent by each lane after reset, from reset_top's "first" lines,
+    bit 0 first on the line."""
+    sent = {}
+    for line in lines:
+        words = line.split()
+        if not words or words[0] != "first":
+            continue
+        if len(words) != 3 or not words[1].isdigit() or len(words[2]) != SEED_BITS // 4:
+            raise BenchError(f"unreadable first-bits line {line!r}")
+        try:
+            value = int(words[2], 16)
+        except ValueError:
+            raise BenchError(f"unreadable first-bits line {line!r}") from None
+        lane = int(words[1])
+        if lane in sent:
+            raise BenchError(f"lane {lane} printed its first bits twice")
+        sent[lane] = [(value >> bit) & 1 for bit in range(SEED_BITS)]
+    if sorted(sent) != list(range(SEED_LANES)):
+        raise BenchError(f"first bits of lanes {sorted(sent)}, not of all {SEED_LANES}")
+    return sent
+
+
+def seed_misses(sent):
+    """Pairs of lanes that send the same bits, aligned or up to SEED_LAGS UI apart."""
+    misses = []
+    for first in sorted(sent):
+        for second in sorted(sent):
+            if second <= first:
+                continue
+            for lag in range(-SEED_LAGS, SEED_LAGS + 1):
+                one = sent[first][max(lag, 0):SEED_BITS + min(lag, 0)]
+                other = sent[second][max(-lag, 0):SEED_BITS + min(-lag, 0)]
+                if one == other:
+                    misses.append(f"lanes {first} and {second} send the same bits "
+                                  f"{abs(lag)} UI apart")
+    return misses
 
 
 def launch_walk_misses(lines):
@@ -156,6 +216,7 @@ class Cases:
         self.build = folder / "sim"
         self.results = {}
         self.trace = None
+        self.cycles = self.echo_cycles = None
 
     def train(self, name, near, far, **options):
         start = time.time()
@@ -186,21 +247,32 @@ class Cases:
         if not outcome["link"]["far_pass"]:
             misses.append("far training not reported done")
         self.trace = outcome["trace"]
+        self.cycles = outcome["cycles"]
+        self.echo_cycles = echo_cycles(outcome["trace"])
         self.record("clean", misses)
 
-    # the two dies 5% apart: offset calibration at mid takes the DC offset out
+    # The two dies 5% apart, so offset calibration at mid must take the DC
+    # offset out. The same run holds the replica search's cases: the near
+    # end's best replica codes lie off the coarse grids and the far end's
+    # best has no far-pad tap.
     def supplies(self):
         near = Receiver.synthetic(supply_difference=SUPPLY_APART,
-                                  supply_offset_per_volt=SUPPLY_OFFSET_PER_VOLT)
+                                  supply_offset_per_volt=SUPPLY_OFFSET_PER_VOLT,
+                                  best_replica=OFF_GRID)
         far = Receiver.synthetic(supply_difference=-SUPPLY_APART,
-                                 supply_offset_per_volt=SUPPLY_OFFSET_PER_VOLT)
+                                 supply_offset_per_volt=SUPPLY_OFFSET_PER_VOLT,
+                                 best_replica=NO_TAP)
         outcome = self.train("supplies", near, far)
         if outcome is None:
-            return self.record("supplies", ["training did not end"])
+            for name in ("supplies", "off_grid", "no_tap"):
+                self.record(name, ["training did not end"])
+            return
         step = float(near.tables["trim_offsets"][0, 1] - near.tables["trim_offsets"][0, 0])
-        misses = judge_trained("near", near, outcome, step)
-        misses += judge_trained("far", far, outcome["far"], step)
+        misses = judge_trained("near", near, outcome, step, replica=False)
+        misses += judge_trained("far", far, outcome["far"], step, replica=False)
         self.record("supplies", misses)
+        self.record("off_grid", replica_misses("near", near, outcome))
+        self.record("no_tap", replica_misses("far", far, outcome["far"]))
 
     # one comparator's offset beyond the trim range
     def beyond_trim(self):
@@ -271,11 +343,13 @@ class Cases:
         (folder / "reset.log").write_text(run.stdout + run.stderr)
         if run.returncode:
             raise BenchError("reset test did not run")
-        unknown, present = count_unknown(run.stdout.splitlines())
+        lines = run.stdout.splitlines()
+        unknown, present = count_unknown(lines)
         misses = [f"{unknown} outputs unknown after reset"] if unknown else []
         if present != LANES:
             misses.append(f"only {present} lanes left reset with their clocks running")
         self.record("reset", misses)
+        self.record("seeds", seed_misses(first_bits(lines)))
         return unknown
 
     # launch jumps written over the bus reach the pins one Gray step at a time
@@ -296,10 +370,19 @@ class Cases:
         self.record("launch_walk", launch_walk_misses(run.stdout.splitlines()))
 
 
+def echo_cycles(trace, end="near"):
+    """Configuration cycles from the first to the last echo measurement of one end."""
+    cycles = [entry["cycle"] for entry in trace if entry["end"] == end and entry["step"] == "echo"]
+    if not cycles:
+        raise BenchError(f"the {end} end made no echo measurement")
+    return cycles[-1] - cycles[0]
+
+
 def summary(outcome):
     status = ",".join(f"{name}:{value}" for name, value in outcome["status"].items())
-    return (f"rot {outcome['rot']} launch {outcome['launch']} step {outcome['step']} "
-            f"tail {outcome['tail']} dcc {outcome['dcc']} trim {outcome['trim']} [{status}]")
+    replica = " ".join(f"{name} {outcome[name]}" for name in REPLICA_NAMES)
+    return (f"rot {outcome['rot']} launch {outcome['launch']} {replica} dcc {outcome['dcc']} "
+            f"trim {outcome['trim']} [{status}]")
 
 
 # ----------------------------------------------------------------------------
@@ -320,9 +403,13 @@ def main():
                      cases.clock_absent, cases.clock_lost, cases.far_silent):
             case()
         if cases.trace is not None:
-            training.plot_trace(cases.trace, folder / "training_trace.png")
+            measured = sum(1 for entry in cases.trace if entry["end"] == "near")
+            title = (f"Logic bench, clean case, synthetic receiver in Icarus\nnear end, {measured} "
+                     f"measurements of 16 or 32 words, both ends trained in {cases.cycles:,} "
+                     f"configuration cycles")
+            training.plot_trace(cases.trace, folder / "training_trace.png", title=title)
             if args.trace:
-                training.plot_trace(cases.trace, args.trace)
+                training.plot_trace(cases.trace, args.trace, title=title)
     except (BenchError, OSError, subprocess.SubprocessError) as error:
         print(f"logic bench cannot run: {error}", file=sys.stderr)
         return 1
@@ -332,6 +419,9 @@ def main():
     print(f"failures = {failures}")
     print(f"cases = {len(cases.results)}")
     print(f"unknown_outputs = {unknown}")
+    if cases.cycles is not None:
+        print(f"training_cycles = {cases.cycles}")
+        print(f"echo_cycles = {cases.echo_cycles}")
     print(f"cpu_seconds = {usage.ru_utime + usage.ru_stime + time.process_time():.0f}")
     return 0
 

@@ -5,6 +5,7 @@
 import argparse
 import json
 import os
+import resource
 import sys
 from pathlib import Path
 
@@ -13,6 +14,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from gemtwin import model, spice  # noqa: E402
+from gemtwin.codes import REPLICA_FIELDS  # noqa: E402
 from gemtwin.model import tuning  # noqa: E402
 
 BER = 1e-12
@@ -37,20 +39,42 @@ def setup_paths(corner_name):
             "bench_cells": folder / "bench_cells.spice", "vdd": vdd}
 
 
-def figures(receiver, codes, vdd):
+TRAINED = ("rot", "launch", "trim", "dac", "dcc", "peak", "cal") + \
+          tuple(name for name, _ in REPLICA_FIELDS)
+
+
+def trained_codes(trained):
+    """The register fields that the logic left after training."""
+    missing = [name for name in TRAINED if name not in trained]
+    if missing:
+        raise KeyError(f"training gave no {', '.join(missing)}")
+    return {name: trained[name] for name in TRAINED}
+
+
+def code_rows(codes, prefix=""):
+    rows = {f"{prefix}rot": codes["rot"], f"{prefix}launch": codes["launch"],
+            **{f"{prefix}{name}": codes[name] for name, _ in REPLICA_FIELDS}}
+    rows.update({f"{prefix}trim{index}": value for index, value in enumerate(codes["trim"])})
+    return rows
+
+
+def figures(receiver, codes, best, vdd):
+    """Eye at the trained codes, and at the model's own best codes beside it."""
     height, width = receiver.eye(codes, BER)
-    heights, widths = receiver.eye(codes, BER, detail=True)
+    best_height, best_width = receiver.eye(best, BER)
     notes = receiver.notes
     dac = receiver.tables["dac_offsets"]
     rows = {"eye_height_mv": height * 1e3, "eye_width_ui": width,
-            "eye_height_best_mv": max(heights) * 1e3, "eye_width_best_ui": max(widths),
-            "rot": codes["rot"], "launch": codes["launch"], "step": codes["step"],
-            "tail": codes["tail"]}
-    rows.update({f"trim{index}": value for index, value in enumerate(codes["trim"])})
+            "eye_height_best_mv": best_height * 1e3, "eye_width_best_ui": best_width,
+            **code_rows(codes), "dac": codes["dac"], **code_rows(best, "best_")}
     rows.update({
         "far_cursor_mv": tuning.far_cursor(receiver, codes) * 1e3,
         "echo_spread_mv": tuning.echo_spread(receiver, codes) * 1e3,
+        "echo_spread_best_mv": tuning.echo_spread(receiver, best) * 1e3,
         "echo_held_out_miss_mv": notes["echo_held_out_miss_mv"],
+        "echo_held_out_peak_mv": notes["echo_held_out_peak_mv"],
+        "echo_ref_deck_miss_mv": notes["echo_ref_deck_miss_mv"],
+        "late_miss_ps": notes["late_miss_ps"],
         "noise_ctle_mv": receiver.tables["noise_ctle"] * 1e3,
         "noise_total_mv": receiver.noise * 1e3,
         "jitter_rms_ps": receiver.tables["jitter_rms"] * 1e12,
@@ -72,30 +96,49 @@ def figures(receiver, codes, vdd):
     return rows
 
 
+def cpu_seconds():
+    """User CPU time of the bench and of its finished child processes."""
+    return resource.getrusage(resource.RUSAGE_SELF).ru_utime + \
+        resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Gemtwin receive model at one corner.")
     parser.add_argument("--corner", default="tt")
     args = parser.parse_args(argv)
     try:
+        from gemtwin import training
         setup = setup_paths(args.corner)
+        folder = Path(setup["dir"])
         receiver = model.build(setup, log=lambda text: print(text, file=sys.stderr, flush=True))
-        receiver.save(Path(setup["dir"]) / "receiver.npz")
-        codes = tuning.best_codes(receiver, BER)
-        rows = figures(receiver, codes, setup["vdd"])
+        receiver.save(folder / "receiver.npz")
+        best = tuning.best_codes(receiver, BER)
+
+        # the logic trains on this model as it does ahead of the lane deck
+        started = cpu_seconds()
+        trained = training.train(receiver, receiver, folder / "training")
+        training_cpu = cpu_seconds() - started
+        codes = trained_codes(trained)
+        rows = figures(receiver, codes, best, setup["vdd"])
+        steps = trained.get("status", {})
+        rows["training_steps_failed"] = sum(1 for state in steps.values() if state != "pass")
+        rows["training_cpu_s"] = training_cpu
 
         # plots beside the run's own tables
         from gemtwin.model import plots
-        folder = Path(setup["dir"])
-        title = f"{setup['corner']}, model estimate at 1e-12"
+        title = f"{setup['corner']}, model estimate at 1e-12, trained codes"
         plots.statistical_eye(receiver, codes, folder / f"model_eye_{setup['corner']}.png", BER, title)
         plots.bathtub(receiver, codes, folder / f"model_bathtub_{setup['corner']}.png", BER, title)
-    except (model.ModelError, spice.SimulationError, ValueError, KeyError) as error:
+    except (model.ModelError, spice.SimulationError, RuntimeError, ValueError, KeyError,
+            ImportError, OSError) as error:
         print(f"model bench failed: {error}", file=sys.stderr)
         return 1
     for key, value in rows.items():
         print(f"{key} = {value:.6g}")
-    (Path(setup["dir"]) / "model.json").write_text(
-        json.dumps({"codes": codes, "figures": rows, "notes": receiver.notes}, indent=1))
+    record = {key: value for key, value in trained.items() if key != "trace"}
+    (folder / "model.json").write_text(
+        json.dumps({"codes": codes, "best": best, "trained": record, "figures": rows,
+                    "notes": receiver.notes}, indent=1, default=str))
     return 0
 
 

@@ -12,7 +12,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from gemtwin import bench, mismatch, prbs, spice  # noqa: E402
+from gemtwin import bench, codes, mismatch, prbs, spice  # noqa: E402
 from gemtwin import search as search_tables  # noqa: E402
 from gemtwin.model import decks  # noqa: E402
 from gemtwin.model.pulses import ModelError  # noqa: E402
@@ -31,7 +31,7 @@ FIXED_CODES = {"cal": 0, "peak1": 1, "peak0": 0}
 # The replica keeps its reset codes. Echo calibration follows offset
 # calibration, and its codes depend on the rotator, so the residue here is
 # larger than after training.
-REPLICA_CODES = {"step": (16, 5), "tail": (8, 4)}
+REPLICA_CODES = {name: (codes.REPLICA_RESET[name], width) for name, width in codes.REPLICA_FIELDS}
 
 # ----------------------------------------------------------------------------
 # Front end timeline
@@ -259,6 +259,15 @@ def front_end(setup, seeds, bits, stop, mid):
               "npredbp txdb txdb_gate vdd_bench vdd_bench pmos_lvt l=20n nfin=13\n",
               "npredbn txdb txdb_gate 0 0 nmos_lvt l=20n nfin=10\n",
               f"cwtxd txd 0 {decks.WIRE}\ncwtxdb txdb 0 {decks.WIRE}\n"]
+
+    # the replica's late bits, 5 and 6 UI behind txd, through the serializer's late output stage
+    for late in (5, 6):
+        lines.append(decks.pwl(f"late{late}_in", f"late{late}_in",
+                               *decks.nrz(1 - bits, DATA_START + late * UI, stop, vdd)))
+        lines += [f"rlate{late}_in late{late}_in late{late}_gate 100\n",
+                  f"nlate{late}p txlate{late} late{late}_gate vdd_bench vdd_bench pmos_lvt l=20n nfin=4\n",
+                  f"nlate{late}n txlate{late} late{late}_gate 0 0 nmos_lvt l=20n nfin=4\n",
+                  f"cwtxlate{late} txlate{late} 0 {decks.WIRE}\n"]
 
     # the lane's own front end
     lines += [net.instance("driver", "tx_driver"), net.instance("replica", "tx_replica"),

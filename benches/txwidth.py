@@ -132,8 +132,8 @@ def deck(net, header, netlist, vdd):
                  "tck_270", "tck2"):
         lines.append(f"cw{node} {node} 0 {decks.SPINE}\n")
 
-    # replica gates on txd and txdb, the pad, and the line to mid level
-    for node in ("txd", "txdb"):
+    # replica gates on txd, txdb and the late bits, the pad, and the line to mid level
+    for node in ("txd", "txdb", "txlate5", "txlate6"):
         lines.append(f"cw{node} {node} 0 {decks.WIRE}\n")
         for model, count in replica_gates(net, node):
             rail = "vdd" if model.startswith("p") else "0"

@@ -291,63 +291,14 @@ interpolating buffer training took tail 3 at ff_cold, and the model agrees
 there too. The ff_cold deck stopped at 2 ps and ran at 1.5 ps. The whole CI
 run of commit 074f8e6 gave the same figures at every corner.
 
-The ``echo`` bench (``make echo-bench CORNER=C``, ``signoff/echo.toml``,
-outside CI for its CPU time) trains at its corner as the lane bench does and
-then simulates the lane's transmit path, forwarded-clock path, hybrid, CTLE,
-DAC at code 0 and comparators with the far end and both neighbours idle at mid
-while this end sends PRBS7. The comparators take bench clocks placed at the
-model's sampling instants for the trained rot code (within 0.46 ps), and the
-residue is the largest differential voltage at the comparator inputs at those
-instants over 160 local bits after 2.25 ns. The table gives the residue from
-runs of commit 5fe0d36 (schematic, delay-line TX clock buffer), with the
-present replica and with the replica and ladder at one fifth scale that
-finding L4 proposed, which was not taken, and from the wire study's runs
-with the interpolating TX clock buffer (section 11).
-
-.. list-table::
-   :header-rows: 1
-
-   * - Figure
-     - tt
-     - ss_hot
-     - ss_cold
-     - ff_cold
-   * - residue, present replica (limit 20 mV)
-     - 40.9 mV
-     - 34.7 mV
-     - 36.5 mV
-     - 116.0 mV
-   * - residue, one-fifth-scale replica
-     - 39.4 mV
-     - 35.4 mV
-     - 42.2 mV
-     - 60.6 mV
-   * - residue, interpolating TX clock buffer (section 11, as built)
-     - 42.2 mV
-     - 34.8 mV
-     - 31.0 mV
-     - 43.2 mV
-   * - nearest local edge to an instant, present replica
-     - 0.30 UI
-     - 0.36 UI
-     - 0.28 UI
-     - 0.09 UI
-   * - bench CPU, of which block runs
-     - 24.7 / 10.4 min
-     - 23.0 / 9.9 min
-     - 21.2 / 8.5 min
-     - 26.3 / 9.4 min
-
-A fit of the samples against the local bits gives cursors 0 to 4 of 25 to 33
-mV together half a UI after the local edge, all of one sign, which the trained
-step and tail codes leave (the model gives 33 mV at tt with them), and -7 to
--8 mV at cursor 5 from the far-pad reflection. The row is missed at every
-corner (pending list). The replica testbench (``make replica``) now loads ref
-and the pad with the real rx_ctle on a lossless line with the far end at mid.
-With the present replica at step code 16 ref lags the pad by 1.25 and 2.29 ps
-(rising and falling) at tt, 1.91 and 3.45 ps at ss_hot, 1.93 and 3.37 ps at
-ss_cold and 0.85 and 1.60 ps at ff_cold, and the CTLE output holds 24 to 36,
-15 to 22, 19 to 33 and 19 to 43 mV 0.5 to 0.8 UI after the pad edge.
+The echo row is read in the lane deck itself. After settling, the far end
+idles at mid for 130 local bits while this end sends PRBS7 (the training
+protocol's echo state), and the residue is the largest differential voltage
+at the comparator inputs at the lane's own four sampling instants (rck
+edges plus the comparator aperture) over that segment. The far end then
+starts its PRBS7 and the deck counts bits as before. The model's residue on
+the same local bits is evaluated at the lane's measured instants and at its
+own instants. The residue figures are in section 5.1.
 
 The eye at the comparator inputs at tt is shown below (schematic, the 160 UI
 of the counting window of the tt lane of the earlier CI run of commit
@@ -357,6 +308,159 @@ from that run's waveforms, with the sampling instant at rck_0's crossing plus
 the comparator's 8.7 ps aperture.
 
 .. image:: lane_eye_tt.png
+
+5.1 Echo replica and residue
+----------------------------
+
+ref follows the pad's own response on the lossy line, whose input impedance
+is 62.5 ohm at DC, 71 to 77 ohm from 100 MHz to 1 GHz and 56 to 58 ohm above
+2 GHz. ``tx_replica`` (258 devices, written by ``tools/make_tx_replica.py``)
+contains the following parts.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 78
+
+   * - Part
+     - Design
+   * - main replica
+     - two half slices at 0.43 of a driver slice, held at mid by mid
+   * - step, 5 bits
+     - binary legs that follow the data when set and sit at mid when clear,
+       so ref's conductance does not move with the code, 0.498 to 0.676 of
+       the source in 0.0054 to 0.0058 a code
+   * - slow term, slowgain 4 bits, slowtime 3 bits
+     - in-phase branch of 1.98 mS into a capacitor to ref (478 fF plus
+       binary 283, 566 and 1132 fF), a fixed group of 0.57 of the branch
+       always following the data, +0.115 of the source over the gain codes,
+       0.39 to 2.06 ns at tt
+   * - fast term, fastgain 4 bits, fasttime 3 bits
+     - opposing branch of 0.80 mS into 40 fF plus binary 14, 28 and 56 fF,
+       -0.066 to -0.080 of the source at 0.5 UI over the gain codes at tt,
+       125 to 313 ps at tt
+   * - far-pad tap, 3 bits
+     - transition tap w (b[n-6] - b[n-5]) on the serializer's txlate5 and
+       txlate6, up to -0.045 to -0.049 of the source at cursor 5
+   * - skewrise, skewfall, 3 bits each
+     - binary capacitors on the two data inverters that time ref's rise and
+       fall, 0.46 ps a code at ff_cold to 1.6 ps at ss_hot
+   * - term slices
+     - each from its own buffer (NOR of the data and mid), at the main
+       replica's current density
+
+``tx_serializer`` makes txlate5 and txlate6 in the word domain: latch ranks
+hold the previous word's bits 3 to 7 and this word's bits 0 to 2, a copy of
+the 8:4 selection, four retiming latches and a 4:1 mux give b[n-5], and four
+more latches take each window of it one window later for b[n-6] (628
+devices, 368 before). The serializer testbench at tt, ss_hot and ff_cold,
+and its late-launch variant at ss_hot and ss_cold, gave 0 errors in 64 bits
+on txd, txlate5 and txlate6 with at least 74.9 ps of setup and hold margin
+on the late streams. The glitch bench at tt gave 0 clock faults with it.
+
+The replica testbench (``make replica``) drives the driver and the replica
+through the channel model with the real rx_ctle on pad and ref, far end and
+neighbours idle at mid. The table gives the pad's own step and ref, as a
+fraction of the source, at times after the pad's rising crossing, at the
+codes that fit best at each corner (step, fastgain, fasttime, slowgain,
+slowtime, tap, skewrise, skewfall), on the schematic.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner, codes
+     - Node
+     - 0.5 UI
+     - 1.5 UI
+     - 2.5 UI
+     - 5 UI
+     - 10 UI
+     - 20 UI
+     - 64 UI
+   * - tt, 17/12/2/9/3/1/3/3
+     - pad
+     - 0.5465
+     - 0.5785
+     - 0.5988
+     - 0.6293
+     - 0.6084
+     - 0.5949
+     - 0.5823
+   * -
+     - ref
+     - 0.5485
+     - 0.5838
+     - 0.6043
+     - 0.6227
+     - 0.6256
+     - 0.6136
+     - 0.5972
+   * - ss_hot, 3/13/0/10/1/1/2/2
+     - pad
+     - 0.4896
+     - 0.5234
+     - 0.5442
+     - 0.5762
+     - 0.5555
+     - 0.5411
+     - 0.5280
+   * -
+     - ref
+     - 0.4910
+     - 0.5272
+     - 0.5460
+     - 0.5563
+     - 0.5501
+     - 0.5342
+     - 0.5155
+   * - ss_cold, 7/15/1/11/1/1/2/2
+     - pad
+     - 0.5122
+     - 0.5449
+     - 0.5655
+     - 0.5968
+     - 0.5762
+     - 0.5622
+     - 0.5493
+   * -
+     - ref
+     - 0.5151
+     - 0.5399
+     - 0.5596
+     - 0.5767
+     - 0.5763
+     - 0.5606
+     - 0.5436
+   * - ff_cold, 23/11/5/12/3/1/5/5
+     - pad
+     - 0.5961
+     - 0.6277
+     - 0.6474
+     - 0.6760
+     - 0.6554
+     - 0.6429
+     - 0.6309
+   * -
+     - ref
+     - 0.5969
+     - 0.6283
+     - 0.6480
+     - 0.6620
+     - 0.6602
+     - 0.6440
+     - 0.6316
+
+The largest difference between ref and the pad's pulse is 0.042, 0.044,
+0.053 and 0.032 of the source at tt, ss_hot, ss_cold and ff_cold, and ref
+sits 0.01 to 0.025 below the pad near 5 UI. One exponential can't follow the
+line's skin-effect tail from 2 to 20 UI, and at ss_cold the fast gain wants
+its top code. With the skew trims at their best codes ref crosses within 1 ps
+of the pad on both edges at every corner (rise and fall -0.32 and -0.02 ps
+at tt, +0.36 and -0.71 ps at ss_hot, -0.75 and +0.34 ps at ss_cold, +0.01
+and +0.21 ps at ff_cold). The tap's bits reach ref within 0.1 UI of the
+replica's own path (-3.8 to +1.2 ps in the lane). The replica takes 0.676
+mW at tt over PRBS7. In the testbench the residue at the CTLE output is
+15.6 mV at mid-UI at tt, and up to 31.6 mV over 20 to 80% of the UI, against
+47.6 mV at the reset codes.
 
 6. Training and registers
 =========================
@@ -384,11 +488,20 @@ The steps are the following.
        local branch at its mission mean. Each trim is moved to the code
        nearest half ones; a comparator with no crossing in range is flagged.
    * - rot
-     - The far end sends PRBS7. The PRBS checker's errors are counted over
-       the rot codes, and the code is centred in the error-free window.
+     - The far end sends PRBS7 while this end's transmitter idles at mid, so
+       that the untrained echo does not move the window. The PRBS checker's
+       errors are counted over the rot codes, and the code is centred in the
+       error-free window.
    * - echo
-     - The far end idles at mid while this end sends PRBS. launch, then
-       step, then tail are chosen for the narrowest spread of DAC flip codes.
+     - The far end idles at mid while this end sends PRBS7. launch is
+       scanned first, then each replica field in turn (step, fastgain,
+       fasttime, slowgain, slowtime, tap, skewrise, skewfall), then every
+       field again within one code of its choice while any field moves (at
+       most three passes), and launch once more at the trimmed codes. The
+       criterion is the narrowest spread of DAC flip codes at the sampling
+       instants. Fields of 3 bits or fewer are scanned code by code, the
+       4-bit and 5-bit ones on a grid of 4 from code 2 and then within two
+       codes of the best, and a tie keeps the present code.
    * - slip
      - The far end sends a marker word, and the 32-position bit slip finds
        the word order.
@@ -473,9 +586,9 @@ training runs.
      - 0, 0, 8, 2, 16
      - codes of lane n
    * - 0x82 + 8n
-     - dac, tail, cal, mid, tx_mode
-     - 7:0, 11:8, 16, 17, 21:20
-     - 0, 8, 0, 1, 0
+     - dac, cal, mid, tx_mode
+     - 7:0, 16, 17, 21:20
+     - 0, 0, 1, 0
      - tx_mode 0 PRBS7, 1 PRBS31, 2 marker, 3 core words
    * - 0x83 + 8n
      - pass, fail, timeout, no_crossing
@@ -493,6 +606,11 @@ training runs.
      - 7:0
      - 0
      - narrowest DAC flip spread in codes, read only
+   * - 0x86 + 8n
+     - fastgain, fasttime, slowgain, slowtime, tap, skewrise, skewfall
+     - 3:0, 6:4, 11:8, 14:12, 18:16, 22:20, 26:24
+     - 8, 4, 8, 4, 0, 4, 4
+     - replica codes of lane n
 
 The logic bench (``make logic``, bench ``logic``) runs the RTL in Icarus, two
 ends against each other, around the model's synthetic receiver. Its cases and
@@ -505,11 +623,20 @@ their results in the bench run of this release are listed below.
    * - Case
      - Result
    * - clean channel
-     - both ends train to the model's best codes (rot 20, launch 3, step 16,
-       tail 8, dcc 8, trims 27, 35, 23, 39 against offsets of 10, -6, 18 and
-       -14 mV), every step passes
-   * - supplies 5% apart
-     - each end's 5.95 mV DC offset is trimmed out, every step passes
+     - both ends train to the model's best codes (rot 20, launch 3, replica
+       codes at their reset values, dcc 8, trims 27, 35, 23, 39 against
+       offsets of 10, -6, 18 and -14 mV), every step passes, 47,522
+       configuration cycles for both ends
+   * - supplies 5% apart, replica optimum off the search grid
+     - each end's 5.95 mV DC offset is trimmed out, every step passes; the
+       near end lands exactly on step 19, fastgain 5, fasttime 1, slowgain
+       3, slowtime 6, tap 3, skewrise 5, skewfall 2, and the far end, whose
+       best tap is 0, on tap 0 (judged as three cases: supplies, off_grid,
+       no_tap), 64,034 cycles for both ends
+   * - PRBS seeds
+     - no two of the 16 lanes' first 64 bits after reset match, aligned or
+       up to 2 UI apart (lane n starts 8n bits along PRBS7, and its PRBS31
+       seed comes from a hash of n)
    * - offset beyond the trim range
      - offset fails with comparator 2 flagged and its trim left at 32, and
        the sequence finishes

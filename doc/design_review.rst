@@ -543,3 +543,115 @@ main causes of the failing width row as well.
      - Print the ck2 sample margin at every corner and code.
      - The tx_clock_buffer block testbench and the lane bench.
 
+
+7. Review of the shaped replica before its design
+=================================================
+
+The flat replica leaves the line's own response in the echo (finding R1), so
+ref is shaped to it: a constant-conductance step trim, an opposing fast term
+and an in-phase slow term on ref through capacitors, each with a gain and a
+time-constant field, a transition tap on the local bit 5 and 6 UI late from
+the serializer's word domain, and separate rise and fall delay trims. The
+proposal was read by one reviewer who had no part in it, with hand
+calculations and short runs of the project's line model (no transistor
+run). The first reading rejected it (E1 to E9). A revision was read again
+by a second reviewer, also with no part in it, who accepted it with the
+fixes N1 to N6, and those were taken into the proposal before any netlist
+was drawn.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 28 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - E1
+     - A capacitor-coupled term still loads ref on its own time scale, so a
+       branch of conductance G_b with its slices at level s adds
+       (G_b/G)(s - S), not a term proportional to the code. The proposed
+       slow term reached -0.065 to +0.048 of the source against R1's +0.04
+       to +0.08.
+     - critical
+     - Sizing from (G_b/G)(s - S) at the step code, a fixed group of slow
+       slices that always follows the data and 15 trimmed units.
+     - Replica testbench at every corner, echo_residue.
+   * - E2
+     - A model that scales a term by its gain code misses the affine part
+       (15 to 20 mV in a proxy at the reset code) and the 1.37 times change
+       of every term over the step range.
+     - critical
+     - The model takes each term as (G_b/G)(s - S) h(t), with G and S from
+       the step rows and h once a time code, the tail carried past 64 UI
+       analytically, and one unfitted transistor check at 1.5 mV (N5).
+     - model_echo_agreement, the model's tests.
+   * - E3
+     - Corners scale the terms' R and C by 0.72 to 1.32 while the line does
+       not, so at ff_cold no fast time code reached the line's 120 ps.
+     - major
+     - 3-bit time fields, about 70 to 210 ps and 0.45 to 1.9 ns nominal.
+     - Replica testbench at ff_cold and ss_hot.
+   * - E4
+     - Half a code of each field cost 6.6 mV in all at the CTLE output.
+     - major
+     - 4-bit gain fields, step legs of at most 0.006 of the source.
+     - echo_residue.
+   * - E5
+     - The far pad's reflection is a transition response (-0.0136 and
+       +0.0092 of the source at cursors 5 and 6), and a tap that skips the
+       driver's stages leads the pad by about 24 ps.
+     - major
+     - A transition tap through a copy of the replica's input path, its
+       delay within 0.1 UI of the replica's (N3).
+     - Replica testbench, tap delay at ss_hot and ff_cold.
+   * - E6
+     - One delay trim left 1.0 to 1.1 ps between rising and falling edges.
+     - minor
+     - Separate rise and fall trims, searched in every pass.
+     - Replica testbench skew at every corner.
+   * - E7
+     - A late bit from one extra latch is 1 UI late, and the only flop edge
+       that gives 5 UI shuts its own mux window.
+     - minor
+     - The late bits built in the word domain, a word register and copies
+       of the 8:4 selection, latches and 4:1 mux.
+     - Glitch bench.
+   * - E8
+     - Every code's change at ref measured for 64 UI costs 9 to 40 CPU
+       minutes a corner, repeated by ten runs of the CI.
+     - critical
+     - About 32 single-edge windows composed in the model.
+     - The model's printed CPU against the budget table.
+   * - E9
+     - The coarse and fine scan never visits the top code of a 2 or 3-bit
+       field, and a code-by-code scan grows training about threefold.
+     - major
+     - Fields of 3 bits or fewer code by code, the second pass within one
+       code.
+     - Logic cases, logic bench CPU.
+   * - N1
+     - With a fixed fast group, -0.05 at step 0.66 and -0.14 at step 0.50
+       can't both be reached.
+     - minor
+     - No fixed fast group, G_f about 0.61 mS for R1's -0.076 to -0.107.
+     - Replica testbench.
+   * - N2
+     - 31 steps of at most 0.006 can't span 0.22.
+     - minor
+     - Constant-conductance step legs over 0.49 to 0.67.
+     - Replica testbench.
+   * - N4
+     - The serializer's late path and the larger replica grow the lane by
+       20 to 25%, about 33 CPU minutes a corner at ff_cold.
+     - major
+     - Device counts and CPU entered in the budget table, a missed share
+       listed as pending.
+     - The lane's printed CPU.
+   * - N6
+     - About 34 slices hung on the replica's data nodes double their load
+       and move ref's delay by several ps.
+     - minor
+     - Slices driven from their own buffers, slow switches near 75 ohm.
+     - Replica testbench skew.

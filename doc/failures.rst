@@ -295,6 +295,30 @@ fix. Entries are grouped by block, in the order of the signal path.
        not what set the residue.
      - Not taken: it raised the replica's power from 0.51 to 0.78 mW at tt
        and left the row missed at every corner.
+   * - The shaped replica's fast term rose slowly and reached a third of its
+       size.
+     - Term slices sized from the per-fin triode resistance saturated on
+       the edge.
+     - Every slice at the main replica's current density.
+   * - One skew trim of strength legs on a single data inverter gave 1.7 ps
+       of range in uneven steps.
+     - Strength legs change the drive only while the edge is slow.
+     - Separate inverters for ref's rise and fall, each with binary
+       switched capacitors to ground.
+   * - Smaller fast-term capacitors, to bring its time constant down, made
+       the fit worse (tt 0.039 to 0.041, ss_hot 0.038 to 0.048 of the
+       source).
+     - They weakened the fast term as well.
+     - Reverted.
+   * - The tap's halves landed +7.0 and -7.5 ps off the replica at ss_hot.
+     - The late bits pass fewer stages than the replica's data.
+     - A delay pair ahead of each tap bit and resized series pull-ups.
+   * - The replica testbench showed none of the line's impedance shape.
+     - It drove a lossless 50 ohm line.
+     - It drives the channel model.
+   * - The generated serializer held duplicate device names.
+     - Two late stages took the same stage name.
+     - Unique stage names in the generator.
 
 4. Receive path
 ===============
@@ -645,6 +669,38 @@ Echo bench
      - 12 UI windows, and the step and tail variants on a cheaper deck with
        5 fF in place of the DAC and comparators (2.8 mV apart at the
        reference codes).
+   * - The model's launch run ended before txlate5 and txlate6 toggled.
+     - The late outputs carry a word behind txd.
+     - Their timing is read from 2.0 ns on.
+   * - The 6 UI late output was compared with the wrong txd edge.
+     - The 1010 pattern repeats every 2 UI.
+     - The comparison takes the delay modulo 2 UI into account.
+   * - A 0.79 mV drift at ref remained at 16 UI after a step-leg change.
+     - The ladder and the CTLE's input network settle slowly.
+     - Code decks of 16, 24 or 66 UI, and a deck still drifting at its end
+       moves to the next longer one; a table shorter than 64 UI fails.
+   * - Forcing small steps with a dense bench source made runs slower.
+     - ngspice restarts at 0.1 to 1 ps after every corner of such a source.
+     - Dropped.
+   * - Two decks differed by about 20 mV at ref's edges.
+     - Gear at 2 ps places edges 2 to 3 ps off a 0.25 ps run.
+     - Deck comparisons are made away from edges.
+   * - A term scaled by gain over reference gain missed the measured scale
+       (0.54 at fastgain 0 and 1.03 at 15, tt).
+     - The terms keep a fixed part at gain 0.
+     - The scale is measured at both ends of each gain field and
+       interpolated.
+   * - Rise-fall symmetric field changes were off by up to 5.2 mV at ref.
+     - The replica's rise and fall differ.
+     - Every field but the skew trims steps both ways.
+   * - The trapezoidal rule at 4 ps stopped at ff_cold and on one code set
+       at tt.
+     - Stiff switch nodes in the late path.
+     - A gear retry at 2 ps, then 1 ps, with the failed attempt's CPU
+       counted.
+   * - A far pulse from a quiet deck was 2.6 mV off the loaded flip pair.
+     - The loads of the full front end.
+     - The flip pair was kept.
 
 7. Logic
 ========
@@ -687,6 +743,31 @@ Echo bench
      - It read the decoder outputs between delta cycles.
      - Pin sets that match no code are passed over until the last pin has
        moved.
+   * - With the replica's optimum off the search grid both ends trained rot
+       15 against the model's 20, and the far end then took launch 0 and
+       replica codes 1 to 2 off.
+     - Rot was measured with local PRBS7 while the reset replica left about
+       50 to 60 mV of echo, so every later field was trained at shifted
+       instants.
+     - The rot step runs with this end's transmitter idle at mid.
+   * - One pass of one code either side left the far fasttime at 5 or 6
+       against 7 (a Python emulation of the search, not the RTL).
+     - Coordinate search over coupled fields moves each field by at most
+       one code a pass.
+     - The pass repeats while any field moves, at most three times.
+   * - Lanes 4 and 12 sent the same PRBS31 stream 32 bits apart.
+     - The PRBS31 seeds were built from PRBS7 windows.
+     - The lower seed bits come from a hash of the lane number, and the
+       seeds case checks every pair of lanes.
+   * - Every lane would send the same PRBS31 stream after the marker.
+     - The transmitter restarted its generator only on a zero word.
+     - Every entry into a PRBS mode reloads the lane's seed.
+   * - The logic bench took about 290 CPU seconds against 180.
+     - The stand-in receiver drew random bits on every receive clock edge,
+       about 60% of the Icarus time.
+     - Draws only while a receive operation runs, no assertion rewriting,
+       pins read as text, and the replica cases merged into the supplies
+       run (123 CPU seconds).
 
 
 8. Simulation cost

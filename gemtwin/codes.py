@@ -106,14 +106,20 @@ def binary_pins(name, value, width):
 # Whole lane
 # ----------------------------------------------------------------------------
 
-BINARY_FIELDS = (("step", 5), ("tail", 4), ("dcc", 4), ("peak", 2))
+# replica fields, in the order that echo calibration searches them
+REPLICA_FIELDS = (("step", 5), ("fastgain", 4), ("fasttime", 3), ("slowgain", 4),
+                  ("slowtime", 3), ("tap", 3), ("skewrise", 3), ("skewfall", 3))
+REPLICA_RESET = {"step": 16, "fastgain": 8, "fasttime": 4, "slowgain": 8, "slowtime": 4,
+                 "tap": 0, "skewrise": 4, "skewfall": 4}
+
+BINARY_FIELDS = REPLICA_FIELDS + (("dcc", 4), ("peak", 2))
 
 
 def lane_pins(codes):
     """Level of every code pin of gemtwin_lane for a dict of register fields.
 
-    codes holds rot, dac, trim (four values, comparators 0 to 3), step, tail,
-    launch, dcc and peak; cal defaults to 0 (mission) and load to 1, which
+    codes holds rot, dac, trim (four values, comparators 0 to 3), the
+    replica fields of REPLICA_FIELDS, launch, dcc and peak; cal defaults to 0 (mission) and load to 1, which
     holds the rotator's code latches transparent for a static code.
     """
     trims = list(codes["trim"])

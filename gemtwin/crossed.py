@@ -36,7 +36,7 @@ DECKS = (
     ("divider",    "clk_divider",        ("clk_divider",),                 ()),
     ("rotator",    "quadrature",         QUADRATURE_CELLS,                 ()),
     ("driver",     "tx_driver",          ("tx_driver",),                   (INV4,)),
-    ("replica",    "tx_replica",         ("tx_driver", "tx_replica", "rx_ctle"), (INV4,)),
+    ("replica",    "tx_replica",         ("tx_driver", "tx_replica", "rx_ctle", "channel"), (INV4,)),
     ("replica",    "hybrid_tail",        ("tx_replica",),                  (INV2,)),
     ("txclock",    "tx_clock_buffer",    ("tx_clock_buffer",),             (INV2,)),
     ("serializer", "tx_serializer",      ("tx_serializer",),               (INV2, INV3, FLOP)),
@@ -273,26 +273,27 @@ def judge_tx_driver(found, vdd, verdict):
 
 
 def judge_tx_replica(found, vdd, verdict):
-    verdict.show("ref step", get(found, "ref_step") * 1e3, "{:.1f} mV")
-    verdict.show("trim", (get(found, "trim_code0") * 100, get(found, "trim_code31") * 100),
-                 "{0[0]:+.1f}/{0[1]:+.1f} %")
-    verdict.show("residue", (get(found, "residue_min") * 1e3, get(found, "residue_max") * 1e3),
-                 "{0[0]:.1f} to {0[1]:.1f} mV")
+    residue = max(get(found, f"residue_ctle_{phase}") for phase in range(20, 90, 10))
+    verdict.show("ref/pad step", (get(found, "ref_dc"), get(found, "pad_dc")), "{0[0]:.3f}/{0[1]:.3f}")
+    verdict.show("step range", (get(found, "ref_dc_code0"), get(found, "ref_dc_code31")),
+                 "{0[0]:.3f} to {0[1]:.3f}")
+    verdict.show("residue", residue * 1e3, "{:.1f} mV")
     verdict.show("skew", (get(found, "skew_rise") * 1e12, get(found, "skew_fall") * 1e12),
                  "{0[0]:.1f}/{0[1]:.1f} ps")
     verdict.require(get(found, "ref_step") > 0, "ref does not follow the local bit")
-    verdict.require(get(found, "trim_code0") * get(found, "trim_code31") < 0,
-                    "step trim does not move both ways")
+    verdict.require(get(found, "ref_dc_code0") < get(found, "pad_dc") < get(found, "ref_dc_code31"),
+                    "step trim does not reach the pad's step")
 
 
 def judge_hybrid_tail(found, vdd, verdict):
-    deviation = [get(found, f"tail_dev_{code}") * 1e3 for code in (0, 4, 8, 12)]
-    verdict.show("deviation, codes 0 to 12",
-                 deviation, "{0[0]:.1f}/{0[1]:.1f}/{0[2]:.1f}/{0[3]:.1f} mV")
-    verdict.show("tau at 12", get(found, "tail_tau_12") * 1e12, "{:.0f} ps")
-    steps = [second - first for first, second in zip(deviation, deviation[1:])]
-    verdict.require(all(step > 0 for step in steps) or all(step < 0 for step in steps),
-                    "tail deviation not monotonic in code")
+    fast = [get(found, f"fast_{code}_early") for code in (0, 5, 10, 15)]
+    slow = [get(found, f"slow_{code}_late") - get(found, f"settled_1_{code}") for code in (0, 5, 10, 15)]
+    verdict.show("fast term, codes 0 to 15", fast, "{0[0]:.3f}/{0[1]:.3f}/{0[2]:.3f}/{0[3]:.3f}")
+    verdict.show("slow term, codes 0 to 15", slow, "{0[0]:.3f}/{0[1]:.3f}/{0[2]:.3f}/{0[3]:.3f}")
+    for name, values, sign in (("fast", fast, -1), ("slow", slow, 1)):
+        steps = [second - first for first, second in zip(values, values[1:])]
+        verdict.require(all(sign * step > 0 for step in steps),
+                        f"{name} term not monotonic in its gain code")
 
 
 def judge_tx_clock_buffer(found, vdd, verdict):
@@ -322,6 +323,15 @@ def judge_tx_serializer(found, vdd, verdict):
     verdict.require(bits >= 64, f"{bits:.0f} bits checked")
     verdict.require(errors == 0, f"{errors:.0f} bit errors")
     verdict.require(setup > 0 and hold > 0, f"setup {setup:.1f} ps, hold {hold:.1f} ps")
+    for late in (5, 6):
+        late_errors, late_bits = get(found, f"late{late}_errors"), get(found, f"late{late}_checked")
+        late_setup = min(get(found, f"setup_streamlate{late}_{stream}") for stream in range(4))
+        late_hold = min(get(found, f"hold_streamlate{late}_{stream}") for stream in range(4))
+        verdict.show(f"txlate{late} errors", (late_errors, late_bits), "{0[0]:.0f} of {0[1]:.0f}")
+        verdict.require(late_bits >= 56, f"{late_bits:.0f} txlate{late} bits checked")
+        verdict.require(late_errors == 0, f"{late_errors:.0f} txlate{late} bit errors")
+        verdict.require(late_setup > 0 and late_hold > 0,
+                        f"txlate{late} setup {late_setup:.1f} ps, hold {late_hold:.1f} ps")
 
 
 def judge_rx_ctle(found, vdd, verdict):

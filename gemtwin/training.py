@@ -34,6 +34,17 @@ class TrainingError(RuntimeError):
 # Register fields
 # ----------------------------------------------------------------------------
 
+LANE_WORDS = 7                 # register words of lane 0, from 0x80
+
+# register word and lowest bit of each replica field
+REPLICA_BITS = {"step": (0x81, 24), "fastgain": (0x86, 0), "fasttime": (0x86, 4),
+                "slowgain": (0x86, 8), "slowtime": (0x86, 12), "tap": (0x86, 16),
+                "skewrise": (0x86, 20), "skewfall": (0x86, 24)}
+REPLICA_NAMES = [name for name, _ in codes.REPLICA_FIELDS]
+if sorted(REPLICA_BITS) != sorted(REPLICA_NAMES):
+    raise TrainingError("the register map's replica fields differ from codes.REPLICA_FIELDS")
+
+
 def field(value, low, width):
     return (value >> low) & ((1 << width) - 1)
 
@@ -53,15 +64,16 @@ def decode_end(registers):
         else:
             steps[name] = "not run"
     flat = field(status, 24, 4)
+    replica = {name: field(registers[REPLICA_BITS[name][0]], REPLICA_BITS[name][1], width)
+               for name, width in codes.REPLICA_FIELDS}
     return {
         "trim": [field(trims, 6 * comparator, 6) for comparator in range(4)],
         "rot": field(codes1, 0, 7),
         "launch": field(codes1, 8, 3),
         "dcc": field(codes1, 12, 4),
         "peak": field(codes1, 16, 2),
-        "step": field(codes1, 24, 5),
+        **replica,
         "dac": codes.dac_code(field(codes2, 0, 8)),
-        "tail": field(codes2, 8, 4),
         "cal": field(codes2, 16, 1),
         "mid": field(codes2, 17, 1),
         "status": steps,
@@ -92,15 +104,17 @@ def read_results(path):
             registers[words[0]][int(words[1])] = int(words[2])
         else:
             raise TrainingError(f"unreadable result line {line!r}")
-    needed = {1, 0x80, 0x81, 0x82, 0x83, 0x84, 0x85}
+    needed = {1} | set(range(0x80, 0x80 + LANE_WORDS))
     if set(figures) != {"overrun", "cycles"} or any(set(words) != needed
                                                     for words in registers.values()):
         raise TrainingError(f"incomplete results in {path}")
     return figures, registers
 
 
-TRACE_FIELDS = ["cycle", "step", "rot", "launch", "tx_step", "tail", "dac", "dcc", "trim",
-                "count", "failed", "mid"]
+# step is the training step, tx_step the replica's step field
+TRACE_FIELDS = ["cycle", "step", "rot", "launch", "tx_step", "fastgain", "fasttime", "slowgain",
+                "slowtime", "tap", "skewrise", "skewfall", "dac", "dcc", "trim", "count", "failed",
+                "mid"]
 
 
 def read_trace(path):
@@ -172,7 +186,9 @@ def train(near, far, workdir, seed=1, clock="present", lost_after=0, far_silent=
                 f"+lost={lost_after if clock == 'lost' else 0}",
                 f"+silent={int(far_silent)}", f"+near_only={int(not far_training)}",
                 f"+trace={workdir / 'trace.txt'}", f"+result={workdir / 'result.txt'}"]
+    # no assertion rewriting: it costs seconds a run and the test module asserts nothing
     environment = {"GEMTWIN_TRAINING_JOB": str(workdir / "job.json"),
+                   "COCOTB_REWRITE_ASSERTION_FILES": "",
                    "PYTHONPATH": os.pathsep.join(job["path"] + [os.environ.get("PYTHONPATH", "")])}
     results = runner.test(test_module="gemtwin.training", hdl_toplevel="training_top",
                           build_dir=build_dir, test_dir=workdir, plusargs=plusargs,
@@ -207,6 +223,9 @@ def pin_key(pins):
 ROTATOR_TABLE = {pin_key(codes.rotator_pins(code)): code for code in range(codes.ROT_TURN)}
 DAC_TABLE = {pin_key(codes.dac_pins(code)): code for code in range(-128, 128)}
 LAUNCH_TABLE = {pin_key(codes.launch_pins(code)): code for code in range(codes.LAUNCH_CODES)}
+REPLICA_TABLES = {name: {pin_key(codes.binary_pins(name, code, width)): code
+                         for code in range(1 << width)}
+                  for name, width in codes.REPLICA_FIELDS}
 
 
 def rtl_pins(read, widths):
@@ -225,12 +244,18 @@ class EndModel:
     def __init__(self, dut, name, other, receiver):
         self.dut, self.name, self.other, self.receiver = dut, name, other, receiver
         self.cache = {}
+        self.handles = {}
 
-    def read(self, pin):
-        value = getattr(self.dut, f"{self.name}_{pin}").value
-        if not value.is_resolvable:
-            raise TrainingError(f"{self.name}_{pin} is unknown: {value}")
-        return value.to_unsigned() if hasattr(value, "to_unsigned") else int(value)
+    def read(self, pin, end=None):
+        # The value's text is read, because a bit-by-bit check of a LogicArray
+        # costs more than the model at every strobe.
+        signal = f"{end or self.name}_{pin}"
+        if signal not in self.handles:
+            self.handles[signal] = getattr(self.dut, signal)
+        text = str(self.handles[signal].value)
+        if not text or text.strip("01"):
+            raise TrainingError(f"{signal} is unknown: {text}")
+        return int(text, 2)
 
     def codes(self):
         rotator = pin_key(rtl_pins(self.read, {"sela": 1, "selb": 1, "therm": 16}))
@@ -239,11 +264,16 @@ class EndModel:
         launch = pin_key(rtl_pins(self.read, {"launch": 3}))
         if rotator not in ROTATOR_TABLE or dac not in DAC_TABLE or launch not in LAUNCH_TABLE:
             return None
+        replica = {}
+        for name, width in codes.REPLICA_FIELDS:
+            pins = pin_key(rtl_pins(self.read, {name: width}))
+            if pins not in REPLICA_TABLES[name]:
+                return None
+            replica[name] = REPLICA_TABLES[name][pins]
         trim = self.read("trim")
         return {"rot": ROTATOR_TABLE[rotator], "dac": DAC_TABLE[dac],
                 "trim": [field(trim, 6 * comparator, 6) for comparator in range(4)],
-                "step": self.read("step"), "tail": self.read("tail"),
-                "launch": LAUNCH_TABLE[launch], "dcc": self.read("dcc"),
+                **replica, "launch": LAUNCH_TABLE[launch], "dcc": self.read("dcc"),
                 "peak": self.read("peak"), "cal": self.read("cal")}
 
     def levels(self, code_set, far, local):
@@ -254,7 +284,7 @@ class EndModel:
                 chance = receiver.ones_fraction(comparator, code_set, far, local)
                 modes.append(0)
             else:
-                chance = receiver.error_ratio(comparator, code_set)
+                chance = receiver.error_ratio(comparator, code_set, local=local)
                 modes.append(1)
             thresholds.append(min(SCALE, max(0, int(round(float(chance) * SCALE)))))
             shifts.append(int(receiver.bit_offset(comparator, code_set)) - comparator)
@@ -285,10 +315,7 @@ class EndModel:
         return True
 
     def read_other(self, pin):
-        value = getattr(self.dut, f"{self.other}_{pin}").value
-        if not value.is_resolvable:
-            raise TrainingError(f"{self.other}_{pin} is unknown: {value}")
-        return int(value)
+        return self.read(pin, self.other)
 
     async def follow(self):
         strobe = getattr(self.dut, f"{self.name}_strobe")
@@ -327,12 +354,12 @@ async def closed_loop(dut):
     await RisingEdge(dut.near_config)
     for end in ends:
         if not end.update():
-            raise TrainingError(f"{end.name}: rotator or DAC pins match no code after reset")
+            raise TrainingError(f"{end.name}: code pins match no code after reset")
         cocotb.start_soon(end.follow())
     await RisingEdge(dut.finished)
     for end in ends:
         if end.codes() is None:
-            raise TrainingError(f"{end.name}: rotator or DAC pins match no code")
+            raise TrainingError(f"{end.name}: code pins match no code")
 
 
 # ----------------------------------------------------------------------------
@@ -343,7 +370,7 @@ STEP_COLOURS = {"duty": "#f2f2f2", "offset": "#e4ecf7", "echo": "#f7ede4", "rot"
                 "slip": "#f4e6f4"}
 
 
-def plot_trace(trace, path, end="near"):
+def plot_trace(trace, path, end="near", title=None):
     """Codes and counts of one end's measurements against measurement number."""
     import matplotlib
     matplotlib.use("Agg")
@@ -353,9 +380,9 @@ def plot_trace(trace, path, end="near"):
     if not entries:
         raise TrainingError(f"the trace holds no measurement of the {end} end")
     index = list(range(len(entries)))
-    figure, axes = plt.subplots(3, 1, sharex=True, figsize=(7.5, 5.2), dpi=80,
-                                gridspec_kw={"height_ratios": [3, 2, 2]})
-    codes_axis, dac_axis, count_axis = axes
+    figure, axes = plt.subplots(4, 1, sharex=True, figsize=(7.5, 6.6), dpi=80,
+                                gridspec_kw={"height_ratios": [3, 3, 2, 2]})
+    codes_axis, replica_axis, dac_axis, count_axis = axes
 
     # shade each step, names staggered so that short steps stay legible
     start, label = 0, 0
@@ -369,19 +396,24 @@ def plot_trace(trace, path, end="near"):
                             ha="center", fontsize=7)
             start, label = position, label + 1
 
-    series = {"rot": [entry["rot"] for entry in entries],
-              "launch": [entry["launch"] for entry in entries],
-              "step": [entry["tx_step"] for entry in entries],
-              "tail": [entry["tail"] for entry in entries],
-              "dcc": [entry["dcc"] for entry in entries]}
+    # lane codes
+    series = {name: [entry[name] for entry in entries] for name in ("rot", "launch", "dcc")}
     for comparator in range(4):
         series[f"trim{comparator}"] = [entry["trim"][comparator] for entry in entries]
     for name, values in series.items():
         codes_axis.plot(index, values, lw=0.8, label=name, drawstyle="steps-post",
                         ls="--" if name.startswith("trim") else "-")
     codes_axis.set_ylabel("code")
-    codes_axis.legend(fontsize=6, ncol=9, loc="lower center", bbox_to_anchor=(0.5, 1.15),
+    codes_axis.legend(fontsize=6, ncol=7, loc="lower center", bbox_to_anchor=(0.5, 1.15),
                       frameon=False)
+
+    # replica fields
+    for name in REPLICA_NAMES:
+        values = [entry["tx_step" if name == "step" else name] for entry in entries]
+        replica_axis.plot(index, values, lw=0.8, label=name, drawstyle="steps-post")
+    replica_axis.set_ylabel("replica")
+    replica_axis.legend(fontsize=6, ncol=8, loc="lower center", bbox_to_anchor=(0.5, 1.0),
+                        frameon=False)
 
     dac_axis.plot(index, [entry["dac"] for entry in entries], ".", ms=1.5, color="C1")
     dac_axis.set_ylabel("dac")
@@ -390,6 +422,8 @@ def plot_trace(trace, path, end="near"):
     count_axis.set_yscale("symlog", linthresh=1)
     count_axis.set_ylabel("count")
     count_axis.set_xlabel("measurement")
+    if title:
+        figure.suptitle(title, fontsize=8, y=0.995)
     figure.tight_layout()
     figure.savefig(path)
     plt.close(figure)

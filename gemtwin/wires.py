@@ -7,7 +7,6 @@ import re
 import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
-from pathlib import Path
 
 from gemtwin import spice
 
@@ -26,7 +25,7 @@ VARIANTS = (("built",  "nothing"),
 
 # bench, figure, limit, sense
 FIGURES = (("model", "eye_height_mv",       "mV", 30, "min"),
-           ("echo",  "residue_mv",          "mV", 20, "max"),
+           ("lane",  "residue_mv",          "mV", 20, "max"),
            ("model", "rotator_step_max_ps", "ps", 3,  "max"))
 
 
@@ -115,25 +114,29 @@ def run_bench(bench, corner, variant):
 
 
 def study(corner, variant):
-    """Echo bench, then the model's eye and rotator step from its receiver.
+    """Lane bench, with its echo segment, then the model's eye and rotator
+    step from its receiver.
 
-    The model figures come from the receiver that the echo bench saved in
+    The model figures come from the receiver that the lane bench saved in
     its own run folder, at the model bench's own best codes.
     """
-    echo = run_bench("echo", corner, variant)
+    lane = run_bench("lane", corner, variant)
     sys.path.insert(0, str(spice.ROOT / "benches"))
     import model as model_bench
     from gemtwin import model
     from gemtwin.model import tuning
-    receiver = model.Receiver.load(OUT / f"{corner}_{variant}" / "echo" / "receiver.npz")
+    receiver = model.Receiver.load(OUT / f"{corner}_{variant}" / "lane" / "receiver.npz")
     codes = tuning.best_codes(receiver, model_bench.BER)
-    found = {"model": model_bench.figures(receiver, codes, spice.corner(corner)["vdd"]), "echo": echo}
+    found = {"model": model_bench.figures(receiver, codes, spice.corner(corner)["vdd"]),
+             "lane": lane}
     row = {}
     for bench, name, _, _, _ in FIGURES:
         if name not in found[bench]:
             raise StudyError(f"the {bench} figures hold no {name} at {corner} ({variant})")
         row[name] = found[bench][name]
-    row["echo_bits"] = echo.get("bits", float("nan"))
+    if "residue_bits" not in lane:
+        raise StudyError(f"the lane figures hold no residue_bits at {corner} ({variant})")
+    row["echo_bits"] = lane["residue_bits"]
     return row
 
 

@@ -1,5 +1,5 @@
 // ----------------------------------------------------------------------------
-// decoders.sv : rotator and margin DAC code decoders
+// decoders.sv : rotator, margin DAC and replica code decoders
 // ----------------------------------------------------------------------------
 
 // Quadrant selects move only while their phase carries no weight, and codes
@@ -52,4 +52,21 @@ module dac_decoder (
         for (int index = 0; index < 7; index++)
             daclsb[index] = index < eighths;
     end
+endmodule
+
+
+// The replica's legs are binary weighted, so each pin is its field's bit.
+// Fields are packed step first, in the order that echo calibration takes.
+module replica_decoder (
+    input  logic [27:0] code,
+    output logic [4:0]  step,
+    output logic [3:0]  fastgain,
+    output logic [2:0]  fasttime,
+    output logic [3:0]  slowgain,
+    output logic [2:0]  slowtime,
+    output logic [2:0]  tap,
+    output logic [2:0]  skewrise,
+    output logic [2:0]  skewfall
+);
+    assign {skewfall, skewrise, tap, slowtime, slowgain, fasttime, fastgain, step} = code;
 endmodule

@@ -31,8 +31,7 @@ module engine #(
     output logic [LANES*3-1:0]   launch,          // Gray code
     output logic [LANES*2-1:0]   tx_mode,
     output logic [LANES*8-1:0]   dac,
-    output logic [LANES*5-1:0]   step,
-    output logic [LANES*4-1:0]   tail,
+    output logic [LANES*28-1:0]  replica,         // replica fields, step lowest
     output logic [LANES*4-1:0]   dcc,
     output logic [LANES*2-1:0]   peak,
     output logic [LANES-1:0]     cal,
@@ -72,6 +71,16 @@ module engine #(
     typedef enum logic [1:0] {FIELD_TRIM, FIELD_DAC, FIELD_DCC} field_t;
     typedef enum logic [1:0] {TEST_HALF, TEST_ANY, TEST_ALL} test_t;
 
+    // echo calibration fields, replica fields in their packing order
+    localparam logic [3:0] SCAN_LAUNCH = 4'd0, SCAN_STEP = 4'd1, SCAN_FASTGAIN = 4'd2,
+                           SCAN_FASTTIME = 4'd3, SCAN_SLOWGAIN = 4'd4, SCAN_SLOWTIME = 4'd5,
+                           SCAN_TAP = 4'd6, SCAN_SKEWRISE = 4'd7, SCAN_SKEWFALL = 4'd8;
+
+    // echo calibration rounds
+    localparam logic [1:0] ROUND_LAUNCH = 2'd0, ROUND_FIRST = 2'd1, ROUND_SECOND = 2'd2,
+                           ROUND_RELAUNCH = 2'd3;
+    localparam logic [1:0] SECOND_PASSES = 2'd3;   // most passes of one code either side
+
     // ------------------------------------------------------------------------
     // Registers
     // ------------------------------------------------------------------------
@@ -86,9 +95,15 @@ module engine #(
     logic [2:0]  launch_gray_r [LANES];       // pins, Gray code of launch_r
     logic [3:0]  dcc_r     [LANES];
     logic [1:0]  peak_r    [LANES];
-    logic [4:0]  step_r    [LANES];
     logic [7:0]  dac_r     [LANES];
-    logic [3:0]  tail_r    [LANES];
+    logic [4:0]  step_r     [LANES];
+    logic [3:0]  fastgain_r [LANES];
+    logic [2:0]  fasttime_r [LANES];
+    logic [3:0]  slowgain_r [LANES];
+    logic [2:0]  slowtime_r [LANES];
+    logic [2:0]  tap_r      [LANES];
+    logic [2:0]  skewrise_r [LANES];
+    logic [2:0]  skewfall_r [LANES];
     logic        cal_r     [LANES];
     logic        mid_r     [LANES];
     logic [1:0]  mode_r    [LANES];
@@ -111,8 +126,8 @@ module engine #(
             assign launch[3*l +: 3]  = launch_gray_r[l];
             assign tx_mode[2*l +: 2] = mode_r[l];
             assign dac[8*l +: 8]     = dac_r[l];
-            assign step[5*l +: 5]    = step_r[l];
-            assign tail[4*l +: 4]    = tail_r[l];
+            assign replica[28*l +: 28] = {skewfall_r[l], skewrise_r[l], tap_r[l], slowtime_r[l],
+                                          slowgain_r[l], fasttime_r[l], fastgain_r[l], step_r[l]};
             assign dcc[4*l +: 4]     = dcc_r[l];
             assign peak[2*l +: 2]    = peak_r[l];
             assign cal[l]            = cal_r[l];
@@ -487,9 +502,14 @@ module engine #(
     run_t              run, run_after_ask;
     logic [LANES-1:0]  lane_dropped;          // lane left out after a time-out
     logic [23:0]       step_time, far_time;
-    logic [2:0]        scan_field;            // 0 launch, 1 step, 2 tail
-    logic              scan_fine;
+    logic [3:0]        scan_field, next_field;
+    logic [1:0]        scan_round, next_round, scan_pass;
+    logic              scan_fine, scan_skip, scan_last_field, scan_moved, field_moved;
+    logic [5:0]        field_now;             // lane's code of next_field
+    logic [5:0]        start_code, start_last;
+    logic              start_fine;
     logic [5:0]        scan_code, scan_last, scan_best, plateau_start, scan_centre, scan_next;
+    logic [5:0]        scan_origin;           // code the field held, kept on a tie
     logic              on_plateau;
     logic [7:0]        spread, spread_best;
     logic signed [8:0] edge_any, edge_all;
@@ -502,7 +522,7 @@ module engine #(
     logic [2:0]        current_step;
     logic              lane_timed_out;
     logic [1:0]        lane_write_mode;
-    logic              lane_write_mid, lane_write;
+    logic              lane_write_mid, lane_write_cal, lane_write;
     logic [2:0]        ask_kind;
     logic              sequence_measure;
 
@@ -527,22 +547,75 @@ module engine #(
                                                             : 9'sd127;
     endfunction
 
+    // In the first pass the fields of four bits or more are scanned on a
+    // grid of pitch 4 from code 2 and then within 2 codes of the grid's
+    // best, which reaches every code. Launch and the narrower fields go code
+    // by code, and the second pass looks one code either side.
+    function automatic logic [5:0] field_top(input logic [3:0] field);
+        case (field)
+            SCAN_STEP:                    return 6'd31;
+            SCAN_FASTGAIN, SCAN_SLOWGAIN: return 6'd15;
+            default:                      return 6'd7;
+        endcase
+    endfunction
+
+    function automatic logic field_coarse(input logic [3:0] field);
+        return field == SCAN_STEP || field == SCAN_FASTGAIN || field == SCAN_SLOWGAIN;
+    endfunction
+
     always_comb
         if (!scan_fine)
             scan_next = scan_code + 6'd4;
-        else if (scan_field != 3'd0 && scan_code + 6'd1 == scan_centre)
+        else if (scan_skip && scan_code + 6'd1 == scan_centre)
             scan_next = scan_code + 6'd2;
         else
             scan_next = scan_code + 6'd1;
 
-    // scan ranges of the echo fields
-    function automatic logic [5:0] field_top(input logic [2:0] field);
-        case (field)
-            3'd0:    return 6'd7;
-            3'd1:    return 6'd31;
-            default: return 6'd15;
+    // Launch, every replica field, the fields again one code either side
+    // until none moves (at most SECOND_PASSES times), then launch again.
+    always_comb begin
+        scan_last_field = scan_round == ROUND_RELAUNCH;
+        field_moved     = scan_moved || scan_best != scan_origin;
+        next_field      = scan_field + 4'd1;
+        next_round      = scan_round;
+        if (scan_round == ROUND_LAUNCH) begin
+            next_field = SCAN_STEP;
+            next_round = ROUND_FIRST;
+        end else if (scan_field == SCAN_SKEWFALL) begin
+            if (scan_round == ROUND_FIRST
+                || field_moved && scan_pass != SECOND_PASSES - 2'd1) begin
+                next_field = SCAN_STEP;
+                next_round = ROUND_SECOND;
+            end else begin
+                next_field = SCAN_LAUNCH;
+                next_round = ROUND_RELAUNCH;
+            end
+        end
+        case (next_field)
+            SCAN_LAUNCH:   field_now = 6'(launch_r[lane_index]);
+            SCAN_STEP:     field_now = 6'(step_r[lane_index]);
+            SCAN_FASTGAIN: field_now = 6'(fastgain_r[lane_index]);
+            SCAN_FASTTIME: field_now = 6'(fasttime_r[lane_index]);
+            SCAN_SLOWGAIN: field_now = 6'(slowgain_r[lane_index]);
+            SCAN_SLOWTIME: field_now = 6'(slowtime_r[lane_index]);
+            SCAN_TAP:      field_now = 6'(tap_r[lane_index]);
+            SCAN_SKEWRISE: field_now = 6'(skewrise_r[lane_index]);
+            default:       field_now = 6'(skewfall_r[lane_index]);
         endcase
-    endfunction
+
+        // settings of the next field's scan
+        start_fine = 1'b1;
+        start_code = 6'd0;
+        start_last = field_top(next_field);
+        if (next_round == ROUND_FIRST && field_coarse(next_field)) begin
+            start_fine = 1'b0;
+            start_code = 6'd2;
+            start_last = field_top(next_field) - 6'd1;
+        end else if (next_round == ROUND_SECOND) begin
+            start_code = field_now == 6'd0 ? 6'd0 : field_now - 6'd1;
+            start_last = field_now == field_top(next_field) ? field_now : field_now + 6'd1;
+        end
+    end
 
     always_ff @(posedge clock or negedge reset_n)
         if (!reset_n) begin
@@ -553,13 +626,16 @@ module engine #(
             search_go <= 1'b0; search_field <= FIELD_TRIM; search_test <= TEST_HALF;
             search_comparator <= '0; search_low <= '0; search_high <= '0; search_total <= '0;
             ask_go <= 1'b0; ask_command <= SIDE_IDLE; ask_kind <= '0;
-            scan_field <= '0; scan_fine <= 1'b0; scan_code <= '0; scan_last <= '0;
+            scan_field <= '0; scan_round <= '0; scan_fine <= 1'b0; scan_skip <= 1'b0;
+            scan_code <= '0; scan_last <= '0; scan_origin <= '0; scan_pass <= '0;
+            scan_moved <= 1'b0;
             scan_best <= '0; spread <= '0; spread_best <= '0; edge_any <= '0; edge_all <= '0;
             plateau_start <= '0; on_plateau <= 1'b0; scan_centre <= '0;
             edge_any_known <= 1'b0; edge_all_known <= 1'b0; wide <= 1'b0;
             rot_clean <= '0; rot_index <= '0; run_length <= '0; run_best <= '0; run_end <= '0;
             window_low <= '0; window_high <= '0; rot_probe <= '0; probe_high <= 1'b0;
             current_step <= '0; lane_write <= 1'b0; lane_write_mid <= 1'b0;
+            lane_write_cal <= 1'b0;
             lane_write_mode <= MODE_PRBS7;
         end else begin
             sequence_measure <= 1'b0;
@@ -629,6 +705,7 @@ module engine #(
                     else begin
                         lane_write        <= 1'b1;
                         lane_write_mid    <= 1'b1;
+                        lane_write_cal    <= control_cal_shorted;
                         lane_write_mode   <= MODE_PRBS7;
                         measure_on_duty   <= 1'b0;
                         measure_command   <= {1'b0, OPERATION_ONES,
@@ -653,7 +730,7 @@ module engine #(
                         end
                     end
 
-                // far end at mid, local PRBS: launch, step and tail in turn
+                // far end at mid, local PRBS: launch, the replica fields, launch
                 RUN_ECHO_ASK: begin
                     current_step  <= STEP_ECHO;
                     ask_kind      <= SIDE_IDLE;
@@ -666,13 +743,18 @@ module engine #(
                     else begin
                         lane_write      <= 1'b1;
                         lane_write_mid  <= 1'b0;
+                        lane_write_cal  <= 1'b0;
                         lane_write_mode <= MODE_PRBS7;
-                        scan_field      <= 3'd0;
-                        scan_fine       <= 1'b1;     // launch is scanned code by code
+                        scan_field      <= SCAN_LAUNCH;
+                        scan_round      <= ROUND_LAUNCH;
+                        scan_pass       <= '0;
+                        scan_fine       <= 1'b1;
+                        scan_skip       <= 1'b0;
                         scan_code       <= 6'd0;
                         scan_last       <= 6'd7;
                         spread_best     <= NO_SPREAD;
                         scan_best       <= 6'(launch_r[lane_index]);
+                        scan_origin     <= 6'(launch_r[lane_index]);
                         edge_any_known  <= 1'b0;
                         edge_all_known  <= 1'b0;
                         wide            <= 1'b0;
@@ -737,8 +819,9 @@ module engine #(
                 // within two codes of the best, because a spread that flat
                 // says only that no echo edge reaches a sampling instant.
                 RUN_ECHO_BEST: begin
-                    if (scan_field != 3'd0) begin
-                        if (spread < spread_best) begin
+                    if (scan_field != SCAN_LAUNCH) begin
+                        if (spread < spread_best
+                            || spread == spread_best && scan_code == scan_origin) begin
                             spread_best <= spread;
                             scan_best   <= scan_code;
                         end
@@ -755,32 +838,42 @@ module engine #(
                         on_plateau <= 1'b0;
                     run <= RUN_ECHO_NEXT;
                 end
-                // the fine pass skips the coarse code it is centred on
+                // The fine pass skips the coarse code it is centred on. A
+                // field whose every setting lost an edge keeps its code.
                 RUN_ECHO_NEXT:
                     if (scan_next <= scan_last) begin
                         scan_code <= scan_next;
                         run       <= RUN_ECHO_SET;
                     end else if (!scan_fine) begin
                         scan_fine   <= 1'b1;
+                        scan_skip   <= 1'b1;
                         scan_centre <= scan_best;
                         scan_code   <= scan_best >= 6'd2 ? scan_best - 6'd2 : 6'd0;
                         scan_last   <= scan_best + 6'd2 > field_top(scan_field)
                                      ? field_top(scan_field) : scan_best + 6'd2;
                         run         <= RUN_ECHO_SET;
-                    end else if (scan_field != 3'd2) begin
-                        scan_field  <= scan_field + 3'd1;
-                        scan_fine   <= 1'b0;
-                        scan_code   <= 6'd0;
-                        scan_last   <= field_top(scan_field + 3'd1);
-                        scan_best   <= scan_field == 3'd0 ? 6'(step_r[lane_index])
-                                                          : 6'(tail_r[lane_index]);
+                    end else if (!scan_last_field) begin
+                        scan_field  <= next_field;
+                        scan_round  <= next_round;
+                        scan_moved  <= next_field != SCAN_STEP && field_moved;
+                        if (scan_round == ROUND_SECOND && next_round == ROUND_SECOND
+                            && next_field == SCAN_STEP)
+                            scan_pass <= scan_pass + 2'd1;
+                        scan_fine   <= start_fine;
+                        scan_skip   <= 1'b0;
+                        scan_code   <= start_code;
+                        scan_last   <= start_last;
+                        scan_best   <= field_now;
+                        scan_origin <= field_now;
                         spread_best <= NO_SPREAD;
+                        on_plateau  <= 1'b0;
                         run         <= RUN_ECHO_SET;
                     end else
                         run <= RUN_LANE_END;
 
-                // far end sending PRBS7: error-free window over every fourth
-                // rot code of one 8 GHz turn
+                // Far end sending PRBS7: error-free window over every fourth
+                // rot code of one 8 GHz turn. This end idles at mid, so that
+                // the echo of a replica not yet trimmed cannot move the window.
                 RUN_ROT_ASK: begin
                     current_step  <= STEP_ROT;
                     ask_kind      <= SIDE_SEND;
@@ -792,7 +885,8 @@ module engine #(
                     if (lane_dropped[lane_index] || far_absent) run <= RUN_LANE_END;
                     else begin
                         lane_write      <= 1'b1;
-                        lane_write_mid  <= 1'b0;
+                        lane_write_mid  <= 1'b1;
+                        lane_write_cal  <= 1'b0;
                         lane_write_mode <= MODE_PRBS7;
                         rot_index       <= '0;
                         measure_on_duty <= 1'b0;
@@ -1014,14 +1108,11 @@ module engine #(
         end
 
     // What the sequencer writes into the lane it is working on
-    logic       trim_write, dac_write, dcc_write, launch_write, step_write, tail_write;
-    logic       rot_write, width_write, spread_write, slip_write, status_write, flat_write;
-    logic       timeout_write;
+    logic       trim_write, dac_write, dcc_write, echo_write, rot_write, width_write;
+    logic       spread_write, slip_write, status_write, flat_write, timeout_write;
     logic [6:0] rot_value;
-    logic [5:0] width_value;
-    logic [4:0] step_value;
-    logic [3:0] tail_value;
-    logic [2:0] launch_value, status_index;
+    logic [5:0] width_value, echo_value;
+    logic [2:0] status_index;
     logic [7:0] dac_value;
     logic       status_pass, status_timeout, field_done;
 
@@ -1033,13 +1124,10 @@ module engine #(
         dac_write    = search_write && search_field == FIELD_DAC || run == RUN_ECHO_BEST;
         dac_value    = run == RUN_ECHO_BEST ? 8'd0 : search_code[7:0];
 
-        launch_write = (run == RUN_ECHO_SET || field_done) && scan_field == 3'd0;
-        step_write   = (run == RUN_ECHO_SET || field_done) && scan_field == 3'd1;
-        tail_write   = (run == RUN_ECHO_SET || field_done) && scan_field == 3'd2;
-        launch_value = run == RUN_ECHO_SET ? scan_code[2:0] : scan_best[2:0];
-        step_value   = run == RUN_ECHO_SET ? scan_code[4:0] : scan_best[4:0];
-        tail_value   = run == RUN_ECHO_SET ? scan_code[3:0] : scan_best[3:0];
-        spread_write = field_done && scan_field == 3'd2;
+        // the echo field under scan takes each setting, then its best
+        echo_write   = run == RUN_ECHO_SET || field_done;
+        echo_value   = run == RUN_ECHO_SET ? scan_code : scan_best;
+        spread_write = field_done && scan_last_field;
 
         rot_write    = run == RUN_ROT_MEASURE || run == RUN_ROT_EDGE || run == RUN_ROT_SET;
         case (run)
@@ -1065,7 +1153,7 @@ module engine #(
                      && (search_failed || search_comparator == 2'd3)) begin
             status_pass    = !search_failed && search_found && flat_r[lane_index] == 4'b0;
             status_timeout = search_failed;
-        end else if (field_done && scan_field == 3'd2)
+        end else if (field_done && scan_last_field)
             status_pass = spread_best != NO_SPREAD;
         else if ((run == RUN_ECHO_ANY_WAIT || run == RUN_ECHO_ALL_WAIT) && search_done
                  && search_failed)
@@ -1097,8 +1185,11 @@ module engine #(
             always_ff @(posedge clock or negedge reset_n)
                 if (!reset_n) begin
                     trim_r[l] <= {4{6'd32}}; rot_r[l] <= '0; launch_goal_r[l] <= 3'd0;
-                    dcc_r[l] <= 4'd8; peak_r[l] <= 2'd2; step_r[l] <= 5'd16; dac_r[l] <= '0;
-                    tail_r[l] <= 4'd8; cal_r[l] <= 1'b0; mid_r[l] <= 1'b1;
+                    dcc_r[l] <= 4'd8; peak_r[l] <= 2'd2; dac_r[l] <= '0;
+                    step_r[l] <= 5'd16; fastgain_r[l] <= 4'd8; fasttime_r[l] <= 3'd4;
+                    slowgain_r[l] <= 4'd8; slowtime_r[l] <= 3'd4; tap_r[l] <= 3'd0;
+                    skewrise_r[l] <= 3'd4; skewfall_r[l] <= 3'd4;
+                    cal_r[l] <= 1'b0; mid_r[l] <= 1'b1;
                     mode_r[l] <= MODE_PRBS7; pass_r[l] <= '0; fail_r[l] <= '0;
                     timeout_r[l] <= '0; flat_r[l] <= '0; slip_r[l] <= '0; width_r[l] <= '0;
                     spread_r[l] <= '0;
@@ -1114,10 +1205,18 @@ module engine #(
                     end
                     if (bus && address[2:0] == 3'd2) begin
                         dac_r[l]  <= write_data[7:0];
-                        tail_r[l] <= write_data[11:8];
                         cal_r[l]  <= write_data[16];
                         mid_r[l]  <= write_data[17];
                         mode_r[l] <= write_data[21:20];
+                    end
+                    if (bus && address[2:0] == 3'd6) begin
+                        fastgain_r[l] <= write_data[3:0];
+                        fasttime_r[l] <= write_data[6:4];
+                        slowgain_r[l] <= write_data[11:8];
+                        slowtime_r[l] <= write_data[14:12];
+                        tap_r[l]      <= write_data[18:16];
+                        skewrise_r[l] <= write_data[22:20];
+                        skewfall_r[l] <= write_data[26:24];
                     end
 
                     // far end's commands
@@ -1131,7 +1230,7 @@ module engine #(
                         if (lane_write) begin
                             mid_r[l]  <= lane_write_mid;
                             mode_r[l] <= lane_write_mode;
-                            cal_r[l]  <= lane_write_mid && control_cal_shorted;
+                            cal_r[l]  <= lane_write_cal;
                         end
                         if (trim_write)
                             case (search_comparator)
@@ -1142,9 +1241,18 @@ module engine #(
                             endcase
                         if (dcc_write)    dcc_r[l]    <= search_code[3:0];
                         if (dac_write)    dac_r[l]    <= dac_value;
-                        if (launch_write) launch_goal_r[l] <= launch_value;
-                        if (step_write)   step_r[l]   <= step_value;
-                        if (tail_write)   tail_r[l]   <= tail_value;
+                        if (echo_write)
+                            case (scan_field)
+                                SCAN_LAUNCH:   launch_goal_r[l] <= echo_value[2:0];
+                                SCAN_STEP:     step_r[l]        <= echo_value[4:0];
+                                SCAN_FASTGAIN: fastgain_r[l]    <= echo_value[3:0];
+                                SCAN_FASTTIME: fasttime_r[l]    <= echo_value[2:0];
+                                SCAN_SLOWGAIN: slowgain_r[l]    <= echo_value[3:0];
+                                SCAN_SLOWTIME: slowtime_r[l]    <= echo_value[2:0];
+                                SCAN_TAP:      tap_r[l]         <= echo_value[2:0];
+                                SCAN_SKEWRISE: skewrise_r[l]    <= echo_value[2:0];
+                                default:       skewfall_r[l]    <= echo_value[2:0];
+                            endcase
                         if (spread_write) spread_r[l] <= spread_best;
                         if (rot_write)    rot_r[l]    <= rot_value;
                         if (width_write)  width_r[l]  <= width_value;
@@ -1207,11 +1315,15 @@ module engine #(
                                     dcc_r[read_lane], 1'b0, launch_r[read_lane], 1'b0,
                                     rot_r[read_lane]};
                 3'd2: read_data <= {10'b0, mode_r[read_lane], 2'b0, mid_r[read_lane],
-                                    cal_r[read_lane], 4'b0, tail_r[read_lane], dac_r[read_lane]};
+                                    cal_r[read_lane], 8'b0, dac_r[read_lane]};
                 3'd3: read_data <= {4'b0, flat_r[read_lane], 2'b0, timeout_r[read_lane],
                                     2'b0, fail_r[read_lane], 2'b0, pass_r[read_lane]};
                 3'd4: read_data <= {2'b0, width_r[read_lane], 2'b0, slip_r[read_lane], 16'b0};
                 3'd5: read_data <= {24'b0, spread_r[read_lane]};
+                3'd6: read_data <= {5'b0, skewfall_r[read_lane], 1'b0, skewrise_r[read_lane],
+                                    1'b0, tap_r[read_lane], 1'b0, slowtime_r[read_lane],
+                                    slowgain_r[read_lane], 1'b0, fasttime_r[read_lane],
+                                    fastgain_r[read_lane]};
                 default: read_data <= '0;
             endcase
         else

@@ -44,9 +44,15 @@ module gemtwin_logic #(
     output logic [LANES-1:0]    load,
     output logic [LANES*3-1:0]  launch,         // Gray code
     output logic [LANES*4-1:0]  dcc,
-    output logic [LANES*5-1:0]  step,
-    output logic [LANES*4-1:0]  tail,
     output logic [LANES*2-1:0]  peak,
+    output logic [LANES*5-1:0]  step,
+    output logic [LANES*4-1:0]  fastgain,
+    output logic [LANES*3-1:0]  fasttime,
+    output logic [LANES*4-1:0]  slowgain,
+    output logic [LANES*3-1:0]  slowtime,
+    output logic [LANES*3-1:0]  tap,
+    output logic [LANES*3-1:0]  skewrise,
+    output logic [LANES*3-1:0]  skewfall,
     output logic [LANES*24-1:0] trim,           // trima in the low six bits
     output logic [LANES-1:0]    dacsign,
     output logic [LANES*16-1:0] dacfull,
@@ -62,19 +68,20 @@ module gemtwin_logic #(
     logic [LANES*3-1:0]  launch_code;
     logic [LANES*2-1:0]  tx_mode;
     logic [LANES*8-1:0]  dac_code;
+    logic [LANES*28-1:0] replica_code;
     logic                window_end;
 
     engine #(.LANES(LANES)) control (
         .clock(config_clock), .reset_n, .address, .write, .write_data, .read_data,
         .present, .settled, .start, .command, .busy, .done, .result, .duty, .window_end,
-        .trim, .rot(rot_code), .launch(launch_code), .tx_mode, .dac(dac_code), .step, .tail,
-        .dcc, .peak, .cal, .mid,
+        .trim, .rot(rot_code), .launch(launch_code), .tx_mode, .dac(dac_code),
+        .replica(replica_code), .dcc, .peak, .cal, .mid,
         .far_request, .far_command, .far_acknowledge,
         .near_request, .near_command, .near_acknowledge, .trace);
 
     generate
         for (genvar l = 0; l < LANES; l++) begin : lanes
-            lane slice (
+            lane #(.INDEX(l)) slice (
                 .config_clock, .config_reset_n(reset_n), .window_end,
                 .tx_clock(tx_clock[l]), .rx_clock(rx_clock[l]),
                 .rxd(rxd[8*l +: 8]), .d(d[8*l +: 8]),
@@ -91,6 +98,12 @@ module gemtwin_logic #(
             dac_decoder margin (.code(dac_code[8*l +: 8]), .dacsign(dacsign[l]),
                                 .dacfull(dacfull[16*l +: 16]), .dacpart(dacpart[16*l +: 16]),
                                 .daclsb(daclsb[7*l +: 7]));
+
+            replica_decoder replica (.code(replica_code[28*l +: 28]), .step(step[5*l +: 5]),
+                                     .fastgain(fastgain[4*l +: 4]), .fasttime(fasttime[3*l +: 3]),
+                                     .slowgain(slowgain[4*l +: 4]), .slowtime(slowtime[3*l +: 3]),
+                                     .tap(tap[3*l +: 3]), .skewrise(skewrise[3*l +: 3]),
+                                     .skewfall(skewfall[3*l +: 3]));
         end
     endgenerate
 endmodule

@@ -2,7 +2,9 @@
 // lane.sv : one lane's forwarded-clock domains and their crossings
 // ----------------------------------------------------------------------------
 
-module lane (
+module lane #(
+    parameter int INDEX = 0                // lane number, sets its PRBS seed
+) (
     input  logic        config_clock,
     input  logic        config_reset_n,
     input  logic        window_end,
@@ -92,8 +94,9 @@ module lane (
     assign settled = rot_settled && tx_settled;
 
     // data path
-    lane_tx transmit (.clock(tx_clock), .reset_n(tx_reset_n), .mode, .data(tx_data),
-                      .word_clock(tx_word_clock), .d);
+    lane_tx #(.INDEX(INDEX)) transmit (
+        .clock(tx_clock), .reset_n(tx_reset_n), .mode, .data(tx_data),
+        .word_clock(tx_word_clock), .d);
 
     lane_rx receive (.clock(rx_clock), .reset_n(rx_reset_n), .rxd,
                      .word_clock(rx_word_clock), .data(rx_data),

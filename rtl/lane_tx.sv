@@ -2,7 +2,9 @@
 // lane_tx.sv : transmit words, PRBS generator and 32:8 stage
 // ----------------------------------------------------------------------------
 
-module lane_tx (
+module lane_tx #(
+    parameter int INDEX = 0               // lane, sets the PRBS seed
+) (
     input  logic        clock,            // tck2, 2 GHz
     input  logic        reset_n,
     input  logic [1:0]  mode,             // 0 PRBS7, 1 PRBS31, 2 marker, 3 data
@@ -12,7 +14,24 @@ module lane_tx (
 );
     localparam logic [31:0] MARKER = 32'h0000_FFFF;
 
-    logic [1:0]  beat;
+    // PRBS7 runs on the word's top 7 bits and PRBS31 on its top 31. Lane n
+    // starts 8n bits along the PRBS7 sequence from the all-ones state, so
+    // the 16 lanes sit at least 7 bits apart. The lower bits come from a
+    // golden-ratio hash of the lane, because PRBS7 windows taken as PRBS31
+    // states can put two lanes' PRBS31 streams only 32 bits apart.
+    function automatic logic [31:0] lane_seed(input int lane);
+        logic [6:0]  state;
+        logic [31:0] spread;
+        state = '1;
+        for (int shift = 0; shift < 8 * lane; shift++)
+            state = {state[0] ^ state[1], state[6:1]};
+        spread = 32'(lane + 1) * 32'h9E37_79B9;
+        return {state, spread[24:0]};
+    endfunction
+
+    localparam logic [31:0] SEED = lane_seed(INDEX);
+
+    logic [1:0]  beat, source;
     logic [31:0] word, generated;
 
     // word clock
@@ -26,15 +45,21 @@ module lane_tx (
     prbs_word generator (.long_order(mode == 2'd1), .check(1'b0), .previous(word),
                          .present(32'b0), .next(generated));
 
-    // A PRBS that starts from zeros, or from the marker's zero half, would
-    // stay at zero, so it restarts from ones.
+    // A PRBS restarts from the seed whenever its mode is entered, because
+    // the marker's zero half would stall PRBS7 and lanes leaving the marker
+    // together would otherwise send the same PRBS31.
     always_ff @(posedge word_clock or negedge reset_n)
-        if (!reset_n) word <= '1;
-        else case (mode)
-            2'd2:    word <= MARKER;
-            2'd3:    word <= data;
-            default: word <= generated == 32'b0 ? '1 : generated;
-        endcase
+        if (!reset_n) begin
+            word   <= SEED;
+            source <= 2'd0;
+        end else begin
+            source <= mode;
+            case (mode)
+                2'd2:    word <= MARKER;
+                2'd3:    word <= data;
+                default: word <= mode != source ? SEED : generated;
+            endcase
+        end
 
     // 32:8, first byte in the beat after the word edge
     always_ff @(posedge clock or negedge reset_n)

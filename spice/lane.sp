@@ -7,7 +7,10 @@
 + rxd7 rxd6 rxd5 rxd4 rxd3 rxd2 rxd1 rxd0 rck2 duty
 + mid cal load sela selb therm15 therm14 therm13 therm12 therm11 therm10 therm9 therm8
 + therm7 therm6 therm5 therm4 therm3 therm2 therm1 therm0 launch2 launch1 launch0
-+ dcc3 dcc2 dcc1 dcc0 step4 step3 step2 step1 step0 tail3 tail2 tail1 tail0
++ dcc3 dcc2 dcc1 dcc0 step4 step3 step2 step1 step0
++ fastgain3 fastgain2 fastgain1 fastgain0 fasttime2 fasttime1 fasttime0
++ slowgain3 slowgain2 slowgain1 slowgain0 slowtime2 slowtime1 slowtime0 tap2 tap1 tap0
++ skewrise2 skewrise1 skewrise0 skewfall2 skewfall1 skewfall0
 + peak1 peak0
 + dacsign dacfull0 dacfull1 dacfull2 dacfull3 dacfull4 dacfull5 dacfull6
 + dacfull7 dacfull8 dacfull9 dacfull10 dacfull11 dacfull12 dacfull13 dacfull14
@@ -36,10 +39,12 @@ xrxdivider clk8 clk8b rck_0 rck_90 rck_180 rck_270 rxck2 vdd vss clk_divider
 xtxclock  ck4_0 ck4_90 ck4_180 ck4_270 ck2 launch2 launch1 launch0
 +         tck_0 tck_90 tck_180 tck_270 tck2 vdd vss tx_clock_buffer
 xserial   d7 d6 d5 d4 d3 d2 d1 d0 tck2 tck_0 tck_90 tck_180 tck_270 txd txdb
-+         vdd vss tx_serializer
++         txlate5 txlate6 vdd vss tx_serializer
 xdriver   txd txdb mid pad vdd vss tx_driver
-xreplica  txd txdb mid step4 step3 step2 step1 step0 tail3 tail2 tail1 tail0 ref
-+         vdd vss tx_replica
+xreplica  txd txdb txlate5 txlate6 mid step4 step3 step2 step1 step0
++         fastgain3 fastgain2 fastgain1 fastgain0 fasttime2 fasttime1 fasttime0
++         slowgain3 slowgain2 slowgain1 slowgain0 slowtime2 slowtime1 slowtime0 tap2 tap1 tap0
++         skewrise2 skewrise1 skewrise0 skewfall2 skewfall1 skewfall0 ref vdd vss tx_replica
 
 * ----------------------------------------------------------------------------
 * Receive path
@@ -104,6 +109,8 @@ cwrck2   rck2    vss {3f*cap_scale*wire_scale}
 
 cwtxd    txd  vss {0.15f*cap_scale*wire_scale}
 cwtxdb   txdb vss {0.15f*cap_scale*wire_scale}
+cwtxl5   txlate5 vss {0.15f*cap_scale*wire_scale}
+cwtxl6   txlate6 vss {0.15f*cap_scale*wire_scale}
 cwref    ref  vss {0.15f*cap_scale*wire_scale}
 cwoutp   outp vss {0.15f*cap_scale*wire_scale}
 cwoutn   outn vss {0.15f*cap_scale*wire_scale}

@@ -156,10 +156,28 @@ def test_ctle_local_row_either_sign(change, missed):
 def test_serializer_errors_fail():
     text = "".join(f"setup_stream{stream} = 100\nhold_stream{stream} = {80 - stream}\n"
                    for stream in range(4))
+    text += "".join(f"setup_streamlate{late}_{stream} = 90\nhold_streamlate{late}_{stream} = 70\n"
+                    for late in (5, 6) for stream in range(4))
     text += "bit_errors = 2\nbits_checked = 64\ntxd_jitter_pp_ps = 5\n"
+    text += "late5_errors = 0\nlate5_checked = 59\nlate6_errors = 3\nlate6_checked = 58\n"
     verdict = crossed.judge(record("tx_serializer", text))
-    assert verdict.faults == ["2 bit errors"]
+    assert verdict.faults == ["2 bit errors", "3 txlate6 bit errors"]
     assert "setup/hold 100.0/77.0 ps" in verdict.figures
+
+
+def test_serializer_late_hold_fails_on_either_output():
+    text = "".join(f"setup_stream{stream} = 100\nhold_stream{stream} = 80\n" for stream in range(4))
+    text += "".join(f"setup_streamlate{late}_{stream} = 90\nhold_streamlate{late}_{stream} = "
+                    f"{-4 if (late, stream) == (5, 2) else 70}\n"
+                    for late in (5, 6) for stream in range(4))
+    text += "bit_errors = 0\nbits_checked = 64\ntxd_jitter_pp_ps = 5\n"
+    text += "late5_errors = 0\nlate5_checked = 59\nlate6_errors = 0\nlate6_checked = 58\n"
+    verdict = crossed.judge(record("tx_serializer", text))
+    assert verdict.faults == ["txlate5 setup 90.0 ps, hold -4.0 ps"]
+    verdict = crossed.judge(record("tx_serializer", text.replace("late5_checked = 59", "late5_checked = 6")))
+    assert "6 txlate5 bits checked" in verdict.faults
+    verdict = crossed.judge(record("tx_serializer", text.replace("late6_errors = 0\n", "")))
+    assert verdict.faults[-1] == "no figure late6_errors" and not verdict.judged
 
 
 def test_missing_figure_fails():

@@ -27,14 +27,20 @@ def ends():
     return training.decode_end(registers["near"]), training.decode_end(registers["far"]), registers
 
 
+def replica(end):
+    return tuple(end[name] for name in bench.REPLICA_NAMES)
+
+
 def test_fields_decode_to_their_codes(ends):
     near, far, _ = ends
     assert near["trim"] == [39, 28, 43, 25]
-    assert (near["rot"], near["launch"], near["dcc"], near["peak"], near["step"]) == (38, 3, 12, 2, 20)
-    assert (near["dac"], near["tail"], near["mid"]) == (0, 6, 0)
+    assert (near["rot"], near["launch"], near["dcc"], near["peak"]) == (38, 3, 12, 2)
+    assert replica(near) == (20, 5, 1, 3, 6, 3, 5, 2)
+    assert (near["dac"], near["mid"]) == (0, 0)
     assert (near["slip"], near["rot_window"], near["echo_spread"]) == (31, 14, 13)
-    assert (far["rot"], far["launch"], far["dcc"], far["peak"], far["step"]) == (6, 4, 11, 1, 19)
-    assert far["dac"] == -3 and far["mid"] == 1
+    assert (far["rot"], far["launch"], far["dcc"], far["peak"]) == (6, 4, 11, 1)
+    assert replica(far) == (19, 12, 7, 0, 2, 0, 1, 7)
+    assert far["dac"] == -3 and far["mid"] == 1 and "tail" not in far
 
 
 def test_status_bits_give_pass_fail_and_timeout(ends):
@@ -58,22 +64,39 @@ def test_garbled_or_short_results_fail(tmp_path):
     garbled.write_text(text.replace("near 129", "near 129 x"))
     with pytest.raises(training.TrainingError):
         training.read_results(garbled)
+    # a result without the replica word fails too
+    old = tmp_path / "old.txt"
+    old.write_text("\n".join(line for line in text.splitlines() if not line.startswith("near 134")))
+    with pytest.raises(training.TrainingError):
+        training.read_results(old)
 
 
 def test_trace_lines_and_a_garbled_line(tmp_path):
     trace = training.read_trace(CASES / "logic_trace.txt")
     assert [entry["step"] for entry in trace] == ["duty", "offset", "echo", "rot", "slip"]
     assert trace[2]["dac"] == -24 and trace[2]["trim"] == [39, 28, 43, 24]
-    assert trace[4]["end"] == "far"
+    assert (trace[2]["tx_step"], trace[2]["fastgain"], trace[2]["skewfall"]) == (19, 5, 2)
+    assert trace[3]["mid"] == 1 and trace[3]["rot"] == 36
+    assert trace[4]["end"] == "far" and trace[4]["fastgain"] == 12
     broken = tmp_path / "trace.txt"
-    broken.write_text("near 335 1 0 0 16 8\n")
+    broken.write_text("near 335 1 0 0 16 8 0 8 8521760 70 0 1\n")
     with pytest.raises(training.TrainingError):
         training.read_trace(broken)
 
 
+def test_echo_cycles_span_one_end(tmp_path):
+    trace = training.read_trace(CASES / "logic_trace.txt")
+    assert bench.echo_cycles(trace) == 0
+    doubled = trace + [dict(trace[2], cycle=5000), dict(trace[2], cycle=7000, end="far")]
+    assert bench.echo_cycles(doubled) == 5000 - 2219
+    assert bench.echo_cycles(doubled, end="far") == 0
+    with pytest.raises(bench.BenchError):
+        bench.echo_cycles([entry for entry in trace if entry["step"] != "echo"])
+
+
 def test_trace_plot_is_written(tmp_path):
     trace = training.read_trace(CASES / "logic_trace.txt")
-    training.plot_trace(trace, tmp_path / "trace.png")
+    training.plot_trace(trace, tmp_path / "trace.png", title="case trace")
     assert (tmp_path / "trace.png").stat().st_size > 1000
     with pytest.raises(training.TrainingError):
         training.plot_trace([entry for entry in trace if entry["end"] == "far"],
@@ -113,15 +136,16 @@ def best_outcome(receiver):
     best = receiver.notes["best"]
     trims = [int(round(32 - receiver.tables["trim_offsets"][comparator, 32] / 0.002))
              for comparator in range(4)]
-    return {"rot": best["rot"], "launch": best["launch"], "step": best["step"],
-            "tail": best["tail"], "dcc": best["dcc"], "dac": 0, "peak": 2, "cal": 0,
-            "trim": trims, "status": dict.fromkeys(training.STEPS, "pass")}
+    return {"rot": best["rot"], "launch": best["launch"], "dcc": best["dcc"], "dac": 0,
+            "peak": 2, "cal": 0, "trim": trims, "status": dict.fromkeys(training.STEPS, "pass"),
+            **{name: best[name] for name in bench.REPLICA_NAMES}}
 
 
 def test_best_codes_pass_and_each_miss_is_caught(receiver):
     outcome = best_outcome(receiver)
     assert bench.judge_trained("near", receiver, outcome, 0.002) == []
-    for name, value in (("rot", outcome["rot"] + 5), ("launch", 6), ("dcc", 3)):
+    for name, value in (("rot", outcome["rot"] + 5), ("launch", 6), ("dcc", 3), ("tap", 1),
+                        ("step", outcome["step"] - 1)):
         misses = bench.judge_trained("near", receiver, dict(outcome, **{name: value}), 0.002)
         assert len(misses) == 1 and name in misses[0]
     # a DAC left on also moves every comparator's offset
@@ -134,6 +158,31 @@ def test_best_codes_pass_and_each_miss_is_caught(receiver):
     # half a UI away every comparator samples at an edge
     edge = bench.judge_trained("near", receiver, dict(outcome, rot=outcome["rot"] + 16), 0.002)
     assert any("error ratio" in miss for miss in edge)
+
+
+def test_replica_misses_name_each_field_off_its_best():
+    best = dict(bench.OFF_GRID)
+    receiver = Receiver.synthetic(best_replica=best)
+    outcome = dict(best)
+    assert bench.replica_misses("near", receiver, outcome) == []
+    off = dict(best, fastgain=best["fastgain"] + 1, skewfall=best["skewfall"] - 1)
+    assert bench.replica_misses("near", receiver, off) == [
+        f"near fastgain {best['fastgain'] + 1} against {best['fastgain']}",
+        f"near skewfall {best['skewfall'] - 1} against {best['skewfall']}"]
+    # judged without the replica, the same end passes its other checks
+    full = dict(best_outcome(receiver), fastgain=best["fastgain"] + 1)
+    assert bench.judge_trained("near", receiver, full, 0.002, replica=False) == []
+    assert len(bench.judge_trained("near", receiver, full, 0.002)) == 1
+
+
+def test_search_cases_lie_off_the_coarse_grids():
+    coarse = {name for name, width in codes.REPLICA_FIELDS if width >= 4}
+    for name in coarse:
+        grid = range(2, 1 << dict(codes.REPLICA_FIELDS)[name], 4)
+        assert bench.OFF_GRID[name] not in grid
+    assert all(bench.OFF_GRID[name] != codes.REPLICA_RESET[name] for name in bench.REPLICA_NAMES)
+    assert bench.NO_TAP["tap"] == 0
+    assert sum(bench.NO_TAP[name] != codes.REPLICA_RESET[name] for name in bench.REPLICA_NAMES) >= 6
 
 
 def test_worst_error_ratio_takes_the_worst_comparator(receiver):
@@ -217,3 +266,37 @@ def test_launch_walk_short_or_garbled_fails():
         bench.launch_walk_misses(["absent"])
     with pytest.raises(bench.BenchError):
         bench.launch_walk_misses([])
+
+
+# ----------------------------------------------------------------------------
+# Lane seeds
+# ----------------------------------------------------------------------------
+
+def test_first_bits_of_every_lane_are_read():
+    lines = (CASES / "logic_first.txt").read_text().splitlines()
+    sent = bench.first_bits(lines)
+    assert sorted(sent) == list(range(16))
+    assert sent[0][:8] == [1, 1, 1, 0, 1, 1, 0, 0]          # 0x37, bit 0 first
+    assert bench.seed_misses(sent) == []
+
+
+def test_lanes_sending_alike_are_caught_in_either_order():
+    sent = bench.first_bits((CASES / "logic_first.txt").read_text().splitlines())
+    same = dict(sent)
+    same[9] = list(sent[3])
+    assert bench.seed_misses(same) == ["lanes 3 and 9 send the same bits 0 UI apart"]
+    late = dict(sent)
+    late[2] = [0] + sent[12][:-1]                          # lane 12 one UI later
+    assert bench.seed_misses(late) == ["lanes 2 and 12 send the same bits 1 UI apart"]
+    early = dict(sent)
+    early[12] = sent[2][2:] + [0, 0]                       # two UI earlier, other order
+    assert bench.seed_misses(early) == ["lanes 2 and 12 send the same bits 2 UI apart"]
+
+
+def test_missing_or_garbled_first_bits_fail():
+    lines = (CASES / "logic_first.txt").read_text().splitlines()
+    for broken in (lines[:-1], lines + lines[:1], [line.replace("first 5 ", "first 5 x")
+                                                   for line in lines],
+                   [line.replace("first 7 e9", "first 7 e") for line in lines], []):
+        with pytest.raises(bench.BenchError):
+            bench.first_bits(broken)

@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------------
-# test_logic_decoders.py : RTL decoders and PRBS words against Python
+# test_logic_decoders.py : RTL decoders, registers and PRBS words against Python
 # ----------------------------------------------------------------------------
 import subprocess
 from pathlib import Path
@@ -7,10 +7,15 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from gemtwin import codes, prbs
+from gemtwin import codes, prbs, training
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = Path(__file__).resolve().parent / "cases"
+
+
+REPLICA_NAMES = [name for name, _ in codes.REPLICA_FIELDS]
+LANE_BASE = {name: 0 for name in ("rot", "dac", "launch", "dcc", "peak")}
+SEED_LANES = 16
 
 
 def simulate(top, sources, folder):
@@ -37,6 +42,30 @@ def prbs_lines(tmp_path_factory):
     return simulate("logic_prbs", ["prbs_word.sv"], tmp_path_factory.mktemp("prbs"))
 
 
+@pytest.fixture(scope="module")
+def seed_lines(tmp_path_factory):
+    return simulate("logic_seeds", ["prbs_word.sv", "lane_tx.sv"], tmp_path_factory.mktemp("seeds"))
+
+
+@pytest.fixture(scope="module")
+def register_lines(tmp_path_factory):
+    return simulate("logic_registers", training.RTL, tmp_path_factory.mktemp("registers"))
+
+
+def replica_pins(fields):
+    """Replica pins that codes.lane_pins gives for a dict of replica fields."""
+    pins = codes.lane_pins({**LANE_BASE, "trim": [0] * 4, **fields})
+    return {name: level for name, level in pins.items()
+            if name.rstrip("0123456789") in REPLICA_NAMES}
+
+
+def printed_replica_pins(texts):
+    pins = {}
+    for (name, _), text in zip(codes.REPLICA_FIELDS, texts):
+        pins.update(vector(text, name))
+    return pins
+
+
 # ----------------------------------------------------------------------------
 # Decoders
 # ----------------------------------------------------------------------------
@@ -56,6 +85,27 @@ def test_dac_decoder_matches_every_code(decoder_lines):
         pins = {"dacsign": int(sign), **vector(full, "dacfull"), **vector(part, "dacpart"),
                 **vector(lsb, "daclsb")}
         assert pins == codes.dac_pins(int(code)), f"dac {code}"
+
+
+def test_replica_decoder_matches_every_code_of_every_field(decoder_lines):
+    rows = [line for line in decoder_lines if line[0] == "replica"]
+    assert len(rows) == sum(1 << width for _, width in codes.REPLICA_FIELDS)
+    swept = set()
+    for row in rows:
+        packed, low, fields = int(row[1]), 0, {}
+        for name, width in codes.REPLICA_FIELDS:
+            fields[name] = (packed >> low) & ((1 << width) - 1)
+            low += width
+        assert printed_replica_pins(row[2:]) == replica_pins(fields), f"replica {fields}"
+        swept.update((name, value) for name, value in fields.items())
+    assert swept == {(name, code) for name, width in codes.REPLICA_FIELDS
+                     for code in range(1 << width)}
+
+
+def test_replica_comparison_catches_swapped_fields():
+    fields = dict(codes.REPLICA_RESET, skewrise=1, skewfall=6)
+    swapped = dict(fields, skewrise=6, skewfall=1)
+    assert replica_pins(fields) != replica_pins(swapped)
 
 
 def test_comparison_catches_a_swapped_select():
@@ -97,3 +147,114 @@ def test_checker_expects_the_clean_word_and_flags_a_flip(prbs_lines, order, flag
     # bit 5 is wrong itself, and in PRBS7 it feeds bits 11 and 12 as well
     for _, _, present, expected in flipped:
         assert bin(int(present, 16) ^ int(expected, 16)).count("1") == flagged
+
+
+# ----------------------------------------------------------------------------
+# Lane registers
+# ----------------------------------------------------------------------------
+
+def register_stages(lines):
+    """Register words and replica pins of each lane at each stage."""
+    words, pins = {}, {}
+    for line in lines:
+        if line[0] == "read":
+            lane = int(line[2])
+            words.setdefault((line[1], lane), {})[int(line[3]) - 8 * lane] = int(line[4])
+        elif line[0] == "pins":
+            pins[(line[1], int(line[2]))] = printed_replica_pins(line[3:])
+    return words, pins
+
+
+def replica_of(words):
+    decoded = training.decode_end({**words, 1: 0})
+    return {name: decoded[name] for name in REPLICA_NAMES}
+
+
+def test_replica_fields_reset_to_their_codes(register_lines):
+    words, pins = register_stages(register_lines)
+    for lane in (0, 1):
+        assert replica_of(words[("reset", lane)]) == codes.REPLICA_RESET
+        assert pins[("reset", lane)] == replica_pins(codes.REPLICA_RESET)
+
+
+def test_replica_fields_read_back_and_reach_their_pins(register_lines):
+    words, pins = register_stages(register_lines)
+    tops = {name: (1 << width) - 1 for name, width in codes.REPLICA_FIELDS}
+    written = {"ones": dict(tops, step=19),
+               "pattern": {"step": 19, "fastgain": 5, "fasttime": 0, "slowgain": 3,
+                           "slowtime": 6, "tap": 5, "skewrise": 1, "skewfall": 2}}
+    for stage, fields in written.items():
+        assert replica_of(words[(stage, 1)]) == fields, stage
+        assert pins[(stage, 1)] == replica_pins(fields), stage
+        # the other lane keeps its reset codes
+        assert replica_of(words[(stage, 0)]) == codes.REPLICA_RESET
+        assert pins[(stage, 0)] == replica_pins(codes.REPLICA_RESET)
+    # bits between the fields and the old tail bits read zero
+    assert words[("ones", 1)][0x86] == 0x0777_7F7F
+    assert training.decode_end({**words[("ones", 1)], 1: 0})["dac"] == 5
+    assert words[("ones", 1)][0x82] == 5
+
+
+# ----------------------------------------------------------------------------
+# Lane seeds
+# ----------------------------------------------------------------------------
+
+def seed_runs(lines):
+    """Each lane's words grouped into runs of one mode, in order."""
+    runs = {}
+    for line in lines:
+        if line[0] != "word":
+            continue
+        mode, lane, word = int(line[1]), int(line[2]), int(line[3], 16)
+        lane_runs = runs.setdefault(lane, [])
+        if not lane_runs or lane_runs[-1][0] != mode:
+            lane_runs.append((mode, []))
+        lane_runs[-1][1].append(word)
+    return runs
+
+
+def bits_of(words):
+    return np.array([(word >> index) & 1 for word in words for index in range(32)],
+                    dtype=np.uint8)
+
+
+def test_every_lane_runs_through_the_modes(seed_lines):
+    runs = seed_runs(seed_lines)
+    assert sorted(runs) == list(range(SEED_LANES))
+    for lane_runs in runs.values():
+        assert [mode for mode, _ in lane_runs] == [0, 2, 1, 2, 0]
+        assert all(word == 0x0000FFFF for word in lane_runs[1][1] + lane_runs[3][1])
+
+
+def test_prbs7_lanes_start_eight_bits_apart(seed_lines):
+    runs = seed_runs(seed_lines)
+    streams = {lane: bits_of(lane_runs[0][1][1:]) for lane, lane_runs in runs.items()}
+    for lane, stream in streams.items():
+        assert prbs.check(stream, order=7)[0] == 0, f"lane {lane}"
+        # lane n is lane 0 advanced by 8n bits, so at least 7 bits from any other
+        assert np.array_equal(stream[:-8 * lane or None], streams[0][8 * lane:]), f"lane {lane}"
+    seeds = [lane_runs[0][1][0] for lane_runs in runs.values()]
+    assert len(set(seeds)) == SEED_LANES
+    assert len({seed >> 25 for seed in seeds}) == SEED_LANES and 0 not in {seed >> 25 for seed in seeds}
+
+
+def test_each_mode_entry_reloads_the_seed(seed_lines):
+    for lane, lane_runs in seed_runs(seed_lines).items():
+        seed = lane_runs[0][1][0]
+        assert lane_runs[2][1][0] == seed, f"lane {lane} PRBS31"
+        # back in PRBS7 the lane repeats its first run word for word
+        assert lane_runs[4][1] == lane_runs[0][1][:len(lane_runs[4][1])], f"lane {lane}"
+
+
+def test_prbs31_lanes_differ_at_every_small_lag(seed_lines):
+    runs = seed_runs(seed_lines)
+    streams = {lane: bits_of(lane_runs[2][1][1:]) for lane, lane_runs in runs.items()}
+    for lane, stream in streams.items():
+        assert prbs.check(stream, order=31)[0] == 0, f"lane {lane}"
+        assert prbs.check(stream, order=7)[0] > 10
+    for first in range(SEED_LANES):
+        for second in range(first + 1, SEED_LANES):
+            for lag in range(-64, 65):
+                one = streams[first][max(lag, 0):streams[first].size + min(lag, 0)]
+                other = streams[second][max(-lag, 0):streams[second].size + min(-lag, 0)]
+                assert not np.array_equal(one, other), f"lanes {first}, {second} at lag {lag}"

@@ -16,9 +16,10 @@ from gemtwin.model.pulses import UI, Pulse, stream_sum
 CASES = Path(__file__).resolve().parent / "cases"
 ROOT = CASES.parent.parent
 ROT_STEP = 125e-12 / 64
-QUIET = dict(echo_step=0.0, echo_tail=0.0, echo_edge=0.0, crosstalk=0.0,
+NO_ECHO = {name: 0.0 for name, _ in registers.REPLICA_FIELDS}
+QUIET = dict(echo_weights=NO_ECHO, echo_edge=0.0, crosstalk=0.0,
              comparator_offsets=(0.0, 0.0, 0.0, 0.0), jitter=0.0, duty_residue=0.0)
-BEST = {"rot": 20, "launch": 3, "step": 16, "tail": 8, "trim": [32, 32, 32, 32]}
+BEST = {"rot": 20, "launch": 3, "trim": [32, 32, 32, 32], **registers.REPLICA_RESET}
 
 
 def quiet_receiver(**changes):
@@ -83,7 +84,7 @@ def test_echo_vanishes_for_a_known_pattern_and_returns_shifted():
 
 
 def test_echo_code_away_from_best_leaks():
-    receiver = quiet_receiver(echo_step=0.004)
+    receiver = quiet_receiver(echo_weights=dict(NO_ECHO, step=0.004))
     codes = dict(BEST, step=20)
     launch = receiver.launch_time(codes)
     bits = np.zeros(20, dtype=int)
@@ -96,9 +97,12 @@ def test_echo_code_away_from_best_leaks():
 
 
 def test_best_codes_find_the_known_best():
-    receiver = Receiver.synthetic(echo_step=0.004, echo_tail=0.003)
+    # every field off its reset code, some near an end
+    best = {name: (registers.REPLICA_RESET[name] + 3 * (index + 1)) % (1 << width)
+            for index, (name, width) in enumerate(registers.REPLICA_FIELDS)}
+    receiver = Receiver.synthetic(best_replica=best)
     found = tuning.best_codes(receiver)
-    assert (found["step"], found["tail"]) == (16, 8)
+    assert {name: found[name] for name in best} == best
     assert found["launch"] == 3
     assert abs(found["rot"] % 64 - 20) <= 2
     offsets = [receiver.offset(comparator, found) for comparator in range(4)]
@@ -236,16 +240,6 @@ def test_trim_fit_recovers_binary_weights():
     assert table[0] == pytest.approx(0.002)
 
 
-def test_tail_rows_follow_amplitude_and_time_constant():
-    rows = {8: np.zeros(3), 12: np.array([1.0, 0, 0]), 15: np.array([0, 0, 1.0])}
-    table = blocks.echo_tail_rows(rows, {})
-    assert table[8] == pytest.approx([0, 0, 0])
-    assert table[12] == pytest.approx([1, 0, 0])
-    assert table[15] == pytest.approx([0, 0, 1])
-    assert table[0] == pytest.approx([-2, 0, 0])
-    assert table[5] == pytest.approx([-2 / 3, 0, -1 / 3])
-
-
 def test_stream_sum_places_each_bit():
     pulse = Pulse(0.0, 1e-12, np.r_[np.ones(63), np.zeros(200)])
     values = stream_sum(pulse, np.array([1.0, -1.0, 1.0]), 1e-9, 1e-9 + UI * np.array([0.5, 1.5, 2.5, 3.5]))
@@ -334,7 +328,7 @@ def test_phase_error_uses_rising_edges_and_aperture():
 
 
 def test_compare_lane_agrees_with_its_own_model():
-    receiver = Receiver.synthetic(echo_step=0.0, echo_tail=0.0, echo_edge=0.0)
+    receiver = Receiver.synthetic(echo_weights=NO_ECHO, echo_edge=0.0)
     receiver.notes["aperture_ps"] = 4.0
     codes = BEST
     vdd = 0.7
@@ -556,14 +550,17 @@ def test_predriver_stand_in_comes_from_the_serializer(tmp_path):
     assert len(devices) == 16
     assert devices["nprepout"][1:5] == ["txd", "pre_early", "vdd", "vdd"]
     assert devices["nprenoutb"][1:5] == ["txdb", "pre_late", "0", "0"]
-    assert devices["nmuxlegp"][1:3] == ["pre_mux", "mux_in"]
+    assert devices["npremuxlegp"][1:3] == ["pre_mux", "mux_in"]
     assert not any("tck" in name for fields in devices.values() for name in fields[1:5])
     assert any(line.startswith("cpre") and "pre_early" in line for line in lines)
     # a resized output stage is carried into the stand-in
-    path.write_text(text.replace("npout           txd          early       vdd          vdd pmos_lvt l=20n nfin=13",
-                                 "npout           txd          early       vdd          vdd pmos_lvt l=20n nfin=14"))
+    import re
+    resized = re.sub(r"^(npout\s+txd\s+early\s+vdd\s+vdd\s+pmos_lvt\s+l=20n\s+nfin=)\d+",
+                     lambda match: match.group(1) + "99", text, flags=re.M)
+    assert resized != text
+    path.write_text(resized)
     changed = blocks.serializer_predriver(decks.Netlist(path))
-    assert "nprepout txd pre_early vdd vdd pmos_lvt l=20n nfin=14" in changed
+    assert "nprepout txd pre_early vdd vdd pmos_lvt l=20n nfin=99" in changed
 
 
 def test_predriver_stand_in_refuses_a_serializer_without_one(tmp_path):
@@ -572,3 +569,459 @@ def test_predriver_stand_in_refuses_a_serializer_without_one(tmp_path):
                     "npout txd mux vdd vdd pmos_lvt l=20n nfin=13\n.ends tx_serializer\n")
     with pytest.raises(ModelError, match="predriver"):
         blocks.serializer_predriver(decks.Netlist(path))
+
+
+# ----------------------------------------------------------------------------
+# Echo tables of the replica fields
+# ----------------------------------------------------------------------------
+
+def synthetic_tables(**changes):
+    from gemtwin.model.synthetic import tables
+    return tables(**changes)
+
+
+def test_echo_term_cut_short_fails():
+    values, notes = synthetic_tables()
+    name = registers.REPLICA_FIELDS[2][0]
+    short = dict(values)
+    short[f"echo_{name}_values"] = values[f"echo_{name}_values"][:, :int(40 * UI / 0.5e-12)]
+    with pytest.raises(ModelError, match="cut short"):
+        Receiver(short, notes)
+    # every echo table cut to 40 UI together: the tail would be dropped
+    cut = int(41 * UI / 0.5e-12)
+    short = {key: (value[..., :cut] if key.startswith("echo_") and np.ndim(value) >= 1
+                   and np.shape(value)[-1] > 1000 else value) for key, value in values.items()}
+    with pytest.raises(ModelError, match="short of 64 UI"):
+        Receiver(short, notes)
+    # a 64 UI table passes
+    Receiver(values, notes)
+
+
+def test_echo_code_beyond_the_measured_ones_fails():
+    values, notes = synthetic_tables()
+    name, width = registers.REPLICA_FIELDS[1]
+    partial = dict(values)
+    partial[f"echo_{name}_codes"] = values[f"echo_{name}_codes"][:-1]
+    partial[f"echo_{name}_values"] = values[f"echo_{name}_values"][:-1]
+    partial[f"echo_{name}_edges"] = values[f"echo_{name}_edges"][:-1]
+    with pytest.raises(ModelError, match="both ends"):
+        Receiver(partial, notes)
+    from gemtwin.model.receiver import interpolate_rows
+    rows = np.array([[0.0], [1.0], [3.0]])
+    assert interpolate_rows([0, 4, 7], rows, 2)[0] == pytest.approx(0.5)
+    assert interpolate_rows([0, 4, 7], rows, 6)[0] == pytest.approx(1 + 4 / 3)
+    with pytest.raises(ModelError):
+        interpolate_rows([0, 4, 7], rows, 8)
+
+
+def test_time_change_scales_with_the_gain_code():
+    values, notes = synthetic_tables()
+    names = [name for name, _ in registers.REPLICA_FIELDS]
+    gain, time = names.index("fastgain"), names.index("fasttime")
+    # a term whose amplitude follows the gain code from zero
+    reset = registers.REPLICA_RESET
+    gains = values["echo_fastgain_codes"]
+    scaled = dict(values, echo_scale=np.where(np.arange(len(names)) == time, float(gain), -1.0),
+                  echo_fasttime_scale=gains / reset["fastgain"])
+    receiver = Receiver(scaled, notes)
+    instant = (time + 0.5) * UI           # the time field's bump
+    weight = 0.002                        # synthetic weight of the time field
+    for gain_code, time_code in ((reset["fastgain"], reset["fasttime"] + 2),
+                                 (2 * reset["fastgain"] - 1, reset["fasttime"] - 3),
+                                 (0, 0)):
+        codes = dict(reset, fastgain=gain_code, fasttime=time_code)
+        before = receiver.echo(dict(codes, fasttime=reset["fasttime"]))
+        moved = receiver.echo(codes).at([instant])[0] - before.at([instant])[0]
+        expected = gain_code / reset["fastgain"] * (time_code - reset["fasttime"]) * weight
+        assert moved == pytest.approx(expected, rel=1e-4, abs=1e-9), (gain_code, time_code)
+
+
+def test_edge_table_acts_on_every_transition():
+    size = 0.01
+    receiver = quiet_receiver(edge_asymmetry=size)
+    launch = 1.0e-9
+    bits = np.array([0, 0, 1, 1, 0, 0, 0])
+    at = launch + UI * np.arange(7)
+    values = receiver.voltages(at, BEST, local=(bits, launch))
+    # a rise at bit 2, a fall at bit 4, and the half step out of mid at bit 0
+    assert values == pytest.approx([size / 2, 0, size, 0, size, 0, 0], abs=1e-9)
+    # the statistical eye holds the edge's mean as a shift: the eye keeps
+    # its height, since the edge's half swing falls between instants here
+    assert receiver.eye(BEST)[0] == pytest.approx(quiet_receiver().eye(BEST)[0], rel=1e-3)
+
+
+def test_transitions_known_answer():
+    from gemtwin.model.pulses import transitions
+    assert transitions([1, 1, 0, 1, 1]) == pytest.approx([0.5, 0, 1, 1, 0])
+    with pytest.raises(ModelError):
+        transitions([0, 2, 1])
+
+
+def test_symbol_and_edge_from_steps():
+    steps = int(round(UI / blocks.GRID))
+    grid = np.arange(20 * steps)
+    mean = 0.02 * (1 - np.exp(-grid / 90.0))
+    asymmetry = 0.004 * np.exp(-((grid - 30) / 8.0) ** 2)
+    symbol, edge = blocks.symbol_and_edge(mean + asymmetry, mean - asymmetry)
+    assert edge == pytest.approx(asymmetry)
+    later = np.concatenate([np.zeros(steps), mean[:-steps]])
+    assert symbol == pytest.approx((mean - later) / 2)
+    # swapped rise and fall turn the edge table over and keep the symbol
+    swapped, turned = blocks.symbol_and_edge(mean - asymmetry, mean + asymmetry)
+    assert turned == pytest.approx(-asymmetry) and swapped == pytest.approx(symbol)
+
+
+def test_through_ref_follows_the_ref_step():
+    size = 400
+    response = np.where(np.arange(size) >= 10, 0.7, 0.0)
+    weights = np.diff(response, prepend=0.0)
+    change = np.zeros(size)
+    change[50:60] = 1.0
+    mapped = blocks.through_ref(change, weights)
+    assert mapped[60:70] == pytest.approx(np.full(10, 0.7))
+    assert mapped[:60] == pytest.approx(np.zeros(60)) and mapped[70:] == pytest.approx(np.zeros(size - 70))
+    with pytest.raises(ModelError):
+        blocks.through_ref(change, weights[:100])
+
+
+def test_echo_terms_combine_the_code_deck():
+    size = 6 * int(round(UI / blocks.GRID))
+    rng = np.random.default_rng(5)
+    names = [name for name, _ in registers.REPLICA_FIELDS]
+    shapes = {name: rng.standard_normal(size) * 1e-3 for name in names}
+    reference = blocks.REFERENCE
+
+    # a fast term of amplitude 0.5 + gain / 16, its shape set by its time code
+    def amplitude(gain):
+        return (0.5 + gain / 16) / (0.5 + reference["fastgain"] / 16)
+
+    def change(move):
+        codes = dict(reference, **move)
+        total = np.zeros(size)
+        for name in names:
+            moved = codes[name] - reference[name]
+            if name == "fasttime":
+                total += amplitude(codes["fastgain"]) * moved * shapes[name]
+            elif name == "slowtime":
+                total += moved * shapes[name]
+            else:
+                total += moved * shapes[name]
+        return total
+
+    # every copy falls at half its rise
+    changes = {}
+    for codes, way, _ in blocks.replica_states():
+        move = {name: code for name, code in codes.items() if code != reference[name]}
+        changes[tuple(sorted(move.items())), way] = change(move) * (0.5 if way < 0 else 1.0)
+    weights = np.zeros(size)
+    weights[0] = 1.0
+    tables, held_out = blocks.echo_terms(changes, weights)
+    for name, width in registers.REPLICA_FIELDS:
+        codes = tables[f"echo_{name}_codes"]
+        assert codes[0] == 0 and codes[-1] == (1 << width) - 1
+        moved = change({name: int(codes[-1])})
+        way = blocks.EDGE_FIELDS.get(name)
+        # every copy falls at half its rise; an edge field moves one edge alone
+        rise = moved if way != -1 else 0 * moved
+        fall = 0.5 * moved if way != 1 else 0 * moved
+        symbol, edge = blocks.symbol_and_edge(rise, fall)
+        assert tables[f"echo_{name}_values"][-1] == pytest.approx(symbol, abs=1e-12), name
+        assert tables[f"echo_{name}_edges"][-1] == pytest.approx(edge, abs=1e-12), name
+    # the fitted scale follows the fast term's amplitude at the gain's ends,
+    # and stays 1 for a term whose amplitude does not move
+    gains = tables["echo_fastgain_codes"]
+    assert tables["echo_fasttime_scale"] == pytest.approx([amplitude(gain) for gain in gains])
+    assert tables["echo_slowtime_scale"] == pytest.approx(np.ones(gains.size))
+    assert tables["echo_scale"][names.index("fasttime")] == names.index("fastgain")
+    assert tables["echo_scale"][names.index("step")] == -1
+    tops = {name: (1 << width) - 1 for name, width in registers.REPLICA_FIELDS}
+    # the held-out corner follows the gain-time product here, so the
+    # prediction meets the measured copy
+    guess, found = held_out
+    corner = change({"fastgain": tops["fastgain"], "fasttime": tops["fasttime"]})
+    assert found == pytest.approx(blocks.symbol_and_edge(corner, corner)[0])
+    assert guess == pytest.approx(found, abs=1e-12)
+    # a missing copy fails
+    del changes[(("tap", 7),), 1]
+    with pytest.raises(ModelError):
+        blocks.echo_terms(changes, weights)
+
+
+def test_late_outputs_follow_the_lane_wiring():
+    netlist = decks.Netlist(CASES / "model_late_paths.sp")
+    groups = blocks.late_groups(netlist)
+    assert groups == [(("txlate5",), ("tap5in",), 5), (("txlate6",), ("tap6in",), 6)]
+    text = blocks.serializer_predriver(netlist, ("txlate6",), "source", "prl1_", {"txlate6": "k_tap6in"})
+    devices = {line.split()[0]: line.split() for line in text.splitlines() if line.startswith("n")}
+    assert devices["nprl1pl6a"][1:5] == ["k_tap6in", "prl1_late6", "vdd", "vdd"]
+    assert devices["nprl1nl6b"][1:5] == ["prl1_s6", "vdd", "0", "0"]
+    assert devices["nprl1muxlegn"][1:3] == ["prl1_late6", "source"]
+    assert not any(name.startswith("tck") for fields in devices.values() for name in fields[1:5])
+    # a replica with fewer late pins than the serializer has outputs
+    broken = CASES.parent / "cases" / "model_late_paths.sp"
+    text = broken.read_text().replace("txd txdb tap5in tap6in mid", "txd txdb tap5in mid")
+    path = Path(pytest.importorskip("tempfile").mkdtemp()) / "cells.sp"
+    path.write_text(text)
+    with pytest.raises(ModelError, match="late outputs"):
+        blocks.late_groups(decks.Netlist(path))
+
+
+def late_waves(delay, inverted=False, vdd=0.7):
+    time = np.arange(0, 3e-9, 0.1e-12)
+    period = 2 * UI
+    txd = np.where(((time - 0.3e-9) % period) < UI, vdd, 0.0)
+    shifted = np.where(((time - 0.3e-9 - delay) % period) < UI, vdd, 0.0)
+    return time, txd, (vdd - shifted) if inverted else shifted
+
+
+def test_late_path_delay_and_sign():
+    window = (0.5e-9, 2.9e-9)
+    for extra in (3e-12, -4e-12):
+        time, txd, late = late_waves(5 * UI + extra)
+        delay, sign = blocks.late_path(time, txd, late, 0.7, window, 5)
+        assert delay == pytest.approx(extra, abs=0.2e-12) and sign == 1
+        time, txd, late = late_waves(6 * UI + extra)
+        delay, sign = blocks.late_path(time, txd, late, 0.7, window, 6)
+        assert delay == pytest.approx(extra, abs=0.2e-12) and sign == 1
+    time, txd, late = late_waves(5 * UI + 2e-12, inverted=True)
+    assert blocks.late_path(time, txd, late, 0.7, window, 5)[1] == -1
+    with pytest.raises(ModelError):
+        blocks.late_path(time, txd, np.zeros_like(time), 0.7, window, 5)
+
+
+def test_late_timing_after_one_step():
+    vdd = 0.7
+    time = np.arange(0, 1.5e-9, 0.1e-12)
+    launch = blocks.STEP_BIT * UI
+    txd = np.where(time > launch + 20e-12, vdd, 0.0)
+    late = np.where(time > launch + 5 * UI + 23e-12, 0.0, vdd)
+    delay, sign = blocks.late_timing(time, txd, late, vdd, launch, 5)
+    assert delay == pytest.approx(3e-12, abs=0.2e-12) and sign == -1
+    with pytest.raises(ModelError):
+        blocks.late_timing(time, txd, np.full_like(time, vdd), vdd, launch, 5)
+
+
+# ----------------------------------------------------------------------------
+# Echo residue at given instants
+# ----------------------------------------------------------------------------
+
+def residue_setup():
+    receiver = quiet_receiver(echo_weights=dict(NO_ECHO, step=0.004))
+    codes = dict(BEST, step=registers.REPLICA_RESET["step"] + 2)
+    launch = 1.0e-9
+    bits = np.zeros(200, dtype=int)
+    bits[100] = 1
+    # instants half a UI after each bit's pad edge, where the step bump peaks
+    instants = [launch + UI * (70 + comparator + 4 * np.arange(30)) + UI / 2 for comparator in range(4)]
+    return receiver, codes, (bits, launch), instants
+
+
+def test_residue_known_answer():
+    receiver, codes, local, instants = residue_setup()
+    found = receiver.residue(codes, local, instants, reference=0.0)
+    # a lone one against zeros: +2 steps of 4 mV above the -8 mV of the rest
+    assert found["residue_v"] == pytest.approx(0.008, rel=1e-6)
+    assert found["samples"] == 120 and found["offset_v"] == pytest.approx(0.0)
+    # the instant after bit 100 belongs to comparator 2 (100 = 70 + 2 + 4 * 7)
+    bits = local[0].copy()
+    bits[100] = 0
+    assert receiver.residue(codes, (bits, local[1]), instants, 0.0)["residue_signed_v"] == \
+        pytest.approx(-0.008, rel=1e-6)
+
+
+def test_residue_worst_comparator_in_both_orders():
+    size = 0.006
+    receiver = quiet_receiver(edge_asymmetry=size)
+    launch = 1.0e-9
+    bits = np.zeros(200, dtype=int)
+    bits[101] = 1
+    instants = [launch + UI * (70 + comparator + 4 * np.arange(30)) + UI / 2 for comparator in range(4)]
+    # comparator 3 also samples right on the rising pad edge of bit 101
+    instants[3] = np.sort(np.append(instants[3], launch + 101 * UI))
+    found = receiver.residue(BEST, (bits, launch), instants, 0.0)
+    assert found["residue_comparator"] == 3
+    assert found["residue_signed_v"] == pytest.approx(size, rel=1e-6)
+    swapped = receiver.residue(BEST, (bits, launch), instants[::-1], 0.0)
+    assert swapped["residue_comparator"] == 0 and swapped["residue_v"] == found["residue_v"]
+
+
+def test_residue_at_the_model_instants():
+    receiver, codes, local, instants = residue_setup()
+    found = receiver.residue(codes, local, instants, reference=0.0)
+    start, stop = min(map(min, instants)), max(map(max, instants))
+    own = receiver.own_instants(codes, 0.0, start, stop)
+    assert all(np.all(np.diff(moments) == pytest.approx(4 * UI)) for moments in own)
+    assert all(start <= moments.min() and moments.max() <= stop for moments in own)
+    expected = max(abs(value) for moments in own
+                   for value in receiver.voltages(moments, codes, local=local))
+    assert found["model_residue_v"] == pytest.approx(expected)
+    # the model's instants move with the far clock launch
+    later = receiver.own_instants(codes, 10e-12, start, stop)
+    assert later[1][1] - own[1][1] == pytest.approx(10e-12)
+
+
+def test_residue_missing_input_fails():
+    receiver, codes, local, instants = residue_setup()
+    with pytest.raises(ModelError):
+        receiver.residue(codes, None, instants, 0.0)
+    with pytest.raises(ModelError):
+        receiver.residue(codes, (np.zeros(0, dtype=int), local[1]), instants, 0.0)
+    with pytest.raises(ModelError):
+        receiver.residue(codes, local, instants[:3], 0.0)
+    with pytest.raises(ModelError):
+        receiver.residue(codes, local, instants[:3] + [np.zeros(0)], 0.0)
+    with pytest.raises(ModelError):
+        receiver.residue(codes, local, instants, None)
+    with pytest.raises(ModelError):
+        receiver.residue(codes, local, instants[:3] + [np.append(instants[3], np.nan)], 0.0)
+    with pytest.raises(ModelError):
+        receiver.residue(dict(codes, cal=1), local, instants, 0.0)
+    # instants before the echo table is covered, unless the stream left mid idle
+    early = [moments - 50 * UI for moments in instants]
+    with pytest.raises(ModelError, match="outside"):
+        receiver.residue(codes, local, early, 0.0)
+    assert receiver.residue(codes, local, early, 0.0, idle_before=True)["samples"] == 120
+    # instants past the last bit's echo
+    with pytest.raises(ModelError, match="outside"):
+        receiver.residue(codes, (local[0][:150], local[1]), instants, 0.0)
+
+
+# ----------------------------------------------------------------------------
+# Correlated neighbours
+# ----------------------------------------------------------------------------
+
+def test_correlated_neighbours_against_independent_ones():
+    cursor, crosstalk = 0.08, 0.004
+    receiver = quiet_receiver(cursor=cursor, far_crosstalk=crosstalk)
+    sigma = receiver.noise
+    margin = norm.isf(1e-12) * sigma
+    independent = receiver.eye(BEST)[0]
+    aligned = receiver.eye(BEST, neighbours=0)[0]
+    early = receiver.eye(BEST, neighbours=-1)[0]
+    late = receiver.eye(BEST, neighbours=1)[0]
+    # two far-end neighbours: +-2 cursors when independent or a UI apart,
+    # and on the victim's own bits when aligned
+    assert independent == pytest.approx(2 * (cursor - 2 * crosstalk - margin), rel=5e-3)
+    assert aligned == pytest.approx(2 * (cursor + 2 * crosstalk - margin), rel=5e-3)
+    assert early == pytest.approx(independent, rel=5e-3) and late == pytest.approx(independent, rel=5e-3)
+    # near-end neighbours sending this end's bits land on the echo's cursors
+    near = quiet_receiver(cursor=cursor, crosstalk=crosstalk,
+                          echo_weights=dict(NO_ECHO, step=crosstalk))
+    codes = dict(BEST, step=registers.REPLICA_RESET["step"] - 2)
+    with pytest.raises(ModelError):
+        near.eye(codes, neighbours=0.5)
+    heights = {alignment: near.eye(codes, neighbours=alignment)[0] for alignment in (None, -1, 0, 1)}
+    assert heights[None] < quiet_receiver(cursor=cursor).eye(BEST)[0]
+    assert len({round(value, 6) for value in heights.values()}) > 1
+
+
+def test_code_decks_move_an_unsettled_copy_to_a_longer_deck(monkeypatch):
+    launch = blocks.STEP_BIT * UI
+    called = {}
+
+    def response(codes, way, time):
+        elapsed = np.clip(time - launch, 0.0, None)
+        level = 0.2 * (1 - np.exp(-elapsed / (2 * UI)))
+        if codes["tap"] != blocks.REFERENCE["tap"]:
+            level += 1e-3 * codes["tap"] * (1 - np.exp(-elapsed / UI))
+        if codes["step"] != blocks.REFERENCE["step"]:
+            level += 1e-3 * (codes["step"] - 16) * (1 - np.exp(-elapsed / (30 * UI)))
+        return way * level
+
+    def fake_run(runs, name, group, stop):
+        called[name] = group
+        time = np.arange(0.0, stop, 0.5e-12)
+        table = {"time": time}
+        for index, (codes, way) in enumerate(group):
+            table[f"v(k{index}_ref)"] = response(codes, way, time)
+        return table, {"txlate5": (1e-12, 1)}
+
+    monkeypatch.setattr(blocks, "code_run", fake_run)
+    changes, references, _ = blocks.replica_changes(None)
+    assert set(called) == {f"codes_{int(round(length / UI))}" for length in blocks.DECK_LENGTHS}
+    longest = [codes for codes, _ in called[f"codes_{int(round(blocks.ECHO_AFTER / UI))}"]]
+    assert dict(blocks.REFERENCE, step=0) in longest
+    assert dict(blocks.REFERENCE, tap=7) not in longest
+    grid = np.arange(-blocks.BEFORE, blocks.ECHO_AFTER + blocks.GRID / 2, blocks.GRID)
+    elapsed = np.clip(grid, 0.0, None)
+    # the slow step change is measured to the end, not held after 16 or 32 UI
+    assert changes[(("step", 0),), 1] == pytest.approx(-16e-3 * (1 - np.exp(-elapsed / (30 * UI))),
+                                                    abs=1e-9)
+    # the settled tap change is held at its last value beyond its 16 UI deck
+    tap = changes[(("tap", 7),), 1]
+    assert tap[-1] == pytest.approx(7e-3, rel=1e-6)
+    assert tap[grid > 20 * UI] == pytest.approx(np.full(np.count_nonzero(grid > 20 * UI), tap[-1]))
+    # the falling skew copies are taken the way they step, against a falling reference
+    assert np.abs(changes[(("skewfall", 0),), -1]).max() == pytest.approx(0.0, abs=1e-12)
+    assert references[0] == pytest.approx(references[1])
+
+
+def test_driver_input_stage_from_the_netlist():
+    netlist = decks.Netlist(ROOT / "spice" / "tx_driver.sp")
+    text = blocks.driver_inputs(netlist, {"txd": "k1_txd", "txdb": "k1_txdb"}, "k1_")
+    devices = [line.split() for line in text.splitlines() if line.startswith("n")]
+    gates = sorted(fields[2] for fields in devices)
+    assert sum(gate in ("k1_txd", "k1_txdb") for gate in gates) == 4
+    assert len(devices) == 8
+    assert all(fields[0].startswith("nk1_drv") for fields in devices)
+    assert not any(name in ("txd", "txdb", "pad") for fields in devices for name in fields[1:5])
+
+
+def test_code_deck_stopped_by_a_small_step_runs_again_with_gear(tmp_path, monkeypatch):
+    class Stub:
+        folder = tmp_path
+        vdd = 0.7
+        netlist = None
+
+        def __init__(self):
+            self.decks = []
+
+        def run(self, name, deck):
+            self.decks.append(deck)
+            if len(self.decks) == 1:
+                (tmp_path / name).mkdir()
+                (tmp_path / name / "deck.log").write_text("stopped")
+                raise ModelError("block run codes failed: doAnalyses: TRAN:  Timestep too small")
+            return {"model_run_done": 1}
+
+        def table(self, name, columns):
+            time = np.arange(0, 1e-9, 1e-12)
+            return {"time": time, **{column: np.zeros(time.size) for column in columns}}
+
+    monkeypatch.setattr(blocks, "code_deck", lambda runs, states, stop: "* deck\n")
+    monkeypatch.setattr(blocks, "late_groups", lambda netlist: [])
+    stub = Stub()
+    blocks.code_run(stub, "codes", [(dict(blocks.REFERENCE), 1)], 1e-9)
+    assert "method=trap" in stub.decks[0] and " 0 4p" in stub.decks[0]
+    assert "method=gear" in stub.decks[1] and f" 0 {blocks.MAX_STEP}" in stub.decks[1]
+    assert (tmp_path / "codes" / "deck_trap.log").read_text() == "stopped"
+    # any other failure is not run again
+    stub = Stub()
+    stub.run = lambda name, deck: (_ for _ in ()).throw(ModelError("block run codes failed: singular matrix"))
+    with pytest.raises(ModelError, match="singular"):
+        blocks.code_run(stub, "codes", [(dict(blocks.REFERENCE), 1)], 1e-9)
+
+
+def model_bench():
+    import importlib.util
+    spec = importlib.util.spec_from_file_location("model_bench", ROOT / "benches" / "model.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def test_model_bench_takes_the_trained_codes():
+    bench = model_bench()
+    trained = {"rot": 34, "launch": 7, "trim": [31, 32, 33, 34], "dac": 0, "dcc": 9, "peak": 2,
+               "cal": 1, "mid": 0, "status": {}, **registers.REPLICA_RESET, "step": 13}
+    codes = bench.trained_codes(trained)
+    assert codes["step"] == 13 and codes["rot"] == 34 and codes["cal"] == 1
+    assert "status" not in codes
+    # training that leaves cal asserted gives no eye
+    with pytest.raises(ModelError):
+        Receiver.synthetic().eye(codes)
+    rows = bench.code_rows(codes, "best_")
+    assert rows["best_step"] == 13 and rows["best_trim3"] == 34
+    del trained["fastgain"]
+    with pytest.raises(KeyError, match="fastgain"):
+        bench.trained_codes(trained)

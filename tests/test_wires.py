@@ -60,3 +60,32 @@ def test_verdict_in_both_senses():
 def test_unknown_variant_fails(tmp_path):
     with pytest.raises(wires.StudyError):
         wires.variant_files("tt", "half", tmp_path)
+
+
+def test_study_reads_the_echo_from_the_lane_bench(monkeypatch):
+    import sys
+    sys.path.insert(0, str(wires.spice.ROOT / "benches"))
+    import model as model_bench
+    from gemtwin import model
+    from gemtwin.model import tuning
+    asked, loaded = [], []
+    lane = {"residue_mv": 17.5, "residue_bits": 130.0, "inbound_errors": 0.0}
+    monkeypatch.setattr(wires, "run_bench",
+                        lambda bench, corner, variant: asked.append(bench) or dict(lane))
+    monkeypatch.setattr(model.Receiver, "load",
+                        classmethod(lambda cls, path: loaded.append(path) or "receiver"))
+    monkeypatch.setattr(tuning, "best_codes", lambda receiver, ber: {"rot": 3})
+    monkeypatch.setattr(model_bench, "figures", lambda receiver, codes, vdd: {
+        "eye_height_mv": 41.0, "rotator_step_max_ps": 2.5})
+    row = wires.study("tt", "hybrid")
+    assert asked == ["lane"]
+    assert loaded[0] == wires.OUT / "tt_hybrid" / "lane" / "receiver.npz"
+    assert row == {"eye_height_mv": 41.0, "residue_mv": 17.5, "rotator_step_max_ps": 2.5,
+                   "echo_bits": 130.0}
+    del lane["residue_mv"]
+    with pytest.raises(wires.StudyError, match="residue_mv"):
+        wires.study("tt", "built")
+    lane["residue_mv"] = 17.5
+    del lane["residue_bits"]
+    with pytest.raises(wires.StudyError, match="residue_bits"):
+        wires.study("tt", "built")

@@ -147,7 +147,7 @@ c2   tck2 vss 10f
 * from the rising edge. Window k of the word is picked by a quarter phase and a
 * half flag retimed two windows ahead, so no select moves inside a window.
 .subckt tx_serializer d7 d6 d5 d4 d3 d2 d1 d0 tck2 tck_0 tck_90 tck_180 tck_270
-+ txd txdb vdd vss
++ txd txdb txlate5 txlate6 vdd vss
 xa0 vss vdd tck2 d0 a0 bflopn
 xa1 vss vdd tck2 d1 a1 bflopn
 xa2 vss vdd tck2 d2 a2 bflopn
@@ -176,6 +176,17 @@ rtx  y   txd  500
 rtxb yb  txdb 500
 ctx  txd  vss 10f
 ctxb txdb vss 10f
+* late bits: the mux output through matched lines of 5 and 6 UI
+tlate5 y vss late5 vss z0=1k td=312.5p
+rlate5 late5 vss 1k
+blate5 l5 vss v = v(vdd,vss)*lvl(v(late5)/v(vdd,vss))
+tlate6 y vss late6 vss z0=1k td=375p
+rlate6 late6 vss 1k
+blate6 l6 vss v = v(vdd,vss)*lvl(v(late6)/v(vdd,vss))
+rtx5 l5 txlate5 500
+rtx6 l6 txlate6 500
+ctx5 txlate5 vss 2f
+ctx6 txlate6 vss 2f
 .ends tx_serializer
 
 .subckt tx_driver txd txdb mid pad vdd vss
@@ -183,8 +194,10 @@ bsrc src vss v = v(vdd,vss)*(0.5*lvl(v(mid)/v(vdd,vss))+(1-lvl(v(mid)/v(vdd,vss)
 rout src pad 50
 .ends tx_driver
 
-.subckt tx_replica txd txdb mid step4 step3 step2 step1 step0 tail3 tail2 tail1 tail0
-+ ref vdd vss
+.subckt tx_replica txd txdb txlate5 txlate6 mid step4 step3 step2 step1 step0
++ fastgain3 fastgain2 fastgain1 fastgain0 fasttime2 fasttime1 fasttime0
++ slowgain3 slowgain2 slowgain1 slowgain0 slowtime2 slowtime1 slowtime0 tap2 tap1 tap0
++ skewrise2 skewrise1 skewrise0 skewfall2 skewfall1 skewfall0 ref vdd vss
 bsrc src  vss v = v(vdd,vss)*(0.5*lvl(v(mid)/v(vdd,vss))+(1-lvl(v(mid)/v(vdd,vss)))*lvl(v(txd)/v(vdd,vss)))
 bmid half vss v = 0.5*v(vdd,vss)
 rout src  ref 400

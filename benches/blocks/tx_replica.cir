@@ -1,112 +1,202 @@
-* tx_replica block testbench, skew and echo residue with the real CTLE, far end at mid
+* tx_replica block testbench: step shape, skew and echo residue with the real CTLE and line
 .include header.spice
 .include cells.spice
 
 * ----------------------------------------------------------------------------
 * Supplies and codes
 * ----------------------------------------------------------------------------
-* zmode = -1 holds txd high and 1 holds it low for the DC levels, 0 runs data
-.param zmode=0 stepcode=16 tailcode=8
+* zmode = -1 holds txd high and 1 holds it low for the DC levels, 0 runs data.
+* The codes are those that fit the pad's own step best at tt.
+.param zmode=0 stepcode=17 fastgain=12 fasttime=2 slowgain=9 slowtime=3 tapcode=1 skewrise=3 skewfall=3
+.csparam stepset={stepcode} tapset={tapcode}
 
 * The mid-gated stacks leave series nodes floating in some states, and the
 * operating point stalls at ff_cold. A 1 Gohm shunt on every node settles them.
-* Gear integration is used because trapezoidal steps collapse at ff_cold. The
-* 2 ps maximum step carries ss_hot to the end with its matched step code.
+* Gear integration is used because trapezoidal steps collapse at ff_cold.
 .option rshunt=1e9 method=gear
 vdd     vdd    0  {vdd}
 vddr    vddr   0  {vdd}
 vss     vss    0  0
-vmid    midraw 0  pwl(0 {vdd} 600p {vdd} 615p 0)
-vmidoff midsrc midraw {-vdd*zmode*zmode}
-rmid    midsrc mid 1k
-vs4     s4 0 {vdd*floor(stepcode/16)}
-vs3     s3 0 {vdd*(floor(stepcode/8)-2*floor(stepcode/16))}
-vs2     s2 0 {vdd*(floor(stepcode/4)-2*floor(stepcode/8))}
-vs1     s1 0 {vdd*(floor(stepcode/2)-2*floor(stepcode/4))}
-vs0     s0 0 {vdd*(stepcode-2*floor(stepcode/2))}
-rs4     s4 step4 1k
-rs3     s3 step3 1k
-rs2     s2 step2 1k
-rs1     s1 step1 1k
-rs0     s0 step0 1k
-vt3     t3 0 {vdd*floor(tailcode/8)}
-vt2     t2 0 {vdd*(floor(tailcode/4)-2*floor(tailcode/8))}
-vt1     t1 0 {vdd*(floor(tailcode/2)-2*floor(tailcode/4))}
-vt0     t0 0 {vdd*(tailcode-2*floor(tailcode/2))}
-rt3     t3 tail3 1k
-rt2     t2 tail2 1k
-rt1     t1 tail1 1k
-rt0     t0 tail0 1k
+vmid    mid    0  0
+vstep4 step4 0 {vdd*(floor(stepcode/16)-2*floor(stepcode/32))}
+vstep3 step3 0 {vdd*(floor(stepcode/8)-2*floor(stepcode/16))}
+vstep2 step2 0 {vdd*(floor(stepcode/4)-2*floor(stepcode/8))}
+vstep1 step1 0 {vdd*(floor(stepcode/2)-2*floor(stepcode/4))}
+vstep0 step0 0 {vdd*(floor(stepcode/1)-2*floor(stepcode/2))}
+vfastgain3 fastgain3 0 {vdd*(floor(fastgain/8)-2*floor(fastgain/16))}
+vfastgain2 fastgain2 0 {vdd*(floor(fastgain/4)-2*floor(fastgain/8))}
+vfastgain1 fastgain1 0 {vdd*(floor(fastgain/2)-2*floor(fastgain/4))}
+vfastgain0 fastgain0 0 {vdd*(floor(fastgain/1)-2*floor(fastgain/2))}
+vfasttime2 fasttime2 0 {vdd*(floor(fasttime/4)-2*floor(fasttime/8))}
+vfasttime1 fasttime1 0 {vdd*(floor(fasttime/2)-2*floor(fasttime/4))}
+vfasttime0 fasttime0 0 {vdd*(floor(fasttime/1)-2*floor(fasttime/2))}
+vslowgain3 slowgain3 0 {vdd*(floor(slowgain/8)-2*floor(slowgain/16))}
+vslowgain2 slowgain2 0 {vdd*(floor(slowgain/4)-2*floor(slowgain/8))}
+vslowgain1 slowgain1 0 {vdd*(floor(slowgain/2)-2*floor(slowgain/4))}
+vslowgain0 slowgain0 0 {vdd*(floor(slowgain/1)-2*floor(slowgain/2))}
+vslowtime2 slowtime2 0 {vdd*(floor(slowtime/4)-2*floor(slowtime/8))}
+vslowtime1 slowtime1 0 {vdd*(floor(slowtime/2)-2*floor(slowtime/4))}
+vslowtime0 slowtime0 0 {vdd*(floor(slowtime/1)-2*floor(slowtime/2))}
+vtap2 tap2 0 {vdd*(floor(tapcode/4)-2*floor(tapcode/8))}
+vtap1 tap1 0 {vdd*(floor(tapcode/2)-2*floor(tapcode/4))}
+vtap0 tap0 0 {vdd*(floor(tapcode/1)-2*floor(tapcode/2))}
+vskewrise2 skewrise2 0 {vdd*(floor(skewrise/4)-2*floor(skewrise/8))}
+vskewrise1 skewrise1 0 {vdd*(floor(skewrise/2)-2*floor(skewrise/4))}
+vskewrise0 skewrise0 0 {vdd*(floor(skewrise/1)-2*floor(skewrise/2))}
+vskewfall2 skewfall2 0 {vdd*(floor(skewfall/4)-2*floor(skewfall/8))}
+vskewfall1 skewfall1 0 {vdd*(floor(skewfall/2)-2*floor(skewfall/4))}
+vskewfall0 skewfall0 0 {vdd*(floor(skewfall/1)-2*floor(skewfall/2))}
 
 * ----------------------------------------------------------------------------
-* Serializer predriver stand-in
+* Serializer predriver stand-ins
 * ----------------------------------------------------------------------------
-* 16 UI idle (mid until 0.6 ns), 8 ones, 8 zeros, then 127 bits of PRBS7
+* txd low from the operating point, high from 0.5 ns to 5 ns,
+* then 127 bits of PRBS7 from 9.5 ns. txlate5 and txlate6 are
+* the same bits 5 and 6 UI later.
 vtxdoff  txdin  txdraw  {-vdd*(zmode-1)*zmode/2}
 vtxdboff txdbin txdbraw {vdd*(zmode-1)*zmode/2}
-vtxdin   txdraw  0  pwl(
-+ 0.0p {vdd} 1000.0p {vdd} 1015.0p 0 1500.0p 0 1515.0p {vdd} 2375.0p {vdd}
-+ 2390.0p 0 2437.5p 0 2452.5p {vdd} 2750.0p {vdd} 2765.0p 0 2875.0p 0
-+ 2890.0p {vdd} 3125.0p {vdd} 3140.0p 0 3187.5p 0 3202.5p {vdd} 3250.0p {vdd}
-+ 3265.0p 0 3312.5p 0 3327.5p {vdd} 3500.0p {vdd} 3515.0p 0 3750.0p 0
-+ 3765.0p {vdd} 3875.0p {vdd} 3890.0p 0 3937.5p 0 3952.5p {vdd} 4125.0p {vdd}
-+ 4140.0p 0 4187.5p 0 4202.5p {vdd} 4250.0p {vdd} 4265.0p 0 4375.0p 0
-+ 4390.0p {vdd} 4500.0p {vdd} 4515.0p 0 4687.5p 0 4702.5p {vdd} 4750.0p {vdd}
-+ 4765.0p 0 4812.5p 0 4827.5p {vdd} 4875.0p {vdd} 4890.0p 0 4937.5p 0
-+ 4952.5p {vdd} 5062.5p {vdd} 5077.5p 0 5375.0p 0 5390.0p {vdd} 5437.5p {vdd}
-+ 5452.5p 0 5500.0p 0 5515.0p {vdd} 5750.0p {vdd} 5765.0p 0 5937.5p 0
-+ 5952.5p {vdd} 6125.0p {vdd} 6140.0p 0 6187.5p 0 6202.5p {vdd} 6312.5p {vdd}
-+ 6327.5p 0 6375.0p 0 6390.0p {vdd} 6500.0p {vdd} 6515.0p 0 6625.0p 0
-+ 6640.0p {vdd} 6687.5p {vdd} 6702.5p 0 6812.5p 0 6827.5p {vdd} 6875.0p {vdd}
-+ 6890.0p 0 6937.5p 0 6952.5p {vdd} 7000.0p {vdd} 7015.0p 0 7125.0p 0
-+ 7140.0p {vdd} 7187.5p {vdd} 7202.5p 0 7437.5p 0 7452.5p {vdd} 7500.0p {vdd}
-+ 7515.0p 0 7625.0p 0 7640.0p {vdd} 7812.5p {vdd} 7827.5p 0 7937.5p 0
-+ 7952.5p {vdd} 8000.0p {vdd} 8015.0p 0 8062.5p 0 8077.5p {vdd} 8187.5p {vdd}
-+ 8202.5p 0 8250.0p 0 8265.0p {vdd} 8312.5p {vdd} 8327.5p 0 8500.0p 0
-+ 8515.0p {vdd} 8562.5p {vdd} 8577.5p 0 8750.0p 0 8765.0p {vdd} 8875.0p {vdd}
-+ 8890.0p 0 9000.0p 0 9015.0p {vdd} 9125.0p {vdd} 9140.0p 0 9187.5p 0
-+ 9202.5p {vdd} 9250.0p {vdd} 9265.0p 0 9312.5p 0 9327.5p {vdd} 9375.0p {vdd}
-+ 9390.0p 0 9437.5p 0 9452.5p {vdd} 9500.0p {vdd} 9515.0p 0)
-vtxdbin  txdbraw 0  pwl(
-+ 0.0p 0 1000.0p 0 1015.0p {vdd} 1500.0p {vdd} 1515.0p 0 2375.0p 0
-+ 2390.0p {vdd} 2437.5p {vdd} 2452.5p 0 2750.0p 0 2765.0p {vdd} 2875.0p {vdd}
-+ 2890.0p 0 3125.0p 0 3140.0p {vdd} 3187.5p {vdd} 3202.5p 0 3250.0p 0
-+ 3265.0p {vdd} 3312.5p {vdd} 3327.5p 0 3500.0p 0 3515.0p {vdd} 3750.0p {vdd}
-+ 3765.0p 0 3875.0p 0 3890.0p {vdd} 3937.5p {vdd} 3952.5p 0 4125.0p 0
-+ 4140.0p {vdd} 4187.5p {vdd} 4202.5p 0 4250.0p 0 4265.0p {vdd} 4375.0p {vdd}
-+ 4390.0p 0 4500.0p 0 4515.0p {vdd} 4687.5p {vdd} 4702.5p 0 4750.0p 0
-+ 4765.0p {vdd} 4812.5p {vdd} 4827.5p 0 4875.0p 0 4890.0p {vdd} 4937.5p {vdd}
-+ 4952.5p 0 5062.5p 0 5077.5p {vdd} 5375.0p {vdd} 5390.0p 0 5437.5p 0
-+ 5452.5p {vdd} 5500.0p {vdd} 5515.0p 0 5750.0p 0 5765.0p {vdd} 5937.5p {vdd}
-+ 5952.5p 0 6125.0p 0 6140.0p {vdd} 6187.5p {vdd} 6202.5p 0 6312.5p 0
-+ 6327.5p {vdd} 6375.0p {vdd} 6390.0p 0 6500.0p 0 6515.0p {vdd} 6625.0p {vdd}
-+ 6640.0p 0 6687.5p 0 6702.5p {vdd} 6812.5p {vdd} 6827.5p 0 6875.0p 0
-+ 6890.0p {vdd} 6937.5p {vdd} 6952.5p 0 7000.0p 0 7015.0p {vdd} 7125.0p {vdd}
-+ 7140.0p 0 7187.5p 0 7202.5p {vdd} 7437.5p {vdd} 7452.5p 0 7500.0p 0
-+ 7515.0p {vdd} 7625.0p {vdd} 7640.0p 0 7812.5p 0 7827.5p {vdd} 7937.5p {vdd}
-+ 7952.5p 0 8000.0p 0 8015.0p {vdd} 8062.5p {vdd} 8077.5p 0 8187.5p 0
-+ 8202.5p {vdd} 8250.0p {vdd} 8265.0p 0 8312.5p 0 8327.5p {vdd} 8500.0p {vdd}
-+ 8515.0p 0 8562.5p 0 8577.5p {vdd} 8750.0p {vdd} 8765.0p 0 8875.0p 0
-+ 8890.0p {vdd} 9000.0p {vdd} 9015.0p 0 9125.0p 0 9140.0p {vdd} 9187.5p {vdd}
-+ 9202.5p 0 9250.0p 0 9265.0p {vdd} 9312.5p {vdd} 9327.5p 0 9375.0p 0
-+ 9390.0p {vdd} 9437.5p {vdd} 9452.5p 0 9500.0p 0 9515.0p {vdd})
-xpre    vss vdd txdin  txd  INVx4_ASAP7_75t_L
-xpreb   vss vdd txdbin txdb INVx4_ASAP7_75t_L
+vlate5off late5in late5raw {-vdd*(zmode-1)*zmode/2}
+vlate6off late6in late6raw {-vdd*(zmode-1)*zmode/2}
+vtxdin txdraw 0 pwl(
++ 0.0p {vdd} 500.0p {vdd} 515.0p 0 5000.0p 0 5015.0p {vdd} 9875.0p {vdd}
++ 9890.0p 0 9937.5p 0 9952.5p {vdd} 10250.0p {vdd} 10265.0p 0 10375.0p 0
++ 10390.0p {vdd} 10625.0p {vdd} 10640.0p 0 10687.5p 0 10702.5p {vdd}
++ 10750.0p {vdd} 10765.0p 0 10812.5p 0 10827.5p {vdd} 11000.0p {vdd}
++ 11015.0p 0 11250.0p 0 11265.0p {vdd} 11375.0p {vdd} 11390.0p 0 11437.5p 0
++ 11452.5p {vdd} 11625.0p {vdd} 11640.0p 0 11687.5p 0 11702.5p {vdd}
++ 11750.0p {vdd} 11765.0p 0 11875.0p 0 11890.0p {vdd} 12000.0p {vdd}
++ 12015.0p 0 12187.5p 0 12202.5p {vdd} 12250.0p {vdd} 12265.0p 0 12312.5p 0
++ 12327.5p {vdd} 12375.0p {vdd} 12390.0p 0 12437.5p 0 12452.5p {vdd}
++ 12562.5p {vdd} 12577.5p 0 12875.0p 0 12890.0p {vdd} 12937.5p {vdd}
++ 12952.5p 0 13000.0p 0 13015.0p {vdd} 13250.0p {vdd} 13265.0p 0 13437.5p 0
++ 13452.5p {vdd} 13625.0p {vdd} 13640.0p 0 13687.5p 0 13702.5p {vdd}
++ 13812.5p {vdd} 13827.5p 0 13875.0p 0 13890.0p {vdd} 14000.0p {vdd}
++ 14015.0p 0 14125.0p 0 14140.0p {vdd} 14187.5p {vdd} 14202.5p 0 14312.5p 0
++ 14327.5p {vdd} 14375.0p {vdd} 14390.0p 0 14437.5p 0 14452.5p {vdd}
++ 14500.0p {vdd} 14515.0p 0 14625.0p 0 14640.0p {vdd} 14687.5p {vdd}
++ 14702.5p 0 14937.5p 0 14952.5p {vdd} 15000.0p {vdd} 15015.0p 0 15125.0p 0
++ 15140.0p {vdd} 15312.5p {vdd} 15327.5p 0 15437.5p 0 15452.5p {vdd}
++ 15500.0p {vdd} 15515.0p 0 15562.5p 0 15577.5p {vdd} 15687.5p {vdd}
++ 15702.5p 0 15750.0p 0 15765.0p {vdd} 15812.5p {vdd} 15827.5p 0 16000.0p 0
++ 16015.0p {vdd} 16062.5p {vdd} 16077.5p 0 16250.0p 0 16265.0p {vdd}
++ 16375.0p {vdd} 16390.0p 0 16500.0p 0 16515.0p {vdd} 16625.0p {vdd}
++ 16640.0p 0 16687.5p 0 16702.5p {vdd} 16750.0p {vdd} 16765.0p 0 16812.5p 0
++ 16827.5p {vdd} 16875.0p {vdd} 16890.0p 0 16937.5p 0 16952.5p {vdd}
++ 17000.0p {vdd} 17015.0p 0)
+vtxdbin txdbraw 0 pwl(
++ 0.0p 0 500.0p 0 515.0p {vdd} 5000.0p {vdd} 5015.0p 0 9875.0p 0
++ 9890.0p {vdd} 9937.5p {vdd} 9952.5p 0 10250.0p 0 10265.0p {vdd}
++ 10375.0p {vdd} 10390.0p 0 10625.0p 0 10640.0p {vdd} 10687.5p {vdd}
++ 10702.5p 0 10750.0p 0 10765.0p {vdd} 10812.5p {vdd} 10827.5p 0 11000.0p 0
++ 11015.0p {vdd} 11250.0p {vdd} 11265.0p 0 11375.0p 0 11390.0p {vdd}
++ 11437.5p {vdd} 11452.5p 0 11625.0p 0 11640.0p {vdd} 11687.5p {vdd}
++ 11702.5p 0 11750.0p 0 11765.0p {vdd} 11875.0p {vdd} 11890.0p 0 12000.0p 0
++ 12015.0p {vdd} 12187.5p {vdd} 12202.5p 0 12250.0p 0 12265.0p {vdd}
++ 12312.5p {vdd} 12327.5p 0 12375.0p 0 12390.0p {vdd} 12437.5p {vdd}
++ 12452.5p 0 12562.5p 0 12577.5p {vdd} 12875.0p {vdd} 12890.0p 0 12937.5p 0
++ 12952.5p {vdd} 13000.0p {vdd} 13015.0p 0 13250.0p 0 13265.0p {vdd}
++ 13437.5p {vdd} 13452.5p 0 13625.0p 0 13640.0p {vdd} 13687.5p {vdd}
++ 13702.5p 0 13812.5p 0 13827.5p {vdd} 13875.0p {vdd} 13890.0p 0 14000.0p 0
++ 14015.0p {vdd} 14125.0p {vdd} 14140.0p 0 14187.5p 0 14202.5p {vdd}
++ 14312.5p {vdd} 14327.5p 0 14375.0p 0 14390.0p {vdd} 14437.5p {vdd}
++ 14452.5p 0 14500.0p 0 14515.0p {vdd} 14625.0p {vdd} 14640.0p 0 14687.5p 0
++ 14702.5p {vdd} 14937.5p {vdd} 14952.5p 0 15000.0p 0 15015.0p {vdd}
++ 15125.0p {vdd} 15140.0p 0 15312.5p 0 15327.5p {vdd} 15437.5p {vdd}
++ 15452.5p 0 15500.0p 0 15515.0p {vdd} 15562.5p {vdd} 15577.5p 0 15687.5p 0
++ 15702.5p {vdd} 15750.0p {vdd} 15765.0p 0 15812.5p 0 15827.5p {vdd}
++ 16000.0p {vdd} 16015.0p 0 16062.5p 0 16077.5p {vdd} 16250.0p {vdd}
++ 16265.0p 0 16375.0p 0 16390.0p {vdd} 16500.0p {vdd} 16515.0p 0 16625.0p 0
++ 16640.0p {vdd} 16687.5p {vdd} 16702.5p 0 16750.0p 0 16765.0p {vdd}
++ 16812.5p {vdd} 16827.5p 0 16875.0p 0 16890.0p {vdd} 16937.5p {vdd}
++ 16952.5p 0 17000.0p 0 17015.0p {vdd})
+vlate5in late5raw 0 pwl(
++ 0.0p {vdd} 500.0p {vdd} 515.0p 0 5000.0p 0 5015.0p {vdd} 9875.0p {vdd}
++ 9890.0p 0 9937.5p 0 9952.5p {vdd} 10250.0p {vdd} 10265.0p 0 10375.0p 0
++ 10390.0p {vdd} 10625.0p {vdd} 10640.0p 0 10687.5p 0 10702.5p {vdd}
++ 10750.0p {vdd} 10765.0p 0 10812.5p 0 10827.5p {vdd} 11000.0p {vdd}
++ 11015.0p 0 11250.0p 0 11265.0p {vdd} 11375.0p {vdd} 11390.0p 0 11437.5p 0
++ 11452.5p {vdd} 11625.0p {vdd} 11640.0p 0 11687.5p 0 11702.5p {vdd}
++ 11750.0p {vdd} 11765.0p 0 11875.0p 0 11890.0p {vdd} 12000.0p {vdd}
++ 12015.0p 0 12187.5p 0 12202.5p {vdd} 12250.0p {vdd} 12265.0p 0 12312.5p 0
++ 12327.5p {vdd} 12375.0p {vdd} 12390.0p 0 12437.5p 0 12452.5p {vdd}
++ 12562.5p {vdd} 12577.5p 0 12875.0p 0 12890.0p {vdd} 12937.5p {vdd}
++ 12952.5p 0 13000.0p 0 13015.0p {vdd} 13250.0p {vdd} 13265.0p 0 13437.5p 0
++ 13452.5p {vdd} 13625.0p {vdd} 13640.0p 0 13687.5p 0 13702.5p {vdd}
++ 13812.5p {vdd} 13827.5p 0 13875.0p 0 13890.0p {vdd} 14000.0p {vdd}
++ 14015.0p 0 14125.0p 0 14140.0p {vdd} 14187.5p {vdd} 14202.5p 0 14312.5p 0
++ 14327.5p {vdd} 14375.0p {vdd} 14390.0p 0 14437.5p 0 14452.5p {vdd}
++ 14500.0p {vdd} 14515.0p 0 14625.0p 0 14640.0p {vdd} 14687.5p {vdd}
++ 14702.5p 0 14937.5p 0 14952.5p {vdd} 15000.0p {vdd} 15015.0p 0 15125.0p 0
++ 15140.0p {vdd} 15312.5p {vdd} 15327.5p 0 15437.5p 0 15452.5p {vdd}
++ 15500.0p {vdd} 15515.0p 0 15562.5p 0 15577.5p {vdd} 15687.5p {vdd}
++ 15702.5p 0 15750.0p 0 15765.0p {vdd} 15812.5p {vdd} 15827.5p 0 16000.0p 0
++ 16015.0p {vdd} 16062.5p {vdd} 16077.5p 0 16250.0p 0 16265.0p {vdd}
++ 16375.0p {vdd} 16390.0p 0 16500.0p 0 16515.0p {vdd} 16625.0p {vdd}
++ 16640.0p 0 16687.5p 0 16702.5p {vdd} 16750.0p {vdd} 16765.0p 0 16812.5p 0
++ 16827.5p {vdd} 16875.0p {vdd} 16890.0p 0 16937.5p 0 16952.5p {vdd}
++ 17000.0p {vdd} 17015.0p 0) td=312.5p
+vlate6in late6raw 0 pwl(
++ 0.0p {vdd} 500.0p {vdd} 515.0p 0 5000.0p 0 5015.0p {vdd} 9875.0p {vdd}
++ 9890.0p 0 9937.5p 0 9952.5p {vdd} 10250.0p {vdd} 10265.0p 0 10375.0p 0
++ 10390.0p {vdd} 10625.0p {vdd} 10640.0p 0 10687.5p 0 10702.5p {vdd}
++ 10750.0p {vdd} 10765.0p 0 10812.5p 0 10827.5p {vdd} 11000.0p {vdd}
++ 11015.0p 0 11250.0p 0 11265.0p {vdd} 11375.0p {vdd} 11390.0p 0 11437.5p 0
++ 11452.5p {vdd} 11625.0p {vdd} 11640.0p 0 11687.5p 0 11702.5p {vdd}
++ 11750.0p {vdd} 11765.0p 0 11875.0p 0 11890.0p {vdd} 12000.0p {vdd}
++ 12015.0p 0 12187.5p 0 12202.5p {vdd} 12250.0p {vdd} 12265.0p 0 12312.5p 0
++ 12327.5p {vdd} 12375.0p {vdd} 12390.0p 0 12437.5p 0 12452.5p {vdd}
++ 12562.5p {vdd} 12577.5p 0 12875.0p 0 12890.0p {vdd} 12937.5p {vdd}
++ 12952.5p 0 13000.0p 0 13015.0p {vdd} 13250.0p {vdd} 13265.0p 0 13437.5p 0
++ 13452.5p {vdd} 13625.0p {vdd} 13640.0p 0 13687.5p 0 13702.5p {vdd}
++ 13812.5p {vdd} 13827.5p 0 13875.0p 0 13890.0p {vdd} 14000.0p {vdd}
++ 14015.0p 0 14125.0p 0 14140.0p {vdd} 14187.5p {vdd} 14202.5p 0 14312.5p 0
++ 14327.5p {vdd} 14375.0p {vdd} 14390.0p 0 14437.5p 0 14452.5p {vdd}
++ 14500.0p {vdd} 14515.0p 0 14625.0p 0 14640.0p {vdd} 14687.5p {vdd}
++ 14702.5p 0 14937.5p 0 14952.5p {vdd} 15000.0p {vdd} 15015.0p 0 15125.0p 0
++ 15140.0p {vdd} 15312.5p {vdd} 15327.5p 0 15437.5p 0 15452.5p {vdd}
++ 15500.0p {vdd} 15515.0p 0 15562.5p 0 15577.5p {vdd} 15687.5p {vdd}
++ 15702.5p 0 15750.0p 0 15765.0p {vdd} 15812.5p {vdd} 15827.5p 0 16000.0p 0
++ 16015.0p {vdd} 16062.5p {vdd} 16077.5p 0 16250.0p 0 16265.0p {vdd}
++ 16375.0p {vdd} 16390.0p 0 16500.0p 0 16515.0p {vdd} 16625.0p {vdd}
++ 16640.0p 0 16687.5p 0 16702.5p {vdd} 16750.0p {vdd} 16765.0p 0 16812.5p 0
++ 16827.5p {vdd} 16875.0p {vdd} 16890.0p 0 16937.5p 0 16952.5p {vdd}
++ 17000.0p {vdd} 17015.0p 0) td=375.0p
+xpre    vss vdd txdin   txd     INVx4_ASAP7_75t_L
+xpreb   vss vdd txdbin  txdb    INVx4_ASAP7_75t_L
+xpre5   vss vdd late5in txlate5 INVx4_ASAP7_75t_L
+xpre6   vss vdd late6in txlate6 INVx4_ASAP7_75t_L
+cwtxl5  txlate5 0 {0.15f*cap_scale*wire_scale}
+cwtxl6  txlate6 0 {0.15f*cap_scale*wire_scale}
 
 * ----------------------------------------------------------------------------
 * Driver, line and far end idle at mid level
 * ----------------------------------------------------------------------------
 xdrv    txd txdb mid pad vdd vss tx_driver
 cpad    pad    0  {150f*cap_scale}
-tline   pad 0 far 0 z0=50 td=156p
-cfar    far    0  {150f*cap_scale}
-rfar    far    farmid 50
-vfarmid farmid 0  {vdd/2}
+xline   pad far an af bn bf channel
+vfar    far_src 0 {vdd/2}
+rfar    far_src far 50
+cfar    far 0 {150f*cap_scale}
+van     an_src 0 {vdd/2}
+ran     an_src an 50
+can     an 0 {150f*cap_scale}
+vaf     af_src 0 {vdd/2}
+raf     af_src af 50
+caf     af 0 {150f*cap_scale}
+vbn     bn_src 0 {vdd/2}
+rbn     bn_src bn 50
+cbn     bn 0 {150f*cap_scale}
+vbf     bf_src 0 {vdd/2}
+rbf     bf_src bf 50
+cbf     bf 0 {150f*cap_scale}
 
 * ----------------------------------------------------------------------------
 * Replica
 * ----------------------------------------------------------------------------
-xdut    txd txdb mid step4 step3 step2 step1 step0 tail3 tail2 tail1 tail0 ref vddr vss tx_replica
+xdut    txd txdb txlate5 txlate6 mid step4 step3 step2 step1 step0 fastgain3 fastgain2
++       fastgain1 fastgain0 fasttime2 fasttime1 fasttime0 slowgain3 slowgain2 slowgain1
++       slowgain0 slowtime2 slowtime1 slowtime0 tap2 tap1 tap0 skewrise2 skewrise1
++       skewrise0 skewfall2 skewfall1 skewfall0 ref vddr vss tx_replica
 
 * ----------------------------------------------------------------------------
 * CTLE on pad and ref, 5 fF of DAC and comparator inputs on each output
@@ -119,90 +209,134 @@ cwref   ref    0  {0.15f*cap_scale*wire_scale}
 cloadp  outp   0  {5f*cap_scale}
 cloadn  outn   0  {5f*cap_scale}
 
-.tran 0.5p 9937.5p 0 2p
+.tran 0.5p 17687.5p 0 2p
+
 
 .control
 set noaskquit
-foreach code 0 16 31
-  alterparam stepcode=$code
+
+* DC levels at the set codes and at step codes 0 and 31, the pad alongside
+set code = "$&stepset"
+alterparam zmode=-1
+reset
+op
+let high = v(ref)
+let padhigh = v(pad)
+set high_set = "$&high"
+set padhigh_set = "$&padhigh"
+alterparam zmode=1
+reset
+op
+let low = v(ref)
+let padlow = v(pad)
+set low_set = "$&low"
+set padlow_set = "$&padlow"
+foreach step 0 31
+  alterparam stepcode=$step
   alterparam zmode=-1
   reset
   op
   let high = v(ref)
-  let padhigh = v(pad)
-  set high_$code = "$&high"
-  set padhigh_$code = "$&padhigh"
+  set high_$step = "$&high"
   alterparam zmode=1
   reset
   op
   let low = v(ref)
-  let padlow = v(pad)
-  set low_$code = "$&low"
-  set padlow_$code = "$&padlow"
+  set low_$step = "$&low"
 end
-
-* step code whose ref step matches the pad step, as echo calibration would
-* find it, linear between the codes measured
-let padstep = $padhigh_16 - $padlow_16
-let step0 = $high_0 - $low_0
-let step16 = $high_16 - $low_16
-let step31 = $high_31 - $low_31
-if padstep < step16
-  let matched = floor(16*(padstep - step0)/(step16 - step0) + 0.5)
-else
-  let matched = floor(16 + 15*(padstep - step16)/(step31 - step16) + 0.5)
-end
-if matched < 0
-  let matched = 0
-end
-if matched > 31
-  let matched = 31
-end
-set matched = "$&matched"
-echo "step_matched = $&matched"
-echo "pad_step = $&padstep"
-alterparam stepcode=$matched
+alterparam stepcode=$code
 alterparam zmode=0
 reset
 run
+
 let vsup = v(vdd)[0]
-meas tran ref_mid  avg v(ref) from=400p to=590p
-meas tran ivddr_prbs avg i(vddr) from=2000.0p to=9937.5p
-meas tran ivddr_mid  avg i(vddr) from=300p to=590p
 let v50 = vsup/2
-meas tran tpad_r when v(pad)=v50 rise=1 from=990p
-meas tran tref_r when v(ref)=v50 rise=1 from=990p
-meas tran tpad_f when v(pad)=v50 fall=1 from=1490p
-meas tran tref_f when v(ref)=v50 fall=1 from=1490p
-meas tran ttxd_r when v(txd)=v50 rise=1 from=990p
-let skew_rise = tref_r - tpad_r
-let skew_fall = tref_f - tpad_f
-let delay = tpad_r - 1000p
-let power_prbs = -ivddr_prbs*vsup
-let power_mid = -ivddr_mid*vsup
-let step_16 = $high_16 - $low_16
-let trim_low = ($high_0 - $low_0)/step_16 - 1
-let trim_high = ($high_31 - $low_31)/step_16 - 1
-echo "ref_high = $high_16"
-echo "ref_low = $low_16"
-echo "ref_mid = $&ref_mid"
-echo "ref_step = $&step_16"
+let pad_step = $padhigh_set - $padlow_set
+let ref_step = $high_set - $low_set
+let trim_low = ($high_0 - $low_0)/ref_step - 1
+let trim_high = ($high_31 - $low_31)/ref_step - 1
+let pad_dc = pad_step/vsup
+let ref_dc = ref_step/vsup
+let ref_dc0 = ($high_0 - $low_0)/vsup
+let ref_dc31 = ($high_31 - $low_31)/vsup
+echo "pad_step = $&pad_step"
+echo "ref_step = $&ref_step"
+echo "pad_dc = $&pad_dc"
+echo "ref_dc = $&ref_dc"
+echo "ref_dc_code0 = $&ref_dc0"
+echo "ref_dc_code31 = $&ref_dc31"
 echo "trim_code0 = $&trim_low"
 echo "trim_code31 = $&trim_high"
+
+* edges and delay of the tap halves against the replica's own output stage
+meas tran tpad_r when v(pad)=v50 rise=1 from=500.0p
+meas tran tref_r when v(ref)=v50 rise=1 from=500.0p
+meas tran tpad_f when v(pad)=v50 fall=1 from=5000.0p
+meas tran tref_f when v(ref)=v50 fall=1 from=5000.0p
+meas tran ttxd_r when v(txd)=v50 rise=1 from=500.0p
+meas tran tmain_r when v(xdut.drainup)=v50 rise=1 from=500.0p
+let skew_rise = tref_r - tpad_r
+let skew_fall = tref_f - tpad_f
+let delay_pad = tpad_r - ttxd_r
+let delay_main = tmain_r - ttxd_r
 echo "skew_rise = $&skew_rise"
 echo "skew_fall = $&skew_fall"
-echo "delay_pad = $&delay"
-echo "power_prbs = $&power_prbs"
-echo "power_mid = $&power_mid"
-set delay = "$&delay"
+echo "delay_pad = $&delay_pad"
+echo "delay_main = $&delay_main"
+* the tap's largest pair toggles only from tap code 4
+if tapset ge 4
+  meas tran tl5_r when v(txlate5)=v50 rise=1 from=812.5p
+  meas tran tl6_r when v(txlate6)=v50 rise=1 from=875.0p
+  meas tran ttap5 when v(xdut.tap5o2)=v50 fall=1 from=812.5p
+  meas tran ttap6 when v(xdut.tap6o2)=v50 rise=1 from=875.0p
+  let delay_tap5 = ttap5 - tl5_r
+  let delay_tap6 = ttap6 - tl6_r
+  echo "delay_tap5 = $&delay_tap5"
+  echo "delay_tap6 = $&delay_tap6"
+end
 
-* residue of pad - ref at mid-UI, and at the CTLE output over the UI after
-* each pad crossing, means removed as the AC coupling does
+* step shape after the pad's own crossing, as a fraction of the supply
+meas tran pad_pre_r find v(pad) at=500.0p
+meas tran ref_pre_r find v(ref) at=500.0p
+meas tran pad_pre_f find v(pad) at=5000.0p
+meas tran ref_pre_f find v(ref) at=5000.0p
+set labels = ( ui05 ui15 ui25 ui50 ui100 ui200 ui640 )
+compose moments values 0.5 1.5 2.5 5 10 20 64
+let index = 0
+foreach label $labels
+  let at = tpad_r + moments[index]*62.5p
+  meas tran pad_at find v(pad) at=$&at
+  meas tran ref_at find v(ref) at=$&at
+  let pad_rise = (pad_at - pad_pre_r)/vsup
+  let ref_rise = (ref_at - ref_pre_r)/vsup
+  let at = tpad_f + moments[index]*62.5p
+  meas tran pad_at find v(pad) at=$&at
+  meas tran ref_at find v(ref) at=$&at
+  let pad_fall = (pad_pre_f - pad_at)/vsup
+  let ref_fall = (ref_pre_f - ref_at)/vsup
+  echo "shape_pad_rise_$label = $&pad_rise"
+  echo "shape_ref_rise_$label = $&ref_rise"
+  echo "shape_pad_fall_$label = $&pad_fall"
+  echo "shape_ref_fall_$label = $&ref_fall"
+  let index = index + 1
+end
+
+* supply of the replica over the PRBS bits
+meas tran ivddr_prbs avg i(vddr) from=9500.0p to=17687.5p
+let power_prbs = -ivddr_prbs*vsup
+echo "power_prbs = $&power_prbs"
+
+* residue of pad - ref and at the CTLE output over the UI after each pad
+* crossing, means removed as the AC coupling does
+meas tran tpad_first when v(pad)=v50 cross=1 from=9500.0p
+let delay = tpad_first - 9500.0p
+set delay = "$&delay"
 linearize v(pad) v(ref) v(outp) v(outn)
 let diff = v(pad) - v(ref)
 let out = v(outp) - v(outn)
 let tstep = time[1] - time[0]
 let nres = 126
+let worst = 0
 foreach phase 20 30 40 50 60 70 80
   let k = 0
   let ssum = 0
@@ -212,7 +346,7 @@ foreach phase 20 30 40 50 60 70 80
   let omax = -1
   let omin = 1
   while k < nres
-    let tsample = 2000.00p + k*62.50p + $delay + 62.5p*$phase/100
+    let tsample = 9500.0p + k*62.50p + $delay + 62.5p*$phase/100
     let index = floor(tsample/tstep + 0.5)
     let value = diff[index]
     let ovalue = out[index]

@@ -67,9 +67,11 @@ xlaunch7 vss vdd ck2 word7 d7 DFFHQNx1_ASAP7_75t_L
 * ----------------------------------------------------------------------------
 * txd and txdb carry 10 fF each, the driver, replica, CTLE input and wire.
 xserial d7 d6 d5 d4 d3 d2 d1 d0 tck2 tck_0 tck_90 tck_180 tck_270 txd txdb
-+ vdd_serial vss tx_serializer
++ txlate5 txlate6 vdd_serial vss tx_serializer
 cload  txd  vss 10f
 cloadb txdb vss 10f
+cload5 txlate5 vss 2f
+cload6 txlate6 vss 2f
 
 * The kit operating point fails at ff_cold, so the run starts from zero.
 .options klu
@@ -130,8 +132,58 @@ echo "bit_errors = $&best"
 echo "bits_checked = $&count"
 echo "pattern_shift = $&best_shift"
 
+* txlate5 and txlate6 against the same pattern 5 and 6 bits back, sampled
+* at the txd instants
+foreach late 5 6
+  let errors = 0
+  let checked = 0
+  let i = 0
+  while i lt count
+    let index = best_shift + i - $late
+    if index ge 0
+      let at = (first + i)*ui
+      meas tran sample find v(txlate$late) at=$&at
+      let errors = errors + abs((sample gt half) - pattern[index])
+      let checked = checked + 1
+    end
+    let i = i + 1
+  end
+  echo "late{$late}_errors = $&errors"
+  echo "late{$late}_checked = $&checked"
+end
+
+* lag of each late output behind the txd edge 5 or 6 UI before it, mean
+* over four rising and four falling edges
+foreach late 5 6
+  let total = 0
+  foreach way rise fall
+    foreach k 1 2 3 4
+      meas tran edge when v(txd)=$&half $way=$k from=3n
+      let from = edge + ($late - 0.5)*ui
+      meas tran moved when v(txlate$late)=$&half $way=1 from=$&from
+      let total = total + moved - edge - $late*ui
+    end
+  end
+  let lag_ps = total/8*1e12
+  echo "late{$late}_lag_ps = $&lag_ps"
+end
+
 * margin of each retimed stream at its mux window, worst over 13 windows
+* tag 0 is the txd path, 5 and 6 the txlate paths
+foreach tag 0 5 6
 foreach stream 0 1 2 3
+  if $tag eq 0
+    set node = retimed$stream
+    set label = $stream
+  end
+  if $tag eq 5
+    set node = retimedfive$stream
+    set label = late5_$stream
+  end
+  if $tag eq 6
+    set node = retimedsix$stream
+    set label = late6_$stream
+  end
   if $stream eq 0
     set open = tck_0
     set shut = tck_270
@@ -148,7 +200,7 @@ foreach stream 0 1 2 3
     set open = tck_270
     set shut = tck_180
   end
-  let level = v(xserial.retimed$stream) gt half
+  let level = v(xserial.$node) gt half
   let moves = stamp*abs(level[1,n-1] - level[0,n-2])
   let setup = 1
   let hold = 1
@@ -174,8 +226,9 @@ foreach stream 0 1 2 3
   end
   let setup_ps = setup*1e12
   let hold_ps = hold*1e12
-  echo "setup_stream$stream = $&setup_ps"
-  echo "hold_stream$stream = $&hold_ps"
+  echo "setup_stream$label = $&setup_ps"
+  echo "hold_stream$label = $&hold_ps"
+end
 end
 
 * output edges and supply

@@ -15,6 +15,7 @@ module front_end #(
     input  logic         far_clock,       // the sending end's tck2
     input  logic [7:0]   far_d,
     input  logic         rx_clock,        // own rck2
+    input  logic         drawing,         // receiver busy, rxd holds otherwise
     input  logic         config_clock,
     input  logic [127:0] threshold,       // 2^31 scale, comparator 0 low
     input  logic [3:0]   data_mode,
@@ -25,6 +26,10 @@ module front_end #(
 );
     logic [127:0] history;                // bit 0 is the newest far bit
     integer       seed_duty, run_seed, start;
+    logic         draw_clock;
+
+    // Bits wait while nothing counts them, which keeps Icarus quick.
+    assign draw_clock = rx_clock && drawing;
 
     // The run's seed sets the draws and where the word boundary falls, as
     // the dividers' start state does in the lane.
@@ -65,7 +70,7 @@ module front_end #(
             end
 
             // xorshift draw, skipped where the outcome is certain
-            always @(posedge rx_clock)
+            always @(posedge draw_clock)
                 if (limit == 32'd0)
                     rxd[j] <= on_data && history[position];
                 else if (limit[31])

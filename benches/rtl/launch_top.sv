@@ -32,8 +32,9 @@ module launch_top;
         .near_request(1'b0), .near_command(3'b0), .near_acknowledge(),
         .tx_clock, .rx_clock, .rxd(8'b0), .d(), .duty(1'b0),
         .tx_data(32'b0), .tx_word_clock(), .rx_data(), .rx_word_clock(),
-        .mid(), .cal(), .sela(), .selb(), .therm(), .load(), .launch, .dcc(), .step(),
-        .tail(), .peak(), .trim(), .dacsign(), .dacfull(), .dacpart(), .daclsb(), .trace());
+        .mid(), .cal(), .sela(), .selb(), .therm(), .load(), .launch, .dcc(), .peak(),
+        .step(), .fastgain(), .fasttime(), .slowgain(), .slowtime(), .tap(), .skewrise(),
+        .skewfall(), .trim(), .dacsign(), .dacfull(), .dacpart(), .daclsb(), .trace());
 
     always @(launch) $display("pins %b", launch);
 

@@ -79,9 +79,12 @@ module training_top;
     logic [15:0] near_therm, far_therm, near_dacfull, far_dacfull, near_dacpart, far_dacpart;
     logic [6:0]  near_daclsb, far_daclsb;
     logic [2:0]  near_launch, far_launch;
-    logic [3:0]  near_dcc, far_dcc, near_tail, far_tail;
-    logic [4:0]  near_step, far_step;
+    logic [3:0]  near_dcc, far_dcc;
     logic [1:0]  near_peak, far_peak;
+    logic [4:0]  near_step, far_step;
+    logic [3:0]  near_fastgain, far_fastgain, near_slowgain, far_slowgain;
+    logic [2:0]  near_fasttime, far_fasttime, near_slowtime, far_slowtime;
+    logic [2:0]  near_tap, far_tap, near_skewrise, far_skewrise, near_skewfall, far_skewfall;
     logic [23:0] near_trim, far_trim;
     logic        near_trace, far_trace;
 
@@ -99,10 +102,12 @@ module training_top;
         .tx_clock(near_tx), .rx_clock(near_rx), .rxd(near_rxd), .d(near_d), .duty(near_duty),
         .tx_data(32'b0), .tx_word_clock(), .rx_data(), .rx_word_clock(),
         .mid(near_mid), .cal(near_cal), .sela(near_sela), .selb(near_selb), .therm(near_therm),
-        .load(near_load), .launch(near_launch), .dcc(near_dcc), .step(near_step),
-        .tail(near_tail), .peak(near_peak), .trim(near_trim), .dacsign(near_dacsign),
-        .dacfull(near_dacfull), .dacpart(near_dacpart), .daclsb(near_daclsb),
-        .trace(near_trace));
+        .load(near_load), .launch(near_launch), .dcc(near_dcc), .peak(near_peak),
+        .step(near_step), .fastgain(near_fastgain), .fasttime(near_fasttime),
+        .slowgain(near_slowgain), .slowtime(near_slowtime), .tap(near_tap),
+        .skewrise(near_skewrise), .skewfall(near_skewfall), .trim(near_trim),
+        .dacsign(near_dacsign), .dacfull(near_dacfull), .dacpart(near_dacpart),
+        .daclsb(near_daclsb), .trace(near_trace));
 
     gemtwin_logic #(.LANES(1)) far (
         .config_clock(far_config), .reset_n(far_reset_n),
@@ -115,10 +120,12 @@ module training_top;
         .tx_clock(far_tx), .rx_clock(far_rx), .rxd(far_rxd), .d(far_d), .duty(far_duty),
         .tx_data(32'b0), .tx_word_clock(), .rx_data(), .rx_word_clock(),
         .mid(far_mid), .cal(far_cal), .sela(far_sela), .selb(far_selb), .therm(far_therm),
-        .load(far_load), .launch(far_launch), .dcc(far_dcc), .step(far_step),
-        .tail(far_tail), .peak(far_peak), .trim(far_trim), .dacsign(far_dacsign),
-        .dacfull(far_dacfull), .dacpart(far_dacpart), .daclsb(far_daclsb),
-        .trace(far_trace));
+        .load(far_load), .launch(far_launch), .dcc(far_dcc), .peak(far_peak),
+        .step(far_step), .fastgain(far_fastgain), .fasttime(far_fasttime),
+        .slowgain(far_slowgain), .slowtime(far_slowtime), .tap(far_tap),
+        .skewrise(far_skewrise), .skewfall(far_skewfall), .trim(far_trim),
+        .dacsign(far_dacsign), .dacfull(far_dacfull), .dacpart(far_dacpart),
+        .daclsb(far_daclsb), .trace(far_trace));
 
     // ------------------------------------------------------------------------
     // Receive paths
@@ -130,13 +137,23 @@ module training_top;
     logic [31:0]  near_duty_threshold = 0, far_duty_threshold = 0;
     integer       near_base, far_base;
 
+    // Only the words of a receive operation are ever counted, and each
+    // operation drops its first words, so the front ends draw bits only
+    // while one runs.
+    logic near_drawing, far_drawing;
+
+    assign near_drawing = near.lanes[0].slice.receive.state != 0;
+    assign far_drawing  = far.lanes[0].slice.receive.state != 0;
+
     front_end #(.SEED(11)) near_front (
-        .far_clock(far_tx), .far_d(far_d), .rx_clock(near_rx), .config_clock(near_config),
+        .far_clock(far_tx), .far_d(far_d), .rx_clock(near_rx), .drawing(near_drawing),
+        .config_clock(near_config),
         .threshold(near_threshold), .data_mode(near_data_mode), .shift(near_shift),
         .duty_threshold(near_duty_threshold), .rxd(near_rxd), .duty(near_duty));
 
     front_end #(.SEED(23)) far_front (
-        .far_clock(near_tx), .far_d(near_d), .rx_clock(far_rx), .config_clock(far_config),
+        .far_clock(near_tx), .far_d(near_d), .rx_clock(far_rx), .drawing(far_drawing),
+        .config_clock(far_config),
         .threshold(far_threshold), .data_mode(far_data_mode), .shift(far_shift),
         .duty_threshold(far_duty_threshold), .rxd(far_rxd), .duty(far_duty));
 
@@ -144,12 +161,14 @@ module training_top;
     integer near_strobe = 0, far_strobe = 0;
 
     always @(near_mid, far_mid, near_cal, near_sela, near_selb, near_therm, near_launch,
-             near_dcc, near_step, near_tail, near_peak, near_trim, near_dacsign,
+             near_dcc, near_peak, near_step, near_fastgain, near_fasttime, near_slowgain,
+             near_slowtime, near_tap, near_skewrise, near_skewfall, near_trim, near_dacsign,
              near_dacfull, near_dacpart, near_daclsb)
         near_strobe = near_strobe + 1;
 
     always @(far_mid, near_mid, far_cal, far_sela, far_selb, far_therm, far_launch,
-             far_dcc, far_step, far_tail, far_peak, far_trim, far_dacsign,
+             far_dcc, far_peak, far_step, far_fastgain, far_fasttime, far_slowgain,
+             far_slowtime, far_tap, far_skewrise, far_skewfall, far_trim, far_dacsign,
              far_dacfull, far_dacpart, far_daclsb)
         far_strobe = far_strobe + 1;
 
@@ -157,18 +176,26 @@ module training_top;
     // Trace
     // ------------------------------------------------------------------------
     always @(posedge near_config)
-        if (near_trace)
-            $fwrite(trace_file, "near %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d\n",
-                    near_cycles, near.control.current_step, near.rot_code, near.control.launch_r[0],
-                    near_step, near_tail, $signed(near.dac_code), near_dcc, near_trim,
-                    near.control.measure_count, near.control.measure_failed, near_mid);
+        if (near_trace) begin
+            $fwrite(trace_file, "near %0d %0d %0d %0d ", near_cycles, near.control.current_step,
+                    near.rot_code, near.control.launch_r[0]);
+            $fwrite(trace_file, "%0d %0d %0d %0d %0d %0d %0d %0d ", near_step, near_fastgain,
+                    near_fasttime, near_slowgain, near_slowtime, near_tap, near_skewrise,
+                    near_skewfall);
+            $fwrite(trace_file, "%0d %0d %0d %0d %0d %0d\n", $signed(near.dac_code), near_dcc,
+                    near_trim, near.control.measure_count, near.control.measure_failed, near_mid);
+        end
 
     always @(posedge far_config)
-        if (far_trace)
-            $fwrite(trace_file, "far %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d\n",
-                    near_cycles, far.control.current_step, far.rot_code, far.control.launch_r[0],
-                    far_step, far_tail, $signed(far.dac_code), far_dcc, far_trim,
-                    far.control.measure_count, far.control.measure_failed, far_mid);
+        if (far_trace) begin
+            $fwrite(trace_file, "far %0d %0d %0d %0d ", near_cycles, far.control.current_step,
+                    far.rot_code, far.control.launch_r[0]);
+            $fwrite(trace_file, "%0d %0d %0d %0d %0d %0d %0d %0d ", far_step, far_fastgain,
+                    far_fasttime, far_slowgain, far_slowtime, far_tap, far_skewrise,
+                    far_skewfall);
+            $fwrite(trace_file, "%0d %0d %0d %0d %0d %0d\n", $signed(far.dac_code), far_dcc,
+                    far_trim, far.control.measure_count, far.control.measure_failed, far_mid);
+        end
 
     // ------------------------------------------------------------------------
     // Register bus
@@ -241,12 +268,12 @@ module training_top;
         result_file = $fopen(result_path, "w");
         $fwrite(result_file, "overrun %0d\ncycles %0d\n", overrun, near_cycles);
         near_read(8'h01, value); $fwrite(result_file, "near 1 %0d\n", value);
-        for (int index = 0; index < 6; index++) begin
+        for (int index = 0; index < 7; index++) begin
             near_read(8'h80 + index, value);
             $fwrite(result_file, "near %0d %0d\n", 128 + index, value);
         end
         far_read(8'h01, value); $fwrite(result_file, "far 1 %0d\n", value);
-        for (int index = 0; index < 6; index++) begin
+        for (int index = 0; index < 7; index++) begin
             far_read(8'h80 + index, value);
             $fwrite(result_file, "far %0d %0d\n", 128 + index, value);
         end

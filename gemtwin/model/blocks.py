@@ -1,13 +1,15 @@
 # ----------------------------------------------------------------------------
 # blocks.py : block runs that give the receiver its tables
 # ----------------------------------------------------------------------------
+import re
 import resource
 from pathlib import Path
 
 import numpy as np
+from scipy.signal import fftconvolve
 
 from gemtwin import prbs, spice, timing, waveform
-from gemtwin.codes import launch_pins
+from gemtwin.codes import REPLICA_FIELDS, REPLICA_RESET, binary_pins, launch_pins
 from gemtwin.model import decks
 from gemtwin.model.decks import FLOP_INPUT, PAD, SPINE, WIRE, Netlist
 from gemtwin.model.pulses import UI, ModelError
@@ -16,6 +18,8 @@ GRID = 0.5e-12           # time step of every pulse table
 BEFORE = 2 * UI          # pulse window before the launch
 AFTER = 10 * UI          # and after it
 SPACING = 12 * UI        # between flipped bits
+ECHO_AFTER = 66 * UI     # local window: 64 UI past the pad edge with margin
+LATE_BITS = 5            # delay of a late output whose name holds no number
 SETTLE = 8              # UI of background before the first flip
 MAX_STEP = "2p"
 RETRY_STEP = "1p"
@@ -23,11 +27,7 @@ SHUNT = "1e9"            # ohm on every node; the ss_cold operating point needs 
 NEIGHBOUR_LAUNCH = 0.3 * UI
 SEEDS = {"far": 0x2F0F3A1, "local": 0x51C0DE5, "a_near": 0x1B2B3B4, "a_far": 0x63A5F0E,
          "b_near": 0x2D4C6E8, "b_far": 0x4E1D7C9}
-REFERENCE = {"step": 16, "tail": 8}
-STEP_CODES = (0, 8, 16, 24, 28, 31)   # the echo glitch changes sign between 24 and 31 at ff_cold
-STEP_ENDS = (0, 28, 31)  # measured after the held-out window, so the other windows keep their place
-TAIL_CODES = (8, 12, 13, 14, 15)    # neutral amplitude, then amplitude 3 at each time constant
-HELD_OUT = {"step": 20, "tail": 5}
+REFERENCE = dict(REPLICA_RESET)
 STAND_IN_LOAD = "5f"     # the DAC and four comparator inputs on each CTLE output
 COMPARATOR_INPUTS = "3.2f"   # four comparator inputs of 0.8 fF on each CTLE output
 
@@ -41,9 +41,21 @@ class Runs:
         self.vdd = float(setup["vdd"])
         self.netlist = Netlist(setup["netlist"])
         self.cpu = {}
+        # late outputs against txd in the bench sources: (shift, sign) by
+        # the group's first serializer output, set from the launch run
+        self.late = {}
 
     def run(self, name, deck, done="model_run_done"):
         before = resource.getrusage(resource.RUSAGE_CHILDREN)
+        try:
+            return self._run(name, deck, done)
+        finally:
+            # a run that fails and is run again counts both times
+            after = resource.getrusage(resource.RUSAGE_CHILDREN)
+            spent = (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
+            self.cpu[name] = self.cpu.get(name, 0.0) + spent
+
+    def _run(self, name, deck, done):
         try:
             found = spice.run(deck, self.folder / name)
         except spice.SimulationError as error:
@@ -56,8 +68,6 @@ class Runs:
                 found = spice.run(deck.replace(f" 0 {MAX_STEP}", f" 0 {RETRY_STEP}", 1), self.folder / name)
             except spice.SimulationError as retried:
                 raise ModelError(f"block run {name} failed at {MAX_STEP} and {RETRY_STEP}: {retried}") from None
-        after = resource.getrusage(resource.RUSAGE_CHILDREN)
-        self.cpu[name] = (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
         if found.get(done) != 1:
             raise ModelError(f"block run {name} did not finish; see {self.folder / name}")
         return found
@@ -78,8 +88,9 @@ def front_end(runs, streams, stop, schedule, loads=True):
     the four comparators as its load.
 
     streams maps far, local, a_near, a_far, b_near, b_far to bit arrays
-    launched from time 0 (neighbours NEIGHBOUR_LAUNCH later). schedule is a
-    list of (time, codes) for the replica's step and tail.
+    launched from time 0 (neighbours NEIGHBOUR_LAUNCH later), to None for a
+    bench driver idle at mid, or to (times, levels) of its source. schedule
+    is a list of (time, codes) for the replica fields.
     """
     vdd = runs.vdd
     net = runs.netlist
@@ -89,25 +100,30 @@ def front_end(runs, streams, stop, schedule, loads=True):
              "xchannel pad far an af bn bf channel\n",
              f"cpad pad 0 {PAD}\n"]
 
-    # far end and neighbours, 50 ohm bench drivers with pad capacitance
-    lines.append(decks.pwl("far", "far_src", *decks.nrz(streams["far"], 0.0, stop, vdd)))
-    lines.append(f"rfar far_src far 50\ncfar far 0 {PAD}\n")
-    for name, node in (("a_near", "an"), ("a_far", "af"), ("b_near", "bn"), ("b_far", "bf")):
-        lines.append(decks.pwl(name, f"{node}_src",
-                               *decks.nrz(streams[name], NEIGHBOUR_LAUNCH, stop, vdd)))
+    # far end and neighbours, 50 ohm bench drivers with pad capacitance, at
+    # mid level where a stream is None
+    for name, node, launch in (("far", "far", 0.0), ("a_near", "an", NEIGHBOUR_LAUNCH),
+                               ("a_far", "af", NEIGHBOUR_LAUNCH), ("b_near", "bn", NEIGHBOUR_LAUNCH),
+                               ("b_far", "bf", NEIGHBOUR_LAUNCH)):
+        if streams[name] is None:
+            lines.append(f"v{name} {node}_src 0 {{vdd/2}}\n")
+        elif isinstance(streams[name], tuple):
+            lines.append(decks.pwl(name, f"{node}_src", *streams[name]))
+        else:
+            lines.append(decks.pwl(name, f"{node}_src", *decks.nrz(streams[name], launch, stop, vdd)))
         lines.append(f"r{node} {node}_src {node} 50\nc{node} {node} 0 {PAD}\n")
 
-    # local bits through the serializer's own predriver, its mux node driven
-    # by a stand-in for one mux leg
-    local = np.asarray(streams["local"])
-    lines.append(decks.pwl("mux_in", "mux_in", *decks.nrz(1 - local, 0.0, stop, vdd)))
-    lines.append(serializer_predriver(net))
+    # local bits through the serializer's own predrivers, each mux node
+    # driven by a stand-in for one mux leg
+    lines.append(local_paths(runs, streams["local"], 0.0, stop))
 
     # the lane's receive front end
     lines.append(net.instance("driver", "tx_driver"))
     lines.append(net.instance("replica", "tx_replica"))
     lines.append(net.instance("ctle", "rx_ctle"))
-    lines.append(f"cwref ref 0 {WIRE}\ncwoutp outp 0 {WIRE}\ncwoutn outn 0 {WIRE}\n")
+    lines.append(f"cwref ref 0 {WIRE}\ncwoutp outp 0 {WIRE}\ncwoutn outn 0 {WIRE}\n"
+                 f"cwtxd txd 0 {WIRE}\ncwtxdb txdb 0 {WIRE}\n")
+    lines += [f"cw{pin} {pin} 0 {WIRE}\n" for pin in late_pins(net)]
     if loads:
         lines.append(net.instance("dac", "rx_margin_dac"))
         lines.append(decks.static_sources(decks.dac_levels(net, 0)))
@@ -119,44 +135,134 @@ def front_end(runs, streams, stop, schedule, loads=True):
     # codes
     fixed = {"mid": 0, "cal": 0, "peak1": 1, "peak0": 0}
     lines.append(decks.static_sources(fixed))
-    levels = [(moment, code_levels(step=codes["step"], tail=codes["tail"]))
-              for moment, codes in schedule]
+    levels = [(moment, code_levels(codes)) for moment, codes in schedule]
     lines.append(decks.stepped_sources(levels, stop, vdd) if len(levels) > 1
                  else decks.static_sources(levels[0][1]))
     return "".join(lines)
 
 
-# tx_serializer's predriver: the nets from its mux node to txd and txdb.
+def late_delay(name):
+    """Whole UI by which a late output trails txd, from the number that
+    ends its name (LATE_BITS if none)."""
+    match = re.search(r"(\d+)$", name)
+    return int(match.group(1)) if match else LATE_BITS
+
+
+def late_groups(net):
+    """Late local bits from tx_serializer to tx_replica, pin after pin as
+    the lane wires them: (serializer outputs, replica pins, UI of delay)
+    for each predriver of its own mux node."""
+    serial = net.pins["tx_serializer"]
+    replica = net.pins["tx_replica"]
+    outputs = serial[serial.index("txdb") + 1:serial.index("vdd")]
+    inputs = replica[replica.index("txdb") + 1:replica.index("mid")]
+    if not outputs or len(outputs) != len(inputs):
+        raise ModelError(f"tx_serializer's late outputs {outputs} do not match tx_replica's {inputs}")
+    wired = dict(zip(outputs, inputs))
+    groups = {}
+    for output in outputs:
+        groups.setdefault(trace_predriver(net, (output,))[2], []).append(output)
+    found = []
+    for members in groups.values():
+        delays = {late_delay(name) for name in members}
+        if len(delays) != 1:
+            raise ModelError(f"the late outputs {members} share a predriver but not a delay")
+        found.append((tuple(members), tuple(wired[name] for name in members), delays.pop()))
+    return found
+
+
+def local_paths(runs, bits, launch, stop, prefix=""):
+    """Bench sources and predriver stand-ins for txd/txdb and every late
+    output of the local bits launched at `launch`.
+
+    Each late source trails by its delay plus runs.late[name] (shift, sign),
+    so that its output sits against txd as the serializer puts it. Outputs
+    go to the nets of the replica pins they drive in the lane, with prefix.
+    """
+    vdd = runs.vdd
+    net = runs.netlist
+    bits = np.asarray(bits)
+    rename = {"txd": prefix + "txd", "txdb": prefix + "txdb"}
+    lines = [decks.pwl(f"{prefix}mux_in", f"{prefix}mux_in", *decks.nrz(1 - bits, launch, stop, vdd)),
+             serializer_predriver(net, ("txd", "txdb"), f"{prefix}mux_in", f"{prefix}pre_", rename)]
+    for index, (outputs, pins, delay) in enumerate(late_groups(net)):
+        shift, sign = runs.late.get(outputs[0], (0.0, 1))
+        late = bits if sign > 0 else 1 - bits
+        source = f"{prefix}late{index}_in"
+        lines.append(decks.pwl(source, source, *decks.nrz(1 - late, launch + delay * UI + shift,
+                                                          stop, vdd)))
+        lines.append(serializer_predriver(net, outputs, source, f"{prefix}prl{index}_",
+                                          {output: prefix + pin for output, pin in zip(outputs, pins)}))
+    return "".join(lines)
+
+
+def late_pins(net):
+    return [pin for _, pins, _ in late_groups(net) for pin in pins]
+
+
+# tx_serializer's predrivers: the devices between a mux node and its outputs.
 # A predriver stand-in with aligned ideal inputs put the echo's edge glitch
 # about 6 ps later against the pad edge than the lane's serializer did at
 # ff_cold, where training samples 7 ps ahead of a local edge.
-PREDRIVER_NETS = ("mux", "early", "light", "late", "txd", "txdb")
 MUX_LEG_FINS = 2         # a 3-high stack of 6 fins, as one mux leg drives
+PREDRIVER_NETS = 16      # most nets a predriver may hold; more means the trace ran away
+RAILS = ("vdd", "vss")
 
 
-def serializer_predriver(net):
-    """The predriver devices and wire loads of tx_serializer, taken from the
-    netlist, with mux driven from mux_in through a one-leg stand-in."""
-    inside = set(PREDRIVER_NETS) | {"vdd", "vss"}
-    names = {"vdd": "vdd", "vss": "0", "txd": "txd", "txdb": "txdb"}
+def trace_predriver(net, outputs):
+    """Devices, nets and mux node of the tx_serializer path that drives
+    `outputs`, traced back through gates and stacks to the first node that a
+    clocked device drives."""
+    devices = [fields for fields in net.elements("tx_serializer") if fields[0].lower()[0] == "n"]
+    lowered = [[item.lower() for item in fields[:5]] for fields in devices]
+    inside, kept, muxes = set(), [], set()
+    waiting = [name.lower() for name in outputs]
+    while waiting:
+        node = waiting.pop()
+        if node in inside or node in RAILS:
+            continue
+        inside.add(node)
+        attached = [index for index, (_, drain, _, source, _) in enumerate(lowered)
+                    if node in (drain, source)]
+        if any(lowered[index][2].startswith("tck") for index in attached):
+            muxes.add(node)
+            continue
+        for index in attached:
+            if index in kept:
+                continue
+            kept.append(index)
+            _, drain, gate, source, _ = lowered[index]
+            waiting += [item for item in (drain, source, gate) if item not in inside]
+        if len(inside) > PREDRIVER_NETS:
+            break
+    if len(muxes) != 1 or len(inside) > PREDRIVER_NETS or \
+            not all(name.lower() in inside for name in outputs):
+        raise ModelError(f"tx_serializer has no predriver from one mux node to {' and '.join(outputs)}")
+    return [devices[index] for index in sorted(kept)], inside, muxes.pop()
+
+
+def serializer_predriver(net, outputs=("txd", "txdb"), source="mux_in", prefix="pre_", rename=None):
+    """The predriver devices and wire loads of tx_serializer that drive
+    `outputs`, taken from the netlist, with their mux node driven from
+    `source` through a one-leg stand-in. Inner nets take `prefix`, outputs
+    keep their names unless `rename` maps them."""
+    rename = {name.lower(): value for name, value in (rename or {}).items()}
+    devices, inside, mux = trace_predriver(net, outputs)
+    names = {"vdd": "vdd", "vss": "0"}
+    names.update({name.lower(): rename.get(name.lower(), name.lower()) for name in outputs})
+    tag = prefix.rstrip("_")
 
     def node(name):
-        return names.get(name.lower(), "pre_" + name.lower())
+        return names.get(name.lower(), prefix + name.lower())
 
-    lines = []
+    lines = [" ".join([f"n{tag}{fields[0][1:].lower()}"] + [node(item) for item in fields[1:5]]
+                      + fields[5:]) + "\n" for fields in devices]
     for fields in net.elements("tx_serializer"):
-        name = fields[0].lower()
-        if name[0] == "n" and {item.lower() for item in fields[1:5]} <= inside:
-            lines.append(" ".join([f"npre{name[1:]}"] + [node(item) for item in fields[1:5]]
-                                  + fields[5:]) + "\n")
-        elif name[0] == "c" and fields[1].lower() in PREDRIVER_NETS:
-            lines.append(" ".join([f"cpre{name[1:]}", node(fields[1]), node(fields[2])]
+        if fields[0].lower()[0] == "c" and fields[1].lower() in inside:
+            lines.append(" ".join([f"c{tag}{fields[0][1:].lower()}", node(fields[1]), node(fields[2])]
                                   + fields[3:]) + "\n")
-    drivers = [line for line in lines if line.split()[1] in ("txd", "txdb")]
-    if len(drivers) != 4 or not any(line.split()[2] == "pre_mux" for line in lines):
-        raise ModelError("tx_serializer has no predriver from mux to txd and txdb")
-    lines += [f"nmuxlegp pre_mux mux_in vdd vdd pmos_lvt l=20n nfin={MUX_LEG_FINS}\n",
-              f"nmuxlegn pre_mux mux_in 0 0 nmos_lvt l=20n nfin={MUX_LEG_FINS}\n"]
+    lines += [f"n{tag}muxlegp {node(mux)} {source} vdd vdd pmos_lvt l=20n nfin={MUX_LEG_FINS}\n",
+              f"n{tag}muxlegn {node(mux)} {source} 0 0 nmos_lvt l=20n nfin={MUX_LEG_FINS}\n"]
     return "".join(lines)
 
 
@@ -178,18 +284,19 @@ def comparators(net, vdd, stop):
     return "".join(lines)
 
 
-def code_levels(step, tail):
+def code_levels(codes):
+    """Replica pin levels of a dict of replica fields."""
     levels = {}
-    for name, value, width in (("step", step, 5), ("tail", tail, 4)):
-        for bit in range(width):
-            levels[f"{name}{bit}"] = (value >> bit) & 1
+    for name, width in REPLICA_FIELDS:
+        levels.update(binary_pins(name, codes[name], width))
     return levels
 
 
-def transient(stop, outputs, klu=True):
+def transient(stop, outputs, klu=True, method="gear", step=MAX_STEP):
     vectors = " ".join(outputs)
-    return "".join([".options method=gear itl4=30" + (" klu" if klu else "") + f" rshunt={SHUNT}\n",
-                    f".tran 0.5p {stop:.5e} 0 {MAX_STEP}\n",
+    return "".join([f".options method={method} itl4=30" + (" klu" if klu else "")
+                    + f" rshunt={SHUNT}\n",
+                    f".tran 0.5p {stop:.5e} 0 {step}\n",
                     ".control\n",
                     "set wr_singlescale\nset wr_vecnames\noption numdgt=7\n",
                     "run\n",
@@ -202,15 +309,8 @@ def transient(stop, outputs, klu=True):
 # Pulse responses
 # ----------------------------------------------------------------------------
 
-MAIN_PLAN = [("far", REFERENCE), ("local", REFERENCE), ("a_near", REFERENCE),
-             ("a_far", REFERENCE), ("b_near", REFERENCE), ("b_far", REFERENCE)]
-VARIANT_PLAN = [("local", REFERENCE)] + \
-               [("local", {"step": code, "tail": REFERENCE["tail"]})
-                for code in STEP_CODES if code not in STEP_ENDS + (REFERENCE["step"],)] + \
-               [("local", {"step": REFERENCE["step"], "tail": code})
-                for code in TAIL_CODES if code != REFERENCE["tail"]] + \
-               [("local", HELD_OUT)] + \
-               [("local", {"step": code, "tail": REFERENCE["tail"]}) for code in STEP_ENDS]
+MAIN_PLAN = [("far", REFERENCE)]
+NEIGHBOURS = ("a_near", "a_far", "b_near", "b_far")
 
 
 def flip_pair(runs, tag, plan, loads=True):
@@ -242,10 +342,10 @@ def flip_pair(runs, tag, plan, loads=True):
         runs.run(name, deck)
         tables.append(runs.table(name, outputs))
 
-    grid = np.arange(-BEFORE, AFTER + GRID / 2, GRID)
     results = []
     for window in windows:
         stream, bit = window["stream"], window["bit"]
+        grid = np.arange(-BEFORE, AFTER + GRID / 2, GRID)
         launch = bit * UI + (NEIGHBOUR_LAUNCH if stream[0] in "ab" else 0.0)
         moments = launch + grid
         symbol = 2.0 * base[stream][bit] - 1.0
@@ -260,6 +360,65 @@ def flip_pair(runs, tag, plan, loads=True):
     return results
 
 
+def local_steps(runs, codes=REFERENCE, loads=False, name="echo"):
+    """Echo of the local bit in the front end, far end and neighbours idle
+    at mid, from one run that steps it up and one that steps it down.
+
+    Returns per column (signal at the comparator inputs, pad, ref) the rising
+    and the falling step response from the launch, each taken the way its
+    step goes, on the pulse grid to ECHO_AFTER. The comparators and the DAC
+    stand as capacitors unless loads is set.
+    """
+    launch = STEP_BIT * UI
+    stop = launch + ECHO_AFTER + 2 * UI
+    outputs = ["v(outp)", "v(outn)", "v(pad)", "v(ref)"]
+    grid = np.arange(-BEFORE, ECHO_AFTER + GRID / 2, GRID)
+    found = {}
+    for way, run in ((1, f"{name}_rise"), (-1, f"{name}_fall")):
+        streams = {"far": None, "a_near": None, "a_far": None, "b_near": None, "b_far": None,
+                   "local": step_bits(way, stop)}
+        deck = front_end(runs, streams, stop, [(0.0, codes)], loads=loads)
+        runs.run(run, deck + transient(stop, outputs))
+        table = runs.table(run, outputs)
+        columns = {"signal": table["v(outp)"] - table["v(outn)"], "pad": table["v(pad)"],
+                   "ref": table["v(ref)"]}
+        for column, values in columns.items():
+            moved = np.interp(launch + grid, table["time"], values)
+            found.setdefault(column, []).append(way * (moved - moved[0]))
+    return {column: np.array(pair) for column, pair in found.items()}
+
+
+def crosstalk_pulses(runs):
+    """Response at the comparator inputs to a +1 symbol of each neighbour
+    against mid, from its launch at its source, on the pulse grid.
+
+    The neighbours' bench drivers pulse one after another out of mid, with
+    the far end at mid and this end's bit held low. The crosstalk is about
+    a hundredth of the far signal, so the front end takes it linearly, and
+    a pulse's tail 12 UI on was 0.011 mV at tt.
+    """
+    vdd = runs.vdd
+    starts = [SETTLE + number * int(SPACING / UI) for number in range(len(NEIGHBOURS))]
+    stop = (starts[-1] + int(AFTER / UI) + 2) * UI
+    streams = {"far": None, "local": np.zeros(int(stop / UI) + 2, dtype=int)}
+    for name, bit in zip(NEIGHBOURS, starts):
+        launch = bit * UI + NEIGHBOUR_LAUNCH
+        streams[name] = ([0.0, launch, launch + decks.EDGE, launch + UI, launch + UI + decks.EDGE, stop],
+                         [vdd / 2, vdd / 2, vdd, vdd, vdd / 2, vdd / 2])
+    outputs = ["v(outp)", "v(outn)"]
+    runs.run("crosstalk", front_end(runs, streams, stop, [(0.0, REFERENCE)], loads=False)
+             + transient(stop, outputs))
+    table = runs.table("crosstalk", outputs)
+    signal = table["v(outp)"] - table["v(outn)"]
+    grid = np.arange(-BEFORE, AFTER + GRID / 2, GRID)
+    pulses = []
+    for bit in starts:
+        moments = bit * UI + NEIGHBOUR_LAUNCH + grid
+        values = np.interp(moments, table["time"], signal)
+        pulses.append(values - values[0])
+    return np.array(pulses)
+
+
 def pad_edge(grid, pad):
     """Time of the local pad pulse's leading 50% crossing, after launch."""
     peak = int(np.argmax(pad))
@@ -272,6 +431,277 @@ def pad_edge(grid, pad):
 
 
 # ----------------------------------------------------------------------------
+# Replica code changes at ref
+# ----------------------------------------------------------------------------
+
+# Each replica field is measured at its ends, its middle and its reference,
+# the others at reference, and interpolated between. The step legs are
+# linear in the code (0, 8, 24 and 31 against 16 moved ref by 63.5, 31.7,
+# 31.4 and 59.3 mV at tt).
+# A term's time-constant change is measured at the reference gain and is
+# taken to scale with the gain alone: change(g, t) = gain change(g) + s(g) *
+# time change(t). The measured s is not the gain over the reference gain:
+# the terms keep a fixed group at gain 0, and at tt the fast term's s was
+# 0.54 at gain 0 but 1.03 at gain 15. So s is measured at both ends of the
+# gain, each term with a copy at (gain 0, top time) and (top gain, time 0),
+# and interpolated between; the fast term's (top gain, top time) is held out.
+SCALED_BY = {"fasttime": "fastgain", "slowtime": "slowgain"}
+HELD_OUT = ("fasttime", "fastgain")
+
+# tx_replica's skew legs act on ref edges of one direction only, so each is
+# measured on that direction's step and moves no edge of the other. Every
+# other field moves rise and fall apart: at tt, half the rise-fall
+# difference at ref half a UI after the edge moved by up to 5.2 mV with
+# fasttime, and the step legs and the slow term left tails of 0.4 to 1.3 mV
+# over tens of UI, which add up over a PRBS. So those copies step both ways.
+EDGE_FIELDS = {"skewrise": 1, "skewfall": -1}
+
+# A copy's change settles at a pace of its field's: within 16 UI for the
+# skew legs and the tap, 24 UI for the fast term, and not within 64 UI for
+# the step legs and the slow term (the ladder and the CTLE's input network
+# keep a 0.1 mV drift per 2 UI at ref at 62 UI at tt). So the code decks run
+# in three lengths, each copy in its field's, and a copy whose change has
+# not settled (SETTLED over its last 2 UI) runs again in the next length.
+# A settled step response is held at its last value beyond its deck, which
+# gives a symbol change of zero there.
+DECK_LENGTHS = (16 * UI, 24 * UI, ECHO_AFTER)
+FIELD_LENGTH = {"skewrise": 0, "skewfall": 0, "tap": 0, "fastgain": 1, "fasttime": 1,
+                "step": 2, "slowgain": 2, "slowtime": 2}
+SETTLED = 100e-6         # V of drift at ref allowed over a copy's last 2 UI
+STEP_BIT = 2             # the local step of the code and echo decks
+
+# The code decks take the trapezoidal rule at 4 ps. Against gear at 0.25 ps
+# on a code deck at tt, a change at ref moved by at most 0.43 mV 0.2 UI from
+# the edge and 0.04 mV half a UI from it (gear at 2 ps: 0.21 and 0.02 mV),
+# for three quarters of the CPU time.
+CODE_STEPPING = {"method": "trap", "step": "4p"}
+REF_STEP = 0.02          # V of the ref step that maps ref to the comparator inputs
+REF_EDGE = 1e-12
+
+
+def field_codes(name, width):
+    top = (1 << width) - 1
+    return tuple(sorted({0, top, (top + 1) // 2, REFERENCE[name]}))
+
+
+def cross_sets():
+    """(time field, codes) of each term's two scale copies, and the
+    held-out copy."""
+    tops = {name: (1 << width) - 1 for name, width in REPLICA_FIELDS}
+    scales = []
+    for time, gain in SCALED_BY.items():
+        scales += [(time, {gain: 0, time: tops[time]}), (time, {gain: tops[gain], time: 0})]
+    time, gain = HELD_OUT
+    return scales, {gain: tops[gain], time: tops[time]}
+
+
+def replica_states():
+    """(codes, way, length) of every code deck copy: way +1 steps the local
+    bit up and -1 down, length indexes DECK_LENGTHS. The scale and held-out
+    copies step up alone, since the scale is fitted on rising steps. The
+    reference copies are left to the decks themselves."""
+    calibrations, held_out = cross_sets()
+    moves = [{name: code} for name, width in REPLICA_FIELDS for code in field_codes(name, width)
+             if code != REFERENCE[name]] + [codes for _, codes in calibrations] + [held_out]
+    states = []
+    for move in moves:
+        length = max(FIELD_LENGTH.get(name, len(DECK_LENGTHS) - 1) for name in move)
+        if len(move) == 1 and next(iter(move)) not in EDGE_FIELDS:
+            ways = (1, -1)
+        else:
+            ways = (EDGE_FIELDS.get(next(iter(move)), 1) if len(move) == 1 else 1,)
+        states += [(dict(REFERENCE, **move), way, length) for way in ways]
+    return states
+
+
+def driver_inputs(net, nets, prefix):
+    """tx_driver's input stage as the load on txd and txdb: the devices
+    gated by them and the keepers between their outputs, taken from the
+    netlist. The slices behind are left out, which only lightens the
+    stage's own outputs."""
+    devices = [fields for fields in net.elements("tx_driver") if fields[0].lower()[0] == "n"]
+    first = [fields for fields in devices if fields[2].lower() in ("txd", "txdb")]
+    outputs = {fields[1].lower() for fields in first}
+    keepers = [fields for fields in devices if fields not in first
+               and fields[1].lower() in outputs and fields[2].lower() in outputs]
+    if not first or len(outputs) != 2:
+        raise ModelError("tx_driver has no input stage on txd and txdb")
+    names = {"vdd": "vdd", "vss": "0", "txd": nets["txd"], "txdb": nets["txdb"]}
+    lines = []
+    for fields in first + keepers:
+        terminals = [names.get(item.lower(), f"{prefix}drv_{item.lower()}") for item in fields[1:5]]
+        lines.append(" ".join([f"n{prefix}drv{fields[0][1:].lower()}"] + terminals + fields[5:]) + "\n")
+    lines += [f"cw{prefix}drv_{output} {prefix}drv_{output} 0 {WIRE}\n" for output in sorted(outputs)]
+    return "".join(lines)
+
+
+def code_deck(runs, states, stop):
+    """One copy for each code set of the local path as in the lane (the
+    predrivers, tx_driver's input stage, tx_replica and rx_ctle as the ref
+    load), each sent its local step."""
+    net = runs.netlist
+    pins = late_pins(net)
+    lines = [decks.header(runs.setup, "model replica codes at ref"),
+             "vsupply vdd 0 {vdd}\n", "vpadmid pad 0 {vdd/2}\n",
+             decks.static_sources({"mid": 0, "cal": 0, "peak1": 1, "peak0": 0})]
+    for index, (codes, way) in enumerate(states):
+        bits = step_bits(way, stop)
+        prefix = f"k{index}_"
+        nets = {name: prefix + name for name in ["txd", "txdb", "ref", "outp", "outn"] + pins}
+        lines.append(local_paths(runs, bits, 0.0, stop, prefix))
+        lines.append(driver_inputs(net, nets, prefix))
+        tied = {pin: "vdd" if level else "0" for pin, level in code_levels(codes).items()}
+        lines.append(net.instance(f"{prefix}replica", "tx_replica", {**nets, **tied}))
+        lines.append(net.instance(f"{prefix}ctle", "rx_ctle", nets))
+        lines.append(f"c{prefix}loadp {prefix}outp 0 {{{STAND_IN_LOAD}*cap_scale}}\n"
+                     f"c{prefix}loadn {prefix}outn 0 {{{STAND_IN_LOAD}*cap_scale}}\n")
+        lines += [f"cw{prefix}{name} {prefix}{name} 0 {WIRE}\n"
+                  for name in ["txd", "txdb", "ref", "outp", "outn"] + pins]
+    return "".join(lines)
+
+
+def replica_changes(runs):
+    """Change of ref's step response for every code deck copy against its
+    deck's reference copy stepped the same way, each taken the way its step
+    goes, from the launch, on the pulse grid to ECHO_AFTER.
+
+    Returns (changes, references, late): changes maps (((field, code),
+    ...), way) to its change, references the first deck's reference stepped
+    up and down, late its late outputs' timing (code_run).
+    """
+    launch = STEP_BIT * UI
+    grid = np.arange(-BEFORE, ECHO_AFTER + GRID / 2, GRID)
+    waiting = replica_states()
+    changes, references = {}, None
+    for length, after in enumerate(DECK_LENGTHS):
+        here = [(codes, way) for codes, way, start in waiting if start <= length]
+        waiting = [state for state in waiting if state[2] > length]
+        if not here:
+            continue
+        ways = sorted({way for _, way in here} | ({1, -1} if references is None else set()))
+        group = [(dict(REFERENCE), way) for way in ways] + here
+        table, timing_found = code_run(runs, f"codes_{int(round(after / UI))}", group,
+                                       launch + after + UI)
+        reach = grid <= after
+        rows = []
+        for index, (_, way) in enumerate(group):
+            values = np.interp(launch + grid[reach], table["time"], table[f"v(k{index}_ref)"])
+            rows.append(way * (values - values[0]))
+        baseline = dict(zip(ways, rows))
+        if references is None:
+            references, late = [baseline[1], baseline[-1]], timing_found
+        tail = grid[reach] >= after - 2 * UI
+        for (codes, way), row in zip(here, rows[len(ways):]):
+            change = row - baseline[way]
+            if after < ECHO_AFTER and np.ptp(change[tail]) > SETTLED:
+                waiting.append((codes, way, length + 1))
+                continue
+            key = tuple(sorted((name, code) for name, code in codes.items() if code != REFERENCE[name]))
+            changes[key, way] = np.concatenate([change, np.full(np.count_nonzero(~reach), change[-1])])
+    return changes, references, late
+
+
+def code_run(runs, name, states, stop):
+    """Run a code deck; returns its table and the late outputs' timing."""
+    groups = late_groups(runs.netlist)
+    outputs = [f"v(k{index}_ref)" for index in range(len(states))] + ["v(k0_txd)"] + \
+              [f"v(k0_{pins[0]})" for _, pins, _ in groups]
+    deck = code_deck(runs, states, stop)
+    try:
+        runs.run(name, deck + transient(stop, outputs, **CODE_STEPPING))
+    except ModelError as error:
+        # The trapezoidal rule at 4 ps stopped on a time step too small in
+        # one code set at tt, so such a deck runs again with gear at 2 ps.
+        if "timestep too small" not in str(error).lower():
+            raise
+        (runs.folder / name / "deck.log").replace(runs.folder / name / "deck_trap.log")
+        runs.run(name, deck + transient(stop, outputs))
+    table = runs.table(name, outputs)
+    late = {outputs[0]: late_timing(table["time"], table["v(k0_txd)"], table[f"v(k0_{pins[0]})"],
+                                    runs.vdd, STEP_BIT * UI, delay)
+            for outputs, pins, delay in groups}
+    return table, late
+
+
+def align_late(runs, lane):
+    """Set runs.late so that every late output trails txd in the stand-ins
+    as it does in the lane's TX path (lane: output -> (delay, sign) from the
+    launch run). The stand-in predrivers differ in delay, so a short code
+    deck measures them once and the bench sources take up the difference;
+    the code decks measure them again. Returns the first measurement."""
+    runs.late = dict(lane)
+    longest = max(late_delay(outputs[0]) for outputs, _, _ in late_groups(runs.netlist))
+    stop = (STEP_BIT + longest + 3) * UI
+    _, found = code_run(runs, "late", [(dict(REFERENCE), 1)], stop)
+    for name, (delay, sign) in found.items():
+        shift, used = runs.late[name]
+        target, target_sign = lane[name]
+        runs.late[name] = (shift - (delay - target), used * sign * target_sign)
+    return found
+
+
+def step_bits(way, stop):
+    """Local bits of a step at STEP_BIT, up for way +1 and down for -1."""
+    bits = np.zeros(int(stop / UI) + 2, dtype=int)
+    bits[STEP_BIT:] = 1
+    return bits if way > 0 else 1 - bits
+
+
+def late_timing(time, txd, late, vdd, launch, delay):
+    """Delay of a late output's edge against the txd edge less `delay` UI,
+    after one local step, and +1 if both go the same way."""
+    found = []
+    for values, start in ((txd, launch - UI / 2), (late, launch + (delay - 0.5) * UI)):
+        rises = timing.crossings(time, values, vdd / 2, True, start, start + 2 * UI)
+        falls = timing.crossings(time, values, vdd / 2, False, start, start + 2 * UI)
+        if rises.size + falls.size != 1:
+            raise ModelError("the code deck's txd or a late output has no single edge")
+        found.append((rises[0], 1) if rises.size else (falls[0], -1))
+    (txd_time, txd_way), (late_time, late_way) = found
+    return late_time - txd_time - delay * UI, txd_way * late_way
+
+
+def ref_pulse(runs):
+    """Response of the comparator inputs to a unit step of ref (V/V), on
+    the pulse grid from the step, in the front end with both ends and the
+    neighbours idle at mid and ref driven by a bench source."""
+    vdd = runs.vdd
+    net = runs.netlist
+    step_at = 3 * UI
+    span = BEFORE + ECHO_AFTER + 2 * UI
+    stop = step_at + span
+    level = vdd / 2
+    lines = [decks.header(runs.setup, "model ref to comparator inputs", channel=True),
+             "vsupply vdd 0 {vdd}\n",
+             *idle_line()]
+    lines += ["vtxd txd 0 0\nvtxdb txdb 0 {vdd}\n",
+              decks.pwl("ref", "ref", [0.0, step_at, step_at + REF_EDGE, stop],
+                        [level, level, level + REF_STEP, level + REF_STEP]),
+              net.instance("driver", "tx_driver"),
+              net.instance("ctle", "rx_ctle"),
+              f"cwoutp outp 0 {WIRE}\ncwoutn outn 0 {WIRE}\n",
+              f"cloadp outp 0 {{{STAND_IN_LOAD}*cap_scale}}\n"
+              f"cloadn outn 0 {{{STAND_IN_LOAD}*cap_scale}}\n",
+              decks.static_sources({"mid": 1, "cal": 0, "peak1": 1, "peak0": 0})]
+    outputs = ["v(outp)", "v(outn)"]
+    runs.run("ref_pulse", "".join(lines) + transient(stop, outputs))
+    table = runs.table("ref_pulse", outputs)
+    signal = table["v(outp)"] - table["v(outn)"]
+    grid = np.arange(0.0, span, GRID)
+    before = np.interp(step_at - GRID, table["time"], signal)
+    response = (np.interp(step_at + REF_EDGE / 2 + grid, table["time"], signal) - before) / REF_STEP
+    return np.diff(response, prepend=0.0)
+
+
+def through_ref(change, weights):
+    """A change of ref, on the pulse grid, at the comparator inputs: its
+    convolution with the ref step's increments."""
+    if weights.size < change.size:
+        raise ModelError("the ref pulse is shorter than the echo table")
+    return fftconvolve(change, weights)[:change.size]
+
+
+# ----------------------------------------------------------------------------
 # DC tables and noise
 # ----------------------------------------------------------------------------
 
@@ -279,19 +709,25 @@ FAR_SUPPLY_STEP = 0.05   # far die supply above this one, as a share of vdd
 NOISE_BAND = ("1e6", "100e9")
 
 
+def idle_line(far_source="{vdd/2}"):
+    """Channel with the far end and the four neighbour ends idle at mid
+    behind 50 ohm and pad capacitance."""
+    lines = ["xchannel pad far an af bn bf channel\n", f"cpad pad 0 {PAD}\n",
+             f"vfar far_src 0 {far_source}\n", f"rfar far_src far 50\ncfar far 0 {PAD}\n"]
+    for node in ("an", "af", "bn", "bf"):
+        lines.append(f"v{node} {node}_src 0 {{vdd/2}}\nr{node} {node}_src {node} 50\n"
+                     f"c{node} {node} 0 {PAD}\n")
+    return lines
+
+
 def idle_front_end(runs):
     """The front end with both ends and the neighbours idle at mid level."""
     net = runs.netlist
     lines = [decks.header(runs.setup, "model front end at mid level", channel=True),
              "vsupply vdd 0 {vdd}\n",
-             "xchannel pad far an af bn bf channel\n",
-             f"cpad pad 0 {PAD}\n",
-             "vfar far_src 0 dc {vdd/2} ac 1\n",
-             f"rfar far_src far 50\ncfar far 0 {PAD}\n"]
-    for node in ("an", "af", "bn", "bf"):
-        lines.append(f"v{node} {node}_src 0 {{vdd/2}}\nr{node} {node}_src {node} 50\n"
-                     f"c{node} {node} 0 {PAD}\n")
+             *idle_line("dc {vdd/2} ac 1")]
     lines += [f"vtxd txd 0 0\nvtxdb txdb 0 {{vdd}}\n",
+              "".join(f"v{pin} {pin} 0 0\n" for pin in late_pins(net)),
               f"cwref ref 0 {WIRE}\ncwoutp outp 0 {WIRE}\ncwoutn outn 0 {WIRE}\n",
               net.instance("driver", "tx_driver"),
               net.instance("replica", "tx_replica"),
@@ -301,7 +737,7 @@ def idle_front_end(runs):
     lines.append(f"ccmpp outp 0 {{{COMPARATOR_INPUTS}*cap_scale}}\n"
                  f"ccmpn outn 0 {{{COMPARATOR_INPUTS}*cap_scale}}\n")
     levels = {"mid": 1, "cal": 0, "peak1": 1, "peak0": 0}
-    levels.update(code_levels(**REFERENCE))
+    levels.update(code_levels(REFERENCE))
     levels.update(decks.dac_levels(net, 0))
     lines.append(decks.static_sources(levels))
     lines.append(f".options rshunt={SHUNT}\n")
@@ -554,6 +990,8 @@ LAUNCH_LATE = 350e-12    # slowest tck2 delay and margin
 LAUNCH_SETTLE = 280e-12  # tck edges this long after the tck2 edge that took the code
 LAUNCH_CLEARANCE = 60e-12
 LAUNCH_KEEP = 40e-12     # tck edges this soon after the next take still hold the code
+LATE_START = 2.0e-9      # the late outputs carry a word behind txd, so they run later
+LATE_SAMPLE = 6 * UI
 DIVIDER_LOAD = "{2f*cap_scale}"    # tx_clock_buffer input on each ck4 and ck2
 HELD_INPUT = 0.02        # V between the comparator inputs while only their clocks matter
 
@@ -800,40 +1238,44 @@ def launch_runs(runs):
     vdd = runs.vdd
     net = runs.netlist
     sample = 2 * UI * 4
-    stop = START + sample + 10e-12
+    stop = LATE_START + LATE_SAMPLE + 10e-12
 
-    # whole TX path at launch 0
+    # whole TX path at launch 0, the replica's late pins on the serializer's
+    # late outputs as in the lane
+    groups = late_groups(net)
+    late_outputs = [output for outputs, _, _ in groups for output in outputs]
+    wired = {pin: output for outputs, pins, _ in groups for output, pin in zip(outputs, pins)}
     lines = [clock_front(runs, stop, [(0.0, 8)]),
              f"crotator_in_p d8p 0 {DIVIDER_LOAD}\ncrotator_in_n d8n 0 {DIVIDER_LOAD}\n",
              net.instance("txclock", "tx_clock_buffer"),
              net.instance("serial", "tx_serializer"),
              net.instance("driver", "tx_driver"),
-             net.instance("replica", "tx_replica"),
+             net.instance("replica", "tx_replica", wired),
              net.instance("ctle", "rx_ctle"),
-             "xchannel pad far an af bn bf channel\n",
-             f"cpad pad 0 {PAD}\n",
-             "vfar far_src 0 {vdd/2}\n", f"rfar far_src far 50\ncfar far 0 {PAD}\n"]
-    for node in ("an", "af", "bn", "bf"):
-        lines.append(f"v{node} {node}_src 0 {{vdd/2}}\nr{node} {node}_src {node} 50\n"
-                     f"c{node} {node} 0 {PAD}\n")
+             *idle_line()]
     for node in ("tck_0", "tck_90", "tck_180", "tck_270", "tck2"):
         lines.append(f"cw{node} {node} 0 {SPINE}\n")
     lines.append(f"cwtxd txd 0 {WIRE}\ncwtxdb txdb 0 {WIRE}\ncwref ref 0 {WIRE}\n"
+                 + "".join(f"cw{name} {name} 0 {WIRE}\n" for name in late_outputs) +
                  f"coutp outp 0 {{{STAND_IN_LOAD}*cap_scale}}\ncoutn outn 0 {{{STAND_IN_LOAD}*cap_scale}}\n")
     levels = {f"d{bit}": bit % 2 for bit in range(8)}
     levels.update({"mid": 0, "cal": 0, "peak1": 1, "peak0": 0, "launch2": 0, "launch1": 0,
                    "launch0": 0})
-    levels.update(code_levels(**REFERENCE))
+    levels.update(code_levels(REFERENCE))
     lines.append(decks.static_sources(levels))
-    outputs = ["v(pad)", "v(tck_0)", "v(tck_90)", "v(tck_180)", "v(tck_270)"]
+    outputs = ["v(pad)", "v(tck_0)", "v(tck_90)", "v(tck_180)", "v(tck_270)", "v(txd)"] + \
+              [f"v({outputs[0]})" for outputs, _, _ in groups]
     runs.run("launch_path", "".join(lines) + uic_transient(stop, outputs))
     table = runs.table("launch_path", outputs)
     time = table["time"]
-    window = (START, stop)
+    window = (START, START + sample)
+    late = {outputs[0]: late_path(time, table["v(txd)"], table[f"v({outputs[0]})"], vdd,
+                                  (LATE_START, stop), delay)
+            for outputs, _, delay in groups}
     pad_edges = np.concatenate([timing.crossings(time, table["v(pad)"], vdd / 2, rising, *window)
                                 for rising in (True, False)])
     tck_edges = np.concatenate([timing.crossings(time, table[name], vdd / 2, True, *window)
-                                for name in outputs[1:]])
+                                for name in outputs[1:5]])
     if pad_edges.size < 4 or tck_edges.size < 4:
         raise ModelError("the TX path gave too few pad or tck edges at launch 0")
     pad_phase = timing.phase(pad_edges - FIRST_RISE, UI)
@@ -868,9 +1310,45 @@ def launch_runs(runs):
     moved = np.unwrap(moved * 2 * np.pi / UI) * UI / (2 * np.pi)
     steps = np.diff(moved)
     return (pad_phase + moved) % UI, {"tx_path_delay_ps": path_delay * 1e12,
+                                      "late": {name: [delay * 1e12, sign]
+                                               for name, (delay, sign) in late.items()},
                                       "launch_span_ps": float(moved[-1] - moved[0]) * 1e12,
                                       "launch_step_max_ps": float(steps.max()) * 1e12,
                                       "launch_step_min_ps": float(steps.min()) * 1e12}
+
+
+def late_path(time, txd, txlate, vdd, window, delay):
+    """A late output against txd in the TX path, which sends 1010: the time
+    of each of its edges from the txd edge `delay` UI before it, less those
+    UI, and +1 when that edge goes the same way as the txd edge.
+
+    1010 repeats every 2 UI, so the txd edge `delay` mod 2 UI before stands
+    for it, which keeps the run short. The whole UI come from the output's
+    name (late_delay) and are not measured here."""
+    rises = timing.crossings(time, txd, vdd / 2, True, *window)
+    falls = timing.crossings(time, txd, vdd / 2, False, *window)
+    late_rises = timing.crossings(time, txlate, vdd / 2, True, *window)
+    late_falls = timing.crossings(time, txlate, vdd / 2, False, *window)
+    if min(rises.size, falls.size, late_rises.size, late_falls.size) < 2:
+        raise ModelError("the TX path gave too few txd or txlate edges")
+    edges = np.sort(np.concatenate([rises, falls]))
+    if np.any(np.abs(np.diff(edges) - UI) > UI / 4):
+        raise ModelError("txd does not toggle every UI in the launch run")
+    late = np.concatenate([late_rises, late_falls])
+    ways = np.concatenate([np.ones(late_rises.size), -np.ones(late_falls.size)])
+    delays, signs = [], []
+    for edge in edges:
+        target = edge + (delay % 2) * UI
+        if target + UI / 2 > window[1]:
+            break
+        nearest = int(np.argmin(np.abs(late - target)))
+        if abs(late[nearest] - target) > UI / 2:
+            continue
+        delays.append(late[nearest] - target)
+        signs.append(ways[nearest] * (1 if edge in rises else -1))
+    if len(delays) < 2 or abs(sum(signs)) != len(signs):
+        raise ModelError(f"a late output does not follow txd {delay} UI later")
+    return float(np.mean(delays)), int(signs[0])
 
 
 def launch_phases(time, clocks, takes, changes, vdd):
@@ -912,22 +1390,80 @@ DUTY_NOISE = 2.0e-3          # V rms at the duty detector inputs, stated
 JITTER_RMS = 0.5e-12         # s rms random jitter of every sampling instant, stated
 
 
-def echo_tail_rows(rows, reference):
-    """Echo at all 16 tail codes from the neutral code and amplitude 3 at
-    time constants 0 and 3.
+def symbol_and_edge(rise, fall):
+    """Symbol pulse and edge table from a rising and a falling step
+    response, each taken the way its step goes, on the pulse grid.
 
-    tail3:2 sets the injector amplitude a (2 is neutral) and tail1:0 the
-    time constant t. The echo moves by (a - 2) times the change at a = 3,
-    whose shape is interpolated linearly in t, because each t code adds
-    the same capacitance.
+    The echo of bits b is sum d_k m(t - kT) + sum |d_k| a(t - kT), d_k the
+    move of bit k, with m the mean of the two steps and a half their
+    difference; the symbol pulse (m(t) - m(t - T))/2 carries the first sum.
     """
-    neutral, fast, slow = rows[8], rows[12], rows[15]
-    table = []
-    for code in range(16):
-        amplitude, constant = code >> 2, code & 3
-        change = (fast - neutral) + constant / 3 * (slow - fast)
-        table.append(neutral + (amplitude - 2) * change)
-    return np.array(table)
+    mean = (rise + fall) / 2
+    steps = int(round(UI / GRID))
+    earlier = np.concatenate([np.zeros(steps), mean[:-steps]])
+    return (mean - earlier) / 2, (rise - fall) / 2
+
+
+def echo_terms(changes, weights):
+    """Change tables of every replica field at the comparator inputs.
+
+    changes maps (((field, code), ...), way) to ref's step response change
+    against the reference codes, taken the way the step goes; weights are
+    the ref step's increments at the comparator inputs. A field's copies
+    stepped both ways give its rise and fall, and a field of EDGE_FIELDS
+    moves its own direction's edges alone. Each time
+    field's change is scaled by s(gain), fitted on the rising steps at the
+    ends of the gain on the scale copies. Returns the tables and the
+    held-out copy's rising change against its prediction, both as symbols
+    at the comparator inputs.
+    """
+    def row(move, way=1):
+        key = tuple(sorted(move.items()))
+        if (key, way) not in changes:
+            raise ModelError(f"the code decks hold no copy of {move} stepped {way:+d}")
+        return changes[key, way]
+
+    def mapped(move, only=None):
+        if only is None:
+            rise, fall = row(move, 1), row(move, -1)
+        else:
+            moved = row(move, only)
+            rise = moved if only == 1 else np.zeros(moved.size)
+            fall = moved if only == -1 else np.zeros(moved.size)
+        symbol, edge = symbol_and_edge(rise, fall)
+        return through_ref(symbol, weights), through_ref(edge, weights)
+
+    names = [name for name, _ in REPLICA_FIELDS]
+    size = next(iter(changes.values())).size
+    scales, held_out = cross_sets()
+    tables = {"echo_reference": np.array([float(REFERENCE[name]) for name in names]),
+              "echo_scale": np.array([float(names.index(SCALED_BY[name])) if name in SCALED_BY
+                                      else -1.0 for name in names])}
+    for name in names:
+        tables[f"echo_{name}_scale"] = np.ones(1)
+    for time, gain in SCALED_BY.items():
+        found = {REFERENCE[gain]: 1.0}
+        for _, move in [entry for entry in scales if entry[0] == time]:
+            shape = row({time: move[time]})
+            rest = row(move) - row({gain: move[gain]})
+            found[move[gain]] = float(np.dot(rest, shape) / np.dot(shape, shape))
+        gains = field_codes(gain, dict(REPLICA_FIELDS)[gain])
+        measured = sorted(found)
+        tables[f"echo_{time}_scale"] = np.interp(gains, measured, [found[code] for code in measured])
+    for name, width in REPLICA_FIELDS:
+        codes = field_codes(name, width)
+        found = [mapped({name: code}, EDGE_FIELDS.get(name)) if code != REFERENCE[name]
+                 else (np.zeros(size), np.zeros(size)) for code in codes]
+        tables[f"echo_{name}_codes"] = np.array(codes, dtype=float)
+        tables[f"echo_{name}_values"] = np.array([symbol for symbol, _ in found])
+        tables[f"echo_{name}_edges"] = np.array([edge for _, edge in found])
+    time, gain = HELD_OUT
+    scale = np.interp(held_out[gain], field_codes(gain, dict(REPLICA_FIELDS)[gain]),
+                      tables[f"echo_{time}_scale"])
+    guess = row({gain: held_out[gain]}) + scale * row({time: held_out[time]})
+    found = row(held_out)
+    return tables, (through_ref(symbol_and_edge(guess, guess)[0], weights),
+                    through_ref(symbol_and_edge(found, found)[0], weights))
 
 
 def build_receiver(setup, log=None):
@@ -939,31 +1475,32 @@ def build_receiver(setup, log=None):
     say("dc and noise runs done")
     edges, rise, filled = rotator_run(runs, dc["common_mode"])
     say("rotator run done")
-    main = flip_pair(runs, "pulses", MAIN_PLAN, loads=True)
+    launch_times, launch_notes = launch_runs(runs)
+    lane_late = {name: (delay * 1e-12, sign) for name, (delay, sign) in launch_notes.pop("late").items()}
+    align_late(runs, lane_late)
+    say("launch runs done")
+    changes, references, late = replica_changes(runs)
+    late_miss = max(abs(delay - lane_late[name][0]) if sign == lane_late[name][1] else np.inf
+                    for name, (delay, sign) in late.items())
+    weights = ref_pulse(runs)
+    say("replica code runs done")
+    steps = local_steps(runs)
+    neighbours = crosstalk_pulses(runs)
+    far = flip_pair(runs, "pulses", MAIN_PLAN, loads=True)[0]
     say("pulse runs done")
-    variants = flip_pair(runs, "variants", VARIANT_PLAN, loads=False)
-    say("echo variant runs done")
     trim_offsets, aperture = comparator_runs(runs, dc["common_mode"], rise)
     say("comparator runs done")
     duty_inputs, duty_highs = duty_run(runs)
-    launch_times, launch_notes = launch_runs(runs)
-    say("duty and launch runs done")
+    say("duty run done")
 
-    # far and crosstalk pulses, from the launch of each bit at its source
-    named = {window["stream"]: window for window in main if window["codes"] == REFERENCE}
-    far = named["far"]
-
-    # echo from the local pad edge, with the code changes of the cheap deck
-    local = named["local"]
-    edge = pad_edge(local["grid"], local["pad"])
-    reference = variants[0]["signal"]
-    changes = {(window["codes"]["step"], window["codes"]["tail"]): window["signal"] - reference
-               for window in variants}
-    step_rows = np.array([local["signal"] + changes[(code, REFERENCE["tail"])] for code in STEP_CODES])
-    tail_rows = {code: local["signal"] + changes[(REFERENCE["step"], code)] for code in TAIL_CODES}
-    held = local["signal"] + changes[(HELD_OUT["step"], HELD_OUT["tail"])]
-
-    neighbours = np.array([named[name]["signal"] for name in ("a_near", "a_far", "b_near", "b_far")])
+    # echo from the local pad edge: the reference from the front end, the
+    # code changes from the code decks through the ref step
+    grid = np.arange(-BEFORE, ECHO_AFTER + GRID / 2, GRID)
+    symbol, edge_table = symbol_and_edge(*steps["signal"])
+    pad_symbol, _ = symbol_and_edge(*steps["pad"])
+    ref_symbol, _ = symbol_and_edge(*steps["ref"])
+    edge = pad_edge(grid, pad_symbol)
+    terms, cross = echo_terms(changes, weights)
     trims, trim_miss = trim_table(TRIM_CODES, trim_offsets)
 
     # each comparator after comparator 0 by less than a 4 GHz period, as the
@@ -980,10 +1517,8 @@ def build_receiver(setup, log=None):
         raise ModelError("the duty detector input does not rise with the dcc code")
 
     tables = {"pulse_step": GRID, "far_start": -BEFORE, "far_values": far["signal"],
-              "echo_start": -BEFORE - edge, "echo_step_codes": np.array(STEP_CODES, float),
-              "echo_step_values": step_rows, "echo_tail_codes": np.arange(16.0),
-              "echo_tail_values": echo_tail_rows(tail_rows, REFERENCE),
-              "step_reference": float(REFERENCE["step"]), "tail_reference": float(REFERENCE["tail"]),
+              "echo_start": -BEFORE - edge, "echo_values": symbol, "echo_edge_values": edge_table,
+              **terms,
               "neighbour_starts": np.full(4, -BEFORE), "neighbour_values": neighbours,
               "neighbour_launches": np.full(4, NEIGHBOUR_LAUNCH),
               "launch_times": launch_times, "sample_times": sample_times,
@@ -999,16 +1534,31 @@ def build_receiver(setup, log=None):
              "rck_rise_ps": rise * 1e12, "rot_codes_filled": filled,
              "trim_held_out_miss_mv": trim_miss * 1e3,
              "pad_edge_ps": edge * 1e12, "common_mode_v": dc["common_mode"],
-             "duty_high": list(duty_highs), **launch_notes}
+             "duty_high": list(duty_highs), "late_miss_ps": late_miss * 1e12,
+             "late": {name: [delay * 1e12, sign] for name, (delay, sign) in runs.late.items()},
+             **launch_notes}
     receiver = Receiver(tables, notes)
 
-    # held-out echo code against its own window, away from the local edges
-    measured = held
-    grid = local["grid"]
-    on_grid = receiver.echo(HELD_OUT["step"], HELD_OUT["tail"]).at(grid - edge)
-    glitch = grid[int(np.argmax(np.abs(local["signal"])))]
-    away = np.abs((grid - glitch + UI / 2) % UI - UI / 2) > EDGE_CLEARANCE
-    receiver.notes["echo_held_out_miss_mv"] = float(np.max(np.abs(on_grid - measured)[away])) * 1e3
-    receiver.notes["echo_held_out_peak_mv"] = float(np.max(np.abs(measured)[away])) * 1e3
-    receiver.notes["echo_deck_miss_mv"] = float(np.max(np.abs(reference - local["signal"])[away])) * 1e3
+    # held-out copy against its prediction, away from the local edges
+    guess, found = cross
+    away = edge_clear(grid, symbol)
+    receiver.notes["echo_held_out_miss_mv"] = float(np.max(np.abs(guess - found)[away])) * 1e3
+    receiver.notes["echo_held_out_peak_mv"] = float(np.max(np.abs(found)[away])) * 1e3
+    receiver.notes["echo_scales"] = {name: [float(value) for value in receiver.tables[f"echo_{name}_scale"]]
+                                     for name in SCALED_BY}
+
+    # the first code deck's reference copies against the front end's ref,
+    # away from the local edges, where 2 ps steps leave some 20 mV of edge
+    # placement between any two decks
+    deck_symbol, _ = symbol_and_edge(*references)
+    reach = (grid[:deck_symbol.size] <= DECK_LENGTHS[0] - UI) & away[:deck_symbol.size]
+    receiver.notes["echo_ref_deck_miss_mv"] = float(
+        np.max(np.abs(deck_symbol - ref_symbol[:deck_symbol.size])[reach])) * 1e3
     return receiver
+
+
+def edge_clear(grid, symbol):
+    """Grid points at least EDGE_CLEARANCE from every local edge, the edges
+    placed by the echo's largest glitch."""
+    glitch = grid[int(np.argmax(np.abs(symbol)))]
+    return np.abs((grid - glitch + UI / 2) % UI - UI / 2) > EDGE_CLEARANCE

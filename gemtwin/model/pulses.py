@@ -80,6 +80,16 @@ def symbols(bits):
     return 2.0 * bits - 1.0
 
 
+def transitions(bits):
+    """1 where a bit differs from the one before, 0 where it repeats; bit 0
+    leaves mid level, a half transition."""
+    bits = np.asarray(bits)
+    if bits.size and not np.all((bits == 0) | (bits == 1)):
+        raise ModelError("bits must be 0 or 1")
+    moved = np.abs(np.diff(bits.astype(float)))
+    return np.concatenate([[0.5], moved]) if bits.size else moved
+
+
 def regular_sum(pulse, symbols, launch, first, stride, count):
     """stream_sum at first + i*stride*UI for i < count; every instant has the
     same phase in the UI, so the cursors are read once."""

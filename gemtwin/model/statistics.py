@@ -62,11 +62,16 @@ class Eye:
         self.above = above
 
     @classmethod
-    def build(cls, main, interference, sigma, phases):
+    def build(cls, main, interference, sigma, phases, shifts=None):
         """main[i] is the main cursor at phases[i], interference[i] the list of
-        every other +-1 term there (far ISI, echo, crosstalk)."""
+        every other +-1 term there (far ISI, echo, crosstalk) and shifts[i] a
+        constant part of the signal there."""
         main = np.asarray(main, dtype=float)
-        reach = max(np.abs(main).max() + max(np.abs(np.asarray(terms)).sum() for terms in interference),
+        shifts = np.zeros(main.size) if shifts is None else np.asarray(shifts, dtype=float)
+        if shifts.shape != main.shape:
+            raise ModelError("the eye needs one shift for each phase")
+        reach = max(np.abs(main).max() + np.abs(shifts).max()
+                    + max(np.abs(np.asarray(terms)).sum() for terms in interference),
                     1e-3) + 10 * sigma + 10 * BIN
         half = int(np.ceil(reach / BIN))
         bins = BIN * np.arange(-half, half + 1)
@@ -79,10 +84,11 @@ class Eye:
             total = cumulative[-1]
             if not 0.999 < total < 1.001:
                 raise ModelError(f"eye density lost mass ({total:.4f}) at phase {phases[index]:.4g} s")
-            # one: v = main + x, so P(v < level) = F(level - main)
-            below[index] = np.interp(levels - main[index], bins + BIN / 2, cumulative / total,
+            # one: v = main + shift + x, so P(v < level) = F(level - main - shift)
+            centred = levels - shifts[index]
+            below[index] = np.interp(centred - main[index], bins + BIN / 2, cumulative / total,
                                      left=0.0, right=1.0)
-            above[index] = 1.0 - np.interp(levels + main[index], bins + BIN / 2, cumulative / total,
+            above[index] = 1.0 - np.interp(centred + main[index], bins + BIN / 2, cumulative / total,
                                            left=0.0, right=1.0)
         return cls(phases, levels, below, above)
 

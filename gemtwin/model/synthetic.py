@@ -3,11 +3,16 @@
 # ----------------------------------------------------------------------------
 import numpy as np
 
-from gemtwin.model.pulses import UI
+from gemtwin.codes import REPLICA_FIELDS, REPLICA_RESET
+from gemtwin.model.pulses import UI, ModelError
 
 STEP = 0.5e-12
 ROT_STEP = 125e-12 / 64
 LAUNCH_STEP = UI / 6
+ECHO_LENGTH = 66 * UI
+# echo per code away from best; a field not named here takes ECHO_WEIGHT
+ECHO_WEIGHTS = {"step": 0.004, "fastgain": 0.003, "slowtime": 0.0015}
+ECHO_WEIGHT = 0.002
 
 
 def raised(times, centre, half_width):
@@ -16,22 +21,44 @@ def raised(times, centre, half_width):
     return np.where(np.abs(x) < 1, np.cos(np.pi * x / 2) ** 2, 0.0)
 
 
-def tables(cursor=0.08, far_peak=250e-12, isi=(), echo_step=0.004, echo_tail=0.003,
-           echo_edge=0.03, edge_width=10e-12, best_step=16, best_tail=8, best_launch=3,
+def tables(cursor=0.08, far_peak=250e-12, isi=(), best_replica=None, echo_weights=None,
+           echo_edge=0.03, edge_width=10e-12, best_launch=3,
            best_rot=20, comparator_offsets=(0.010, -0.006, 0.018, -0.014), trim_step=0.002,
            dac_step=0.0008, dc_offset=0.0, cal_offset=0.0, supply_offset_per_volt=0.1,
            supply_difference=0.0, noise=0.0006, comparator_noise=0.001, duty_noise=0.001,
            jitter=0.5e-12, duty_residue=0.4e-12, best_dcc=8, duty_slope=0.005,
-           crosstalk=0.0, rotator_inl=0.0):
+           crosstalk=0.0, far_crosstalk=0.0, edge_asymmetry=0.0, rotator_inl=0.0):
     """Tables of an analytic receiver.
 
     The far pulse is a cos^2 bump one UI in half width, so its cursors one
-    UI away are zero. isi[m] adds a cursor m + 1 UI after the main one. The
-    echo is (step - best_step)*echo_step and (tail - best_tail)*echo_tail
-    times bumps, plus an edge residue echo_edge*(w(u) - w(u - UI)) that
-    follows each local transition. At best_launch the local edges sit half a
-    UI from every sampling instant at best_rot.
+    UI away are zero. isi[m] adds a cursor m + 1 UI after the main one.
+
+    The echo holds an edge residue echo_edge*(w(u) - w(u - UI)) that follows
+    each local transition, and for each replica field f (index i in
+    REPLICA_FIELDS) (code - best_replica[f]) * echo_weights[f] times a bump
+    of one UI half width centred i + 0.5 UI after the local edge. At the
+    sampling instants of best_rot and best_launch every field's bump falls
+    on a cursor of its own, so the fields never trade against each other.
+    A field left out of best_replica takes its REPLICA_RESET code, and one
+    left out of echo_weights its ECHO_WEIGHTS entry or ECHO_WEIGHT. At
+    best_launch the local edges sit half a UI from every sampling instant
+    at best_rot.
+
+    edge_asymmetry is a w(u) glitch at every local transition, either way.
+    crosstalk is the cursor of each near-end neighbour, far_crosstalk that
+    of each far-end neighbour, whose bump lands on the far cursor peak.
     """
+    names = [name for name, _ in REPLICA_FIELDS]
+    best = dict(REPLICA_RESET, **(best_replica or {}))
+    weights = {name: ECHO_WEIGHTS.get(name, ECHO_WEIGHT) for name in names}
+    weights.update(echo_weights or {})
+    for name in set(best) | set(weights):
+        if name not in names:
+            raise ModelError(f"{name} is not a replica field")
+    for name, width in REPLICA_FIELDS:
+        if not 0 <= best[name] < (1 << width) or int(best[name]) != best[name]:
+            raise ModelError(f"best {name} code {best[name]} is outside 0..{(1 << width) - 1}")
+
     length = 24 * UI
     grid = STEP * np.arange(int(length / STEP) + 1)
 
@@ -51,22 +78,32 @@ def tables(cursor=0.08, far_peak=250e-12, isi=(), echo_step=0.004, echo_tail=0.0
     # local launch: at best_launch the pad edges are UI/2 from the instants
     launch_times = far_peak + UI / 2 + (np.arange(8) - best_launch) * LAUNCH_STEP
 
-    # echo relative to the local pad edge
+    # echo relative to the local pad edge, one bump per replica field
     echo_start = -UI
-    echo_times = echo_start + grid
-    bump = raised(echo_times, UI / 2, UI)
-    tail_shape = np.where(echo_times > UI, np.exp(-(echo_times - UI) / (3 * UI)), 0.0)
+    echo_times = echo_start + STEP * np.arange(int((ECHO_LENGTH - echo_start) / STEP) + 1)
     edge = echo_edge * (raised(echo_times, 0.0, edge_width) - raised(echo_times, UI, edge_width))
-    step_codes = np.array([0.0, best_step, 31.0])
-    tail_codes = np.array([0.0, best_tail, 15.0])
-    step_values = np.array([(code - best_step) * echo_step * bump + edge for code in step_codes])
-    tail_values = np.array([(code - best_tail) * echo_tail * tail_shape + edge for code in tail_codes])
+    echo_values = edge.copy()
+    terms = {}
+    for index, (name, width) in enumerate(REPLICA_FIELDS):
+        bump = weights[name] * raised(echo_times, (index + 0.5) * UI, UI)
+        field_codes = np.arange(float(1 << width))
+        echo_values += (REPLICA_RESET[name] - best[name]) * bump
+        terms[f"echo_{name}_codes"] = field_codes
+        terms[f"echo_{name}_values"] = np.array([(code - REPLICA_RESET[name]) * bump
+                                                 for code in field_codes])
+        terms[f"echo_{name}_edges"] = np.zeros((field_codes.size, echo_times.size))
+        terms[f"echo_{name}_scale"] = np.ones(1)
+    edge_values = edge_asymmetry * raised(echo_times, 0.0, edge_width)
 
-    # crosstalk: near-end neighbours only, a bump at their launch plus the line
+    # crosstalk: near-end neighbours a bump one UI after their launch, far-end
+    # ones a bump on the far cursor peak
     neighbour_starts = np.full(4, -UI)
-    neighbour_values = np.array([crosstalk * raised(-UI + grid, UI, UI) * (index % 2 == 0)
-                                 for index in range(4)])
     neighbour_launches = np.full(4, 0.3 * UI)
+    neighbour_times = -UI + grid
+    neighbour_values = np.array([
+        crosstalk * raised(neighbour_times, UI, UI) if index % 2 == 0 else
+        far_crosstalk * raised(neighbour_times, far_peak - neighbour_launches[index], UI)
+        for index in range(4)])
 
     trims = np.arange(64)
     trim_offsets = np.array([offset + (trims - 32) * trim_step for offset in comparator_offsets])
@@ -74,10 +111,11 @@ def tables(cursor=0.08, far_peak=250e-12, isi=(), echo_step=0.004, echo_tail=0.0
     duty_inputs = (np.arange(16) - best_dcc - 0.3) * duty_slope
 
     values = {"pulse_step": STEP, "far_start": far_start, "far_values": far_values,
-              "echo_start": echo_start, "echo_step_codes": step_codes,
-              "echo_step_values": step_values, "echo_tail_codes": tail_codes,
-              "echo_tail_values": tail_values, "step_reference": float(best_step),
-              "tail_reference": float(best_tail), "neighbour_starts": neighbour_starts,
+              "echo_start": echo_start, "echo_values": echo_values,
+              "echo_edge_values": edge_values,
+              "echo_reference": np.array([float(REPLICA_RESET[name]) for name in names]),
+              "echo_scale": np.full(len(names), -1.0), **terms,
+              "neighbour_starts": neighbour_starts,
               "neighbour_values": neighbour_values, "neighbour_launches": neighbour_launches,
               "launch_times": launch_times, "sample_times": sample_times,
               "dac_offsets": dac_offsets, "trim_offsets": trim_offsets,
@@ -87,7 +125,6 @@ def tables(cursor=0.08, far_peak=250e-12, isi=(), echo_step=0.004, echo_tail=0.0
               "noise_comparator": comparator_noise, "noise_duty": duty_noise,
               "jitter_rms": jitter, "duty_residue": duty_residue, "peak": 2.0,
               "turn": 125e-12}
-    notes = {"source": "synthetic", "best": {"step": best_step, "tail": best_tail,
-                                             "launch": best_launch, "rot": best_rot,
+    notes = {"source": "synthetic", "best": {**best, "launch": best_launch, "rot": best_rot,
                                              "dcc": best_dcc}}
     return values, notes

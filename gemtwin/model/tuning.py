@@ -3,6 +3,7 @@
 # ----------------------------------------------------------------------------
 import numpy as np
 
+from gemtwin.codes import REPLICA_FIELDS
 from gemtwin.model.pulses import UI
 from gemtwin.model.receiver import full_codes
 
@@ -20,14 +21,18 @@ def null_trims(receiver, codes):
 
 
 def echo_spread(receiver, codes):
-    """Largest sum of echo cursor magnitudes over the four sampling instants
-    (V), the spread that echo calibration narrows."""
+    """Largest reach of the echo from zero over the four sampling instants
+    (V), the spread that echo calibration narrows: the sum of the symbol
+    cursors' magnitudes, and the edge cursors' mean and half magnitudes."""
     codes = full_codes(codes)
-    echo = receiver.echo(codes["step"], codes["tail"])
+    echo = receiver.echo(codes)
+    edge = receiver.echo_edge(codes)
     launch = receiver.launch_time(codes)
     spreads = []
     for instant in receiver.sampling_instants(codes):
-        spreads.append(float(np.sum(np.abs(echo.cursors(instant - launch)[1]))))
+        edges = edge.cursors(instant - launch)[1]
+        spreads.append(float(np.sum(np.abs(echo.cursors(instant - launch)[1]))
+                             + abs(np.sum(edges)) / 2 + np.sum(np.abs(edges)) / 2))
     return max(spreads)
 
 
@@ -53,21 +58,41 @@ def best_rot_launch(receiver, codes, ber):
     return best[1], best[2]
 
 
-def best_codes(receiver, ber=1e-12, supply_codes=None):
-    """Trims, rot, step, tail and launch as the model finds them best, dac 0.
+PASSES = 4               # most rounds of the replica field search
 
-    Rot and launch go first at the reference step and tail, then step and
-    tail narrow the echo spread at those instants, then rot and launch are
-    found again with that echo.
+
+def best_replica(receiver, codes):
+    """Replica fields that narrow the echo spread, one field at a time over
+    all its codes, in rounds until a round moves no field."""
+    codes = full_codes(codes)
+    for _ in range(PASSES):
+        moved = False
+        for name, width in REPLICA_FIELDS:
+            spreads = {code: echo_spread(receiver, dict(codes, **{name: code}))
+                       for code in range(1 << width)}
+            best = min(spreads, key=lambda code: (spreads[code], abs(code - codes[name])))
+            if spreads[best] < spreads[codes[name]]:
+                codes[name] = best
+                moved = True
+        if not moved:
+            break
+    return codes
+
+
+def best_codes(receiver, ber=1e-12, supply_codes=None):
+    """Trims, rot, launch and the replica fields as the model finds them
+    best, dac 0.
+
+    Rot and launch go first at the reference replica codes, then the
+    replica fields narrow the echo spread at those instants, then rot and
+    launch are found again with that echo.
     """
-    codes = full_codes(dict(supply_codes or {}, dac=0, cal=0,
-                            step=int(receiver.tables["step_reference"]),
-                            tail=int(receiver.tables["tail_reference"])))
+    reference = {name: int(receiver.tables["echo_reference"][index])
+                 for index, (name, _) in enumerate(REPLICA_FIELDS)}
+    codes = full_codes(dict(supply_codes or {}, dac=0, cal=0, **reference))
     codes["trim"] = null_trims(receiver, codes)
     codes["rot"], codes["launch"] = best_rot_launch(receiver, codes, ber)
-    spreads = {(step, tail): echo_spread(receiver, dict(codes, step=step, tail=tail))
-               for step in range(32) for tail in range(16)}
-    codes["step"], codes["tail"] = min(spreads, key=lambda key: (spreads[key], key))
+    codes = best_replica(receiver, codes)
     codes["rot"], codes["launch"] = best_rot_launch(receiver, codes, ber)
     return codes
 

@@ -113,6 +113,33 @@ compares the model with the transistor run on the same bits (eye height at
 the comparator inputs, model noise off) and the model's sampling instants
 with the lane's own.
 
+### CPU budget
+
+The whole CI must stay within 330 CPU minutes and 60 minutes of wall time on
+8 cores, since a later CI machine may have only 2 cores. The table gives the
+share of each bench, every corner included, for the whole specification:
+the parts built now, the rotator bench inside CI, the OpenROAD flow with its
+layout fault and the eye scan. A bench is held to its share and a miss is
+listed in `signoff/pending`.
+
+| Bench | Runs | Share a run | Share in all |
+|---|---|---|---|
+| lane, with its echo segment and model block runs | 4 corners | 28 min | 112 min |
+| model, with the eye scan | 4 corners | 8 min | 32 min |
+| rotator, one turn and the wrap, nominal and 4 seeds | 2 corners | 13 min | 26 min |
+| txwidth, 4 seeds | 2 corners | 8 min | 16 min |
+| dac, 8 seeds | 4 corners | 3 min | 12 min |
+| glitch | 4 corners | 2.5 min | 10 min |
+| quadrature | 4 corners | 1.5 min | 6 min |
+| offset, 16 seeds | tt | 5 min | 5 min |
+| duty, 4 seeds | 2 corners | 1.5 min | 3 min |
+| ctle_cases | 4 corners | 0.5 min | 2 min |
+| logic | no corners | 3 min | 3 min |
+| OpenROAD flow of the 16-lane logic | slow and fast | 20 min | 20 min |
+| planted faults: CTLE (model at ss_hot and ss_cold), DAC (tt), logic, layout | 5 runs | | 27 min |
+| pytest | | | 2 min |
+| Total | | | 276 min |
+
 ### CPU
 
 The table gives the CPU time of each bench at each corner as it printed it in
