@@ -462,6 +462,52 @@ mW at tt over PRBS7. In the testbench the residue at the CTLE output is
 15.6 mV at mid-UI at tt, and up to 31.6 mV over 20 to 80% of the UI, against
 47.6 mV at the reset codes.
 
+The lane deck's echo segment gave the residues below in the clean-clone CI
+run of commit 1cf60ef (schematic, 130 local bits, trained codes, far end and
+neighbours idle at mid). The model's residue is on the same local bits, at
+the lane's measured instants and at its own. The row is missed at every
+corner after its third attempt, and the model's own row too (pending list).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+   * - residue, lane (limit 20 mV)
+     - 21.5 mV
+     - 34.5 mV
+     - 36.2 mV
+     - 25.6 mV
+   * - mean of the samples, lane
+     - -4.2 mV
+     - -3.9 mV
+     - -6.1 mV
+     - -5.0 mV
+   * - residue, model at the lane's instants
+     - 26.2 mV
+     - 23.3 mV
+     - 28.4 mV
+     - 36.9 mV
+   * - residue, model at its own instants
+     - 26.2 mV
+     - 23.2 mV
+     - 27.3 mV
+     - 38.1 mV
+   * - model against lane (limit 3 mV, own row)
+     - 4.6 mV
+     - 11.2 mV
+     - 7.8 mV
+     - 11.3 mV
+   * - trained step, fastgain, fasttime, slowgain, slowtime, tap, skewrise,
+       skewfall
+     - 16, 8, 5, 8, 5, 0, 1, 6
+     - 8, 5, 4, 7, 3, 0, 2, 3
+     - 11, 6, 5, 8, 3, 0, 4, 3
+     - 26, 11, 5, 10, 5, 1, 2, 5
+
 6. Training and registers
 =========================
 

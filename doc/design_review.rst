@@ -655,3 +655,60 @@ was drawn.
      - minor
      - Slices driven from their own buffers, slow switches near 75 ohm.
      - Replica testbench skew.
+
+8. Findings on the corners work and their coverage
+==================================================
+
+The findings R1 to R5 on the corners work were taken as follows. The run or
+test named in the last column is the one that covers each, and a row still
+missed stands on the pending list.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 30 30
+
+   * - No.
+     - Finding
+     - Fix taken
+     - Covered by
+   * - R1
+     - The flat replica can't follow the line's input impedance (62.5 ohm
+       at DC, 71 to 77 ohm from 0.1 to 1 GHz, 56 to 58 ohm above 2 GHz).
+     - The shaped replica of section 7, with a step range of 0.498 to 0.676
+       of the source, fast and slow terms, a transition tap and rise and
+       fall skew trims.
+     - The replica testbench at every corner (datasheet section 5.1) and
+       echo_residue in the lane deck at every corner, still missed after
+       its third attempt (pending list).
+   * - R2
+     - The model's echo at the sampling instants was 10 mV smaller than
+       the transistors'.
+     - Echo rows of 66 UI at the reference codes through the serializer's
+       own mux and predrivers, rise and fall apart, every field's change at
+       ref measured at its ends, middle and reference code in small decks
+       and mapped through a measured ref step, and a table shorter than 64
+       UI refused.
+     - The own row model_echo_agreement (3 mV) at every corner, missed at
+       5.9 mV at tt and 8.7 mV at ss_cold (pending list), and the model's
+       tests of the cut-short table and the held-out code.
+   * - R3
+     - The model bench quoted the eye at codes that the lane never uses.
+     - The model bench trains with the logic on its model as the lane bench
+       does and quotes eye_height and eye_width at the trained codes, the
+       best-code eye beside them.
+     - eye_height, eye_width and eye_width_stretch; eye_width is missed at
+       ss_cold at the trained codes (pending list).
+   * - R4
+     - Every lane reset to the same PRBS word.
+     - Lane n starts 8n bits along PRBS7, its PRBS31 seed comes from a hash
+       of n, and every entry into a PRBS mode reloads the seed.
+     - The logic bench's seeds case (no two lanes' first 64 bits match,
+       aligned or up to 2 UI apart), and a model test with neighbours
+       sending the victim's bits at -1, 0 and +1 UI.
+   * - R5
+     - The tail search skipped codes and never returned to the step.
+     - Each replica field searched on its own, fields of 3 bits or fewer
+       code by code, every field again within one code while any moves (at
+       most three passes), launch again at the trimmed codes; rot is now
+       trained with this end's transmitter at mid.
+     - The logic bench's off_grid and no_tap cases.

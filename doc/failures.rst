@@ -295,6 +295,29 @@ fix. Entries are grouped by block, in the order of the signal path.
        not what set the residue.
      - Not taken: it raised the replica's power from 0.51 to 0.78 mW at tt
        and left the row missed at every corner.
+   * - With the shaped replica the lane deck's echo segment read 20.26 mV at
+       tt (bench lane, signoff sim) and 34.53 and 36.09 mV at ss_hot and
+       ss_cold (benches/lane.py at that corner), against 20 mV (third
+       attempt, 130 local bits, schematic).
+     - The lane trains its replica codes on the model, whose residue misses
+       the transistors' by 5.9 and 8.7 mV at tt and ss_cold, so the trained
+       codes sit away from the replica testbench's best fit (ss_hot step 8
+       and fastgain 5 against 3 and 13). At its best codes one exponential
+       term still leaves 0.032 to 0.053 of the source against the line's
+       skin-effect tail from 2 to 20 UI, and the residue carries a mean of
+       -4 to -6 mV.
+     - Open (echo_residue). Next: the model's field changes measured in
+       pairs where the fields interact, so that training lands on the
+       transistor optimum, and a second slow term for the skin tail.
+   * - The offset bench's trimmed offset rose from 1.94 to 9.99 mV against
+       10 mV (clean-clone CI of 1cf60ef, 16 seeds of 4 comparators), with a
+       mission shift of up to 8.4 mV and a nominal mean of -8.0 mV.
+     - The bench trims with both ends at mid and reads with the local PRBS7
+       running on the shaped replica at its reset codes, whose mean at the
+       CTLE output differs from the idle level; the lane's residue carries
+       a mean of -3.9 to -6.1 mV from the same cause.
+     - Open. The bench should read at trained replica codes, and the
+       replica's mission mean should match its idle level.
    * - The shaped replica's fast term rose slowly and reached a third of its
        size.
      - Term slices sized from the per-fin triode resistance saturated on
@@ -530,6 +553,36 @@ Echo bench
    * - The first time-axis check rejected the deck's waveform table.
      - wrdata repeats time points.
      - The check fails only when time runs backwards.
+
+Echo segment of the lane deck
+-----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - The 2 ps lane deck stopped on "Timestep too small" at node ckp four
+       times (6.93, 14.93, 15.93 and 17.93 ns), always 10.8 ps after ck2
+       rises, and the tt bench reran at 1.5 ps for 47.9 CPU minutes.
+     - Singular-matrix warnings at the bench launch flip-flops' internal
+       nodes, which carried no capacitance; rshunt of 1e12 did not help.
+     - 0.15 fF with the corner's cap_scale on each inner net of the eight
+       bench flip-flops; the tt deck then ran through at 2 ps (27.4 CPU
+       minutes for the bench).
+   * - The first trial failed with "serial position -158 lies outside the
+       words sent".
+     - The local stream was traced back to the mid release through the
+       word map, but no words exist before ck2 runs.
+     - The stream starts at the first position that every bit lane holds,
+       and earlier slots are read off the pad.
+   * - At ss_hot two pad bits 1.1 ns after the mid release differed from
+       the words sent, and the bench stopped before the model residue.
+     - The serializer's first words after the clocks start.
+     - The words must match from one word after the segment's start, and
+       the segment's bits are read from the pad.
 
 6. Model
 ========

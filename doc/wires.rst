@@ -2,7 +2,11 @@
 ======================
 
 Nothing analog is drawn on ASAP7, so doubled wire loads stand in for layout.
-``make wires`` (``gemtwin/wires.py``) runs the echo bench at every corner
+The table below comes from the echo bench and the flat replica of commit
+99b573a. The echo bench has since been retired, and ``make wires`` now runs
+the lane bench, reading the residue from the lane deck's echo segment; it
+has not been rerun with the shaped replica. At 99b573a ``make wires``
+(``gemtwin/wires.py``) ran the echo bench at every corner
 three times: with the wires as built, with every wire load inside the
 replica, its ladder and the CTLE doubled (their ``wire_scale`` terms times
 two), and with every wire load of the lane doubled (the corner's

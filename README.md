@@ -44,13 +44,13 @@ means the statistical model built from block runs at that corner. Rows that
 are not met or not built yet are listed in `signoff/pending`, and the
 datasheet (`doc/datasheet.rst`) has the block figures.
 
-Every figure comes from one `signoff sim signoff/gemtwin.toml BENCH --corner C`
-run of the bench, or from the whole CI run of 074f8e6 below (lane, model,
-glitch, duty, txwidth, quadrature, dac, offset), on this machine; the echo
-and rotator benches stand outside CI and ran at 99b573a (`make wires`) and
-5fe0d36 (the datasheet names every run). The lane bench runs the whole transistor lane through the channel
-with PRBS7 both ways at once for 144 UI after 2.25 ns of settling, on the
-codes that the logic trained on the model at that corner. ngspice's devices
+Every figure comes from the whole CI run of 1cf60ef below, on this
+machine, except the rotator bench, which stands outside CI and ran at
+5fe0d36 (the datasheet names every run). The lane bench runs the whole
+transistor lane through the channel on the codes that the logic trained on
+the model at that corner. After 2.25 ns of settling the far end idles at
+mid for 130 UI while this end sends PRBS7, which gives the echo residue, and
+then both ends send PRBS7 for 144 UI. ngspice's devices
 are noiseless in transient, so a run of a few hundred bits proves no low
 error rate.
 
@@ -58,25 +58,26 @@ error rate.
 |---|---|---|---|---|---|---|---|
 | PRBS7 errors received, both ways at once | 0 | 0 | 0 | 0 | 0 | schematic | 136 to 144 |
 | PRBS7 errors at the far slicer, both ways at once | 0 | 0 | 0 | 0 | 0 | schematic | 136 to 144 |
-| PRBS7 bits checked, received / sent | 136 / 136 | 136 / 136 | 136 / 136 | 144 / 136 | at least 127 | schematic | |
-| Power of one end, energy over 32 Gb/s | 4.21 mW, 0.132 pJ/bit | 3.62 mW, 0.113 pJ/bit | 3.24 mW, 0.101 pJ/bit | 6.46 mW, 0.202 pJ/bit | 0.5 pJ/bit at tt (stretch 0.35) | schematic | 136 |
-| Eye height at the comparator inputs, transistors / model | 225.2 / 208.7 mV | 212.3 / 216.2 mV | 217.1 / 234.4 mV | 116.6 / 120.5 mV | none | schematic and model | 136 |
-| Model against transistors, eye height | 7.3 % | 1.8 % | 8.0 % | 3.3 % | 20 % | model and schematic | 136 |
-| Sampling instant, model against lane, worst comparator | 0.59 ps | 0.48 ps | 0.23 ps | 1.97 ps | 3 ps | model and schematic | 136 |
-| Trained rot, launch, step, tail | 33, 7, 19, 7 | 35, 0, 10, 10 | 8, 2, 21, 10 | 21, 2, 30, 3 | none | logic on the model | |
-| Statistical eye height at 1e-12, comparator inputs | 67.7 mV | 86.2 mV | 95.8 mV | 53.8 mV | 30 mV at ss_hot and ss_cold | model | statistical |
-| Statistical eye width at 1e-12 | 0.516 UI | 0.524 UI | 0.512 UI | 0.544 UI | 0.35 UI at ss_hot and ss_cold (stretch 0.5) | model | statistical |
+| PRBS7 bits checked, received / sent | 136 / 136 | 136 / 136 | 136 / 136 | 136 / 144 | at least 127 | schematic | |
+| Power of one end, energy over 32 Gb/s | 5.16 mW, 0.161 pJ/bit | 4.16 mW, 0.130 pJ/bit | 3.93 mW, 0.123 pJ/bit | 6.89 mW, 0.215 pJ/bit | 0.5 pJ/bit at tt (stretch 0.35) | schematic | 136 |
+| Eye height at the comparator inputs, transistors / model | 181.8 / 171.0 mV | 169.4 / 154.8 mV | 179.5 / 165.6 mV | 149.5 / 142.4 mV | none | schematic and model | 136 |
+| Model against transistors, eye height | 6.0 % | 8.6 % | 7.8 % | 4.8 % | 20 % | model and schematic | 136 |
+| Sampling instant, model against lane, worst comparator | 0.09 ps | 0.21 ps | 0.12 ps | 1.93 ps | 3 ps | model and schematic | 136 |
+| Trained rot, launch; step, fastgain, fasttime, slowgain, slowtime, tap, skewrise, skewfall | 34, 7; 16, 8, 5, 8, 5, 0, 1, 6 | 34, 0; 8, 5, 4, 7, 3, 0, 2, 3 | 12, 3; 11, 6, 5, 8, 3, 0, 4, 3 | 24, 2; 26, 11, 5, 10, 5, 1, 2, 5 | none | logic on the model | |
+| Statistical eye height at 1e-12, trained codes (model's best codes) | 105.6 (109.2) mV | 93.4 (100.0) mV | 100.7 (111.9) mV | 85.5 (88.4) mV | 30 mV at ss_hot and ss_cold | model | statistical |
+| Statistical eye width at 1e-12, trained codes (model's best codes) | 0.364 (0.616) UI | 0.408 (0.524) UI | 0.296 (0.512) UI, missed | 0.548 (0.588) UI | 0.35 UI at ss_hot and ss_cold (stretch 0.5) | model | statistical |
 | rck quarter-position error, 8 codes in all quadrants | 0.27 ps | 0.55 ps | 0.25 ps | 0.23 ps | 3 ps (own row) | schematic | 8 codes |
 | Far level droop over 1024 far zeros, CTLE output | 0.08 % | 0.18 % | 0.18 % | 0.02 % | 1 % (own row) | schematic | 1152 |
 | Far swing change between local 0 and 1 | 0.07 % | 0.27 % | 0.32 % | 0.07 % | 1 % (own row) | schematic | step |
-| Comparator offset after trim, 16 seeds of 4 | 1.94 mV | | | | 10 mV at tt | schematic | 64 comparators |
-| Comparator offset at trim 32, 16 seeds of 4 | 30.0 mV | | | | reported | schematic | 64 comparators |
+| Comparator offset after trim, 16 seeds of 4 | 9.99 mV | | | | 10 mV at tt | schematic | 64 comparators |
+| Comparator offset at trim 32, 16 seeds of 4 | 40.1 mV | | | | reported | schematic | 64 comparators |
 | Margin DAC range, smaller sign, worst of 8 seeds | 94.8 mV | 80.3 mV | 80.6 mV | 108.8 mV | at least 75 mV | schematic | 256 codes |
 | Margin DAC largest step, worst of 8 seeds | 1.31 mV | 1.39 mV | 1.17 mV | 1.48 mV | 2 mV | schematic | 256 codes |
 | Clock faults while codes step with skewed pins | 0 | 0 | 0 | 0 | 0 | schematic | every carry |
 | Duty error after duty calibration, 4 seeds | 0.29 ps | 0.51 ps | 0.44 ps | 0.56 ps | 2 ps at ss_hot and ss_cold (own row) | schematic | 4 seeds |
-| UI width spread at the pad, 4 seeds, launch 0, 4, 7 | | 26.7 ps (missed) | 16.7 ps (missed) | | 6.25 ps (own row) | schematic | 4 seeds |
-| Echo residue at the sampling instants, far end idle (99b573a, outside CI) | 42.2 mV | 34.8 mV | 31.0 mV | 43.2 mV | 20 mV (missed, pending) | schematic | 160 |
+| UI width spread at the pad, 4 seeds, launch 0, 4, 7 | | 30.9 ps (missed) | 19.2 ps (missed) | | 6.25 ps (own row) | schematic | 4 seeds |
+| Echo residue at the lane's sampling instants, far end idle | 21.5 mV | 34.5 mV | 36.2 mV | 25.6 mV | 20 mV (missed, pending) | schematic | 130 |
+| Model's residue on the same bits at the lane's instants, difference | 26.2 mV, 4.6 mV | 23.3 mV, 11.2 mV | 28.4 mV, 7.8 mV | 36.9 mV, 11.3 mV | 3 mV (own row, missed, pending) | model and schematic | 130 |
 | Rotator largest step, 128 codes, nominal and 4 seeds (5fe0d36, outside CI) | | 2.81 ps | 2.71 ps | | 3 ps, monotonic, 128 codes | schematic | 5 sweeps |
 
 The model's rates are estimates. They assume the CTLE's input-referred noise
@@ -93,13 +94,20 @@ quadrature 1 UI apart instead of five delay lines, a departure from the plan
 reviewed in `doc/design_review.rst`, section 6. The 128-fin duty detector
 moved the ss_hot quadrature error from 0.40 to 0.55 ps.
 
-The logic bench (no corners) gave 0 failures in 8 cases and 0 unknown outputs
-after reset, the launch walk case included. The planted faults are a PRBS7
+The logic bench (no corners) gave 0 failures in 11 cases and 0 unknown
+outputs after reset, among them the replica optimum off the search grid,
+a best tap of 0 and the per-lane PRBS seeds. The planted faults are a PRBS7
 checker tap one bit off (logic_failures), the CTLE's ref branch capacitor a
 decade small (eye_height at ss_hot and ss_cold) and a margin DAC bus switch
-on vdd (an own row that repeats dac_monotonic at tt). The clean-clone CI run
-below judged the CTLE fault at ss_hot alone, through an own row since
-removed.
+on vdd (an own row that repeats dac_monotonic at tt).
+
+The shaped replica brought the echo residue from 42.2 to 21.5 mV at tt and
+from 43.2 to 25.6 mV at ff_cold, but not at the slow corners (34.5 and 36.2
+mV). The lane trains its replica codes on the model, whose residue misses
+the transistors' by 4.6 to 11.3 mV, so the trained codes sit away from the
+replica's best fit. The offset row is met at 9.99 mV, against 1.94 mV
+before, because the offset bench reads with the local PRBS7 on the replica
+at its reset codes (pending list).
 
 ### How the codes are found
 
@@ -107,8 +115,11 @@ The lane bench first makes the model's block runs at its corner, builds the
 model, and runs the logic's training (the RTL of `rtl/` in Icarus through
 cocotb, two ends against each other) on that model: duty calibration, offset
 calibration at mid, rotator training, echo calibration, bit slip and the far
-end's training. The transistor deck then runs with every trim, rot, step,
-tail, launch and dcc code from training, dac 0 and peak 2. The bench
+end's training. The transistor deck then runs with every trim, rot,
+launch, dcc and replica code from training, dac 0 and peak 2. After
+settling the far end idles at mid for 130 local bits while this end sends
+PRBS7, and the echo residue is read there at the lane's own sampling
+instants. Then the far end starts its PRBS7 and the bits are counted. The bench
 compares the model with the transistor run on the same bits (eye height at
 the comparator inputs, model noise off) and the model's sampling instants
 with the lane's own.
@@ -143,37 +154,28 @@ listed in `signoff/pending`.
 ### CPU
 
 The table gives the CPU time of each bench at each corner as it printed it in
-the whole CI run of 074f8e6 below, or from single `signoff sim` runs where
-marked, on this machine with up to eight runs sharing its 8 cores. The lane
-holds about 2,740 devices.
+the whole CI run of 1cf60ef below, with up to eight runs sharing the 8
+cores. The lane holds about 3,180 devices.
 
 | Bench | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
-| lane, whole bench | 24.8 min | 23.0 min | 25.4 min | 30.6 min |
-| lane, transistor deck alone | 14.4 min | 13.4 min | 14.7 min | 19.4 min (2 ps stopped, 1.5 ps) |
-| lane, model block runs | 9.5 min | 8.9 min | 9.6 min | 10.4 min |
-| model, block runs | 9.0 min | 8.2 min | 8.7 min | 9.3 min |
-| dac | 2.4 min | 3.8 min | 3.7 min | 2.6 min |
-| glitch | 3.9 min | 3.5 min | 3.5 min | 4.9 min |
-| offset | 7.3 min | | | |
-| duty | | 1.9 min | 1.9 min | |
-| txwidth | | 7.5 min | 8.1 min | |
-| quadrature | about 4 min | about 4 min | about 4 min | about 4 min |
-| ctle_cases | under 1 min | under 1 min | under 1 min | under 1 min |
-| logic (no corners) | about 2.5 min | | | |
-| echo (outside CI, 5fe0d36) | 24.7 min | 23.0 min | 21.2 min | 26.3 min |
-| rotator (outside CI, 5fe0d36, wall time on one core) | | 59 min | 59 min | |
+| lane, whole bench | 26.8 min | 25.9 min | 27.3 min | 57.3 min (2 and 1.5 ps stopped, 1 ps) |
+| lane, model block runs and training | 10.4 min | 10.5 min | 10.8 min | 12.9 min (block runs alone) |
+| model, block runs | 8.9 min | 8.8 min | 9.0 min | 12.0 min |
+| dac | 3.7 min | 3.5 min | 3.7 min | 3.9 min |
+| glitch | 3.0 min | 2.9 min | 3.0 min | 4.2 min |
+| offset | 6.0 min | | | |
+| duty | | 1.4 min | 1.5 min | |
+| txwidth | | 7.2 min | 7.8 min | |
+| logic (no corners) | 2.3 min | | | |
 
-The whole `.ci/run` on a clean clone of 074f8e6 (CI=true, empty HOME) ended
-SIGNOFF OPEN (exit 0) in 43.1 minutes of wall time on 8 cores, pytest 375
-passed, with the three planted faults caught. Its benches printed about 240
-CPU minutes with the fault runs (lane 104, model block runs 35, dac 19,
-glitch 16, txwidth 16, offset 7, duty 4, quadrature about 12, fault runs 24),
-over the 200 that a 2-core CI machine allows and over the lane's 20 and the
-model's 8 minutes a corner (pending: lane_cpu_budget, model_cpu_budget,
-ci_cpu_budget). The rotator and echo benches stand outside CI. Device
-evaluation of the lane deck and of the model's block runs, which the lane,
-model and fault runs each repeat, takes most of it.
+The whole `.ci/run` on a clean clone of 1cf60ef (CI=true, empty HOME) ended
+SIGNOFF OPEN (exit 0) with pytest 419 passed and the three planted faults
+caught. `/usr/bin/time -v` around it gave 72.1 minutes of wall time on 8
+cores and 277.5 CPU minutes (16,578 s user, 72 s system), within the 330
+CPU minutes but over the 60 minutes of wall time (pending: ci_cpu_budget).
+The ff_cold lane, whose deck stopped at 2 and 1.5 ps and ran at 1 ps, sets
+the wall time on its own core, and the fault runs (11.3 minutes) follow it.
 
 ## Set-up
 
@@ -192,11 +194,11 @@ make check    # installs the Python packages, runs the tests and the sign-off
 `make model`, `make logic`, `make logic-reset`, and others in the Makefile),
 each at `CORNER=tt` unless another corner is given, and so are the sign-off
 benches `make offset`, `make glitch`, `make duty` and `make dac-bench`. `make
-rotator-bench` runs the rotator bench with its four mismatch seeds and `make
-echo-bench` the echo bench, which stand outside CI because they take about 59
-and 21 to 27 CPU minutes a corner. `make wires` runs the echo bench and the
+rotator-bench` runs the rotator bench with its four mismatch seeds, which
+stands outside CI because it takes about 59 CPU minutes a slow corner. `make
+wires` runs the lane bench, whose echo segment gives the residue, and the
 model's eye at every corner with the wires as built, with the hybrid's wire
-loads doubled and with every wire load doubled (about 5 CPU hours). `make crossed` runs every
+loads doubled and with every wire load doubled (about 6 CPU hours). `make crossed` runs every
 block testbench at the eight crossed corners outside CI (about 60 minutes on
 three cores, datasheet section 10).
 
