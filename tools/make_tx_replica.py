@@ -183,6 +183,32 @@ def main(sizes):
     res("midp", "vdd", "ref", s["midr"])
     res("midn", "ref", "vss", s["midr"])
 
+    def term_slices(letter, word, kohm):
+        # binary gain slices, each a gated inverter into its own resistor
+        for b in range(4):
+            fp, fn = s[f"{letter}fins"][b]
+            gate = 2 if b == 3 else 1
+            nand(f"{letter}g{b}", f"{word}gain{b}", f"{word}data", f"{letter}gg{b}", gate, gate,
+                 "drives one slice")
+            inv(f"{letter}o{b}", f"{letter}gg{b}", f"{letter}o{b}", fp, fn,
+                f"slice {1 << b}, {kohm / (1 << b):.3g} kohm with its device")
+            res(f"{letter}o{b}", f"{letter}o{b}", f"{word}node", s[f"{letter}r"][b])
+            nets.extend([f"{letter}gg{b}", f"{letter}o{b}"])
+
+    def term_capacitors(letter, word):
+        # base capacitor and binary time capacitors through gate pairs
+        node = f"{word}node"
+        cap(word, node, "ref", s[f"{letter}cap"])
+        for b in range(3):
+            fins = s[f"{letter}tg"][b]
+            why = f"{7.9 / fins:.2g} kohm at mid level with its pair"
+            dev(f"{letter}tn{b}", node, f"{word}time{b}", f"{word}cap{b}", "n", fins, why)
+            dev(f"{letter}tp{b}", node, f"{word}timeb{b}", f"{word}cap{b}", "p", fins, why)
+            cap(f"{word}{b}", f"{word}cap{b}", "ref", s[f"{letter}caps"][b])
+            w(f"r{word}leak{b} {word}cap{b} {node} {{2meg*res_scale}}")
+            nets.append(f"{word}cap{b}")
+        nets.append(node)
+
     # ------------------------------------------------------------------
     title("Slow in-phase term")
     w("* 1.98 mS into slownode, 0.31 of ref's 6.4 mS on this time scale. The fixed")
@@ -196,26 +222,12 @@ def main(sizes):
     inv("sfixo", "sfixg", "sfixo", s["sfixp"], s["sfixn"], "fixed group, 0.89 kohm with its device")
     res("sfix", "sfixo", "slownode", s["sfixr"])
     nets += ["sfixg", "sfixo"]
-    for b in range(4):
-        fp, fn = s["sfins"][b]
-        gate = 2 if b == 3 else 1
-        nand(f"sg{b}", f"slowgain{b}", "slowdata", f"sgg{b}", gate, gate, "drives one slice")
-        inv(f"so{b}", f"sgg{b}", f"so{b}", fp, fn, f"slice {1 << b}, {17.6 / (1 << b):.3g} kohm with its device")
-        res(f"so{b}", f"so{b}", "slownode", s["sr"][b])
-        nets += [f"sgg{b}", f"so{b}"]
+    term_slices("s", "slow", 17.6)
     w("* tau is C(505 + 227 ohm), 0.35 to 1.8 ns nominal over slowtime. Each gate")
     w("* pair scales with its capacitor (about 0.19 ns of RC at tt) and carries its")
     w("* share of the 1.4 mA edge current. The leaks hold an idle capacitor's plate")
     w("* for the operating point.")
-    cap("slow", "slownode", "ref", s["scap"])
-    for b in range(3):
-        why = f"{7.9 / s['stg'][b]:.2g} kohm at mid level with its pair"
-        dev(f"stn{b}", "slownode", f"slowtime{b}", f"slowcap{b}", "n", s["stg"][b], why)
-        dev(f"stp{b}", "slownode", f"slowtimeb{b}", f"slowcap{b}", "p", s["stg"][b], why)
-        cap(f"slow{b}", f"slowcap{b}", "ref", s["scaps"][b])
-        w(f"rslowleak{b} slowcap{b} slownode {{2meg*res_scale}}")
-        nets.append(f"slowcap{b}")
-    nets.append("slownode")
+    term_capacitors("s", "slow")
 
     # ------------------------------------------------------------------
     title("Fast opposing term")
@@ -226,22 +238,8 @@ def main(sizes):
     w("* gate pair scales with its capacitor, about 18 ps of RC at tt.")
     nor("fbuf", "txd", "mid", "fastdata", 4, 2, "drives the fast slices")
     nets.append("fastdata")
-    for b in range(4):
-        fp, fn = s["ffins"][b]
-        gate = 2 if b == 3 else 1
-        nand(f"fg{b}", f"fastgain{b}", "fastdata", f"fgg{b}", gate, gate, "drives one slice")
-        inv(f"fo{b}", f"fgg{b}", f"fo{b}", fp, fn, f"slice {1 << b}, {18.6 / (1 << b):.3g} kohm with its device")
-        res(f"fo{b}", f"fo{b}", "fastnode", s["fr"][b])
-        nets += [f"fgg{b}", f"fo{b}"]
-    cap("fast", "fastnode", "ref", s["fcap"])
-    for b in range(3):
-        why = f"{7.9 / s['ftg'][b]:.2g} kohm at mid level with its pair"
-        dev(f"ftn{b}", "fastnode", f"fasttime{b}", f"fastcap{b}", "n", s["ftg"][b], why)
-        dev(f"ftp{b}", "fastnode", f"fasttimeb{b}", f"fastcap{b}", "p", s["ftg"][b], why)
-        cap(f"fast{b}", f"fastcap{b}", "ref", s["fcaps"][b])
-        w(f"rfastleak{b} fastcap{b} fastnode {{2meg*res_scale}}")
-        nets.append(f"fastcap{b}")
-    nets.append("fastnode")
+    term_slices("f", "fast", 18.6)
+    term_capacitors("f", "fast")
 
     # ------------------------------------------------------------------
     title("Far-pad transition tap")
