@@ -43,9 +43,8 @@ dac-bench: deps
 duty: deps
 	signoff sim signoff/gemtwin.toml duty --corner $(CORNER)
 
-# five 128-code sweeps, about 50 CPU minutes at a slow corner, outside CI
 rotator-bench: deps
-	signoff sim signoff/rotator.toml rotator --corner $(CORNER)
+	signoff sim signoff/gemtwin.toml rotator --corner $(CORNER)
 
 # lane bench with its echo segment and model eye at every corner with the wires
 # as built, the hybrid's doubled and the whole lane's doubled, about 6 CPU hours,

@@ -13,7 +13,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 import quadrature  # noqa: E402
 from gemtwin import bench as bench_files  # noqa: E402
-from gemtwin import codes, spice  # noqa: E402
+from gemtwin import codes, spice, timing  # noqa: E402
 from gemtwin.model import blocks, decks  # noqa: E402
 from gemtwin.model.pulses import UI, ModelError  # noqa: E402
 from gemtwin.timing import crossings  # noqa: E402
@@ -47,6 +47,18 @@ TX_LEAD = 5              # tck2 cycles before the first take, the last three for
 TX_LAG = blocks.LAUNCH_LAG
 TX_CLEARANCE = blocks.LAUNCH_CLEARANCE
 EDGE_WINDOW = 20e-12     # a pin timed on the tck2 edge must land this close to it
+
+# Integration method and maximum step of the rotator and launch decks. At
+# ss_hot the trapezoidal rule at 2 ps came closer to Gear at 0.5 ps than Gear
+# at 1 ps (rotator) and 2 ps (launch) in every figure, within 0.05 ps and
+# 0.0003 of a period, at a third of the reference's CPU time. The rotator
+# deck runs once more as the quadrature bench's does when it stops on a time
+# step too small, and a launch deck once more at 1 ps.
+ROT_METHOD = "trap"
+ROT_MAX_STEP = 2e-12
+ROT_RETRY = quadrature.BENCH_RETRY
+TX_METHOD = "trap"
+TX_MAX_STEP = "2p"
 
 
 class MeasureError(RuntimeError):
@@ -113,9 +125,10 @@ def pulse_widths(edges, kinds, start, stop):
     return begins[keep], widths[keep]
 
 
-def is_short(width, period):
+def is_short(width, period, allowance=0.0):
+    """A pulse below SHORT_SHARE of the period, less `allowance` seconds."""
     # the tolerance keeps a pulse of exactly 40% from rounding into a fault
-    return width < SHORT_SHARE * period * (1 - 1e-9)
+    return width < (SHORT_SHARE * period - allowance) * (1 - 1e-9)
 
 
 def expected_range(rises, window_start, window_stop, period, move):
@@ -134,23 +147,28 @@ def expected_range(rises, window_start, window_stop, period, move):
     return least, most
 
 
-def judge_clock(time, values, level, changes, moves, stop, nominal, judged=None):
+def judge_clock(time, values, level, changes, moves, stop, nominal, judged=None, allowances=None):
     """Faults of one clock across code changes.
 
     changes holds the time of every code change in order and moves the
     edge move that each may cause. A window between changes may hold the
     moves of its own change and of the one before, because an edge shows a
     change some time after the pins. Windows with judged False are left
-    out. The edges of the three nominal periods before the first change
-    give the period. Returns the period, the narrowest pulse as a share of
-    it, and (window index, kind, time, share) for every fault.
+    out. A pulse that starts in a window is short below SHORT_SHARE of the
+    period less that window's allowance (none by default). The edges of the
+    three nominal periods before the first change give the period. Returns
+    the period, the narrowest pulse of the windows without an allowance as
+    a share of it, and (window index, kind, time, share) for every fault.
     """
     changes = np.asarray(changes, dtype=float)
     moves = np.asarray(moves, dtype=float)
     judged = np.ones(changes.size, dtype=bool) if judged is None else np.asarray(judged, dtype=bool)
+    allowances = np.zeros(changes.size) if allowances is None else np.asarray(allowances, dtype=float)
     if changes.size == 0 or changes.shape != moves.shape or changes.shape != judged.shape \
-            or np.any(np.diff(changes) <= 0):
+            or changes.shape != allowances.shape or np.any(np.diff(changes) <= 0):
         raise MeasureError("code changes are missing or out of order")
+    if np.any(allowances < 0) or np.any(allowances >= SHORT_SHARE * nominal):
+        raise MeasureError("a short-pulse allowance is negative or swallows the whole limit")
     if stop <= changes[-1]:
         raise MeasureError("the waveform ends before the last code window")
     edges, kinds, extras = net_edges(time, values, level, nominal)
@@ -165,11 +183,12 @@ def judge_clock(time, values, level, changes, moves, stop, nominal, judged=None)
     starts, widths = pulse_widths(edges, kinds, begin, stop)
     windows = np.searchsorted(changes, starts, side="right") - 1
     kept = (windows < 0) | judged[np.maximum(windows, 0)]
-    if not np.any(kept):
+    full = kept & ((windows < 0) | (allowances[np.maximum(windows, 0)] == 0))
+    if not np.any(full):
         raise MeasureError("no whole pulse in the judged windows")
-    narrowest = float(widths[kept].min() / period)
+    narrowest = float(widths[full].min() / period)
     for window, moment, width in zip(windows[kept], starts[kept], widths[kept]):
-        if is_short(width, period):
+        if is_short(width, period, allowances[window] if window >= 0 else 0.0):
             faults.append((int(window), "short", moment, width / period))
     extras = extras[(extras >= begin) & (extras < stop)]
     for window, moment in zip(np.searchsorted(changes, extras, side="right") - 1, extras):
@@ -258,7 +277,7 @@ def rot_sequence(vdd):
     first_pins = codes.rotator_pins(first)
     for name in first_pins:
         lines += quadrature.pin_source(name, first_pins[name], sorted(timeline[name]), vdd)
-    lines.append(quadrature.transient(stop))
+    lines.append(quadrature.transient(stop, ROT_MAX_STEP))
     return "\n".join(lines) + "\n", changes, moves, judged, labels, stop
 
 
@@ -275,20 +294,30 @@ def launch_pin_changes(start, target):
 def launch_events():
     """(label, from code, to code, timing) in time order.
 
-    The pins carry the Gray code and the logic walks a new code one step at
-    a time, so every change moves one pin. On the way up the pin changes
-    half a cycle ahead of the tck2 edge that takes it ("ahead"). On the way
-    down it changes on that edge ("edge"), inside the register's aperture,
-    so the register may hold either end of the step for a cycle.
+    The pins carry the Gray code, so every change moves one pin. The run
+    starts at code 7 and walks down one code at a time, each pin changing
+    on the tck2 edge that takes it ("edge"), inside the register's
+    aperture, so the register may hold either end of the step for a cycle.
+    It walks up again with each pin half a cycle ahead of that edge
+    ("ahead"), and ends with the 7 to 0 jump that reset makes.
     """
-    path = list(range(8)) + list(range(6, -1, -1))
-    events = []
-    for start, target in zip(path[:-1], path[1:]):
-        if target > start:
-            events.append((f"launch {start}>{target}", start, target, "ahead"))
-        else:
-            events.append((f"launch {start}>{target} on the edge", start, target, "edge"))
+    events = [(f"launch {code}>{code - 1} on the edge", code, code - 1, "edge")
+              for code in range(7, 0, -1)]
+    events += [(f"launch {code}>{code + 1}", code, code + 1, "ahead") for code in range(7)]
+    events.append(("launch 7>0 reset jump", 7, 0, "ahead"))
     return events
+
+
+def short_allowances(events, delays):
+    """Seconds below the short limit that each launch window may hold.
+
+    A jump moves the TX edges by its whole span at once, so the pulse it
+    lands in is shorter by that span. Its window is judged against the
+    short limit less the measured span, and one-code steps keep the full
+    limit.
+    """
+    return [abs(delays[target] - delays[start]) if abs(target - start) > 1 else 0.0
+            for _, start, target, _ in events]
 
 
 def tx_deck(net, setup, schedule, stop, vdd):
@@ -311,13 +340,34 @@ def tx_deck(net, setup, schedule, stop, vdd):
     lines.append(decks.pwl("srcck2", "ck2_src", *decks.square(TCK2_PERIOD, TX_FIRST_RISE, source_stop, vdd)))
     lines.append(f"rsrcck2 ck2_src ck2 {TX_SOURCE}\ncwck2 ck2 0 {decks.SPINE}\n")
     lines.append(net.instance("txclock", "tx_clock_buffer"))
+    lines.append(trim_sources(net, vdd))
     for node in TX_CLOCKS:
         lines.append(f"cw{node} {node} 0 {decks.SPINE}\n")
         lines.append(clock_gates(net, SERIALIZER, node))
     for name, (first, changes) in sorted(schedule.items()):
         lines += [line + "\n" for line in quadrature.pin_source(name, first, changes, vdd)]
-    outputs = [f"v({node})" for node in TX_CLOCKS]
-    return "".join(lines) + blocks.uic_transient(stop, outputs), outputs
+    outputs = [f"v({node})" for node in TX_CLOCKS + ("ck2",)]
+    return "".join(lines) + tx_transient(stop, outputs), outputs
+
+
+def tx_transient(stop, outputs):
+    """Transient of a launch deck from rest, at TX_METHOD and TX_MAX_STEP."""
+    text = blocks.transient(stop, outputs, method=TX_METHOD, step=TX_MAX_STEP)
+    return text.replace(f" 0 {TX_MAX_STEP}\n", f" 0 {TX_MAX_STEP} uic\n", 1)
+
+
+def trim_sources(net, vdd):
+    """Sources that hold the TX clock buffer's trim pins at their reset codes."""
+    fixed = {"ck4_0", "ck4_90", "ck4_180", "ck4_270", "ck2", "vdd", "vss"} | \
+        set(codes.launch_pins(0)) | set(TX_CLOCKS)
+    trims = [pin for pin in net.pins["tx_clock_buffer"] if pin not in fixed]
+    if not trims:
+        return ""
+    resets = codes.width_pins({})
+    unknown = [pin for pin in trims if pin not in resets]
+    if unknown:
+        raise MeasureError(f"tx_clock_buffer pins {', '.join(unknown)} have no reset code")
+    return "".join(f"vtrim_{pin} {pin} 0 {vdd if resets[pin] else 0.0}\n" for pin in trims)
 
 
 def clock_gates(net, block, node):
@@ -399,6 +449,71 @@ def probe_delays(time, tck2, vdd, moment):
     return {code: ends[0] + (ends[1] - ends[0]) * code / 7 for code in range(8)}
 
 
+def take_time(time, tck2, vdd, moment):
+    """The first tck2 rise after a probe code change."""
+    rises = crossings(time, tck2, vdd / 2, rising=True, start=moment)
+    if rises.size == 0 or rises[0] > moment + TCK2_PERIOD:
+        raise MeasureError("no tck2 edge takes the probe code")
+    return float(rises[0])
+
+
+def launch_span(time, clocks, vdd, first, second):
+    """Move of each TX phase from code 0 to code 7, and the wrap gap.
+
+    first and second are the (start, stop) windows in which codes 0 and 7
+    hold. Each phase's move is the change of the circular mean of its
+    rising edges, taken within half a tck period. The wrap gap is the step
+    from code 7 to code 0 of the next UI, one UI less the move. Returns
+    the moves (s) and the gaps (s), one for each clock.
+    """
+    period = 4 * UI
+    moves = []
+    for values in clocks:
+        phases = []
+        for start, stop in (first, second):
+            rises = crossings(time, values, vdd / 2, rising=True, start=start, stop=stop)
+            if rises.size == 0:
+                raise MeasureError(f"a TX phase has no edge from {start * 1e9:.3f} to {stop * 1e9:.3f} ns")
+            phases.append(timing.phase(rises, period))
+        moves.append((phases[1] - phases[0] + period / 2) % period - period / 2)
+    moves = np.array(moves)
+    if np.any(moves <= 0) or np.any(moves >= UI):
+        raise MeasureError(f"launch code 7 moves the TX phases by {np.round(moves * 1e12, 1)} ps, "
+                           "not later by less than a UI")
+    return moves, UI - moves
+
+
+def sample_margins(time, ck2, tck_90, vdd, start, stop):
+    """Smallest time from a ck2 edge to the tck_90 rise that samples it,
+    and from a tck_90 rise to the next ck2 edge, over edges in [start, stop).
+
+    tck_90 samples ck2 for the word clock, so the first figure is the
+    settling margin of that sample and the second its hold margin.
+    """
+    level = vdd / 2
+    edges = np.sort(np.concatenate([crossings(time, ck2, level, rising=True),
+                                    crossings(time, ck2, level, rising=False)]))
+    samples = crossings(time, tck_90, level, rising=True)
+    taken = edges[(edges >= start) & (edges < stop)]
+    held = samples[(samples >= start) & (samples < stop)]
+    if taken.size < 2 or held.size < 2:
+        raise MeasureError("too few ck2 or tck_90 edges for the sample margin")
+    after = np.searchsorted(samples, taken, side="right")
+    following = np.searchsorted(edges, held, side="right")
+    if after[-1] >= samples.size or following[-1] >= edges.size:
+        raise MeasureError("the run ends before the last ck2 sample")
+    return float(np.min(samples[after] - taken)), float(np.min(edges[following] - held))
+
+
+def narrowest_after(time, values, vdd, nominal, start, stop):
+    """Narrowest whole pulse (s) that begins in [start, stop)."""
+    edges, kinds, _ = net_edges(time, values, vdd / 2, nominal)
+    _, widths = pulse_widths(edges, kinds, start, stop)
+    if widths.size == 0:
+        raise MeasureError(f"no whole pulse from {start * 1e9:.3f} to {stop * 1e9:.3f} ns")
+    return float(widths.min())
+
+
 def edge_check(time, tck2, vdd, on_edge):
     """Largest distance from an edge-timed pin change to the nearest tck2
     rise. Beyond EDGE_WINDOW the bench has missed the register's aperture."""
@@ -420,25 +535,31 @@ def rot_run(folder, corner, header, netlist):
     vdd = quadrature.prepare(folder, corner, header, netlist)
     text, changes, moves, judged, labels, stop = rot_sequence(vdd)
     (Path(folder) / "sequence.spice").write_text(text)
-    table = quadrature.run_chain(folder, [f"v({name})" for name in ROT_CLOCKS])
+    table, runs = quadrature.run_chain(folder, [f"v({name})" for name in ROT_CLOCKS], ROT_METHOD,
+                                       ROT_RETRY)
     results = {}
     for name in ROT_CLOCKS:
         results[name] = judge_clock(table["time"], table[f"v({name})"], vdd / 2, changes, moves,
                                     min(stop, table["time"][-1]), quadrature.PERIOD, judged)
-    return results, labels
+    return results, labels, runs
 
 
 def tx_runs(runs):
     vdd = runs.vdd
     net = runs.netlist
 
-    # tck2 delay of codes 0 and 7
+    # tck2 delay of codes 0 and 7, and the span of the TX phases
     schedule, moment, stop = probe_schedule()
     deck, outputs = tx_deck(net, runs.setup, schedule, stop, vdd)
     runs.run("launch_probe", deck)
     table = runs.table("launch_probe", outputs)
-    delays = probe_delays(table["time"], table["v(tck2)"], vdd, moment)
+    time = table["time"]
+    delays = probe_delays(time, table["v(tck2)"], vdd, moment)
     step = (delays[7] - delays[0]) / 7
+    take = take_time(time, table["v(tck2)"], vdd, moment)
+    moves, gaps = launch_span(time, [table[f"v({name})"] for name in TX_CLOCKS[:4]], vdd,
+                              (TX_FIRST_RISE + 2 * TCK2_PERIOD, take),
+                              (take + blocks.LAUNCH_SETTLE, min(stop, time[-1])))
 
     # launch events
     events = launch_events()
@@ -446,14 +567,26 @@ def tx_runs(runs):
     deck, outputs = tx_deck(net, runs.setup, schedule, stop, vdd)
     runs.run("launch_steps", deck)
     table = runs.table("launch_steps", outputs)
-    offset = edge_check(table["time"], table["v(tck2)"], vdd, on_edge)
-    moves = [MOVE_STEPS * abs(step)] * len(changes)
-    results = {}
+    time = table["time"]
+    stop = min(stop, time[-1])
+    offset = edge_check(time, table["v(tck2)"], vdd, on_edge)
+    moves_allowed = [MOVE_STEPS * abs(step) * abs(target - start) for _, start, target, _ in events]
+    allowances = short_allowances(events, delays)
+    results, jump = {}, []
     for name in TX_CLOCKS:
         nominal = TCK2_PERIOD if name == "tck2" else 4 * UI
-        results[name] = judge_clock(table["time"], table[f"v({name})"], vdd / 2, changes, moves,
-                                    min(stop, table["time"][-1]), nominal)
-    return results, [event[0] for event in events], step, offset
+        results[name] = judge_clock(time, table[f"v({name})"], vdd / 2, changes, moves_allowed,
+                                    stop, nominal, allowances=allowances)
+        jump.append(narrowest_after(time, table[f"v({name})"], vdd, nominal, changes[-1], stop)
+                    / results[name][0])
+    setup, hold = sample_margins(time, table["v(ck2)"], table["v(tck_90)"], vdd,
+                                 changes[0] - 3 * TCK2_PERIOD, stop - TCK2_PERIOD)
+    figures = {"launch_step_ps": step * 1e12, "launch_edge_offset_ps": offset * 1e12,
+               "launch_span_ps": float(np.mean(moves)) * 1e12,
+               "launch_wrap_gap_ps": float(np.max(gaps)) * 1e12,
+               "launch_jump_narrowest_share": min(jump),
+               "ck2_sample_margin_ps": setup * 1e12, "ck2_sample_hold_ps": hold * 1e12}
+    return results, [event[0] for event in events], figures
 
 
 def summary(families):
@@ -489,10 +622,10 @@ def bench():
         print(f"glitch failed: {error}", file=sys.stderr)
         return 1
     try:
-        rotated, rot_labels = rot_run(folder / "rot", corner, header, netlist)
+        rotated, rot_labels, rot_runs = rot_run(folder / "rot", corner, header, netlist)
         runs = blocks.Runs({"dir": folder, "vdd": quadrature.supply(header), "netlist": netlist,
                             "header": header})
-        transmit, tx_labels, step, offset = tx_runs(runs)
+        transmit, tx_labels, launch = tx_runs(runs)
         figures, lines = summary({"rot": (rotated, rot_labels), "launch": (transmit, tx_labels)})
     except (spice.SimulationError, WaveformError, ModelError, MeasureError,
             quadrature.MeasureError) as error:
@@ -503,8 +636,8 @@ def bench():
         print(line, file=sys.stderr)
     figures["rot_events"] = sum(1 for label in rot_labels if not label.endswith("jump"))
     figures["launch_events"] = len(tx_labels)
-    figures["launch_step_ps"] = step * 1e12
-    figures["launch_edge_offset_ps"] = offset * 1e12
+    figures.update(launch)
+    figures["rot_deck_runs"] = rot_runs
     figures["bench_cpu_s"] = bench_files.cpu_seconds()
     for key, value in figures.items():
         print(f"{key} = {value:.6g}")

@@ -52,9 +52,12 @@ EDGE = 25e-12           # 0-100% ramp of the bench sources, 15 ps 20-80
 #
 # KLU and a 2 ps maximum step take about half the CPU time of the default
 # solver at 1 ps, and a 1.5 ps step costs about half as much again. The 2 ps
-# step collapses in the clock receiver on some code sets (ff_cold at 3.1 ns
-# and tt at 10.9 ns with codes trained on an earlier model), so a deck that
-# stops on a time step too small runs again at each of RETRY_STEPS in turn.
+# step can collapse at ff_cold, where series nets inside transistor stacks
+# that carry no wire load float outside the rails (the kit's devices have no
+# junction capacitance). ngspice then names the first unconverged net in
+# netlist order, which is usually in the clock receiver and not the cause.
+# A deck that stops on a time step too small runs again at each of
+# RETRY_STEPS in turn.
 # A rerun at 1.5 ps puts the rck edges about 1.3 ps earlier than the model's
 # 2 ps block runs. Newton may take 30 iterations a time point, because the
 # default 10 let the step collapse in the clock receiver's squaring stage at
@@ -85,7 +88,7 @@ PERIOD = 4 * UI          # every comparator decides once a 4 GHz period
 
 # Lane pins the bench drives or reads itself, all others are code pins
 SUPPLY_NETS = {"vdd": "vdd_lane", "vss": "0"}
-BENCH_NETS = {"pad", "ckp", "ckn", "ck2", "rck2", "duty", "mid"} | \
+BENCH_NETS = {"pad", "ckp", "ckn", "ck2", "rck2", "duty", "mid", "txwdet"} | \
              {f"d{bit}" for bit in range(8)} | {f"rxd{bit}" for bit in range(8)}
 
 

@@ -14,16 +14,16 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from gemtwin import codes, training                   # noqa: E402
-from gemtwin.model import Receiver                    # noqa: E402
+from gemtwin.model import Receiver, synthetic         # noqa: E402
 
 LANES = 16
-LOST_AFTER = 3000            # configuration cycles, inside echo calibration
+LOST_AFTER = 30000           # configuration cycles, inside echo calibration, which runs from 23,000 to 44,400
 SUPPLY_APART = 0.035         # V, 5% of 0.7 V
 SUPPLY_OFFSET_PER_VOLT = 0.17
 BEYOND_TRIM = 0.09           # V, beyond the +-64 mV trim range
 ROT_TOLERANCE = 3            # codes, about 6 ps
 ERROR_RATIO_LIMIT = 1e-9     # model estimate at the trained codes
-FAR_STEPS = ("offset", "echo", "rot", "slip")
+FAR_STEPS = ("offset", "echo", "rot", "slip", "width")
 LAUNCH_GOALS = 7             # codes that launch_top writes
 LAUNCH_BY_PINS = {"".join(str(codes.launch_pins(code)[f"launch{bit}"]) for bit in (2, 1, 0)): code
                   for code in range(codes.LAUNCH_CODES)}
@@ -38,6 +38,19 @@ OFF_GRID = {"step": 19, "fastgain": 5, "fasttime": 1, "slowgain": 3, "slowtime":
             "skewrise": 5, "skewfall": 2}
 NO_TAP = {"step": 13, "fastgain": 12, "fasttime": 7, "slowgain": 0, "slowtime": 2, "tap": 0,
           "skewrise": 1, "skewfall": 7}
+
+# TX width errors at the reset trims (boundaries 0 to 3, distortion) and
+# detector offsets: off centre at both ends, and a distortion beyond the
+# trim's reach for the failing case
+NEAR_WIDTH = {"width_boundaries": (0.0, 2.1e-12, -3.2e-12, 1.3e-12), "width_distortion": 2.3e-12,
+              "width_offset": 0.012}
+FAR_WIDTH = {"width_boundaries": (0.4e-12, -1.7e-12, 2.6e-12, -2.2e-12),
+             "width_distortion": -3.1e-12, "width_offset": -0.021}
+BEYOND_DISTORTION = -9.5e-12
+WIDTH_CODE_TOLERANCE = 1     # codes from the model's nearest, for noise at a near tie
+WIDTH_SPREAD_LIMIT = 1.0e-12  # UI widths at the trained codes, one boundary step either way
+DISTORTION_LIMIT = 0.5e-12
+WIDTH_NAMES = ("txphase1", "txphase2", "txphase3", "txdist")
 
 
 class BenchError(RuntimeError):
@@ -76,6 +89,24 @@ def trained_codes(outcome):
                                               "dcc", "peak", "cal"]}
 
 
+def width_misses(end, receiver, outcome):
+    """Width fields off the model's nearest codes, and the model's UI widths
+    and distortion at the trained codes."""
+    best = receiver.notes["width_best"]
+    misses = [f"{end} {name} {outcome[name]} against {best[name]}" for name in WIDTH_NAMES
+              if abs(outcome[name] - best[name]) > WIDTH_CODE_TOLERANCE]
+    if outcome["txphase0"] != codes.WIDTH_RESET["txphase0"]:
+        misses.append(f"{end} txphase0 moved to {outcome['txphase0']}")
+    widths, distortion = synthetic.ui_widths(receiver.tables, outcome)
+    if widths.max() - widths.min() > WIDTH_SPREAD_LIMIT:
+        misses.append(f"{end} UI widths spread {(widths.max() - widths.min()) * 1e12:.2f} ps")
+    if abs(distortion) > DISTORTION_LIMIT:
+        misses.append(f"{end} distortion {distortion * 1e12:.2f} ps")
+    if outcome["txwen"]:
+        misses.append(f"{end} width detector left running")
+    return misses
+
+
 def replica_misses(end, receiver, outcome):
     """Replica fields that differ from the analytic receiver's best codes."""
     best = receiver.notes["best"]
@@ -96,6 +127,7 @@ def judge_trained(end, receiver, outcome, trim_step, replica=True):
             misses.append(f"{end} {name} {outcome[name]} against {best[name]}")
     if replica:
         misses += replica_misses(end, receiver, outcome)
+    misses += width_misses(end, receiver, outcome)
     if outcome["dac"] != 0:
         misses.append(f"{end} dac left at {outcome['dac']}")
     for comparator in offset_misses(receiver, trained_codes(outcome), trim_step):
@@ -252,19 +284,20 @@ class Cases:
         self.record("clean", misses)
 
     # The two dies 5% apart, so offset calibration at mid must take the DC
-    # offset out. The same run holds the replica search's cases: the near
+    # offset out. The same run holds the replica search's cases (the near
     # end's best replica codes lie off the coarse grids and the far end's
-    # best has no far-pad tap.
+    # best has no far-pad tap) and the TX width case, with boundaries,
+    # distortion and detector offset off centre at both ends.
     def supplies(self):
         near = Receiver.synthetic(supply_difference=SUPPLY_APART,
                                   supply_offset_per_volt=SUPPLY_OFFSET_PER_VOLT,
-                                  best_replica=OFF_GRID)
+                                  best_replica=OFF_GRID, **NEAR_WIDTH)
         far = Receiver.synthetic(supply_difference=-SUPPLY_APART,
                                  supply_offset_per_volt=SUPPLY_OFFSET_PER_VOLT,
-                                 best_replica=NO_TAP)
+                                 best_replica=NO_TAP, **FAR_WIDTH)
         outcome = self.train("supplies", near, far)
         if outcome is None:
-            for name in ("supplies", "off_grid", "no_tap"):
+            for name in ("supplies", "off_grid", "no_tap", "tx_width"):
                 self.record(name, ["training did not end"])
             return
         step = float(near.tables["trim_offsets"][0, 1] - near.tables["trim_offsets"][0, 0])
@@ -273,15 +306,24 @@ class Cases:
         self.record("supplies", misses)
         self.record("off_grid", replica_misses("near", near, outcome))
         self.record("no_tap", replica_misses("far", far, outcome["far"]))
+        self.record("tx_width", width_misses("near", near, outcome)
+                    + width_misses("far", far, outcome["far"]))
 
-    # one comparator's offset beyond the trim range
+    # One comparator's offset beyond the trim range, and a TX distortion
+    # beyond the distortion trim's reach. Each step must report its failure.
     def beyond_trim(self):
         offsets = (0.010, -0.006, BEYOND_TRIM, -0.014)
-        near = Receiver.synthetic(comparator_offsets=offsets)
+        near = Receiver.synthetic(comparator_offsets=offsets, width_distortion=BEYOND_DISTORTION)
         outcome = self.train("beyond_trim", near, Receiver.synthetic(), far_training=False)
         if outcome is None:
-            return self.record("beyond_trim", ["training did not end"])
+            for name in ("beyond_trim", "width_beyond_trim"):
+                self.record(name, ["training did not end"])
+            return
         step = float(near.tables["trim_offsets"][0, 1] - near.tables["trim_offsets"][0, 0])
+        width = [f"near {name} status" for name in step_misses(outcome, {"width": "fail"})]
+        if outcome["txdist"] != (1 << dict(codes.WIDTH_FIELDS)["txdist"]) - 1:
+            width.append(f"txdist {outcome['txdist']}, not the end nearest the need")
+        self.record("width_beyond_trim", width)
         misses = [f"near {name} status" for name in step_misses(outcome, {"offset": "fail"})]
         if outcome["no_crossing"] != [2]:
             misses.append(f"comparators flagged {outcome['no_crossing']}, not [2]")

@@ -5,6 +5,7 @@
 import argparse
 import os
 import re
+import resource
 import sys
 from pathlib import Path
 
@@ -39,6 +40,16 @@ SIGMA_ONE_FIN = device_mismatch.SIGMA_ONE_FIN
 # A 2 ps maximum step moved code steps by up to 0.08 ps at ss_hot and saved
 # only 7% of the run time, so the decks keep 1 ps.
 MAX_STEP = 1e-12
+
+# Integration method and maximum step of the quadrature bench. Against Gear
+# at 0.5 ps the trapezoidal rule at 2 ps was 0.012 ps off at ss_hot and
+# 0.014 ps at ss_cold, Gear at 1 ps 0.161 and 0.004 ps, at 70% of its CPU
+# time. The trapezoidal rule stopped on a time step too small at ff_cold
+# (5.09 ns, unloaded stack nets in the clock chain), so a stopped deck runs
+# once more with Gear at 1 ps.
+BENCH_METHOD = "trap"
+BENCH_MAX_STEP = 2e-12
+BENCH_RETRY = ("gear", 1e-12)
 
 
 class MeasureError(RuntimeError):
@@ -234,26 +245,46 @@ def prepare(folder, corner, header=None, netlist=None, seed=None):
     return supply(folder / "header.spice")
 
 
-def run_chain(folder, columns, method=None):
-    """Clock chain deck on the prepared folder, and the named columns."""
-    spice.run(deck_text(method), Path(folder))
-    return read_table(Path(folder) / "rotator.txt", columns)
+def run_chain(folder, columns, method=None, retry=None):
+    """Clock chain deck on the prepared folder, and the named columns.
+
+    retry is a (method, maximum step) for one more run when the deck stops
+    on a time step too small. Returns the table and the number of runs.
+    """
+    folder = Path(folder)
+    try:
+        spice.run(deck_text(method), folder)
+        runs = 1
+    except spice.SimulationError as error:
+        if retry is None or "timestep too small" not in str(error).lower():
+            raise
+        (folder / "deck.log").replace(folder / "deck_stopped.log")
+        sequence = folder / "sequence.spice"
+        text, count = re.subn(r"(?m)^(\.tran\s+\S+\s+\S+\s+\S+\s+)\S+",
+                              rf"\g<1>{retry[1] * 1e12:g}p", sequence.read_text())
+        if count != 1:
+            raise MeasureError(f"{sequence} holds {count} transients, not one") from None
+        sequence.write_text(text)
+        spice.run(deck_text(retry[0]), folder)
+        runs = 2
+    return read_table(folder / "rotator.txt", columns), runs
 
 
 def simulate(folder, code_list, cycles, corner, header=None, netlist=None, seed=None,
-             max_step=None, method=None):
+             max_step=None, method=None, retry=None):
     folder = Path(folder)
     vdd = prepare(folder, corner, header, netlist, seed)
     text, step = sequence_text(code_list, cycles, vdd, max_step)
     (folder / "sequence.spice").write_text(text)
     voltages = PHASES + RAMPS + TX_PHASES + ("d8p",)
     columns = [f"v({name})" for name in voltages] + list(SUPPLIES)
-    raw = run_chain(folder, columns, method)
+    raw, runs = run_chain(folder, columns, method, retry)
     table = {"time": raw["time"]}
     for name in voltages:
         table[name] = raw[f"v({name})"]
     for name in SUPPLIES:
         table[name] = raw[name]
+    table["runs"] = runs
     starts = SETTLE + np.arange(len(code_list)) * step
     return table, starts, step, vdd
 
@@ -311,6 +342,13 @@ def report(table, starts, step, vdd, sweep):
 # Entry points
 # ----------------------------------------------------------------------------
 
+def cpu_seconds():
+    """CPU time of the bench and of its finished ngspice runs."""
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
+
+
 def bench_setting(name):
     """Run folder, corner, header and netlist that signoff gives a command bench."""
     folder = Path(os.environ.get("SIGNOFF_DIR", spice.ROOT / "build" / name)).resolve()
@@ -326,8 +364,11 @@ def bench():
     try:
         folder, corner, header, netlist = bench_setting("quadrature")
         table, starts, step, vdd = simulate(folder, QUADRATURE_CODES, QUADRATURE_CYCLES,
-                                            corner, header, netlist)
+                                            corner, header, netlist, max_step=BENCH_MAX_STEP,
+                                            method=BENCH_METHOD, retry=BENCH_RETRY)
         figures, (name, index) = report(table, starts, step, vdd, sweep=False)
+        figures["deck_runs"] = table["runs"]
+        figures["bench_cpu_s"] = cpu_seconds()
     except (spice.SimulationError, WaveformError, MeasureError) as error:
         print(f"quadrature failed: {error}", file=sys.stderr)
         return 1

@@ -712,3 +712,78 @@ missed stands on the pending list.
        most three passes), launch again at the trimmed codes; rot is now
        trained with this end's transmitter at mid.
      - The logic bench's off_grid and no_tap cases.
+
+9. Review of the TX width trims before their design
+===================================================
+
+The plan's TX width trim (section 12 of the plan) was first written as a
+proposal: per-boundary delay trims of the four TX clock phases in
+``tx_clock_buffer`` (each moving the UI boundary in front of one mux window
+for both data polarities), a distortion trim in the serializer's
+predriver, and a new detector, ``tx_width_detector``, that compares the
+pad's mean through a two-pole RC filter with a reference set by the logic.
+The logic reads the mean of six calibration words (0x55, 0xAA, 0x33, 0xCC,
+0x66, 0x99) as the reference code where the detector flips. The differences
+of those codes fix every UI width up to a common shift and the distortion,
+and cancel the detector's offset and the far die's mid level.
+
+One reviewer with no part in the proposal read it, the interface and the
+committed netlists before any trim was drawn, and nothing was simulated for
+the review. The verdict was accept with named fixes. The pattern algebra,
+the sign table and the proposal's figures were found right. The table gives
+the findings and what was taken.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 55
+
+   * - No.
+     - Finding
+     - Taken as
+   * - W1
+     - A transistor replay of one closed-loop calibration costs about 3
+       CPU hours a seed and corner against the txwidth bench's 8 minutes.
+     - The bench measures each seed's pad means and trim effects in short
+       transistor windows, runs the logic's search on that table, and
+       simulates the found codes in transistors. The detector's closed loop
+       runs on transistors once, in its block testbench.
+   * - W2
+     - The trims sit after the launch mixer, so codes found at one launch
+       code do not hold at another.
+     - The bench finds codes at each launch code and measures each with its
+       own, as the engine does when it repeats the width step at echo
+       calibration's launch code. No separate TX divider was built.
+   * - W3
+     - Reference and trim quantization with ripple used 5.2 ps of the 6.25
+       ps before mismatch.
+     - Finer boundary steps and reference code, with a residual budget.
+   * - W4
+     - Switched legs in the tck drivers would weaken them threefold and move
+       a second boundary through their drain load.
+     - Binary switched capacitors on a delay stage ahead of a strong driver,
+       with separate rise and fall paths.
+   * - W5
+     - The distortion trim's range missed its one-sided need of about +6.4
+       ps.
+     - At least +7 ps of high-bit lengthening above reset at both slow
+       corners.
+   * - W6
+     - The comparator's kick was not common to both inputs.
+     - The reference passes through an RC identical to the pad's filter.
+   * - W7
+     - The mean reads area, the row reads crossings.
+     - The bench prints the distortion from both at the slow corners.
+   * - W8
+     - The far end's pattern, the detector's clock domain and the line's
+       slow settling were unstated.
+     - The far end holds mid through every pattern, the detector bit passes
+       a synchronizer, and the settling is measured once in the lane deck.
+   * - W9
+     - About 200 devices in the lane deck and 30 register bits a lane.
+     - One reference bus shared by every lane, and the devices and CPU are
+       counted.
+   * - W10
+     - The engine, the generators and the interface had drifted apart, and a
+       word-periodic width error can't be seen by nibble-periodic words.
+     - One interface for all three, a logic case in which the width step
+       fails, and every UI index's width printed by the bench.

@@ -114,13 +114,31 @@ REPLICA_RESET = {"step": 16, "fastgain": 8, "fasttime": 4, "slowgain": 8, "slowt
 
 BINARY_FIELDS = REPLICA_FIELDS + (("dcc", 4), ("peak", 2))
 
+# TX width trims and the width detector's reference
+WIDTH_FIELDS = (("txphase0", 5), ("txphase1", 5), ("txphase2", 5), ("txphase3", 5),
+                ("txdist", 5), ("txwen", 1), ("txref", 9))
+WIDTH_RESET = {"txphase0": 16, "txphase1": 16, "txphase2": 16, "txphase3": 16, "txdist": 16,
+               "txwen": 0, "txref": 256}
+
+
+def width_pins(codes):
+    """txphase0_4 .. txphase3_0, txdist4..0, txwen and txref8..0 of the TX
+    clock buffer and the width detector; a field left out takes its reset
+    code."""
+    pins = {}
+    for name, width in WIDTH_FIELDS:
+        value = codes.get(name, WIDTH_RESET[name])
+        pins.update(binary_pins(f"{name}_" if name.startswith("txphase") else name, value, width))
+    return pins
+
 
 def lane_pins(codes):
     """Level of every code pin of gemtwin_lane for a dict of register fields.
 
     codes holds rot, dac, trim (four values, comparators 0 to 3), the
     replica fields of REPLICA_FIELDS, launch, dcc and peak; cal defaults to 0 (mission) and load to 1, which
-    holds the rotator's code latches transparent for a static code.
+    holds the rotator's code latches transparent for a static code. The
+    fields of WIDTH_FIELDS default to their reset codes.
     """
     trims = list(codes["trim"])
     if len(trims) != 4:
@@ -134,4 +152,5 @@ def lane_pins(codes):
         pins.update(binary_pins(name, codes[name], width))
     pins.update(binary_pins("cal", codes.get("cal", 0), 1))
     pins.update(binary_pins("load", codes.get("load", 1), 1))
+    pins.update(width_pins(codes))
     return pins

@@ -11,6 +11,7 @@ import cocotb
 from cocotb.triggers import RisingEdge
 
 from gemtwin import codes
+from gemtwin.model import synthetic
 
 ROOT = Path(__file__).resolve().parent.parent
 RTL = ["sync_bit.sv", "crossing.sv", "prbs_word.sv", "decoders.sv", "clock_detector.sv",
@@ -18,12 +19,15 @@ RTL = ["sync_bit.sv", "crossing.sv", "prbs_word.sv", "decoders.sv", "clock_detec
 RTL_SOURCES = [ROOT / "rtl" / name for name in RTL]
 BENCH_SOURCES = [ROOT / "benches" / "rtl" / "front_end.sv",
                  ROOT / "benches" / "rtl" / "training_top.sv"]
+WIDTH_SOURCES = [ROOT / "benches" / "rtl" / "width_top.sv"]
+WIDTH_CYCLE_LIMIT = 2_000_000  # configuration cycles of a width run
 
 CYCLE_LIMIT = 400_000          # configuration cycles of the leader
 SCALE = 1 << 31                # threshold of a certain one or error
-STEPS = ["clock", "duty", "offset", "echo", "rot", "slip"]      # status bit order
+STEPS = ["clock", "duty", "offset", "echo", "rot", "slip", "width"]     # status bit order
 STEP_BY_INDEX = dict(enumerate(STEPS))
-SEQUENCE = ["clock", "duty", "offset", "rot", "echo", "slip"]   # order of running
+# order of running; width runs again after echo, at echo's launch code
+SEQUENCE = ["clock", "duty", "offset", "rot", "width", "echo", "slip"]
 
 
 class TrainingError(RuntimeError):
@@ -34,7 +38,15 @@ class TrainingError(RuntimeError):
 # Register fields
 # ----------------------------------------------------------------------------
 
-LANE_WORDS = 7                 # register words of lane 0, from 0x80
+LANE_WORDS = 8                 # register words of lane 0, from 0x80
+GLOBAL_WORDS = (1, 9)          # status and the width detector's word
+# register word and lowest bit of each width field
+WIDTH_BITS = {"txphase0": (0x87, 0), "txphase1": (0x87, 5), "txphase2": (0x87, 10),
+              "txphase3": (0x87, 15), "txdist": (0x87, 20), "txwen": (0x87, 28),
+              "txref": (9, 16)}
+WIDTH_NAMES = [name for name, _ in codes.WIDTH_FIELDS]
+if sorted(WIDTH_BITS) != sorted(WIDTH_NAMES):
+    raise TrainingError("the register map's width fields differ from codes.WIDTH_FIELDS")
 
 # register word and lowest bit of each replica field
 REPLICA_BITS = {"step": (0x81, 24), "fastgain": (0x86, 0), "fasttime": (0x86, 4),
@@ -64,6 +76,8 @@ def decode_end(registers):
         else:
             steps[name] = "not run"
     flat = field(status, 24, 4)
+    width = {name: field(registers[WIDTH_BITS[name][0]], WIDTH_BITS[name][1], size)
+             for name, size in codes.WIDTH_FIELDS}
     replica = {name: field(registers[REPLICA_BITS[name][0]], REPLICA_BITS[name][1], width)
                for name, width in codes.REPLICA_FIELDS}
     return {
@@ -73,6 +87,7 @@ def decode_end(registers):
         "dcc": field(codes1, 12, 4),
         "peak": field(codes1, 16, 2),
         **replica,
+        **width,
         "dac": codes.dac_code(field(codes2, 0, 8)),
         "cal": field(codes2, 16, 1),
         "mid": field(codes2, 17, 1),
@@ -104,7 +119,7 @@ def read_results(path):
             registers[words[0]][int(words[1])] = int(words[2])
         else:
             raise TrainingError(f"unreadable result line {line!r}")
-    needed = {1} | set(range(0x80, 0x80 + LANE_WORDS))
+    needed = set(GLOBAL_WORDS) | set(range(0x80, 0x80 + LANE_WORDS))
     if set(figures) != {"overrun", "cycles"} or any(set(words) != needed
                                                     for words in registers.values()):
         raise TrainingError(f"incomplete results in {path}")
@@ -114,7 +129,7 @@ def read_results(path):
 # step is the training step, tx_step the replica's step field
 TRACE_FIELDS = ["cycle", "step", "rot", "launch", "tx_step", "fastgain", "fasttime", "slowgain",
                 "slowtime", "tap", "skewrise", "skewfall", "dac", "dcc", "trim", "count", "failed",
-                "mid"]
+                "mid", "txphase", "txdist", "txref"]
 
 
 def read_trace(path):
@@ -130,6 +145,7 @@ def read_trace(path):
         entry.update({name: int(value) for name, value in zip(TRACE_FIELDS, words[1:])})
         entry["step"] = STEP_BY_INDEX.get(entry["step"], str(entry["step"]))
         entry["trim"] = [field(entry["trim"], 6 * comparator, 6) for comparator in range(4)]
+        entry["txphase"] = [field(entry["txphase"], 5 * index, 5) for index in range(4)]
         trace.append(entry)
     return trace
 
@@ -190,7 +206,8 @@ def train(near, far, workdir, seed=1, clock="present", lost_after=0, far_silent=
     environment = {"GEMTWIN_TRAINING_JOB": str(workdir / "job.json"),
                    "COCOTB_REWRITE_ASSERTION_FILES": "",
                    "PYTHONPATH": os.pathsep.join(job["path"] + [os.environ.get("PYTHONPATH", "")])}
-    results = runner.test(test_module="gemtwin.training", hdl_toplevel="training_top",
+    results = runner.test(test_module="gemtwin.training", testcase="closed_loop",
+                          hdl_toplevel="training_top",
                           build_dir=build_dir, test_dir=workdir, plusargs=plusargs,
                           extra_env=environment, seed=seed,
                           results_xml=str(workdir / "results.xml"),
@@ -208,6 +225,100 @@ def train(near, far, workdir, seed=1, clock="present", lost_after=0, far_silent=
     outcome["cycles"] = figures["cycles"]
     outcome["trace"] = read_trace(workdir / "trace.txt")
     return outcome
+
+
+# ----------------------------------------------------------------------------
+# Width step alone
+# ----------------------------------------------------------------------------
+
+def read_width_results(path, runs, lanes):
+    """Width codes and status of each lane in each run from width_top's
+    result file, as a list of runs of lists of lanes."""
+    figures, words = {}, {}
+    for line in Path(path).read_text().split("\n"):
+        parts = line.split()
+        if not parts:
+            continue
+        try:
+            if parts[0] in ("overrun", "cycles") and len(parts) == 2:
+                figures[parts[0]] = int(parts[1])
+            elif parts[0] == "run" and len(parts) == 5 and parts[2] == "global":
+                words[(int(parts[1]), "global", int(parts[3]))] = int(parts[4])
+            elif parts[0] == "run" and len(parts) == 6 and parts[2] == "lane":
+                words[(int(parts[1]), int(parts[3]), int(parts[4]))] = int(parts[5])
+            else:
+                raise ValueError
+        except ValueError:
+            raise TrainingError(f"unreadable width result line {line!r}") from None
+    needed = {(run, "global", 9) for run in range(runs)}
+    needed |= {(run, lane, word) for run in range(runs) for lane in range(lanes)
+               for word in (131, 135)}
+    if set(figures) != {"overrun", "cycles"} or set(words) != needed:
+        raise TrainingError(f"incomplete width results in {path}")
+    index = STEPS.index("width")
+    outcomes = []
+    for run in range(runs):
+        run_outcomes = []
+        for lane in range(lanes):
+            registers = {9: words[(run, "global", 9)], 0x87: words[(run, lane, 135)]}
+            status = words[(run, lane, 131)]
+            outcome = {name: field(registers[WIDTH_BITS[name][0]], WIDTH_BITS[name][1], size)
+                       for name, size in codes.WIDTH_FIELDS}
+            outcome["status"] = ("timeout" if field(status, 16 + index, 1) else
+                                 "pass" if field(status, index, 1) else
+                                 "fail" if field(status, 8 + index, 1) else "not run")
+            run_outcomes.append(outcome)
+        outcomes.append(run_outcomes)
+    return figures, outcomes
+
+
+def train_width(run_tables, workdir, seed=1, cycle_limit=WIDTH_CYCLE_LIMIT, build_dir=None):
+    """Run the engine's width step alone, once for each entry of run_tables,
+    each a list with one table of width detector values a lane (see
+    synthetic.width_high_fraction). Every run starts from the reset codes.
+    Returns the codes and status of each lane in each run, and the cycles."""
+    import numpy as np
+    from cocotb_tools.runner import get_results, get_runner
+
+    lanes = {len(tables) for tables in run_tables}
+    if not run_tables or len(lanes) != 1 or 0 in lanes:
+        raise TrainingError("every width run needs the same number of lanes, at least one")
+    lanes = lanes.pop()
+    workdir = Path(workdir).resolve()
+    workdir.mkdir(parents=True, exist_ok=True)
+    build_dir = Path(build_dir).resolve() if build_dir else workdir / "sim"
+    paths = []
+    for run, tables in enumerate(run_tables):
+        paths.append([])
+        for lane, table in enumerate(tables):
+            path = workdir / f"run{run}_lane{lane}.npz"
+            np.savez(path, **{name: np.asarray(value) for name, value in table.items()})
+            paths[-1].append(str(path))
+    (workdir / "width_job.json").write_text(json.dumps({"runs": paths}))
+
+    runner = get_runner("icarus")
+    runner.build(sources=RTL_SOURCES + WIDTH_SOURCES, hdl_toplevel="width_top",
+                 build_args=["-g2012"], parameters={"LANES": lanes},
+                 build_dir=build_dir, log_file=build_dir / "build.log")
+    (workdir / "width_result.txt").unlink(missing_ok=True)
+    results = runner.test(test_module="gemtwin.training", testcase="width_loop",
+                          hdl_toplevel="width_top", build_dir=build_dir, test_dir=workdir,
+                          plusargs=[f"+seed={seed}", f"+cycles={cycle_limit}",
+                                    f"+runs={len(run_tables)}",
+                                    f"+result={workdir / 'width_result.txt'}"],
+                          extra_env={"GEMTWIN_WIDTH_JOB": str(workdir / "width_job.json"),
+                                     "COCOTB_REWRITE_ASSERTION_FILES": "",
+                                     "PYTHONPATH": os.pathsep.join(
+                                         [str(ROOT), os.environ.get("PYTHONPATH", "")])},
+                          seed=seed, results_xml=str(workdir / "width_results.xml"),
+                          log_file=workdir / "width_simulation.log")
+    tests, failed = get_results(results)
+    if tests != 1 or failed:
+        raise TrainingError(f"width simulation failed, see {workdir / 'width_simulation.log'}")
+    figures, outcomes = read_width_results(workdir / "width_result.txt", len(run_tables), lanes)
+    if figures["overrun"]:
+        raise TrainingError(f"the width runs did not finish within {cycle_limit} cycles")
+    return outcomes, figures["cycles"]
 
 
 # ----------------------------------------------------------------------------
@@ -271,12 +382,16 @@ class EndModel:
                 return None
             replica[name] = REPLICA_TABLES[name][pins]
         trim = self.read("trim")
+        phases = self.read("txphase")
+        width = {f"txphase{index}": field(phases, 5 * index, 5) for index in range(4)}
         return {"rot": ROTATOR_TABLE[rotator], "dac": DAC_TABLE[dac],
                 "trim": [field(trim, 6 * comparator, 6) for comparator in range(4)],
                 **replica, "launch": LAUNCH_TABLE[launch], "dcc": self.read("dcc"),
-                "peak": self.read("peak"), "cal": self.read("cal")}
+                "peak": self.read("peak"), "cal": self.read("cal"), **width,
+                "txdist": self.read("txdist"), "txwen": self.read("txwen"),
+                "txref": self.read("txref")}
 
-    def levels(self, code_set, far, local):
+    def levels(self, code_set, far, local, word):
         receiver = self.receiver
         thresholds, modes, shifts = [], [], []
         for comparator in range(4):
@@ -290,7 +405,14 @@ class EndModel:
             shifts.append(int(receiver.bit_offset(comparator, code_set)) - comparator)
         duty = min(SCALE, max(0, int(round(float(receiver.duty_high_fraction(code_set))
                                            * SCALE))))
-        return thresholds, modes, shifts, duty
+        # the receiver's own width detector, or one of a TX without width error
+        detector = getattr(receiver, "width_high_fraction", None)
+        if detector is not None:
+            chance = detector(code_set, word, local)
+        else:
+            chance = synthetic.width_high_fraction(receiver.tables, code_set, word, local)
+        width = min(SCALE, max(0, int(round(float(chance) * SCALE))))
+        return thresholds, modes, shifts, duty, width
 
     def update(self):
         # Pins of one decoder move in successive delta cycles, so a set that
@@ -300,10 +422,11 @@ class EndModel:
             return False
         far = "mid" if self.read_other("mid") else "prbs"
         local = "mid" if self.read("mid") else "prbs"
-        key = json.dumps([code_set, far, local], sort_keys=True)
+        word = self.read("fixed_word")
+        key = json.dumps([code_set, far, local, word], sort_keys=True)
         if key not in self.cache:
-            self.cache[key] = self.levels(code_set, far, local)
-        thresholds, modes, shifts, duty = self.cache[key]
+            self.cache[key] = self.levels(code_set, far, local, word)
+        thresholds, modes, shifts, duty, width = self.cache[key]
         dut, name = self.dut, self.name
         getattr(dut, f"{name}_threshold").value = sum(value << (32 * index)
                                                       for index, value in enumerate(thresholds))
@@ -312,6 +435,7 @@ class EndModel:
         getattr(dut, f"{name}_shift").value = sum((shift & 0xFF) << (8 * index)
                                                   for index, shift in enumerate(shifts))
         getattr(dut, f"{name}_duty_threshold").value = duty
+        getattr(dut, f"{name}_width_threshold").value = width
         return True
 
     def read_other(self, pin):
@@ -362,11 +486,60 @@ async def closed_loop(dut):
             raise TrainingError(f"{end.name}: code pins match no code")
 
 
+@cocotb.test()
+async def width_loop(dut):
+    import numpy as np
+
+    job = json.loads(Path(os.environ["GEMTWIN_WIDTH_JOB"]).read_text())
+    runs = []
+    for paths in job["runs"]:
+        runs.append([])
+        for path in paths:
+            with np.load(path, allow_pickle=False) as data:
+                runs[-1].append({name: data[name] for name in data.files})
+    cache = {}
+
+    def value(handle):
+        text = str(handle.value)
+        if not text or text.strip("01"):
+            raise TrainingError(f"width pins are unknown: {text}")
+        return int(text, 2)
+
+    def update():
+        run = int(dut.run_index.value)
+        phases, distortions, enables = value(dut.txphase), value(dut.txdist), value(dut.txwen)
+        reference, words = value(dut.txref), value(dut.fixed_word)
+        total = 0
+        for lane, tables in enumerate(runs[min(run, len(runs) - 1)]):
+            fields = {f"txphase{index}": field(phases, 20 * lane + 5 * index, 5)
+                      for index in range(4)}
+            fields.update(txdist=field(distortions, 5 * lane, 5),
+                          txwen=field(enables, lane, 1), txref=reference)
+            word = field(words, 32 * lane, 32)
+            key = (run, lane, word, *sorted(fields.items()))
+            if key not in cache:
+                chance = synthetic.width_high_fraction(tables, fields, word)
+                cache[key] = min(SCALE, max(0, int(round(chance * SCALE))))
+            total |= cache[key] << (32 * lane)
+        dut.threshold.value = total
+
+    async def follow():
+        while True:
+            await dut.strobe.value_change
+            update()
+
+    await RisingEdge(dut.config_clock)
+    update()
+    cocotb.start_soon(follow())
+    await RisingEdge(dut.finished)
+
+
 # ----------------------------------------------------------------------------
 # Trace plot
 # ----------------------------------------------------------------------------
 
 STEP_COLOURS = {"duty": "#f2f2f2", "offset": "#e4ecf7", "echo": "#f7ede4", "rot": "#e6f4e6",
+                "width": "#f4f4dc",
                 "slip": "#f4e6f4"}
 
 
@@ -400,6 +573,8 @@ def plot_trace(trace, path, end="near", title=None):
     series = {name: [entry[name] for entry in entries] for name in ("rot", "launch", "dcc")}
     for comparator in range(4):
         series[f"trim{comparator}"] = [entry["trim"][comparator] for entry in entries]
+    series["txdist"] = [entry["txdist"] for entry in entries]
+    series["txref"] = [entry["txref"] for entry in entries]
     for name, values in series.items():
         codes_axis.plot(index, values, lw=0.8, label=name, drawstyle="steps-post",
                         ls="--" if name.startswith("trim") else "-")

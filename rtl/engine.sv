@@ -23,6 +23,7 @@ module engine #(
     input  logic [LANES-1:0]     done,
     input  logic [LANES*22-1:0]  result,
     input  logic [LANES-1:0]     duty,            // duty detectors, asynchronous
+    input  logic [LANES-1:0]     wdet,            // TX width detectors, asynchronous
     output logic                 window_end,
 
     // codes
@@ -33,6 +34,11 @@ module engine #(
     output logic [LANES*8-1:0]   dac,
     output logic [LANES*28-1:0]  replica,         // replica fields, step lowest
     output logic [LANES*4-1:0]   dcc,
+    output logic [LANES*20-1:0]  txphase,         // txphase0 lowest
+    output logic [LANES*5-1:0]   txdist,
+    output logic [LANES-1:0]     txwen,
+    output logic [8:0]           txref,           // one bus for every lane
+    output logic [3:0]           pattern,         // nibble of the fixed word, 0 for the marker
     output logic [LANES*2-1:0]   peak,
     output logic [LANES-1:0]     cal,
     output logic [LANES-1:0]     mid,
@@ -62,13 +68,13 @@ module engine #(
 
     // status bit of each step
     localparam int STEP_CLOCK = 0, STEP_DUTY = 1, STEP_OFFSET = 2, STEP_ECHO = 3,
-                   STEP_ROT = 4, STEP_SLIP = 5;
+                   STEP_ROT = 4, STEP_SLIP = 5, STEP_WIDTH = 6;
 
     localparam int ROT_WINDOW_MINIMUM = 4;     // error-free codes for a pass
     localparam logic [7:0] NO_SPREAD = 8'hFF;
 
     // search fields and tests
-    typedef enum logic [1:0] {FIELD_TRIM, FIELD_DAC, FIELD_DCC} field_t;
+    typedef enum logic [1:0] {FIELD_TRIM, FIELD_DAC, FIELD_DCC, FIELD_TXREF} field_t;
     typedef enum logic [1:0] {TEST_HALF, TEST_ANY, TEST_ALL} test_t;
 
     // echo calibration fields, replica fields in their packing order
@@ -81,11 +87,22 @@ module engine #(
                            ROUND_RELAUNCH = 2'd3;
     localparam logic [1:0] SECOND_PASSES = 2'd3;   // most passes of one code either side
 
+    // TX width fields in the order searched
+    localparam logic [1:0] WIDTH_PHASE2 = 2'd0, WIDTH_PHASE1 = 2'd1, WIDTH_PHASE3 = 2'd2,
+                           WIDTH_DIST = 2'd3;
+    // Cycles dropped before a detector count. Four configuration cycles and
+    // the synchroniser cover the detector's 32 tck2 periods after a word
+    // change for any configuration clock up to 250 MHz.
+    localparam int WIDTH_SETTLE = 4;
+    localparam int WIDTH_BRACKET = 16;         // reference codes either side of the last flip
+
     // ------------------------------------------------------------------------
     // Registers
     // ------------------------------------------------------------------------
     logic        control_leader, control_cal_shorted, control_far_train;
-    logic [15:0] error_window, ones_window, duty_window;
+    logic        control_width_only;              // start runs the width step alone
+    logic [15:0] error_window, ones_window, duty_window, width_window;
+    logic [8:0]  txref_r;
     logic [23:0] handshake_limit, step_limit, far_limit;
 
     logic [23:0] trim_r    [LANES];
@@ -94,6 +111,9 @@ module engine #(
     logic [2:0]  launch_goal_r [LANES];
     logic [2:0]  launch_gray_r [LANES];       // pins, Gray code of launch_r
     logic [3:0]  dcc_r     [LANES];
+    logic [19:0] txphase_r [LANES];
+    logic [4:0]  txdist_r  [LANES];
+    logic        txwen_r   [LANES];
     logic [1:0]  peak_r    [LANES];
     logic [7:0]  dac_r     [LANES];
     logic [4:0]  step_r     [LANES];
@@ -107,9 +127,9 @@ module engine #(
     logic        cal_r     [LANES];
     logic        mid_r     [LANES];
     logic [1:0]  mode_r    [LANES];
-    logic [5:0]  pass_r    [LANES];
-    logic [5:0]  fail_r    [LANES];
-    logic [5:0]  timeout_r [LANES];
+    logic [6:0]  pass_r    [LANES];
+    logic [6:0]  fail_r    [LANES];
+    logic [6:0]  timeout_r [LANES];
     logic [3:0]  flat_r    [LANES];           // comparator with no crossing
     logic [5:0]  slip_r    [LANES];           // found, slip
     logic [15:0] last_count;
@@ -129,6 +149,9 @@ module engine #(
             assign replica[28*l +: 28] = {skewfall_r[l], skewrise_r[l], tap_r[l], slowtime_r[l],
                                           slowgain_r[l], fasttime_r[l], fastgain_r[l], step_r[l]};
             assign dcc[4*l +: 4]     = dcc_r[l];
+            assign txphase[20*l +: 20] = txphase_r[l];
+            assign txdist[5*l +: 5]  = txdist_r[l];
+            assign txwen[l]          = txwen_r[l];
             assign peak[2*l +: 2]    = peak_r[l];
             assign cal[l]            = cal_r[l];
             assign mid[l]            = mid_r[l];
@@ -280,6 +303,9 @@ module engine #(
 
     measure_t             measure;
     logic                 measure_go, measure_done, measure_failed, measure_on_duty;
+    logic                 measure_on_width;     // with measure_on_duty: count wdet
+    logic [23:0]          count_start, count_stop;
+    logic                 counted;
     logic [22:0]          measure_command;
     logic [15:0]          measure_count, duty_count;
     logic [23:0]          measure_time;
@@ -291,6 +317,15 @@ module engine #(
     assign codes_settled = settled & launch_arrived;
 
     assign command = measure_command;
+
+    // one synchroniser behind the lane select, which holds still during a count
+    logic width_sync;
+    sync_bit width_in (.clock, .reset_n, .d(wdet[lane_index]), .q(width_sync));
+
+    // a width count waits for the pattern to reach the lane and the detector to settle
+    assign count_start = measure_on_width ? 24'(WIDTH_SETTLE) : 24'd0;
+    assign count_stop  = count_start + 24'(measure_on_width ? width_window : duty_window);
+    assign counted     = measure_on_width ? width_sync : duty_sync[lane_index];
 
     always_ff @(posedge clock or negedge reset_n)
         if (!reset_n) begin
@@ -312,10 +347,12 @@ module engine #(
                     if (!present[lane_index] || measure_time >= handshake_limit) begin
                         measure_failed <= 1'b1;
                         measure        <= MEASURE_END;
-                    end else if (measure_on_duty) begin
+                    end else if (measure_on_duty
+                                 && (!measure_on_width || codes_settled[lane_index])) begin
                         measure_time <= '0;
                         measure      <= MEASURE_DUTY;
-                    end else if (codes_settled[lane_index] && !busy[lane_index])
+                    end else if (!measure_on_duty && codes_settled[lane_index]
+                                 && !busy[lane_index])
                         measure <= MEASURE_WAIT;
                 MEASURE_WAIT:
                     if (done[lane_index]) begin
@@ -327,10 +364,10 @@ module engine #(
                         measure        <= MEASURE_END;
                     end
                 MEASURE_DUTY:
-                    if (measure_time >= 24'(duty_window)) begin
+                    if (measure_time >= count_stop) begin
                         measure_count <= duty_count;
                         measure       <= MEASURE_END;
-                    end else if (duty_sync[lane_index])
+                    end else if (counted && measure_time >= count_start)
                         duty_count <= duty_count + 16'd1;
                 MEASURE_END: begin
                     measure_done <= 1'b1;
@@ -356,7 +393,8 @@ module engine #(
     // Finds the first code between low and high at which the test gives the
     // same answer as at high, by bisection. Both ends are measured first, so
     // the polarity of the field needs no assumption and a field with no
-    // crossing in range is reported.
+    // crossing in range is reported. Codes take ten bits and their sums
+    // eleven, because txref spans 0 to 511.
     typedef enum logic [2:0] {SEARCH_IDLE, SEARCH_SET, SEARCH_MEASURE, SEARCH_WAIT,
                               SEARCH_DECIDE, SEARCH_END} search_t;
 
@@ -365,8 +403,8 @@ module engine #(
     field_t             search_field;
     test_t              search_test;
     logic [1:0]         search_comparator;
-    logic signed [8:0]  search_low, search_high, search_code, search_result;
-    logic signed [8:0]  bound_low, bound_high;
+    logic signed [9:0]  search_low, search_high, search_code, search_result;
+    logic signed [9:0]  bound_low, bound_high;
     logic [1:0]         search_phase;         // 0 low end, 1 high end, 2 bisection
     logic               answer_low, answer_now;
     logic [17:0]        search_total;
@@ -387,7 +425,7 @@ module engine #(
     endfunction
 
     always_ff @(posedge clock or negedge reset_n) begin : bisection
-        logic signed [8:0]  low, high;
+        logic signed [9:0]  low, high;
         logic signed [19:0] low_miss, high_miss;
         if (!reset_n) begin
             search <= SEARCH_IDLE; search_done <= 1'b0; search_found <= 1'b0;
@@ -437,7 +475,8 @@ module engine #(
                         else if (magnitude(miss_now) < magnitude(miss_low))
                             search_result <= bound_high;
                         else
-                            search_result <= (bound_low + bound_high + 9'sd1) >>> 1;
+                            search_result <= 10'((11'(bound_low) + 11'(bound_high) + 11'sd1)
+                                                 >>> 1);
                         search <= SEARCH_END;
                     end else begin
                         low       = bound_low;
@@ -467,7 +506,7 @@ module engine #(
                                            ? low : high;
                             search        <= SEARCH_END;
                         end else begin
-                            search_code <= (low + high) >>> 1;
+                            search_code <= 10'((11'(low) + 11'(high)) >>> 1);
                             search      <= SEARCH_SET;
                         end
                     end
@@ -495,6 +534,8 @@ module engine #(
         RUN_ROT_ASK, RUN_ROT, RUN_ROT_MEASURE, RUN_ROT_WAIT, RUN_ROT_FIND, RUN_ROT_EDGE,
         RUN_ROT_EDGE_WAIT, RUN_ROT_SET,
         RUN_SLIP_ASK, RUN_SLIP, RUN_SLIP_WAIT,
+        RUN_WIDTH_ASK, RUN_WIDTH, RUN_WIDTH_FIELD, RUN_WIDTH_CODE, RUN_WIDTH_REF_WAIT,
+        RUN_WIDTH_DECIDE, RUN_WIDTH_SET,
         RUN_SEND_ASK, RUN_FAR_ASK, RUN_FAR_WAIT, RUN_DONE_ASK,
         RUN_ASKING, RUN_LANE_END, RUN_FINISH
     } run_t;
@@ -525,6 +566,14 @@ module engine #(
     logic              lane_write_mid, lane_write_cal, lane_write;
     logic [2:0]        ask_kind;
     logic              sequence_measure;
+    logic [1:0]        width_field, width_read, width_phase;
+    logic [4:0]        width_low, width_high, width_code, width_now;
+    logic signed [11:0] width_sum, sum_low, sum_high;   // plus flip codes less minus ones
+    logic              width_ok, width_again, width_narrow, width_bracket;
+    logic [3:0]        pattern_r;
+
+    assign pattern = pattern_r;
+    assign txref   = txref_r;
 
     // a step that overruns its limit ends with a time-out
     assign lane_timed_out = step_time >= step_limit;
@@ -562,6 +611,41 @@ module engine #(
     function automatic logic field_coarse(input logic [3:0] field);
         return field == SCAN_STEP || field == SCAN_FASTGAIN || field == SCAN_SLOWGAIN;
     endfunction
+
+    // Patterns of each width field, as nibbles with window 0 in bit 0, each
+    // half high so that every mean sits near mid. The flip codes of a
+    // field's first two patterns count plus and of its last two minus. The
+    // sum rises with the field's code and is zero where the field is right:
+    // windows 0 and 1 against 2 and 3 for boundary 2, window 0 against 1
+    // for boundary 1, window 2 against 3 for boundary 3, and two runs a
+    // nibble against one for the distortion. The distortion cancels in the
+    // first three sums and the widths in the last, and the detector's
+    // offset and the far die's mid level in all of them.
+    function automatic logic [3:0] width_pattern(input logic [1:0] field, input logic [1:0] read);
+        case ({field, read})
+            {WIDTH_PHASE2, 2'd0}, {WIDTH_PHASE2, 2'd1}, {WIDTH_DIST, 2'd2}: return 4'h3;
+            {WIDTH_PHASE2, 2'd2}, {WIDTH_PHASE2, 2'd3}, {WIDTH_DIST, 2'd3}: return 4'hC;
+            {WIDTH_PHASE1, 2'd1}, {WIDTH_PHASE3, 2'd3}:                     return 4'h9;
+            {WIDTH_PHASE1, 2'd3}, {WIDTH_PHASE3, 2'd1}:                     return 4'h6;
+            {WIDTH_PHASE1, 2'd2}, {WIDTH_PHASE3, 2'd2}, {WIDTH_DIST, 2'd1}: return 4'hA;
+            default:                                                        return 4'h5;
+        endcase
+    endfunction
+
+    function automatic logic [11:0] size(input logic signed [11:0] value);
+        return value < 0 ? -value : value;
+    endfunction
+
+    logic [4:0] width_top;
+    assign width_top = 5'd31;
+
+    always_comb
+        case (width_field)
+            WIDTH_PHASE2: width_now = txphase_r[lane_index][14:10];
+            WIDTH_PHASE1: width_now = txphase_r[lane_index][9:5];
+            WIDTH_PHASE3: width_now = txphase_r[lane_index][19:15];
+            default:      width_now = txdist_r[lane_index];
+        endcase
 
     always_comb
         if (!scan_fine)
@@ -637,6 +721,10 @@ module engine #(
             current_step <= '0; lane_write <= 1'b0; lane_write_mid <= 1'b0;
             lane_write_cal <= 1'b0;
             lane_write_mode <= MODE_PRBS7;
+            measure_on_width <= 1'b0; width_bracket <= 1'b0;
+            width_field <= '0; width_read <= '0; width_phase <= '0; width_low <= '0;
+            width_high <= '0; width_code <= '0; width_sum <= '0; sum_low <= '0; sum_high <= '0;
+            width_ok <= 1'b0; width_again <= 1'b0; width_narrow <= 1'b0; pattern_r <= '0;
         end else begin
             sequence_measure <= 1'b0;
             search_go  <= 1'b0;
@@ -654,6 +742,7 @@ module engine #(
                         far_absent   <= 1'b0;
                         lane_dropped <= '0;
                         step_time    <= '0;
+                        width_again  <= 1'b0;
                         if (control_leader) run <= RUN_CLOCK;
                         else                run <= RUN_WAIT_TRAIN;
                     end
@@ -670,7 +759,8 @@ module engine #(
                         lane_dropped <= ~present;
                         lane_index   <= '0;
                         step_time    <= '0;
-                        run          <= RUN_DUTY;
+                        if (control_width_only) run <= RUN_WIDTH_ASK;
+                        else                    run <= RUN_DUTY;
                     end
                 end
 
@@ -679,7 +769,8 @@ module engine #(
                     current_step <= STEP_DUTY;
                     if (lane_dropped[lane_index]) run <= RUN_LANE_END;
                     else begin
-                        measure_on_duty <= 1'b1;
+                        measure_on_duty  <= 1'b1;
+                        measure_on_width <= 1'b0;
                         search_field    <= FIELD_DCC;
                         search_test     <= TEST_HALF;
                         search_low      <= 9'sd0;
@@ -955,6 +1046,140 @@ module engine #(
                     end
                 RUN_ROT_SET: run <= RUN_LANE_END;
 
+                // Far end at mid, this end sending fixed words. Each field is
+                // bisected on the sign of a sum of four flip codes of the
+                // detector reference, one for each of the field's patterns.
+                RUN_WIDTH_ASK: begin
+                    current_step  <= STEP_WIDTH;
+                    ask_kind      <= SIDE_IDLE;
+                    run_after_ask <= RUN_WIDTH;
+                    run           <= RUN_ASKING;
+                end
+                RUN_WIDTH: begin
+                    current_step <= STEP_WIDTH;
+                    if (lane_dropped[lane_index] || far_absent) run <= RUN_LANE_END;
+                    else begin
+                        lane_write       <= 1'b1;
+                        lane_write_mid   <= 1'b0;
+                        lane_write_cal   <= 1'b0;
+                        lane_write_mode  <= MODE_MARKER;
+                        measure_on_duty  <= 1'b1;
+                        measure_on_width <= 1'b1;
+                        width_field      <= WIDTH_PHASE2;
+                        width_ok         <= 1'b1;
+                        width_bracket    <= 1'b0;
+                        run              <= RUN_WIDTH_FIELD;
+                    end
+                end
+                // The rerun at echo's launch code looks within two codes of
+                // the last ones first and over the whole field only when the
+                // sign does not change there.
+                RUN_WIDTH_FIELD: begin
+                    width_narrow <= width_again;
+                    width_low    <= width_again && width_now > 5'd2 ? width_now - 5'd2 : 5'd0;
+                    width_high   <= width_again && width_now + 5'd2 < width_top ? width_now + 5'd2
+                                                                              : width_top;
+                    width_code   <= width_again && width_now > 5'd2 ? width_now - 5'd2 : 5'd0;
+                    width_phase  <= 2'd0;
+                    width_read   <= 2'd0;
+                    width_sum    <= '0;
+                    run          <= RUN_WIDTH_CODE;
+                end
+                // Every search after a lane's first looks within BRACKET
+                // codes of the last flip code, and over the whole range only
+                // when the flip is not there.
+                RUN_WIDTH_CODE: begin
+                    pattern_r    <= width_pattern(width_field, width_read);
+                    search_field <= FIELD_TXREF;
+                    search_test  <= TEST_HALF;
+                    search_low   <= width_bracket && txref_r > 9'(WIDTH_BRACKET)
+                                  ? 10'(txref_r) - 10'(WIDTH_BRACKET) : 10'sd0;
+                    search_high  <= width_bracket && txref_r < 9'(511 - WIDTH_BRACKET)
+                                  ? 10'(txref_r) + 10'(WIDTH_BRACKET) : 10'sd511;
+                    search_total <= 18'(width_window);
+                    search_go    <= 1'b1;
+                    run          <= RUN_WIDTH_REF_WAIT;
+                end
+                RUN_WIDTH_REF_WAIT:
+                    if (search_done) begin
+                        if (search_failed) run <= RUN_LANE_END;
+                        else if (!search_found && width_bracket) begin
+                            width_bracket <= 1'b0;
+                            run           <= RUN_WIDTH_CODE;
+                        end else begin
+                            if (!search_found) width_ok <= 1'b0;
+                            width_bracket <= 1'b1;
+                            width_sum     <= !width_read[1] ? width_sum + 12'(search_result)
+                                                            : width_sum - 12'(search_result);
+                            width_read    <= width_read + 2'd1;
+                            if (width_read == 2'd3) run <= RUN_WIDTH_DECIDE;
+                            else                    run <= RUN_WIDTH_CODE;
+                        end
+                    end
+                // Both ends first, then bisection. With no change of sign in
+                // range the end nearer zero is kept and the step fails.
+                RUN_WIDTH_DECIDE: begin : width_decide
+                    logic [4:0]         low, high;
+                    logic signed [11:0] low_sum, high_sum;
+                    low      = width_low;
+                    high     = width_high;
+                    low_sum  = sum_low;
+                    high_sum = width_sum;
+                    if (width_phase == 2'd2) begin
+                        high_sum = sum_high;
+                        if (width_sum <= 0) begin
+                            low     = width_code;
+                            low_sum = width_sum;
+                        end else begin
+                            high     = width_code;
+                            high_sum = width_sum;
+                        end
+                    end
+                    width_low  <= low;
+                    width_high <= high;
+                    sum_low    <= low_sum;
+                    sum_high   <= high_sum;
+                    width_sum  <= '0;
+                    if (width_phase == 2'd0) begin
+                        sum_low     <= width_sum;
+                        width_code  <= width_high;
+                        width_phase <= 2'd1;
+                        run         <= RUN_WIDTH_CODE;
+                    end else if (width_phase == 2'd1 && (sum_low > 0 || width_sum < 0)) begin
+                        if (width_narrow) begin
+                            width_narrow <= 1'b0;
+                            width_low    <= 5'd0;
+                            width_high   <= width_top;
+                            width_code   <= 5'd0;
+                            width_phase  <= 2'd0;
+                            run          <= RUN_WIDTH_CODE;
+                        end else begin
+                            width_ok   <= 1'b0;
+                            width_code <= size(sum_low) <= size(width_sum) ? width_low
+                                                                            : width_high;
+                            run        <= RUN_WIDTH_SET;
+                        end
+                    end else if (high - low <= 5'd1) begin
+                        width_code <= size(low_sum) < size(high_sum) ? low : high;
+                        run        <= RUN_WIDTH_SET;
+                    end else begin
+                        width_code  <= 5'((6'(low) + 6'(high)) >> 1);
+                        width_phase <= 2'd2;
+                        run         <= RUN_WIDTH_CODE;
+                    end
+                end
+                RUN_WIDTH_SET:
+                    if (width_field == WIDTH_DIST) begin
+                        lane_write      <= 1'b1;
+                        lane_write_mid  <= 1'b0;
+                        lane_write_cal  <= 1'b0;
+                        lane_write_mode <= MODE_PRBS7;
+                        run             <= RUN_LANE_END;
+                    end else begin
+                        width_field <= width_field + 2'd1;
+                        run         <= RUN_WIDTH_FIELD;
+                    end
+
                 // far end sending the marker: word order by bit slip
                 RUN_SLIP_ASK: begin
                     current_step  <= STEP_SLIP;
@@ -1031,15 +1256,25 @@ module engine #(
                 // status of the step just run on this lane, then the next
                 RUN_LANE_END: begin
                     step_time <= '0;
+                    pattern_r <= '0;
                     if (lane_index == LANE_BITS'(LANES - 1)) begin
                         lane_index <= '0;
-                        // rot goes before echo, because launch is judged at
-                        // the sampling instants that rot sets
+                        // Rot goes before echo, because launch is judged at
+                        // the sampling instants that rot sets. The width step
+                        // runs before echo and again at the launch code that
+                        // echo calibration leaves.
                         case (current_step)
                             STEP_CLOCK, STEP_DUTY: run <= RUN_OFFSET_ASK;
                             STEP_OFFSET:           run <= RUN_ROT_ASK;
-                            STEP_ROT:              run <= RUN_ECHO_ASK;
-                            STEP_ECHO:             run <= RUN_SLIP_ASK;
+                            STEP_ROT:              run <= RUN_WIDTH_ASK;
+                            STEP_WIDTH:
+                                if (control_width_only) run <= RUN_FINISH;
+                                else if (width_again)   run <= RUN_SLIP_ASK;
+                                else                    run <= RUN_ECHO_ASK;
+                            STEP_ECHO: begin
+                                width_again <= 1'b1;
+                                run         <= RUN_WIDTH_ASK;
+                            end
                             default:               run <= RUN_SEND_ASK;
                         endcase
                     end else begin
@@ -1049,6 +1284,7 @@ module engine #(
                             STEP_OFFSET: run <= RUN_OFFSET;
                             STEP_ECHO:   run <= RUN_ECHO;
                             STEP_ROT:    run <= RUN_ROT;
+                            STEP_WIDTH:  run <= RUN_WIDTH;
                             default:     run <= RUN_SLIP;
                         endcase
                     end
@@ -1088,13 +1324,16 @@ module engine #(
     always_ff @(posedge clock or negedge reset_n)
         if (!reset_n) begin
             control_leader <= 1'b1; control_cal_shorted <= 1'b0; control_far_train <= 1'b1;
+            control_width_only <= 1'b0;
             error_window <= 16'd32; ones_window <= 16'd16; duty_window <= 16'd128;
+            width_window <= 16'd16; txref_r <= 9'd256;
             handshake_limit <= 24'd2048; step_limit <= 24'd1 << 20; far_limit <= 24'd1 << 22;
             last_count <= '0;
         end else begin
             if (write && !running) begin
                 if (address == 8'h00) begin
                     control_leader      <= write_data[1];
+                    control_width_only  <= write_data[4];
                     control_cal_shorted <= write_data[2];
                     control_far_train   <= !write_data[3];
                 end
@@ -1103,12 +1342,15 @@ module engine #(
                 if (address == 8'h04) handshake_limit <= write_data[23:0];
                 if (address == 8'h05) step_limit      <= write_data[23:0];
                 if (address == 8'h06) far_limit       <= write_data[23:0];
+                if (address == 8'h09) {txref_r, width_window} <= write_data[24:0];
             end
+            if (search_write && search_field == FIELD_TXREF) txref_r <= search_code[8:0];
             if (measure_done && !measure_failed) last_count <= measure_count;
         end
 
     // What the sequencer writes into the lane it is working on
     logic       trim_write, dac_write, dcc_write, echo_write, rot_write, width_write;
+    logic       txref_write, txwidth_write, txwen_write;
     logic       spread_write, slip_write, status_write, flat_write, timeout_write;
     logic [6:0] rot_value;
     logic [5:0] width_value, echo_value;
@@ -1121,6 +1363,9 @@ module engine #(
     always_comb begin
         trim_write   = search_write && search_field == FIELD_TRIM;
         dcc_write    = search_write && search_field == FIELD_DCC;
+        txref_write  = search_write && search_field == FIELD_TXREF;
+        txwidth_write = run == RUN_WIDTH_CODE || run == RUN_WIDTH_SET;
+        txwen_write   = run == RUN_WIDTH || run == RUN_LANE_END;
         dac_write    = search_write && search_field == FIELD_DAC || run == RUN_ECHO_BEST;
         dac_value    = run == RUN_ECHO_BEST ? 8'd0 : search_code[7:0];
 
@@ -1166,12 +1411,17 @@ module engine #(
         else if (run == RUN_SLIP_WAIT && measure_done) begin
             status_pass    = !measure_failed && result[22*lane_index + 21];
             status_timeout = measure_failed;
-        end else
+        end else if (run == RUN_WIDTH_SET && width_field == WIDTH_DIST)
+            status_pass = width_ok;
+        else if (run == RUN_WIDTH_REF_WAIT && search_done && search_failed)
+            status_timeout = 1'b1;
+        else
             status_write = 1'b0;
 
         // steps cut short: overrun, or a far end that missed its handshake
         timeout_write = abort || (run == RUN_OFFSET || run == RUN_ECHO || run == RUN_ROT
-                                  || run == RUN_SLIP) && far_absent && !lane_dropped[lane_index];
+                                  || run == RUN_SLIP || run == RUN_WIDTH)
+                                 && far_absent && !lane_dropped[lane_index];
     end
 
     generate
@@ -1186,6 +1436,7 @@ module engine #(
                 if (!reset_n) begin
                     trim_r[l] <= {4{6'd32}}; rot_r[l] <= '0; launch_goal_r[l] <= 3'd0;
                     dcc_r[l] <= 4'd8; peak_r[l] <= 2'd2; dac_r[l] <= '0;
+                    txphase_r[l] <= {4{5'd16}}; txdist_r[l] <= 5'd16; txwen_r[l] <= 1'b0;
                     step_r[l] <= 5'd16; fastgain_r[l] <= 4'd8; fasttime_r[l] <= 3'd4;
                     slowgain_r[l] <= 4'd8; slowtime_r[l] <= 3'd4; tap_r[l] <= 3'd0;
                     skewrise_r[l] <= 3'd4; skewfall_r[l] <= 3'd4;
@@ -1219,6 +1470,12 @@ module engine #(
                         skewfall_r[l] <= write_data[26:24];
                     end
 
+                    if (bus && address[2:0] == 3'd7) begin
+                        txphase_r[l] <= write_data[19:0];
+                        txdist_r[l]  <= write_data[24:20];
+                        txwen_r[l]   <= write_data[28];
+                    end
+
                     // far end's commands
                     if (answer_write) begin
                         mid_r[l]  <= answer_command == SIDE_IDLE;
@@ -1240,6 +1497,14 @@ module engine #(
                                 2'd3: trim_r[l][23:18] <= search_code[5:0];
                             endcase
                         if (dcc_write)    dcc_r[l]    <= search_code[3:0];
+                        if (txwen_write) txwen_r[l] <= run == RUN_WIDTH;
+                        if (txwidth_write)
+                            case (width_field)
+                                WIDTH_PHASE2: txphase_r[l][14:10] <= width_code;
+                                WIDTH_PHASE1: txphase_r[l][9:5]   <= width_code;
+                                WIDTH_PHASE3: txphase_r[l][19:15] <= width_code;
+                                default:      txdist_r[l]         <= width_code;
+                            endcase
                         if (dac_write)    dac_r[l]    <= dac_value;
                         if (echo_write)
                             case (scan_field)
@@ -1316,20 +1581,21 @@ module engine #(
                                     rot_r[read_lane]};
                 3'd2: read_data <= {10'b0, mode_r[read_lane], 2'b0, mid_r[read_lane],
                                     cal_r[read_lane], 8'b0, dac_r[read_lane]};
-                3'd3: read_data <= {4'b0, flat_r[read_lane], 2'b0, timeout_r[read_lane],
-                                    2'b0, fail_r[read_lane], 2'b0, pass_r[read_lane]};
+                3'd3: read_data <= {4'b0, flat_r[read_lane], 1'b0, timeout_r[read_lane],
+                                    1'b0, fail_r[read_lane], 1'b0, pass_r[read_lane]};
                 3'd4: read_data <= {2'b0, width_r[read_lane], 2'b0, slip_r[read_lane], 16'b0};
                 3'd5: read_data <= {24'b0, spread_r[read_lane]};
                 3'd6: read_data <= {5'b0, skewfall_r[read_lane], 1'b0, skewrise_r[read_lane],
                                     1'b0, tap_r[read_lane], 1'b0, slowtime_r[read_lane],
                                     slowgain_r[read_lane], 1'b0, fasttime_r[read_lane],
                                     fastgain_r[read_lane]};
-                default: read_data <= '0;
+                default: read_data <= {3'b0, txwen_r[read_lane], 3'b0, txdist_r[read_lane],
+                                       txphase_r[read_lane]};
             endcase
         else
             case (address[3:0])
-                4'h0: read_data <= {28'b0, !control_far_train, control_cal_shorted,
-                                    control_leader, 1'b0};
+                4'h0: read_data <= {27'b0, control_width_only, !control_far_train,
+                                    control_cal_shorted, control_leader, 1'b0};
                 4'h1: read_data <= {26'b0, far_absent, far_timeout, far_pass,
                                     train_requested, finished, running};
                 4'h2: read_data <= {ones_window, error_window};
@@ -1339,6 +1605,7 @@ module engine #(
                 4'h6: read_data <= {8'b0, far_limit};
                 4'h7: read_data <= 32'(present);
                 4'h8: read_data <= {16'b0, last_count};
+                4'h9: read_data <= {7'b0, txref_r, width_window};
                 default: read_data <= '0;
             endcase
 endmodule

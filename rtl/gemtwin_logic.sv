@@ -28,6 +28,7 @@ module gemtwin_logic #(
     input  logic [LANES*8-1:0]  rxd,
     output logic [LANES*8-1:0]  d,
     input  logic [LANES-1:0]    duty,
+    input  logic [LANES-1:0]    wdet,
 
     // core words
     input  logic [LANES*32-1:0] tx_data,
@@ -44,6 +45,10 @@ module gemtwin_logic #(
     output logic [LANES-1:0]    load,
     output logic [LANES*3-1:0]  launch,         // Gray code
     output logic [LANES*4-1:0]  dcc,
+    output logic [LANES*20-1:0] txphase,        // txphase0 in the low five bits
+    output logic [LANES*5-1:0]  txdist,
+    output logic [LANES-1:0]    txwen,
+    output logic [8:0]          txref,          // one bus for every lane
     output logic [LANES*2-1:0]  peak,
     output logic [LANES*5-1:0]  step,
     output logic [LANES*4-1:0]  fastgain,
@@ -70,12 +75,13 @@ module gemtwin_logic #(
     logic [LANES*8-1:0]  dac_code;
     logic [LANES*28-1:0] replica_code;
     logic                window_end;
+    logic [3:0]          pattern;
 
     engine #(.LANES(LANES)) control (
         .clock(config_clock), .reset_n, .address, .write, .write_data, .read_data,
-        .present, .settled, .start, .command, .busy, .done, .result, .duty, .window_end,
+        .present, .settled, .start, .command, .busy, .done, .result, .duty, .wdet, .window_end,
         .trim, .rot(rot_code), .launch(launch_code), .tx_mode, .dac(dac_code),
-        .replica(replica_code), .dcc, .peak, .cal, .mid,
+        .replica(replica_code), .dcc, .txphase, .txdist, .txwen, .txref, .pattern, .peak, .cal, .mid,
         .far_request, .far_command, .far_acknowledge,
         .near_request, .near_command, .near_acknowledge, .trace);
 
@@ -90,7 +96,7 @@ module gemtwin_logic #(
                 .tx_data(tx_data[32*l +: 32]), .tx_word_clock(tx_word_clock[l]),
                 .rx_data(rx_data[32*l +: 32]), .rx_word_clock(rx_word_clock[l]),
                 .rot_code(rot_code[7*l +: 7]), .launch_code(launch_code[3*l +: 3]),
-                .tx_mode(tx_mode[2*l +: 2]),
+                .tx_mode(tx_mode[2*l +: 2]), .tx_pattern(pattern),
                 .present(present[l]), .settled(settled[l]),
                 .start(start[l]), .command, .busy(busy[l]), .done(done[l]),
                 .result(result[22*l +: 22]));

@@ -30,6 +30,7 @@ module lane #(
     input  logic [6:0]  rot_code,
     input  logic [2:0]  launch_code,
     input  logic [1:0]  tx_mode,
+    input  logic [3:0]  tx_pattern,
     output logic        present,          // both forwarded clocks seen
     output logic        settled,          // rot, launch and mode delivered
     input  logic        start,
@@ -44,6 +45,7 @@ module lane #(
     logic [2:0] load_stage;
     logic sela_next, selb_next;
     logic [1:0] mode;
+    logic [3:0] pattern;
     logic rx_request, rx_complete;
 
     // clock presence and domain resets
@@ -84,18 +86,18 @@ module lane #(
             end
         end
 
-    // launch code and transmit mode
-    code_mirror #(.WIDTH(5)) tx_mirror (
+    // launch code, transmit mode and pattern
+    code_mirror #(.WIDTH(9)) tx_mirror (
         .source_clock(config_clock), .source_reset_n(config_reset_n), .present,
-        .value({tx_mode, launch_code}), .settled(tx_settled),
+        .value({tx_pattern, tx_mode, launch_code}), .settled(tx_settled),
         .target_clock(tx_clock), .target_reset_n(tx_reset_n),
-        .target_value({mode, launch}), .update());
+        .target_value({pattern, mode, launch}), .update());
 
     assign settled = rot_settled && tx_settled;
 
     // data path
     lane_tx #(.INDEX(INDEX)) transmit (
-        .clock(tx_clock), .reset_n(tx_reset_n), .mode, .data(tx_data),
+        .clock(tx_clock), .reset_n(tx_reset_n), .mode, .pattern, .data(tx_data),
         .word_clock(tx_word_clock), .d);
 
     lane_rx receive (.clock(rx_clock), .reset_n(rx_reset_n), .rxd,

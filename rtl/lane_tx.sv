@@ -7,7 +7,8 @@ module lane_tx #(
 ) (
     input  logic        clock,            // tck2, 2 GHz
     input  logic        reset_n,
-    input  logic [1:0]  mode,             // 0 PRBS7, 1 PRBS31, 2 marker, 3 data
+    input  logic [1:0]  mode,             // 0 PRBS7, 1 PRBS31, 2 marker or pattern, 3 data
+    input  logic [3:0]  pattern,          // nibble repeated in mode 2, 0 for the marker
     input  logic [31:0] data,
     output logic        word_clock,
     output logic [7:0]  d
@@ -55,7 +56,7 @@ module lane_tx #(
         end else begin
             source <= mode;
             case (mode)
-                2'd2:    word <= MARKER;
+                2'd2:    word <= pattern == 4'd0 ? MARKER : {8{pattern}};
                 2'd3:    word <= data;
                 default: word <= mode != source ? SEED : generated;
             endcase

@@ -67,7 +67,7 @@ npxn  trimn     trimp  vdd    vdd pmos_lvt l=20n nfin=1 $ 1 fin: mirror of the d
 nnxn  trimn     trimp  vss    vss nmos_lvt l=20n nfin=1 $ 1 fin: mirror of the d8p side
 
 * Output drivers
-npop  d8p       trimp  vdd    vdd pmos_lvt l=20n nfin=8 $ 8 fins: 14 fins of divider and detector gates plus the spine
+npop  d8p       trimp  vdd    vdd pmos_lvt l=20n nfin=8 $ 8 fins: 22 gate fins of divider, rotator and detector tap plus the 3 fF spine
 nnop  d8p       trimp  vss    vss nmos_lvt l=20n nfin=8 $ 8 fins: balanced with the pmos
 npon  d8n       trimn  vdd    vdd pmos_lvt l=20n nfin=8 $ 8 fins: mirror of d8p
 nnon  d8n       trimn  vss    vss nmos_lvt l=20n nfin=8 $ 8 fins: mirror of d8p
@@ -155,4 +155,28 @@ cwsidep sidep     vss    {0.15f*cap_scale*wire_scale}
 cwflag  flag      vss    {0.15f*cap_scale*wire_scale}
 cwflagb flagb     vss    {0.15f*cap_scale*wire_scale}
 cwflagi flagi     vss    {0.15f*cap_scale*wire_scale}
+* Stack nets
+cwpup3       pup3       vss {0.15f*cap_scale*wire_scale}
+cwpup2       pup2       vss {0.15f*cap_scale*wire_scale}
+cwpup1       pup1       vss {0.15f*cap_scale*wire_scale}
+cwpup0       pup0       vss {0.15f*cap_scale*wire_scale}
+cwpupb       pupb       vss {0.15f*cap_scale*wire_scale}
+cwpdn3       pdn3       vss {0.15f*cap_scale*wire_scale}
+cwpdn2       pdn2       vss {0.15f*cap_scale*wire_scale}
+cwpdn1       pdn1       vss {0.15f*cap_scale*wire_scale}
+cwpdn0       pdn0       vss {0.15f*cap_scale*wire_scale}
+cwnup3       nup3       vss {0.15f*cap_scale*wire_scale}
+cwnup2       nup2       vss {0.15f*cap_scale*wire_scale}
+cwnup1       nup1       vss {0.15f*cap_scale*wire_scale}
+cwnup0       nup0       vss {0.15f*cap_scale*wire_scale}
+cwndnb       ndnb       vss {0.15f*cap_scale*wire_scale}
+cwndn3       ndn3       vss {0.15f*cap_scale*wire_scale}
+cwndn2       ndn2       vss {0.15f*cap_scale*wire_scale}
+cwndn1       ndn1       vss {0.15f*cap_scale*wire_scale}
+cwndn0       ndn0       vss {0.15f*cap_scale*wire_scale}
+cwtail       tail       vss {0.15f*cap_scale*wire_scale}
+cwnodep      nodep      vss {0.15f*cap_scale*wire_scale}
+cwnoden      noden      vss {0.15f*cap_scale*wire_scale}
+cwstacka     stacka     vss {0.15f*cap_scale*wire_scale}
+cwstackb     stackb     vss {0.15f*cap_scale*wire_scale}
 .ends clk_dcc

@@ -43,20 +43,20 @@ nnsbh  sbkd     sa      vss  vss nmos_lvt l=20n nfin=1 $ 1 fin: holds and regene
 * Quadrature buffers
 npf0   buf0     ma      vdd  vdd pmos_lvt l=20n nfin=2 $ 2 fins: light load on the latch node
 nnf0   buf0     ma      vss  vss nmos_lvt l=20n nfin=2 $ 2 fins: light load on the latch node
-npo0   ck4_0    buf0    vdd  vdd pmos_lvt l=20n nfin=6 $ 6 fins: 8 fF of rotator, TX buffer and spine plus the 2 GHz divider
-nno0   ck4_0    buf0    vss  vss nmos_lvt l=20n nfin=6 $ 6 fins: 8 fF of rotator, TX buffer and spine plus the 2 GHz divider
+npo0   ck4_0    buf0    vdd  vdd pmos_lvt l=20n nfin=6 $ 6 fins: 12 TX buffer gate fins (20 of a comparator on the RX copy), 3 fF spine, 2 GHz divider
+nno0   ck4_0    buf0    vss  vss nmos_lvt l=20n nfin=6 $ 6 fins: 12 TX buffer gate fins (20 of a comparator on the RX copy), 3 fF spine, 2 GHz divider
 npf90  buf90    sa      vdd  vdd pmos_lvt l=20n nfin=2 $ 2 fins: light load on the latch node
 nnf90  buf90    sa      vss  vss nmos_lvt l=20n nfin=2 $ 2 fins: light load on the latch node
-npo90  ck4_90   buf90   vdd  vdd pmos_lvt l=20n nfin=6 $ 6 fins: 8 fF of rotator, TX buffer and spine plus the 2 GHz divider
-nno90  ck4_90   buf90   vss  vss nmos_lvt l=20n nfin=6 $ 6 fins: 8 fF of rotator, TX buffer and spine plus the 2 GHz divider
+npo90  ck4_90   buf90   vdd  vdd pmos_lvt l=20n nfin=6 $ 6 fins: 12 TX buffer gate fins (20 of a comparator on the RX copy), 3 fF spine, 2 GHz divider
+nno90  ck4_90   buf90   vss  vss nmos_lvt l=20n nfin=6 $ 6 fins: 12 TX buffer gate fins (20 of a comparator on the RX copy), 3 fF spine, 2 GHz divider
 npf180 buf180   mb      vdd  vdd pmos_lvt l=20n nfin=2 $ 2 fins: light load on the latch node
 nnf180 buf180   mb      vss  vss nmos_lvt l=20n nfin=2 $ 2 fins: light load on the latch node
-npo180 ck4_180  buf180  vdd  vdd pmos_lvt l=20n nfin=6 $ 6 fins: 8 fF of rotator, TX buffer and spine plus the 2 GHz divider
-nno180 ck4_180  buf180  vss  vss nmos_lvt l=20n nfin=6 $ 6 fins: 8 fF of rotator, TX buffer and spine plus the 2 GHz divider
+npo180 ck4_180  buf180  vdd  vdd pmos_lvt l=20n nfin=6 $ 6 fins: 12 TX buffer gate fins (20 of a comparator on the RX copy), 3 fF spine, 2 GHz divider
+nno180 ck4_180  buf180  vss  vss nmos_lvt l=20n nfin=6 $ 6 fins: 12 TX buffer gate fins (20 of a comparator on the RX copy), 3 fF spine, 2 GHz divider
 npf270 buf270   sb      vdd  vdd pmos_lvt l=20n nfin=2 $ 2 fins: light load on the latch node
 nnf270 buf270   sb      vss  vss nmos_lvt l=20n nfin=2 $ 2 fins: light load on the latch node
-npo270 ck4_270  buf270  vdd  vdd pmos_lvt l=20n nfin=6 $ 6 fins: 8 fF of rotator, TX buffer and spine plus the 2 GHz divider
-nno270 ck4_270  buf270  vss  vss nmos_lvt l=20n nfin=6 $ 6 fins: 8 fF of rotator, TX buffer and spine plus the 2 GHz divider
+npo270 ck4_270  buf270  vdd  vdd pmos_lvt l=20n nfin=6 $ 6 fins: 12 TX buffer gate fins (20 of a comparator on the RX copy), 3 fF spine, 2 GHz divider
+nno270 ck4_270  buf270  vss  vss nmos_lvt l=20n nfin=6 $ 6 fins: 12 TX buffer gate fins (20 of a comparator on the RX copy), 3 fF spine, 2 GHz divider
 
 * Second divider, master open while ck4_0 is high
 nppad  pa       ck4_180 papu vdd pmos_lvt l=20n nfin=1 $ 1 fin: 2 GHz needs no more
@@ -127,4 +127,39 @@ cwbuf2     buf2     vss {0.15f*cap_scale*wire_scale}
 cwbufdummy bufdummy vss {0.15f*cap_scale*wire_scale}
 cwdummy90  dummy90  vss {0.15f*cap_scale*wire_scale}
 cwdummy270 dummy270 vss {0.15f*cap_scale*wire_scale}
+* Stack nets
+* The kit's devices carry no junction capacitance, so an unloaded stack net
+* floats on clock feedthrough and stalls the solver at ff_cold.
+cwmapu     mapu     vss {0.15f*cap_scale*wire_scale}
+cwmapd     mapd     vss {0.15f*cap_scale*wire_scale}
+cwmaku     maku     vss {0.15f*cap_scale*wire_scale}
+cwmakd     makd     vss {0.15f*cap_scale*wire_scale}
+cwmbpu     mbpu     vss {0.15f*cap_scale*wire_scale}
+cwmbpd     mbpd     vss {0.15f*cap_scale*wire_scale}
+cwmbku     mbku     vss {0.15f*cap_scale*wire_scale}
+cwmbkd     mbkd     vss {0.15f*cap_scale*wire_scale}
+cwsapu     sapu     vss {0.15f*cap_scale*wire_scale}
+cwsapd     sapd     vss {0.15f*cap_scale*wire_scale}
+cwsaku     saku     vss {0.15f*cap_scale*wire_scale}
+cwsakd     sakd     vss {0.15f*cap_scale*wire_scale}
+cwsbpu     sbpu     vss {0.15f*cap_scale*wire_scale}
+cwsbpd     sbpd     vss {0.15f*cap_scale*wire_scale}
+cwsbku     sbku     vss {0.15f*cap_scale*wire_scale}
+cwsbkd     sbkd     vss {0.15f*cap_scale*wire_scale}
+cwpapu     papu     vss {0.15f*cap_scale*wire_scale}
+cwpapd     papd     vss {0.15f*cap_scale*wire_scale}
+cwpaku     paku     vss {0.15f*cap_scale*wire_scale}
+cwpakd     pakd     vss {0.15f*cap_scale*wire_scale}
+cwpbpu     pbpu     vss {0.15f*cap_scale*wire_scale}
+cwpbpd     pbpd     vss {0.15f*cap_scale*wire_scale}
+cwpbku     pbku     vss {0.15f*cap_scale*wire_scale}
+cwpbkd     pbkd     vss {0.15f*cap_scale*wire_scale}
+cwqapu     qapu     vss {0.15f*cap_scale*wire_scale}
+cwqapd     qapd     vss {0.15f*cap_scale*wire_scale}
+cwqaku     qaku     vss {0.15f*cap_scale*wire_scale}
+cwqakd     qakd     vss {0.15f*cap_scale*wire_scale}
+cwqbpu     qbpu     vss {0.15f*cap_scale*wire_scale}
+cwqbpd     qbpd     vss {0.15f*cap_scale*wire_scale}
+cwqbku     qbku     vss {0.15f*cap_scale*wire_scale}
+cwqbkd     qbkd     vss {0.15f*cap_scale*wire_scale}
 .ends clk_divider

@@ -19,6 +19,10 @@
 + dacpart15 daclsb0 daclsb1 daclsb2 daclsb3 daclsb4 daclsb5 daclsb6
 + trima5 trima4 trima3 trima2 trima1 trima0 trimb5 trimb4 trimb3 trimb2 trimb1 trimb0
 + trimc5 trimc4 trimc3 trimc2 trimc1 trimc0 trimd5 trimd4 trimd3 trimd2 trimd1 trimd0
++ txphase0_4 txphase0_3 txphase0_2 txphase0_1 txphase0_0 txphase1_4 txphase1_3 txphase1_2
++ txphase1_1 txphase1_0 txphase2_4 txphase2_3 txphase2_2 txphase2_1 txphase2_0 txphase3_4
++ txphase3_3 txphase3_2 txphase3_1 txphase3_0 txdist4 txdist3 txdist2 txdist1 txdist0
++ txwen txref8 txref7 txref6 txref5 txref4 txref3 txref2 txref1 txref0 txwdet
 + vdd vss
 
 * ----------------------------------------------------------------------------
@@ -37,6 +41,11 @@ xrxdivider clk8 clk8b rck_0 rck_90 rck_180 rck_270 rxck2 vdd vss clk_divider
 * ----------------------------------------------------------------------------
 
 xtxclock  ck4_0 ck4_90 ck4_180 ck4_270 ck2 launch2 launch1 launch0
++         txphase0_4 txphase0_3 txphase0_2 txphase0_1 txphase0_0
++         txphase1_4 txphase1_3 txphase1_2 txphase1_1 txphase1_0
++         txphase2_4 txphase2_3 txphase2_2 txphase2_1 txphase2_0
++         txphase3_4 txphase3_3 txphase3_2 txphase3_1 txphase3_0
++         txdist4 txdist3 txdist2 txdist1 txdist0
 +         tck_0 tck_90 tck_180 tck_270 tck2 vdd vss tx_clock_buffer
 xserial   d7 d6 d5 d4 d3 d2 d1 d0 tck2 tck_0 tck_90 tck_180 tck_270 txd txdb
 +         txlate5 txlate6 vdd vss tx_serializer
@@ -45,6 +54,8 @@ xreplica  txd txdb txlate5 txlate6 mid step4 step3 step2 step1 step0
 +         fastgain3 fastgain2 fastgain1 fastgain0 fasttime2 fasttime1 fasttime0
 +         slowgain3 slowgain2 slowgain1 slowgain0 slowtime2 slowtime1 slowtime0 tap2 tap1 tap0
 +         skewrise2 skewrise1 skewrise0 skewfall2 skewfall1 skewfall0 ref vdd vss tx_replica
+xwidth    pad tck2 txwen txref8 txref7 txref6 txref5 txref4 txref3 txref2 txref1 txref0
++         txwdet vdd vss tx_width_detector
 
 * ----------------------------------------------------------------------------
 * Receive path
@@ -123,6 +134,7 @@ cwqb1    qb1  vss {0.15f*cap_scale*wire_scale}
 cwqb2    qb2  vss {0.15f*cap_scale*wire_scale}
 cwqb3    qb3  vss {0.15f*cap_scale*wire_scale}
 cwduty   duty vss {0.15f*cap_scale*wire_scale}
+cwtxwdet txwdet vss {0.15f*cap_scale*wire_scale}
 cwrxck2  rxck2 vss {0.15f*cap_scale*wire_scale}
 
 .ends gemtwin_lane

@@ -29,9 +29,17 @@ npslave_hclk   slave      clk   slave_pu   vdd pmos_lvt l=20n nfin=1 $ 1 fin: ke
 nnslave_hclk   slave      clkb  slave_pd   vss nmos_lvt l=20n nfin=1 $ 1 fin: keeper switch
 nnslave_hold   slave_pd   q     vss        vss nmos_lvt l=20n nfin=1 $ 1 fin: keeper, off while the gate is open
 
-cwmaster   master   vss {0.15f*cap_scale*wire_scale}
-cwmasterx  master_x vss {0.15f*cap_scale*wire_scale}
-cwslave    slave    vss {0.15f*cap_scale*wire_scale}
+cwmaster   master    vss {0.15f*cap_scale*wire_scale}
+cwmasterx  master_x  vss {0.15f*cap_scale*wire_scale}
+cwslave    slave     vss {0.15f*cap_scale*wire_scale}
+
+* The keeper stacks' middle nets float when both devices are off, since the
+* kit's devices carry no junction capacitance, and at ff_cold they left the
+* rails and stopped the lane deck's Newton iteration at a 2 ps step.
+cwmasterpu master_pu vss {0.15f*cap_scale*wire_scale}
+cwmasterpd master_pd vss {0.15f*cap_scale*wire_scale}
+cwslavepu  slave_pu  vss {0.15f*cap_scale*wire_scale}
+cwslavepd  slave_pd  vss {0.15f*cap_scale*wire_scale}
 
 .ends rx_retimer_flop
 

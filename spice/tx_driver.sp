@@ -25,10 +25,10 @@ cw_midb  midb  vss {0.15f*cap_scale*wire_scale}
 * ----------------------------------------------------------------------------
 * Slice 0, held up at mid
 * ----------------------------------------------------------------------------
-ngn0a  gate0 data vss vss nmos_lvt l=20n nfin=8    $ 8 fins: falling gate edge near 8 ps
+ngn0a  gate0 data vss vss nmos_lvt l=20n nfin=12   $ 12 fins: pulls 122 fins of output gate, with the mux pull-up sized for equal high and low bits at ss_hot
 ngn0b  gate0 mid  vss vss nmos_lvt l=20n nfin=2    $ 2 fins: static hold at mid
-ngp0b  stack0 mid vdd vdd pmos_lvt l=20n nfin=24  $ 24 fins: series pair matches the nmos edge
-ngp0a  gate0 data stack0 vdd pmos_lvt l=20n nfin=24  $ 24 fins: series pair matches the nmos edge
+ngp0b  stack0 mid vdd vdd pmos_lvt l=20n nfin=24  $ 24 fins: series pair for the rise of 122 fins of output gate
+ngp0a  gate0 data stack0 vdd pmos_lvt l=20n nfin=24  $ 24 fins: series pair for the rise of 122 fins of output gate
 nop0   drain0 gate0 vdd vdd pmos_lvt l=20n nfin=70   $ 70 fins: 125 ohm at vdd/2, a third of the slice
 non0   drain0 gate0 vss vss nmos_lvt l=20n nfin=52   $ 52 fins: 125 ohm at vdd/2, a third of the slice
 rs0    drain0 pad {275*res_scale}
@@ -39,10 +39,10 @@ cw_d0  drain0 vss {0.15f*cap_scale*wire_scale}
 * ----------------------------------------------------------------------------
 * Slice 1, held up at mid
 * ----------------------------------------------------------------------------
-ngn1a  gate1 data vss vss nmos_lvt l=20n nfin=8    $ 8 fins: falling gate edge near 8 ps
+ngn1a  gate1 data vss vss nmos_lvt l=20n nfin=12   $ 12 fins: pulls 122 fins of output gate, with the mux pull-up sized for equal high and low bits at ss_hot
 ngn1b  gate1 mid  vss vss nmos_lvt l=20n nfin=2    $ 2 fins: static hold at mid
-ngp1b  stack1 mid vdd vdd pmos_lvt l=20n nfin=24  $ 24 fins: series pair matches the nmos edge
-ngp1a  gate1 data stack1 vdd pmos_lvt l=20n nfin=24  $ 24 fins: series pair matches the nmos edge
+ngp1b  stack1 mid vdd vdd pmos_lvt l=20n nfin=24  $ 24 fins: series pair for the rise of 122 fins of output gate
+ngp1a  gate1 data stack1 vdd pmos_lvt l=20n nfin=24  $ 24 fins: series pair for the rise of 122 fins of output gate
 nop1   drain1 gate1 vdd vdd pmos_lvt l=20n nfin=70   $ 70 fins: 125 ohm at vdd/2, a third of the slice
 non1   drain1 gate1 vss vss nmos_lvt l=20n nfin=52   $ 52 fins: 125 ohm at vdd/2, a third of the slice
 rs1    drain1 pad {275*res_scale}
@@ -53,10 +53,10 @@ cw_d1  drain1 vss {0.15f*cap_scale*wire_scale}
 * ----------------------------------------------------------------------------
 * Slice 2, held up at mid
 * ----------------------------------------------------------------------------
-ngn2a  gate2 data vss vss nmos_lvt l=20n nfin=8    $ 8 fins: falling gate edge near 8 ps
+ngn2a  gate2 data vss vss nmos_lvt l=20n nfin=12   $ 12 fins: pulls 122 fins of output gate, with the mux pull-up sized for equal high and low bits at ss_hot
 ngn2b  gate2 mid  vss vss nmos_lvt l=20n nfin=2    $ 2 fins: static hold at mid
-ngp2b  stack2 mid vdd vdd pmos_lvt l=20n nfin=24  $ 24 fins: series pair matches the nmos edge
-ngp2a  gate2 data stack2 vdd pmos_lvt l=20n nfin=24  $ 24 fins: series pair matches the nmos edge
+ngp2b  stack2 mid vdd vdd pmos_lvt l=20n nfin=24  $ 24 fins: series pair for the rise of 122 fins of output gate
+ngp2a  gate2 data stack2 vdd pmos_lvt l=20n nfin=24  $ 24 fins: series pair for the rise of 122 fins of output gate
 nop2   drain2 gate2 vdd vdd pmos_lvt l=20n nfin=70   $ 70 fins: 125 ohm at vdd/2, a third of the slice
 non2   drain2 gate2 vss vss nmos_lvt l=20n nfin=52   $ 52 fins: 125 ohm at vdd/2, a third of the slice
 rs2    drain2 pad {275*res_scale}
@@ -67,10 +67,10 @@ cw_d2  drain2 vss {0.15f*cap_scale*wire_scale}
 * ----------------------------------------------------------------------------
 * Slice 3, held up at mid
 * ----------------------------------------------------------------------------
-ngn3a  gate3 data vss vss nmos_lvt l=20n nfin=8    $ 8 fins: falling gate edge near 8 ps
+ngn3a  gate3 data vss vss nmos_lvt l=20n nfin=12   $ 12 fins: pulls 122 fins of output gate, with the mux pull-up sized for equal high and low bits at ss_hot
 ngn3b  gate3 mid  vss vss nmos_lvt l=20n nfin=2    $ 2 fins: static hold at mid
-ngp3b  stack3 mid vdd vdd pmos_lvt l=20n nfin=24  $ 24 fins: series pair matches the nmos edge
-ngp3a  gate3 data stack3 vdd pmos_lvt l=20n nfin=24  $ 24 fins: series pair matches the nmos edge
+ngp3b  stack3 mid vdd vdd pmos_lvt l=20n nfin=24  $ 24 fins: series pair for the rise of 122 fins of output gate
+ngp3a  gate3 data stack3 vdd pmos_lvt l=20n nfin=24  $ 24 fins: series pair for the rise of 122 fins of output gate
 nop3   drain3 gate3 vdd vdd pmos_lvt l=20n nfin=70   $ 70 fins: 125 ohm at vdd/2, a third of the slice
 non3   drain3 gate3 vss vss nmos_lvt l=20n nfin=52   $ 52 fins: 125 ohm at vdd/2, a third of the slice
 rs3    drain3 pad {275*res_scale}

@@ -298,7 +298,9 @@ def test_launch_steps_move_one_pin_and_hold_an_end():
             edge += 1
     assert len(on_edge) == 7 and stop > changes[-1] + glitch.TCK2_PERIOD
     steps = [(start, target) for _, start, target, _ in events]
-    assert steps == [(code, code + 1) for code in range(7)] + [(code, code - 1) for code in range(7, 0, -1)]
+    assert steps == [(code, code - 1) for code in range(7, 0, -1)] + \
+        [(code, code + 1) for code in range(7)] + [(7, 0)]
+    assert launch_at(schedule, 0.0) == 7 and launch_at(schedule, stop) == 0
 
 
 def test_launch_jump_or_unknown_timing_fails():
@@ -329,3 +331,140 @@ def test_edge_check_takes_the_farthest_change():
         glitch.edge_check(time, values, VDD, [("c", 1e-9 + 30 * PS)])
     with pytest.raises(glitch.MeasureError):
         glitch.edge_check(time, np.zeros_like(values), VDD, [("d", 1e-9)])
+
+
+# ----------------------------------------------------------------------------
+# Reset jump, span and ck2 sample
+# ----------------------------------------------------------------------------
+
+def test_jump_window_gets_the_measured_span_only():
+    events = glitch.launch_events()
+    for delays in ({code: (150 + 8 * code) * PS for code in range(8)},
+                   {code: (150 - 8 * code) * PS for code in range(8)}):
+        allowances = glitch.short_allowances(events, delays)
+        assert allowances[-1] == pytest.approx(56 * PS)
+        assert allowances[:-1] == [0.0] * (len(events) - 1)
+
+
+def test_allowance_spares_a_jump_pulse_in_its_own_window_only():
+    edges = square()
+    index = rise_at(edges, 3.1e-9 + 2 * PERIOD)
+    edges[index + 1] = (edges[index][0] + 0.28 * PERIOD, -1)
+    time, values = clock(edges)
+    spared = [0.0, 0.0, 0.15 * PERIOD, 0.0]
+    _, narrowest, faults = glitch.judge_clock(time, values, VDD / 2, CHANGES, MOVES, STOP, PERIOD,
+                                              allowances=spared)
+    assert faults == [] and narrowest == pytest.approx(0.5, abs=1e-3)
+    elsewhere = [0.0, 0.0, 0.0, 0.15 * PERIOD]
+    faults = glitch.judge_clock(time, values, VDD / 2, CHANGES, MOVES, STOP, PERIOD,
+                                allowances=elsewhere)[2]
+    assert [(window, kind) for window, kind, _, _ in faults] == [(2, "short")]
+    small = [0.0, 0.0, 0.1 * PERIOD, 0.0]
+    assert len(glitch.judge_clock(time, values, VDD / 2, CHANGES, MOVES, STOP, PERIOD,
+                                  allowances=small)[2]) == 1
+
+
+def test_bad_allowances_fail():
+    time, values = clock(square())
+    for allowances in ([0.0, 0.0, 0.0], [0.0, -PS, 0.0, 0.0], [0.0, 0.0, 0.0, 0.4 * PERIOD]):
+        with pytest.raises(glitch.MeasureError):
+            glitch.judge_clock(time, values, VDD / 2, CHANGES, MOVES, STOP, PERIOD,
+                               allowances=allowances)
+
+
+def phase_clock(offsets, move, change, stop=STOP):
+    """Four 4 GHz phases, each moving later by move[k] at `change`."""
+    waves = []
+    for quarter, shift in zip(range(4), move):
+        edges = []
+        rise = 0.1e-9 + quarter * PERIOD / 4 + offsets
+        while rise + PERIOD / 2 < stop:
+            late = shift if rise >= change else 0.0
+            edges += [(rise + late, 1), (rise + late + PERIOD / 2, -1)]
+            rise += PERIOD
+        waves.append(clock(edges, stop))
+    return waves[0][0], [values for _, values in waves]
+
+
+def test_launch_span_known_answer():
+    moves = np.array([50.0, 52.0, 55.0, 51.0]) * PS
+    time, clocks = phase_clock(0.0, moves, 2e-9)
+    found, gaps = glitch.launch_span(time, clocks, VDD, (0.5e-9, 1.9e-9), (2.2e-9, 4.5e-9))
+    assert found == pytest.approx(moves, abs=0.05 * PS)
+    assert gaps == pytest.approx(glitch.UI - moves, abs=0.05 * PS)
+    assert max(gaps) == pytest.approx(glitch.UI - 50 * PS, abs=0.05 * PS)
+
+
+def test_launch_span_earlier_or_missing_fails():
+    time, clocks = phase_clock(0.0, np.full(4, -20 * PS), 2e-9)
+    with pytest.raises(glitch.MeasureError):
+        glitch.launch_span(time, clocks, VDD, (0.5e-9, 1.9e-9), (2.2e-9, 4.5e-9))
+    time, clocks = phase_clock(0.0, np.full(4, 50 * PS), 2e-9)
+    clocks[2] = np.zeros_like(clocks[2])
+    with pytest.raises(glitch.MeasureError):
+        glitch.launch_span(time, clocks, VDD, (0.5e-9, 1.9e-9), (2.2e-9, 4.5e-9))
+
+
+def word_clocks(high, sample, stop=STOP):
+    """ck2 (500 ps, high for `high`) and tck_90 rising `sample` after each ck2 edge pair."""
+    ck2, tck = [], []
+    rise = 0.1e-9
+    while rise + 500 * PS < stop:
+        ck2 += [(rise, 1), (rise + high, -1)]
+        tck += [(rise + sample, 1), (rise + sample + PERIOD / 2, -1),
+                (rise + sample + PERIOD, 1), (rise + sample + 1.5 * PERIOD, -1)]
+        rise += 500 * PS
+    time, ck2_values = clock(ck2, stop)
+    return time, ck2_values, clock(tck, stop)[1]
+
+
+def test_sample_margins_known_answer_both_sides():
+    # samples at 120 and 370 ps after the ck2 rise: 120 after the rise and
+    # 118 after the fall; 132 before the fall and 130 before the next rise
+    time, ck2, tck = word_clocks(252 * PS, 120 * PS)
+    setup, hold = glitch.sample_margins(time, ck2, tck, VDD, 0.5e-9, 4.0e-9)
+    assert (setup, hold) == (pytest.approx(118 * PS, abs=0.05 * PS), pytest.approx(130 * PS, abs=0.05 * PS))
+    # with ck2 high for 248 ps the worst setup comes from the rise instead
+    time, ck2, tck = word_clocks(248 * PS, 120 * PS)
+    setup, hold = glitch.sample_margins(time, ck2, tck, VDD, 0.5e-9, 4.0e-9)
+    assert (setup, hold) == (pytest.approx(120 * PS, abs=0.05 * PS), pytest.approx(128 * PS, abs=0.05 * PS))
+    # a later sample trades setup for hold
+    time, ck2, tck = word_clocks(252 * PS, 200 * PS)
+    setup, hold = glitch.sample_margins(time, ck2, tck, VDD, 0.5e-9, 4.0e-9)
+    assert (setup, hold) == (pytest.approx(198 * PS, abs=0.05 * PS), pytest.approx(50 * PS, abs=0.05 * PS))
+
+
+def test_sample_margins_without_edges_fail():
+    time, ck2, tck = word_clocks(252 * PS, 120 * PS)
+    with pytest.raises(glitch.MeasureError):
+        glitch.sample_margins(time, np.zeros_like(ck2), tck, VDD, 0.5e-9, 4.0e-9)
+    with pytest.raises(glitch.MeasureError):
+        glitch.sample_margins(time, ck2, np.zeros_like(tck), VDD, 0.5e-9, 4.0e-9)
+
+
+def test_narrowest_after_takes_the_window():
+    edges = square()
+    index = rise_at(edges, 3.1e-9)
+    edges[index + 1] = (edges[index][0] + 0.3 * PERIOD, -1)
+    time, values = clock(edges)
+    assert glitch.narrowest_after(time, values, VDD, PERIOD, 3.0e-9, 4.0e-9) == \
+        pytest.approx(0.3 * PERIOD, abs=0.05 * PS)
+    assert glitch.narrowest_after(time, values, VDD, PERIOD, 1.0e-9, 2.5e-9) == \
+        pytest.approx(0.5 * PERIOD, abs=0.05 * PS)
+
+
+class PinsOnly:
+    def __init__(self, extra):
+        self.pins = {"tx_clock_buffer": ["ck4_0", "ck4_90", "ck4_180", "ck4_270", "ck2", "launch2",
+                                         "launch1", "launch0"] + extra +
+                     ["tck_0", "tck_90", "tck_180", "tck_270", "tck2", "vdd", "vss"]}
+
+
+def test_trim_pins_take_their_reset_levels(monkeypatch):
+    assert glitch.trim_sources(PinsOnly([]), VDD) == ""
+    monkeypatch.setattr(codes, "width_pins", lambda found: {"txphase0_1": 1, "txphase0_0": 0, "txref0": 1},
+                        raising=False)
+    lines = glitch.trim_sources(PinsOnly(["txphase0_1", "txphase0_0"]), VDD).splitlines()
+    assert lines == ["vtrim_txphase0_1 txphase0_1 0 0.7", "vtrim_txphase0_0 txphase0_0 0 0.0"]
+    with pytest.raises(glitch.MeasureError):
+        glitch.trim_sources(PinsOnly(["txphase9_0"]), VDD)

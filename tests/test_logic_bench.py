@@ -7,7 +7,7 @@ from pathlib import Path
 import pytest
 
 from gemtwin import codes, training
-from gemtwin.model import Receiver
+from gemtwin.model import Receiver, synthetic
 
 CASES = Path(__file__).resolve().parent / "cases"
 SPEC = importlib.util.spec_from_file_location(
@@ -41,12 +41,16 @@ def test_fields_decode_to_their_codes(ends):
     assert (far["rot"], far["launch"], far["dcc"], far["peak"]) == (6, 4, 11, 1)
     assert replica(far) == (19, 12, 7, 0, 2, 0, 1, 7)
     assert far["dac"] == -3 and far["mid"] == 1 and "tail" not in far
+    assert [near[f"txphase{index}"] for index in range(4)] == [16, 12, 23, 13]
+    assert (near["txdist"], near["txwen"], near["txref"]) == (11, 0, 300)
+    assert [far[f"txphase{index}"] for index in range(4)] == [16, 16, 16, 16]
+    assert (far["txdist"], far["txref"]) == (16, 256)
 
 
 def test_status_bits_give_pass_fail_and_timeout(ends):
     near, far, registers = ends
     assert near["status"] == {"clock": "pass", "duty": "pass", "offset": "fail",
-                              "echo": "pass", "rot": "pass", "slip": "pass"}
+                              "echo": "pass", "rot": "pass", "slip": "pass", "width": "pass"}
     assert near["no_crossing"] == [2]
     assert far["status"]["clock"] == "pass"
     assert all(far["status"][name] == "timeout" for name in training.STEPS[1:])
@@ -64,16 +68,18 @@ def test_garbled_or_short_results_fail(tmp_path):
     garbled.write_text(text.replace("near 129", "near 129 x"))
     with pytest.raises(training.TrainingError):
         training.read_results(garbled)
-    # a result without the replica word fails too
-    old = tmp_path / "old.txt"
-    old.write_text("\n".join(line for line in text.splitlines() if not line.startswith("near 134")))
-    with pytest.raises(training.TrainingError):
-        training.read_results(old)
+    # a result without the replica, width or detector word fails too
+    for word in ("near 134", "far 135", "near 9"):
+        old = tmp_path / "old.txt"
+        old.write_text("\n".join(line for line in text.splitlines() if not line.startswith(word)))
+        with pytest.raises(training.TrainingError):
+            training.read_results(old)
 
 
 def test_trace_lines_and_a_garbled_line(tmp_path):
     trace = training.read_trace(CASES / "logic_trace.txt")
-    assert [entry["step"] for entry in trace] == ["duty", "offset", "echo", "rot", "slip"]
+    assert [entry["step"] for entry in trace] == ["duty", "offset", "echo", "rot", "slip", "width"]
+    assert trace[5]["txphase"] == [16, 16, 7, 16] and (trace[5]["txdist"], trace[5]["txref"]) == (14, 301)
     assert trace[2]["dac"] == -24 and trace[2]["trim"] == [39, 28, 43, 24]
     assert (trace[2]["tx_step"], trace[2]["fastgain"], trace[2]["skewfall"]) == (19, 5, 2)
     assert trace[3]["mid"] == 1 and trace[3]["rot"] == 36
@@ -138,7 +144,8 @@ def best_outcome(receiver):
              for comparator in range(4)]
     return {"rot": best["rot"], "launch": best["launch"], "dcc": best["dcc"], "dac": 0,
             "peak": 2, "cal": 0, "trim": trims, "status": dict.fromkeys(training.STEPS, "pass"),
-            **{name: best[name] for name in bench.REPLICA_NAMES}}
+            **{name: best[name] for name in bench.REPLICA_NAMES}, **codes.WIDTH_RESET,
+            **receiver.notes["width_best"]}
 
 
 def test_best_codes_pass_and_each_miss_is_caught(receiver):
@@ -173,6 +180,64 @@ def test_replica_misses_name_each_field_off_its_best():
     full = dict(best_outcome(receiver), fastgain=best["fastgain"] + 1)
     assert bench.judge_trained("near", receiver, full, 0.002, replica=False) == []
     assert len(bench.judge_trained("near", receiver, full, 0.002)) == 1
+
+
+# ----------------------------------------------------------------------------
+# TX width
+# ----------------------------------------------------------------------------
+
+def test_width_model_of_known_words():
+    tables = Receiver.synthetic(width_boundaries=(0.0, 1e-12, 0.0, 0.0), width_distortion=2e-12,
+                                width_offset=0.004).tables
+    reset = dict(codes.WIDTH_RESET, txwen=1)
+    widths, distortion = synthetic.ui_widths(tables, reset)
+    assert widths * 1e12 == pytest.approx([63.5, 61.5, 62.5, 62.5])
+    assert distortion == pytest.approx(2e-12)
+    # 1010 holds windows 0 and 2 and two runs a nibble, 0011 windows 2 and 3 and one run
+    swing = 0.7 * 62.5 / 112.5 / 250e-12
+    assert synthetic.pad_mean(tables, reset, 0x55555555) == pytest.approx(0.35 + swing * 5e-12)
+    assert synthetic.pad_mean(tables, reset, 0xCCCCCCCC) == pytest.approx(0.35 + swing * 2e-12)
+    assert synthetic.pad_mean(tables, reset, 0x55555555, local="mid") == pytest.approx(0.35)
+    # later boundary 1 lengthens window 0 and shortens window 1
+    later = synthetic.ui_widths(tables, dict(reset, txphase1=18))[0]
+    assert later * 1e12 == pytest.approx([64.5, 60.5, 62.5, 62.5])
+    # the detector reads one above its reference, and nothing while stopped
+    mean = synthetic.pad_mean(tables, reset, 0x33333333) + 0.004
+    code = int(round((mean - 0.35) / 0.00055)) + 256
+    above = synthetic.width_high_fraction(tables, dict(reset, txref=code - 4), 0x33333333)
+    below = synthetic.width_high_fraction(tables, dict(reset, txref=code + 4), 0x33333333)
+    assert above > 0.95 and below < 0.05
+    assert synthetic.width_high_fraction(tables, dict(reset, txwen=0, txref=0), 0x33333333) == 0
+    with pytest.raises(Exception):
+        synthetic.ui_widths(tables, dict(reset, txdist=32))
+    with pytest.raises(Exception):
+        synthetic.width_high_fraction(tables, dict(reset, txref=512), 0x33333333)
+
+
+def test_width_best_codes_of_the_bench_cases():
+    near = Receiver.synthetic(**bench.NEAR_WIDTH)
+    assert near.notes["width_best"] == {"txphase1": 12, "txphase2": 22, "txphase3": 13,
+                                        "txdist": 11}
+    ideal = Receiver.synthetic()
+    assert ideal.notes["width_best"] == {"txphase1": 16, "txphase2": 16, "txphase3": 16,
+                                         "txdist": 16}
+    beyond = Receiver.synthetic(width_distortion=bench.BEYOND_DISTORTION)
+    assert beyond.notes["width_best"]["txdist"] == 31
+
+
+def test_width_misses_catch_each_field():
+    receiver = Receiver.synthetic(**bench.NEAR_WIDTH)
+    outcome = dict(codes.WIDTH_RESET, **receiver.notes["width_best"])
+    assert bench.width_misses("near", receiver, outcome) == []
+    # one code off a near tie stands, two codes off fail on the code and the widths
+    assert bench.width_misses("near", receiver, dict(outcome, txphase2=23)) == []
+    for name, step in (("txphase2", -2), ("txphase1", 2), ("txphase3", -2), ("txdist", 2)):
+        misses = bench.width_misses("near", receiver, dict(outcome, **{name: outcome[name] + step}))
+        assert misses and misses[0].startswith(f"near {name} ")
+    assert bench.width_misses("near", receiver, dict(outcome, txwen=1)) == [
+        "near width detector left running"]
+    assert bench.width_misses("near", receiver, dict(outcome, txphase0=17))[0] == (
+        "near txphase0 moved to 17")
 
 
 def test_search_cases_lie_off_the_coarse_grids():

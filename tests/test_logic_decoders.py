@@ -166,8 +166,27 @@ def register_stages(lines):
 
 
 def replica_of(words):
-    decoded = training.decode_end({**words, 1: 0})
+    decoded = training.decode_end({**words, 1: 0, 9: 0})
     return {name: decoded[name] for name in REPLICA_NAMES}
+
+
+def width_stages(lines):
+    """Width fields decoded from each lane's words and from its pins, and the
+    shared reference's pins and register word, at each stage."""
+    words, _ = register_stages(lines)
+    decoded, pins, reference = {}, {}, {}
+    for line in lines:
+        if line[0] == "width":
+            stage, lane = line[1], int(line[2])
+            phases, distortion, enable = (int(text, 2) for text in line[3:6])
+            pins[(stage, lane)] = {**{f"txphase{index}": (phases >> 5 * index) & 31
+                                      for index in range(4)},
+                                   "txdist": distortion, "txwen": enable}
+            end = training.decode_end({**words[(stage, lane)], 1: 0, 9: 0})
+            decoded[(stage, lane)] = {name: end[name] for name in pins[(stage, lane)]}
+        elif line[0] == "reference":
+            reference[line[1]] = (int(line[2], 2), int(line[3]))
+    return decoded, pins, reference
 
 
 def test_replica_fields_reset_to_their_codes(register_lines):
@@ -191,8 +210,28 @@ def test_replica_fields_read_back_and_reach_their_pins(register_lines):
         assert pins[(stage, 0)] == replica_pins(codes.REPLICA_RESET)
     # bits between the fields and the old tail bits read zero
     assert words[("ones", 1)][0x86] == 0x0777_7F7F
-    assert training.decode_end({**words[("ones", 1)], 1: 0})["dac"] == 5
+    assert training.decode_end({**words[("ones", 1)], 1: 0, 9: 0})["dac"] == 5
     assert words[("ones", 1)][0x82] == 5
+
+
+def test_width_fields_reset_read_back_and_reach_their_pins(register_lines):
+    decoded, pins, reference = width_stages(register_lines)
+    reset = {name: value for name, value in codes.WIDTH_RESET.items() if name != "txref"}
+    written = {"ones": dict.fromkeys(("txphase0", "txphase1", "txphase2", "txphase3"), 31),
+               "pattern": {"txphase0": 12, "txphase1": 20, "txphase2": 10, "txphase3": 6,
+                           "txdist": 19, "txwen": 0}}
+    written["ones"].update(txdist=31, txwen=1)
+    for lane in (0, 1):
+        assert decoded[("reset", lane)] == reset and pins[("reset", lane)] == reset
+    for stage, fields in written.items():
+        assert decoded[(stage, 1)] == fields and pins[(stage, 1)] == fields, stage
+        assert decoded[(stage, 0)] == reset and pins[(stage, 0)] == reset, stage
+    # one reference for every lane, beside the width window in word 9
+    assert reference["reset"] == (256, (256 << 16) | 16)
+    assert reference["ones"] == (0xC3, 0x00C3_0040) == reference["pattern"]
+    words, _ = register_stages(register_lines)
+    assert words[("ones", 1)][0x87] == 0x11FF_FFFF
+    assert training.decode_end({**words[("ones", 1)], 1: 0, 9: 0x00C3_0040})["txref"] == 0xC3
 
 
 # ----------------------------------------------------------------------------

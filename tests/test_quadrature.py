@@ -200,3 +200,37 @@ def test_bench_without_netlist_fails(monkeypatch, tmp_path, capsys):
     monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
     assert quadrature.bench() == 1
     assert "quadrature failed" in capsys.readouterr().err
+
+
+def stall_then_finish(monkeypatch, folder, error="doAnalyses: TRAN: Timestep too small; time = 5e-09"):
+    """spice.run that stops on the first deck and writes a table on the second."""
+    decks = []
+
+    def run(deck, workdir):
+        decks.append((deck, (Path(workdir) / "sequence.spice").read_text()))
+        if len(decks) == 1:
+            (Path(workdir) / "deck.log").write_text("stopped\n")
+            raise quadrature.spice.SimulationError(error)
+        (Path(workdir) / "rotator.txt").write_text("time v(rck_0)\n0 0\n1e-12 0.7\n2e-12 0.7\n")
+        return {}
+    monkeypatch.setattr(quadrature.spice, "run", run)
+    (folder / "sequence.spice").write_text("* codes\n" + quadrature.transient(5e-9, 2e-12) + "\n")
+    return decks
+
+
+def test_stopped_chain_runs_once_more_with_the_retry_setting(monkeypatch, tmp_path):
+    decks = stall_then_finish(monkeypatch, tmp_path)
+    table, runs = quadrature.run_chain(tmp_path, ["v(rck_0)"], "trap", ("gear", 1e-12))
+    assert runs == 2 and table["v(rck_0)"][-1] == pytest.approx(0.7)
+    assert "method=trap" in decks[0][0] and "method=gear" in decks[1][0]
+    assert decks[0][1].split()[-2:] == ["2p", "uic"] and decks[1][1].split()[-2:] == ["1p", "uic"]
+    assert (tmp_path / "deck_stopped.log").read_text() == "stopped\n"
+
+
+def test_chain_without_retry_or_with_another_error_fails(monkeypatch, tmp_path):
+    stall_then_finish(monkeypatch, tmp_path)
+    with pytest.raises(quadrature.spice.SimulationError):
+        quadrature.run_chain(tmp_path, ["v(rck_0)"], "trap")
+    stall_then_finish(monkeypatch, tmp_path, "ngspice exited with 1")
+    with pytest.raises(quadrature.spice.SimulationError):
+        quadrature.run_chain(tmp_path, ["v(rck_0)"], "trap", ("gear", 1e-12))

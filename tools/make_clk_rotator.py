@@ -54,6 +54,8 @@ def tri(name, a, y, on, off, nfin, why):
     pmos(f"{name}pb", y, off, f"{name}_up", nfin, why)
     nmos(f"{name}nb", y, on, f"{name}_dn", nfin, why)
     nmos(f"{name}na", f"{name}_dn", a, "vss", nfin, why)
+    wire(f"{name}_up", "stack")
+    wire(f"{name}_dn", "stack")
 
 
 def sigma(nfin):
@@ -232,6 +234,13 @@ for net, kind in wires.items():
 label("local nets")
 for net, kind in wires.items():
     if kind == "local":
+        emit(f"{'cw_' + net:<28s}{net:<16s}vss {{0.15f*cap_scale*wire_scale}}")
+
+# The kit's devices carry no junction capacitance, so an unloaded stack net
+# floats on clock feedthrough and stalls the solver at ff_cold.
+label("stack nets")
+for net, kind in wires.items():
+    if kind == "stack":
         emit(f"{'cw_' + net:<28s}{net:<16s}vss {{0.15f*cap_scale*wire_scale}}")
 out.append("")
 out.append(".ends clk_rotator")

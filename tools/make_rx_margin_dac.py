@@ -22,6 +22,17 @@ SPLIT = codes.DAC_SPLIT
 SIDES = ("a", "b")
 DIVIDER_STACK = 6
 SOURCE_STACK = 4
+SOURCE_FINS = 2
+REF_RESISTOR = "4.7k"
+TAP_TOP = "80k"
+TAP_BOTTOM = "120k"
+AMP_PAIR = 32
+AMP_LOAD = 16
+LOAD_STACK = 2
+AMP_TAIL = "20k"
+BIAS_CAP = "100f"
+LEAK_SWITCH = 4
+MIRROR_FINS = 192
 
 
 def pin_names():
@@ -68,19 +79,45 @@ class Netlist:
         self.lines.append(f"{name:<11} {a:<8} {b:<9} {{{value}*res_scale}}")
         self.wire(a, b)
 
+    def capacitor(self, name, a, b, value):
+        self.lines.append(f"{name:<11} {a:<8} {b:<9} {{{value}*cap_scale}}")
+        self.wire(a, b)
+
 
 def build(sigma=0.0, seed=None):
     net = Netlist(sigma, seed)
 
     net.section("Reference")
-    net.text("* The segment current is (vdd - vgs) over a resistor of the CTLE load's")
-    net.text("* kind, so the range in volts follows the load across corners.")
-    net.resistor("rref", "vdd", "nbias", "3.4k")
+    net.text("* An amplifier holds nrefx at a fixed fraction of vdd, so the segment")
+    net.text("* current is a share of vdd over a resistor of the CTLE load's kind, and")
+    net.text("* the range in volts moves only with vdd. A diode-connected stack set")
+    net.text("* (vdd - vgs) over the resistor instead, which lost 31% of the range at")
+    net.text("* ss_hot with the passives 15% low.")
+    net.resistor("rref", "vdd", "nrefx", REF_RESISTOR)
     for level in reversed(range(SOURCE_STACK)):
-        high = "nbias" if level == SOURCE_STACK - 1 else f"nref{level + 1}"
+        high = "nrefx" if level == SOURCE_STACK - 1 else f"nref{level + 1}"
         low = "vss" if level == 0 else f"nref{level}"
-        net.device(f"nnref{level}", high, "nbias", low, "n", 8,
-                   f"8 fins: eight segment sources, stack of {SOURCE_STACK} as in a segment")
+        net.device(f"nnref{level}", high, "nbias", low, "n", 8 * SOURCE_FINS,
+                   f"{8 * SOURCE_FINS} fins: eight segment sources, stack of {SOURCE_STACK} as in a segment")
+    net.text()
+    net.text("* tap at 0.6 vdd")
+    net.resistor("rtaptop", "vdd", "ntap", TAP_TOP)
+    net.resistor("rtapbot", "ntap", "vss", TAP_BOTTOM)
+    net.text()
+    net.text("* bias amplifier")
+    net.text("* nbias gates every segment source as well, so its capacitor sets the")
+    net.text("* loop's dominant pole and absorbs the segments' drain steps at each carry.")
+    net.device("nnampx", "nampm", "nrefx", "namps", "n", AMP_PAIR,
+               f"{AMP_PAIR} fins: 6.3 mV pair sigma, 2.2% of the range")
+    net.device("nnampt", "nbias", "ntap", "namps", "n", AMP_PAIR, f"{AMP_PAIR} fins: matches the nrefx side")
+    for name, drain in (("npampm", "nampm"), ("npampo", "nbias")):
+        for level in range(LOAD_STACK):
+            high = drain if level == 0 else f"{name}_{level}"
+            low = "vdd" if level == LOAD_STACK - 1 else f"{name}_{level + 1}"
+            net.device(f"{name}{level}", high, "nampm", low, "p", AMP_LOAD,
+                       f"{AMP_LOAD} fins: stack of {LOAD_STACK}, nampm near nbias at tt")
+    net.resistor("rampt", "namps", "vss", AMP_TAIL)
+    net.capacitor("cbias", "nbias", "vss", BIAS_CAP)
     net.text()
     net.text("* splitter gate")
     net.text("* The divider stacks' common source sits near 0.3 V, just under the source")
@@ -109,8 +146,17 @@ def build(sigma=0.0, seed=None):
     net.section("Source mirror")
     net.text("* Bank b is a copy of bank a, and its bus current is mirrored into the")
     net.text("* output that bank a does not sink, so the loads see no common mode.")
-    net.device("npmirin", "nbusb", "nbusb", "vdd", "p", 96, "96 fins: 2.6 mV sigma, nbusb above 0.35 V")
-    net.device("npmirout", "pbus", "nbusb", "vdd", "p", 96, "96 fins: matches the mirror input")
+    net.device("npmirin", "nbusb", "nbusb", "vdd", "p", MIRROR_FINS,
+               f"{MIRROR_FINS} fins: {25 / MIRROR_FINS ** 0.5:.1f} mV sigma, weak inversion at full scale")
+    net.device("npmirout", "pbus", "nbusb", "vdd", "p", MIRROR_FINS, f"{MIRROR_FINS} fins: matches the mirror input")
+    net.text()
+    net.text("* leakage copy")
+    net.text("* Near code 0 the mirror output still leaks its off current into the")
+    net.text("* selected output, 0.7 uA at ff_hot_lv, which doubled the step across the")
+    net.text("* sign change. An off copy sends the same leakage to the other output.")
+    net.device("npleak", "pleak", "vdd", "vdd", "p", MIRROR_FINS, f"{MIRROR_FINS} fins: as the mirror output")
+    net.device("npleakn", "outn", "dacsign", "pleak", "p", LEAK_SWITCH, f"{LEAK_SWITCH} fins: carries about 1 uA")
+    net.device("npleakp", "outp", "signb", "pleak", "p", LEAK_SWITCH, "as the outn side")
 
     for side in SIDES:
         bus = f"nbus{side}"
@@ -130,15 +176,15 @@ def build(sigma=0.0, seed=None):
             for level in range(SOURCE_STACK):
                 low = "vss" if level == 0 else f"{source}_{level}"
                 high = source if level == SOURCE_STACK - 1 else f"{source}_{level + 1}"
-                net.device(f"n{side}src{index}_{level}", high, "nbias", low, "n", 1,
-                           f"1 fin: stack of {SOURCE_STACK}, 6.5 uA at tt, sets the carry steps")
+                net.device(f"n{side}src{index}_{level}", high, "nbias", low, "n", SOURCE_FINS,
+                           f"{SOURCE_FINS} fins: stack of {SOURCE_STACK}, 6.9 uA at tt, nbias 0.43 V")
             net.device(f"n{side}full{index}", bus, f"dacfull{index}", source, "n", 2,
                        "2 fins: cascode switch at the segment current")
             net.device(f"n{side}part{index}", split, f"dacpart{index}", source, "n", 2,
                        "2 fins: as the bus switch")
             if index > 0:
                 net.device(f"n{side}idle{index}", source, f"dacfull{index - 1}", "vdd", "p", 1,
-                           "1 fin: holds the idle node within 80 mV of vdd")
+                           "1 fin: holds the idle node within 110 mV of vdd")
 
         net.text()
         net.text("* eight-way divider")
@@ -190,23 +236,36 @@ def netlist_text(net):
 # Testbench
 # ----------------------------------------------------------------------------
 
-def table(name):
-    """Points of one pin's level against code, for an E-source table."""
-    # ngspice misreads a table whose first level is a {} expression, so
-    # the first point, outside the sweep, is a plain 0
-    points, level = [(-256, 0)], codes.dac_pins(-128)[name]
-    points.append((-128.5, level))
-    for code in range(-127, 128):
+# Each sign climbs from code 0 in its own copy, as in the dac bench, because
+# carries downwards and sign flips settle over 400 ps and more. The first
+# codes off zero hold longer while the source mirror starts from no current.
+CLIMBS = {"pos": tuple(range(0, 128)) + (127,), "neg": tuple(range(0, -129, -1))}
+HOLDS = (350, 1000, 600)
+HOLD = 350
+EDGE = 10
+STEP = 0.5
+
+
+def hold(index):
+    return HOLDS[index] if index < len(HOLDS) else HOLD
+
+
+def pwl(climb, name):
+    """PWL points of one pin over a climb, in ps, a code a window."""
+    points, level, start = [("0", codes.dac_pins(0)[name])], codes.dac_pins(0)[name], 0
+    for index, code in enumerate(CLIMBS[climb]):
         new = codes.dac_pins(code)[name]
         if new != level:
-            points += [(code - 0.9, level), (code - 0.1, new)]
+            points += [(f"{start}p", level), (f"{start + EDGE}p", new)]
             level = new
-    points.append((127.5, level))
-    return " ".join(f"({x:g}, {'{vdd}' if y else 0})" for x, y in points)
+        start += hold(index)
+    return " ".join(f"{time} {'{vdd}' if value else 0}" for time, value in points)
 
 
 def bench_text():
     names = pin_names()
+    count = len(CLIMBS["pos"])
+    stop = sum(hold(index) for index in range(count))
     lines = ["* rx_margin_dac: range, steps and common mode over all 256 codes",
              ".include header.spice",
              ".include cells.spice",
@@ -227,47 +286,65 @@ def bench_text():
              "vcal  calsrc 0 0",
              "vmid  midsrc 0 {vdd}",
              "vpk1  pk1src 0 {vdd}",
-             "vpk0  pk0src 0 0",
-             "rtxd  txdsrc txd   1k",
-             "rcal  calsrc cal   1k",
-             "rmid  midsrc mid   1k",
-             "rpk1  pk1src peak1 1k",
-             "rpk0  pk0src peak0 1k",
-             "xctle pad ref txd cal mid peak1 peak0 outp outn vdd vss rx_ctle",
-             "",
-             "* code pins through 1 kohm",
-             "* The DC sweep steps vcode over the signed codes, and each pin follows",
-             "* its level in the logic's decode.",
-             "vcode code 0 0"]
-    for name in names:
-        words, line = table(name).split(") ("), f"e{name} s{name} 0 table {{v(code)}} ="
-        for index, word in enumerate(words):
-            word = ("" if index == 0 else "(") + word + ("" if index == len(words) - 1 else ")")
-            if len(line) + len(word) + 1 > 78:
-                lines.append(line)
-                line = "+"
-            line += " " + word
-        lines.append(line)
-    for name in names:
-        lines.append(f"r{name:<10} s{name:<10} {name:<10} 1k")
-    lines += ["", *wrap("xdac", names + ["outp", "outn", "vdd", "vss", "rx_margin_dac"]),
-              "",
-              "* four comparators and wire",
-              "coutp outp 0 8f",
-              "coutn outn 0 8f",
-              "",
-              "* The operating point fails at the cold corners without shunts. With",
-              "* 1 Gohm it fails at ff_cold and ss_cold_hv, with 100 Mohm at ss_cold and",
-              "* ss_cold_rc_low; 100 Mohm gives the same figures as 1 Gohm at tt. The dac",
-              "* bench steps the codes in a transient instead and runs at every corner.",
-              ".options rshunt=1e8",
+             "vpk0  pk0src 0 0"]
+    for name, source in (("txd", "txdsrc"), ("cal", "calsrc"), ("mid", "midsrc"),
+                         ("peak1", "pk1src"), ("peak0", "pk0src")):
+        lines.append(f"r{name:<5} {source} {name} 1k")
+    for climb in CLIMBS:
+        lines += ["", f"* {climb} climb, code pins through 1 kohm"]
+        for name in names:
+            lines += wrap(f"v{climb}_{name} {climb}_{name} 0 pwl(", pwl(climb, name).split() + [")"])
+            lines.append(f"r{climb}_{name} {climb}_{name} {name}_{climb} 1k")
+        lines += [f"xctle_{climb} pad ref txd cal mid peak1 peak0 outp_{climb} outn_{climb} vdd vss rx_ctle",
+                  *wrap(f"xdac_{climb}", [f"{name}_{climb}" for name in names]
+                        + [f"outp_{climb}", f"outn_{climb}", "vdd", "vss", "rx_margin_dac"]),
+                  f"coutp_{climb} outp_{climb} 0 8f",
+                  f"coutn_{climb} outn_{climb} 0 8f"]
+    lines += ["",
+              "* The DC sweep found no operating point at some cold corners, with",
+              "* 100 Mohm or 1 Gohm shunts, once Newton had to jump a carry. Stepping",
+              "* the codes in a transient needs only the operating point at code 0.",
+              ".options method=gear klu rshunt=1e9",
               "",
               ".control",
-              "dc vcode -128 127 1",
-              "let levels = v(outp) - v(outn)",
-              "let modes = (v(outp) + v(outn)) / 2",
-              "let supplies = -i(vdd)",
-              "* -128 decodes as -127, so the steps start at -127",
+              "op",
+              "let supply_zero_ua = -1e6 * i(vdd) / 2",
+              "echo \"supply_code0_ua = $&supply_zero_ua\"",
+              f"tran {STEP}p {stop}p 0 200p",
+              "linearize v(outp_pos) v(outn_pos) v(outp_neg) v(outn_neg)",
+              "let pos = v(outp_pos) - v(outn_pos)",
+              "let neg = v(outp_neg) - v(outn_neg)",
+              "let pos_cm = (v(outp_pos) + v(outn_pos)) / 2",
+              "let neg_cm = (v(outp_neg) + v(outn_neg)) / 2",
+              "",
+              "* level 1 ps before the end of each window",
+              f"let ends = vector({count})",
+              f"let climb_pos = vector({count})",
+              f"let climb_neg = vector({count})",
+              f"let modes = vector({2 * count})",
+              "let elapsed = 0",
+              "let k = 0",
+              f"while k < {count}",
+              f"  let elapsed = elapsed + {HOLD}"]
+    for index, value in enumerate(HOLDS):
+        if value != HOLD:
+            lines += [f"  if k = {index}", f"    let elapsed = elapsed + {value - HOLD}", "  end"]
+    lines += [f"  let at = (elapsed - 1) / {STEP}",
+              "  let climb_pos[k] = pos[at]",
+              "  let climb_neg[k] = neg[at]",
+              "  let modes[k] = pos_cm[at]",
+              f"  let modes[k + {count}] = neg_cm[at]",
+              "  let k = k + 1",
+              "end",
+              "",
+              "* codes -128 to 127; -128 decodes as -127, so the steps start at -127",
+              "let levels = vector(256)",
+              "let k = 0",
+              "while k < 128",
+              "  let levels[k] = climb_neg[128 - k]",
+              "  let levels[k + 128] = climb_pos[k]",
+              "  let k = k + 1",
+              "end",
               "let zero = levels[128]",
               "let range_pos_mv = 1000 * (levels[255] - zero)",
               "let range_neg_mv = 1000 * (zero - levels[1])",
@@ -280,9 +357,7 @@ def bench_text():
               "end",
               "let cm_change_mv = 1000 * (vecmax(modes) - vecmin(modes))",
               "let zero_mv = 1000 * zero",
-              "let cm_mid = modes[128]",
-              "let supply_zero_ua = 1e6 * supplies[128]",
-              "let supply_max_ua = 1e6 * vecmax(supplies)",
+              "let cm_mid = modes[0]",
               "echo \"dac_range_pos_mv = $&range_pos_mv\"",
               "echo \"dac_range_neg_mv = $&range_neg_mv\"",
               "echo \"dac_step_max_mv = $&step_max_mv\"",
@@ -291,8 +366,6 @@ def bench_text():
               "echo \"dac_cm_change_mv = $&cm_change_mv\"",
               "echo \"dac_zero_code_mv = $&zero_mv\"",
               "echo \"dac_out_cm = $&cm_mid\"",
-              "echo \"supply_code0_ua = $&supply_zero_ua\"",
-              "echo \"supply_max_ua = $&supply_max_ua\"",
               "let levels_mv = 1000 * levels",
               "print levels_mv > levels.txt",
               "rusage time",

@@ -128,8 +128,8 @@ def main(sizes):
     w("* the p-type gates and ref's falling edge. A set skewrise bit hangs its")
     w("* capacitor on datan and a set skewfall bit on datap, so a higher code gives")
     w("* a later edge of that direction. The leaks define an idle plate.")
-    inv("datan", "txdb", "datan", s["dnp"], s["dnn"], "rise timing into 22 gate fins")
-    inv("datap", "txdb", "datap", s["dpp"], s["dpn"], "fall timing into 28 gate fins")
+    inv("datan", "txdb", "datan", s["dnp"], s["dnn"], "rise timing into 26 gate fins")
+    inv("datap", "txdb", "datap", s["dpp"], s["dpn"], "fall timing into 30 gate fins")
     for b in range(3):
         for node, field, size in (("datan", "skewrise", "trimr"), ("datap", "skewfall", "trimf")):
             dev(f"{field}{b}", f"{field}cap{b}", f"{field}{b}", "vss", "n", s["trimsw"][b],
@@ -144,7 +144,7 @@ def main(sizes):
     w("* Each half is 0.43 of a driver slice, so the pair gives 0.49 of ref's")
     w("* 4.4 mS at DC with the driver's share of device resistance. The step legs")
     w("* add 0.79 mS, the tap pairs 0.60 mS and the fixed ladder 0.85 mS.")
-    dev("gnua", "gateup", "datan", "vss", "n", 4, "half of one driver slice")
+    dev("gnua", "gateup", "datan", "vss", "n", 6, "half of one driver slice")
     dev("gnub", "gateup", "mid", "vss", "n", 1, "static hold at mid")
     dev("gpub", "stackup", "mid", "vdd", "p", 12, "half of one driver slice")
     dev("gpua", "gateup", "datap", "stackup", "p", 12, "half of one driver slice")

@@ -6,6 +6,21 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 from netlist_cells import latch, flop, inv, wire, align
+
+OUTPUT = Path(__file__).resolve().parent.parent / "spice" / "tx_serializer.sp"
+
+# fins and femtofarads
+S = dict(muxp=7, muxn=6)
+
+# name=value arguments override sizes, and out=PATH the netlist, for sizing runs
+for argument in sys.argv[1:]:
+    key, _, value = argument.partition("=")
+    if key == "out":
+        OUTPUT = Path(value)
+    elif key in S:
+        S[key] = type(S[key])(value)
+    else:
+        sys.exit(f"unknown size {key}")
 out = []
 w = out.append
 rule = "* " + "-" * 76
@@ -76,12 +91,13 @@ w("* their complements are low (PMOS).")
 windows = [("tck_0", "tck_270", "tck_180", "tck_90"), ("tck_90", "tck_0", "tck_270", "tck_180"),
            ("tck_180", "tck_90", "tck_0", "tck_270"), ("tck_270", "tck_180", "tck_90", "tck_0")]
 for k, (na, nb, pa, pb) in enumerate(windows):
-    w(f"npdata{k} pmid{k} retimed{k} vdd vdd pmos_lvt l=20n nfin=6   $ 6 fins: three-high stack into eight drains")
-    w(f"npopen{k} pclk{k} {pa} pmid{k} vdd pmos_lvt l=20n nfin=6   $ 6 fins: as the data device")
-    w(f"npshut{k} mux {pb} pclk{k} vdd pmos_lvt l=20n nfin=6   $ 6 fins: as the data device")
-    w(f"nnshut{k} mux {nb} nclk{k} vss nmos_lvt l=20n nfin=6   $ 6 fins: as the data device")
-    w(f"nnopen{k} nclk{k} {na} nmid{k} vss nmos_lvt l=20n nfin=6   $ 6 fins: as the data device")
-    w(f"nndata{k} nmid{k} retimed{k} vss vss nmos_lvt l=20n nfin=6   $ 6 fins: three-high stack into eight drains")
+    p, n = S["muxp"], S["muxn"]
+    w(f"npdata{k} pmid{k} retimed{k} vdd vdd pmos_lvt l=20n nfin={p}   $ {p} fins: three-high stack, mux rise as fast as its fall")
+    w(f"npopen{k} pclk{k} {pa} pmid{k} vdd pmos_lvt l=20n nfin={p}   $ {p} fins: as the data device")
+    w(f"npshut{k} mux {pb} pclk{k} vdd pmos_lvt l=20n nfin={p}   $ {p} fins: as the data device")
+    w(f"nnshut{k} mux {nb} nclk{k} vss nmos_lvt l=20n nfin={n}   $ {n} fins: as the data device")
+    w(f"nnopen{k} nclk{k} {na} nmid{k} vss nmos_lvt l=20n nfin={n}   $ {n} fins: as the data device")
+    w(f"nndata{k} nmid{k} retimed{k} vss vss nmos_lvt l=20n nfin={n}   $ {n} fins: three-high stack into eight drains")
     nets += [f"pmid{k}", f"pclk{k}", f"nclk{k}", f"nmid{k}"]
 nets.append("mux")
 w("")
@@ -157,4 +173,4 @@ w("")
 w(rule); w("* Wire"); w(rule)
 wire(w, nets)
 w(".ends tx_serializer")
-(Path(__file__).resolve().parent.parent / "spice" / "tx_serializer.sp").write_text("\n".join(align(out)) + "\n")
+OUTPUT.write_text("\n".join(align(out)) + "\n")

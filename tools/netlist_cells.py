@@ -20,7 +20,7 @@ def latch(w, name, d, clk, clkb, q, why, out_fins=1):
     w(f"np{name}_off {x} {clk} {name}_pf vdd pmos_lvt l=20n nfin=1   $ 1 fin: keeper switch")
     w(f"nn{name}_off {x} {clkb} {name}_nf vss nmos_lvt l=20n nfin=1  $ 1 fin: keeper switch")
     w(f"nn{name}_fb  {name}_nf {q} vss vss nmos_lvt l=20n nfin=1        $ 1 fin: clocked keeper, off while open")
-    return [x]
+    return [x, f"{name}_pi", f"{name}_ni", f"{name}_pf", f"{name}_nf"]
 
 def flop(w, name, d, clk, clkb, q, why, out_fins=1):
     """Rising-edge flop from a low-transparent master and high-transparent slave."""

@@ -48,7 +48,10 @@ rcode0 code0 launch0 1k
 * ----------------------------------------------------------------------------
 * Loads stand for the serializer clock pins (1.1 fF on each tck phase and
 * 1.0 fF on tck2 by its pin charge at tt) plus the 3 fF spine.
+* Width trims at their reset codes, 16 on every field
 xdut ck4_0 ck4_90 ck4_180 ck4_270 ck2 launch2 launch1 launch0
++ vdd vss vss vss vss vdd vss vss vss vss vdd vss vss vss vss vdd vss vss vss vss
++ vdd vss vss vss vss
 + tck_0 tck_90 tck_180 tck_270 tck2 vdd_block vss tx_clock_buffer
 cl0   tck_0   vss 4.1f
 cl90  tck_90  vss 4.1f

@@ -21,11 +21,13 @@ module front_end #(
     input  logic [3:0]   data_mode,
     input  logic [31:0]  shift,           // signed bits later than nominal
     input  logic [31:0]  duty_threshold,
+    input  logic [31:0]  width_threshold,
     output logic [7:0]   rxd,
-    output logic         duty
+    output logic         duty,
+    output logic         wdet
 );
     logic [127:0] history;                // bit 0 is the newest far bit
-    integer       seed_duty, run_seed, start;
+    integer       seed_duty, seed_width, run_seed, start;
     logic         draw_clock;
 
     // Bits wait while nothing counts them, which keeps Icarus quick.
@@ -36,9 +38,11 @@ module front_end #(
     initial begin
         if (!$value$plusargs("seed=%d", run_seed)) run_seed = 1;
         seed_duty = SEED + 7919 + run_seed;
+        seed_width = SEED + 104729 + run_seed;
         start     = (run_seed * 13 + SEED) % 32;
         history   = '0;
         duty      = 1'b0;
+        wdet      = 1'b0;
     end
 
     always @(posedge far_clock)
@@ -89,5 +93,11 @@ module front_end #(
         integer draw;
         draw = $random(seed_duty) & 32'h7FFF_FFFF;
         duty <= draw < duty_threshold;
+    end
+
+    always @(posedge config_clock) begin : width_detector
+        integer draw;
+        draw = $random(seed_width) & 32'h7FFF_FFFF;
+        wdet <= draw < width_threshold;
     end
 endmodule

@@ -31,6 +31,10 @@ module reset_top;
     logic [LANES*3-1:0]  fasttime, slowtime, tap, skewrise, skewfall;
     logic [LANES*24-1:0] trim;
     logic [LANES*7-1:0]  daclsb;
+    logic [LANES*20-1:0] txphase;
+    logic [LANES*5-1:0]  txdist;
+    logic [LANES-1:0]    txwen;
+    logic [8:0]          txref;
 
     always #5000 config_clock = !config_clock;
 
@@ -52,7 +56,8 @@ module reset_top;
         .address(8'h00), .write(1'b0), .write_data(32'b0), .read_data,
         .far_request, .far_command, .far_acknowledge(1'b0),
         .near_request(1'b0), .near_command(3'b0), .near_acknowledge,
-        .tx_clock, .rx_clock, .rxd('0), .d, .duty('0),
+        .tx_clock, .rx_clock, .rxd('0), .d, .duty('0), .wdet('0), .txphase, .txdist, .txwen,
+        .txref,
         .tx_data('0), .tx_word_clock, .rx_data, .rx_word_clock,
         .mid, .cal, .sela, .selb, .therm, .load, .launch, .dcc, .peak, .step, .fastgain,
         .fasttime, .slowgain, .slowtime, .tap, .skewrise, .skewfall, .trim, .dacsign, .dacfull,
@@ -60,12 +65,14 @@ module reset_top;
 
     // every output, in one vector
     localparam int WIDTH = 32 + 1 + 3 + 1 + LANES * (8 + 32 + 1 + 1 + 1 + 1 + 1 + 1 + 16 + 1
-                           + 3 + 4 + 2 + 5 + 4 + 3 + 4 + 3 + 3 + 3 + 3 + 24 + 1 + 16 + 16 + 7) + 1;
+                           + 3 + 4 + 2 + 5 + 4 + 3 + 4 + 3 + 3 + 3 + 3 + 24 + 1 + 16 + 16 + 7
+                           + 20 + 5 + 1) + 9 + 1;
     logic [WIDTH-1:0] outputs;
     assign outputs = {read_data, far_request, far_command, near_acknowledge, d, rx_data,
                       tx_word_clock, rx_word_clock, mid, cal, sela, selb, therm, load, launch,
                       dcc, peak, step, fastgain, fasttime, slowgain, slowtime, tap, skewrise,
-                      skewfall, trim, dacsign, dacfull, dacpart, daclsb, trace};
+                      skewfall, trim, dacsign, dacfull, dacpart, daclsb, txphase, txdist, txwen,
+                      txref, trace};
 
     // first bits sent by each lane
     logic [63:0] first_bits [LANES];

@@ -71,7 +71,7 @@ module training_top;
     logic [2:0]  near_to_far_command, far_to_near_command;
     logic        near_acknowledge, far_acknowledge, far_acknowledge_line;
     logic [7:0]  near_d, far_d, near_rxd, far_rxd;
-    logic        near_duty, far_duty;
+    logic        near_duty, far_duty, near_wdet, far_wdet;
 
     // pins that the model reads
     logic        near_mid, far_mid, near_cal, far_cal, near_sela, far_sela, near_selb, far_selb;
@@ -86,6 +86,10 @@ module training_top;
     logic [2:0]  near_fasttime, far_fasttime, near_slowtime, far_slowtime;
     logic [2:0]  near_tap, far_tap, near_skewrise, far_skewrise, near_skewfall, far_skewfall;
     logic [23:0] near_trim, far_trim;
+    logic [19:0] near_txphase, far_txphase;
+    logic [4:0]  near_txdist, far_txdist;
+    logic        near_txwen, far_txwen;
+    logic [8:0]  near_txref, far_txref;
     logic        near_trace, far_trace;
 
     // a silent far end never acknowledges
@@ -100,6 +104,8 @@ module training_top;
         .near_request(far_to_near_request), .near_command(far_to_near_command),
         .near_acknowledge(near_acknowledge),
         .tx_clock(near_tx), .rx_clock(near_rx), .rxd(near_rxd), .d(near_d), .duty(near_duty),
+        .wdet(near_wdet), .txphase(near_txphase), .txdist(near_txdist), .txwen(near_txwen),
+        .txref(near_txref),
         .tx_data(32'b0), .tx_word_clock(), .rx_data(), .rx_word_clock(),
         .mid(near_mid), .cal(near_cal), .sela(near_sela), .selb(near_selb), .therm(near_therm),
         .load(near_load), .launch(near_launch), .dcc(near_dcc), .peak(near_peak),
@@ -118,6 +124,8 @@ module training_top;
         .near_request(near_to_far_request), .near_command(near_to_far_command),
         .near_acknowledge(far_acknowledge),
         .tx_clock(far_tx), .rx_clock(far_rx), .rxd(far_rxd), .d(far_d), .duty(far_duty),
+        .wdet(far_wdet), .txphase(far_txphase), .txdist(far_txdist), .txwen(far_txwen),
+        .txref(far_txref),
         .tx_data(32'b0), .tx_word_clock(), .rx_data(), .rx_word_clock(),
         .mid(far_mid), .cal(far_cal), .sela(far_sela), .selb(far_selb), .therm(far_therm),
         .load(far_load), .launch(far_launch), .dcc(far_dcc), .peak(far_peak),
@@ -135,6 +143,7 @@ module training_top;
     logic [3:0]   near_data_mode = 0, far_data_mode = 0;
     logic [31:0]  near_shift = 0, far_shift = 0;
     logic [31:0]  near_duty_threshold = 0, far_duty_threshold = 0;
+    logic [31:0]  near_width_threshold = 0, far_width_threshold = 0;
     integer       near_base, far_base;
 
     // Only the words of a receive operation are ever counted, and each
@@ -149,13 +158,24 @@ module training_top;
         .far_clock(far_tx), .far_d(far_d), .rx_clock(near_rx), .drawing(near_drawing),
         .config_clock(near_config),
         .threshold(near_threshold), .data_mode(near_data_mode), .shift(near_shift),
-        .duty_threshold(near_duty_threshold), .rxd(near_rxd), .duty(near_duty));
+        .duty_threshold(near_duty_threshold), .width_threshold(near_width_threshold),
+        .rxd(near_rxd), .duty(near_duty), .wdet(near_wdet));
 
     front_end #(.SEED(23)) far_front (
         .far_clock(near_tx), .far_d(near_d), .rx_clock(far_rx), .drawing(far_drawing),
         .config_clock(far_config),
         .threshold(far_threshold), .data_mode(far_data_mode), .shift(far_shift),
-        .duty_threshold(far_duty_threshold), .rxd(far_rxd), .duty(far_duty));
+        .duty_threshold(far_duty_threshold), .width_threshold(far_width_threshold),
+        .rxd(far_rxd), .duty(far_duty), .wdet(far_wdet));
+
+    // The word that the pad's mean follows: a fixed word while the lane
+    // sends one, zero for PRBS, which the model takes as balanced.
+    logic [31:0] near_fixed_word, far_fixed_word;
+
+    assign near_fixed_word = near.lanes[0].slice.mode == 2'd2 ? near.lanes[0].slice.transmit.word
+                                                               : 32'b0;
+    assign far_fixed_word  = far.lanes[0].slice.mode == 2'd2 ? far.lanes[0].slice.transmit.word
+                                                             : 32'b0;
 
     // Counts every move of a pin that the model reads.
     integer near_strobe = 0, far_strobe = 0;
@@ -163,13 +183,15 @@ module training_top;
     always @(near_mid, far_mid, near_cal, near_sela, near_selb, near_therm, near_launch,
              near_dcc, near_peak, near_step, near_fastgain, near_fasttime, near_slowgain,
              near_slowtime, near_tap, near_skewrise, near_skewfall, near_trim, near_dacsign,
-             near_dacfull, near_dacpart, near_daclsb)
+             near_dacfull, near_dacpart, near_daclsb, near_txphase, near_txdist, near_txwen,
+             near_txref, near_fixed_word)
         near_strobe = near_strobe + 1;
 
     always @(far_mid, near_mid, far_cal, far_sela, far_selb, far_therm, far_launch,
              far_dcc, far_peak, far_step, far_fastgain, far_fasttime, far_slowgain,
              far_slowtime, far_tap, far_skewrise, far_skewfall, far_trim, far_dacsign,
-             far_dacfull, far_dacpart, far_daclsb)
+             far_dacfull, far_dacpart, far_daclsb, far_txphase, far_txdist, far_txwen,
+             far_txref, far_fixed_word)
         far_strobe = far_strobe + 1;
 
     // ------------------------------------------------------------------------
@@ -182,8 +204,9 @@ module training_top;
             $fwrite(trace_file, "%0d %0d %0d %0d %0d %0d %0d %0d ", near_step, near_fastgain,
                     near_fasttime, near_slowgain, near_slowtime, near_tap, near_skewrise,
                     near_skewfall);
-            $fwrite(trace_file, "%0d %0d %0d %0d %0d %0d\n", $signed(near.dac_code), near_dcc,
+            $fwrite(trace_file, "%0d %0d %0d %0d %0d %0d ", $signed(near.dac_code), near_dcc,
                     near_trim, near.control.measure_count, near.control.measure_failed, near_mid);
+            $fwrite(trace_file, "%0d %0d %0d\n", near_txphase, near_txdist, near_txref);
         end
 
     always @(posedge far_config)
@@ -193,8 +216,9 @@ module training_top;
             $fwrite(trace_file, "%0d %0d %0d %0d %0d %0d %0d %0d ", far_step, far_fastgain,
                     far_fasttime, far_slowgain, far_slowtime, far_tap, far_skewrise,
                     far_skewfall);
-            $fwrite(trace_file, "%0d %0d %0d %0d %0d %0d\n", $signed(far.dac_code), far_dcc,
+            $fwrite(trace_file, "%0d %0d %0d %0d %0d %0d ", $signed(far.dac_code), far_dcc,
                     far_trim, far.control.measure_count, far.control.measure_failed, far_mid);
+            $fwrite(trace_file, "%0d %0d %0d\n", far_txphase, far_txdist, far_txref);
         end
 
     // ------------------------------------------------------------------------
@@ -268,12 +292,14 @@ module training_top;
         result_file = $fopen(result_path, "w");
         $fwrite(result_file, "overrun %0d\ncycles %0d\n", overrun, near_cycles);
         near_read(8'h01, value); $fwrite(result_file, "near 1 %0d\n", value);
-        for (int index = 0; index < 7; index++) begin
+        near_read(8'h09, value); $fwrite(result_file, "near 9 %0d\n", value);
+        for (int index = 0; index < 8; index++) begin
             near_read(8'h80 + index, value);
             $fwrite(result_file, "near %0d %0d\n", 128 + index, value);
         end
         far_read(8'h01, value); $fwrite(result_file, "far 1 %0d\n", value);
-        for (int index = 0; index < 7; index++) begin
+        far_read(8'h09, value); $fwrite(result_file, "far 9 %0d\n", value);
+        for (int index = 0; index < 8; index++) begin
             far_read(8'h80 + index, value);
             $fwrite(result_file, "far %0d %0d\n", 128 + index, value);
         end

@@ -990,7 +990,10 @@ LAUNCH_LATE = 350e-12    # slowest tck2 delay and margin
 LAUNCH_SETTLE = 280e-12  # tck edges this long after the tck2 edge that took the code
 LAUNCH_CLEARANCE = 60e-12
 LAUNCH_KEEP = 40e-12     # tck edges this soon after the next take still hold the code
-LATE_START = 2.0e-9      # the late outputs carry a word behind txd, so they run later
+# The TX path starts from rest, and at ff_cold its divider and tck2 came up
+# as late as 1.8 ns, so every TX path window opens after this.
+TX_START = 2.5e-9
+LATE_START = TX_START
 LATE_SAMPLE = 6 * UI
 DIVIDER_LOAD = "{2f*cap_scale}"    # tx_clock_buffer input on each ck4 and ck2
 HELD_INPUT = 0.02        # V between the comparator inputs while only their clocks matter
@@ -1003,6 +1006,13 @@ RETIMER_CLOCKS = {"rck_0":   (2, 2, "0.55f", "0.55f"),
                   "rck_90":  (1, 1, "0.35f", "0.35f"),
                   "rck_180": (2, 5, "0.15f", "5.9f"),
                   "rck_270": (2, 2, "0.55f", "0.55f")}
+
+
+def trim_nets(net):
+    """tx_clock_buffer's width trim pins at their reset codes, the top bit of
+    each field set and the rest clear."""
+    fields = [pin for pin in net.pins["tx_clock_buffer"] if pin.startswith(("txphase", "txdist"))]
+    return {pin: "vdd" if pin[-1] == "4" else "0" for pin in fields}
 
 
 def clock_front(runs, stop, dcc_schedule):
@@ -1238,7 +1248,7 @@ def launch_runs(runs):
     vdd = runs.vdd
     net = runs.netlist
     sample = 2 * UI * 4
-    stop = LATE_START + LATE_SAMPLE + 10e-12
+    stop = TX_START + max(sample, LATE_SAMPLE) + 10e-12
 
     # whole TX path at launch 0, the replica's late pins on the serializer's
     # late outputs as in the lane
@@ -1247,7 +1257,7 @@ def launch_runs(runs):
     wired = {pin: output for outputs, pins, _ in groups for output, pin in zip(outputs, pins)}
     lines = [clock_front(runs, stop, [(0.0, 8)]),
              f"crotator_in_p d8p 0 {DIVIDER_LOAD}\ncrotator_in_n d8n 0 {DIVIDER_LOAD}\n",
-             net.instance("txclock", "tx_clock_buffer"),
+             net.instance("txclock", "tx_clock_buffer", trim_nets(net)),
              net.instance("serial", "tx_serializer"),
              net.instance("driver", "tx_driver"),
              net.instance("replica", "tx_replica", wired),
@@ -1268,9 +1278,9 @@ def launch_runs(runs):
     runs.run("launch_path", "".join(lines) + uic_transient(stop, outputs))
     table = runs.table("launch_path", outputs)
     time = table["time"]
-    window = (START, START + sample)
+    window = (TX_START, TX_START + sample)
     late = {outputs[0]: late_path(time, table["v(txd)"], table[f"v({outputs[0]})"], vdd,
-                                  (LATE_START, stop), delay)
+                                  (LATE_START, LATE_START + LATE_SAMPLE + 10e-12), delay)
             for outputs, _, delay in groups}
     pad_edges = np.concatenate([timing.crossings(time, table["v(pad)"], vdd / 2, rising, *window)
                                 for rising in (True, False)])
@@ -1293,7 +1303,7 @@ def launch_runs(runs):
         lines.append(f"rsrc{index} {name}_src {name} 100\ncw{name} {name} 0 {SPINE}\n")
     lines.append(decks.pwl("srcck2", "ck2_src", *decks.square(tck2_period, FIRST_RISE, stop, vdd)))
     lines.append(f"rsrcck2 ck2_src ck2 100\ncwck2 ck2 0 {SPINE}\n")
-    lines.append(net.instance("txclock", "tx_clock_buffer"))
+    lines.append(net.instance("txclock", "tx_clock_buffer", trim_nets(net)))
     for node in ("tck_0", "tck_90", "tck_180", "tck_270", "tck2"):
         lines.append(f"cw{node} {node} 0 {SPINE}\ncserial_{node} {node} 0 {DIVIDER_LOAD}\n")
     # the first cycle is left out, because at ss_cold tck2 starts late

@@ -1,8 +1,10 @@
 // ----------------------------------------------------------------------------
 // logic_registers.sv : lane register words and replica pins of two lanes
 // ----------------------------------------------------------------------------
-// Prints "read STAGE LANE ADDRESS VALUE" for the seven words of each lane and
-// "pins STAGE LANE ..." with the replica pins, after reset and after writes.
+// Prints "read STAGE LANE ADDRESS VALUE" for the eight words of each lane,
+// "pins STAGE LANE ..." with the replica pins, "width STAGE LANE ..." with the
+// width pins and "reference STAGE ..." with the shared txref pins and word 9,
+// after reset and after writes.
 
 `timescale 1ps/1ps
 
@@ -16,6 +18,10 @@ module logic_registers;
     logic [LANES*5-1:0] step;
     logic [LANES*4-1:0] fastgain, slowgain;
     logic [LANES*3-1:0] fasttime, slowtime, tap, skewrise, skewfall;
+    logic [LANES*20-1:0] txphase;
+    logic [LANES*5-1:0] txdist;
+    logic [LANES-1:0]   txwen;
+    logic [8:0]         txref;
 
     always #5000 config_clock = !config_clock;
 
@@ -23,7 +29,8 @@ module logic_registers;
         .config_clock, .reset_n, .address, .write, .write_data, .read_data,
         .far_request(), .far_command(), .far_acknowledge(1'b0),
         .near_request(1'b0), .near_command(3'b0), .near_acknowledge(),
-        .tx_clock('0), .rx_clock('0), .rxd('0), .d(), .duty('0),
+        .tx_clock('0), .rx_clock('0), .rxd('0), .d(), .duty('0), .wdet('0), .txphase, .txdist,
+        .txwen, .txref,
         .tx_data('0), .tx_word_clock(), .rx_data(), .rx_word_clock(),
         .mid(), .cal(), .sela(), .selb(), .therm(), .load(), .launch(), .dcc(), .peak(),
         .step, .fastgain, .fasttime, .slowgain, .slowtime, .tap, .skewrise, .skewfall, .trim(),
@@ -38,7 +45,7 @@ module logic_registers;
 
     task automatic show(input string stage);
         for (int lane = 0; lane < LANES; lane++) begin
-            for (int word = 0; word < 7; word++) begin
+            for (int word = 0; word < 8; word++) begin
                 @(negedge config_clock);
                 address = 8'h80 + 8 * lane + word;
                 @(negedge config_clock);
@@ -48,7 +55,13 @@ module logic_registers;
                      fastgain[4*lane +: 4], fasttime[3*lane +: 3], slowgain[4*lane +: 4],
                      slowtime[3*lane +: 3], tap[3*lane +: 3], skewrise[3*lane +: 3],
                      skewfall[3*lane +: 3]);
+            $display("width %s %0d %b %b %b", stage, lane, txphase[20*lane +: 20],
+                     txdist[5*lane +: 5], txwen[lane]);
         end
+        @(negedge config_clock);
+        address = 8'h09;
+        @(negedge config_clock);
+        $display("reference %s %b %0d", stage, txref, read_data);
     endtask
 
     initial begin
@@ -61,9 +74,12 @@ module logic_registers;
         put(8'h8E, 32'hFFFF_FFFF);
         put(8'h89, 32'h1300_0000);
         put(8'h8A, 32'h0000_0F05);
+        put(8'h8F, 32'hFFFF_FFFF);
+        put(8'h09, 32'h00C3_0040);
         show("ones");
 
         put(8'h8E, 32'h0215_6305);
+        put(8'h8F, 32'h0133_2A8C);
         show("pattern");
         $finish;
     end

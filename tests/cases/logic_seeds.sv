@@ -16,7 +16,8 @@ module logic_seeds;
 
     generate
         for (genvar l = 0; l < LANES; l++) begin : lanes
-            lane_tx #(.INDEX(l)) transmit (.clock, .reset_n, .mode, .data(32'h1234_5678),
+            lane_tx #(.INDEX(l)) transmit (.clock, .reset_n, .mode, .pattern(4'd0),
+                                           .data(32'h1234_5678),
                                            .word_clock(word_clock[l]), .d(d[8*l +: 8]));
 
             // every word with the mode that made it, the reset word first
