@@ -510,3 +510,61 @@ pad less ref at the fixed step code 16 reaches 21.3 mV at tt_rc_high.
 This is the hybrid before the CTLE and before echo calibration, so the
 20 mV residual echo row, which is at the CTLE output after training, is
 not judged here.
+
+10.5 Margin DAC after its reference rework
+------------------------------------------
+
+The DAC's range used to follow the supply less a gate voltage and fell to
+69.6 and 72.5 mV at ss_hot_rc_low and ss_cold_rc_low. Its reference is now
+held at 0.6 of the supply by an amplifier, and its block testbench steps
+the codes in a transient from code 0, both signs, as the dac bench does,
+so only code 0 needs an operating point. ``make crossed BLOCK=dac`` was
+rerun on commit 866e9da's netlist (schematic, nominal devices). The table
+gives the range, the largest step and the monotonicity at each crossing.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Range
+     - Largest step
+     - Monotonic
+   * - ss_cold_hv
+     - 121.1 mV
+     - 1.08 mV
+     - yes
+   * - ss_hot_hv
+     - 122.0 mV
+     - 1.31 mV
+     - yes
+   * - ff_hot_lv
+     - 113.6 mV
+     - 1.17 mV
+     - yes
+   * - tt_rc_low
+     - 114.8 mV
+     - 1.12 mV
+     - yes
+   * - tt_rc_high
+     - 118.0 mV
+     - 1.23 mV
+     - yes
+   * - ss_hot_rc_low
+     - 101.8 mV
+     - 1.57 mV
+     - yes
+   * - ss_cold_rc_low
+     - 104.1 mV
+     - 1.18 mV
+     - yes
+   * - ff_cold_rc_high
+     - 124.2 mV
+     - 1.28 mV
+     - yes
+
+Every crossing now holds the 75 mV of the dac_range row with at least 26
+mV to spare, and the output common mode moves 1.0 to 5.4 mV over the codes.
+The other blocks were not rerun at the crossings after this round's
+changes to the TX blocks (balanced driver and mux, trimmed TX clock buffer,
+new width detector), so the tables above for those blocks describe the
+earlier netlists.

@@ -849,7 +849,7 @@ their quarter positions behind rck_0.
 
 The sweeps above come from the rotator before its restoring stages were
 sized against mismatch. The ``rotator`` bench (``make rotator-bench
-CORNER=C``, ``signoff/rotator.toml``, outside CI) runs the nominal sweep and
+CORNER=C``) runs the nominal sweep and
 four ``delvtrand`` seeds (25 mV over sqrt(nfin)) over all 128 codes and the
 wrap, trapezoidal at 2 ps, and takes the worst of the runs and the four rck
 phases. With that earlier sizing it gave the figures below (schematic).
@@ -914,9 +914,36 @@ sweeps of 128 codes and the wrap at each corner) and gave the figures below.
      - 128, yes (every run)
      - 128, yes (every run)
 
-Every rotator row is met at both slow corners. The bench still stands outside
-CI, because each corner ran 59 minutes on one core against the 10 CPU minutes
-allowed, so the rows stay on the pending list with these figures.
+Every rotator row is met at both slow corners.
+
+The bench now runs inside CI (``signoff/gemtwin.toml``, bench ``rotator``).
+Codes c and c + 64 set the same pins, so each rck output is swept over one
+8 GHz turn and the wrap (66 code windows of 1.5 rck periods), and its codes
+64 to 127 are its own first turn one 8 GHz period later. The two seam steps
+(63 to 64 and 127 to 0) come from the wrap windows measured on the same
+output, and no output's edges enter another's sequence, where the
+quadrature error would show as a false seam step. The forwarded clock is a
+sine pair, and 0.35 fF on d8p and d8n stands in for the TX divider. On
+mismatch seed 4 at ss_hot, a two-turn sweep matched the one-turn derivation
+within 0.071 ps in every step. Single runs of the bench (schematic, nominal
+and four seeds, 128 codes each) gave the figures below, after the stack-net
+wire loads of this round.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - ss_hot
+     - ss_cold
+   * - largest step
+     - 2.90 ps
+     - 2.74 ps
+   * - codes found, monotonic
+     - 128, yes (every run)
+     - 128, yes (every run)
+   * - CPU
+     - 14.1 min
+     - 17.0 min
 
 Code steps were checked for glitches by the ``glitch`` bench on the schematic
 (``signoff sim signoff/gemtwin.toml glitch --corner C``). The rot code steps
@@ -1056,6 +1083,19 @@ each alone at ss_hot) is not corrected, and no row covers it.
 
 9. Margin DAC and CTLE
 ======================
+
+The DAC's segment current is set by a reference resistor whose lower end
+an amplifier (32-fin pair, mirror load, 20 kohm tail) holds at 0.6 of the
+supply, so the range follows the supply alone and no longer the gate
+voltage of a slow device. Unit sources have 2 fins, the source mirror 192,
+and an off copy of the mirror sends its leakage to the other output so
+that the step across the sign change stays near one LSB. The DAC draws 54
+uA more than before at tt. With this reference the ``dac`` bench (8
+seeds, schematic, single runs of ``signoff sim`` before the clean-clone CI
+of 866e9da) gave a worst range of 102.8, 99.3, 93.1 and 104.9 mV and a
+largest step of 1.61, 1.47, 1.54 and 1.70 mV at tt, ss_hot, ss_cold and
+ff_cold, monotonic with every seed, and the crossed corners hold 101.8 mV
+or more (section 10.5). The tables below come from the earlier reference.
 
 The DAC figures come from ``make dac`` (every code at the comparator inputs
 with the CTLE loads, nominal devices), the CTLE figures from ``make ctle``,

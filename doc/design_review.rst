@@ -659,7 +659,7 @@ was drawn.
 8. Findings on the corners work and their coverage
 ==================================================
 
-The findings R1 to R5 on the corners work were taken as follows. The run or
+The findings R1 to R12 on the corners work were taken as follows. The run or
 test named in the last column is the one that covers each, and a row still
 missed stands on the pending list.
 
@@ -712,6 +712,53 @@ missed stands on the pending list.
        most three passes), launch again at the trimmed codes; rot is now
        trained with this end's transmitter at mid.
      - The logic bench's off_grid and no_tap cases.
+   * - R6
+     - Pulse-width distortion at the pad from the driver's NOR stage and
+       the mux pull-up.
+     - NOR NMOS 12 fins, mux PMOS 7 fins, the replica's input stage 6 fins.
+       High and low bits of 62.7 and 62.1 ps at ss_hot, nominal, launch 4
+       (own deck, schematic).
+     - The txwidth bench, which stops in its table deck this round
+       (tx_ui_width_spread on the pending list).
+   * - R7
+     - Mismatch in each TX clock block alone breaks the width row.
+     - Per-boundary delay trims and a distortion trim in tx_clock_buffer,
+       the detector of section 9 and the logic's width step with a status
+       bit, run before echo calibration and again at its launch code. No
+       TX divider of its own.
+     - The logic bench's tx_width and failing-width cases (the synthetic
+       model's codes within one code of the known answer); the txwidth
+       bench on 4 seeds, not yet giving a figure.
+   * - R8
+     - The TX clock buffer's ramps were slower than their RC.
+     - 3 kohm ramp resistors for the 100 fins of slice gate on each ramp.
+     - The glitch bench (0 faults at tt, ss_hot and ff_cold) and the
+       txwidth bench.
+   * - R9
+     - 10101010 hides data-dependent timing.
+     - The txwidth bench adds 128 UI of PRBS7 and the own row
+       tx_edge_phase_spread. The mux node was not made lighter.
+     - tx_edge_phase_spread, not yet measured (pending list).
+   * - R10
+     - Size reasons that the devices don't match.
+     - The comments of tx_driver's NOR devices, clk_dcc and clk_divider
+       now state their loads. The NAND half and the new trim stages are
+       not measured against their comments.
+     - Reading only (pending: size_reasons_open).
+   * - R11
+     - The CPU records were stale.
+     - The README's CPU table is taken from the last whole CI run.
+     - The README's CPU section and the budget rows of the pending list.
+   * - R12
+     - The rotator bench swept the same 64 pin settings twice.
+     - One turn and the wrap on each output, each output's 128 positions
+       from its own turn, seams from its own wrap windows, a sine-driven
+       forwarded clock, trapezoidal at 2 ps; the quadrature and glitch
+       benches on the trapezoidal rule at 2 ps where it measured closer to
+       a 0.5 ps gear reference (doc/failures.rst, section 9).
+     - The four rotator rows inside CI, and a test of the one-turn
+       derivation against a two-turn sweep on mismatch seed 4 at ss_hot
+       (steps within 0.071 ps, positions within 0.153 ps).
 
 9. Review of the TX width trims before their design
 ===================================================
@@ -787,3 +834,12 @@ the findings and what was taken.
        word-periodic width error can't be seen by nibble-periodic words.
      - One interface for all three, a logic case in which the width step
        fails, and every UI index's width printed by the bench.
+
+What was built after the review differs from its fixes in three places.
+The distortion trim sits on the TX clock buffer's fall lines rather than
+in the predriver, because the model traces the predriver from the
+netlist. The boundary trims have 5 bits and the reference 9 bits (about
+0.5 mV a code). The 5-bit capacitor values were last changed without a
+rerun, and the txwidth bench stops in its table deck at an end code of
+the trims, so no figure of the trimmed widths exists yet (W3, W5 and W7
+are unmeasured).

@@ -866,3 +866,146 @@ bench can only reach 20 minutes with fewer devices. The plan's TX clock
 change (launch trim on 8 GHz phases ahead of a TX divider copy) removes
 about 200, and the rotator's and the TX clock buffer's code registers hold
 222 devices that never switch in a lane run.
+
+9. Corners work: widths, DAC, rotator and solver
+================================================
+
+9.1 Stalls at ff_cold from floating stack nets
+----------------------------------------------
+
+The ff_cold lane deck stopped at a 2 ps maximum step at 1.36 ns with
+"trouble with node xlane.xreceiver.outn2", and at 1.5 ps later on, and cost
+57.3 CPU minutes at 1 ps in the clean-clone CI of 1cf60ef. The receiver
+was quiet at that instant. ngspice names the first unconverged net in
+netlist order, and at the last accepted point 154 nets sat outside the
+rails (-0.15 to +0.89 V at 0.735 V), every one a series net inside a
+transistor stack with no wire load. The kit's BSIM-CMG card has no junction
+capacitance, so such a net holds only overlap charge and floats on clock
+feedthrough. On CI's own ff_cold deck, loads on the retimer alone, on the
+clock blocks with the retimer, or on the TX blocks alone still stopped
+(2.28, 1.53 and 1.61 ns), while 0.15 fF on all 435 stack nets ran through
+at 2 ps in 1,010 CPU s (1,724 s at 1 ps). The fix is the project's own
+wire-load rule applied to the stack nets it had skipped: clk_divider,
+clk_dcc, clk_rotator (its generator), rx_retimer and every latch and flop
+of the TX generators. A 50 aF capacitor on every node also ran through but
+put the sampling clocks 5.8 ps late, and was not taken. With the loads the
+TX path started later at ff_cold (txd at 1.80 ns), so the model's TX path
+windows now open at 2.5 ns.
+
+9.2 Rotator bench CPU
+---------------------
+
+The one-turn sweep on the whole clock deck cost about 17 CPU minutes a
+slow corner. The pulse sources' breakpoints and the TX divider's devices
+took most of it, so the bench drives the forwarded clock from a sine pair
+and puts 0.35 fF on d8p and d8n in place of the TX divider (no step moved
+by more than 0.023 ps). The trapezoidal rule at 5 ps with trtol=1 stopped
+at 5.06 ns at ss_hot and was not used. Against a gear reference at 0.5 ps
+(ss_hot, nominal, 256 steps, 606 CPU s) the settings measured as below,
+and trapezoidal at 2 ps was taken, since gear at 1 ps cannot fit five
+sweeps in 15 minutes.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Setting
+     - Largest step difference
+     - RMS difference
+     - CPU s
+   * - trapezoidal 2 ps (taken)
+     - 0.089 ps
+     - 0.030 ps
+     - 208
+   * - trapezoidal 2.5 ps
+     - 0.145 ps
+     - 0.055 ps
+     - 189
+   * - trapezoidal 3 ps
+     - 0.301 ps
+     - 0.109 ps
+     - 135
+   * - gear 2 ps
+     - 0.279 ps
+     - 0.095 ps
+     - 208
+   * - gear 1 ps
+     - 0.049 ps
+     - 0.016 ps
+     - 338
+
+The model's rotator table was tried with a 375 ps hold. Against a 750 ps
+hold it left edges up to 0.35 ps off (0.21 ps without the first code after
+start-up), where 500 ps stays within 0.137 ps, so the hold stays at 500 ps.
+
+9.3 Quadrature and glitch benches on the trapezoidal rule
+---------------------------------------------------------
+
+The quadrature bench's largest error against a gear reference at 0.5 ps:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Gear 0.5 ps
+     - Gear 1 ps (before)
+     - Trapezoidal 2 ps (taken)
+   * - ss_cold
+     - 0.2416 ps, 194 s
+     - 0.2456 ps, 114 s
+     - 0.2558 ps, 80 s
+   * - ss_hot
+     - 0.3897 ps, 199 s
+     - 0.5506 ps, 111 s
+     - 0.3782 ps, 79 s
+
+The glitch bench at ss_hot on the trapezoidal rule at 2 ps came within 0.05
+ps of its 0.5 ps gear reference in every figure, at 112 CPU s against 150 s
+before and 344 s for the reference. Both benches stopped at ff_cold before
+the stack-net loads; a stopped deck now runs once more with gear at 1 ps.
+
+9.4 TX width trims
+------------------
+
+Trimming the TX clock drivers by their strength gives steps that go as
+1/G, so no sizing met a 1 ps step with a 10 ps range; the trims became
+switched capacitors on two-inverter delay lines ahead of a two-high driver
+stack whose pull-up and pull-down take separately delayed edges. An NMOS
+capacitor switch on a node whose timed edge falls conducts while off, so
+each switch type follows its node's timed edge. Capacitor values corrected
+for the switch plate's wire and junction load still left the small bits
+too heavy (0.53, 0.8, 1.4 and 2.9 ps at ss_hot), and the last correction
+was not simulated. A distortion trim in the serializer's predriver would
+have broken the model's predriver tracer, so it sits on the tck fall lines
+of the clock buffer instead, still ahead of the driver and replica split.
+
+The detector's first reference ladder (80 kohm legs, 1-fin inverters) had
+a -0.5 mV step; 320 kohm legs with wider inverters on the top bits made it
+monotonic (8-bit version at tt, 1.09 mV a code, 1.8 mV offset nominal).
+The 9-bit version was not simulated.
+
+In the logic, a 4-bit bisection midpoint overflowed and looped forever
+(sums widened to 10-bit codes and 11-bit sums); comparing detector counts
+at one reference saturated when patterns sat more than about 2 mV apart
+(replaced by sums of flip codes); and single-one words sit about 97 mV
+below mid, outside the detector's range, so only half-high words are used.
+
+The txwidth bench in its new form stops in its table deck at ss_hot seed 1
+(a pad UI about 29 ps long at an end code of the trims falls outside the
+bench's 0.5 UI edge window), so the second attempt at tx_ui_width_spread
+has no figure (pending list).
+
+9.5 Margin DAC range at the crossings
+-------------------------------------
+
+The range followed the supply less a gate voltage, so it fell 31% at
+ss_hot_rc_low (69.6 mV). A five-transistor amplifier now holds the
+reference resistor at 0.6 of vdd, so the range moves only with vdd (101.8
+to 124.2 mV nominal at every crossing). At code 0 the mirror's off leakage
+(0.68 uA at ff_hot_lv) doubled the sign step (1.905 mV); an off copy sends
+the same leakage to the other output (1.24 mV). The block testbench's DC
+sweep found no operating point at cold crossings and needed gmin stepping
+everywhere, so it now steps the codes in a transient from code 0 as the
+dac bench does. At ff_cold the divider branches on the sink bus keep only
+55 mV of stack headroom at full scale, which leaves a smallest step of 0.13
+mV on one seed (still monotonic); a lower splitter gate gave 110 mV but
+raised the carry step to 1.6 mV at tt and was not taken.
