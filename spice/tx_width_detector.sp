@@ -8,7 +8,7 @@
 * Pad filter
 * ----------------------------------------------------------------------------
 * Three poles near 0.3 ns leave about 0.5 mV of a 1100 pattern's 4 GHz ripple
-* and settle within 0.1 mV in about 5 ns at tt. The ripple is the same at
+* and settle within 0.1 mV in about 5 ns at tt, by calculation. The ripple is the same at
 * every sample of one pattern, because tck2 is locked to the word.
 rpad1   pad      filt1    {16k*res_scale}
 cpad1   filt1    vss      {20f*cap_scale}
@@ -22,7 +22,7 @@ csense  sense    vss      {10f*cap_scale}
 * ----------------------------------------------------------------------------
 * An R-2R ladder on inverted code bits pulls sense down by 0.286 of its
 * output, so the pad mean that puts sense at vdd/2 rises by about 0.55 mV a
-* code. Every leg sees its inverter's resistance in series with 320 kohm,
+* code by calculation (an 8-bit version measured 1.09 mV a code at tt). Every leg sees its inverter's resistance in series with 320 kohm,
 * and the inverter widths grow with the weight from bit 4 up, so that the
 * difference between pmos and nmos resistance moves no bit by more than a
 * tenth of a code.

@@ -5,7 +5,7 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from netlist_cells import flop, inv, wire, align
+from netlist_cells import flop, inv, wire, align, overrides
 
 OUTPUT = Path(__file__).resolve().parent.parent / "spice" / "tx_clock_buffer.sp"
 
@@ -16,15 +16,7 @@ S = dict(ramp=6, slices="4-4-3-2-2-3-4-5", sharp=4, couple=4, retime=2, ramp_r=3
          distcap=0.052, distsw="1-1-1-1-2", risefix=0.9)
 JUNCTION = 0.045   # fF of switch junction on a plate, each fin
 
-# name=value arguments override sizes, and out=PATH the netlist, for sizing runs
-for argument in sys.argv[1:]:
-    key, _, value = argument.partition("=")
-    if key == "out":
-        OUTPUT = Path(value)
-    elif key in S:
-        S[key] = type(S[key])(value)
-    else:
-        sys.exit(f"unknown size {key}")
+OUTPUT = overrides(sys.argv[1:], S, OUTPUT)
 
 PHASES = ("0", "90", "180", "270")
 SLICES = range(1, 8)
@@ -217,9 +209,10 @@ w("* fall to lengthen the high bits. Each driver is a two-high stack whose outer
 w("* copies of sharp: its pull-up waits for the rise copy, its pull-down for")
 w("* the fall copy, and the output floats for the few ps between. A delay line")
 w("* is two inverters with binary capacitors switched onto one of its nodes,")
-w("* which keeps the steps even. The boundary capacitors were set from a sweep")
-w("* of every code at ss_hot: a plate's wire and switch junction make a small")
+w("* which keeps the steps even. A plate's wire and switch junction make a small")
 w("* capacitor weigh more than its value, so the low bits are smaller than binary.")
+w("* The boundary capacitors are computed from a sweep of every code at ss_hot")
+w("* made on earlier values, and these values have not been simulated.")
 units = [int(value) for value in S["trimsw"].split("-")]
 dist_units = [int(value) for value in S["distsw"].split("-")]
 
@@ -256,7 +249,7 @@ def trim_line(name, source, field, edge):
             switched_cap(f"{name}t{bit}", low, f"{field}_{bit}", 0, units[bit], "n", value)
     inv(w, f"{name}out", low, late, S["lineout"], "drives one stack device")
     if edge == "fall":
-        # a cleared bit's capacitor delays the fall, so the pad's rises
+        # a cleared bit's capacitor delays the fall, and with it the pad's rise
         for bit in range(5):
             switched_cap(f"{name}d{bit}", low, f"txdist{bit}", S["distcap"] * 2 ** bit, dist_units[bit], "p")
         for bit, value in enumerate(float(item) for item in S["fallcaps"].split("-")):

@@ -5,22 +5,14 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from netlist_cells import latch, flop, inv, wire, align
+from netlist_cells import latch, flop, inv, wire, align, overrides
 
 OUTPUT = Path(__file__).resolve().parent.parent / "spice" / "tx_serializer.sp"
 
 # fins and femtofarads
 S = dict(muxp=7, muxn=6)
 
-# name=value arguments override sizes, and out=PATH the netlist, for sizing runs
-for argument in sys.argv[1:]:
-    key, _, value = argument.partition("=")
-    if key == "out":
-        OUTPUT = Path(value)
-    elif key in S:
-        S[key] = type(S[key])(value)
-    else:
-        sys.exit(f"unknown size {key}")
+OUTPUT = overrides(sys.argv[1:], S, OUTPUT)
 out = []
 w = out.append
 rule = "* " + "-" * 76

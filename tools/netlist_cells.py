@@ -1,6 +1,9 @@
 # ----------------------------------------------------------------------------
 # netlist_cells.py : latch, flop and inverter writers for generators
 # ----------------------------------------------------------------------------
+import sys
+from pathlib import Path
+
 WIRE = "{0.15f*cap_scale*wire_scale}"
 
 def wire(w, nets):
@@ -56,3 +59,17 @@ def align(lines):
         text = " ".join(tok.ljust(widths[(len(tokens), i)]) for i, tok in enumerate(tokens))
         out.append(f"{text}  $ {note}" if note else text.rstrip())
     return out
+
+
+def overrides(arguments, sizes, output):
+    """name=value arguments override sizes in place, and out=PATH the
+    netlist, for sizing runs. Returns the netlist path."""
+    for argument in arguments:
+        key, _, value = argument.partition("=")
+        if key == "out":
+            output = Path(value)
+        elif key in sizes:
+            sizes[key] = type(sizes[key])(value)
+        else:
+            sys.exit(f"unknown size {key}")
+    return output

@@ -44,9 +44,11 @@ means the statistical model built from block runs at that corner. Rows that
 are not met or not built yet are listed in `signoff/pending`, and the
 datasheet (`doc/datasheet.rst`) has the block figures.
 
-Every figure comes from the whole CI run of 1cf60ef below, on this
-machine, except the rotator bench, which stands outside CI and ran at
-5fe0d36 (the datasheet names every run). The lane bench runs the whole
+Rows marked 866e9da come from the whole CI run of 866e9da below, on
+this machine, after the TX edges were balanced and trimmed, the DAC's
+reference regulated and the rotator bench taken into CI; the other rows
+come from the whole CI run of 1cf60ef, before those changes (the
+datasheet names every run). The lane bench runs the whole
 transistor lane through the channel on the codes that the logic trained on
 the model at that corner. After 2.25 ns of settling the far end idles at
 mid for 130 UI while this end sends PRBS7, which gives the echo residue, and
@@ -59,26 +61,27 @@ error rate.
 | PRBS7 errors received, both ways at once | 0 | 0 | 0 | 0 | 0 | schematic | 136 to 144 |
 | PRBS7 errors at the far slicer, both ways at once | 0 | 0 | 0 | 0 | 0 | schematic | 136 to 144 |
 | PRBS7 bits checked, received / sent | 136 / 136 | 136 / 136 | 136 / 136 | 136 / 144 | at least 127 | schematic | |
-| Power of one end, energy over 32 Gb/s | 5.16 mW, 0.161 pJ/bit | 4.16 mW, 0.130 pJ/bit | 3.93 mW, 0.123 pJ/bit | 6.89 mW, 0.215 pJ/bit | 0.5 pJ/bit at tt (stretch 0.35) | schematic | 136 |
+| Energy over 32 Gb/s, one end (866e9da) | 0.170 pJ/bit | 0.140 pJ/bit | 0.130 pJ/bit | 0.225 pJ/bit | 0.5 pJ/bit at tt (stretch 0.35) | schematic | 136 |
 | Eye height at the comparator inputs, transistors / model | 181.8 / 171.0 mV | 169.4 / 154.8 mV | 179.5 / 165.6 mV | 149.5 / 142.4 mV | none | schematic and model | 136 |
 | Model against transistors, eye height | 6.0 % | 8.6 % | 7.8 % | 4.8 % | 20 % | model and schematic | 136 |
 | Sampling instant, model against lane, worst comparator | 0.09 ps | 0.21 ps | 0.12 ps | 1.93 ps | 3 ps | model and schematic | 136 |
 | Trained rot, launch; step, fastgain, fasttime, slowgain, slowtime, tap, skewrise, skewfall | 34, 7; 16, 8, 5, 8, 5, 0, 1, 6 | 34, 0; 8, 5, 4, 7, 3, 0, 2, 3 | 12, 3; 11, 6, 5, 8, 3, 0, 4, 3 | 24, 2; 26, 11, 5, 10, 5, 1, 2, 5 | none | logic on the model | |
 | Statistical eye height at 1e-12, trained codes (model's best codes) | 105.6 (109.2) mV | 93.4 (100.0) mV | 100.7 (111.9) mV | 85.5 (88.4) mV | 30 mV at ss_hot and ss_cold | model | statistical |
-| Statistical eye width at 1e-12, trained codes (model's best codes) | 0.364 (0.616) UI | 0.408 (0.524) UI | 0.296 (0.512) UI, missed | 0.548 (0.588) UI | 0.35 UI at ss_hot and ss_cold (stretch 0.5) | model | statistical |
+| Statistical eye width at 1e-12, trained codes (866e9da) | | 0.504 UI | 0.372 UI | | 0.35 UI at ss_hot and ss_cold (stretch 0.5) | model | statistical |
 | rck quarter-position error, 8 codes in all quadrants | 0.27 ps | 0.55 ps | 0.25 ps | 0.23 ps | 3 ps (own row) | schematic | 8 codes |
 | Far level droop over 1024 far zeros, CTLE output | 0.08 % | 0.18 % | 0.18 % | 0.02 % | 1 % (own row) | schematic | 1152 |
 | Far swing change between local 0 and 1 | 0.07 % | 0.27 % | 0.32 % | 0.07 % | 1 % (own row) | schematic | step |
-| Comparator offset after trim, 16 seeds of 4 | 9.99 mV | | | | 10 mV at tt | schematic | 64 comparators |
+| Comparator offset after trim, 16 seeds of 4 (866e9da) | 11.33 mV (missed) | | | | 10 mV at tt | schematic | 64 comparators |
 | Comparator offset at trim 32, 16 seeds of 4 | 40.1 mV | | | | reported | schematic | 64 comparators |
-| Margin DAC range, smaller sign, worst of 8 seeds | 94.8 mV | 80.3 mV | 80.6 mV | 108.8 mV | at least 75 mV | schematic | 256 codes |
-| Margin DAC largest step, worst of 8 seeds | 1.31 mV | 1.39 mV | 1.17 mV | 1.48 mV | 2 mV | schematic | 256 codes |
+| Margin DAC range, smaller sign, worst of 8 seeds (866e9da) | 102.8 mV | 99.3 mV | 93.1 mV | 104.9 mV | at least 75 mV | schematic | 256 codes |
+| Margin DAC largest step, worst of 8 seeds (866e9da) | 1.61 mV | 1.47 mV | 1.54 mV | 1.70 mV | 2 mV | schematic | 256 codes |
 | Clock faults while codes step with skewed pins | 0 | 0 | 0 | 0 | 0 | schematic | every carry |
 | Duty error after duty calibration, 4 seeds | 0.29 ps | 0.51 ps | 0.44 ps | 0.56 ps | 2 ps at ss_hot and ss_cold (own row) | schematic | 4 seeds |
-| UI width spread at the pad, 4 seeds, launch 0, 4, 7 | | 30.9 ps (missed) | 19.2 ps (missed) | | 6.25 ps (own row) | schematic | 4 seeds |
-| Echo residue at the lane's sampling instants, far end idle | 21.5 mV | 34.5 mV | 36.2 mV | 25.6 mV | 20 mV (missed, pending) | schematic | 130 |
-| Model's residue on the same bits at the lane's instants, difference | 26.2 mV, 4.6 mV | 23.3 mV, 11.2 mV | 28.4 mV, 7.8 mV | 36.9 mV, 11.3 mV | 3 mV (own row, missed, pending) | model and schematic | 130 |
-| Rotator largest step, 128 codes, nominal and 4 seeds (5fe0d36, outside CI) | | 2.81 ps | 2.71 ps | | 3 ps, monotonic, 128 codes | schematic | 5 sweeps |
+| UI width spread at the pad, 4 seeds, launch 0, 4, 7, trained width codes (866e9da) | | no figure (bench stops) | 26.3 ps (missed) | | 6.25 ps (own row) | schematic | 4 seeds |
+| Pad edge-phase peak to peak, PRBS7, 4 seeds (866e9da) | | no figure | 13.2 ps (missed) | | 6.25 ps (own row) | schematic | 128 UI a seed |
+| Echo residue at the lane's sampling instants, far end idle (866e9da) | 28.9 mV | 30.0 mV | 37.6 mV | 34.3 mV | 20 mV (missed, pending) | schematic | 130 |
+| Model's residue on the same bits at the lane's instants, difference (866e9da) | 29.4 mV, 0.5 mV | 21.3 mV, 8.8 mV | 21.0 mV, 16.6 mV | 36.4 mV, 2.1 mV | 3 mV (own row, missed, pending) | model and schematic | 130 |
+| Rotator largest step, 128 codes, nominal and 4 seeds (866e9da) | | 2.90 ps | 2.74 ps | | 3 ps, monotonic, 128 codes | schematic | one turn and the wrap, 5 runs |
 
 The model's rates are estimates. They assume the CTLE's input-referred noise
 from a `.noise` run (about 1.8 mV rms), 1.0 mV rms of comparator noise, 0.5
@@ -94,9 +97,10 @@ quadrature 1 UI apart instead of five delay lines, a departure from the plan
 reviewed in `doc/design_review.rst`, section 6. The 128-fin duty detector
 moved the ss_hot quadrature error from 0.40 to 0.55 ps.
 
-The logic bench (no corners) gave 0 failures in 11 cases and 0 unknown
+The logic bench (no corners) gave 0 failures in 13 cases (866e9da) and 0 unknown
 outputs after reset, among them the replica optimum off the search grid,
-a best tap of 0 and the per-lane PRBS seeds. The planted faults are a PRBS7
+a best tap of 0, the per-lane PRBS seeds, the TX width step and a width step
+that cannot succeed. The planted faults are a PRBS7
 checker tap one bit off (logic_failures), the CTLE's ref branch capacitor a
 decade small (eye_height at ss_hot and ss_cold) and a margin DAC bus switch
 on vdd (an own row that repeats dac_monotonic at tt).
@@ -154,28 +158,29 @@ listed in `signoff/pending`.
 ### CPU
 
 The table gives the CPU time of each bench at each corner as it printed it in
-the whole CI run of 1cf60ef below, with up to eight runs sharing the 8
-cores. The lane holds about 3,180 devices.
+the whole CI run of 866e9da below, with up to eight runs sharing the 8
+cores. The model's figure is the sum of its printed block-run fields,
+which may overlap, since it prints no total.
 
 | Bench | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
-| lane, whole bench | 26.8 min | 25.9 min | 27.3 min | 57.3 min (2 and 1.5 ps stopped, 1 ps) |
-| lane, model block runs and training | 10.4 min | 10.5 min | 10.8 min | 12.9 min (block runs alone) |
-| model, block runs | 8.9 min | 8.8 min | 9.0 min | 12.0 min |
-| dac | 3.7 min | 3.5 min | 3.7 min | 3.9 min |
-| glitch | 3.0 min | 2.9 min | 3.0 min | 4.2 min |
-| offset | 6.0 min | | | |
-| duty | | 1.4 min | 1.5 min | |
-| txwidth | | 7.2 min | 7.8 min | |
-| logic (no corners) | 2.3 min | | | |
+| lane, whole bench | 27.0 min | 25.1 min | 26.9 min | 31.4 min |
+| model, block runs | 18.0 min | 16.9 min | 17.0 min | 23.3 min |
+| rotator | | 13.8 min | 15.6 min | |
+| txwidth | | stopped in its table deck | 22.0 min | |
+| dac | 3.1 min | 3.1 min | 3.1 min | 3.4 min |
+| glitch | 2.4 min | 2.3 min | 2.3 min | 2.5 min |
+| quadrature | 1.4 min | 1.3 min | 1.3 min | 1.2 min |
+| offset | 5.1 min | | | |
+| duty | | 1.3 min | 1.3 min | |
+| logic (no corners) | 4.3 min | | | |
 
-The whole `.ci/run` on a clean clone of 1cf60ef (CI=true, empty HOME) ended
-SIGNOFF OPEN (exit 0) with pytest 419 passed and the three planted faults
-caught. `/usr/bin/time -v` around it gave 72.1 minutes of wall time on 8
-cores and 277.5 CPU minutes (16,578 s user, 72 s system), within the 330
-CPU minutes but over the 60 minutes of wall time (pending: ci_cpu_budget).
-The ff_cold lane, whose deck stopped at 2 and 1.5 ps and ran at 1 ps, sets
-the wall time on its own core, and the fault runs (11.3 minutes) follow it.
+The whole `.ci/run` on a clean clone of 866e9da (CI=true, empty HOME) ended
+SIGNOFF OPEN (exit 0) with pytest 464 passed and the three planted faults
+caught. `/usr/bin/time -v` around it gave 59.5 minutes of wall time on 8
+cores and 281.7 CPU minutes (16,824 s user, 75 s system), within the 60
+minutes and 330 CPU minutes. The lane, model, rotator and txwidth benches
+are over their shares in the budget table above (pending list).
 
 ## Set-up
 
@@ -194,8 +199,8 @@ make check    # installs the Python packages, runs the tests and the sign-off
 `make model`, `make logic`, `make logic-reset`, and others in the Makefile),
 each at `CORNER=tt` unless another corner is given, and so are the sign-off
 benches `make offset`, `make glitch`, `make duty` and `make dac-bench`. `make
-rotator-bench` runs the rotator bench with its four mismatch seeds, which
-stands outside CI because it takes about 59 CPU minutes a slow corner. `make
+rotator-bench` runs the rotator bench of the sign-off with its four
+mismatch seeds. `make
 wires` runs the lane bench, whose echo segment gives the residue, and the
 model's eye at every corner with the wires as built, with the hybrid's wire
 loads doubled and with every wire load doubled (about 6 CPU hours). `make crossed` runs every
@@ -227,5 +232,5 @@ SIGNOFF OPEN means that every failing item stands on the pending list.
 | `gemtwin/model/` | block runs, pulse responses, statistical eye and the bit-by-bit model |
 | `tools/` | generators of the rotator, DAC, TX clock buffer and serializer netlists |
 | `tests/` | pytest tests, their own inputs in `tests/cases/`, and the planted faults in `tests/faults/` |
-| `signoff/` | sign-off configuration (`gemtwin.toml`, and `rotator.toml` for the rotator bench outside CI), the specification's limits and the pending list |
+| `signoff/` | sign-off configuration (`gemtwin.toml`), the specification's limits and the pending list |
 | `doc/` | datasheet, design review record, design failures and plots |
