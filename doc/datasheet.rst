@@ -98,9 +98,10 @@ table below, in order.
 =========
 
 Every block is one hand-written subcircuit in ``spice/``. The rotator, DAC,
-serializer and TX clock buffer netlists are regular arrays written by the
-generators in ``tools/``, whose files say so. The table gives each block's
-supply current at tt from its own testbench.
+serializer, replica and TX clock buffer netlists are regular arrays written by
+the generators in ``tools/``, whose files say so. The table gives each
+block's transistor count in the shipped netlist and, where a run on the
+shipped netlist measured it, its power at tt.
 
 .. list-table::
    :header-rows: 1
@@ -108,7 +109,7 @@ supply current at tt from its own testbench.
 
    * - Block
      - Circuit
-     - Devices
+     - Transistors
      - Power at tt
      - Testbench
    * - clk_receiver
@@ -121,19 +122,19 @@ supply current at tt from its own testbench.
      - 16-leg strength trim of the 8 GHz drivers, StrongARM duty detector
        with a 128-fin input pair, clocked from d8n
      - 91
-     - 0.12 mW
+     - 0.13 mW
      - ``make clock``
    * - clk_divider
      - master-slave divide-by-2 for 4 GHz I/Q, second divider for ck2
      - 90
-     - 0.10 mW
+     - not measured
      - ``make clock``, ``make divider``
    * - clk_rotator
      - filtered taps on the 8 GHz pair, two-stage RC polyphase, restoring
        buffers, quadrant muxes into RC ramps, two graded 16-slice
        interpolators, 18 code latches
      - 450
-     - 1.00 mW
+     - 1.36 mW
      - ``make rotator``, ``make quadrature``
    * - clk_divider (RX copy)
      - the same divider on the rotated pair, making rck_0 to rck_270
@@ -143,39 +144,47 @@ supply current at tt from its own testbench.
    * - tx_clock_buffer
      - interpolation of the divider's 4 GHz quadrature, one RC ramp and an
        eight-slice mixer a phase, Gray-code register on tck2, tck2
-       resampled from ck2
-     - 430
-     - 0.35 mW
+       resampled from ck2, per-boundary delay trims and a distortion trim
+     - 530
+     - not measured
      - ``make txclock``
    * - tx_serializer
      - 8:4 capture on a resampled tck2, per-stream retiming latches, 4:1
-       mux, two predriver chains
-     - 368
-     - 0.08 mW
+       mux, two predriver chains, late streams txlate5 and txlate6 for the
+       replica's tap
+     - 628
+     - not measured
      - ``make serializer``
    * - tx_driver
      - 8 SST slices of 275 ohm with series devices, mid-level gating
      - 58
-     - 1.49 mW
+     - not measured
      - ``make driver``
    * - tx_replica
-     - one slice at 1/8 scale into a 400 ohm ladder, step trim legs, RC
-       tail injectors
-     - 82
-     - 0.50 mW
+     - main replica, 5-bit step, fast and slow terms, far-pad tap, rise and
+       fall skew trims (section 5.1)
+     - 258
+     - not measured
      - ``make replica``
+   * - tx_width_detector
+     - three-pole filter of the pad, R-2R threshold ladder on a 9-bit code,
+       StrongARM comparison on tck2, set-reset latch
+     - 47
+     - not measured
+     - ``benches/blocks/tx_width_detector.cir``
    * - rx_ctle
      - compensated three-branch input divider with local common-mode
        cancellation held at its mean while mid is asserted, NMOS pair with RC
        degeneration, 540 ohm loads
      - 31
-     - 0.66 mW
+     - not measured
      - ``make ctle``, ``make ctle-cases``
    * - rx_margin_dac
      - 16 eight-unit NMOS sink segments, the next one split eight ways,
-       a mirrored PMOS source, sign steering, no decoder
-     - 280
-     - 0.04 mW at code 0
+       a mirrored PMOS source, sign steering, no decoder, reference
+       resistor held at 0.6 of the supply by an amplifier
+     - 385
+     - not measured
      - ``make dac``
    * - rx_comparator
      - StrongARM with varactor offset trim, NAND SR latch
@@ -185,12 +194,16 @@ supply current at tt from its own testbench.
    * - rx_retimer
      - 25 own master-slave flip-flops, divide-by-2 for rck2
      - 424
-     - 0.07 mW
+     - not measured
      - ``make retimer``
 
-The driver figure is with local PRBS7 into a matched line whose far end idles
-at mid level. The rotator figure is from its 128-code sweep at tt
-(``make rotator``), the DAC figure is the DAC bench's supply less the CTLE's.
+The receiver, duty trim, rotator and RX divider figures come from the
+``quadrature`` bench at tt in the whole CI run of 56395be (schematic, one
+supply source a block, eight rotator codes). The comparator's comes from its
+block testbench (``make comparator``, schematic, tt) of commit d65b4cc,
+whose comparator netlist is the one shipped. No run on the shipped netlists
+measured the other blocks' supply alone, so their power is not given. The
+lane's whole power is in section 5.
 
 4. Channel
 ==========
@@ -226,14 +239,14 @@ claimed. The values are listed below.
 5. Lane results
 ===============
 
-The lane results come from single ``signoff sim signoff/gemtwin.toml lane
---corner C`` runs with the interpolating TX clock buffer and the 128-fin duty
-detector (the netlists of the commit that brought the buffer in), a
-transistor-level run of the whole lane through the channel model with PRBS7
-both ways at once on the schematic. Counting covers 144 UI after 2.25 ns of
-settling, 136 to 144 bits each way. Every code comes from the logic's
-training on the model at that corner, with dac 0 and peak 2. The table lists
-the figures by corner.
+The lane results come from the ``lane`` bench in the whole CI run of
+56395be on a clean clone (``signoff sim signoff/gemtwin.toml lane --corner
+C`` runs it alone), a transistor-level run of the whole lane through the
+channel model with PRBS7 both ways at once on the schematic. After 2.25 ns
+of settling and the 130 UI echo segment, counting covers 144 UI, 136 to
+144 bits each way. Every code comes from the logic's training on the model
+at that corner, with dac 0 and peak 2. The table lists the figures by
+corner.
 
 .. list-table::
    :header-rows: 1
@@ -248,48 +261,44 @@ the figures by corner.
      - Phase error
    * - tt
      - 0 of 136
-     - 0 of 136
-     - 4.21 mW
-     - 0.132 pJ/bit
-     - 225.2 / 208.7 mV
-     - 7.3%
-     - 0.59 ps
+     - 0 of 144
+     - 5.43 mW
+     - 0.170 pJ/bit
+     - 165.8 / 160.0 mV
+     - 3.5%
+     - 0.10 ps
    * - ss_hot
      - 0 of 136
      - 0 of 136
-     - 3.62 mW
-     - 0.113 pJ/bit
-     - 212.3 / 216.2 mV
-     - 1.8%
-     - 0.48 ps
+     - 4.47 mW
+     - 0.140 pJ/bit
+     - 176.5 / 178.5 mV
+     - 1.2%
+     - 0.25 ps
    * - ss_cold
      - 0 of 136
-     - 0 of 136
-     - 3.24 mW
-     - 0.101 pJ/bit
-     - 217.1 / 234.4 mV
-     - 8.0%
-     - 0.23 ps
-   * - ff_cold
      - 0 of 144
+     - 4.15 mW
+     - 0.130 pJ/bit
+     - 191.1 / 190.3 mV
+     - 0.4%
+     - 0.34 ps
+   * - ff_cold
      - 0 of 136
-     - 6.46 mW
-     - 0.202 pJ/bit
-     - 116.6 / 120.5 mV
-     - 3.3%
-     - 1.97 ps
+     - 0 of 136
+     - 7.19 mW
+     - 0.225 pJ/bit
+     - 153.2 / 150.6 mV
+     - 1.7%
+     - 0.24 ps
 
-The model error is the eye height at the comparator inputs from the
-transistor run's own samples at its own sampling instants, against the
-bit-by-bit model on the same bits with noise off. The phase error is the
-worst distance between a comparator's sampling instant in the lane and in
-the model. With the delay-line TX clock buffer (commit a5d41f0) the same
-bench gave eyes of 223.1, 196.1, 201.2 and 29.9 mV and model errors of 6.3,
-3.7, 3.4 and 128% at tt, ss_hot, ss_cold and ff_cold, the last with training
-on tail code 0, which the model's tail table extrapolates. With the
-interpolating buffer training took tail 3 at ff_cold, and the model agrees
-there too. The ff_cold deck stopped at 2 ps and ran at 1.5 ps. The whole CI
-run of commit 074f8e6 gave the same figures at every corner.
+The power is the lane's supply over the counting window, and the energy that
+power over 32 Gb/s. The model error is the eye height at the comparator
+inputs from the transistor run's own samples at its own sampling instants,
+against the bit-by-bit model on the same bits with noise off. The phase
+error is the worst distance between a comparator's sampling instant in the
+lane and in the model. Every deck ran at a 2 ps maximum step on its first
+attempt.
 
 The echo row is read in the lane deck itself. After settling, the far end
 idles at mid for 130 local bits while this end sends PRBS7 (the training
@@ -300,12 +309,12 @@ starts its PRBS7 and the deck counts bits as before. The model's residue on
 the same local bits is evaluated at the lane's measured instants and at its
 own instants. The residue figures are in section 5.1.
 
-The eye at the comparator inputs at tt is shown below (schematic, the 160 UI
-of the counting window of the tt lane of the earlier CI run of commit
-e2decf6, 152 bits each way, on that run's codes). It was
-drawn by ``gemtwin.plots.eye``, the function behind ``make lane``'s eye plot,
-from that run's waveforms, with the sampling instant at rck_0's crossing plus
-the comparator's 8.7 ps aperture.
+The eye at the comparator inputs at tt is shown below (schematic, the tt
+lane of the whole CI run of 56395be, 144 UI from 8 UI into the counting
+window, on that run's codes). It was drawn by ``gemtwin.plots.eye``, the
+function behind ``make lane``'s eye plot, from that run's waveforms, with
+the sampling instant at rck_0's crossing plus the comparator's 8.6 ps
+aperture.
 
 .. image:: lane_eye_tt.png
 
@@ -362,7 +371,11 @@ through the channel model with the real rx_ctle on pad and ref, far end and
 neighbours idle at mid. The table gives the pad's own step and ref, as a
 fraction of the source, at times after the pad's rising crossing, at the
 codes that fit best at each corner (step, fastgain, fasttime, slowgain,
-slowtime, tap, skewrise, skewfall), on the schematic.
+slowtime, tap, skewrise, skewfall), on the schematic. These testbench
+figures, and the replica's power and testbench residue below, come from
+the netlists of commit 1cf60ef, before the driver's NOR stage and the
+replica's input stage were resized; the testbench has not been rerun on
+the shipped netlists.
 
 .. list-table::
    :header-rows: 1
@@ -462,11 +475,12 @@ mW at tt over PRBS7. In the testbench the residue at the CTLE output is
 15.6 mV at mid-UI at tt, and up to 31.6 mV over 20 to 80% of the UI, against
 47.6 mV at the reset codes.
 
-The lane deck's echo segment gave the residues below in the clean-clone CI
-run of commit 1cf60ef (schematic, 130 local bits, trained codes, far end and
-neighbours idle at mid). The model's residue is on the same local bits, at
-the lane's measured instants and at its own. The row is missed at every
-corner after its third attempt, and the model's own row too (pending list).
+The lane deck's echo segment gave the residues below in the whole CI run of
+56395be on a clean clone (schematic, 130 local bits, trained codes, far end
+and neighbours idle at mid). The model's residue is on the same local bits,
+at the lane's measured instants and at its own. The codes are retrained for
+each netlist. The row is missed at every corner after its third attempt,
+and the model's own row at ss_hot and ss_cold (pending list).
 
 .. list-table::
    :header-rows: 1
@@ -477,36 +491,41 @@ corner after its third attempt, and the model's own row too (pending list).
      - ss_cold
      - ff_cold
    * - residue, lane (limit 20 mV)
-     - 21.5 mV
-     - 34.5 mV
-     - 36.2 mV
-     - 25.6 mV
+     - 28.9 mV
+     - 30.0 mV
+     - 37.6 mV
+     - 34.3 mV
    * - mean of the samples, lane
-     - -4.2 mV
-     - -3.9 mV
-     - -6.1 mV
-     - -5.0 mV
+     - -8.1 mV
+     - -6.6 mV
+     - -8.5 mV
+     - -4.0 mV
    * - residue, model at the lane's instants
-     - 26.2 mV
-     - 23.3 mV
-     - 28.4 mV
-     - 36.9 mV
+     - 29.4 mV
+     - 21.3 mV
+     - 21.0 mV
+     - 36.4 mV
    * - residue, model at its own instants
-     - 26.2 mV
-     - 23.2 mV
-     - 27.3 mV
-     - 38.1 mV
+     - 29.4 mV
+     - 21.4 mV
+     - 19.9 mV
+     - 36.3 mV
    * - model against lane (limit 3 mV, own row)
-     - 4.6 mV
-     - 11.2 mV
-     - 7.8 mV
-     - 11.3 mV
+     - 0.5 mV
+     - 8.8 mV
+     - 16.6 mV
+     - 2.1 mV
+   * - trained rot, launch
+     - 32, 5
+     - 32, 4
+     - 10, 0
+     - 23, 4
    * - trained step, fastgain, fasttime, slowgain, slowtime, tap, skewrise,
        skewfall
-     - 16, 8, 5, 8, 5, 0, 1, 6
-     - 8, 5, 4, 7, 3, 0, 2, 3
-     - 11, 6, 5, 8, 3, 0, 4, 3
-     - 26, 11, 5, 10, 5, 1, 2, 5
+     - 19, 8, 6, 6, 3, 0, 3, 3
+     - 8, 8, 5, 8, 3, 0, 1, 3
+     - 7, 9, 4, 10, 4, 0, 4, 3
+     - 24, 9, 4, 9, 5, 0, 7, 1
 
 6. Training and registers
 =========================
@@ -660,7 +679,8 @@ training runs.
 
 The logic bench (``make logic``, bench ``logic``) runs the RTL in Icarus, two
 ends against each other, around the model's synthetic receiver. Its cases and
-their results in the bench run of this release are listed below.
+their results in the whole CI run of 56395be (13 cases, 0 failures) are
+listed below.
 
 .. list-table::
    :header-rows: 1
@@ -671,21 +691,27 @@ their results in the bench run of this release are listed below.
    * - clean channel
      - both ends train to the model's best codes (rot 20, launch 3, replica
        codes at their reset values, dcc 8, trims 27, 35, 23, 39 against
-       offsets of 10, -6, 18 and -14 mV), every step passes, 47,522
+       offsets of 10, -6, 18 and -14 mV), every step passes, 124,184
        configuration cycles for both ends
    * - supplies 5% apart, replica optimum off the search grid
      - each end's 5.95 mV DC offset is trimmed out, every step passes; the
        near end lands exactly on step 19, fastgain 5, fasttime 1, slowgain
        3, slowtime 6, tap 3, skewrise 5, skewfall 2, and the far end, whose
        best tap is 0, on tap 0 (judged as three cases: supplies, off_grid,
-       no_tap), 64,034 cycles for both ends
+       no_tap)
    * - PRBS seeds
      - no two of the 16 lanes' first 64 bits after reset match, aligned or
        up to 2 UI apart (lane n starts 8n bits along PRBS7, and its PRBS31
        seed comes from a hash of n)
+   * - TX width errors at the reset trims (tx_width)
+     - each end's width fields within one code of the synthetic receiver's
+       nearest codes, UI widths within 1 ps and distortion within 0.5 ps at
+       the trained codes, the detector stopped after the step
    * - offset beyond the trim range
      - offset fails with comparator 2 flagged and its trim left at 32, and
        the sequence finishes
+   * - TX distortion of -9.5 ps, beyond the trim (width_beyond_trim)
+     - the width step fails and leaves txdist at the end nearest the need
    * - forwarded clock absent
      - clock time-out, the other steps are not run, the sequence finishes
    * - forwarded clock lost in training
@@ -697,7 +723,8 @@ their results in the bench run of this release are listed below.
 
 Yosys maps the 16-lane logic to about 45,500 ASAP7 cells, 2.5 times the
 plan's 18,000, so the flow is not yet run. The trace of the clean-channel
-training is shown below (logic bench, model, no transistors).
+training is shown below (logic bench in the whole CI run of 56395be,
+synthetic receiver, no transistors).
 
 .. image:: training_trace.png
 
@@ -736,10 +763,9 @@ Every rate is an estimate. The model assumes the CTLE's input-referred noise
 from a ``.noise`` run, a comparator noise of 1.0 mV rms, random jitter of
 0.5 ps rms and a duty residue of half a dcc step. The table gives the eye at
 the comparator inputs at 1e-12 (worst comparator, model's best codes, dac 0)
-from the model bench runs of the whole CI run of commit 074f8e6 (statistical,
-interpolating TX clock buffer): the echo through the
-serializer's own predriver, the rotator table from settled edges, and step
-codes 0, 8, 16, 24, 28 and 31 measured.
+from the model bench in the whole CI run of 56395be (statistical). The
+figures at the trained codes, which the specification's rows judge, are in
+the README's results table.
 
 .. list-table::
    :header-rows: 1
@@ -752,42 +778,46 @@ codes 0, 8, 16, 24, 28 and 31 measured.
      - Held-out echo miss
      - CTLE noise
    * - tt
-     - 67.7 mV
-     - 0.516 UI
-     - 128.8 mV
-     - 37.2 mV
-     - 10.8 mV
-     - 1.70 mV rms
+     - 103.5 mV
+     - 0.596 UI
+     - 127.5 mV
+     - 36.9 mV
+     - 2.1 mV
+     - 1.62 mV rms
    * - ss_hot
-     - 86.2 mV
-     - 0.524 UI
-     - 126.1 mV
-     - 27.1 mV
-     - 16.2 mV
-     - 1.81 mV rms
+     - 103.3 mV
+     - 0.484 UI
+     - 125.5 mV
+     - 32.6 mV
+     - 1.5 mV
+     - 1.74 mV rms
    * - ss_cold
-     - 95.8 mV
-     - 0.512 UI
+     - 114.2 mV
+     - 0.520 UI
      - 148.1 mV
-     - 32.2 mV
-     - 11.1 mV
-     - 1.51 mV rms
+     - 38.4 mV
+     - 2.8 mV
+     - 1.44 mV rms
    * - ff_cold
-     - 53.8 mV
-     - 0.544 UI
-     - 117.3 mV
-     - 36.1 mV
-     - 10.8 mV
-     - 1.59 mV rms
+     - 80.9 mV
+     - 0.500 UI
+     - 116.6 mV
+     - 60.2 mV
+     - 2.2 mV
+     - 1.51 mV rms
 
-The specification holds the eye at the slow corners, where it is met, and
-the stretch width of 0.5 UI is met at every corner. The echo spread is the
-sum of the echo's absolute cursors at the sampling instant, the worst
-one-sided residue, which the echo bench measures on transistors (section 5).
+The specification holds the eye at the slow corners, where it is met at the
+trained codes. The stretch width of 0.5 UI is met at the trained codes at
+tt and ss_hot only (0.372 UI at ss_cold, 0.072 UI at ff_cold). The echo
+spread is the sum of the echo's absolute cursors at the sampling instant,
+the worst one-sided residue, which the lane deck's echo segment measures on
+transistors (section 5.1). The held-out echo miss is the largest error of
+the model's sum of single-field changes on a code deck that the model was
+not built from (one term's gain and time both at their top codes).
 
-The statistical eye and the bathtub at ss_hot are shown below (model, from a
-model bench run at ss_hot with the same netlists before the release's last
-changes to the model's block runs, 83.6 mV and 0.480 UI).
+The statistical eye and the bathtub at ss_hot are shown below (model, at the
+trained codes, drawn by the model bench in the whole CI run of 56395be,
+95.5 mV and 0.504 UI).
 
 .. image:: model_eye_ss_hot.png
 
@@ -796,63 +826,18 @@ changes to the model's block runs, 83.6 mV and 0.480 UI).
 8. Rotator
 ==========
 
-The rotator's 128-code sweeps below come from ``make rotator`` at each
-corner on the schematic, with nominal devices: the real clock receiver and
-duty trim fed by an 8 GHz source behind 50 ohm, the RX divider copy, and
-every rck phase loaded by a comparator's clock input and the retimer. The
-quadrature error is the largest deviation of rck_90, rck_180 and rck_270 from
-their quarter positions behind rck_0.
+The specification's 3 ps step is met at the slow corners. At tt and ff_cold
+the largest step is above 3 ps.
 
-.. list-table::
-   :header-rows: 1
-
-   * - Figure
-     - tt
-     - ss_hot
-     - ss_cold
-     - ff_cold
-   * - largest step, all four rck
-     - 2.65 ps
-     - 2.28 ps
-     - 2.19 ps
-     - 3.10 ps
-   * - INL
-     - 2.52 ps
-     - 1.89 ps
-     - 0.63 ps
-     - 2.36 ps
-   * - monotonic, all four rck
-     - yes
-     - yes
-     - yes
-     - yes
-   * - span over 128 codes
-     - 249.95 ps
-     - 249.96 ps
-     - 249.97 ps
-     - 250.00 ps
-   * - quadrature error
-     - 0.34 ps
-     - 0.52 ps
-     - 0.26 ps
-     - 0.33 ps
-   * - 8 GHz quarters at the slice inputs
-     - 29.3 to 33.2 ps
-     - 29.7 to 32.9 ps
-     - 30.9 to 31.6 ps
-     - 30.5 to 32.0 ps
-   * - rotator and RX divider power
-     - 1.06 mW
-     - 0.86 mW
-     - 0.77 mW
-     - 1.39 mW
-
-The sweeps above come from the rotator before its restoring stages were
-sized against mismatch. The ``rotator`` bench (``make rotator-bench
-CORNER=C``) runs the nominal sweep and
-four ``delvtrand`` seeds (25 mV over sqrt(nfin)) over all 128 codes and the
+The ``rotator`` bench (``make rotator-bench CORNER=C``) sweeps the rotator
+on the schematic with the real clock receiver and duty trim fed by an 8 GHz
+source behind 50 ohm, the RX divider copy, and every rck phase loaded by a
+comparator's clock input and the retimer. It runs a nominal sweep and four
+``delvtrand`` seeds (25 mV over sqrt(nfin)) over all 128 codes and the
 wrap, trapezoidal at 2 ps, and takes the worst of the runs and the four rck
-phases. With that earlier sizing it gave the figures below (schematic).
+phases. The quarter error is the largest deviation of rck_90, rck_180 and
+rck_270 from their quarter positions behind rck_0. With the restoring
+stages at their earlier 4-fin sizing it gave the figures below.
 
 .. list-table::
    :header-rows: 1
@@ -877,46 +862,12 @@ phases. With that earlier sizing it gave the figures below (schematic).
      - 2.67 / 6.84 ps
 
 The mismatch sets the duty of the restored squares and the ramps, which do
-not reach the rails. The restoring stages and square inverters now have 16
+not reach the rails, so the restoring stages and square inverters have 16
 fins instead of 4, the coupling capacitors 12 fF, the bias resistors 16
 kohm, the taps 4 fins, the predrivers and mux legs 8 and the ramp drivers
-16. Over codes 0 to 64 with the same four seeds that sizing gave largest
-steps of 2.61 to 2.79 ps at ss_hot and 2.56 to 2.71 ps at ss_cold, nominal
-steps of 2.26 and 2.20 ps, and quarter errors of 3.0 to 5.0 ps at ss_hot;
-the quadrature row gave 0.27, 0.40, 0.25 and 0.22 ps at tt, ss_hot, ss_cold
-and ff_cold (0.27, 0.55, 0.25 and 0.23 ps with the 128-fin duty detector in
-the whole CI run of 074f8e6). The rotator then draws about 0.3 mW more. The whole bench then
-ran with this sizing at 5fe0d36 (``make rotator-bench``, schematic, five
-sweeps of 128 codes and the wrap at each corner) and gave the figures below.
+16.
 
-.. list-table::
-   :header-rows: 1
-
-   * - Run
-     - ss_hot step / quarter error
-     - ss_cold step / quarter error
-   * - nominal
-     - 2.28 / 0.50 ps
-     - 2.21 / 0.29 ps
-   * - seed 1
-     - 2.71 / 3.27 ps
-     - 2.66 / 2.77 ps
-   * - seed 2
-     - 2.69 / 3.66 ps
-     - 2.57 / 2.61 ps
-   * - seed 3
-     - 2.81 / 3.08 ps
-     - 2.71 / 2.34 ps
-   * - seed 4
-     - 2.61 / 4.99 ps
-     - 2.58 / 4.56 ps
-   * - codes found, monotonic
-     - 128, yes (every run)
-     - 128, yes (every run)
-
-Every rotator row is met at both slow corners.
-
-The bench now runs inside CI (``signoff/gemtwin.toml``, bench ``rotator``).
+The bench runs inside CI (``signoff/gemtwin.toml``, bench ``rotator``).
 Codes c and c + 64 set the same pins, so each rck output is swept over one
 8 GHz turn and the wrap (66 code windows of 1.5 rck periods), and its codes
 64 to 127 are its own first turn one 8 GHz period later. The two seam steps
@@ -925,25 +876,39 @@ output, and no output's edges enter another's sequence, where the
 quadrature error would show as a false seam step. The forwarded clock is a
 sine pair, and 0.35 fF on d8p and d8n stands in for the TX divider. On
 mismatch seed 4 at ss_hot, a two-turn sweep matched the one-turn derivation
-within 0.071 ps in every step. Single runs of the bench (schematic, nominal
-and four seeds, 128 codes each) gave the figures below, after the stack-net
-wire loads of this round.
+within 0.071 ps in every step. The table gives the bench's figures in the
+whole CI run of 56395be (schematic, nominal and four seeds, 128 codes and
+the wrap each).
 
 .. list-table::
    :header-rows: 1
 
-   * - Figure
-     - ss_hot
-     - ss_cold
-   * - largest step
-     - 2.90 ps
-     - 2.74 ps
+   * - Run
+     - ss_hot step / quarter error
+     - ss_cold step / quarter error
+   * - nominal
+     - 2.34 / 0.37 ps
+     - 2.20 / 0.32 ps
+   * - seed 1
+     - 2.73 / 3.51 ps
+     - 2.71 / 2.96 ps
+   * - seed 2
+     - 2.75 / 3.63 ps
+     - 2.54 / 2.56 ps
+   * - seed 3
+     - 2.90 / 3.02 ps
+     - 2.74 / 2.63 ps
+   * - seed 4
+     - 2.58 / 5.33 ps
+     - 2.62 / 4.87 ps
    * - codes found, monotonic
      - 128, yes (every run)
      - 128, yes (every run)
    * - CPU
-     - 14.1 min
-     - 17.0 min
+     - 12.3 min
+     - 12.8 min
+
+Every rotator row is met at both slow corners.
 
 Code steps were checked for glitches by the ``glitch`` bench on the schematic
 (``signoff sim signoff/gemtwin.toml glitch --corner C``). The rot code steps
@@ -995,10 +960,13 @@ The 7 at ss_hot followed one-code steps of 21.5 ps, above 10% of the period.
 
 The TX clock buffer now interpolates two phases of the divider's 4 GHz
 quadrature that are exactly 1 UI apart, so its span does not depend on gate
-delay. With it the same bench gave 0 clock faults at every corner (narrowest
-launch pulse 0.457, 0.455, 0.455 and 0.457 of the period at tt, ss_hot,
-ss_cold and ff_cold). The table gives its launch trim from the block
-testbench (``make txclock``) and from the model's launch runs (schematic).
+delay. In the whole CI run of 56395be the glitch bench gave 0 clock faults
+at every corner, with the narrowest TX clock pulse after a one-code launch
+step at 0.452, 0.450, 0.456 and 0.447 of the period at tt, ss_hot, ss_cold
+and ff_cold. The table gives the launch trim from the block testbench
+(``make txclock``) and from the model's launch runs (schematic), both at
+commit 074f8e6, before the per-boundary and distortion trims were added to
+the buffer; neither has been rerun on the shipped netlist.
 
 .. list-table::
    :header-rows: 1
@@ -1031,14 +999,15 @@ testbench (``make txclock``) and from the model's launch runs (schematic).
 
 The ``txwidth`` bench draws four ``delvtrand`` seeds on the divider, the TX
 clock buffer, the serializer and the driver and measures every UI width at the
-pad with a 10101010 pattern at launch codes 0, 4 and 7. Its own row allows a
-spread of 6.25 ps (0.1 UI, which leaves the far eye 0.40 UI against 0.35 at
-the slow corners). It gave 26.7 ps at ss_hot (seeds 26.7, 16.1, 25.5 and 25.1
-ps) and 16.7 ps at ss_cold (15.2, 11.1, 16.7 and 15.3 ps), so the row is open.
-Without mismatch the spread is already 15.9 ps at ss_hot, because the pad
-rises 7.8 ps later than it falls after its clock edge, and the divider's own
-quadrature error under mismatch passes into the launch phases (design review,
-section 6).
+pad with a 10101010 pattern at launch codes 0, 4 and 7, at the width codes
+that the logic's width step finds on each seed, and the peak to peak of the
+pad's edge phases over 128 UI of PRBS7. Its own rows allow a spread of 6.25
+ps (0.1 UI, which leaves the far eye 0.40 UI against 0.35 at the slow
+corners) and 6.25 ps of edge phase. In the whole CI run of 56395be it gave
+a spread of 26.3 ps at ss_cold (seeds 26.3, 15.5, 8.7 and 19.3 ps) and an
+edge-phase peak to peak of 13.2 ps (12.2, 13.2, 8.5 and 12.8 ps), and no
+figure at ss_hot, where the bench stops in its table deck; both rows are
+open (pending list).
 
 Duty calibration
 ----------------
@@ -1053,33 +1022,28 @@ duty search on the detector output inside one transient, and then reads the
 d8p/d8n duty at the code the search left. The row allows 2 ps, one dcc step
 of up to 1.3% at the slow corners (the search keeps the upper code of the
 final pair) plus 0.3% of detector offset, which closes 0.032 UI of the margin
-the model leaves above 0.35 UI at ss_cold. The table gives the figures of
-``signoff sim signoff/gemtwin.toml duty --corner C`` (schematic).
+the model leaves above 0.35 UI at ss_cold. The table gives the bench's
+figures in the whole CI run of 56395be (schematic), which runs it at the
+slow corners that the row judges.
 
 .. list-table::
    :header-rows: 1
 
    * - Figure
-     - tt
      - ss_hot
      - ss_cold
-     - ff_cold
    * - largest duty error after calibration, 4 seeds
-     - 0.29 ps (0.23%)
-     - 0.51 ps (0.41%)
-     - 0.44 ps (0.35%)
-     - 0.56 ps (0.45%)
+     - 0.84 ps (0.67%)
+     - 0.71 ps (0.56%)
    * - codes found
      - 8
      - 8
-     - 8
-     - 7 and 8
 
 With the earlier 2-fin pair the same bench gave 2.02 ps at ss_hot and 9.53 ps
 at ss_cold, where one seed found no crossing and stayed at code 0. Eight more
 seeds at ss_cold (5 to 12) gave 0.79 ps at most. The detector sees only the
-difference of d8p and d8n, so a distortion common to both (up to 2.1% on
-each alone at ss_hot) is not corrected, and no row covers it.
+difference of d8p and d8n, so a distortion common to both (up to 2.5% on
+each alone at ss_hot in the same run) is not corrected, and no row covers it.
 
 9. Margin DAC and CTLE
 ======================
@@ -1091,8 +1055,8 @@ voltage of a slow device. Unit sources have 2 fins, the source mirror 192,
 and an off copy of the mirror sends its leakage to the other output so
 that the step across the sign change stays near one LSB. The DAC draws 54
 uA more than before at tt. With this reference the ``dac`` bench (8
-seeds, schematic, single runs of ``signoff sim`` before the clean-clone CI
-of 866e9da) gave a worst range of 102.8, 99.3, 93.1 and 104.9 mV and a
+seeds, schematic, in the whole CI run of 56395be) gave a worst range of
+102.8, 99.3, 93.1 and 104.9 mV and a
 largest step of 1.61, 1.47, 1.54 and 1.70 mV at tt, ss_hot, ss_cold and
 ff_cold, monotonic with every seed, and the crossed corners hold 101.8 mV
 or more (section 10.5). The tables below come from the earlier reference.

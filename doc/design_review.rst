@@ -659,7 +659,7 @@ was drawn.
 8. Findings on the corners work and their coverage
 ==================================================
 
-The findings R1 to R12 on the corners work were taken as follows. The run or
+The findings R1 to R13 on the corners work were taken as follows. The run or
 test named in the last column is the one that covers each, and a row still
 missed stands on the pending list.
 
@@ -759,6 +759,11 @@ missed stands on the pending list.
      - The four rotator rows inside CI, and a test of the one-turn
        derivation against a two-turn sweep on mismatch seed 4 at ss_hot
        (steps within 0.071 ps, positions within 0.153 ps).
+   * - R13
+     - Results tables quoted netlists no longer shipped.
+     - Retaken from the clean-clone CI of 56395be, which matched every design
+       figure recorded from 866e9da; figures without such a run withdrawn.
+     - That CI run.
 
 9. Review of the TX width trims before their design
 ===================================================
