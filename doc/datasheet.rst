@@ -963,7 +963,10 @@ quadrature that are exactly 1 UI apart, so its span does not depend on gate
 delay. In the whole CI run of 56395be the glitch bench gave 0 clock faults
 at every corner, with the narrowest TX clock pulse after a one-code launch
 step at 0.452, 0.450, 0.456 and 0.447 of the period at tt, ss_hot, ss_cold
-and ff_cold. The table gives the launch trim from the block testbench
+and ff_cold. After the 7 to 0 jump that reset makes, which moves the edges
+by the whole span at once and is judged against the short limit less that
+span, the narrowest pulse was 0.267, 0.258, 0.266 and 0.273 of the period.
+The table gives the launch trim from the block testbench
 (``make txclock``) and from the model's launch runs (schematic), both at
 commit 074f8e6, before the per-boundary and distortion trims were added to
 the buffer; neither has been rerun on the shipped netlist.
