@@ -9,7 +9,7 @@ BLOCK   = $(PYTHON) -m gemtwin.block
 
 .PHONY: deps lane lane-behavioural check test signoff channel reflection \
         clock divider rotator serializer txclock driver replica ctle ctle-cases \
-        dac comparator retimer netlists model logic logic-reset quadrature crossed \
+        dac comparator retimer netlists model logic logic-reset flow quadrature crossed \
         offset glitch dac-bench rotator-bench wires duty
 
 # ----------------------------------------------------------------------------
@@ -59,10 +59,18 @@ wires: deps
 logic: deps
 	$(PYTHON) benches/logic.py --trace doc/training_trace.png
 
+# in compile order, because lane_tx.sv holds the seed package that lane.sv imports
+RTL_FILES = $(addprefix rtl/,sync_bit.sv crossing.sv prbs_word.sv decoders.sv \
+            clock_detector.sv lane_tx.sv lane_rx.sv lane.sv engine.sv gemtwin_logic.sv)
+
 logic-reset:
 	mkdir -p build/logic
-	iverilog -g2012 -o build/logic/reset.vvp -s reset_top rtl/*.sv benches/rtl/reset_top.sv
+	iverilog -g2012 -o build/logic/reset.vvp -s reset_top $(RTL_FILES) benches/rtl/reset_top.sv
 	vvp -n build/logic/reset.vvp
+
+# one lane hardened, then the 16-lane top, through the stock ORFS flow
+flow: deps
+	$(PYTHON) benches/flow.py
 
 check: deps test signoff
 

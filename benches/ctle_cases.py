@@ -9,7 +9,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from gemtwin import spice  # noqa: E402
+from gemtwin import spice, stimuli  # noqa: E402
 
 DECKS = ("ctle_longrun", "ctle_local")
 FIGURES = {"run_droop_pct": "ctle_longrun", "local_gain_change_pct": "ctle_local"}
@@ -34,8 +34,8 @@ def main():
             (run / "cells.spice").write_text(spice.cell_files(["rx_ctle"]))
         deck = (spice.ROOT / "benches" / "blocks" / f"{name}.cir").read_text()
         try:
-            found[name] = spice.run(deck, run)
-        except spice.SimulationError as error:
+            found[name] = spice.run(stimuli.expand(deck), run)
+        except (spice.SimulationError, stimuli.StimulusError) as error:
             print(f"ctle cases failed: {error}", file=sys.stderr)
             return 1
     for figure, name in FIGURES.items():

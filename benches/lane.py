@@ -334,12 +334,17 @@ def cpu_seconds():
         resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
 
 
+def progress(text):
+    print(text, file=sys.stderr, flush=True)
+
+
 def run_deck(decks, folder, done="lane_deck_done", outputs=None):
     """Run the deck at its normal step, and again at each smaller retry step
     only while a run stops with a time step too small."""
     before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
     steps = (MAX_STEP,) + RETRY_STEPS
     for attempt, step in enumerate(steps):
+        progress(f"deck {Path(folder).name} started at a {step} s maximum step")
         try:
             found = spice.run(decks(step), folder)
             break
@@ -348,6 +353,7 @@ def run_deck(decks, folder, done="lane_deck_done", outputs=None):
                 raise
             (Path(folder) / "deck.log").replace(Path(folder) / f"deck_{step}.log")
     seconds = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
+    progress(f"deck {Path(folder).name} done, {seconds:.0f} CPU s")
     if found.get(done) != 1:
         raise BenchError(f"the deck in {folder} did not finish")
     try:
@@ -779,11 +785,13 @@ def main(argv=None):
         from gemtwin import model, training
         setup = setup_paths(args)
         start = cpu_seconds()
-        receiver = model.build(setup)
+        receiver = model.build(setup, log=progress)
         built = cpu_seconds()
+        progress(f"model built, {built - start:.0f} CPU s")
         receiver.save(Path(setup["dir"]) / "receiver.npz")
         trained = training.train(receiver, receiver, Path(setup["dir"]) / "training")
         trained_at = cpu_seconds()
+        progress(f"trained on the model, {trained_at - built:.0f} CPU s")
         pins = registers.lane_pins(trained)
         result, table, streams = run_lane(setup, pins)
         result.update({"model_cpu_s": built - start, "training_cpu_s": trained_at - built})

@@ -10,6 +10,8 @@ import sys
 import time
 from pathlib import Path
 
+import numpy as np
+
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
@@ -51,6 +53,16 @@ WIDTH_CODE_TOLERANCE = 1     # codes from the model's nearest, for noise at a ne
 WIDTH_SPREAD_LIMIT = 1.0e-12  # UI widths at the trained codes, one boundary step either way
 DISTORTION_LIMIT = 0.5e-12
 WIDTH_NAMES = ("txphase1", "txphase2", "txphase3", "txdist")
+
+# Eye scan after the clean case's training: the lower edge of the
+# synthetic eye a quarter UI either side of the trained rot code (open at
+# the code itself), and the upper edge at the code, where the model's
+# rates give tens to thousands of checker counts.
+SCAN_SWEEPS = [training.Sweep(rot=(-8, 8, 8), dac=(-67, -63, 1), dwell=1024),
+               training.Sweep(rot=(0, 0, 1), dac=(94, 98, 1), dwell=512)]
+SCAN_COUNTED = 10            # points that must expect 20 to 3000 counts
+SCAN_SIGMAS = 5              # binomial spread allowed on the wrong bits
+SCAN_SLACK = 0.12            # checker counts fall below three a wrong bit near 1e-2
 
 
 class BenchError(RuntimeError):
@@ -135,6 +147,32 @@ def judge_trained(end, receiver, outcome, trim_step, replica=True):
     worst = worst_error_ratio(receiver, trained_codes(outcome))
     if worst > ERROR_RATIO_LIMIT:
         misses.append(f"{end} error ratio {worst:.1e} at the trained codes")
+    return misses
+
+
+def scan_misses(receiver, outcome):
+    """Engine counts held against three checker counts for each wrong bit
+    that the model's rates give at the same codes."""
+    if len(outcome.get("scan", [])) != len(SCAN_SWEEPS):
+        return ["the scan gave no counts"]
+    codes = trained_codes(outcome)
+    misses, counted = [], 0
+    for sweep, counts in zip(SCAN_SWEEPS, outcome["scan"]):
+        bits = 32 * sweep.dwell
+        for (rot, dac), count in sorted(counts.items()):
+            point = dict(codes, rot=(codes["rot"] + rot) % 128, dac=dac)
+            ratio = np.mean([receiver.error_ratio(comparator, point, crosstalk=True)
+                             for comparator in range(4)])
+            wrong = ratio * bits
+            expected = 3 * wrong
+            allowed = 3 * SCAN_SIGMAS * np.sqrt(wrong + 1) + SCAN_SLACK * expected
+            if 20 <= expected <= 3000:
+                counted += 1
+            if abs(count - expected) > allowed:
+                misses.append(f"scan rot {rot:+d} dac {dac}: {count} counts against "
+                              f"{expected:.0f}")
+    if counted < SCAN_COUNTED:
+        misses.append(f"only {counted} scan points expect 20 to 3000 counts")
     return misses
 
 
@@ -270,9 +308,11 @@ class Cases:
     # training to the model's best codes
     def clean(self):
         near, far = Receiver.synthetic(), Receiver.synthetic()
-        outcome = self.train("clean", near, far)
+        outcome = self.train("clean", near, far, scan=SCAN_SWEEPS)
         if outcome is None:
+            self.record("eye_scan", ["training did not end"])
             return self.record("clean", ["training did not end"])
+        self.record("eye_scan", scan_misses(near, outcome))
         step = float(near.tables["trim_offsets"][0, 1] - near.tables["trim_offsets"][0, 0])
         misses = judge_trained("near", near, outcome, step)
         misses += judge_trained("far", far, outcome["far"], step)

@@ -15,9 +15,17 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from gemtwin import model, spice  # noqa: E402
 from gemtwin.codes import REPLICA_FIELDS  # noqa: E402
-from gemtwin.model import tuning  # noqa: E402
+from gemtwin.model import scan, tuning  # noqa: E402
 
 BER = 1e-12
+
+# Eye scan after training, counted by the engine in Icarus. The contour is
+# read at an error ratio that the dwell resolves: about 98 checker counts
+# at the edge of the eye.
+SCAN_RATIO = 1e-3
+SCAN_DWELL = 1024                       # words, 32,768 bits a point
+MAP_DWELL = 256                         # words, margin map only
+MAP_CORNER = "ss_hot"                   # the map costs about a CPU minute
 
 
 def setup_paths(corner_name):
@@ -96,6 +104,26 @@ def figures(receiver, codes, best, vdd):
     return rows
 
 
+def scan_sweeps(map_sweep):
+    """DAC codes at the trained rot code, rot offsets at DAC code 0 (the
+    mission code), and a coarse map of both for the plot."""
+    from gemtwin.training import Sweep
+    sweeps = [Sweep(rot=(0, 0, 1), dac=(-128, 126, 2), dwell=SCAN_DWELL),
+              Sweep(rot=(-28, 28, 1), dac=(0, 0, 1), dwell=SCAN_DWELL)]
+    if map_sweep:
+        sweeps.append(Sweep(rot=(-24, 24, 3), dac=(-128, 120, 8), dwell=MAP_DWELL))
+    return sweeps
+
+
+def scan_figures(receiver, codes, counts, sweeps):
+    if codes["dac"] != 0:
+        raise ValueError(f"training left DAC code {codes['dac']}, not the mission code 0")
+    rows = scan.compare(receiver, codes, counts[0], counts[1], SCAN_DWELL, SCAN_RATIO)
+    rows.update({"scan_ratio": SCAN_RATIO, "scan_bits_per_point": scan.WORD_BITS * SCAN_DWELL,
+                 "scan_points": sum(len(sweep.points()) for sweep in sweeps)})
+    return rows
+
+
 def cpu_seconds():
     """User CPU time of the bench and of its finished child processes."""
     return resource.getrusage(resource.RUSAGE_SELF).ru_utime + \
@@ -114,28 +142,36 @@ def main(argv=None):
         receiver.save(folder / "receiver.npz")
         best = tuning.best_codes(receiver, BER)
 
-        # the logic trains on this model as it does ahead of the lane deck
+        # the logic trains on this model as it does ahead of the lane deck,
+        # then scans the near lane's eye
         started = cpu_seconds()
-        trained = training.train(receiver, receiver, folder / "training")
-        training_cpu = cpu_seconds() - started
+        sweeps = scan_sweeps(map_sweep=setup["corner"] == MAP_CORNER)
+        trained = training.train(receiver, receiver, folder / "training", scan=sweeps)
+        logic_cpu = cpu_seconds() - started
         codes = trained_codes(trained)
         rows = figures(receiver, codes, best, setup["vdd"])
         steps = trained.get("status", {})
         rows["training_steps_failed"] = sum(1 for state in steps.values() if state != "pass")
-        rows["training_cpu_s"] = training_cpu
+        rows.update(scan_figures(receiver, codes, trained["scan"], sweeps))
+        rows["training_scan_cpu_s"] = logic_cpu
 
         # plots beside the run's own tables
         from gemtwin.model import plots
         title = f"{setup['corner']}, model estimate at 1e-12, trained codes"
         plots.statistical_eye(receiver, codes, folder / f"model_eye_{setup['corner']}.png", BER, title)
         plots.bathtub(receiver, codes, folder / f"model_bathtub_{setup['corner']}.png", BER, title)
+        if len(sweeps) == 3:
+            scan.plot(receiver, codes, trained["scan"][2], MAP_DWELL, SCAN_RATIO,
+                      folder / f"margin_scan_{setup['corner']}.png",
+                      f"{setup['corner']}, eye scan on the model, {scan.WORD_BITS * MAP_DWELL} "
+                      f"bits a point,\nwhite: scan at {SCAN_RATIO:g}, red: statistical eye")
     except (model.ModelError, spice.SimulationError, RuntimeError, ValueError, KeyError,
             ImportError, OSError) as error:
         print(f"model bench failed: {error}", file=sys.stderr)
         return 1
     for key, value in rows.items():
         print(f"{key} = {value:.6g}")
-    record = {key: value for key, value in trained.items() if key != "trace"}
+    record = {key: value for key, value in trained.items() if key not in ("trace", "scan")}
     (folder / "model.json").write_text(
         json.dumps({"codes": codes, "best": best, "trained": record, "figures": rows,
                     "notes": receiver.notes}, indent=1, default=str))

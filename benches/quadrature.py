@@ -13,7 +13,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from gemtwin import codes, spice  # noqa: E402
+from gemtwin import codes, spice, stimuli  # noqa: E402
 from gemtwin import mismatch as device_mismatch  # noqa: E402
 from gemtwin.timing import crossings  # noqa: E402
 from gemtwin.waveform import WaveformError, read_table  # noqa: E402
@@ -222,7 +222,7 @@ def supply(header):
 
 def deck_text(method=None):
     """The rotator deck, with its integration method replaced when one is given."""
-    text = DECK.read_text()
+    text = stimuli.expand(DECK.read_text())
     if method is None:
         return text
     text, count = re.subn(r"(?im)^(\.options\b.*\bmethod=)\w+", rf"\g<1>{method}", text)

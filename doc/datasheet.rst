@@ -582,8 +582,19 @@ and marks the far end absent. The rot code is loaded into the rotator in two
 strokes at a quadrant boundary, the thermometer first and the selects two
 cycles later.
 
+After training, the eye scan measures one lane's margins in mission mode,
+both ends sending PRBS. The engine steps the rot code through offsets from
+the trained code (outer loop) and the DAC through absolute codes (inner
+loop), counts the PRBS7 checker's errors over the dwell at each point, and
+holds each count in register 0x0D until the host reads it and writes the
+register back. At the end the lane gets its trained rot and DAC codes back.
+Only reception is disturbed, because the transmitter runs on the unrotated
+clock. The self-synchronising checker counts three errors for each wrong bit
+while errors are sparse, so a count c over a dwell of w words stands for an
+error ratio of c / (96 w).
+
 The register block is listed below. Lane code fields ignore bus writes while
-training runs.
+training or a scan runs.
 
 .. list-table::
    :header-rows: 1
@@ -601,10 +612,11 @@ training runs.
      - start training; this end leads; offset calibration with cal instead
        of at mid; the leader skips the far end's training
    * - 0x01
-     - running, finished, train_requested, far_pass, far_timeout, far_absent
-     - 0 to 5
+     - running, finished, train_requested, far_pass, far_timeout, far_absent,
+       scan_busy, scan_failed
+     - 0 to 7
      - 0
-     - link status, read only
+     - link and scan status, read only
    * - 0x02
      - error_window, ones_window
      - 15:0, 31:16
@@ -640,6 +652,31 @@ training runs.
      - 15:0
      - 0
      - last count, read only
+   * - 0x0A
+     - scan dac_low, dac_high, dac_step, lane
+     - 7:0, 15:8, 19:16, 27:24
+     - -128, 127, 1, 0
+     - DAC codes of the eye scan (two's complement), inclusive
+   * - 0x0B
+     - scan rot_low, rot_high, rot_step
+     - 6:0, 14:8, 19:16
+     - 0, 0, 1
+     - rot offsets from the lane's code (two's complement), inclusive
+   * - 0x0C
+     - scan dwell
+     - 15:0
+     - 1024
+     - words a scan point
+   * - 0x0D
+     - scan count, dac, rot offset, valid
+     - 15:0, 23:16, 30:24, 31
+     - 0
+     - the point waiting to be read; a write takes it and the scan moves on
+   * - 0x0E
+     - scan start
+     - 0
+     - 0
+     - write 1 to start a scan of the lane in 0x0A
    * - 0x80 + 8n
      - trim0 .. trim3
      - 5:0, 11:6, 17:12, 23:18
@@ -720,6 +757,11 @@ listed below.
      - every step that needs it times out, far_absent is set
    * - reset test, 16 lanes
      - 0 of 2,358 output bits unknown after reset
+   * - eye scan (eye_scan), after the clean case's training
+     - 20 engine counts at the lower edge of the eye a quarter UI either side
+       of the trained rot code, at the code itself and at the upper edge,
+       each within five binomial deviations and 12% of three counts for each
+       wrong bit at the model's rate there
 
 Yosys maps the 16-lane logic to about 45,500 ASAP7 cells, 2.5 times the
 plan's 18,000, so the flow is not yet run. The trace of the clean-channel
@@ -758,6 +800,10 @@ taken from its netlist, because the CTLE's cancellation branch takes txd
 directly and the predriver's edge rates set where the echo's edge glitch
 falls.
 The echo enters the statistical eye as a known function of the local bits.
+Each local symbol's echo cursor and each transition's edge cursor are summed
+as a two-state chain, keyed by the symbol before, so a transition's term
+always follows the two symbols that it joins. The far end's bits and the
+neighbours' crosstalk enter as independent terms.
 
 Every rate is an estimate. The model assumes the CTLE's input-referred noise
 from a ``.noise`` run, a comparator noise of 1.0 mV rms, random jitter of

@@ -742,9 +742,13 @@ missed stands on the pending list.
    * - R10
      - Size reasons that the devices don't match.
      - The comments of tx_driver's NOR devices, clk_dcc and clk_divider
-       now state their loads. The NAND half and the new trim stages are
-       not measured against their comments.
-     - Reading only (pending: size_reasons_open).
+       state their loads. The NAND half's gate edges, the output devices'
+       resistance, and every trim capacitor and stage of tx_clock_buffer
+       were then measured at tt and ss_hot and their comments set to the
+       measured figures, with no device changed (the NAND half's gate
+       rises in 25.7 ps at ss_hot, not 8 ps).
+     - Block testbenches of tx_driver and tx_clock_buffer at tt and ss_hot
+       (schematic, one run a code of every trim field).
    * - R11
      - The CPU records were stale.
      - The README's CPU table is taken from the last whole CI run.
@@ -848,3 +852,74 @@ netlist. The boundary trims have 5 bits and the reference 9 bits (about
 rerun, and the txwidth bench stops in its table deck at an end code of
 the trims, so no figure of the trimmed widths exists yet (W3, W5 and W7
 are unmeasured).
+
+10. Review of an offset trim in the echo state
+==============================================
+
+The offset bench misses its 10 mV row (11.33 mV at tt), because the
+replica's mean at the CTLE output in the PRBS state sits up to about
+9.75 mV from the idle level at which the trims are found. A proposal added
+a second offset pass to training, after echo calibration and the second
+width step: the far end idle at mid, this end sending PRBS7 through the
+trained replica, each search first within 8 codes of the first pass's
+trim. The first pass stayed, because rotator training and the DAC flip
+searches need comparators near their trim, and the offset bench would trim
+and read at the mission mean of its front-end run.
+
+One reviewer with no part in the proposal read it, the engine, the offset
+bench, the model's logic-facing figures and the pending list, and checked
+the model tables of the current netlists with short scripts. Nothing was
+simulated in transistors. The verdict was that the proposal can go ahead
+only once E1 to E3 are fixed, and the proposal was not designed. The
+offset row stays on the pending list (offset_trimmed).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 55
+
+   * - No.
+     - Finding
+     - Taken as
+   * - E1
+     - Status bits and the next-lane and next-step branches follow the
+       current step, so a second pass run as the offset step sends lanes
+       1 to 15 back to the idle search and the sequence loops through rot
+       and width without end. The one-lane logic bench would show it only
+       as an overrun.
+     - Not designed. A second pass needs states and a flag of its own and
+       a case with at least two lanes.
+   * - E2
+     - The no-crossing flag is set by any search without a crossing and
+       cleared only at start, so a miss inside the 8-code window flags a
+       comparator whose full-range retry crosses. The model's echo-state
+       crossing at ff_cold lies at trims 20 and 21 against 31 and 32.
+     - Not designed. The flag must follow the full-range search, and the
+       second pass must clear the first pass's flags.
+   * - E3
+     - The lane deck takes its trims from the logic trained on the model.
+       The model's echo-state median at the trained codes is -12.7, -2.2,
+       -3.6 and -24.9 mV at tt, ss_hot, ss_cold and ff_cold, against the
+       lane's own mean of -8.1, -6.6, -8.5 and -4.0 mV, so second-pass
+       trims would put the lane's threshold 4.4 to 20.9 mV from its own
+       echo-state mean, five times today's 4.0 mV at ff_cold, and no row
+       would see it.
+     - Not designed. The model's echo residue must first agree with the
+       lane's in its median as well as its peak (model_echo_agreement),
+       and the lane bench would print each comparator's threshold against
+       its own echo-state median.
+   * - E4
+     - The logic's ones count crosses half at the median of the residue,
+       the bench's calibration input would be its mean (0.3 to 0.8 mV
+       apart on the model).
+     - For a later design: the bench trims at the median of its 127
+       samples and prints the mean beside it.
+   * - E5
+     - The synthetic receivers have no residue at the trained instants,
+       so the logic bench would not see a second pass, and its offset
+       judgement expects zero static offset.
+     - For a later design: synthetic cases with a residue mean near 10 mV
+       and one beyond 8 codes, judged against the echo-state crossing.
+   * - E6
+     - On the model, second-pass trims move the ss_hot eye width from
+       0.504 to 0.492 UI, below the stretch width.
+     - Recorded. The binding width row holds.

@@ -754,6 +754,21 @@ Echo segment of the lane deck
    * - A far pulse from a quiet deck was 2.6 mV off the loaded flip pair.
      - The loads of the full front end.
      - The flip pair was kept.
+   * - At ff_cold the eye scan's width at 1e-3 was 0.282 UI against the
+       statistical eye's 0.428 UI (0.146 UI apart), while the heights
+       agreed within 1.5% (model at the trained codes, 32,768 bits a
+       point).
+     - The statistical eye took each local edge cursor as a constant half
+       and an independent +-half term, though the transition it belongs to
+       is a function of the two symbols beside it. Where the echo's edge
+       glitch lies inside the eye the error ratio sits near 1e-3 over a
+       quarter UI, and the independent terms put it about half as high as
+       the bit-by-bit rates (1.2e-3 to 1.7e-3 against 4e-4 to 6e-4).
+     - The local bits' data and edge cursors are summed as a two-state
+       chain (each step keyed by the symbol before), which lists every
+       sequence exactly (test against enumeration). The statistical width at
+       ff_cold became 0.272 UI, and the statistical eye now costs about 4 s
+       at one code set against 3.3 s.
 
 7. Logic
 ========
@@ -994,6 +1009,17 @@ The txwidth bench in its new form stops in its table deck at ss_hot seed 1
 bench's 0.5 UI edge window), so the second attempt at tx_ui_width_spread
 has no figure (pending list).
 
+A sweep of every trim code in the TX clock buffer's block testbench (tt
+and ss_hot, schematic, launch code 0) found the trims as built uneven. The
+distortion trim's bit 3 moves the tck falls 3.26 ps at ss_hot against
+3.65 ps for bits 0 to 2 together, so codes 7 to 8 and 23 to 24 move the
+falls the wrong way (by 0.33 and 0.50 ps at ss_hot), and its range above
+reset is 6.6 ps at ss_hot and 6.9 ps at ss_cold, against the 7 ps of
+finding W5. The boundary trims average 0.51 ps a code over 15.8 ps at
+ss_hot, but bit 0 moves only 0.35 ps, so steps run from 0.29 to 1.16 ps,
+the largest at the reset code. These are open with tx_ui_width_spread,
+and the capacitor values were not changed.
+
 9.5 Margin DAC range at the crossings
 -------------------------------------
 
@@ -1009,3 +1035,101 @@ dac bench does. At ff_cold the divider branches on the sink bus keep only
 55 mV of stack headroom at full scale, which leaves a smallest step of 0.13
 mV on one seed (still monotonic); a lower splitter gate gave 110 mV but
 raised the carry step to 1.6 mV at tt and was not taken.
+
+10. Logic flow
+==============
+
+The 16-lane logic goes through the stock OpenROAD flow as one hardened lane
+placed 16 times beside the engine (``flow/run.sh``).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - One lane could not be hardened for all 16 indices.
+     - The PRBS seed was a constant of the INDEX parameter, so synthesis
+       made 16 different lanes.
+     - The seed is an input of ``lane`` and ``lane_tx`` whose default is
+       ``prbs_seeds::lane_seed(INDEX)``. Simulation takes the default, and
+       slang ties each placed lane's seed at the top.
+   * - Synthesis of the lane stopped on 32 unmapped ``$_ALDFF_PN_`` cells.
+     - A reset that loads a port's value into a register needs an
+       asynchronous load, which the kit has no cell for.
+     - The word register resets to zero and a ``fresh`` flag shows the seed
+       until the first word edge, so the word seen by the rest of the lane
+       is unchanged.
+   * - The top's synthesis stopped because ``lane`` had no parameter INDEX.
+     - The abstract's Liberty cell replaced slang's black box, and Liberty
+       carries no parameters.
+     - The top's synthesis takes the lane as slang's black box
+       (``SYNTH_BLACKBOXES``) with the parameter removed, and only the
+       placement and timing steps read the abstract.
+   * - The word clocks got no tree (the receive word clock's gate drove 93
+       registers at 330 ps).
+     - The output buffer that the flow put on the word clock port made the
+       tree builder skip the whole net (CTS-0105).
+     - Only the lane's inputs are buffered.
+   * - The transmit word to the 32:8 stage failed setup by 452 ps.
+     - Launched on the word clock, the word came a divider, a gate and a
+       tree late into a path of one 2 GHz cycle.
+     - The transmit word registers run on tck2, enabled on the edge where
+       the word clock rises, which is the same cycle.
+   * - The receive word crossing failed hold by 676 ps.
+     - A hold multiplier of 1 checks a launch on the capture edge itself,
+       though raw is loaded only where the word clock falls.
+     - A setup multiplier of 2 and a hold multiplier of 3, both counted in
+       rck2 cycles.
+   * - The top's macro placement stopped (MPL-0005) on a lane pin off the
+       M5 track grid.
+     - The lane's side (29.156 um) and its pins on both M3 and M5 left no
+       position where all pins met the top's tracks.
+     - The lane is 32.40 um square, 15 units of 2.16 um, with pins on M4
+       and M5 only, and is placed by script on the 2.16 um grid.
+   * - The lane's router kept one spacing error for 60 iterations.
+     - Two pins side by side on M2, whose tracks are uneven.
+     - No pins on M2.
+   * - The rotator code outputs (therm) missed their budget by 20 ps after
+       every repair.
+     - The budgets counted from the ideal clock edge, while the lane's
+       registers see about 94 ps of tree, so each 2 GHz output lost that
+       much of its 500 ps.
+     - After the tree, the port budgets count from the registers' mean
+       clock arrival (``at_mean_arrival``) and the repair after CTS runs in
+       ``flow/post_cts.tcl`` against them.
+   * - The flow's repair kept working on the receive word crossing at
+       -130 ps, which met by 66 ps when the slow corner was timed alone.
+     - With slow and fast Liberty in one session, the word clock's capture
+       latency up to its divider took the fast corner's delays.
+     - None inside the stock flow. The bench's figures come from one
+       session a corner.
+   * - At the top, all 742 received word outputs (rx_data) failed setup by
+       up to 708 ps.
+     - The lane's abstract times rx_data from rck2, so the top checked it
+       against one rck2 cycle, though it leaves on a word clock edge and is
+       taken on the next one.
+     - A setup multiplier of 4 and a hold multiplier of 3 from each lane's
+       rck2 to its word clock, counted in rck2 cycles. With it the top's
+       worst setup after CTS rose to -117 ps.
+   * - At the top the lanes' 2 GHz outputs missed their budget by up to
+       117 ps after CTS (therm[210], the flow's own view).
+     - The top counts these budgets from the clock at its port, while the
+       abstract's arcs carry the lane's own tree, and the wires run from
+       each lane to the die's edge.
+     - Open. The budget belongs to the lane, whose own session meets it by
+       39 ps, so at the top it wants the lane's tree taken off.
+   * - The top's detailed routing reached 20.6 GB in its first iteration,
+       after 17 minutes on four threads, and was stopped.
+     - The top holds 26,400 cells of its own beside the 16 lanes (2,594
+       cells each, 67,900 in all against the plan's 18,000), and up to
+       global routing it had already taken 24 CPU minutes, with 13.5 for
+       the lane.
+     - Open. The flow's 30 CPU minutes and 12 GB need a much smaller
+       engine and lane.
+   * - With the received word multicycle in place, the top's global
+       routing stopped with overflow (GRT-0116): 11 on M6 and 1 on M3, at
+       18.6% use overall.
+     - Local, at lane pins beside the top's M6 stripes. Not yet traced.
+     - Open.

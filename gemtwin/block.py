@@ -5,7 +5,7 @@ import argparse
 import sys
 from pathlib import Path
 
-from gemtwin import spice
+from gemtwin import spice, stimuli
 
 
 def main(argv=None):
@@ -30,8 +30,8 @@ def main(argv=None):
         text += spice.kit_cells(kit)
     (out / "cells.spice").write_text(text)
     try:
-        found = spice.run(deck.read_text(), out)
-    except spice.SimulationError as error:
+        found = spice.run(stimuli.expand(deck.read_text()), out)
+    except (spice.SimulationError, stimuli.StimulusError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
     for name, value in found.items():

@@ -11,7 +11,7 @@ import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from gemtwin import spice
+from gemtwin import spice, stimuli
 
 OUT = spice.ROOT / "build" / "crossed"
 WORKERS = 3
@@ -119,7 +119,21 @@ def run_one(crossing, entry):
     return record
 
 
+def check_stimuli(blocks=None):
+    """Expand the stimuli of every chosen testbench once, so that a bad
+    directive stops the job before hours of runs fail one by one."""
+    for _, (_, deck, _, _) in jobs(blocks, ORDER[:1]):
+        if deck == "quadrature":
+            continue
+        path = spice.ROOT / "benches" / "blocks" / f"{deck}.cir"
+        try:
+            stimuli.expand(path.read_text())
+        except stimuli.StimulusError as error:
+            raise SystemExit(f"{path.name}: {error}") from None
+
+
 def run_all(blocks=None, corners=ORDER, workers=WORKERS):
+    check_stimuli(blocks)
     with ThreadPoolExecutor(max_workers=workers) as pool:
         list(pool.map(lambda job: run_one(*job), jobs(blocks, corners)))
 

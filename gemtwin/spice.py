@@ -18,6 +18,7 @@ FIGURE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*([-+0-9.eE]+)\b")
 FATAL = re.compile(r"(?i)(^error|\berror:|timestep too small|singular matrix|"
                    r"simulation interrupted|aborted|no such file|could not find|"
                    r"unknown subckt|fatal)")
+DIRECTIVE = re.compile(r"(?m)^\*@")
 
 
 class SimulationError(RuntimeError):
@@ -236,6 +237,10 @@ def write_spiceinit(workdir):
 
 def run(deck, workdir):
     """Run one ngspice deck in workdir; return the figures it printed."""
+    # ngspice reads a stimulus directive as a comment and would run the deck
+    # with its source missing, so an unexpanded deck is refused here
+    if DIRECTIVE.search(deck):
+        raise SimulationError("deck holds stimulus directives; expand it with gemtwin.stimuli")
     workdir = Path(workdir)
     workdir.mkdir(parents=True, exist_ok=True)
     write_spiceinit(workdir)

@@ -163,13 +163,14 @@ def model_peak(receiver):
 
 
 def train(near, far, workdir, seed=1, clock="present", lost_after=0, far_silent=False,
-          far_training=True, cycle_limit=CYCLE_LIMIT, build_dir=None):
+          far_training=True, cycle_limit=CYCLE_LIMIT, build_dir=None, scan=None):
     """Train both ends in Icarus and return this end's codes, status and trace.
 
     clock is "present", "absent" (this end's forwarded clock never runs) or
     "lost" (it stops after lost_after configuration cycles). A silent far end
     never acknowledges a sideband request. Without far_training the far
-    receiver keeps its reset codes.
+    receiver keeps its reset codes. scan, a list of Sweep, runs the near
+    end's eye scan after training, and its counts come back under "scan".
     """
     from cocotb_tools.runner import get_results, get_runner
 
@@ -194,7 +195,7 @@ def train(near, far, workdir, seed=1, clock="present", lost_after=0, far_silent=
     runner.build(sources=RTL_SOURCES + BENCH_SOURCES, hdl_toplevel="training_top",
                  build_args=["-g2012"], build_dir=build_dir,
                  log_file=build_dir / "build.log")
-    for name in ("trace.txt", "result.txt"):
+    for name in ("trace.txt", "result.txt", "scan_plan.txt", "scan.txt"):
         (workdir / name).unlink(missing_ok=True)
     plusargs = [f"+seed={seed}", f"+cycles={cycle_limit}",
                 f"+near_peak={model_peak(near)}", f"+far_peak={model_peak(far)}",
@@ -202,6 +203,10 @@ def train(near, far, workdir, seed=1, clock="present", lost_after=0, far_silent=
                 f"+lost={lost_after if clock == 'lost' else 0}",
                 f"+silent={int(far_silent)}", f"+near_only={int(not far_training)}",
                 f"+trace={workdir / 'trace.txt'}", f"+result={workdir / 'result.txt'}"]
+    if scan:
+        (workdir / "scan_plan.txt").write_text(write_plan(scan))
+        plusargs += [f"+scan_plan={workdir / 'scan_plan.txt'}",
+                     f"+scan_result={workdir / 'scan.txt'}"]
     # no assertion rewriting: it costs seconds a run and the test module asserts nothing
     environment = {"GEMTWIN_TRAINING_JOB": str(workdir / "job.json"),
                    "COCOTB_REWRITE_ASSERTION_FILES": "",
@@ -224,7 +229,86 @@ def train(near, far, workdir, seed=1, clock="present", lost_after=0, far_silent=
     outcome["link"] = decode_global(registers["near"][1])
     outcome["cycles"] = figures["cycles"]
     outcome["trace"] = read_trace(workdir / "trace.txt")
+    if scan:
+        outcome["scan"] = read_scan(workdir / "scan.txt", scan)
     return outcome
+
+
+# ----------------------------------------------------------------------------
+# Eye scan
+# ----------------------------------------------------------------------------
+
+class Sweep:
+    """One scan rectangle: rot offsets from the trained code, absolute DAC
+    codes, both inclusive with their steps, and the dwell in 32-bit words."""
+
+    def __init__(self, rot, dac, dwell, lane=0):
+        self.rot, self.dac, self.dwell, self.lane = tuple(rot), tuple(dac), int(dwell), int(lane)
+        (rot_low, rot_high, rot_step), (dac_low, dac_high, dac_step) = self.rot, self.dac
+        if not (-64 <= rot_low <= rot_high <= 63 and 1 <= rot_step <= 15):
+            raise TrainingError(f"rot sweep {self.rot} outside the register fields")
+        if not (-128 <= dac_low <= dac_high <= 127 and 1 <= dac_step <= 15):
+            raise TrainingError(f"dac sweep {self.dac} outside the register fields")
+        if not 1 <= self.dwell <= 0xFFFF or not 0 <= self.lane <= 15:
+            raise TrainingError(f"dwell {self.dwell} or lane {self.lane} outside the fields")
+
+    def points(self):
+        return [(rot, dac) for rot in range(self.rot[0], self.rot[1] + 1, self.rot[2])
+                for dac in range(self.dac[0], self.dac[1] + 1, self.dac[2])]
+
+
+def write_plan(sweeps):
+    return "".join(f"{sweep.lane} {sweep.rot[0]} {sweep.rot[1]} {sweep.rot[2]} "
+                   f"{sweep.dac[0]} {sweep.dac[1]} {sweep.dac[2]} {sweep.dwell}\n"
+                   for sweep in sweeps)
+
+
+def read_scan(path, sweeps):
+    """Counts of each sweep as {(rot offset, dac): count}, one dict a sweep.
+    A point missing, repeated or out of order, a failed scan or a line that
+    does not parse is an error."""
+    path = Path(path)
+    if not path.exists():
+        raise TrainingError(f"the scan wrote no results ({path})")
+    found = [dict() for _ in sweeps]
+    ended = set()
+    for line in path.read_text().split("\n"):
+        words = line.split()
+        if not words:
+            continue
+        try:
+            numbers = [int(word) for word in words[1:]] if words[0] == "end" else \
+                [int(word) for word in words]
+        except ValueError:
+            raise TrainingError(f"unreadable scan line {line!r}") from None
+        if words[0] == "end" and len(numbers) == 3:
+            sweep, points, failed = numbers
+            if not 0 <= sweep < len(sweeps) or sweep in ended:
+                raise TrainingError(f"scan line {line!r} names no open sweep")
+            if failed:
+                raise TrainingError(f"the engine ended sweep {sweep} on a failed count")
+            if points != len(found[sweep]):
+                raise TrainingError(f"sweep {sweep} reported {points} points, read "
+                                    f"{len(found[sweep])}")
+            ended.add(sweep)
+        elif words[0] != "end" and len(numbers) == 4:
+            sweep, rot, dac, count = numbers
+            if not 0 <= sweep < len(sweeps) or sweep in ended:
+                raise TrainingError(f"scan line {line!r} names no open sweep")
+            expected = sweeps[sweep].points()
+            if len(found[sweep]) >= len(expected) or expected[len(found[sweep])] != (rot, dac):
+                raise TrainingError(f"scan point {(rot, dac)} out of order in sweep {sweep}")
+            if not 0 <= count <= 0xFFFF:
+                raise TrainingError(f"scan count {count} outside 16 bits")
+            found[sweep][(rot, dac)] = count
+        else:
+            raise TrainingError(f"unreadable scan line {line!r}")
+    if ended != set(range(len(sweeps))):
+        raise TrainingError(f"the scan did not end every sweep ({sorted(ended)})")
+    for sweep, points in zip(sweeps, found):
+        if len(points) != len(sweep.points()):
+            raise TrainingError("a sweep ended short of its points")
+    return found
 
 
 # ----------------------------------------------------------------------------
@@ -391,7 +475,7 @@ class EndModel:
                 "txdist": self.read("txdist"), "txwen": self.read("txwen"),
                 "txref": self.read("txref")}
 
-    def levels(self, code_set, far, local, word):
+    def levels(self, code_set, far, local, word, crosstalk):
         receiver = self.receiver
         thresholds, modes, shifts = [], [], []
         for comparator in range(4):
@@ -399,7 +483,8 @@ class EndModel:
                 chance = receiver.ones_fraction(comparator, code_set, far, local)
                 modes.append(0)
             else:
-                chance = receiver.error_ratio(comparator, code_set, local=local)
+                chance = receiver.error_ratio(comparator, code_set, local=local,
+                                              crosstalk=crosstalk)
                 modes.append(1)
             thresholds.append(min(SCALE, max(0, int(round(float(chance) * SCALE)))))
             shifts.append(int(receiver.bit_offset(comparator, code_set)) - comparator)
@@ -423,9 +508,12 @@ class EndModel:
         far = "mid" if self.read_other("mid") else "prbs"
         local = "mid" if self.read("mid") else "prbs"
         word = self.read("fixed_word")
-        key = json.dumps([code_set, far, local, word], sort_keys=True)
+        # the eye scan's rates carry the neighbours' crosstalk, as the
+        # statistical eye does; training's leave it out
+        crosstalk = self.name == "near" and str(self.dut.scanning.value) == "1"
+        key = json.dumps([code_set, far, local, word, crosstalk], sort_keys=True)
         if key not in self.cache:
-            self.cache[key] = self.levels(code_set, far, local, word)
+            self.cache[key] = self.levels(code_set, far, local, word, crosstalk)
         thresholds, modes, shifts, duty, width = self.cache[key]
         dut, name = self.dut, self.name
         getattr(dut, f"{name}_threshold").value = sum(value << (32 * index)
@@ -553,9 +641,9 @@ def plot_trace(trace, path, end="near", title=None):
     if not entries:
         raise TrainingError(f"the trace holds no measurement of the {end} end")
     index = list(range(len(entries)))
-    figure, axes = plt.subplots(4, 1, sharex=True, figsize=(7.5, 6.6), dpi=80,
-                                gridspec_kw={"height_ratios": [3, 3, 2, 2]})
-    codes_axis, replica_axis, dac_axis, count_axis = axes
+    figure, axes = plt.subplots(5, 1, sharex=True, figsize=(7.5, 7.4), dpi=80,
+                                gridspec_kw={"height_ratios": [3, 1.6, 3, 2, 2]})
+    codes_axis, reference_axis, replica_axis, dac_axis, count_axis = axes
 
     # shade each step, names staggered so that short steps stay legible
     start, label = 0, 0
@@ -564,7 +652,7 @@ def plot_trace(trace, path, end="near", title=None):
             colour = STEP_COLOURS.get(entries[start]["step"], "white")
             for axis in axes:
                 axis.axvspan(start - 0.5, position - 0.5, color=colour, lw=0)
-            codes_axis.text((start + position - 1) / 2, 1.03 + 0.09 * (label % 2),
+            codes_axis.text((start + position - 1) / 2, 1.03 + 0.09 * (label % 3),
                             entries[start]["step"], transform=codes_axis.get_xaxis_transform(),
                             ha="center", fontsize=7)
             start, label = position, label + 1
@@ -574,12 +662,16 @@ def plot_trace(trace, path, end="near", title=None):
     for comparator in range(4):
         series[f"trim{comparator}"] = [entry["trim"][comparator] for entry in entries]
     series["txdist"] = [entry["txdist"] for entry in entries]
-    series["txref"] = [entry["txref"] for entry in entries]
     for name, values in series.items():
         codes_axis.plot(index, values, lw=0.8, label=name, drawstyle="steps-post",
                         ls="--" if name.startswith("trim") else "-")
     codes_axis.set_ylabel("code")
-    codes_axis.legend(fontsize=6, ncol=7, loc="lower center", bbox_to_anchor=(0.5, 1.15),
+
+    # width detector reference, 0 to 511
+    reference_axis.plot(index, [entry["txref"] for entry in entries], lw=0.8, color="C8",
+                        drawstyle="steps-post")
+    reference_axis.set_ylabel("txref")
+    codes_axis.legend(fontsize=6, ncol=7, loc="lower center", bbox_to_anchor=(0.5, 1.3),
                       frameon=False)
 
     # replica fields

@@ -136,6 +136,14 @@ module engine #(
     logic [5:0]  width_r   [LANES];
     logic [7:0]  spread_r  [LANES];
 
+    // eye scan: DAC codes, rot offsets from the lane's code, dwell in words
+    logic [7:0]           eye_dac_low, eye_dac_high;
+    logic [6:0]           eye_rot_low, eye_rot_high;
+    logic [3:0]           eye_dac_step, eye_rot_step;
+    logic [15:0]          eye_dwell;
+    logic [LANE_BITS-1:0] eye_lane;
+    logic                 eye_start, eye_acknowledge;
+
     logic        running, finished, far_pass, far_timeout, far_absent;
     logic        start_write;
 
@@ -537,6 +545,7 @@ module engine #(
         RUN_WIDTH_ASK, RUN_WIDTH, RUN_WIDTH_FIELD, RUN_WIDTH_CODE, RUN_WIDTH_REF_WAIT,
         RUN_WIDTH_DECIDE, RUN_WIDTH_SET,
         RUN_SEND_ASK, RUN_FAR_ASK, RUN_FAR_WAIT, RUN_DONE_ASK,
+        RUN_EYE, RUN_EYE_SET, RUN_EYE_WAIT, RUN_EYE_POST, RUN_EYE_END,
         RUN_ASKING, RUN_LANE_END, RUN_FINISH
     } run_t;
 
@@ -571,8 +580,18 @@ module engine #(
     logic signed [11:0] width_sum, sum_low, sum_high;   // plus flip codes less minus ones
     logic              width_ok, width_again, width_narrow, width_bracket;
     logic [3:0]        pattern_r;
+    logic [6:0]        eye_rot_base, eye_rot_at;
+    logic [7:0]        eye_dac_base, eye_dac_at;
+    logic [15:0]       eye_count;
+    logic              eye_valid, eye_busy, eye_failed;
+    logic signed [8:0] eye_dac_next;
+    logic signed [7:0] eye_rot_next;
 
     assign pattern = pattern_r;
+
+    // next point, in signed sums that cannot wrap past the last code
+    assign eye_dac_next = $signed({eye_dac_at[7], eye_dac_at}) + $signed({5'b0, eye_dac_step});
+    assign eye_rot_next = $signed({eye_rot_at[6], eye_rot_at}) + $signed({4'b0, eye_rot_step});
     assign txref   = txref_r;
 
     // a step that overruns its limit ends with a time-out
@@ -580,7 +599,7 @@ module engine #(
     assign abort = running && lane_timed_out
                 && run != RUN_IDLE && run != RUN_WAIT_TRAIN && run != RUN_CLOCK
                 && run != RUN_ASKING && run != RUN_FAR_WAIT && run != RUN_LANE_END
-                && run != RUN_FINISH;
+                && run != RUN_FINISH && run != RUN_EYE_POST;
 
     localparam int EDGE_BRACKET = 8;
 
@@ -725,6 +744,8 @@ module engine #(
             width_field <= '0; width_read <= '0; width_phase <= '0; width_low <= '0;
             width_high <= '0; width_code <= '0; width_sum <= '0; sum_low <= '0; sum_high <= '0;
             width_ok <= 1'b0; width_again <= 1'b0; width_narrow <= 1'b0; pattern_r <= '0;
+            eye_rot_base <= '0; eye_rot_at <= '0; eye_dac_base <= '0; eye_dac_at <= '0;
+            eye_count <= '0; eye_valid <= 1'b0; eye_busy <= 1'b0; eye_failed <= 1'b0;
         end else begin
             sequence_measure <= 1'b0;
             search_go  <= 1'b0;
@@ -734,7 +755,15 @@ module engine #(
 
             case (run)
                 RUN_IDLE:
-                    if (start_write) begin
+                    if (eye_start) begin
+                        running    <= 1'b1;
+                        eye_busy   <= 1'b1;
+                        eye_failed <= 1'b0;
+                        eye_valid  <= 1'b0;
+                        lane_index <= eye_lane;
+                        step_time  <= '0;
+                        run        <= RUN_EYE;
+                    end else if (start_write) begin
                         running      <= 1'b1;
                         finished     <= 1'b0;
                         far_pass     <= 1'b0;
@@ -1253,6 +1282,59 @@ module engine #(
                         run        <= run_after_ask;
                     end
 
+                // Eye scan: rot offsets outer, DAC codes inner, one error count
+                // of eye_dwell words a point, each held until the host takes it.
+                // The lane's own codes come back at the end.
+                RUN_EYE: begin
+                    eye_rot_base    <= rot_r[lane_index];
+                    eye_dac_base    <= dac_r[lane_index];
+                    eye_rot_at      <= eye_rot_low;
+                    eye_dac_at      <= eye_dac_low;
+                    measure_on_duty <= 1'b0;
+                    measure_command <= {1'b0, OPERATION_ERRORS, 4'b0000, eye_dwell};
+                    if (!present[lane_index]) begin
+                        eye_failed <= 1'b1;
+                        run        <= RUN_EYE_END;
+                    end else
+                        run <= RUN_EYE_SET;
+                end
+                RUN_EYE_SET: begin
+                    step_time        <= '0;
+                    sequence_measure <= 1'b1;
+                    run              <= RUN_EYE_WAIT;
+                end
+                RUN_EYE_WAIT:
+                    if (measure_done) begin
+                        if (measure_failed) begin
+                            eye_failed <= 1'b1;
+                            run        <= RUN_EYE_END;
+                        end else begin
+                            eye_count <= measure_count;
+                            eye_valid <= 1'b1;
+                            run       <= RUN_EYE_POST;
+                        end
+                    end
+                RUN_EYE_POST:
+                    if (eye_acknowledge) begin
+                        eye_valid <= 1'b0;
+                        if (eye_dac_next <= $signed({eye_dac_high[7], eye_dac_high})
+                            && eye_dac_step != 4'd0) begin
+                            eye_dac_at <= eye_dac_next[7:0];
+                            run        <= RUN_EYE_SET;
+                        end else if (eye_rot_next <= $signed({eye_rot_high[6], eye_rot_high})
+                                     && eye_rot_step != 4'd0) begin
+                            eye_dac_at <= eye_dac_low;
+                            eye_rot_at <= eye_rot_next[6:0];
+                            run        <= RUN_EYE_SET;
+                        end else
+                            run <= RUN_EYE_END;
+                    end
+                RUN_EYE_END: begin
+                    running  <= 1'b0;
+                    eye_busy <= 1'b0;
+                    run      <= RUN_IDLE;
+                end
+
                 // status of the step just run on this lane, then the next
                 RUN_LANE_END: begin
                     step_time <= '0;
@@ -1314,6 +1396,10 @@ module engine #(
     // ------------------------------------------------------------------------
     assign start_write = write && address == 8'h00 && write_data[0];
 
+    // a scan starts from 0x0E; a write to 0x0D hands back the point read there
+    assign eye_start       = write && !running && address == 8'h0E && write_data[0];
+    assign eye_acknowledge = write && address == 8'h0D;
+
     // middle of the clean window, which may wrap round the turn
     logic [5:0] rot_span;
     logic [6:0] rot_centre;
@@ -1329,6 +1415,9 @@ module engine #(
             width_window <= 16'd16; txref_r <= 9'd256;
             handshake_limit <= 24'd2048; step_limit <= 24'd1 << 20; far_limit <= 24'd1 << 22;
             last_count <= '0;
+            eye_dac_low <= 8'h80; eye_dac_high <= 8'h7F; eye_dac_step <= 4'd1;
+            eye_rot_low <= '0; eye_rot_high <= '0; eye_rot_step <= 4'd1;
+            eye_dwell <= 16'd1024; eye_lane <= '0;
         end else begin
             if (write && !running) begin
                 if (address == 8'h00) begin
@@ -1343,6 +1432,18 @@ module engine #(
                 if (address == 8'h05) step_limit      <= write_data[23:0];
                 if (address == 8'h06) far_limit       <= write_data[23:0];
                 if (address == 8'h09) {txref_r, width_window} <= write_data[24:0];
+                if (address == 8'h0A) begin
+                    eye_dac_low  <= write_data[7:0];
+                    eye_dac_high <= write_data[15:8];
+                    eye_dac_step <= write_data[19:16];
+                    eye_lane     <= LANE_BITS'(write_data[27:24]);
+                end
+                if (address == 8'h0B) begin
+                    eye_rot_low  <= write_data[6:0];
+                    eye_rot_high <= write_data[14:8];
+                    eye_rot_step <= write_data[19:16];
+                end
+                if (address == 8'h0C) eye_dwell <= write_data[15:0];
             end
             if (search_write && search_field == FIELD_TXREF) txref_r <= search_code[8:0];
             if (measure_done && !measure_failed) last_count <= measure_count;
@@ -1366,16 +1467,25 @@ module engine #(
         txref_write  = search_write && search_field == FIELD_TXREF;
         txwidth_write = run == RUN_WIDTH_CODE || run == RUN_WIDTH_SET;
         txwen_write   = run == RUN_WIDTH || run == RUN_LANE_END;
-        dac_write    = search_write && search_field == FIELD_DAC || run == RUN_ECHO_BEST;
-        dac_value    = run == RUN_ECHO_BEST ? 8'd0 : search_code[7:0];
+        dac_write    = search_write && search_field == FIELD_DAC || run == RUN_ECHO_BEST
+                       || run == RUN_EYE_SET || run == RUN_EYE_END;
+        case (run)
+            RUN_ECHO_BEST: dac_value = 8'd0;
+            RUN_EYE_SET:   dac_value = eye_dac_at;
+            RUN_EYE_END:   dac_value = eye_dac_base;
+            default:       dac_value = search_code[7:0];
+        endcase
 
         // the echo field under scan takes each setting, then its best
         echo_write   = run == RUN_ECHO_SET || field_done;
         echo_value   = run == RUN_ECHO_SET ? scan_code : scan_best;
         spread_write = field_done && scan_last_field;
 
-        rot_write    = run == RUN_ROT_MEASURE || run == RUN_ROT_EDGE || run == RUN_ROT_SET;
+        rot_write    = run == RUN_ROT_MEASURE || run == RUN_ROT_EDGE || run == RUN_ROT_SET
+                       || run == RUN_EYE_SET || run == RUN_EYE_END;
         case (run)
+            RUN_EYE_SET:     rot_value = eye_rot_base + eye_rot_at;
+            RUN_EYE_END:     rot_value = eye_rot_base;
             RUN_ROT_MEASURE: rot_value = {1'b0, rot_index[3:0], 2'b00};
             RUN_ROT_EDGE:    rot_value = {1'b0, probe_high ? window_high + 6'd2 : window_low - 6'd2};
             default:         rot_value = run_best == 7'd0 ? 7'd0
@@ -1596,8 +1706,8 @@ module engine #(
             case (address[3:0])
                 4'h0: read_data <= {27'b0, control_width_only, !control_far_train,
                                     control_cal_shorted, control_leader, 1'b0};
-                4'h1: read_data <= {26'b0, far_absent, far_timeout, far_pass,
-                                    train_requested, finished, running};
+                4'h1: read_data <= {24'b0, eye_failed, eye_busy, far_absent, far_timeout,
+                                    far_pass, train_requested, finished, running};
                 4'h2: read_data <= {ones_window, error_window};
                 4'h3: read_data <= {16'b0, duty_window};
                 4'h4: read_data <= {8'b0, handshake_limit};
@@ -1606,6 +1716,10 @@ module engine #(
                 4'h7: read_data <= 32'(present);
                 4'h8: read_data <= {16'b0, last_count};
                 4'h9: read_data <= {7'b0, txref_r, width_window};
+                4'hA: read_data <= {4'(eye_lane), 4'b0, eye_dac_step, eye_dac_high, eye_dac_low};
+                4'hB: read_data <= {12'b0, eye_rot_step, 1'b0, eye_rot_high, 1'b0, eye_rot_low};
+                4'hC: read_data <= {16'b0, eye_dwell};
+                4'hD: read_data <= {eye_valid, eye_rot_at, eye_dac_at, eye_count};
                 default: read_data <= '0;
             endcase
 endmodule

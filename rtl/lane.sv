@@ -2,9 +2,15 @@
 // lane.sv : one lane's forwarded-clock domains and their crossings
 // ----------------------------------------------------------------------------
 
-module lane #(
+module lane
+    import prbs_seeds::*;
+#(
     parameter int INDEX = 0                // lane number, sets its PRBS seed
 ) (
+    // The seed is a port with a default, not a constant inside, so that one
+    // hardened lane serves every index and the top ties each copy's seed.
+    input  logic [31:0] seed = lane_seed(INDEX),
+
     input  logic        config_clock,
     input  logic        config_reset_n,
     input  logic        window_end,
@@ -96,8 +102,8 @@ module lane #(
     assign settled = rot_settled && tx_settled;
 
     // data path
-    lane_tx #(.INDEX(INDEX)) transmit (
-        .clock(tx_clock), .reset_n(tx_reset_n), .mode, .pattern, .data(tx_data),
+    lane_tx transmit (
+        .clock(tx_clock), .reset_n(tx_reset_n), .seed, .mode, .pattern, .data(tx_data),
         .word_clock(tx_word_clock), .d);
 
     lane_rx receive (.clock(rx_clock), .reset_n(rx_reset_n), .rxd,

@@ -40,7 +40,8 @@ module lane_rx (
             if (beat == 2'd3) raw <= {rxd, gathered};
         end
 
-    assign word_clock = beat[1];
+    // through a gate, as in lane_tx
+    assign word_clock = beat[1] & reset_n;
 
     // ------------------------------------------------------------------------
     // Bit slip and checker

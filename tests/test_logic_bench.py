@@ -365,3 +365,58 @@ def test_missing_or_garbled_first_bits_fail():
                    [line.replace("first 7 e9", "first 7 e") for line in lines], []):
         with pytest.raises(bench.BenchError):
             bench.first_bits(broken)
+
+
+# ----------------------------------------------------------------------------
+# Eye scan case
+# ----------------------------------------------------------------------------
+
+SCAN_BEST = {"rot": 20, "launch": 3, "dac": 0, "trim": [27, 35, 23, 39], "dcc": 8, "peak": 2,
+             "cal": 0, **codes.REPLICA_RESET}
+
+
+def model_counts(receiver, scale=1.0):
+    found = []
+    for sweep in bench.SCAN_SWEEPS:
+        counts = {}
+        for rot, dac in sweep.points():
+            point = dict(SCAN_BEST, rot=(SCAN_BEST["rot"] + rot) % 128, dac=dac)
+            ratio = sum(receiver.error_ratio(comparator, point, crosstalk=True)
+                        for comparator in range(4)) / 4
+            counts[(rot, dac)] = int(round(scale * 3 * 32 * sweep.dwell * ratio))
+        found.append(counts)
+    return found
+
+
+def test_scan_case_takes_counts_at_the_model_rates():
+    receiver = Receiver.synthetic()
+    outcome = dict(SCAN_BEST, scan=model_counts(receiver))
+    assert bench.scan_misses(receiver, outcome) == []
+
+
+@pytest.mark.parametrize("scale", [0.5, 2.0])
+def test_scan_case_catches_a_dwell_off_by_two(scale):
+    receiver = Receiver.synthetic()
+    outcome = dict(SCAN_BEST, scan=model_counts(receiver, scale))
+    assert len(bench.scan_misses(receiver, outcome)) >= 4
+
+
+def test_scan_case_catches_a_point_moved_a_code():
+    receiver = Receiver.synthetic()
+    counts = model_counts(receiver)
+    moved = [{(rot, dac): counts[index].get((rot, dac + 1), 5000) for rot, dac in sweep.points()}
+             for index, sweep in enumerate(bench.SCAN_SWEEPS)]
+    assert bench.scan_misses(receiver, dict(SCAN_BEST, scan=moved))
+
+
+def test_scan_case_without_counts_is_a_miss():
+    assert bench.scan_misses(Receiver.synthetic(), dict(SCAN_BEST)) == ["the scan gave no counts"]
+
+
+def test_every_rtl_file_is_compiled_in_order():
+    root = Path(__file__).resolve().parent.parent
+    on_disk = sorted(path.name for path in (root / "rtl").glob("*.sv"))
+    assert sorted(training.RTL) == on_disk
+    makefile = (root / "Makefile").read_text()
+    listed = makefile.split("RTL_FILES = $(addprefix rtl/,")[1].split(")")[0].split()
+    assert [name for name in listed if name != "\\"] == training.RTL

@@ -16,6 +16,14 @@ S = dict(ramp=6, slices="4-4-3-2-2-3-4-5", sharp=4, couple=4, retime=2, ramp_r=3
          distcap=0.052, distsw="1-1-1-1-2", risefix=0.9)
 JUNCTION = 0.045   # fF of switch junction on a plate, each fin
 
+# Edge moves of each trim bit in ps at ss_hot, launch code 0, other fields at
+# 16. They and the trim figures below are written only while the sizes are
+# the swept ones.
+BIT_MOVES = dict(rise=(0.35, 0.98, 1.98, 4.04, 8.47),
+                 fall=(0.38, 0.94, 1.81, 3.68, 7.67),
+                 dist=(0.58, 1.10, 1.97, 3.26, 7.21))
+SWEPT_SIZES = dict(S)
+
 OUTPUT = overrides(sys.argv[1:], S, OUTPUT)
 
 PHASES = ("0", "90", "180", "270")
@@ -205,14 +213,24 @@ w(rule)
 w("* The UI boundary in front of mux window k opens on the rise of tck_k and the")
 w("* fall of tck_(k+180), one for each data polarity, so txphase_k delays just")
 w("* those two edges. The pad rises on tck falls, so txdist advances every")
-w("* fall to lengthen the high bits. Each driver is a two-high stack whose outer devices take delayed")
-w("* copies of sharp: its pull-up waits for the rise copy, its pull-down for")
-w("* the fall copy, and the output floats for the few ps between. A delay line")
-w("* is two inverters with binary capacitors switched onto one of its nodes,")
-w("* which keeps the steps even. A plate's wire and switch junction make a small")
-w("* capacitor weigh more than its value, so the low bits are smaller than binary.")
-w("* The boundary capacitors are computed from a sweep of every code at ss_hot")
-w("* made on earlier values, and these values have not been simulated.")
+w("* fall to lengthen the high bits. Each driver is a two-high stack whose outer")
+w("* devices take delayed copies of sharp: its pull-up waits for the rise copy,")
+w("* its pull-down for the fall copy, and the output floats between, for 25 to")
+w("* 45 ps at ss_hot and 17 to 27 ps at tt over the trim codes. A delay line is")
+w("* two inverters with binary capacitors switched onto one of its nodes. A")
+w("* plate's wire and switch junction make a small capacitor weigh more than its")
+w("* value, so the low bits' capacitors are smaller than binary.")
+if S == SWEPT_SIZES:
+    w("*")
+    w("* The steps are not even. Swept over every code at launch code 0 with the")
+    w("* other fields at 16, a boundary trim moves its rise by 15.8 ps at ss_hot")
+    w("* (9.2 ps at tt) and its fall by 14.4 ps (8.6 ps). At ss_hot one code moves it")
+    w("* by 0.29 ps (bit 0 weighs 0.7 of the mean step) up to 1.16 ps from 15 to 16.")
+    w("* From its reset code 16 the distortion trim advances the falls by 6.6 ps at")
+    w("* 31 and delays them by 7.4 ps at 0 at ss_hot (6.9 and 7.8 ps at ss_cold, 4.5")
+    w("* and 5.1 ps at tt). It is not monotonic, because bit 3 weighs less than bits")
+    w("* 0 to 2 together, so codes 7 to 8 and 23 to 24 delay the falls by 0.3 and")
+    w("* 0.5 ps at ss_hot.")
 units = [int(value) for value in S["trimsw"].split("-")]
 dist_units = [int(value) for value in S["distsw"].split("-")]
 
@@ -224,12 +242,16 @@ def plate_cap(step, fins):
     return (step + (step * step + 4 * step * plate) ** 0.5) / 2
 
 
-def switched_cap(name, node, gate, step, fins, kind, value=None):
+def switched_cap(name, node, gate, step, fins, kind, value=None, move=None):
     """A capacitor from node to a plate that the switch ties to its rail.
     An open switch must see its plate move away from its rail on the timed
     edge, so nmos switches sit on rising nodes and pmos switches on falling."""
     rail = "vss" if kind == "n" else "vdd"
     why = f"switches a {step:.3g} fF step" if value is None else "switches one binary weight"
+    if move is not None and S == SWEPT_SIZES:
+        edge, moved = move
+        why = (f"{why}, {moved:.2f} ps of fall at ss_hot" if value is None
+               else f"moves the {edge} {moved:.2f} ps at ss_hot")
     value = plate_cap(step, fins) if value is None else value
     device(kind, f"{name}sw", f"{name}c", gate, rail, fins, why)
     w(f"c{name} {node} {name}c {{{value:.3g}f*cap_scale}}")
@@ -246,14 +268,18 @@ def trim_line(name, source, field, edge):
     if edge == "rise":
         w(f"c{name}fix {low} vss {{{S['risefix']:g}f*cap_scale}}")
         for bit, value in enumerate(float(item) for item in S["risecaps"].split("-")):
-            switched_cap(f"{name}t{bit}", low, f"{field}_{bit}", 0, units[bit], "n", value)
-    inv(w, f"{name}out", low, late, S["lineout"], "drives one stack device")
-    if edge == "fall":
+            switched_cap(f"{name}t{bit}", low, f"{field}_{bit}", 0, units[bit], "n", value,
+                         move=("rise", BIT_MOVES["rise"][bit]))
+        inv(w, f"{name}out", low, late, S["lineout"], "drives one stack device")
+    else:
+        inv(w, f"{name}out", low, late, S["lineout"], "drives one stack device and the boundary capacitors")
         # a cleared bit's capacitor delays the fall, and with it the pad's rise
         for bit in range(5):
-            switched_cap(f"{name}d{bit}", low, f"txdist{bit}", S["distcap"] * 2 ** bit, dist_units[bit], "p")
+            switched_cap(f"{name}d{bit}", low, f"txdist{bit}", S["distcap"] * 2 ** bit, dist_units[bit], "p",
+                         move=("fall", BIT_MOVES["dist"][bit]))
         for bit, value in enumerate(float(item) for item in S["fallcaps"].split("-")):
-            switched_cap(f"{name}t{bit}", late, f"{field}_{bit}", 0, units[bit], "n", value)
+            switched_cap(f"{name}t{bit}", late, f"{field}_{bit}", 0, units[bit], "n", value,
+                         move=("fall", BIT_MOVES["fall"][bit]))
     trims.extend([low, late])
     return late
 
@@ -269,9 +295,9 @@ for index, phase in enumerate(PHASES):
     device("p", f"drv{phase}b", f"tck_{phase}", f"sharp{phase}", f"drv{phase}_up", S["stackp"],
            "stack of two as strong as 8 fins into the mux gates and 3 fF spine")
     device("n", f"drv{phase}b", f"tck_{phase}", f"sharp{phase}", f"drv{phase}_dn", S["stackn"],
-           "stack of two, nmos a third stronger than the pmos stack")
+           "stack of two, 1.10 times the pmos stack's current at ss_hot")
     device("n", f"drv{phase}a", f"drv{phase}_dn", fall, "vss", S["stackn"],
-           "stack of two, nmos a third stronger than the pmos stack")
+           "stack of two, 1.10 times the pmos stack's current at ss_hot")
     trims += [f"drv{phase}_up", f"drv{phase}_dn"]
 nets += trims
 w("")

@@ -13,39 +13,25 @@ vdd   vdd    0 {vdd}
 vss   vss    0 0
 
 * line: both 50 ohm drivers and the pad capacitance
-vlocal localsrc 0 pwl(
-+ 0.0p 0 2000.0p 0 2015.0p {vdd} 4000.0p {vdd} 4015.0p 0 4375.0p 0
-+ 4390.0p {vdd} 4437.5p {vdd} 4452.5p 0 4750.0p 0 4765.0p {vdd}
-+ 4875.0p {vdd} 4890.0p 0 5125.0p 0 5140.0p {vdd} 5187.5p {vdd} 5202.5p 0
-+ 5250.0p 0 5265.0p {vdd} 5312.5p {vdd} 5327.5p 0 5500.0p 0 5515.0p {vdd}
-+ 5750.0p {vdd} 5765.0p 0 5875.0p 0 5890.0p {vdd} 5937.5p {vdd} 5952.5p 0 )
-vfar   farsrc   0 pwl(
-+ 0.0p 0 500.0p 0 515.0p {vdd} 1000.0p {vdd} 1015.0p 0 1500.0p 0 1515.0p {vdd} 2000.0p {vdd} 2015.0p 0 2500.0p 0 2515.0p {vdd} 3000.0p {vdd} 3015.0p 0 3500.0p 0 3515.0p {vdd} 4000.0p {vdd} 4015.0p {vdd/2} )
+*@nrz vlocal localsrc 0 high={vdd} low=0 edge=15p decimals=1
+*@bits bits=0,1 at=0 ui=2n
+*@bits bits=prbs7 count=32 at=4n ui=62.5p
+*@nrz vfar farsrc 0 high={vdd} low=0 mid={vdd/2} edge=15p decimals=1
+*@bits bits=01*4,m at=0 ui=500p
 rlocal localsrc pad 50
 rfar   farsrc   pad 50
 cpad   pad      0   150f
 
 * reference: vdd/4 + V_local/2 behind the replica ladder's 200 ohm
-vref   refsrc 0 pwl(
-+ 0.0p {0.25*vdd} 2000.0p {0.25*vdd} 2015.0p {0.75*vdd} 4000.0p {0.75*vdd}
-+ 4015.0p {0.25*vdd} 4375.0p {0.25*vdd} 4390.0p {0.75*vdd}
-+ 4437.5p {0.75*vdd} 4452.5p {0.25*vdd} 4750.0p {0.25*vdd}
-+ 4765.0p {0.75*vdd} 4875.0p {0.75*vdd} 4890.0p {0.25*vdd}
-+ 5125.0p {0.25*vdd} 5140.0p {0.75*vdd} 5187.5p {0.75*vdd}
-+ 5202.5p {0.25*vdd} 5250.0p {0.25*vdd} 5265.0p {0.75*vdd}
-+ 5312.5p {0.75*vdd} 5327.5p {0.25*vdd} 5500.0p {0.25*vdd}
-+ 5515.0p {0.75*vdd} 5750.0p {0.75*vdd} 5765.0p {0.25*vdd}
-+ 5875.0p {0.25*vdd} 5890.0p {0.75*vdd} 5937.5p {0.75*vdd}
-+ 5952.5p {0.25*vdd} )
+*@nrz vref refsrc 0 high={0.75*vdd} low={0.25*vdd} edge=15p decimals=1
+*@bits bits=0,1 at=0 ui=2n
+*@bits bits=prbs7 count=32 at=4n ui=62.5p
 rref   refsrc ref 200
 
 * local bit, 20 ps ahead of the line so that the inverted copy meets the pad edge
-vtxd   txdsrc 0 pwl(
-+ 0.0p 0 1980.0p 0 1995.0p {vdd} 3980.0p {vdd} 3995.0p 0 4355.0p 0
-+ 4370.0p {vdd} 4417.5p {vdd} 4432.5p 0 4730.0p 0 4745.0p {vdd}
-+ 4855.0p {vdd} 4870.0p 0 5105.0p 0 5120.0p {vdd} 5167.5p {vdd} 5182.5p 0
-+ 5230.0p 0 5245.0p {vdd} 5292.5p {vdd} 5307.5p 0 5480.0p 0 5495.0p {vdd}
-+ 5730.0p {vdd} 5745.0p 0 5855.0p 0 5870.0p {vdd} 5917.5p {vdd} 5932.5p 0 )
+*@nrz vtxd txdsrc 0 high={vdd} low=0 edge=15p decimals=1
+*@bits bits=0,1 at=-20p ui=2n
+*@bits bits=prbs7 count=32 at=3980p ui=62.5p
 rtxd   txdsrc txd 100
 
 * codes through 1 kohm, peak code 2

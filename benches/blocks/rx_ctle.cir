@@ -14,103 +14,20 @@ vss   vss    0 0
 * transient runs the local bit through 127 bits of PRBS7 from 0.5 ns, then
 * holds both ends at mid: txd at 1 and 0 with mid low (8.5 and 10 ns), and
 * txd at 1 and 0 with mid high (11.5 and 13 ns).
-vpad  padsrc 0 dc {vdd/4} ac 0.5 pwl(
-+ 0.0p {0.25*vdd} 875.0p {0.25*vdd} 890.0p {0.75*vdd} 937.5p {0.75*vdd}
-+ 952.5p {0.25*vdd} 1250.0p {0.25*vdd} 1265.0p {0.75*vdd} 1375.0p {0.75*vdd}
-+ 1390.0p {0.25*vdd} 1625.0p {0.25*vdd} 1640.0p {0.75*vdd} 1687.5p {0.75*vdd}
-+ 1702.5p {0.25*vdd} 1750.0p {0.25*vdd} 1765.0p {0.75*vdd} 1812.5p {0.75*vdd}
-+ 1827.5p {0.25*vdd} 2000.0p {0.25*vdd} 2015.0p {0.75*vdd} 2250.0p {0.75*vdd}
-+ 2265.0p {0.25*vdd} 2375.0p {0.25*vdd} 2390.0p {0.75*vdd} 2437.5p {0.75*vdd}
-+ 2452.5p {0.25*vdd} 2625.0p {0.25*vdd} 2640.0p {0.75*vdd} 2687.5p {0.75*vdd}
-+ 2702.5p {0.25*vdd} 2750.0p {0.25*vdd} 2765.0p {0.75*vdd} 2875.0p {0.75*vdd}
-+ 2890.0p {0.25*vdd} 3000.0p {0.25*vdd} 3015.0p {0.75*vdd} 3187.5p {0.75*vdd}
-+ 3202.5p {0.25*vdd} 3250.0p {0.25*vdd} 3265.0p {0.75*vdd} 3312.5p {0.75*vdd}
-+ 3327.5p {0.25*vdd} 3375.0p {0.25*vdd} 3390.0p {0.75*vdd} 3437.5p {0.75*vdd}
-+ 3452.5p {0.25*vdd} 3562.5p {0.25*vdd} 3577.5p {0.75*vdd} 3875.0p {0.75*vdd}
-+ 3890.0p {0.25*vdd} 3937.5p {0.25*vdd} 3952.5p {0.75*vdd} 4000.0p {0.75*vdd}
-+ 4015.0p {0.25*vdd} 4250.0p {0.25*vdd} 4265.0p {0.75*vdd} 4437.5p {0.75*vdd}
-+ 4452.5p {0.25*vdd} 4625.0p {0.25*vdd} 4640.0p {0.75*vdd} 4687.5p {0.75*vdd}
-+ 4702.5p {0.25*vdd} 4812.5p {0.25*vdd} 4827.5p {0.75*vdd} 4875.0p {0.75*vdd}
-+ 4890.0p {0.25*vdd} 5000.0p {0.25*vdd} 5015.0p {0.75*vdd} 5125.0p {0.75*vdd}
-+ 5140.0p {0.25*vdd} 5187.5p {0.25*vdd} 5202.5p {0.75*vdd} 5312.5p {0.75*vdd}
-+ 5327.5p {0.25*vdd} 5375.0p {0.25*vdd} 5390.0p {0.75*vdd} 5437.5p {0.75*vdd}
-+ 5452.5p {0.25*vdd} 5500.0p {0.25*vdd} 5515.0p {0.75*vdd} 5625.0p {0.75*vdd}
-+ 5640.0p {0.25*vdd} 5687.5p {0.25*vdd} 5702.5p {0.75*vdd} 5937.5p {0.75*vdd}
-+ 5952.5p {0.25*vdd} 6000.0p {0.25*vdd} 6015.0p {0.75*vdd} 6125.0p {0.75*vdd}
-+ 6140.0p {0.25*vdd} 6312.5p {0.25*vdd} 6327.5p {0.75*vdd} 6437.5p {0.75*vdd}
-+ 6452.5p {0.25*vdd} 6500.0p {0.25*vdd} 6515.0p {0.75*vdd} 6562.5p {0.75*vdd}
-+ 6577.5p {0.25*vdd} 6687.5p {0.25*vdd} 6702.5p {0.75*vdd} 6750.0p {0.75*vdd}
-+ 6765.0p {0.25*vdd} 6812.5p {0.25*vdd} 6827.5p {0.75*vdd} 7000.0p {0.75*vdd}
-+ 7015.0p {0.25*vdd} 7062.5p {0.25*vdd} 7077.5p {0.75*vdd} 7250.0p {0.75*vdd}
-+ 7265.0p {0.25*vdd} 7375.0p {0.25*vdd} 7390.0p {0.75*vdd} 7500.0p {0.75*vdd}
-+ 7515.0p {0.25*vdd} 7625.0p {0.25*vdd} 7640.0p {0.75*vdd} 7687.5p {0.75*vdd}
-+ 7702.5p {0.25*vdd} 7750.0p {0.25*vdd} 7765.0p {0.75*vdd} 7812.5p {0.75*vdd}
-+ 7827.5p {0.25*vdd} 7875.0p {0.25*vdd} 7890.0p {0.75*vdd} 7937.5p {0.75*vdd}
-+ 7952.5p {0.25*vdd} 8000.0p {0.25*vdd} 8015.0p {0.75*vdd} 8500.0p {0.75*vdd}
-+ 8515.0p {0.5*vdd} )
-vref  refsrc 0 dc {vdd/4} ac -0.5 pwl(
-+ 0.0p {0.25*vdd} 875.0p {0.25*vdd} 890.0p {0.75*vdd} 937.5p {0.75*vdd}
-+ 952.5p {0.25*vdd} 1250.0p {0.25*vdd} 1265.0p {0.75*vdd} 1375.0p {0.75*vdd}
-+ 1390.0p {0.25*vdd} 1625.0p {0.25*vdd} 1640.0p {0.75*vdd} 1687.5p {0.75*vdd}
-+ 1702.5p {0.25*vdd} 1750.0p {0.25*vdd} 1765.0p {0.75*vdd} 1812.5p {0.75*vdd}
-+ 1827.5p {0.25*vdd} 2000.0p {0.25*vdd} 2015.0p {0.75*vdd} 2250.0p {0.75*vdd}
-+ 2265.0p {0.25*vdd} 2375.0p {0.25*vdd} 2390.0p {0.75*vdd} 2437.5p {0.75*vdd}
-+ 2452.5p {0.25*vdd} 2625.0p {0.25*vdd} 2640.0p {0.75*vdd} 2687.5p {0.75*vdd}
-+ 2702.5p {0.25*vdd} 2750.0p {0.25*vdd} 2765.0p {0.75*vdd} 2875.0p {0.75*vdd}
-+ 2890.0p {0.25*vdd} 3000.0p {0.25*vdd} 3015.0p {0.75*vdd} 3187.5p {0.75*vdd}
-+ 3202.5p {0.25*vdd} 3250.0p {0.25*vdd} 3265.0p {0.75*vdd} 3312.5p {0.75*vdd}
-+ 3327.5p {0.25*vdd} 3375.0p {0.25*vdd} 3390.0p {0.75*vdd} 3437.5p {0.75*vdd}
-+ 3452.5p {0.25*vdd} 3562.5p {0.25*vdd} 3577.5p {0.75*vdd} 3875.0p {0.75*vdd}
-+ 3890.0p {0.25*vdd} 3937.5p {0.25*vdd} 3952.5p {0.75*vdd} 4000.0p {0.75*vdd}
-+ 4015.0p {0.25*vdd} 4250.0p {0.25*vdd} 4265.0p {0.75*vdd} 4437.5p {0.75*vdd}
-+ 4452.5p {0.25*vdd} 4625.0p {0.25*vdd} 4640.0p {0.75*vdd} 4687.5p {0.75*vdd}
-+ 4702.5p {0.25*vdd} 4812.5p {0.25*vdd} 4827.5p {0.75*vdd} 4875.0p {0.75*vdd}
-+ 4890.0p {0.25*vdd} 5000.0p {0.25*vdd} 5015.0p {0.75*vdd} 5125.0p {0.75*vdd}
-+ 5140.0p {0.25*vdd} 5187.5p {0.25*vdd} 5202.5p {0.75*vdd} 5312.5p {0.75*vdd}
-+ 5327.5p {0.25*vdd} 5375.0p {0.25*vdd} 5390.0p {0.75*vdd} 5437.5p {0.75*vdd}
-+ 5452.5p {0.25*vdd} 5500.0p {0.25*vdd} 5515.0p {0.75*vdd} 5625.0p {0.75*vdd}
-+ 5640.0p {0.25*vdd} 5687.5p {0.25*vdd} 5702.5p {0.75*vdd} 5937.5p {0.75*vdd}
-+ 5952.5p {0.25*vdd} 6000.0p {0.25*vdd} 6015.0p {0.75*vdd} 6125.0p {0.75*vdd}
-+ 6140.0p {0.25*vdd} 6312.5p {0.25*vdd} 6327.5p {0.75*vdd} 6437.5p {0.75*vdd}
-+ 6452.5p {0.25*vdd} 6500.0p {0.25*vdd} 6515.0p {0.75*vdd} 6562.5p {0.75*vdd}
-+ 6577.5p {0.25*vdd} 6687.5p {0.25*vdd} 6702.5p {0.75*vdd} 6750.0p {0.75*vdd}
-+ 6765.0p {0.25*vdd} 6812.5p {0.25*vdd} 6827.5p {0.75*vdd} 7000.0p {0.75*vdd}
-+ 7015.0p {0.25*vdd} 7062.5p {0.25*vdd} 7077.5p {0.75*vdd} 7250.0p {0.75*vdd}
-+ 7265.0p {0.25*vdd} 7375.0p {0.25*vdd} 7390.0p {0.75*vdd} 7500.0p {0.75*vdd}
-+ 7515.0p {0.25*vdd} 7625.0p {0.25*vdd} 7640.0p {0.75*vdd} 7687.5p {0.75*vdd}
-+ 7702.5p {0.25*vdd} 7750.0p {0.25*vdd} 7765.0p {0.75*vdd} 7812.5p {0.75*vdd}
-+ 7827.5p {0.25*vdd} 7875.0p {0.25*vdd} 7890.0p {0.75*vdd} 7937.5p {0.75*vdd}
-+ 7952.5p {0.25*vdd} 8000.0p {0.25*vdd} 8015.0p {0.75*vdd} 8500.0p {0.75*vdd}
-+ 8515.0p {0.5*vdd} )
+*@nrz vpad padsrc 0 high={0.75*vdd} low={0.25*vdd} mid={0.5*vdd} edge=15p decimals=1 ui=62.5p prefix='dc {vdd/4} ac 0.5'
+*@bits bits=prbs7 count=127 at=500p
+*@bits bits=m at=8500p
+*@nrz vref refsrc 0 high={0.75*vdd} low={0.25*vdd} mid={0.5*vdd} edge=15p decimals=1 ui=62.5p prefix='dc {vdd/4} ac -0.5'
+*@bits bits=prbs7 count=127 at=500p
+*@bits bits=m at=8500p
 rpad  padsrc pad 25
 rref  refsrc ref 200
 cpad  pad    0   150f
 
 * codes through 1 kohm
-vtxd  txdsrc  0 dc 0 pwl(
-+ 0.0p 0 855.0p 0 870.0p {vdd} 917.5p {vdd} 932.5p 0 1230.0p 0 1245.0p {vdd}
-+ 1355.0p {vdd} 1370.0p 0 1605.0p 0 1620.0p {vdd} 1667.5p {vdd} 1682.5p 0
-+ 1730.0p 0 1745.0p {vdd} 1792.5p {vdd} 1807.5p 0 1980.0p 0 1995.0p {vdd}
-+ 2230.0p {vdd} 2245.0p 0 2355.0p 0 2370.0p {vdd} 2417.5p {vdd} 2432.5p 0
-+ 2605.0p 0 2620.0p {vdd} 2667.5p {vdd} 2682.5p 0 2730.0p 0 2745.0p {vdd}
-+ 2855.0p {vdd} 2870.0p 0 2980.0p 0 2995.0p {vdd} 3167.5p {vdd} 3182.5p 0
-+ 3230.0p 0 3245.0p {vdd} 3292.5p {vdd} 3307.5p 0 3355.0p 0 3370.0p {vdd}
-+ 3417.5p {vdd} 3432.5p 0 3542.5p 0 3557.5p {vdd} 3855.0p {vdd} 3870.0p 0
-+ 3917.5p 0 3932.5p {vdd} 3980.0p {vdd} 3995.0p 0 4230.0p 0 4245.0p {vdd}
-+ 4417.5p {vdd} 4432.5p 0 4605.0p 0 4620.0p {vdd} 4667.5p {vdd} 4682.5p 0
-+ 4792.5p 0 4807.5p {vdd} 4855.0p {vdd} 4870.0p 0 4980.0p 0 4995.0p {vdd}
-+ 5105.0p {vdd} 5120.0p 0 5167.5p 0 5182.5p {vdd} 5292.5p {vdd} 5307.5p 0
-+ 5355.0p 0 5370.0p {vdd} 5417.5p {vdd} 5432.5p 0 5480.0p 0 5495.0p {vdd}
-+ 5605.0p {vdd} 5620.0p 0 5667.5p 0 5682.5p {vdd} 5917.5p {vdd} 5932.5p 0
-+ 5980.0p 0 5995.0p {vdd} 6105.0p {vdd} 6120.0p 0 6292.5p 0 6307.5p {vdd}
-+ 6417.5p {vdd} 6432.5p 0 6480.0p 0 6495.0p {vdd} 6542.5p {vdd} 6557.5p 0
-+ 6667.5p 0 6682.5p {vdd} 6730.0p {vdd} 6745.0p 0 6792.5p 0 6807.5p {vdd}
-+ 6980.0p {vdd} 6995.0p 0 7042.5p 0 7057.5p {vdd} 7230.0p {vdd} 7245.0p 0
-+ 7355.0p 0 7370.0p {vdd} 7480.0p {vdd} 7495.0p 0 7605.0p 0 7620.0p {vdd}
-+ 7667.5p {vdd} 7682.5p 0 7730.0p 0 7745.0p {vdd} 7792.5p {vdd} 7807.5p 0
-+ 7855.0p 0 7870.0p {vdd} 7917.5p {vdd} 7932.5p 0 7980.0p 0 7995.0p {vdd}
-+ 8500.0p {vdd} 8515.0p {vdd} 10000.0p {vdd} 10015.0p 0 11500.0p 0
-+ 11515.0p {vdd} 13000.0p {vdd} 13015.0p 0 )
+*@nrz vtxd txdsrc 0 high={vdd} low=0 edge=15p decimals=1 prefix='dc 0'
+*@bits bits=prbs7 count=127 at=480p ui=62.5p
+*@bits bits=1010 at=8500p ui=1500p edges=every
 vcal  calsrc  0 0
 vmid  midsrc  0 dc 0 pwl(
 + 0.0p 0 11500.0p 0 11515.0p {vdd} )

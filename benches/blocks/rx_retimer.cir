@@ -30,49 +30,18 @@ c270   rck_270 vss 3f
 * ----------------------------------------------------------------------------
 * Comparator outputs
 * ----------------------------------------------------------------------------
-* PRBS7 from the all-ones seed, bit 4n+i on q_i in 4 GHz cycle n. Each q_i
-* changes 45 ps after its own sampling edge, driven by a kit inverter as
-* strong as the comparator's SR latch.
-vq0   qsrc0 vss pwl(
-+ 0 0  150p 0  165p 0  400p 0  415p {vdd}  650p {vdd}
-+ 665p {vdd}  900p {vdd}  915p {vdd}  1150p {vdd}  1165p {vdd}  1400p {vdd}
-+ 1415p {vdd}  1650p {vdd}  1665p {vdd}  1900p {vdd}  1915p 0  2150p 0
-+ 2165p {vdd}  2400p {vdd}  2415p {vdd}  2650p {vdd}  2665p {vdd}  2900p {vdd}
-+ 2915p {vdd}  3150p {vdd}  3165p {vdd}  3400p {vdd}  3415p 0  3650p 0
-+ 3665p 0  3900p 0  3915p {vdd}  4150p {vdd}  4165p {vdd}  4400p {vdd}
-+ 4415p {vdd}  4650p {vdd}  4665p {vdd}  4900p {vdd}  4915p 0  5150p 0
-+ 5165p {vdd}  5400p {vdd}  5415p 0  5650p 0  5665p {vdd}  5900p {vdd}
-+ 5915p {vdd})
-vq1   qsrc1 vss pwl(
-+ 0 {vdd}  212.5p {vdd}  227.5p {vdd}  462.5p {vdd}  477.5p {vdd}  712.5p {vdd}
-+ 727.5p {vdd}  962.5p {vdd}  977.5p 0  1212.5p 0  1227.5p {vdd}  1462.5p {vdd}
-+ 1477.5p 0  1712.5p 0  1727.5p 0  1962.5p 0  1977.5p {vdd}  2212.5p {vdd}
-+ 2227.5p {vdd}  2462.5p {vdd}  2477.5p 0  2712.5p 0  2727.5p 0  2962.5p 0
-+ 2977.5p 0  3212.5p 0  3227.5p {vdd}  3462.5p {vdd}  3477.5p 0  3712.5p 0
-+ 3727.5p {vdd}  3962.5p {vdd}  3977.5p 0  4212.5p 0  4227.5p {vdd}  4462.5p {vdd}
-+ 4477.5p {vdd}  4712.5p {vdd}  4727.5p 0  4962.5p 0  4977.5p 0  5212.5p 0
-+ 5227.5p 0  5462.5p 0  5477.5p 0  5712.5p 0  5727.5p 0  5962.5p 0
-+ 5977.5p {vdd})
-vq2   qsrc2 vss pwl(
-+ 0 {vdd}  275p {vdd}  290p {vdd}  525p {vdd}  540p {vdd}  775p {vdd}
-+ 790p {vdd}  1025p {vdd}  1040p 0  1275p 0  1290p {vdd}  1525p {vdd}
-+ 1540p {vdd}  1775p {vdd}  1790p 0  2025p 0  2040p {vdd}  2275p {vdd}
-+ 2290p {vdd}  2525p {vdd}  2540p 0  2775p 0  2790p 0  3025p 0
-+ 3040p {vdd}  3275p {vdd}  3290p 0  3525p 0  3540p 0  3775p 0
-+ 3790p {vdd}  4025p {vdd}  4040p 0  4275p 0  4290p {vdd}  4525p {vdd}
-+ 4540p 0  4775p 0  4790p 0  5025p 0  5040p {vdd}  5275p {vdd}
-+ 5290p 0  5525p 0  5540p 0  5775p 0  5790p 0  6025p 0
-+ 6040p 0)
-vq3   qsrc3 vss pwl(
-+ 0 {vdd}  337.5p {vdd}  352.5p {vdd}  587.5p {vdd}  602.5p 0  837.5p 0
-+ 852.5p {vdd}  1087.5p {vdd}  1102.5p {vdd}  1337.5p {vdd}  1352.5p 0  1587.5p 0
-+ 1602.5p {vdd}  1837.5p {vdd}  1852.5p 0  2087.5p 0  2102.5p 0  2337.5p 0
-+ 2352.5p 0  2587.5p 0  2602.5p {vdd}  2837.5p {vdd}  2852.5p 0  3087.5p 0
-+ 3102.5p 0  3337.5p 0  3352.5p 0  3587.5p 0  3602.5p {vdd}  3837.5p {vdd}
-+ 3852.5p {vdd}  4087.5p {vdd}  4102.5p 0  4337.5p 0  4352.5p 0  4587.5p 0
-+ 4602.5p {vdd}  4837.5p {vdd}  4852.5p {vdd}  5087.5p {vdd}  5102.5p 0  5337.5p 0
-+ 5352.5p {vdd}  5587.5p {vdd}  5602.5p 0  5837.5p 0  5852.5p {vdd}  6087.5p {vdd}
-+ 6102.5p 0)
+* PRBS7 from seed 0x3F (the all-ones sequence one bit earlier), bit 4n+i on
+* q_i in 4 GHz cycle n. Each q_i changes 45 ps after its own sampling edge,
+* driven by a kit inverter as strong as the comparator's SR latch, so the
+* sources carry the complement.
+*@nrz vq0 qsrc0 vss high=0 low={vdd} edge=15p
+*@bits bits=prbs7 seed=0x3f skip=0 stride=4 count=24 at=150p ui=250p edges=every
+*@nrz vq1 qsrc1 vss high=0 low={vdd} edge=15p
+*@bits bits=prbs7 seed=0x3f skip=1 stride=4 count=24 at=212.5p ui=250p edges=every
+*@nrz vq2 qsrc2 vss high=0 low={vdd} edge=15p
+*@bits bits=prbs7 seed=0x3f skip=2 stride=4 count=24 at=275p ui=250p edges=every
+*@nrz vq3 qsrc3 vss high=0 low={vdd} edge=15p
+*@bits bits=prbs7 seed=0x3f skip=3 stride=4 count=24 at=337.5p ui=250p edges=every
 xq0    vss vdd qsrc0 q0 INVx1_ASAP7_75t_L
 xq1    vss vdd qsrc1 q1 INVx1_ASAP7_75t_L
 xq2    vss vdd qsrc2 q2 INVx1_ASAP7_75t_L

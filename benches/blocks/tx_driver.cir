@@ -17,52 +17,12 @@ rmid    midsrc mid 1k
 * 16 UI idle (mid until 0.6 ns), 8 ones, 8 zeros, then 127 bits of PRBS7
 vtxdoff  txdin  txdraw  {-vdd*(zmode-1)*zmode/2}
 vtxdboff txdbin txdbraw {vdd*(zmode-1)*zmode/2}
-vtxdin   txdraw  0  pwl(
-+ 0.0p {vdd} 1000.0p {vdd} 1015.0p 0 1500.0p 0 1515.0p {vdd} 2375.0p {vdd}
-+ 2390.0p 0 2437.5p 0 2452.5p {vdd} 2750.0p {vdd} 2765.0p 0 2875.0p 0
-+ 2890.0p {vdd} 3125.0p {vdd} 3140.0p 0 3187.5p 0 3202.5p {vdd} 3250.0p {vdd}
-+ 3265.0p 0 3312.5p 0 3327.5p {vdd} 3500.0p {vdd} 3515.0p 0 3750.0p 0
-+ 3765.0p {vdd} 3875.0p {vdd} 3890.0p 0 3937.5p 0 3952.5p {vdd} 4125.0p {vdd}
-+ 4140.0p 0 4187.5p 0 4202.5p {vdd} 4250.0p {vdd} 4265.0p 0 4375.0p 0
-+ 4390.0p {vdd} 4500.0p {vdd} 4515.0p 0 4687.5p 0 4702.5p {vdd} 4750.0p {vdd}
-+ 4765.0p 0 4812.5p 0 4827.5p {vdd} 4875.0p {vdd} 4890.0p 0 4937.5p 0
-+ 4952.5p {vdd} 5062.5p {vdd} 5077.5p 0 5375.0p 0 5390.0p {vdd} 5437.5p {vdd}
-+ 5452.5p 0 5500.0p 0 5515.0p {vdd} 5750.0p {vdd} 5765.0p 0 5937.5p 0
-+ 5952.5p {vdd} 6125.0p {vdd} 6140.0p 0 6187.5p 0 6202.5p {vdd} 6312.5p {vdd}
-+ 6327.5p 0 6375.0p 0 6390.0p {vdd} 6500.0p {vdd} 6515.0p 0 6625.0p 0
-+ 6640.0p {vdd} 6687.5p {vdd} 6702.5p 0 6812.5p 0 6827.5p {vdd} 6875.0p {vdd}
-+ 6890.0p 0 6937.5p 0 6952.5p {vdd} 7000.0p {vdd} 7015.0p 0 7125.0p 0
-+ 7140.0p {vdd} 7187.5p {vdd} 7202.5p 0 7437.5p 0 7452.5p {vdd} 7500.0p {vdd}
-+ 7515.0p 0 7625.0p 0 7640.0p {vdd} 7812.5p {vdd} 7827.5p 0 7937.5p 0
-+ 7952.5p {vdd} 8000.0p {vdd} 8015.0p 0 8062.5p 0 8077.5p {vdd} 8187.5p {vdd}
-+ 8202.5p 0 8250.0p 0 8265.0p {vdd} 8312.5p {vdd} 8327.5p 0 8500.0p 0
-+ 8515.0p {vdd} 8562.5p {vdd} 8577.5p 0 8750.0p 0 8765.0p {vdd} 8875.0p {vdd}
-+ 8890.0p 0 9000.0p 0 9015.0p {vdd} 9125.0p {vdd} 9140.0p 0 9187.5p 0
-+ 9202.5p {vdd} 9250.0p {vdd} 9265.0p 0 9312.5p 0 9327.5p {vdd} 9375.0p {vdd}
-+ 9390.0p 0 9437.5p 0 9452.5p {vdd} 9500.0p {vdd} 9515.0p 0)
-vtxdbin  txdbraw 0  pwl(
-+ 0.0p 0 1000.0p 0 1015.0p {vdd} 1500.0p {vdd} 1515.0p 0 2375.0p 0
-+ 2390.0p {vdd} 2437.5p {vdd} 2452.5p 0 2750.0p 0 2765.0p {vdd} 2875.0p {vdd}
-+ 2890.0p 0 3125.0p 0 3140.0p {vdd} 3187.5p {vdd} 3202.5p 0 3250.0p 0
-+ 3265.0p {vdd} 3312.5p {vdd} 3327.5p 0 3500.0p 0 3515.0p {vdd} 3750.0p {vdd}
-+ 3765.0p 0 3875.0p 0 3890.0p {vdd} 3937.5p {vdd} 3952.5p 0 4125.0p 0
-+ 4140.0p {vdd} 4187.5p {vdd} 4202.5p 0 4250.0p 0 4265.0p {vdd} 4375.0p {vdd}
-+ 4390.0p 0 4500.0p 0 4515.0p {vdd} 4687.5p {vdd} 4702.5p 0 4750.0p 0
-+ 4765.0p {vdd} 4812.5p {vdd} 4827.5p 0 4875.0p 0 4890.0p {vdd} 4937.5p {vdd}
-+ 4952.5p 0 5062.5p 0 5077.5p {vdd} 5375.0p {vdd} 5390.0p 0 5437.5p 0
-+ 5452.5p {vdd} 5500.0p {vdd} 5515.0p 0 5750.0p 0 5765.0p {vdd} 5937.5p {vdd}
-+ 5952.5p 0 6125.0p 0 6140.0p {vdd} 6187.5p {vdd} 6202.5p 0 6312.5p 0
-+ 6327.5p {vdd} 6375.0p {vdd} 6390.0p 0 6500.0p 0 6515.0p {vdd} 6625.0p {vdd}
-+ 6640.0p 0 6687.5p 0 6702.5p {vdd} 6812.5p {vdd} 6827.5p 0 6875.0p 0
-+ 6890.0p {vdd} 6937.5p {vdd} 6952.5p 0 7000.0p 0 7015.0p {vdd} 7125.0p {vdd}
-+ 7140.0p 0 7187.5p 0 7202.5p {vdd} 7437.5p {vdd} 7452.5p 0 7500.0p 0
-+ 7515.0p {vdd} 7625.0p {vdd} 7640.0p 0 7812.5p 0 7827.5p {vdd} 7937.5p {vdd}
-+ 7952.5p 0 8000.0p 0 8015.0p {vdd} 8062.5p {vdd} 8077.5p 0 8187.5p 0
-+ 8202.5p {vdd} 8250.0p {vdd} 8265.0p 0 8312.5p 0 8327.5p {vdd} 8500.0p {vdd}
-+ 8515.0p 0 8562.5p 0 8577.5p {vdd} 8750.0p {vdd} 8765.0p 0 8875.0p 0
-+ 8890.0p {vdd} 9000.0p {vdd} 9015.0p 0 9125.0p 0 9140.0p {vdd} 9187.5p {vdd}
-+ 9202.5p 0 9250.0p 0 9265.0p {vdd} 9312.5p {vdd} 9327.5p 0 9375.0p 0
-+ 9390.0p {vdd} 9437.5p {vdd} 9452.5p 0 9500.0p 0 9515.0p {vdd})
+*@nrz vtxdin txdraw 0 high=0 low={vdd} edge=15p decimals=1 ui=62.5p
+*@bits bits=0*16,1*8,0*8 at=0
+*@bits bits=prbs7 count=127 at=2n
+*@nrz vtxdbin txdbraw 0 high={vdd} low=0 edge=15p decimals=1 ui=62.5p
+*@bits bits=0*16,1*8,0*8 at=0
+*@bits bits=prbs7 count=127 at=2n
 xpre    vss vdd txdin  txd  INVx4_ASAP7_75t_L
 xpreb   vss vdd txdbin txdb INVx4_ASAP7_75t_L
 

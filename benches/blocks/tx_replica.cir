@@ -57,110 +57,18 @@ vtxdoff  txdin  txdraw  {-vdd*(zmode-1)*zmode/2}
 vtxdboff txdbin txdbraw {vdd*(zmode-1)*zmode/2}
 vlate5off late5in late5raw {-vdd*(zmode-1)*zmode/2}
 vlate6off late6in late6raw {-vdd*(zmode-1)*zmode/2}
-vtxdin txdraw 0 pwl(
-+ 0.0p {vdd} 500.0p {vdd} 515.0p 0 5000.0p 0 5015.0p {vdd} 9875.0p {vdd}
-+ 9890.0p 0 9937.5p 0 9952.5p {vdd} 10250.0p {vdd} 10265.0p 0 10375.0p 0
-+ 10390.0p {vdd} 10625.0p {vdd} 10640.0p 0 10687.5p 0 10702.5p {vdd}
-+ 10750.0p {vdd} 10765.0p 0 10812.5p 0 10827.5p {vdd} 11000.0p {vdd}
-+ 11015.0p 0 11250.0p 0 11265.0p {vdd} 11375.0p {vdd} 11390.0p 0 11437.5p 0
-+ 11452.5p {vdd} 11625.0p {vdd} 11640.0p 0 11687.5p 0 11702.5p {vdd}
-+ 11750.0p {vdd} 11765.0p 0 11875.0p 0 11890.0p {vdd} 12000.0p {vdd}
-+ 12015.0p 0 12187.5p 0 12202.5p {vdd} 12250.0p {vdd} 12265.0p 0 12312.5p 0
-+ 12327.5p {vdd} 12375.0p {vdd} 12390.0p 0 12437.5p 0 12452.5p {vdd}
-+ 12562.5p {vdd} 12577.5p 0 12875.0p 0 12890.0p {vdd} 12937.5p {vdd}
-+ 12952.5p 0 13000.0p 0 13015.0p {vdd} 13250.0p {vdd} 13265.0p 0 13437.5p 0
-+ 13452.5p {vdd} 13625.0p {vdd} 13640.0p 0 13687.5p 0 13702.5p {vdd}
-+ 13812.5p {vdd} 13827.5p 0 13875.0p 0 13890.0p {vdd} 14000.0p {vdd}
-+ 14015.0p 0 14125.0p 0 14140.0p {vdd} 14187.5p {vdd} 14202.5p 0 14312.5p 0
-+ 14327.5p {vdd} 14375.0p {vdd} 14390.0p 0 14437.5p 0 14452.5p {vdd}
-+ 14500.0p {vdd} 14515.0p 0 14625.0p 0 14640.0p {vdd} 14687.5p {vdd}
-+ 14702.5p 0 14937.5p 0 14952.5p {vdd} 15000.0p {vdd} 15015.0p 0 15125.0p 0
-+ 15140.0p {vdd} 15312.5p {vdd} 15327.5p 0 15437.5p 0 15452.5p {vdd}
-+ 15500.0p {vdd} 15515.0p 0 15562.5p 0 15577.5p {vdd} 15687.5p {vdd}
-+ 15702.5p 0 15750.0p 0 15765.0p {vdd} 15812.5p {vdd} 15827.5p 0 16000.0p 0
-+ 16015.0p {vdd} 16062.5p {vdd} 16077.5p 0 16250.0p 0 16265.0p {vdd}
-+ 16375.0p {vdd} 16390.0p 0 16500.0p 0 16515.0p {vdd} 16625.0p {vdd}
-+ 16640.0p 0 16687.5p 0 16702.5p {vdd} 16750.0p {vdd} 16765.0p 0 16812.5p 0
-+ 16827.5p {vdd} 16875.0p {vdd} 16890.0p 0 16937.5p 0 16952.5p {vdd}
-+ 17000.0p {vdd} 17015.0p 0)
-vtxdbin txdbraw 0 pwl(
-+ 0.0p 0 500.0p 0 515.0p {vdd} 5000.0p {vdd} 5015.0p 0 9875.0p 0
-+ 9890.0p {vdd} 9937.5p {vdd} 9952.5p 0 10250.0p 0 10265.0p {vdd}
-+ 10375.0p {vdd} 10390.0p 0 10625.0p 0 10640.0p {vdd} 10687.5p {vdd}
-+ 10702.5p 0 10750.0p 0 10765.0p {vdd} 10812.5p {vdd} 10827.5p 0 11000.0p 0
-+ 11015.0p {vdd} 11250.0p {vdd} 11265.0p 0 11375.0p 0 11390.0p {vdd}
-+ 11437.5p {vdd} 11452.5p 0 11625.0p 0 11640.0p {vdd} 11687.5p {vdd}
-+ 11702.5p 0 11750.0p 0 11765.0p {vdd} 11875.0p {vdd} 11890.0p 0 12000.0p 0
-+ 12015.0p {vdd} 12187.5p {vdd} 12202.5p 0 12250.0p 0 12265.0p {vdd}
-+ 12312.5p {vdd} 12327.5p 0 12375.0p 0 12390.0p {vdd} 12437.5p {vdd}
-+ 12452.5p 0 12562.5p 0 12577.5p {vdd} 12875.0p {vdd} 12890.0p 0 12937.5p 0
-+ 12952.5p {vdd} 13000.0p {vdd} 13015.0p 0 13250.0p 0 13265.0p {vdd}
-+ 13437.5p {vdd} 13452.5p 0 13625.0p 0 13640.0p {vdd} 13687.5p {vdd}
-+ 13702.5p 0 13812.5p 0 13827.5p {vdd} 13875.0p {vdd} 13890.0p 0 14000.0p 0
-+ 14015.0p {vdd} 14125.0p {vdd} 14140.0p 0 14187.5p 0 14202.5p {vdd}
-+ 14312.5p {vdd} 14327.5p 0 14375.0p 0 14390.0p {vdd} 14437.5p {vdd}
-+ 14452.5p 0 14500.0p 0 14515.0p {vdd} 14625.0p {vdd} 14640.0p 0 14687.5p 0
-+ 14702.5p {vdd} 14937.5p {vdd} 14952.5p 0 15000.0p 0 15015.0p {vdd}
-+ 15125.0p {vdd} 15140.0p 0 15312.5p 0 15327.5p {vdd} 15437.5p {vdd}
-+ 15452.5p 0 15500.0p 0 15515.0p {vdd} 15562.5p {vdd} 15577.5p 0 15687.5p 0
-+ 15702.5p {vdd} 15750.0p {vdd} 15765.0p 0 15812.5p 0 15827.5p {vdd}
-+ 16000.0p {vdd} 16015.0p 0 16062.5p 0 16077.5p {vdd} 16250.0p {vdd}
-+ 16265.0p 0 16375.0p 0 16390.0p {vdd} 16500.0p {vdd} 16515.0p 0 16625.0p 0
-+ 16640.0p {vdd} 16687.5p {vdd} 16702.5p 0 16750.0p 0 16765.0p {vdd}
-+ 16812.5p {vdd} 16827.5p 0 16875.0p 0 16890.0p {vdd} 16937.5p {vdd}
-+ 16952.5p 0 17000.0p 0 17015.0p {vdd})
-vlate5in late5raw 0 pwl(
-+ 0.0p {vdd} 500.0p {vdd} 515.0p 0 5000.0p 0 5015.0p {vdd} 9875.0p {vdd}
-+ 9890.0p 0 9937.5p 0 9952.5p {vdd} 10250.0p {vdd} 10265.0p 0 10375.0p 0
-+ 10390.0p {vdd} 10625.0p {vdd} 10640.0p 0 10687.5p 0 10702.5p {vdd}
-+ 10750.0p {vdd} 10765.0p 0 10812.5p 0 10827.5p {vdd} 11000.0p {vdd}
-+ 11015.0p 0 11250.0p 0 11265.0p {vdd} 11375.0p {vdd} 11390.0p 0 11437.5p 0
-+ 11452.5p {vdd} 11625.0p {vdd} 11640.0p 0 11687.5p 0 11702.5p {vdd}
-+ 11750.0p {vdd} 11765.0p 0 11875.0p 0 11890.0p {vdd} 12000.0p {vdd}
-+ 12015.0p 0 12187.5p 0 12202.5p {vdd} 12250.0p {vdd} 12265.0p 0 12312.5p 0
-+ 12327.5p {vdd} 12375.0p {vdd} 12390.0p 0 12437.5p 0 12452.5p {vdd}
-+ 12562.5p {vdd} 12577.5p 0 12875.0p 0 12890.0p {vdd} 12937.5p {vdd}
-+ 12952.5p 0 13000.0p 0 13015.0p {vdd} 13250.0p {vdd} 13265.0p 0 13437.5p 0
-+ 13452.5p {vdd} 13625.0p {vdd} 13640.0p 0 13687.5p 0 13702.5p {vdd}
-+ 13812.5p {vdd} 13827.5p 0 13875.0p 0 13890.0p {vdd} 14000.0p {vdd}
-+ 14015.0p 0 14125.0p 0 14140.0p {vdd} 14187.5p {vdd} 14202.5p 0 14312.5p 0
-+ 14327.5p {vdd} 14375.0p {vdd} 14390.0p 0 14437.5p 0 14452.5p {vdd}
-+ 14500.0p {vdd} 14515.0p 0 14625.0p 0 14640.0p {vdd} 14687.5p {vdd}
-+ 14702.5p 0 14937.5p 0 14952.5p {vdd} 15000.0p {vdd} 15015.0p 0 15125.0p 0
-+ 15140.0p {vdd} 15312.5p {vdd} 15327.5p 0 15437.5p 0 15452.5p {vdd}
-+ 15500.0p {vdd} 15515.0p 0 15562.5p 0 15577.5p {vdd} 15687.5p {vdd}
-+ 15702.5p 0 15750.0p 0 15765.0p {vdd} 15812.5p {vdd} 15827.5p 0 16000.0p 0
-+ 16015.0p {vdd} 16062.5p {vdd} 16077.5p 0 16250.0p 0 16265.0p {vdd}
-+ 16375.0p {vdd} 16390.0p 0 16500.0p 0 16515.0p {vdd} 16625.0p {vdd}
-+ 16640.0p 0 16687.5p 0 16702.5p {vdd} 16750.0p {vdd} 16765.0p 0 16812.5p 0
-+ 16827.5p {vdd} 16875.0p {vdd} 16890.0p 0 16937.5p 0 16952.5p {vdd}
-+ 17000.0p {vdd} 17015.0p 0) td=312.5p
-vlate6in late6raw 0 pwl(
-+ 0.0p {vdd} 500.0p {vdd} 515.0p 0 5000.0p 0 5015.0p {vdd} 9875.0p {vdd}
-+ 9890.0p 0 9937.5p 0 9952.5p {vdd} 10250.0p {vdd} 10265.0p 0 10375.0p 0
-+ 10390.0p {vdd} 10625.0p {vdd} 10640.0p 0 10687.5p 0 10702.5p {vdd}
-+ 10750.0p {vdd} 10765.0p 0 10812.5p 0 10827.5p {vdd} 11000.0p {vdd}
-+ 11015.0p 0 11250.0p 0 11265.0p {vdd} 11375.0p {vdd} 11390.0p 0 11437.5p 0
-+ 11452.5p {vdd} 11625.0p {vdd} 11640.0p 0 11687.5p 0 11702.5p {vdd}
-+ 11750.0p {vdd} 11765.0p 0 11875.0p 0 11890.0p {vdd} 12000.0p {vdd}
-+ 12015.0p 0 12187.5p 0 12202.5p {vdd} 12250.0p {vdd} 12265.0p 0 12312.5p 0
-+ 12327.5p {vdd} 12375.0p {vdd} 12390.0p 0 12437.5p 0 12452.5p {vdd}
-+ 12562.5p {vdd} 12577.5p 0 12875.0p 0 12890.0p {vdd} 12937.5p {vdd}
-+ 12952.5p 0 13000.0p 0 13015.0p {vdd} 13250.0p {vdd} 13265.0p 0 13437.5p 0
-+ 13452.5p {vdd} 13625.0p {vdd} 13640.0p 0 13687.5p 0 13702.5p {vdd}
-+ 13812.5p {vdd} 13827.5p 0 13875.0p 0 13890.0p {vdd} 14000.0p {vdd}
-+ 14015.0p 0 14125.0p 0 14140.0p {vdd} 14187.5p {vdd} 14202.5p 0 14312.5p 0
-+ 14327.5p {vdd} 14375.0p {vdd} 14390.0p 0 14437.5p 0 14452.5p {vdd}
-+ 14500.0p {vdd} 14515.0p 0 14625.0p 0 14640.0p {vdd} 14687.5p {vdd}
-+ 14702.5p 0 14937.5p 0 14952.5p {vdd} 15000.0p {vdd} 15015.0p 0 15125.0p 0
-+ 15140.0p {vdd} 15312.5p {vdd} 15327.5p 0 15437.5p 0 15452.5p {vdd}
-+ 15500.0p {vdd} 15515.0p 0 15562.5p 0 15577.5p {vdd} 15687.5p {vdd}
-+ 15702.5p 0 15750.0p 0 15765.0p {vdd} 15812.5p {vdd} 15827.5p 0 16000.0p 0
-+ 16015.0p {vdd} 16062.5p {vdd} 16077.5p 0 16250.0p 0 16265.0p {vdd}
-+ 16375.0p {vdd} 16390.0p 0 16500.0p 0 16515.0p {vdd} 16625.0p {vdd}
-+ 16640.0p 0 16687.5p 0 16702.5p {vdd} 16750.0p {vdd} 16765.0p 0 16812.5p 0
-+ 16827.5p {vdd} 16875.0p {vdd} 16890.0p 0 16937.5p 0 16952.5p {vdd}
-+ 17000.0p {vdd} 17015.0p 0) td=375.0p
+*@nrz vtxdin txdraw 0 high=0 low={vdd} edge=15p decimals=1
+*@bits bits=0,1*9,0*9 at=0 ui=500p
+*@bits bits=prbs7 count=127 at=9500p ui=62.5p
+*@nrz vtxdbin txdbraw 0 high={vdd} low=0 edge=15p decimals=1
+*@bits bits=0,1*9,0*9 at=0 ui=500p
+*@bits bits=prbs7 count=127 at=9500p ui=62.5p
+*@nrz vlate5in late5raw 0 high=0 low={vdd} edge=15p decimals=1 suffix=td=312.5p
+*@bits bits=0,1*9,0*9 at=0 ui=500p
+*@bits bits=prbs7 count=127 at=9500p ui=62.5p
+*@nrz vlate6in late6raw 0 high=0 low={vdd} edge=15p decimals=1 suffix=td=375.0p
+*@bits bits=0,1*9,0*9 at=0 ui=500p
+*@bits bits=prbs7 count=127 at=9500p ui=62.5p
 xpre    vss vdd txdin   txd     INVx4_ASAP7_75t_L
 xpreb   vss vdd txdbin  txdb    INVx4_ASAP7_75t_L
 xpre5   vss vdd late5in txlate5 INVx4_ASAP7_75t_L

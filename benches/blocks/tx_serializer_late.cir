@@ -45,21 +45,29 @@ cspine2   tck2    vss {3f*cap_scale}
 * PRBS7 from an all-ones seed, cut into words with bit 0 sent first. The
 * kit flops launch on the rising edge of ck2 and their QN output inverts, so
 * the sources carry the complement.
-vword0 word0 0 pwl(0 {vdd} 350p {vdd} 360p {vdd} 850p {vdd} 860p {vdd} 1350p {vdd} 1360p 0 1850p 0 1860p {vdd} 2350p {vdd} 2360p 0 2850p 0 2860p {vdd} 3350p {vdd} 3360p {vdd} 3850p {vdd} 3860p {vdd} 4350p {vdd} 4360p 0 4850p 0 4860p 0 5350p 0 5360p 0 5850p 0 5860p 0 6350p 0 6360p {vdd})
+*@nrz vword0 word0 0 high=0 low={vdd} edge=10p
+*@bits bits=prbs7 skip=0 stride=8 count=14 at=-150p ui=500p edges=every
 xlaunch0 vss vdd ck2 word0 d0 DFFHQNx1_ASAP7_75t_L
-vword1 word1 0 pwl(0 {vdd} 350p {vdd} 360p {vdd} 850p {vdd} 860p {vdd} 1350p {vdd} 1360p 0 1850p 0 1860p {vdd} 2350p {vdd} 2360p 0 2850p 0 2860p 0 3350p 0 3360p {vdd} 3850p {vdd} 3860p {vdd} 4350p {vdd} 4360p 0 4850p 0 4860p 0 5350p 0 5360p 0 5850p 0 5860p {vdd} 6350p {vdd} 6360p 0)
+*@nrz vword1 word1 0 high=0 low={vdd} edge=10p
+*@bits bits=prbs7 skip=1 stride=8 count=14 at=-150p ui=500p edges=every
 xlaunch1 vss vdd ck2 word1 d1 DFFHQNx1_ASAP7_75t_L
-vword2 word2 0 pwl(0 {vdd} 350p {vdd} 360p {vdd} 850p {vdd} 860p 0 1350p 0 1360p 0 1850p 0 1860p 0 2350p 0 2360p 0 2850p 0 2860p 0 3350p 0 3360p {vdd} 3850p {vdd} 3860p 0 4350p 0 4360p {vdd} 4850p {vdd} 4860p {vdd} 5350p {vdd} 5360p {vdd} 5850p {vdd} 5860p {vdd} 6350p {vdd} 6360p 0)
+*@nrz vword2 word2 0 high=0 low={vdd} edge=10p
+*@bits bits=prbs7 skip=2 stride=8 count=14 at=-150p ui=500p edges=every
 xlaunch2 vss vdd ck2 word2 d2 DFFHQNx1_ASAP7_75t_L
-vword3 word3 0 pwl(0 {vdd} 350p {vdd} 360p {vdd} 850p {vdd} 860p {vdd} 1350p {vdd} 1360p 0 1850p 0 1860p {vdd} 2350p {vdd} 2360p {vdd} 2850p {vdd} 2860p 0 3350p 0 3360p {vdd} 3850p {vdd} 3860p {vdd} 4350p {vdd} 4360p 0 4850p 0 4860p 0 5350p 0 5360p {vdd} 5850p {vdd} 5860p 0 6350p 0 6360p 0)
+*@nrz vword3 word3 0 high=0 low={vdd} edge=10p
+*@bits bits=prbs7 skip=3 stride=8 count=14 at=-150p ui=500p edges=every
 xlaunch3 vss vdd ck2 word3 d3 DFFHQNx1_ASAP7_75t_L
-vword4 word4 0 pwl(0 {vdd} 350p {vdd} 360p 0 850p 0 860p 0 1350p 0 1360p {vdd} 1850p {vdd} 1860p 0 2350p 0 2360p 0 2850p 0 2860p 0 3350p 0 3360p 0 3850p 0 3860p {vdd} 4350p {vdd} 4360p 0 4850p 0 4860p 0 5350p 0 5360p {vdd} 5850p {vdd} 5860p {vdd} 6350p {vdd} 6360p {vdd})
+*@nrz vword4 word4 0 high=0 low={vdd} edge=10p
+*@bits bits=prbs7 skip=4 stride=8 count=14 at=-150p ui=500p edges=every
 xlaunch4 vss vdd ck2 word4 d4 DFFHQNx1_ASAP7_75t_L
-vword5 word5 0 pwl(0 {vdd} 350p {vdd} 360p 0 850p 0 860p {vdd} 1350p {vdd} 1360p {vdd} 1850p {vdd} 1860p 0 2350p 0 2360p {vdd} 2850p {vdd} 2860p 0 3350p 0 3360p 0 3850p 0 3860p 0 4350p 0 4360p {vdd} 4850p {vdd} 4860p 0 5350p 0 5360p 0 5850p 0 5860p 0 6350p 0 6360p {vdd})
+*@nrz vword5 word5 0 high=0 low={vdd} edge=10p
+*@bits bits=prbs7 skip=5 stride=8 count=14 at=-150p ui=500p edges=every
 xlaunch5 vss vdd ck2 word5 d5 DFFHQNx1_ASAP7_75t_L
-vword6 word6 0 pwl(0 0 350p 0 360p {vdd} 850p {vdd} 860p {vdd} 1350p {vdd} 1360p 0 1850p 0 1860p {vdd} 2350p {vdd} 2360p 0 2850p 0 2860p {vdd} 3350p {vdd} 3360p 0 3850p 0 3860p {vdd} 4350p {vdd} 4360p 0 4850p 0 4860p 0 5350p 0 5360p 0 5850p 0 5860p 0 6350p 0 6360p 0)
+*@nrz vword6 word6 0 high=0 low={vdd} edge=10p
+*@bits bits=prbs7 skip=6 stride=8 count=14 at=-150p ui=500p edges=every
 xlaunch6 vss vdd ck2 word6 d6 DFFHQNx1_ASAP7_75t_L
-vword7 word7 0 pwl(0 {vdd} 350p {vdd} 360p {vdd} 850p {vdd} 860p {vdd} 1350p {vdd} 1360p {vdd} 1850p {vdd} 1860p {vdd} 2350p {vdd} 2360p {vdd} 2850p {vdd} 2860p 0 3350p 0 3360p {vdd} 3850p {vdd} 3860p {vdd} 4350p {vdd} 4360p {vdd} 4850p {vdd} 4860p {vdd} 5350p {vdd} 5360p {vdd} 5850p {vdd} 5860p 0 6350p 0 6360p 0)
+*@nrz vword7 word7 0 high=0 low={vdd} edge=10p
+*@bits bits=prbs7 skip=7 stride=8 count=14 at=-150p ui=500p edges=every
 xlaunch7 vss vdd ck2 word7 d7 DFFHQNx1_ASAP7_75t_L
 
 * ----------------------------------------------------------------------------

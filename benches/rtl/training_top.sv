@@ -10,8 +10,9 @@ module training_top;
     // ------------------------------------------------------------------------
     integer seed, cycle_limit, lost_after, far_silent, clock_absent;
     integer near_peak_code, far_peak_code, near_only;
-    integer trace_file, result_file;
-    string  trace_path, result_path;
+    integer trace_file, result_file, plan_file, scan_file;
+    string  trace_path, result_path, plan_path, scan_path;
+    logic   scanning = 0;                 // the near end's eye scan is running
 
     initial begin
         if (!$value$plusargs("seed=%d", seed))          seed = 1;
@@ -24,6 +25,8 @@ module training_top;
         if (!$value$plusargs("far_peak=%d", far_peak_code))   far_peak_code = 2;
         if (!$value$plusargs("trace=%s", trace_path))   trace_path = "trace.txt";
         if (!$value$plusargs("result=%s", result_path)) result_path = "result.txt";
+        if (!$value$plusargs("scan_plan=%s", plan_path)) plan_path = "";
+        if (!$value$plusargs("scan_result=%s", scan_path)) scan_path = "scan.txt";
         trace_file = $fopen(trace_path, "w");
     end
 
@@ -184,7 +187,7 @@ module training_top;
              near_dcc, near_peak, near_step, near_fastgain, near_fasttime, near_slowgain,
              near_slowtime, near_tap, near_skewrise, near_skewfall, near_trim, near_dacsign,
              near_dacfull, near_dacpart, near_daclsb, near_txphase, near_txdist, near_txwen,
-             near_txref, near_fixed_word)
+             near_txref, near_fixed_word, scanning)
         near_strobe = near_strobe + 1;
 
     always @(far_mid, near_mid, far_cal, far_sela, far_selb, far_therm, far_launch,
@@ -304,6 +307,49 @@ module training_top;
             $fwrite(result_file, "far %0d %0d\n", 128 + index, value);
         end
         $fclose(result_file);
+
+        // eye scan of the near lane, one sweep a line of the plan
+        if (plan_path != "" && !overrun) begin
+            integer lane, rot_low, rot_high, rot_step, dac_low, dac_high, dac_step, dwell;
+            integer fields, sweep, points, polls;
+            plan_file = $fopen(plan_path, "r");
+            scan_file = $fopen(scan_path, "w");
+            sweep = 0;
+            scanning = 1;
+            while (!$feof(plan_file)) begin
+                fields = $fscanf(plan_file, "%d %d %d %d %d %d %d %d\n", lane, rot_low,
+                                 rot_high, rot_step, dac_low, dac_high, dac_step, dwell);
+                if (fields == 8) begin
+                    near_register(8'h0A, {4'b0, 4'(lane), 4'b0, 4'(dac_step), 8'(dac_high),
+                                          8'(dac_low)});
+                    near_register(8'h0B, {12'b0, 4'(rot_step), 1'b0, 7'(rot_high), 1'b0,
+                                          7'(rot_low)});
+                    near_register(8'h0C, 32'(dwell));
+                    near_register(8'h0E, 32'd1);
+                    points = 0;
+                    polls = 0;
+                    value = 32'h40;
+                    while (value[6] && polls < cycle_limit) begin
+                        near_read(8'h0D, value);
+                        polls = polls + 1;
+                        if (value[31]) begin
+                            $fwrite(scan_file, "%0d %0d %0d %0d\n", sweep, $signed(value[30:24]),
+                                    $signed(value[23:16]), value[15:0]);
+                            near_register(8'h0D, 32'd0);
+                            points = points + 1;
+                        end
+                        near_read(8'h01, value);
+                    end
+                    $fwrite(scan_file, "end %0d %0d %0d\n", sweep, points, value[7]);
+                    sweep = sweep + 1;
+                end else if (fields > 0) begin
+                    $fwrite(scan_file, "unread plan line %0d\n", sweep);
+                end
+            end
+            scanning = 0;
+            $fclose(plan_file);
+            $fclose(scan_file);
+        end
         finished = 1;
     end
 endmodule

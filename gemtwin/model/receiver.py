@@ -15,6 +15,7 @@ from gemtwin.model.statistics import PHASE_STEP, Eye
 
 FAR_SEED = 0x7F
 LOCAL_SEED = 0x2D2D2D2D
+NEIGHBOUR_SEEDS = (0x3A3A3A3A, 0x4B4B4B4B, 0x5C5C5C5C, 0x6D6D6D6D)
 SAMPLES = 127 * 16       # decisions a comparator makes in one statistics call
 JITTER_NODES = 7
 PERIOD = 4 * UI          # one decision of each comparator
@@ -363,18 +364,19 @@ class Receiver:
             found[f"{label}residue_comparator"] = worst[1]
         return found
 
-    def _samples(self, comparator, codes, far, local, shifts=(0.0,)):
+    def _samples(self, comparator, codes, far, local, shifts=(0.0,), crosstalk=False):
         """Signal at a comparator's decisions over SAMPLES decisions, for each
         shift of its instant.
 
         The far end sends PRBS7 and this end PRBS31, as in training. Every
         decision sits 4 UI after the previous one, so a comparator visits
-        every PRBS7 position. Returns (signal per shift, far bit decided).
+        every PRBS7 position. With crosstalk the four neighbours send PRBS31
+        of their own seeds. Returns (signal per shift, far bit decided).
         """
         codes = full_codes(codes)
         shifts = tuple(float(shift) for shift in shifts)
         key = ("samples", comparator, codes["rot"], codes["launch"], replica_key(codes),
-               far, local, shifts)
+               far, local, shifts, crosstalk)
         if key in self._cache:
             return self._cache[key]
         instant = self.sampling_instants(codes)[comparator]
@@ -397,6 +399,15 @@ class Receiver:
                                            first, 4, SAMPLES)
                 signal[row] += regular_sum(self.echo_edge(codes), transitions(local_bits), launch,
                                            first, 4, SAMPLES)
+            if crosstalk:
+                starts = self.tables["neighbour_launches"]
+                for index, seed in enumerate(NEIGHBOUR_SEEDS):
+                    if ("neighbour", index) not in self._cache:
+                        self._cache[("neighbour", index)] = prbs.generate(span, order=31,
+                                                                          seed=seed)
+                    signal[row] += regular_sum(self.neighbour(index),
+                                               symbols(self._cache[("neighbour", index)]),
+                                               starts[index], first, 4, SAMPLES)
         decided = far_bits[first_bit + 100 + 4 * np.arange(SAMPLES)]
         result = (signal, decided)
         self._cache[key] = result
@@ -419,9 +430,10 @@ class Receiver:
         signal, _ = self._samples(comparator, codes, far, local)
         return float(np.mean(ndtr((signal[0] + offset) / self.noise)))
 
-    def error_ratio(self, comparator, codes, local="prbs"):
+    def error_ratio(self, comparator, codes, local="prbs", crosstalk=False):
         """Estimated error ratio, far PRBS7 and local PRBS (or this end idle
-        at mid), with the stated noise, random jitter and duty residue."""
+        at mid), with the stated noise, random jitter and duty residue, and
+        with crosstalk the neighbours' too."""
         check_comparator(comparator)
         if local not in ("mid", "prbs"):
             raise ModelError(f"local must be 'mid' or 'prbs', not {local!r}")
@@ -434,7 +446,7 @@ class Receiver:
         nodes, weights = np.polynomial.hermite_e.hermegauss(JITTER_NODES)
         weights = np.concatenate([weights, weights]) / (2 * weights.sum())
         shifts = np.concatenate([nodes * rms - residue, nodes * rms + residue])
-        signal, decided = self._samples(comparator, codes, "prbs", local, shifts)
+        signal, decided = self._samples(comparator, codes, "prbs", local, shifts, crosstalk)
         sign = np.where(decided == 1, 1.0, -1.0)
         errors = np.mean(ndtr(-sign[None, :] * (signal + offset) / self.noise), axis=1)
         return float(np.dot(weights, errors))
@@ -472,16 +484,17 @@ class Receiver:
         starts = self.tables["neighbour_launches"]
         peak = far.peak_time()
         phases = PHASE_STEP * np.arange(-int(UI / PHASE_STEP), int(UI / PHASE_STEP) + 1)
-        main, interference, shifts = [], [], []
+        main, interference, shifts, chains = [], [], [], []
         for phase in phases:
             instant = peak + phase
             far_cursors = far.cursors(instant)
             local_cursors = echo.cursors(instant - launch)
-            # A transition happens with odd 1/2, so each edge cursor is a
-            # constant half plus a +-half term, taken as independent.
-            edges = edge.cursors(instant - launch)[1]
+            # A transition's edge term is a constant half less half the
+            # product of the two symbols, so it goes into the local chain
+            # beside the symbols' own echo cursors.
+            edge_first, edges = edge.cursors(instant - launch)
             shifts.append(0.5 * float(np.sum(edges)))
-            others = list(0.5 * edges)
+            others = []
             for index in range(4):
                 if neighbours is None:
                     others += list(self.neighbour(index).cursors(instant - starts[index])[1])
@@ -499,9 +512,9 @@ class Receiver:
             else:
                 main.append(0.0)
                 others += list(values)
-            others += list(local_cursors[1])
+            chains.append(local_chain(local_cursors, (edge_first, edges)))
             interference.append(others)
-        eye = Eye.build(main, interference, self.noise, phases, shifts)
+        eye = Eye.build(main, interference, self.noise, phases, shifts, chains)
         self._cache[key] = eye
         return eye
 
@@ -564,6 +577,17 @@ class Receiver:
         from gemtwin.model.synthetic import tables
         values, notes = tables(**parameters)
         return cls(values, notes)
+
+
+def local_chain(data, edges):
+    """Data and edge cursors of the local bits on one index, each (first,
+    values) as Pulse.cursors gives them, zero where one has no cursor."""
+    start = min(data[0], edges[0])
+    stop = max(data[0] + data[1].size, edges[0] + edges[1].size)
+    aligned = np.zeros((2, stop - start))
+    for row, (first, values) in enumerate((data, edges)):
+        aligned[row, first - start:first - start + values.size] = values
+    return aligned[0], aligned[1]
 
 
 def merge_cursors(first, second):

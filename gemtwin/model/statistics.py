@@ -47,6 +47,48 @@ def density(cursors, sigma, bins):
     return values
 
 
+def shifted(values, amount):
+    """values moved by a fractional number of bins, split between the two
+    nearest whole moves; what leaves the grid is dropped."""
+    whole = int(np.floor(amount))
+    part = amount - whole
+    moved = np.zeros_like(values)
+    for offset, share in ((whole, 1 - part), (whole + 1, part)):
+        if share == 0 or abs(offset) >= values.size:
+            continue
+        if offset >= 0:
+            moved[offset:] += share * values[:values.size - offset]
+        else:
+            moved[:offset] += share * values[-offset:]
+    return moved
+
+
+def chain_density(data, edges, width):
+    """Density on bins of `width` centred on zero (an odd number of them, no
+    more than the sum can reach) of sum_i data[i]*s[i] - edges[i]/2*s[i]*s[i+1] over
+    equally likely independent symbols s, index i counting back in time.
+
+    This is the local bits' echo without its constant part: each edge term
+    belongs to a transition between a symbol and the one before it, so it is
+    carried as a function of both rather than as a term of its own.
+    """
+    data = np.asarray(data, dtype=float)
+    edges = np.asarray(edges, dtype=float)
+    if data.shape != edges.shape:
+        raise ModelError("the local chain needs one edge term for each data term")
+    half = int(np.ceil((np.abs(data).sum() + 0.5 * np.abs(edges).sum()) / width)) + 2
+    plus = np.zeros(2 * half + 1)
+    minus = np.zeros(2 * half + 1)
+    plus[half] = minus[half] = 0.5
+    for value, edge in zip(data[::-1], edges[::-1]):
+        # a repeated symbol adds +-value - edge/2, a changed one +-value + edge/2
+        plus, minus = (0.5 * (shifted(plus, (value - edge / 2) / width)
+                              + shifted(minus, (value + edge / 2) / width)),
+                       0.5 * (shifted(minus, (-value - edge / 2) / width)
+                              + shifted(plus, (-value + edge / 2) / width)))
+    return plus + minus
+
+
 class Eye:
     """Conditional error probabilities against phase for one set of cursors.
 
@@ -62,17 +104,23 @@ class Eye:
         self.above = above
 
     @classmethod
-    def build(cls, main, interference, sigma, phases, shifts=None):
+    def build(cls, main, interference, sigma, phases, shifts=None, chains=None):
         """main[i] is the main cursor at phases[i], interference[i] the list of
-        every other +-1 term there (far ISI, echo, crosstalk) and shifts[i] a
-        constant part of the signal there."""
+        every other independent +-1 term there (far ISI, crosstalk), shifts[i]
+        a constant part of the signal there, and chains[i] the local bits'
+        (data, edges) cursors there as chain_density takes them."""
         main = np.asarray(main, dtype=float)
         shifts = np.zeros(main.size) if shifts is None else np.asarray(shifts, dtype=float)
         if shifts.shape != main.shape:
             raise ModelError("the eye needs one shift for each phase")
+        if chains is not None and len(chains) != main.size:
+            raise ModelError("the eye needs one local chain for each phase")
+        chain_reach = 0.0 if chains is None else max(
+            np.abs(np.asarray(data)).sum() + 0.5 * np.abs(np.asarray(edges)).sum()
+            for data, edges in chains)
         reach = max(np.abs(main).max() + np.abs(shifts).max()
-                    + max(np.abs(np.asarray(terms)).sum() for terms in interference),
-                    1e-3) + 10 * sigma + 10 * BIN
+                    + max(np.abs(np.asarray(terms)).sum() for terms in interference)
+                    + chain_reach, 1e-3) + 10 * sigma + 10 * BIN
         half = int(np.ceil(reach / BIN))
         bins = BIN * np.arange(-half, half + 1)
         levels = BIN * np.arange(-half, half + 1)
@@ -80,6 +128,12 @@ class Eye:
         above = np.empty((phases.size, levels.size))
         for index, terms in enumerate(interference):
             values = density(terms, sigma, bins)
+            if chains is not None:
+                data, edges = chains[index]
+                local = chain_density(data, edges, BIN)
+                if local.size > values.size:
+                    raise ModelError("the local chain reaches beyond the eye's levels")
+                values = np.convolve(values, local, mode="same")
             cumulative = np.cumsum(values)
             total = cumulative[-1]
             if not 0.999 < total < 1.001:
@@ -116,15 +170,10 @@ class Eye:
     def width(self, phase, threshold, ratio):
         """Span of phases around `phase` whose error ratio stays at or below ratio."""
         errors = self.error_ratio(threshold)
-        index = self.index(phase)
-        if errors[index] > ratio:
+        run = open_run(errors, ratio, self.index(phase))
+        if run is None:
             return 0.0
-        low = index
-        while low > 0 and errors[low - 1] <= ratio:
-            low -= 1
-        high = index
-        while high < errors.size - 1 and errors[high + 1] <= ratio:
-            high += 1
+        low, high = run
         if low == 0 or high == errors.size - 1:
             raise ModelError("the eye stays open to the edge of the phase table")
         step = self.phases[1] - self.phases[0]
@@ -134,6 +183,20 @@ class Eye:
         if not self.phases[0] <= phase <= self.phases[-1]:
             raise ModelError(f"phase {phase:.4g} s is outside the eye table")
         return int(round((phase - self.phases[0]) / (self.phases[1] - self.phases[0])))
+
+
+def open_run(values, limit, index):
+    """First and last index of the run round index whose values stay at or
+    below limit, or None when the value at index is above it."""
+    if values[index] > limit:
+        return None
+    low = index
+    while low > 0 and values[low - 1] <= limit:
+        low -= 1
+    high = index
+    while high < len(values) - 1 and values[high + 1] <= limit:
+        high += 1
+    return low, high
 
 
 def level_at(levels, tail, ratio):
