@@ -152,15 +152,22 @@ def main(argv=None):
         rows = figures(receiver, codes, best, setup["vdd"])
         steps = trained.get("status", {})
         rows["training_steps_failed"] = sum(1 for state in steps.values() if state != "pass")
-        rows.update(scan_figures(receiver, codes, trained["scan"], sweeps))
         rows["training_scan_cpu_s"] = logic_cpu
+
+        # A scan that can't be compared (an eye closed at the scan's ratio, or
+        # open to a sweep's edge) prints no scan figure, so its rows fail,
+        # while the eye figures above still stand.
+        try:
+            rows.update(scan_figures(receiver, codes, trained["scan"], sweeps))
+        except model.ModelError as error:
+            print(f"model bench: no scan figures: {error}", file=sys.stderr)
 
         # plots beside the run's own tables
         from gemtwin.model import plots
         title = f"{setup['corner']}, model estimate at 1e-12, trained codes"
         plots.statistical_eye(receiver, codes, folder / f"model_eye_{setup['corner']}.png", BER, title)
         plots.bathtub(receiver, codes, folder / f"model_bathtub_{setup['corner']}.png", BER, title)
-        if len(sweeps) == 3:
+        if len(sweeps) == 3 and "scan_height_mv" in rows:
             scan.plot(receiver, codes, trained["scan"][2], MAP_DWELL, SCAN_RATIO,
                       folder / f"margin_scan_{setup['corner']}.png",
                       f"{setup['corner']}, eye scan on the model, {scan.WORD_BITS * MAP_DWELL} "

@@ -763,12 +763,40 @@ listed below.
        each within five binomial deviations and 12% of three counts for each
        wrong bit at the model's rate there
 
-Yosys maps the 16-lane logic to about 45,500 ASAP7 cells, 2.5 times the
-plan's 18,000, so the flow is not yet run. The trace of the clean-channel
-training is shown below (logic bench in the whole CI run of 56395be,
-synthetic receiver, no transistors).
+The trace of the clean-channel training is shown below (logic bench in the
+whole CI run of @@run@@, synthetic receiver, no transistors).
 
 .. image:: training_trace.png
+
+6.1 Layout of the logic
+-----------------------
+
+The logic is the lane's one layout, because nothing analog is drawn on
+ASAP7. The ``flow`` bench (``make flow``, ``flow/run.sh``) takes one lane
+through the stock OpenROAD flow of the kit as a hardened block (2,594
+cells, 32.4 um square, pins on M4 and M5) and then places 16 copies beside
+the engine at the top. Synthesis maps at the slow corner and repair runs
+at the slow and fast corners together. The SDC defines each lane's 2 GHz
+clocks, the 500 MHz word clocks on a gate after the divider register, the
+crossings from rck2 to the word clock with their multicycles, the 100 MHz
+configuration clock, asynchronous groups between unrelated clocks, and a
+5% derate on every clock. The flow's slacks come from one OpenSTA session
+a corner, each with that corner's Liberty alone, the routed design and its
+parasitics. LVS is not run, because the flow's ``make lvs`` fails as
+installed.
+
+The lane block routes with 0 violations and meets the derated setup and
+hold at both corners (slow setup +14.0 ps and hold +47.6 ps, fast setup
++224.8 ps and hold +15.9 ps), in about 14 CPU minutes and 3.4 GB. The top
+does not route yet. It holds 26,400 cells of its own beside the 16 lanes
+(67,900 cells in all against the plan's 18,000), and its global routing
+stops with overflow on M6 and M3 (GRT-0116) after about 23 CPU minutes,
+so the flow bench prints no figure and the six flow rows are open
+(``signoff/pending``, ``doc/failures.rst`` section 10). These figures come
+from flow runs of the working tree before the CI run of @@run@@, in
+which the bench @@flow_ci@@. The routed lane is shown below.
+
+.. image:: flow_lane.png
 
 7. Model
 ========
@@ -868,6 +896,49 @@ trained codes, drawn by the model bench in the whole CI run of 56395be,
 .. image:: model_eye_ss_hot.png
 
 .. image:: model_bathtub_ss_hot.png
+
+7.1 Eye scan on the model
+-------------------------
+
+After training, the model bench runs the engine's eye scan (section 6) in
+Icarus on the near lane, both ends sending PRBS, with the model's rates at
+every point. The rates come from the bit-by-bit model with the stated noise
+and jitter and the neighbours' crosstalk, at the DAC offset and sampling
+instants that the block runs measured for each code, so the scan moves the
+real DAC and rotator, steps and all. One sweep steps the DAC from -128 to
+126 in steps of 2 at the trained rot code, and one steps rot from 28 codes
+before the trained code to 28 after (1/32 UI a code) at DAC code 0. Every
+point counts the checker over 1,024 words (32,768 bits), which resolves the
+scan's error ratio of 1e-3 with about 98 counts at the edge of the eye. Each
+edge lies half way between the last point at or below 1e-3 and the first
+above it, and is turned into millivolts and UI through the same measured
+DAC and rotator transfers.
+
+The statistical eye is read in the way the lane's one checker counts: the
+four comparators' error ratios at their own instants and thresholds are
+averaged, and the opening at 1e-3 is found against a DAC shift at the
+trained instants and against a common time shift at the trained DAC code.
+The table gives the model bench's figures in the whole CI run of @@run@@
+(model estimates, 32,768 bits a point, 185 points a corner).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Scan height
+     - Statistical height
+     - Difference
+     - Scan width
+     - Statistical width
+     - Difference
+@@scan_rows@@
+
+The specification allows 20% in height and 0.1 UI in width. The margin map
+at ss_hot below (also from that run) adds a coarse sweep of both codes, 256
+words a point, with the scan's contour at 1e-3 in white and the statistical
+eye's in red.
+
+.. image:: margin_scan_ss_hot.png
 
 8. Rotator
 ==========

@@ -32,7 +32,8 @@ and the testbenches, the model and the measurements are Python.
                                           two interpolators
 
  rtl/ (16 lanes): 32:8 and 8:32 stages, PRBS7/31, bit slip, error counters,
- code registers and decoders, training engine on the configuration clock
+ code registers and decoders, training engine and eye scan on the
+ configuration clock
 ```
 
 ## Results
@@ -196,7 +197,8 @@ make check    # installs the Python packages, runs the tests and the sign-off
 each at `CORNER=tt` unless another corner is given, and so are the sign-off
 benches `make offset`, `make glitch`, `make duty` and `make dac-bench`. `make
 rotator-bench` runs the rotator bench of the sign-off with its four
-mismatch seeds. `make
+mismatch seeds, and `make flow` the logic's OpenROAD flow (bench `flow`,
+run folder `build/flow`). `make
 wires` runs the lane bench, whose echo segment gives the residue, and the
 model's eye at every corner with the wires as built, with the hybrid's wire
 loads doubled and with every wire load doubled (about 6 CPU hours). `make crossed` runs every
@@ -208,8 +210,9 @@ three cores, datasheet section 10).
 The project needs ngspice 45 with the OSDI BSIM-CMG model of the ASAP7 PDK
 under `PDK_ROOT`, Icarus Verilog 13 (`iverilog`, `vvp`), Python 3.11 with
 NumPy, SciPy, scikit-rf, matplotlib, pytest and cocotb 2.1 (installed by the
-make targets from `requirements.txt`), and `signoff`, the project's sign-off
-command. Only SIGNOFF PASS, the last line of `signoff run`, is signed off.
+make targets from `requirements.txt`), Yosys with read_slang and OpenROAD
+with the OpenROAD-flow-scripts of its asap7 platform under `FLOW_HOME` (the
+logic's flow), and `signoff`, the project's sign-off command. Only SIGNOFF PASS, the last line of `signoff run`, is signed off.
 SIGNOFF OPEN means that every failing item stands on the pending list.
 
 ## Layout of the repository
@@ -221,7 +224,8 @@ SIGNOFF OPEN means that every failing item stands on the pending list.
 | `benches/lane.py` | the lane testbench (bench `lane` of the sign-off) |
 | `benches/model.py`, `benches/logic.py`, `benches/quadrature.py` | the model, logic and rotator quadrature benches |
 | `benches/offset.py`, `benches/dac.py`, `benches/glitch.py`, `benches/rotator.py` | the comparator offset, margin DAC, clock glitch and rotator step benches, with mismatch seeds where the rows ask for them |
-| `benches/blocks/` | block testbenches |
+| `benches/blocks/` | block testbenches, whose bit stimuli `gemtwin/stimuli.py` expands at run time |
+| `benches/flow.py`, `flow/` | the logic's flow bench, its script, ORFS configurations and SDC |
 | `benches/rtl/` | Icarus testbench modules: the analog stand-in driven by the model, two ends against each other, the reset test |
 | `benches/behavioural/` | behavioural stand-ins used to prove the lane testbench |
 | `gemtwin/` | channel model, code maps, PRBS, bit comparison, measurements, plots and the training harness |
