@@ -716,7 +716,7 @@ training or a scan runs.
 
 The logic bench (``make logic``, bench ``logic``) runs the RTL in Icarus, two
 ends against each other, around the model's synthetic receiver. Its cases and
-their results in the whole CI run of 56395be (13 cases, 0 failures) are
+their results in the whole CI run of 59860f3 (14 cases, 0 failures) are
 listed below.
 
 .. list-table::
@@ -764,7 +764,7 @@ listed below.
        wrong bit at the model's rate there
 
 The trace of the clean-channel training is shown below (logic bench in the
-whole CI run of @@run@@, synthetic receiver, no transistors).
+whole CI run of 59860f3, synthetic receiver, no transistors).
 
 .. image:: training_trace.png
 
@@ -793,8 +793,11 @@ does not route yet. It holds 26,400 cells of its own beside the 16 lanes
 stops with overflow on M6 and M3 (GRT-0116) after about 23 CPU minutes,
 so the flow bench prints no figure and the six flow rows are open
 (``signoff/pending``, ``doc/failures.rst`` section 10). These figures come
-from flow runs of the working tree before the CI run of @@run@@, in
-which the bench @@flow_ci@@. The routed lane is shown below.
+from flow runs of the working tree ahead of the whole CI run of 59860f3,
+in which the bench stopped the same way in the top's global routing after
+44.5 CPU minutes (3.5 GB at most). The flow bench has since been left out of
+the sign-off configuration until the top routes (``make flow`` runs it). The
+routed lane is shown below.
 
 .. image:: flow_lane.png
 
@@ -837,7 +840,7 @@ Every rate is an estimate. The model assumes the CTLE's input-referred noise
 from a ``.noise`` run, a comparator noise of 1.0 mV rms, random jitter of
 0.5 ps rms and a duty residue of half a dcc step. The table gives the eye at
 the comparator inputs at 1e-12 (worst comparator, model's best codes, dac 0)
-from the model bench in the whole CI run of 56395be (statistical). The
+from the model bench in the whole CI run of 59860f3 (statistical). The
 figures at the trained codes, which the specification's rows judge, are in
 the README's results table.
 
@@ -852,37 +855,37 @@ the README's results table.
      - Held-out echo miss
      - CTLE noise
    * - tt
-     - 103.5 mV
-     - 0.596 UI
+     - 103.7 mV
+     - 0.592 UI
      - 127.5 mV
      - 36.9 mV
      - 2.1 mV
      - 1.62 mV rms
    * - ss_hot
-     - 103.3 mV
-     - 0.484 UI
+     - 103.9 mV
+     - 0.480 UI
      - 125.5 mV
      - 32.6 mV
      - 1.5 mV
      - 1.74 mV rms
    * - ss_cold
-     - 114.2 mV
+     - 114.8 mV
      - 0.520 UI
      - 148.1 mV
      - 38.4 mV
      - 2.8 mV
      - 1.44 mV rms
    * - ff_cold
-     - 80.9 mV
-     - 0.500 UI
+     - 70.8 mV
+     - 0.528 UI
      - 116.6 mV
-     - 60.2 mV
+     - 66.2 mV
      - 2.2 mV
      - 1.51 mV rms
 
 The specification holds the eye at the slow corners, where it is met at the
 trained codes. The stretch width of 0.5 UI is met at the trained codes at
-tt and ss_hot only (0.372 UI at ss_cold, 0.072 UI at ff_cold). The echo
+tt and ss_hot only (0.372 UI at ss_cold, 0.084 UI at ff_cold). The echo
 spread is the sum of the echo's absolute cursors at the sampling instant,
 the worst one-sided residue, which the lane deck's echo segment measures on
 transistors (section 5.1). The held-out echo miss is the largest error of
@@ -890,8 +893,8 @@ the model's sum of single-field changes on a code deck that the model was
 not built from (one term's gain and time both at their top codes).
 
 The statistical eye and the bathtub at ss_hot are shown below (model, at the
-trained codes, drawn by the model bench in the whole CI run of 56395be,
-95.5 mV and 0.504 UI).
+trained codes, drawn by the model bench in the whole CI run of 59860f3,
+96.3 mV and 0.504 UI).
 
 .. image:: model_eye_ss_hot.png
 
@@ -918,7 +921,7 @@ The statistical eye is read in the way the lane's one checker counts: the
 four comparators' error ratios at their own instants and thresholds are
 averaged, and the opening at 1e-3 is found against a DAC shift at the
 trained instants and against a common time shift at the trained DAC code.
-The table gives the model bench's figures in the whole CI run of @@run@@
+The table gives the model bench's figures in the whole CI run of 59860f3
 (model estimates, 32,768 bits a point, 185 points a corner).
 
 .. list-table::
@@ -931,7 +934,34 @@ The table gives the model bench's figures in the whole CI run of @@run@@
      - Scan width
      - Statistical width
      - Difference
-@@scan_rows@@
+   * - tt
+     - 150.0 mV
+     - 148.7 mV
+     - 0.9%
+     - 0.744 UI
+     - 0.756 UI
+     - 0.012 UI
+   * - ss_hot
+     - 149.5 mV
+     - 152.0 mV
+     - 1.7%
+     - 0.685 UI
+     - 0.680 UI
+     - 0.005 UI
+   * - ss_cold
+     - 171.0 mV
+     - 172.5 mV
+     - 0.9%
+     - 0.643 UI
+     - 0.660 UI
+     - 0.017 UI
+   * - ff_cold
+     - 133.6 mV
+     - 135.7 mV
+     - 1.6%
+     - 0.282 UI
+     - 0.272 UI
+     - 0.010 UI
 
 The specification allows 20% in height and 0.1 UI in width. The margin map
 at ss_hot below (also from that run) adds a coarse sweep of both codes, 256
@@ -1273,8 +1303,8 @@ Each comparator's trim is found by the logic's own search with both ends
 idle at mid and cal off, and the offset is then read against the mean that
 the CTLE output holds with this end's PRBS7 running through the driver,
 replica and line (far end at mid, replica at its reset codes), at the phase
-of least residue. The table gives the figures of
-``signoff sim signoff/gemtwin.toml offset --corner tt`` (schematic).
+of least peak-to-peak residue. The table gives the figures of the offset
+bench in the whole CI run of 59860f3 (schematic, 16 seeds at tt).
 
 .. list-table::
    :header-rows: 1
@@ -1284,19 +1314,22 @@ of least residue. The table gives the figures of
    * - comparators measured
      - 64
    * - largest offset after trim
-     - 1.94 mV (rms 1.27 mV)
+     - 11.33 mV (rms 9.93 mV), against 10 mV
    * - largest offset at trim 32
-     - 30.0 mV (rms 10.8 mV)
+     - 41.5 mV (rms 15.4 mV)
    * - trim codes found
      - 14 to 44
-   * - trim step
-     - about 1.78 mV a code
-   * - mission mean against the calibration input
-     - +2.07 to +2.19 mV for every seed
+   * - mission mean against the idle level, nominal
+     - -9.26 mV
+   * - largest mission shift over the seeds
+     - 9.75 mV
 
-The mission mean differs from the idle input by the echo residue's pattern
-mean, which depends on the sampling phase and which calibration at mid cannot
-see. Its mismatch-dependent part is only 0.06 mV.
+The row is missed because the replica's mean at the CTLE output with PRBS
+running sits about 9 mV from the idle level at which the trims are found,
+which calibration at mid cannot see. An offset pass in the echo state was
+reviewed before design (design review, section 10) and waits for the
+model's echo residue to agree with the lane's in its median, because the
+lane deck takes its trims from training on the model.
 
 .. include:: crossed_corners.rst
 

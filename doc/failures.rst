@@ -769,6 +769,15 @@ Echo segment of the lane deck
        sequence exactly (test against enumeration). The statistical width at
        ff_cold became 0.272 UI, and the statistical eye now costs about 4 s
        at one code set against 3.3 s.
+   * - In the clean-clone CI of 59860f3 the planted CTLE fault was not
+       caught: eye_height gave no value at ss_hot and ss_cold instead of
+       failing.
+     - With the fault the statistical eye is closed at the scan's 1e-3, and
+       the scan comparison raised an error that ended the whole model
+       bench before it printed anything.
+     - The bench prints its eye figures and leaves out only the scan
+       figures when the scan can't be compared, so the scan rows fail on a
+       missing value and eye_height fails on its own.
 
 7. Logic
 ========
