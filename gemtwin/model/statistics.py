@@ -12,41 +12,6 @@ PHASE_STEP = 0.25e-12
 SMALLEST = BIN / 8    # cursors below this join the Gaussian term
 
 
-def density(cursors, sigma, bins):
-    """Density on `bins` of a sum of +-a terms (equally likely) and Gaussian noise.
-
-    Each cursor moves the density by a fraction of a bin, split between the
-    two neighbouring bins. Cursors below SMALLEST add their power to sigma.
-    """
-    cursors = np.abs(np.asarray(cursors, dtype=float))
-    small = cursors < SMALLEST
-    sigma = float(np.sqrt(sigma ** 2 + np.sum(cursors[small] ** 2)))
-    width = bins[1] - bins[0]
-    centre = bins.size // 2
-    values = np.zeros(bins.size)
-    values[centre] = 1.0
-    for amplitude in cursors[~small]:
-        shift = amplitude / width
-        whole = int(np.floor(shift))
-        part = shift - whole
-        moved = np.zeros_like(values)
-        for sign in (1, -1):
-            for offset, share in ((whole, 1 - part), (whole + 1, part)):
-                if share == 0:
-                    continue
-                step = sign * offset
-                if step >= 0:
-                    moved[step:] += 0.5 * share * values[:values.size - step]
-                else:
-                    moved[:step] += 0.5 * share * values[-step:]
-        values = moved
-    if sigma > 0:
-        half = int(np.ceil(9 * sigma / width))
-        kernel = np.diff(ndtr((np.arange(-half, half + 2) - 0.5) * width / sigma))
-        values = np.convolve(values, kernel, mode="same")
-    return values
-
-
 def shifted(values, amount):
     """values moved by a fractional number of bins, split between the two
     nearest whole moves; what leaves the grid is dropped."""
@@ -61,6 +26,28 @@ def shifted(values, amount):
         else:
             moved[:offset] += share * values[-offset:]
     return moved
+
+
+def density(cursors, sigma, bins):
+    """Density on `bins` of a sum of +-a terms (equally likely) and Gaussian noise.
+
+    Each cursor moves the density by a fraction of a bin, split between the
+    two neighbouring bins. Cursors below SMALLEST add their power to sigma.
+    """
+    cursors = np.abs(np.asarray(cursors, dtype=float))
+    small = cursors < SMALLEST
+    sigma = float(np.sqrt(sigma ** 2 + np.sum(cursors[small] ** 2)))
+    width = bins[1] - bins[0]
+    centre = bins.size // 2
+    values = np.zeros(bins.size)
+    values[centre] = 1.0
+    for amplitude in cursors[~small]:
+        values = 0.5 * (shifted(values, amplitude / width) + shifted(values, -amplitude / width))
+    if sigma > 0:
+        half = int(np.ceil(9 * sigma / width))
+        kernel = np.diff(ndtr((np.arange(-half, half + 2) - 0.5) * width / sigma))
+        values = np.convolve(values, kernel, mode="same")
+    return values
 
 
 def chain_density(data, edges, width):
