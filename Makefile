@@ -59,9 +59,11 @@ wires: deps
 logic: deps
 	$(PYTHON) benches/logic.py --trace doc/training_trace.png
 
-# in compile order, because lane_tx.sv holds the seed package that lane.sv imports
+# in compile order, because lane_tx.sv and lane_codes.sv hold the packages that
+# lane.sv and engine.sv import
 RTL_FILES = $(addprefix rtl/,sync_bit.sv crossing.sv prbs_word.sv decoders.sv \
-            clock_detector.sv lane_tx.sv lane_rx.sv lane.sv engine.sv gemtwin_logic.sv)
+            clock_detector.sv lane_tx.sv lane_rx.sv lane_codes.sv lane.sv engine.sv \
+            gemtwin_logic.sv)
 
 logic-reset:
 	mkdir -p build/logic

@@ -783,18 +783,21 @@ def main(argv=None):
     args = parser.parse_args(argv)
     try:
         from gemtwin import model, training
+        from gemtwin.model import cache
         setup = setup_paths(args)
         start = cpu_seconds()
-        receiver = model.build(setup, log=progress)
+        receiver, made = cache.shared(setup, lambda setup: model.build(setup, log=progress))
         built = cpu_seconds()
-        progress(f"model built, {built - start:.0f} CPU s")
+        progress(f"model {'built' if made else 'read from another bench'}, "
+                 f"{built - start:.0f} CPU s")
         receiver.save(Path(setup["dir"]) / "receiver.npz")
         trained = training.train(receiver, receiver, Path(setup["dir"]) / "training")
         trained_at = cpu_seconds()
         progress(f"trained on the model, {trained_at - built:.0f} CPU s")
         pins = registers.lane_pins(trained)
         result, table, streams = run_lane(setup, pins)
-        result.update({"model_cpu_s": built - start, "training_cpu_s": trained_at - built})
+        result.update({"model_cpu_s": built - start, "model_built_here": int(made),
+                       "training_cpu_s": trained_at - built})
     except (RuntimeError, ValueError, KeyError, ImportError, OSError) as error:
         print(f"lane bench failed: {error}", file=sys.stderr)
         return 1

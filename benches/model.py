@@ -15,7 +15,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from gemtwin import model, spice  # noqa: E402
 from gemtwin.codes import REPLICA_FIELDS  # noqa: E402
-from gemtwin.model import scan, tuning  # noqa: E402
+from gemtwin.model import cache, scan, tuning  # noqa: E402
 
 BER = 1e-12
 
@@ -138,7 +138,9 @@ def main(argv=None):
         from gemtwin import training
         setup = setup_paths(args.corner)
         folder = Path(setup["dir"])
-        receiver = model.build(setup, log=lambda text: print(text, file=sys.stderr, flush=True))
+        receiver, made = cache.shared(
+            setup, lambda setup: model.build(
+                setup, log=lambda text: print(text, file=sys.stderr, flush=True)))
         receiver.save(folder / "receiver.npz")
         best = tuning.best_codes(receiver, BER)
 
@@ -153,6 +155,7 @@ def main(argv=None):
         steps = trained.get("status", {})
         rows["training_steps_failed"] = sum(1 for state in steps.values() if state != "pass")
         rows["training_scan_cpu_s"] = logic_cpu
+        rows["model_built_here"] = int(made)
 
         # A scan that can't be compared (an eye closed at the scan's ratio, or
         # open to a sweep's edge) prints no scan figure, so its rows fail,
@@ -176,6 +179,7 @@ def main(argv=None):
             ImportError, OSError) as error:
         print(f"model bench failed: {error}", file=sys.stderr)
         return 1
+    rows["bench_cpu_s"] = cpu_seconds()
     for key, value in rows.items():
         print(f"{key} = {value:.6g}")
     record = {key: value for key, value in trained.items() if key not in ("trace", "scan")}

@@ -536,6 +536,12 @@ steps in order, each with a time-out and a status bit: clock presence, duty
 calibration, offset calibration, rotator training, echo calibration, bit
 slip, and then the far end's training. A frequency-window detector holds each
 lane's forwarded-clock domains in reset until it has seen their clock.
+Each lane holds its own code and status registers on the configuration
+clock (``rtl/lane_codes.sv``). The engine writes them over one control bus
+shared by every lane, with a select for the lane under training and one for
+the lane that the register bus addresses, and reads the lane under training
+through a view that every other lane holds at zero. The register map is the
+same as with the registers inside the engine.
 
 The steps are the following.
 
@@ -773,31 +779,33 @@ whole CI run of 59860f3, synthetic receiver, no transistors).
 
 The logic is the lane's one layout, because nothing analog is drawn on
 ASAP7. The ``flow`` bench (``make flow``, ``flow/run.sh``) takes one lane
-through the stock OpenROAD flow of the kit as a hardened block (2,594
-cells, 32.4 um square, pins on M4 and M5) and then places 16 copies beside
-the engine at the top. Synthesis maps at the slow corner and repair runs
-at the slow and fast corners together. The SDC defines each lane's 2 GHz
-clocks, the 500 MHz word clocks on a gate after the divider register, the
-crossings from rck2 to the word clock with their multicycles, the 100 MHz
-configuration clock, asynchronous groups between unrelated clocks, and a
-5% derate on every clock. The flow's slacks come from one OpenSTA session
-a corner, each with that corner's Liberty alone, the routed design and its
-parasitics. LVS is not run, because the flow's ``make lvs`` fails as
-installed.
+through the stock OpenROAD flow of the kit as a hardened block (3,997 cells
+from synthesis, 38.88 um square, pins on M5, die ports on its bottom side
+and engine ports on its top side) and then places 16 copies in one row
+below the engine at the top. Synthesis maps at the slow corner and repair
+runs at the slow and fast corners together. The SDC defines each lane's
+2 GHz clocks, the 500 MHz word clocks on a gate after the divider register,
+the crossings from rck2 to the word clock with their multicycles, the
+100 MHz configuration clock, asynchronous groups between unrelated clocks,
+and a 5% derate on every clock. The flow's slacks come from one OpenSTA
+session a corner, each with that corner's Liberty alone, the routed design
+and its parasitics. LVS is not run, because the flow's ``make lvs`` fails
+as installed.
 
-The lane block routes with 0 violations and meets the derated setup and
-hold at both corners (slow setup +14.0 ps and hold +47.6 ps, fast setup
-+224.8 ps and hold +15.9 ps), in about 14 CPU minutes and 3.4 GB. The top
-does not route yet. It holds 26,400 cells of its own beside the 16 lanes
-(67,900 cells in all against the plan's 18,000), and its global routing
-stops with overflow on M6 and M3 (GRT-0116) after about 23 CPU minutes,
-so the flow bench prints no figure and the six flow rows are open
-(``signoff/pending``, ``doc/failures.rst`` section 10). These figures come
-from flow runs of the working tree ahead of the whole CI run of 59860f3,
-in which the bench stopped the same way in the top's global routing after
-44.5 CPU minutes (3.5 GB at most). The flow bench has since been left out of
-the sign-off configuration until the top routes (``make flow`` runs it). The
-routed lane is shown below.
+The top does not route yet, so the flow bench prints no figure and the six
+flow rows are open (``signoff/pending``, ``doc/failures.rst`` section 10).
+With the code registers inside the engine, the lane block (2,594 cells,
+32.4 um) routed with 0 violations and met the derated setup and hold at
+both corners (slow +14.9 and +45.7 ps, fast +226.0 and +15.3 ps, flow runs
+of the working tree), but the top held 26,400 cells of its own and its
+global routing stopped with overflow in both placements tried. With the
+registers moved into the lanes, the top's synthesis gives 8,580 instances.
+In a ring placement its global routing then passed, but the detailed router
+reached the flow's 12 GB cap at 20% of its first pass, and the lane's
+detailed router alone took 24 CPU minutes. The flow bench stays outside the
+sign-off configuration until the top routes (``make flow`` runs it). The
+routed lane shown below is the earlier one, with the registers in the
+engine.
 
 .. image:: flow_lane.png
 
@@ -805,7 +813,7 @@ routed lane is shown below.
 ========
 
 The model (``gemtwin/model``) is built at each corner from block runs on the
-schematic that the bench makes itself: far, echo and crosstalk pulse
+schematic: far, echo and crosstalk pulse
 responses at the comparator inputs through the channel, pads and the lane's
 blocks; the absolute sampling instant of every comparator for every rot code
 from the clock pad through the rotator, the RX divider and the comparator's
@@ -830,6 +838,12 @@ driver, replica and CTLE through the serializer's own predriver devices,
 taken from its netlist, because the CTLE's cancellation branch takes txd
 directly and the predriver's edge rates set where the echo's edge glitch
 falls.
+The lane and model benches at one corner share one set of block runs
+(``gemtwin/model/cache.py``). The first bench to ask makes them and stores
+the receiver under a digest of the corner's header and netlist, the model's
+code, the channel and the corner table, and the other bench waits for it
+and reads the same file. Each bench prints ``model_built_here``.
+
 The echo enters the statistical eye as a known function of the local bits.
 Each local symbol's echo cursor and each transition's edge cursor are summed
 as a two-state chain, keyed by the symbol before, so a transition's term

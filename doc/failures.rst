@@ -1131,14 +1131,45 @@ placed 16 times beside the engine (``flow/run.sh``).
        39 ps, so at the top it wants the lane's tree taken off.
    * - The top's detailed routing reached 20.6 GB in its first iteration,
        after 17 minutes on four threads, and was stopped.
-     - The top holds 26,400 cells of its own beside the 16 lanes (2,594
-       cells each, 67,900 in all against the plan's 18,000), and up to
-       global routing it had already taken 24 CPU minutes, with 13.5 for
-       the lane.
-     - Open. The flow's 30 CPU minutes and 12 GB need a much smaller
-       engine and lane.
+     - The top held 26,400 cells of its own beside the 16 lanes (2,594
+       cells each, 67,900 in all against the plan's 18,000). Most of them
+       were the code and status registers of every lane, each with its own
+       write and read multiplexers inside the engine.
+     - The registers of each lane moved into the lane (``rtl/lane_codes.sv``),
+       written over one shared control bus and read back through a view
+       that every other lane holds at zero. The top's synthesis now gives
+       8,580 instances (1,056 um2) and the lane 3,997 cells (505 um2, so the
+       lane grew to 38.88 um square). The logic bench's traces, results and
+       scans and the reset test's output are unchanged. Open for memory: in
+       the ring placement the top's global routing then passed, but the
+       detailed router reached the 12 GB cap at 20% of its first iteration.
    * - With the received word multicycle in place, the top's global
        routing stopped with overflow (GRT-0116): 11 on M6 and 1 on M3, at
        18.6% use overall.
-     - Local, at lane pins beside the top's M6 stripes. Not yet traced.
+     - The side lanes sat 2.16 um from the core edge, and wires from die
+       ports along the left and right edges ran in that strip beside the
+       top's stripes, where the lanes' M4 pins faced them too.
+     - The lanes form one row on the bottom edge. Die ports sit on each
+       lane's bottom side and engine ports on its top side
+       (``flow/lane/pins.tcl``), and the top's ports on the matching die
+       edges (``flow/pins.tcl``).
+   * - The lane's pins were spread over all four sides, so the top routed
+       round and over the lanes (139 mm of port wiring).
+     - The pin placer put each pin near its cells.
+     - Pins are held to the bottom and top sides by group. Port wiring fell
+       to 89 mm and the lane's timing did not change.
+   * - The lane's router took six passes and 16.5 CPU minutes, mostly on M2
+       end-of-line errors.
+     - Global routing left M2 at 31% use and M4 and M5 under 6%.
+     - Less M2 and more M4 and M5 capacity (``flow/lane/fastroute.tcl``):
+       four passes. In a whole run on four threads the router still took
+       14.3 CPU minutes.
+   * - With the old engine in one row, the top's global routing stopped with
+       81 horizontal overflows (M4 49, M2 20, M6 12).
+     - The engine's wiring was crowded in a 30 um band over the lanes.
+     - The die is now 47 units of 2.16 um tall, with the smaller engine.
+       Not yet run to the end.
+   * - The flow costs more than its 30 CPU minutes before the top routes.
+     - The lane's detailed router alone takes 12 to 24 CPU minutes (24 with
+       the code registers inside), and the top's global routing 10 to 63.
      - Open.

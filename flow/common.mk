@@ -8,7 +8,7 @@ export PLATFORM            = asap7
 export SYNTH_HDL_FRONTEND  = slang
 export VERILOG_FILES       = $(addprefix $(GEMTWIN_FLOW)/rtl/, \
                                sync_bit.sv crossing.sv prbs_word.sv decoders.sv clock_detector.sv \
-                               lane_tx.sv lane_rx.sv lane.sv engine.sv gemtwin_logic.sv)
+                               lane_tx.sv lane_rx.sv lane_codes.sv lane.sv engine.sv gemtwin_logic.sv)
 
 # ----------------------------------------------------------------------------
 # Corners

@@ -1,22 +1,21 @@
 # ----------------------------------------------------------------------------
-# macros.tcl : placement of the 16 lanes round the engine
+# macros.tcl : placement of the 16 lanes in one row
 # ----------------------------------------------------------------------------
 # Positions are in units of 2.16 um, where every pin layer of the lane meets
-# the top's tracks. Five lanes sit along the bottom and top edges and three
-# along each side, so every lane faces its own ports and the engine.
+# the top's tracks. The lanes sit side by side on the bottom edge of the core,
+# their die ports facing the die's bottom edge and their engine ports the
+# engine above them. One unit between lanes is enough, as no pin is on a
+# lane's left or right side.
 
-set unit 2.16
-set sites {
-    {2 2} {22 2} {42 2} {62 2} {82 2}
-    {2 87} {22 87} {42 87} {62 87} {82 87}
-    {2 26} {2 45} {2 64}
-    {87 26} {87 45} {87 64}
-}
+set unit   2.16
+set first  2
+set pitch  19
+set row    1
 
 foreach macro [find_macros] {
     set name [$macro getName]
     regexp {lanes\\?\[(\d+)\\?\]} $name -> lane
-    lassign [lindex $sites $lane] x y
     place_macro -macro_name $name \
-        -location [list [expr {$x * $unit}] [expr {$y * $unit}]] -orientation R0
+        -location [list [expr {($first + $pitch * $lane) * $unit}] [expr {$row * $unit}]] \
+        -orientation R0
 }

@@ -15,7 +15,7 @@ from gemtwin.model import synthetic
 
 ROOT = Path(__file__).resolve().parent.parent
 RTL = ["sync_bit.sv", "crossing.sv", "prbs_word.sv", "decoders.sv", "clock_detector.sv",
-       "lane_tx.sv", "lane_rx.sv", "lane.sv", "engine.sv", "gemtwin_logic.sv"]
+       "lane_tx.sv", "lane_rx.sv", "lane_codes.sv", "lane.sv", "engine.sv", "gemtwin_logic.sv"]
 RTL_SOURCES = [ROOT / "rtl" / name for name in RTL]
 BENCH_SOURCES = [ROOT / "benches" / "rtl" / "front_end.sv",
                  ROOT / "benches" / "rtl" / "training_top.sv"]

@@ -2,7 +2,9 @@
 // engine.sv : register block and training sequencer
 // ----------------------------------------------------------------------------
 
-module engine #(
+module engine
+    import code_bus::*;
+#(
     parameter int LANES = 16
 ) (
     input  logic                 clock,           // configuration clock
@@ -26,22 +28,14 @@ module engine #(
     input  logic [LANES-1:0]     wdet,            // TX width detectors, asynchronous
     output logic                 window_end,
 
-    // codes
-    output logic [LANES*24-1:0]  trim,
-    output logic [LANES*7-1:0]   rot,
-    output logic [LANES*3-1:0]   launch,          // Gray code
-    output logic [LANES*2-1:0]   tx_mode,
-    output logic [LANES*8-1:0]   dac,
-    output logic [LANES*28-1:0]  replica,         // replica fields, step lowest
-    output logic [LANES*4-1:0]   dcc,
-    output logic [LANES*20-1:0]  txphase,         // txphase0 lowest
-    output logic [LANES*5-1:0]   txdist,
-    output logic [LANES-1:0]     txwen,
+    // lanes' code registers
+    output control_t             code_control,
+    output logic [LANES-1:0]     code_select,     // lane under the sequencer
+    output logic [LANES-1:0]     bus_select,      // lane of the bus address
+    input  logic [LANES*$bits(view_t)-1:0] view,  // zero but for the selected lane
+    input  logic [LANES*32-1:0]  read_word,       // zero but for the bus address's lane
     output logic [8:0]           txref,           // one bus for every lane
     output logic [3:0]           pattern,         // nibble of the fixed word, 0 for the marker
-    output logic [LANES*2-1:0]   peak,
-    output logic [LANES-1:0]     cal,
-    output logic [LANES-1:0]     mid,
 
     // sideband to the far end's configuration domain
     output logic                 far_request,
@@ -61,14 +55,8 @@ module engine #(
     localparam logic [2:0] SIDE_IDLE = 3'd0, SIDE_SEND = 3'd1, SIDE_ALIGN = 3'd2,
                            SIDE_TRAIN = 3'd3, SIDE_DONE = 3'd4;
 
-    localparam logic [1:0] MODE_PRBS7 = 2'd0, MODE_MARKER = 2'd2;
-
     localparam logic [1:0] OPERATION_ERRORS = 2'd0, OPERATION_ONES = 2'd1,
                            OPERATION_ALIGN = 2'd2;
-
-    // status bit of each step
-    localparam int STEP_CLOCK = 0, STEP_DUTY = 1, STEP_OFFSET = 2, STEP_ECHO = 3,
-                   STEP_ROT = 4, STEP_SLIP = 5, STEP_WIDTH = 6;
 
     localparam int ROT_WINDOW_MINIMUM = 4;     // error-free codes for a pass
     localparam logic [7:0] NO_SPREAD = 8'hFF;
@@ -77,19 +65,11 @@ module engine #(
     typedef enum logic [1:0] {FIELD_TRIM, FIELD_DAC, FIELD_DCC, FIELD_TXREF} field_t;
     typedef enum logic [1:0] {TEST_HALF, TEST_ANY, TEST_ALL} test_t;
 
-    // echo calibration fields, replica fields in their packing order
-    localparam logic [3:0] SCAN_LAUNCH = 4'd0, SCAN_STEP = 4'd1, SCAN_FASTGAIN = 4'd2,
-                           SCAN_FASTTIME = 4'd3, SCAN_SLOWGAIN = 4'd4, SCAN_SLOWTIME = 4'd5,
-                           SCAN_TAP = 4'd6, SCAN_SKEWRISE = 4'd7, SCAN_SKEWFALL = 4'd8;
-
     // echo calibration rounds
     localparam logic [1:0] ROUND_LAUNCH = 2'd0, ROUND_FIRST = 2'd1, ROUND_SECOND = 2'd2,
                            ROUND_RELAUNCH = 2'd3;
     localparam logic [1:0] SECOND_PASSES = 2'd3;   // most passes of one code either side
 
-    // TX width fields in the order searched
-    localparam logic [1:0] WIDTH_PHASE2 = 2'd0, WIDTH_PHASE1 = 2'd1, WIDTH_PHASE3 = 2'd2,
-                           WIDTH_DIST = 2'd3;
     // Cycles dropped before a detector count. Four configuration cycles and
     // the synchroniser cover the detector's 32 tck2 periods after a word
     // change for any configuration clock up to 250 MHz.
@@ -105,36 +85,7 @@ module engine #(
     logic [8:0]  txref_r;
     logic [23:0] handshake_limit, step_limit, far_limit;
 
-    logic [23:0] trim_r    [LANES];
-    logic [6:0]  rot_r     [LANES];
-    logic [2:0]  launch_r      [LANES];       // binary, walks to launch_goal_r
-    logic [2:0]  launch_goal_r [LANES];
-    logic [2:0]  launch_gray_r [LANES];       // pins, Gray code of launch_r
-    logic [3:0]  dcc_r     [LANES];
-    logic [19:0] txphase_r [LANES];
-    logic [4:0]  txdist_r  [LANES];
-    logic        txwen_r   [LANES];
-    logic [1:0]  peak_r    [LANES];
-    logic [7:0]  dac_r     [LANES];
-    logic [4:0]  step_r     [LANES];
-    logic [3:0]  fastgain_r [LANES];
-    logic [2:0]  fasttime_r [LANES];
-    logic [3:0]  slowgain_r [LANES];
-    logic [2:0]  slowtime_r [LANES];
-    logic [2:0]  tap_r      [LANES];
-    logic [2:0]  skewrise_r [LANES];
-    logic [2:0]  skewfall_r [LANES];
-    logic        cal_r     [LANES];
-    logic        mid_r     [LANES];
-    logic [1:0]  mode_r    [LANES];
-    logic [6:0]  pass_r    [LANES];
-    logic [6:0]  fail_r    [LANES];
-    logic [6:0]  timeout_r [LANES];
-    logic [3:0]  flat_r    [LANES];           // comparator with no crossing
-    logic [5:0]  slip_r    [LANES];           // found, slip
     logic [15:0] last_count;
-    logic [5:0]  width_r   [LANES];
-    logic [7:0]  spread_r  [LANES];
 
     // eye scan: DAC codes, rot offsets from the lane's code, dwell in words
     logic [7:0]           eye_dac_low, eye_dac_high;
@@ -147,24 +98,14 @@ module engine #(
     logic        running, finished, far_pass, far_timeout, far_absent;
     logic        start_write;
 
-    generate
-        for (genvar l = 0; l < LANES; l++) begin : pack
-            assign trim[24*l +: 24]  = trim_r[l];
-            assign rot[7*l +: 7]     = rot_r[l];
-            assign launch[3*l +: 3]  = launch_gray_r[l];
-            assign tx_mode[2*l +: 2] = mode_r[l];
-            assign dac[8*l +: 8]     = dac_r[l];
-            assign replica[28*l +: 28] = {skewfall_r[l], skewrise_r[l], tap_r[l], slowtime_r[l],
-                                          slowgain_r[l], fasttime_r[l], fastgain_r[l], step_r[l]};
-            assign dcc[4*l +: 4]     = dcc_r[l];
-            assign txphase[20*l +: 20] = txphase_r[l];
-            assign txdist[5*l +: 5]  = txdist_r[l];
-            assign txwen[l]          = txwen_r[l];
-            assign peak[2*l +: 2]    = peak_r[l];
-            assign cal[l]            = cal_r[l];
-            assign mid[l]            = mid_r[l];
-        end
-    endgenerate
+    // selected lane's codes
+    view_t lane_view;
+
+    always_comb begin
+        lane_view = '0;
+        for (int l = 0; l < LANES; l++)
+            lane_view |= view[$bits(view_t)*l +: $bits(view_t)];
+    end
 
     // ------------------------------------------------------------------------
     // Detector window
@@ -319,10 +260,10 @@ module engine #(
     logic [23:0]          measure_time;
     logic [LANE_BITS-1:0] lane_index;
     logic                 abort;
-    logic [LANES-1:0]     launch_arrived, codes_settled;
+    logic                 codes_settled;
 
     // no count starts while launch is still on its way
-    assign codes_settled = settled & launch_arrived;
+    assign codes_settled = settled[lane_index] && lane_view.arrived;
 
     assign command = measure_command;
 
@@ -356,10 +297,10 @@ module engine #(
                         measure_failed <= 1'b1;
                         measure        <= MEASURE_END;
                     end else if (measure_on_duty
-                                 && (!measure_on_width || codes_settled[lane_index])) begin
+                                 && (!measure_on_width || codes_settled)) begin
                         measure_time <= '0;
                         measure      <= MEASURE_DUTY;
-                    end else if (!measure_on_duty && codes_settled[lane_index]
+                    end else if (!measure_on_duty && codes_settled
                                  && !busy[lane_index])
                         measure <= MEASURE_WAIT;
                 MEASURE_WAIT:
@@ -391,7 +332,7 @@ module engine #(
     always_comb begin
         start = '0;
         start[lane_index] = measure == MEASURE_SETTLE && present[lane_index] && !measure_on_duty
-                            && measure_time < handshake_limit && codes_settled[lane_index]
+                            && measure_time < handshake_limit && codes_settled
                             && !busy[lane_index];
     end
 
@@ -658,13 +599,7 @@ module engine #(
     logic [4:0] width_top;
     assign width_top = 5'd31;
 
-    always_comb
-        case (width_field)
-            WIDTH_PHASE2: width_now = txphase_r[lane_index][14:10];
-            WIDTH_PHASE1: width_now = txphase_r[lane_index][9:5];
-            WIDTH_PHASE3: width_now = txphase_r[lane_index][19:15];
-            default:      width_now = txdist_r[lane_index];
-        endcase
+    assign width_now = lane_view.width_code;
 
     always_comb
         if (!scan_fine)
@@ -694,17 +629,7 @@ module engine #(
                 next_round = ROUND_RELAUNCH;
             end
         end
-        case (next_field)
-            SCAN_LAUNCH:   field_now = 6'(launch_r[lane_index]);
-            SCAN_STEP:     field_now = 6'(step_r[lane_index]);
-            SCAN_FASTGAIN: field_now = 6'(fastgain_r[lane_index]);
-            SCAN_FASTTIME: field_now = 6'(fasttime_r[lane_index]);
-            SCAN_SLOWGAIN: field_now = 6'(slowgain_r[lane_index]);
-            SCAN_SLOWTIME: field_now = 6'(slowtime_r[lane_index]);
-            SCAN_TAP:      field_now = 6'(tap_r[lane_index]);
-            SCAN_SKEWRISE: field_now = 6'(skewrise_r[lane_index]);
-            default:       field_now = 6'(skewfall_r[lane_index]);
-        endcase
+        field_now = lane_view.echo_code;
 
         // settings of the next field's scan
         start_fine = 1'b1;
@@ -873,8 +798,8 @@ module engine #(
                         scan_code       <= 6'd0;
                         scan_last       <= 6'd7;
                         spread_best     <= NO_SPREAD;
-                        scan_best       <= 6'(launch_r[lane_index]);
-                        scan_origin     <= 6'(launch_r[lane_index]);
+                        scan_best       <= 6'(lane_view.launch);
+                        scan_origin     <= 6'(lane_view.launch);
                         edge_any_known  <= 1'b0;
                         edge_all_known  <= 1'b0;
                         wide            <= 1'b0;
@@ -1286,8 +1211,8 @@ module engine #(
                 // of eye_dwell words a point, each held until the host takes it.
                 // The lane's own codes come back at the end.
                 RUN_EYE: begin
-                    eye_rot_base    <= rot_r[lane_index];
-                    eye_dac_base    <= dac_r[lane_index];
+                    eye_rot_base    <= lane_view.rot;
+                    eye_dac_base    <= lane_view.dac;
                     eye_rot_at      <= eye_rot_low;
                     eye_dac_at      <= eye_dac_low;
                     measure_on_duty <= 1'b0;
@@ -1451,11 +1376,10 @@ module engine #(
 
     // What the sequencer writes into the lane it is working on
     logic       trim_write, dac_write, dcc_write, echo_write, rot_write, width_write;
-    logic       txref_write, txwidth_write, txwen_write;
+    logic       txwidth_write, txwen_write;
     logic       spread_write, slip_write, status_write, flat_write, timeout_write;
     logic [6:0] rot_value;
     logic [5:0] width_value, echo_value;
-    logic [2:0] status_index;
     logic [7:0] dac_value;
     logic       status_pass, status_timeout, field_done;
 
@@ -1464,7 +1388,6 @@ module engine #(
     always_comb begin
         trim_write   = search_write && search_field == FIELD_TRIM;
         dcc_write    = search_write && search_field == FIELD_DCC;
-        txref_write  = search_write && search_field == FIELD_TXREF;
         txwidth_write = run == RUN_WIDTH_CODE || run == RUN_WIDTH_SET;
         txwen_write   = run == RUN_WIDTH || run == RUN_LANE_END;
         dac_write    = search_write && search_field == FIELD_DAC || run == RUN_ECHO_BEST
@@ -1498,7 +1421,6 @@ module engine #(
 
         // pass, fail or time-out of one step
         status_write   = 1'b1;
-        status_index   = current_step;
         status_pass    = 1'b0;
         status_timeout = 1'b0;
         if (run == RUN_DUTY_WAIT && search_done) begin
@@ -1506,7 +1428,7 @@ module engine #(
             status_timeout = search_failed;
         end else if (run == RUN_OFFSET_WAIT && search_done
                      && (search_failed || search_comparator == 2'd3)) begin
-            status_pass    = !search_failed && search_found && flat_r[lane_index] == 4'b0;
+            status_pass    = !search_failed && search_found && lane_view.flat == 4'b0;
             status_timeout = search_failed;
         end else if (field_done && scan_last_field)
             status_pass = spread_best != NO_SPREAD;
@@ -1534,141 +1456,65 @@ module engine #(
                                  && far_absent && !lane_dropped[lane_index];
     end
 
-    generate
-        for (genvar l = 0; l < LANES; l++) begin : lane_registers
-            logic       selected, bus;
-            logic [2:0] launch_next;
-
-            assign selected = lane_index == LANE_BITS'(l);
-            assign bus      = write && !running && address[7] && address[6:3] == 4'(l);
-
-            always_ff @(posedge clock or negedge reset_n)
-                if (!reset_n) begin
-                    trim_r[l] <= {4{6'd32}}; rot_r[l] <= '0; launch_goal_r[l] <= 3'd0;
-                    dcc_r[l] <= 4'd8; peak_r[l] <= 2'd2; dac_r[l] <= '0;
-                    txphase_r[l] <= {4{5'd16}}; txdist_r[l] <= 5'd16; txwen_r[l] <= 1'b0;
-                    step_r[l] <= 5'd16; fastgain_r[l] <= 4'd8; fasttime_r[l] <= 3'd4;
-                    slowgain_r[l] <= 4'd8; slowtime_r[l] <= 3'd4; tap_r[l] <= 3'd0;
-                    skewrise_r[l] <= 3'd4; skewfall_r[l] <= 3'd4;
-                    cal_r[l] <= 1'b0; mid_r[l] <= 1'b1;
-                    mode_r[l] <= MODE_PRBS7; pass_r[l] <= '0; fail_r[l] <= '0;
-                    timeout_r[l] <= '0; flat_r[l] <= '0; slip_r[l] <= '0; width_r[l] <= '0;
-                    spread_r[l] <= '0;
-                end else begin
-                    // bus, held off while training runs
-                    if (bus && address[2:0] == 3'd0) trim_r[l] <= write_data[23:0];
-                    if (bus && address[2:0] == 3'd1) begin
-                        rot_r[l]         <= write_data[6:0];
-                        launch_goal_r[l] <= write_data[10:8];
-                        dcc_r[l]         <= write_data[15:12];
-                        peak_r[l]        <= write_data[17:16];
-                        step_r[l]        <= write_data[28:24];
-                    end
-                    if (bus && address[2:0] == 3'd2) begin
-                        dac_r[l]  <= write_data[7:0];
-                        cal_r[l]  <= write_data[16];
-                        mid_r[l]  <= write_data[17];
-                        mode_r[l] <= write_data[21:20];
-                    end
-                    if (bus && address[2:0] == 3'd6) begin
-                        fastgain_r[l] <= write_data[3:0];
-                        fasttime_r[l] <= write_data[6:4];
-                        slowgain_r[l] <= write_data[11:8];
-                        slowtime_r[l] <= write_data[14:12];
-                        tap_r[l]      <= write_data[18:16];
-                        skewrise_r[l] <= write_data[22:20];
-                        skewfall_r[l] <= write_data[26:24];
-                    end
-
-                    if (bus && address[2:0] == 3'd7) begin
-                        txphase_r[l] <= write_data[19:0];
-                        txdist_r[l]  <= write_data[24:20];
-                        txwen_r[l]   <= write_data[28];
-                    end
-
-                    // far end's commands
-                    if (answer_write) begin
-                        mid_r[l]  <= answer_command == SIDE_IDLE;
-                        mode_r[l] <= answer_command == SIDE_ALIGN ? MODE_MARKER : MODE_PRBS7;
-                    end
-
-                    // sequencer
-                    if (selected) begin
-                        if (lane_write) begin
-                            mid_r[l]  <= lane_write_mid;
-                            mode_r[l] <= lane_write_mode;
-                            cal_r[l]  <= lane_write_cal;
-                        end
-                        if (trim_write)
-                            case (search_comparator)
-                                2'd0: trim_r[l][5:0]   <= search_code[5:0];
-                                2'd1: trim_r[l][11:6]  <= search_code[5:0];
-                                2'd2: trim_r[l][17:12] <= search_code[5:0];
-                                2'd3: trim_r[l][23:18] <= search_code[5:0];
-                            endcase
-                        if (dcc_write)    dcc_r[l]    <= search_code[3:0];
-                        if (txwen_write) txwen_r[l] <= run == RUN_WIDTH;
-                        if (txwidth_write)
-                            case (width_field)
-                                WIDTH_PHASE2: txphase_r[l][14:10] <= width_code;
-                                WIDTH_PHASE1: txphase_r[l][9:5]   <= width_code;
-                                WIDTH_PHASE3: txphase_r[l][19:15] <= width_code;
-                                default:      txdist_r[l]         <= width_code;
-                            endcase
-                        if (dac_write)    dac_r[l]    <= dac_value;
-                        if (echo_write)
-                            case (scan_field)
-                                SCAN_LAUNCH:   launch_goal_r[l] <= echo_value[2:0];
-                                SCAN_STEP:     step_r[l]        <= echo_value[4:0];
-                                SCAN_FASTGAIN: fastgain_r[l]    <= echo_value[3:0];
-                                SCAN_FASTTIME: fasttime_r[l]    <= echo_value[2:0];
-                                SCAN_SLOWGAIN: slowgain_r[l]    <= echo_value[3:0];
-                                SCAN_SLOWTIME: slowtime_r[l]    <= echo_value[2:0];
-                                SCAN_TAP:      tap_r[l]         <= echo_value[2:0];
-                                SCAN_SKEWRISE: skewrise_r[l]    <= echo_value[2:0];
-                                default:       skewfall_r[l]    <= echo_value[2:0];
-                            endcase
-                        if (spread_write) spread_r[l] <= spread_best;
-                        if (rot_write)    rot_r[l]    <= rot_value;
-                        if (width_write)  width_r[l]  <= width_value;
-                        if (slip_write)   slip_r[l]   <= {result[22*l + 21], result[22*l + 16 +: 5]};
-                        if (flat_write)   flat_r[l][search_comparator] <= 1'b1;
-                        if (status_write) begin
-                            pass_r[l][status_index]    <= status_pass;
-                            fail_r[l][status_index]    <= !status_pass && !status_timeout;
-                            timeout_r[l][status_index] <= status_timeout;
-                        end
-                        if (timeout_write) timeout_r[l][current_step] <= 1'b1;
-                    end
-
-                    // every lane at once
-                    if (run == RUN_CLOCK && (present == '1 || step_time >= handshake_limit)) begin
-                        pass_r[l][STEP_CLOCK]    <= present[l];
-                        timeout_r[l][STEP_CLOCK] <= !present[l];
-                    end
-                    if (run == RUN_ASKING && ask_done && ask_timeout)
-                        timeout_r[l][current_step] <= 1'b1;
-                    if (start_write && !running) begin
-                        pass_r[l] <= '0; fail_r[l] <= '0; timeout_r[l] <= '0; flat_r[l] <= '0;
-                    end
-                end
-
-            // Launch walks to its goal one code per delivered copy, so the
-            // pins, which carry its Gray code, move one at a time.
-            assign launch_next       = launch_goal_r[l] > launch_r[l] ? launch_r[l] + 3'd1
-                                                                      : launch_r[l] - 3'd1;
-            assign launch_arrived[l] = launch_r[l] == launch_goal_r[l];
-
-            always_ff @(posedge clock or negedge reset_n)
-                if (!reset_n) begin
-                    launch_r[l]      <= 3'd0;
-                    launch_gray_r[l] <= 3'd0;
-                end else if (!launch_arrived[l] && (settled[l] || !present[l])) begin
-                    launch_r[l]      <= launch_next;
-                    launch_gray_r[l] <= launch_next ^ (launch_next >> 1);
-                end
+    // ------------------------------------------------------------------------
+    // Lane code writes
+    // ------------------------------------------------------------------------
+    always_comb begin
+        for (int l = 0; l < LANES; l++) begin
+            code_select[l] = lane_index == LANE_BITS'(l);
+            bus_select[l]  = address[6:3] == 4'(l);
         end
-    endgenerate
+    end
+
+    // bus, held off while training runs
+    assign code_control.bus_write = write && !running && address[7];
+    assign code_control.word      = address[2:0];
+    assign code_control.data      = write_data[28:0];
+
+    // far end's commands
+    assign code_control.answer_write = answer_write;
+    assign code_control.answer_mid   = answer_command == SIDE_IDLE;
+    assign code_control.answer_mode  = answer_command == SIDE_ALIGN ? MODE_MARKER : MODE_PRBS7;
+
+    // sequencer
+    assign code_control.mode_write     = lane_write;
+    assign code_control.mid            = lane_write_mid;
+    assign code_control.cal            = lane_write_cal;
+    assign code_control.mode           = lane_write_mode;
+    assign code_control.trim_write     = trim_write;
+    assign code_control.flat_write     = flat_write;
+    assign code_control.comparator     = search_comparator;
+    assign code_control.search_code    = search_code[7:0];
+    assign code_control.dcc_write      = dcc_write;
+    assign code_control.txwen_write    = txwen_write;
+    assign code_control.txwen          = run == RUN_WIDTH;
+    assign code_control.txwidth_write  = txwidth_write;
+    assign code_control.width_field    = width_field;
+    assign code_control.width_code     = width_code;
+    assign code_control.dac_write      = dac_write;
+    assign code_control.dac            = dac_value;
+    assign code_control.echo_write     = echo_write;
+    assign code_control.echo_field     = scan_field;
+    assign code_control.echo_value     = echo_value;
+    assign code_control.view_field     = next_field;
+    assign code_control.spread_write   = spread_write;
+    assign code_control.spread         = spread_best;
+    assign code_control.rot_write      = rot_write;
+    assign code_control.rot            = rot_value;
+    assign code_control.window_write   = width_write;
+    assign code_control.window         = width_value;
+    assign code_control.slip_write     = slip_write;
+    assign code_control.status_write   = status_write;
+    assign code_control.status_pass    = status_pass;
+    assign code_control.status_timeout = status_timeout;
+    assign code_control.timeout_write  = timeout_write;
+    assign code_control.step           = current_step;
+
+    // every lane at once
+    assign code_control.clock_status = run == RUN_CLOCK
+                                       && (present == '1 || step_time >= handshake_limit);
+    assign code_control.step_timeout = run == RUN_ASKING && ask_done && ask_timeout;
+    assign code_control.clear        = start_write && !running;
 
     // ------------------------------------------------------------------------
     // Measurement start
@@ -1678,30 +1524,18 @@ module engine #(
     // ------------------------------------------------------------------------
     // Register reads
     // ------------------------------------------------------------------------
-    logic [LANE_BITS-1:0] read_lane;
-    assign read_lane = LANE_BITS'(address[6:3]);
+    logic [31:0] lane_read;
+
+    always_comb begin
+        lane_read = '0;
+        for (int l = 0; l < LANES; l++)
+            lane_read |= read_word[32*l +: 32];
+    end
 
     always_ff @(posedge clock or negedge reset_n)
         if (!reset_n) read_data <= '0;
         else if (address[7])
-            case (address[2:0])
-                3'd0: read_data <= {8'b0, trim_r[read_lane]};
-                3'd1: read_data <= {3'b0, step_r[read_lane], 6'b0, peak_r[read_lane],
-                                    dcc_r[read_lane], 1'b0, launch_r[read_lane], 1'b0,
-                                    rot_r[read_lane]};
-                3'd2: read_data <= {10'b0, mode_r[read_lane], 2'b0, mid_r[read_lane],
-                                    cal_r[read_lane], 8'b0, dac_r[read_lane]};
-                3'd3: read_data <= {4'b0, flat_r[read_lane], 1'b0, timeout_r[read_lane],
-                                    1'b0, fail_r[read_lane], 1'b0, pass_r[read_lane]};
-                3'd4: read_data <= {2'b0, width_r[read_lane], 2'b0, slip_r[read_lane], 16'b0};
-                3'd5: read_data <= {24'b0, spread_r[read_lane]};
-                3'd6: read_data <= {5'b0, skewfall_r[read_lane], 1'b0, skewrise_r[read_lane],
-                                    1'b0, tap_r[read_lane], 1'b0, slowtime_r[read_lane],
-                                    slowgain_r[read_lane], 1'b0, fasttime_r[read_lane],
-                                    fastgain_r[read_lane]};
-                default: read_data <= {3'b0, txwen_r[read_lane], 3'b0, txdist_r[read_lane],
-                                       txphase_r[read_lane]};
-            endcase
+            read_data <= lane_read;
         else
             case (address[3:0])
                 4'h0: read_data <= {27'b0, control_width_only, !control_far_train,

@@ -66,22 +66,22 @@ module gemtwin_logic #(
 
     output logic                trace
 );
+    import code_bus::*;
+
     logic [LANES-1:0]    present, settled, start, busy, done;
     logic [22:0]         command;
     logic [LANES*22-1:0] result;
-    logic [LANES*7-1:0]  rot_code;
-    logic [LANES*3-1:0]  launch_code;
-    logic [LANES*2-1:0]  tx_mode;
-    logic [LANES*8-1:0]  dac_code;
-    logic [LANES*28-1:0] replica_code;
+    control_t            code_control;
+    logic [LANES-1:0]    code_select, bus_select;
+    logic [LANES*$bits(view_t)-1:0] view;
+    logic [LANES*32-1:0] read_word;
     logic                window_end;
     logic [3:0]          pattern;
 
     engine #(.LANES(LANES)) control (
         .clock(config_clock), .reset_n, .address, .write, .write_data, .read_data,
         .present, .settled, .start, .command, .busy, .done, .result, .duty, .wdet, .window_end,
-        .trim, .rot(rot_code), .launch(launch_code), .tx_mode, .dac(dac_code),
-        .replica(replica_code), .dcc, .txphase, .txdist, .txwen, .txref, .pattern, .peak, .cal, .mid,
+        .code_control, .code_select, .bus_select, .view, .read_word, .txref, .pattern,
         .far_request, .far_command, .far_acknowledge,
         .near_request, .near_command, .near_acknowledge, .trace);
 
@@ -95,21 +95,21 @@ module gemtwin_logic #(
                 .launch(launch[3*l +: 3]),
                 .tx_data(tx_data[32*l +: 32]), .tx_word_clock(tx_word_clock[l]),
                 .rx_data(rx_data[32*l +: 32]), .rx_word_clock(rx_word_clock[l]),
-                .rot_code(rot_code[7*l +: 7]), .launch_code(launch_code[3*l +: 3]),
-                .tx_mode(tx_mode[2*l +: 2]), .tx_pattern(pattern),
+                .code_control, .code_select(code_select[l]), .bus_select(bus_select[l]),
+                .view(view[$bits(view_t)*l +: $bits(view_t)]),
+                .read_word(read_word[32*l +: 32]), .tx_pattern(pattern),
                 .present(present[l]), .settled(settled[l]),
                 .start(start[l]), .command, .busy(busy[l]), .done(done[l]),
-                .result(result[22*l +: 22]));
-
-            dac_decoder margin (.code(dac_code[8*l +: 8]), .dacsign(dacsign[l]),
-                                .dacfull(dacfull[16*l +: 16]), .dacpart(dacpart[16*l +: 16]),
-                                .daclsb(daclsb[7*l +: 7]));
-
-            replica_decoder replica (.code(replica_code[28*l +: 28]), .step(step[5*l +: 5]),
-                                     .fastgain(fastgain[4*l +: 4]), .fasttime(fasttime[3*l +: 3]),
-                                     .slowgain(slowgain[4*l +: 4]), .slowtime(slowtime[3*l +: 3]),
-                                     .tap(tap[3*l +: 3]), .skewrise(skewrise[3*l +: 3]),
-                                     .skewfall(skewfall[3*l +: 3]));
+                .result(result[22*l +: 22]),
+                .trim(trim[24*l +: 24]), .dcc(dcc[4*l +: 4]), .txphase(txphase[20*l +: 20]),
+                .txdist(txdist[5*l +: 5]), .txwen(txwen[l]), .peak(peak[2*l +: 2]),
+                .cal(cal[l]), .mid(mid[l]),
+                .step(step[5*l +: 5]), .fastgain(fastgain[4*l +: 4]),
+                .fasttime(fasttime[3*l +: 3]), .slowgain(slowgain[4*l +: 4]),
+                .slowtime(slowtime[3*l +: 3]), .tap(tap[3*l +: 3]),
+                .skewrise(skewrise[3*l +: 3]), .skewfall(skewfall[3*l +: 3]),
+                .dacsign(dacsign[l]), .dacfull(dacfull[16*l +: 16]),
+                .dacpart(dacpart[16*l +: 16]), .daclsb(daclsb[7*l +: 7]));
         end
     endgenerate
 endmodule

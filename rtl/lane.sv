@@ -1,9 +1,10 @@
 // ----------------------------------------------------------------------------
-// lane.sv : one lane's forwarded-clock domains and their crossings
+// lane.sv : one lane's codes, clock domains and crossings
 // ----------------------------------------------------------------------------
 
 module lane
     import prbs_seeds::*;
+    import code_bus::*;
 #(
     parameter int INDEX = 0                // lane number, sets its PRBS seed
 ) (
@@ -33,9 +34,11 @@ module lane
     output logic        rx_word_clock,
 
     // configuration side
-    input  logic [6:0]  rot_code,
-    input  logic [2:0]  launch_code,
-    input  logic [1:0]  tx_mode,
+    input  control_t    code_control,
+    input  logic        code_select,
+    input  logic        bus_select,
+    output view_t       view,
+    output logic [31:0] read_word,
     input  logic [3:0]  tx_pattern,
     output logic        present,          // both forwarded clocks seen
     output logic        settled,          // rot, launch and mode delivered
@@ -43,7 +46,29 @@ module lane
     input  logic [22:0] command,          // held while busy
     output logic        busy,
     output logic        done,
-    output logic [21:0] result            // held from done to the next start
+    output logic [21:0] result,           // held from done to the next start
+
+    // block codes
+    output logic [23:0] trim,             // trima in the low six bits
+    output logic [3:0]  dcc,
+    output logic [19:0] txphase,          // txphase0 in the low five bits
+    output logic [4:0]  txdist,
+    output logic        txwen,
+    output logic [1:0]  peak,
+    output logic        cal,
+    output logic        mid,
+    output logic [4:0]  step,
+    output logic [3:0]  fastgain,
+    output logic [2:0]  fasttime,
+    output logic [3:0]  slowgain,
+    output logic [2:0]  slowtime,
+    output logic [2:0]  tap,
+    output logic [2:0]  skewrise,
+    output logic [2:0]  skewfall,
+    output logic        dacsign,
+    output logic [15:0] dacfull,
+    output logic [15:0] dacpart,
+    output logic [6:0]  daclsb
 );
     logic tx_present, rx_present, tx_reset_n, rx_reset_n;
     logic rot_settled, tx_settled, rot_update;
@@ -53,6 +78,23 @@ module lane
     logic [1:0] mode;
     logic [3:0] pattern;
     logic rx_request, rx_complete;
+    logic [6:0]  rot_code;
+    logic [2:0]  launch_code;
+    logic [1:0]  tx_mode;
+    logic [7:0]  dac_code;
+    logic [27:0] replica_code;
+
+    // code and status registers
+    lane_codes codes (
+        .clock(config_clock), .reset_n(config_reset_n), .control(code_control),
+        .code_select, .bus_select, .view, .read_word, .present, .settled, .result,
+        .trim, .rot(rot_code), .launch(launch_code), .mode(tx_mode), .dac(dac_code),
+        .replica(replica_code), .dcc, .txphase, .txdist, .txwen, .peak, .cal, .mid);
+
+    dac_decoder margin (.code(dac_code), .dacsign, .dacfull, .dacpart, .daclsb);
+
+    replica_decoder replica (.code(replica_code), .step, .fastgain, .fasttime, .slowgain,
+                             .slowtime, .tap, .skewrise, .skewfall);
 
     // clock presence and domain resets
     clock_detector tx_detector (.watched(tx_clock), .config_clock, .config_reset_n,

@@ -203,11 +203,12 @@ module training_top;
     always @(posedge near_config)
         if (near_trace) begin
             $fwrite(trace_file, "near %0d %0d %0d %0d ", near_cycles, near.control.current_step,
-                    near.rot_code, near.control.launch_r[0]);
+                    near.lanes[0].slice.rot_code, near.lanes[0].slice.codes.launch_binary);
             $fwrite(trace_file, "%0d %0d %0d %0d %0d %0d %0d %0d ", near_step, near_fastgain,
                     near_fasttime, near_slowgain, near_slowtime, near_tap, near_skewrise,
                     near_skewfall);
-            $fwrite(trace_file, "%0d %0d %0d %0d %0d %0d ", $signed(near.dac_code), near_dcc,
+            $fwrite(trace_file, "%0d %0d %0d %0d %0d %0d ",
+                    $signed(near.lanes[0].slice.dac_code), near_dcc,
                     near_trim, near.control.measure_count, near.control.measure_failed, near_mid);
             $fwrite(trace_file, "%0d %0d %0d\n", near_txphase, near_txdist, near_txref);
         end
@@ -215,11 +216,12 @@ module training_top;
     always @(posedge far_config)
         if (far_trace) begin
             $fwrite(trace_file, "far %0d %0d %0d %0d ", near_cycles, far.control.current_step,
-                    far.rot_code, far.control.launch_r[0]);
+                    far.lanes[0].slice.rot_code, far.lanes[0].slice.codes.launch_binary);
             $fwrite(trace_file, "%0d %0d %0d %0d %0d %0d %0d %0d ", far_step, far_fastgain,
                     far_fasttime, far_slowgain, far_slowtime, far_tap, far_skewrise,
                     far_skewfall);
-            $fwrite(trace_file, "%0d %0d %0d %0d %0d %0d ", $signed(far.dac_code), far_dcc,
+            $fwrite(trace_file, "%0d %0d %0d %0d %0d %0d ",
+                    $signed(far.lanes[0].slice.dac_code), far_dcc,
                     far_trim, far.control.measure_count, far.control.measure_failed, far_mid);
             $fwrite(trace_file, "%0d %0d %0d\n", far_txphase, far_txdist, far_txref);
         end

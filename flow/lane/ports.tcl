@@ -15,8 +15,12 @@ set config_period 10000.0
 set bit_ports_in  [get_ports {rxd[*]}]
 set bit_ports_out [get_ports {d[*] launch[*]}]
 set rx_ports_out  [get_ports {sela selb therm[*] load}]
-set config_in     [get_ports {window_end rot_code[*] launch_code[*] tx_mode[*] tx_pattern[*] start command[*]}]
-set config_out    [get_ports {present settled busy done result[*]}]
+set config_in     [get_ports {window_end code_control[*] code_select bus_select tx_pattern[*]
+                               start command[*]}]
+set config_out    [get_ports {present settled busy done result[*] view[*] read_word[*]
+                               trim[*] dcc[*] txphase[*] txdist[*] txwen peak[*] cal mid
+                               step[*] fastgain[*] fasttime[*] slowgain[*] slowtime[*] tap[*]
+                               skewrise[*] skewfall[*] dacsign dacfull[*] dacpart[*] daclsb[*]}]
 
 set tx_outside      [at_mean_arrival tx_clock]
 set rx_outside      [at_mean_arrival rx_clock]

@@ -116,8 +116,9 @@ trims are found (pending list).
 
 ### How the codes are found
 
-The lane bench first makes the model's block runs at its corner, builds the
-model, and runs the logic's training (the RTL of `rtl/` in Icarus through
+The lane bench first makes the model's block runs at its corner (or reads
+them, when the model bench at the same corner has made them already),
+builds the model, and runs the logic's training (the RTL of `rtl/` in Icarus through
 cocotb, two ends against each other) on that model: duty calibration, offset
 calibration at mid, rotator training, echo calibration, bit slip and the far
 end's training. The transistor deck then runs with every trim, rot,
