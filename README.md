@@ -159,6 +159,13 @@ listed in `signoff/pending`.
 
 ### CPU
 
+The lane and model benches at one corner share one set of block runs
+(`gemtwin/model/cache.py`): the first to ask makes them and the other reads
+the receiver from its file, and each prints `model_built_here`. In a
+`signoff sim` run of the model bench at tt on the working tree, a second run
+that read the first one's block runs gave the same figures in 6.3 CPU
+minutes against 17.8 (both beside two flow runs on the same cores).
+
 The table gives the CPU time of each bench at each corner as it printed it in
 the whole CI run of 59860f3 below, with up to eight runs sharing the 8
 cores. The model's figures are its printed `cpu_block_runs_s`, the sum of
