@@ -197,6 +197,16 @@ the flow took 44.5. The model bench now keeps its eye figures when the scan
 cannot be compared, and the flow bench stands outside the sign-off
 configuration until the top routes (commit 9920ffc). The whole `.ci/run` on a clean clone of 9920ffc then ended SIGNOFF OPEN (exit 0) with pytest 556 passed, spec 33 of 44 items passed and every failing item on the pending list, and faults 3 of 3 caught. `/usr/bin/time -v` gave 68.8 minutes of wall time on 8 cores and 300.8 CPU minutes (17,972 s user, 74 s system).
 
+The whole `.ci/run` on a clean clone of 6a12d5f (code registers in the
+lanes, block runs shared) ended SIGNOFF OPEN (exit 0) with pytest 569
+passed, spec 33 of 44 and every failing item on the pending list, and faults
+3 of 3 caught, in 91.1 minutes of wall time and 390.4 CPU minutes. Every
+bench printed about 1.6 times its CPU of the run of 9920ffc (dac 4.8 against
+2.9 minutes, logic 538 s against 266, neither changed), so the machine ran
+slower. The model bench read the lane bench's block runs at every corner and
+took 6.7, 7.5, 6.6 and 6.8 CPU minutes at tt, ss_hot, ss_cold and ff_cold,
+within its 8; the lane bench took 38.9, 36.3, 38.7 and 44.9.
+
 ## Set-up
 
 On a fresh machine with the tools listed below, two commands cover the normal
