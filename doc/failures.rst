@@ -891,6 +891,16 @@ change (launch trim on 8 GHz phases ahead of a TX divider copy) removes
 about 200, and the rotator's and the TX clock buffer's code registers hold
 222 devices that never switch in a lane run.
 
+The lane and model benches at one corner share their block runs
+(``gemtwin/model/cache.py``), keyed on a digest of the header, the netlist,
+the model's code, the channel and the corner table. In the first `signoff
+sim` run of the lane bench after the model bench, the lane made the block
+runs again, because the sign-off's netlist names its bench in a comment
+line, so the two digests differed. Comment lines of the netlist are now left
+out of the digest, as they already were for the header, and a test changes
+both. In the clean-clone CI of 6a12d5f the model bench read the lane's
+block runs at every corner.
+
 9. Corners work: widths, DAC, rotator and solver
 ================================================
 
