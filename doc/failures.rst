@@ -893,8 +893,8 @@ about 200, and the rotator's and the TX clock buffer's code registers hold
 
 The lane and model benches at one corner share their block runs
 (``gemtwin/model/cache.py``), keyed on a digest of the header, the netlist,
-the model's code, the channel and the corner table. In the first `signoff
-sim` run of the lane bench after the model bench, the lane made the block
+the model's code, the channel and the corner table. In the first ``signoff
+sim`` run of the lane bench after the model bench, the lane made the block
 runs again, because the sign-off's netlist names its bench in a comment
 line, so the two digests differed. Comment lines of the netlist are now left
 out of the digest, as they already were for the header, and a test changes
